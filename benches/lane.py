@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+"""Transistor lane: PRBS7 from the bench transmitter through the channel into the slice."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from channel import tx  # noqa: E402
+from model import ber, codes, eye, measure, spice, vcd  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "demux12", "divider",
+         "ring_stage", "current_dac", "clock_buffer"]
+LEVELS = ["ip/ring.sp", "ip/sampler_bank.sp", "ip/gayle_slice.sp"]
+
+UI = 62.5e-12
+PREAMBLE = 64
+COMPARED = 127
+REST = 1e-9
+PROBE_STOP = 3e-9
+SETTLE_AFTER = 1.2e-9
+STEP = "1p"
+RESET_RELEASE = 5e-9
+DATA_CLOCKS = ("ck0", "ck2", "ck4", "ck6")
+
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def tie(level):
+    return "vdd" if level else "0"
+
+
+def slice_instance(training):
+    band = " ".join(tie(b) for b in bits_of(training["band"], 3))
+    code = " ".join(f"code{k}" for k in range(9, -1, -1))
+    ctle = " ".join(tie(b) for b in bits_of(training["ctle_code"], 4))
+    trims = []
+    for kind in ("td", "te"):
+        for index in range(4):
+            trims += [tie(b) for b in bits_of(training["trim_codes"][f"{kind}{index}"], 5)]
+    douts = " ".join(f"dout{k}" for k in range(7, -1, -1))
+    eouts = " ".join(f"eout{k}" for k in range(7, -1, -1))
+    return (f"xslice padp padn iref 0 {band} {code}\n+ {ctle}\n+ {' '.join(trims)}\n"
+            f"+ {douts} {eouts} clk2g clk500 vdd 0 gayle_slice\n")
+
+
+def logic(training, release):
+    """Deserializer, phase detector and loop filter through d_cosim, bridged both ways."""
+    library = ROOT / "build/rtl/lane_logic.so"
+    if not library.is_file():
+        raise SystemExit(f"lane: {library} is missing (make cosim)")
+    names = lambda stem, count: " ".join(f"{stem}{k}" for k in range(count - 1, -1, -1))
+    digital = lambda text: " ".join(f"{net}_d" for net in text.split())
+    inputs = f"clk2g clk500 rst {names('dout', 8)} {names('eout', 8)}"
+    ties = "".join(f"atie{k} init_code{k}_d {'tie_high' if bit else 'tie_low'}\n"
+                   for k, bit in zip(range(9, -1, -1), bits_of(training["dac_code"], 10)))
+    words = f"word_valid {names('word', 32)}"
+    return (
+        ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)\n"
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)\n"
+        ".model tie_high d_pullup\n"
+        ".model tie_low d_pulldown\n"
+        f'.model lane_logic d_cosim(simulation="{library}" delay=10p)\n'
+        f"vrst rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 10e-12:.4e} 0)\n"
+        f"alogic_in [{inputs}]\n+ [{digital(inputs)}] to_digital\n"
+        + ties +
+        f"alane_logic [{digital(names('init_code', 10))} {digital(names('eout', 8))} "
+        f"{digital(names('dout', 8))} rst_d clk500_d clk2g_d]\n"
+        f"+ [{digital(words)} {digital(names('dac_code', 10))}] lane_logic\n"
+        f"alogic_out [{digital(names('dac_code', 10))}] [{names('code', 10)}] to_analog\n"
+    )
+
+
+def deck(context, training, bits, tx_delay, stop, raw_name, saves):
+    header, cells = context
+    levels = "".join(f".include {ROOT / level}\n" for level in LEVELS)
+    lines = [
+        "* GAYLE lane",
+        header,
+        cells,
+        levels,
+        f".include {ROOT / 'channel/channel.sp'}",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        tx.transmitter(bits, ui=UI, delay=tx_delay, nodes=("txp", "txn"), name="tx"),
+        "xchannel txp txn padp padn channel14",
+        slice_instance(training),
+        logic(training, RESET_RELEASE),
+        # Dynamic nodes of the TSPC flops float at the operating point, which leaves the
+        # matrix singular. A 1 Gohm shunt on every node settles them and is far too weak to
+        # load any analog node (the coupling network is 200 kohm).
+        ".option rshunt=1e9",
+        # Breakpoints of the transmitter and of the channel's delay lines can fall within
+        # rounding of each other, where the default spacing stalls the step at 1e-24 s.
+        ".option minbreak=1e-16",
+        f".tran {STEP} {stop:.4e} 0 {STEP}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"write {raw_name} " + " ".join(saves),
+        "eprvcd clk500_d word_valid_d " + " ".join(f"word{k}_d" for k in range(31, -1, -1))
+        + " > words.vcd",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def data_clock_edges(wave, vdd):
+    edges = []
+    for name in DATA_CLOCKS:
+        edges.append(measure.crossing_times(wave["time"], wave[f"v(xslice.{name})"], vdd / 2))
+    return np.sort(np.concatenate(edges))
+
+
+def demux_bits(wave, vdd, start, stop):
+    """Data bits in time order, sampled mid-cycle after every clk2g rising edge."""
+    time = wave["time"]
+    rises = measure.crossing_times(time, wave["v(clk2g)"], vdd / 2)
+    rises = rises[(rises > start) & (rises + 500e-12 < stop)]
+    stream = []
+    for edge in rises:
+        when = np.array([edge + 250e-12])
+        for k in range(8):
+            stream.append(int(measure.sample_digital(time, wave[f"v(dout{k})"], when, vdd / 2)[0]))
+    return stream
+
+
+def word_bits(path):
+    """Data bits of every valid word, sampled mid-way through each clk500 cycle."""
+    changes = vcd.read_vcd(path)
+    rises = [time for (time, value), (_, before) in zip(changes["clk500_d"][1:],
+                                                        changes["clk500_d"][:-1])
+             if value == 1 and before == 0]
+    stream = []
+    for edge in rises[:-1]:
+        when = edge + 1e-9
+        if vcd.value_at(changes["word_valid_d"], when) != 1:
+            continue
+        word = sum(vcd.value_at(changes[f"word{k}_d"], when) << k for k in range(32))
+        stream += measure.words_to_bits([word])
+    return stream
+
+
+def best_alignment(sent, received):
+    """Fewest mismatches of a received stretch against the sent bits, over every shift."""
+    sent = np.asarray(sent)
+    received = np.asarray(received)
+    if len(received) == 0 or len(received) > len(sent):
+        raise SystemExit(f"lane: {len(received)} word bits cannot be aligned")
+    return min(int(np.sum(sent[shift:shift + len(received)] != received))
+               for shift in range(len(sent) - len(received) + 1))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
+    parser.add_argument("--eye-plot", help="write the folded sampler-input eye to this PNG")
+    args = parser.parse_args()
+
+    workdir = Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    context = spice.context()
+    if context is None:
+        context = (spice.header(args.corner, args.wire_scale), spice.cells(CELLS))
+    vdd = spice.corners()[args.corner].vdd
+
+    # training on the model
+    training = codes.train(context, workdir / "train", args.corner)
+
+    # phase probe: the ring's own phase in this very deck, transmitter silent
+    silent = [0] * 4
+    probe_saves = ["v(xslice.ck0)"]
+    spice.run(deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw", probe_saves),
+              workdir / "probe", name="probe")
+    probe = spice.read_raw(workdir / "probe" / "probe.raw")
+    ck0 = measure.crossing_times(probe["time"], probe["v(xslice.ck0)"], vdd / 2)
+    ck0 = ck0[ck0 > PROBE_STOP / 2]
+    if len(ck0) < 4:
+        raise SystemExit("lane: the ring did not run in the phase probe")
+    period = np.polyfit(np.arange(len(ck0)), ck0, 1)[0]
+
+    # preset: the model's eye centre of the middle compared bit on a data decision
+    lock = training["lock_point"]
+    middle = REST + (PREAMBLE + COMPARED // 2) * UI + lock
+    cycles = round((middle - ck0[-1]) / period)
+    decision = ck0[-1] + cycles * period + training["decision_delay"]
+    offset = (decision - lock - REST) % UI
+    tx_delay = REST + offset
+    bits = list(prbs7(PREAMBLE + COMPARED + 8))
+    last_centre = tx_delay + (PREAMBLE + COMPARED) * UI + lock
+    stop = last_centre + SETTLE_AFTER
+
+    saves = (["v(xslice.sp)", "v(xslice.sn)", "v(xslice.tp)", "v(xslice.tn)", "i(vdd)",
+              "v(clk2g)", "v(clk500)"]
+             + [f"v(xslice.{name})" for name in DATA_CLOCKS]
+             + [f"v(dout{k})" for k in range(8)])
+    spice.run(deck(context, training, bits, tx_delay, stop, "lane.raw", saves),
+              workdir / "lane", name="lane")
+    wave = spice.read_raw(workdir / "lane" / "lane.raw")
+    time = wave["time"]
+    if time[-1] < stop * 0.999:
+        raise SystemExit(f"lane: simulation stopped at {time[-1]:.3e} s of {stop:.3e} s")
+
+    # bits at the demux outputs
+    received = demux_bits(wave, vdd, tx_delay, stop)
+    result = ber.compare(bits, received, preamble=PREAMBLE, count=COMPARED)
+
+    # words from the co-simulated deserializer
+    words = word_bits(workdir / "lane" / "words.vcd")
+    word_errors = best_alignment(bits, words)
+
+    # sampler-input eye
+    diff = wave["v(xslice.sp)"] - wave["v(xslice.sn)"]
+    lane_eye = eye.measure(time, diff, tx_delay, UI, bits, training["peak_time"], PREAMBLE,
+                           COMPARED)
+
+    if args.eye_plot:
+        folded = eye.fold(time, diff, tx_delay, UI, bits, training["peak_time"], PREAMBLE,
+                          COMPARED)
+        eye.plot(folded, args.eye_plot, lane_eye,
+                 title=f"{args.corner} lane, {COMPARED} bits: {lane_eye.height * 1e3:.0f} mV, "
+                       f"{lane_eye.width_ui:.2f} UI")
+
+    # energy over the compared bits
+    first_centre = tx_delay + PREAMBLE * UI + training["peak_time"]
+    window_stop = first_centre + COMPARED * UI
+    energy = measure.energy_per_bit(time, -wave["i(vdd)"], vdd, first_centre, window_stop,
+                                    1 / UI)
+
+    # sampling phase at the first and last compared bits
+    clocks = data_clock_edges(wave, vdd) + training["decision_delay"]
+    centre_shift = training["peak_time"] + lane_eye.centre_phase_ui * UI
+    errors_ui = []
+    for index in (PREAMBLE, PREAMBLE + COMPARED - 1):
+        centre = tx_delay + index * UI + centre_shift
+        nearest = clocks[np.argmin(np.abs(clocks - centre))]
+        errors_ui.append(measure.phase_error_ui(nearest, centre, UI))
+
+    # input mean over each half (coupling capacitors)
+    half = first_centre + (COMPARED // 2) * UI
+    input_diff = wave["v(xslice.tp)"] - wave["v(xslice.tn)"]
+    mean_first = measure.mean_in_window(time, input_diff, first_centre, half)
+    mean_second = measure.mean_in_window(time, input_diff, half, window_stop)
+
+    # model against transistors
+    model_height = training["eye_height"]
+    model_width = training["eye_width_ui"]
+    height_error = abs(model_height - lane_eye.height) / lane_eye.height * 100
+    width_error = abs(model_width - lane_eye.width_ui) / lane_eye.width_ui * 100
+
+    simulated = int(round((stop - tx_delay) / UI))
+    figures = {
+        "errors": result.errors,
+        "bits_compared": result.compared,
+        "bits_simulated": simulated,
+        "word_bits": len(words),
+        "word_errors": word_errors,
+        "eye_height_mv": lane_eye.height * 1e3,
+        "eye_width_ui": lane_eye.width_ui,
+        "eye_height_model_mv": model_height * 1e3,
+        "eye_width_model_ui": model_width,
+        "eye_height_model_error_pct": height_error,
+        "eye_width_model_error_pct": width_error,
+        "energy_pj_per_bit": energy * 1e12,
+        "sampling_phase_error_first_ui": errors_ui[0],
+        "sampling_phase_error_last_ui": errors_ui[1],
+        "input_mean_first_mv": mean_first * 1e3,
+        "input_mean_second_mv": mean_second * 1e3,
+        "ctle_code": training["ctle_code"],
+        "band": training["band"],
+        "dac_code": training["dac_code"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

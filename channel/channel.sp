@@ -1,0 +1,169 @@
+* GAYLE channel models, written by channel/build_channel.py
+* With pads and 50 ohm ports, |S21| of channel14 from DC to 10 GHz fits k/((1+s/p1)(1+s/p2))
+* with p1 = 2.60 GHz and p2 = 13.99 GHz (in dB, within 2.3 dB).
+
+* The lines are a board and a package, so their R, L, G and C stay fixed at every
+* corner. Only the pad capacitors scale with capacitor_scale.
+* Each segment is a lossless T line carrying the delay, then one lumped RLGC pi cell.
+* Skin loss comes from parallel R-L blocks in series, dielectric loss from series
+* R-C branches to ground.
+
+.include pad_esd.sp
+
+* Package, one side
+.subckt package_cell a b
+Rdc a s1 0.25
+Rskin0 s1 s2 0.89766
+Lskin0 s1 s2 1.4287e-09
+Rskin1 s2 s3 1.1448
+Lskin1 s2 s3 2.4729e-10
+Rskin2 s3 s4 3.8021
+Lskin2 s3 s4 1.1146e-10
+Rskin3 s4 s5 10.594
+Lskin3 s4 s5 4.2153e-11
+Lline s5 b 1.2202e-10
+Cline_a a 0 3.0356e-14
+Rdiel0_a a d0_a 9931
+Cdiel0_a d0_a 0 1.6026e-14
+Rdiel1_a a d1_a 846.77
+Cdiel1_a d1_a 0 1.1747e-14
+Cline_b b 0 3.0356e-14
+Rdiel0_b b d0_b 9931
+Cdiel0_b d0_b 0 1.6026e-14
+Rdiel1_b b d1_b 846.77
+Cdiel1_b d1_b 0 1.1747e-14
+.ends package_cell
+.subckt package a b
+T0 a 0 t0 0 Z0=50 TD=18.42p rel=10
+X0 t0 n0 package_cell
+T1 n0 0 t1 0 Z0=50 TD=13.58p rel=10
+X1 t1 b package_cell
+.ends package
+
+* Board trace for 14 dB (400 ps), one side
+.subckt board14_cell a b
+Rdc a s1 0.20833
+Rskin0 s1 s2 0.81058
+Lskin0 s1 s2 1.2901e-09
+Rskin1 s2 s3 1.0338
+Lskin1 s2 s3 2.2331e-10
+Rskin2 s3 s4 3.4333
+Lskin2 s3 s4 1.0065e-10
+Rskin3 s4 s5 9.5665
+Lskin3 s4 s5 3.8064e-11
+Lline s5 b 2.2958e-10
+Cline_a a 0 2.6162e-14
+Rdiel0_a a d0_a 2830.5
+Cdiel0_a d0_a 0 5.6229e-14
+Rdiel1_a a d1_a 241.34
+Cdiel1_a d1_a 0 4.1216e-14
+Cline_b b 0 2.6162e-14
+Rdiel0_b b d0_b 2830.5
+Cdiel0_b d0_b 0 5.6229e-14
+Rdiel1_b b d1_b 241.34
+Cdiel1_b d1_b 0 4.1216e-14
+.ends board14_cell
+.subckt board14 a b
+T0 a 0 t0 0 Z0=50 TD=33.37p rel=10
+X0 t0 n0 board14_cell
+T1 n0 0 t1 0 Z0=50 TD=24.6p rel=10
+X1 t1 n1 board14_cell
+T2 n1 0 t2 0 Z0=50 TD=22.93p rel=10
+X2 t2 n2 board14_cell
+T3 n2 0 t3 0 Z0=50 TD=34.16p rel=10
+X3 t3 n3 board14_cell
+T4 n3 0 t4 0 Z0=50 TD=19.27p rel=10
+X4 t4 n4 board14_cell
+T5 n4 0 t5 0 Z0=50 TD=30p rel=10
+X5 t5 n5 board14_cell
+T6 n5 0 t6 0 Z0=50 TD=29.07p rel=10
+X6 t6 n6 board14_cell
+T7 n6 0 t7 0 Z0=50 TD=19.71p rel=10
+X7 t7 n7 board14_cell
+T8 n7 0 t8 0 Z0=50 TD=34.44p rel=10
+X8 t8 n8 board14_cell
+T9 n8 0 t9 0 Z0=50 TD=22.08p rel=10
+X9 t9 n9 board14_cell
+T10 n9 0 t10 0 Z0=50 TD=25.58p rel=10
+X10 t10 n10 board14_cell
+T11 n10 0 t11 0 Z0=50 TD=32.78p rel=10
+X11 t11 b board14_cell
+.ends board14
+
+* Board trace for 18 dB (500 ps), one side
+.subckt board18_cell a b
+Rdc a s1 0.21429
+Rskin0 s1 s2 0.94516
+Lskin0 s1 s2 1.5043e-09
+Rskin1 s2 s3 1.2054
+Lskin1 s2 s3 2.6038e-10
+Rskin2 s3 s4 4.0033
+Lskin2 s3 s4 1.1736e-10
+Rskin3 s4 s5 11.155
+Lskin3 s4 s5 4.4384e-11
+Lline s5 b 2.1789e-10
+Cline_a a 0 2.052e-14
+Rdiel0_a a d0_a 2426
+Cdiel0_a d0_a 0 6.5605e-14
+Rdiel1_a a d1_a 206.85
+Cdiel1_a d1_a 0 4.8089e-14
+Cline_b b 0 2.052e-14
+Rdiel0_b b d0_b 2426
+Cdiel0_b d0_b 0 6.5605e-14
+Rdiel1_b b d1_b 206.85
+Cdiel1_b d1_b 0 4.8089e-14
+.ends board18_cell
+.subckt board18 a b
+T0 a 0 t0 0 Z0=50 TD=36.63p rel=10
+X0 t0 n0 board18_cell
+T1 n0 0 t1 0 Z0=50 TD=27.01p rel=10
+X1 t1 n1 board18_cell
+T2 n1 0 t2 0 Z0=50 TD=25.17p rel=10
+X2 t2 n2 board18_cell
+T3 n2 0 t3 0 Z0=50 TD=37.51p rel=10
+X3 t3 n3 board18_cell
+T4 n3 0 t4 0 Z0=50 TD=21.15p rel=10
+X4 t4 n4 board18_cell
+T5 n4 0 t5 0 Z0=50 TD=32.94p rel=10
+X5 t5 n5 board18_cell
+T6 n5 0 t6 0 Z0=50 TD=31.91p rel=10
+X6 t6 n6 board18_cell
+T7 n6 0 t7 0 Z0=50 TD=21.64p rel=10
+X7 t7 n7 board18_cell
+T8 n7 0 t8 0 Z0=50 TD=37.81p rel=10
+X8 t8 n8 board18_cell
+T9 n8 0 t9 0 Z0=50 TD=24.23p rel=10
+X9 t9 n9 board18_cell
+T10 n9 0 t10 0 Z0=50 TD=28.09p rel=10
+X10 t10 n10 board18_cell
+T11 n10 0 t11 0 Z0=50 TD=35.98p rel=10
+X11 t11 n11 board18_cell
+T12 n11 0 t12 0 Z0=50 TD=20.48p rel=10
+X12 t12 n12 board18_cell
+T13 n12 0 t13 0 Z0=50 TD=35.44p rel=10
+X13 t13 b board18_cell
+.ends board18
+
+* 14 dB at 8 GHz, 480 ps
+.subckt channel14 txp txn padp padn
+Xpad_tx txp txn 0 pad_esd
+Xpackage_txp txp board_txp package
+Xboard_p board_txp board_rxp board14
+Xpackage_rxp board_rxp padp package
+Xpackage_txn txn board_txn package
+Xboard_n board_txn board_rxn board14
+Xpackage_rxn board_rxn padn package
+Xpad_rx padp padn 0 pad_esd
+.ends channel14
+
+* 18 dB at 8 GHz, 580 ps
+.subckt channel18 txp txn padp padn
+Xpad_tx txp txn 0 pad_esd
+Xpackage_txp txp board_txp package
+Xboard_p board_txp board_rxp board18
+Xpackage_rxp board_rxp padp package
+Xpackage_txn txn board_txn package
+Xboard_n board_txn board_rxn board18
+Xpackage_rxn board_rxn padn package
+Xpad_rx padp padn 0 pad_esd
+.ends channel18

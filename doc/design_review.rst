@@ -1,0 +1,192 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were
+given only the requirements and the plan. Each finding below is a failing case they worked
+through by hand or in quick stand-in simulations, and the fix that went into the plan. The
+last column names the test or run of this project that covers the finding. Where that run
+is not built yet, the column says so and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The 64-bit preamble gives the loop too few updates, so the lane rests on its ring phase
+       preset, and a preset without the delay from ring node to sampler decision (0.5 to
+       0.8 UI at ss) samples near the crossings.
+     - serious
+     - The lane measures the decision delay of the sampler on its own corner and adds it to
+       the preset. The preset error is budgeted at 0.1 UI.
+     - ``lane`` prints ``sampling_phase_error_first_ui`` and ``sampling_phase_error_last_ui``.
+   * - DR2
+     - A transmitter that starts on a data level charges the coupling capacitors at the
+       operating point, and the decaying offset caused errors in a linear model.
+     - serious
+     - The transmitter rests at zero differential through the operating point and its first
+       nanosecond, and the coupling time constant is 100 ns (500 fF into 200 kohm).
+     - ``lane`` prints ``input_mean_first_mv`` and ``input_mean_second_mv`` at the CTLE input.
+   * - DR3
+     - A calibration short behind the coupling capacitors leaks most of the pad signal into
+       the samplers during trim.
+     - serious
+     - Series transmission gates open between the coupling capacitors and the CTLE gates in
+       calibration, and the gates are tied to ``vcm_in``. The leak must be 1% or less at
+       8 GHz.
+     - ``benches/cal_leak.sp`` prints ``cal_leak_pct``. The offset run with PRBS7 on the pad
+       is not built yet.
+   * - DR4
+     - A ring fed only by the DAC stops at code 0 and has a coarse LSB, and the logic clocked
+       by it then cannot flag the failure.
+     - serious
+     - A base current from ``bias`` plus a DAC adding 0 to 15%. The DAC resets to mid scale.
+       A watchdog in the reference domain flags a stopped clock.
+     - ``benches/ring_tuning.sp`` prints the frequency at bands 0 and 7 and codes 0, 512 and
+       1023. The watchdog case is not built yet.
+   * - DR5
+     - Counting clk500 quantises the frequency search too coarsely, and the tracking gear is
+       entered too far off frequency.
+     - serious
+     - Count clk2g, apply the final count as a correction, and enter the tracking gear only
+       once the integrator has settled. Bands are 6% apart with a DAC window of 9% or more.
+     - Not built yet (the ``model`` bench).
+   * - DR6
+     - A binary trim search always finishes, so a sampler beyond the trim range reports
+       ready.
+     - serious
+     - Recount at the final code and its neighbour, and flag codes 0 and 31.
+     - Not built yet (the logic bench).
+   * - DR7
+     - A sign-only search leaves up to one LSB, not half.
+     - serious
+     - Budget one LSB plus DNL, aim at a 5 mV LSB that tracks gm, and a range of 75 mV or
+       more.
+     - Not built yet (the ``offset`` bench).
+   * - DR8
+     - The least-energy chain had no offset constraint, so the chain's offset was too large
+       to trim on some chips.
+     - serious
+     - The chain's offset is a sizing constraint, and each CTLE zero sits on its own channel
+       pole so both keep DC degeneration.
+     - ``doc/sizing_report.rst`` lists each stage's offset share. ``chain_sigma_mv`` of the
+       offset bench is not built yet.
+   * - DR9
+     - No single clock phase captures all four data decisions at both ss and ff.
+     - serious
+     - Retime each decision five phases later, merge onto ``ck4`` and ``ck0``, then split 1:2.
+     - ``benches/demux_order.sp`` at ss and ff checks the order of all 16 bits.
+   * - DR10
+     - The tracking loop's error under 0.2 UIpp at 20 MHz needs a wider eye at the 1e-12
+       threshold than planned.
+     - serious
+     - Budget 0.45 UI at threshold and hold the loop latency to three cycles.
+     - Not built yet (the ``model`` bench).
+   * - DR11
+     - The lane's trims came from a model without the lane's own sampler offsets.
+     - minor
+     - The lane measures each sampler's offset with ``cal`` high before training.
+     - The lane's training measures the offset. The ones-fraction run with ``cal`` high is
+       not built yet.
+   * - DR12
+     - clk500 lags clk2g by a divider delay, so the word framing in co-simulation differs
+       from the routed netlist.
+     - minor
+     - A clk2g holding register loaded two cycles before clk500 rises.
+     - Not built yet (the logic bench with 0, 30 and 60 ps of lag).
+   * - DR13
+     - The NAND SR latch's threshold depends on the previous decision when driven at the
+       output-side input.
+     - serious
+     - The StrongARM drives the NANDs' ground-side inputs.
+     - Not built yet (the ``offset`` bench from both previous states).
+   * - DR14
+     - The ring's frequency moves with the time step, and the co-simulated integrator starts
+       at its reset value.
+     - serious
+     - Characterise the ring with the lane's own step settings, and start the integrator at
+       the trained code.
+     - The lane's sampling phase error at the first and last compared bits.
+   * - DR15
+     - Mismatch in the ring's current devices breaks the phase spacing budget.
+     - minor
+     - Size the current devices and buffers for matching.
+     - Not built yet (a mismatch run of the ring).
+   * - DR16
+     - Three thermometer bits do not keep the DAC monotonic under mismatch.
+     - minor
+     - More thermometer bits or a binary part sized for matching.
+     - Not built yet (a mismatch run of the DAC).
+   * - DR17
+     - An eye that straddles the fold edge is truncated.
+     - minor
+     - Centre the fold on the pulse response's peak.
+     - ``tests/test_eye.py`` checks an eye across the fold edge against the centred eye.
+   * - DR18
+     - A ring with weak keepers stays latched from its common-mode state, and chain pairs
+       lose gain at 0.665 V above 5 uA per fin.
+     - minor
+     - Size the keepers for start-up, and run chain pairs at 5 uA per fin or less.
+     - ``benches/ring_startup.sp`` at every corner, and the sizing report's operating points.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five more cases. None was
+simulated by that review. Each case that held for the plan is kept here with the rule it
+adds. Rules for parts that are not built yet bind those parts when they are built, and the
+cases stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2.1
+     - The peaking figure takes its reference at the lowest frequency of the AC sweep. The
+       coupling capacitors put a high-pass corner near 1 MHz, so a reference taken there is
+       tens of dB too low and any CTLE passes the peaking row.
+     - serious
+     - The reference gain is taken on the flat part of the response at 50 MHz, above the
+       coupling corners and below the CTLE zeros, and is printed beside the peaking.
+     - ``benches/peaking.sp`` prints ``gain_50mhz_db`` and ``peaking_db``.
+   * - R2.2
+     - A self-synchronising PRBS7 checker predicts a constant 0 without error, so a lane
+       with no signal, whose samplers all read 0, can be declared locked and ready.
+     - serious
+     - The checker counts an all-zero word as an error, because PRBS7 never has more than
+       six zeros in a row. The logic bench gets a no-signal case that must end in failure.
+     - Not built yet (sequencer, PRBS checker and logic bench).
+   * - R2.3
+     - The trim recount at the final code and its neighbour has a sigma of 2.2% in the ones
+       fraction at 512 samples, so a sampler whose residual is near zero can fail the
+       crossing test (about 14% of trainings with eight samplers).
+     - serious
+     - Accept the trim when either recount lies within a noise band around one half (40% to
+       60%), and fail only when both counts are clearly on the same side.
+     - Not built yet (sequencer and logic bench).
+   * - R2.4
+     - A CTLE code written after the trim changes the chain's DC gain and so its offset at
+       the samplers, while status still shows ready.
+     - serious
+     - The CTLE code is loaded before the trim starts, and a write to it repeats the trim.
+       The logic bench gets a case that writes a new code after ready.
+     - Not built yet (sequencer, registers and logic bench).
+   * - R2.5
+     - Training clocks the logic from the ring while it searches, so clk500 and clk2g can
+       run faster than the flow's 500 MHz and 2 GHz during the band and DAC search.
+     - serious
+     - The flow constrains clk500 and clk2g to the highest frequency that the ring reaches
+       over every band and DAC code used in training, at the matching corner.
+     - Not built yet (the flow script).

@@ -1,0 +1,82 @@
+* Source-degenerated CTLE with split tails and a 4-bit Rs and Cs bank
+.subckt ctle inp inn outp outn code3 code2 code1 code0 ibias vdd vss params: stage=1
+
+* values per position in the chain
+* stage=1 puts the zero on the channel's dominant pole and stage=2 on its second one.
+* Every branch has the same R*C, so the zero holds across codes and only the
+* degeneration moves. At code 15 each CTLE's source pole meets its output pole.
+* The second CTLE drives an AC-coupled gain stage, so its output common mode is free
+* and its smaller load lifts the output pole onto the source pole.
+.param runit={stage==1 ? 16k : 800}
+.param zero={stage==1 ? 2.6g : 14g}
+.param tauz={1/(6.283185307*zero)}
+.param cextra={stage==1 ? 5.5f : 0}
+.param rload={stage==1 ? 667 : 400}
+
+* loads
+Rloadp vdd outp {rload*resistor_scale}
+Rloadn vdd outn {rload*resistor_scale}
+
+* input pair
+Ninp outn inp sp vss nmos_slvt l=20n nfin=120 $ 2.5 uA per fin, the low vgs leaves the tails headroom
+Ninn outp inn sn vss nmos_slvt l=20n nfin=120
+
+* split tails
+Ntailp sp ibias vss vss nmos_rvt l=20n nfin=120 $ 2.5 uA per fin like the bias replica
+Ntailn sn ibias vss vss nmos_rvt l=20n nfin=120
+
+* fixed degeneration, the code 15 value
+Rbase sp sn {runit/2*resistor_scale}
+Cbase sp sn {(2*tauz/runit+cextra)*capacitor_scale} $ cextra makes up for the tails' output conductance
+
+* switched branches, each R half parallel with 2C either side of its switch
+Rb3p sp b3p {runit/16*resistor_scale}
+Cb3p sp b3p {16*tauz/runit*capacitor_scale}
+Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin=24 $ about 6% of the first CTLE's branch resistance
+Rb3n b3n sn {runit/16*resistor_scale}
+Cb3n b3n sn {16*tauz/runit*capacitor_scale}
+
+Rb2p sp b2p {runit/8*resistor_scale}
+Cb2p sp b2p {8*tauz/runit*capacitor_scale}
+Nsw2 b2p code2b b2n vss nmos_slvt l=20n nfin=12
+Rb2n b2n sn {runit/8*resistor_scale}
+Cb2n b2n sn {8*tauz/runit*capacitor_scale}
+
+Rb1p sp b1p {runit/4*resistor_scale}
+Cb1p sp b1p {4*tauz/runit*capacitor_scale}
+Nsw1 b1p code1b b1n vss nmos_slvt l=20n nfin=6
+Rb1n b1n sn {runit/4*resistor_scale}
+Cb1n b1n sn {4*tauz/runit*capacitor_scale}
+
+Rb0p sp b0p {runit/2*resistor_scale}
+Cb0p sp b0p {2*tauz/runit*capacitor_scale}
+Nsw0 b0p code0b b0n vss nmos_slvt l=20n nfin=3
+Rb0n b0n sn {runit/2*resistor_scale}
+Cb0n b0n sn {2*tauz/runit*capacitor_scale}
+
+* code inverters, a low bit switches its branch in
+Npinv3 code3b code3 vdd vdd pmos_lvt l=20n nfin=2
+Nninv3 code3b code3 vss vss nmos_lvt l=20n nfin=2
+Npinv2 code2b code2 vdd vdd pmos_lvt l=20n nfin=2
+Nninv2 code2b code2 vss vss nmos_lvt l=20n nfin=2
+Npinv1 code1b code1 vdd vdd pmos_lvt l=20n nfin=2
+Nninv1 code1b code1 vss vss nmos_lvt l=20n nfin=2
+Npinv0 code0b code0 vdd vdd pmos_lvt l=20n nfin=2
+Nninv0 code0b code0 vss vss nmos_lvt l=20n nfin=2
+
+* wire loads
+Cw_sp sp vss {0.15f*capacitor_scale*wire_scale}
+Cw_sn sn vss {0.15f*capacitor_scale*wire_scale}
+Cw_b3p b3p vss {0.15f*capacitor_scale*wire_scale}
+Cw_b3n b3n vss {0.15f*capacitor_scale*wire_scale}
+Cw_b2p b2p vss {0.15f*capacitor_scale*wire_scale}
+Cw_b2n b2n vss {0.15f*capacitor_scale*wire_scale}
+Cw_b1p b1p vss {0.15f*capacitor_scale*wire_scale}
+Cw_b1n b1n vss {0.15f*capacitor_scale*wire_scale}
+Cw_b0p b0p vss {0.15f*capacitor_scale*wire_scale}
+Cw_b0n b0n vss {0.15f*capacitor_scale*wire_scale}
+Cw_code3b code3b vss {0.15f*capacitor_scale*wire_scale}
+Cw_code2b code2b vss {0.15f*capacitor_scale*wire_scale}
+Cw_code1b code1b vss {0.15f*capacitor_scale*wire_scale}
+Cw_code0b code0b vss {0.15f*capacitor_scale*wire_scale}
+.ends ctle

@@ -1,0 +1,195 @@
+"""AC response and operating point of the gain chain, pad to sampler inputs."""
+
+import argparse
+import tempfile
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+
+CHAIN_CELLS = ["bias", "ctle", "gain_stage"]
+LOAD_CELLS = ["rx_term", "strongarm"]
+CODE_BITS = 4
+SAMPLERS = 8
+IREF = 20e-6
+SAMPLER_BUS_STAND_IN = 8.7e-15  # eight StrongARMs per side, four evaluating, at tt
+
+
+def has_cell(cells_text, name):
+    return any(line.split()[:2] == [".subckt", name]
+               for line in cells_text.lower().splitlines() if line.strip())
+
+
+def local_context(corner="tt", wire_scale=None):
+    """Header and cells as signoff would give them, for runs outside signoff."""
+    names = list(CHAIN_CELLS)
+    for name in LOAD_CELLS:
+        if (spice.ROOT / "ip" / f"{name}.sp").is_file():
+            names.append(name)
+    return spice.header(corner, wire_scale), spice.cells(names)
+
+
+def code_sources(code):
+    if not 0 <= int(code) < 2 ** CODE_BITS or int(code) != code:
+        raise ValueError(f"CTLE code {code!r} is outside 0..{2 ** CODE_BITS - 1}")
+    lines = []
+    for bit in range(CODE_BITS):
+        level = "{vdd}" if (int(code) >> bit) & 1 else "0"
+        lines.append(f"Vcode{bit} ctle{bit} 0 {level}")
+    return "\n".join(lines) + "\n"
+
+
+def front_end(cells_text):
+    """Pad to the first CTLE's inputs: rx_term when it exists, else its R and C stand-in."""
+    if has_cell(cells_text, "rx_term"):
+        return ("Vcal cal 0 0\n"
+                "xterm padp padn tp tn vcm_in cal vdd 0 rx_term\n")
+    # stand-in for the missing rx_term, its coupling network only
+    return ("Rtermp padp ctap {50*resistor_scale}\nRtermn padn ctap {50*resistor_scale}\n"
+            "Cctap ctap 0 {1p*capacitor_scale}\n"
+            "Ccoupp padp tp {500f*capacitor_scale}\nCcoupn padn tn {500f*capacitor_scale}\n"
+            "Rbiasp tp vcm_in {200k*resistor_scale}\nRbiasn tn vcm_in {200k*resistor_scale}\n")
+
+
+def sampler_load(cells_text):
+    """Eight samplers on the bus, half evaluating as in operation, or their stand-in."""
+    if has_cell(cells_text, "strongarm"):
+        # own supply, so the chain's current is read alone
+        lines = ["Vddsampler vddsampler 0 {vdd}", "Vckhigh ckhigh 0 {vdd}", "Vcklow cklow 0 0"]
+        for index in range(SAMPLERS):
+            clock = "ckhigh" if index % 2 else "cklow"
+            lines.append(f"xsampler{index} sp sn {clock} sa{index}p sa{index}n "
+                         "vddsampler 0 0 0 0 vddsampler 0 strongarm")
+        return "\n".join(lines) + "\n"
+    return (f"Csamplerp sp 0 {{{SAMPLER_BUS_STAND_IN:g}*capacitor_scale}}\n"
+            f"Csamplern sn 0 {{{SAMPLER_BUS_STAND_IN:g}*capacitor_scale}}\n")
+
+
+def chain_netlist(cells_text, code):
+    return ("Vdd vdd 0 {vdd}\n"
+            f"Iref vdd iref {IREF:g}\n"
+            "xbias iref ictle igain ibase vcm_in vdd 0 bias\n"
+            + code_sources(code)
+            + front_end(cells_text)
+            + "xctle1 tp tn c1p c1n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=1\n"
+            "xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=2\n"
+            "xgain1 c2p c2n g1p g1n igain vdd 0 gain_stage\n"
+            "xgain2 g1p g1n sp sn igain vdd 0 gain_stage\n"
+            + sampler_load(cells_text)
+            # wire loads between blocks and on the sampler bus
+            + "".join(f"Cw_{net} {net} 0 {{1f*capacitor_scale*wire_scale}}\n"
+                      for net in ("tp", "tn", "c1p", "c1n", "c2p", "c2n", "g1p", "g1n"))
+            + "Cw_sp sp 0 {4f*capacitor_scale*wire_scale}\n"
+            "Cw_sn sn 0 {4f*capacitor_scale*wire_scale}\n")
+
+
+def log_grid(start=1e6, stop=40e9, per_decade=40):
+    decades = np.log10(stop / start)
+    return start * 10 ** (np.arange(int(round(decades * per_decade)) + 1) / per_decade)
+
+
+def chain_ac(context, workdir, code, freqs=None):
+    """Frequencies and complex gain from the pad differential voltage to the sampler inputs."""
+    if context is None or len(context) != 2:
+        raise ValueError("context must be a (header, cells) pair")
+    header, cells_text = context
+    grid = log_grid() if freqs is None else np.asarray(freqs, dtype=float)
+    if grid.size < 2 or np.any(grid <= 0):
+        raise ValueError("the frequency grid needs two or more positive points")
+    start, stop = grid[0], grid[-1]
+    per_decade = max(1, int(round((grid.size - 1) / np.log10(stop / start))))
+    deck = ("* chain pad to sampler inputs, AC\n" + header + cells_text + "\n"
+            + chain_netlist(cells_text, code)
+            # the pad source rests at zero differential on the termination's own tap
+            + "Vpadp padp padmid dc 0 ac 0.5\nVpadn padn padmid dc 0 ac -0.5\n"
+            "Rpadmid padmid 0 1g\n"
+            + ".control\n"
+            f"ac dec {per_decade} {start:g} {stop:g}\n"
+            "write chain_ac.raw v(padp) v(padn) v(sp) v(sn)\n"
+            ".endc\n.end\n")
+    workdir = Path(workdir)
+    spice.run(deck, workdir, name="chain_ac")
+    raw = spice.read_raw(workdir / "chain_ac.raw")
+    frequencies = np.real(raw["frequency"])
+    response = (raw["v(sp)"] - raw["v(sn)"]) / (raw["v(padp)"] - raw["v(padn)"])
+    if freqs is not None:
+        response = (np.interp(grid, frequencies, response.real)
+                    + 1j * np.interp(grid, frequencies, response.imag))
+        frequencies = grid
+    if not np.all(np.isfinite(response)):
+        raise spice.SpiceError("the chain's AC response holds non-finite points")
+    return frequencies, response
+
+
+def gain_db(frequencies, response, at):
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(at), np.log10(frequencies), 20 * np.log10(np.abs(response))))
+
+
+def chain_operating_point(context, workdir, code=15):
+    """Output common mode (V) and supply current (A) of the chain with its bias."""
+    header, cells_text = context
+    deck = ("* chain operating point\n" + header + cells_text + "\n"
+            + chain_netlist(cells_text, code)
+            + "Vpadp padp 0 0\nVpadn padn 0 0\n"
+            + ".control\nop\n"
+            "let output_cm = (v(sp) + v(sn)) / 2\n"
+            "let supply_current = -i(Vdd)\n"
+            "print output_cm supply_current\n"
+            ".endc\n.end\n")
+    _, figures = spice.run(deck, workdir, name="chain_op")
+    missing = {"output_cm", "supply_current"} - figures.keys()
+    if missing:
+        raise spice.SpiceError(f"operating point lacks {sorted(missing)}")
+    result = {"output_cm": figures["output_cm"], "supply_current": figures["supply_current"]}
+    print(f"output_cm = {result['output_cm']:.4f}")
+    print(f"supply_current = {result['supply_current']:.6g}")
+    return result
+
+
+def chain_noise(context, workdir, code, start=1e6, stop=40e9):
+    """Integrated differential noise (V rms) at the sampler inputs over start..stop."""
+    header, cells_text = context
+    deck = ("* chain noise at the sampler inputs\n" + header + cells_text + "\n"
+            + chain_netlist(cells_text, code)
+            + "Vpadp padp padmid dc 0 ac 0.5\nVpadn padn padmid dc 0 ac -0.5\n"
+            "Rpadmid padmid 0 1g\n"
+            ".control\n"
+            f"noise v(sp,sn) Vpadp dec 40 {start:g} {stop:g}\n"
+            "setplot noise2\n"
+            "let chain_noise_v = onoise_total\n"
+            "print chain_noise_v\n"
+            ".endc\n.end\n")
+    _, figures = spice.run(deck, workdir, name="chain_noise")
+    if "chain_noise_v" not in figures:
+        raise spice.SpiceError("noise run printed no total")
+    return figures["chain_noise_v"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--codes", default="0,4,8,12,15")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    args.workdir = args.workdir or tempfile.mkdtemp(prefix="chain_char_")
+    context = spice.context() or local_context(args.corner, args.wire_scale)
+    workdir = Path(args.workdir) / args.corner
+    chain_operating_point(context, workdir)
+    print(f"noise_code15_mv = {chain_noise(context, workdir, 15) * 1e3:.3f}")
+    for code in (int(text) for text in args.codes.split(",")):
+        frequencies, response = chain_ac(context, workdir, code)
+        low = gain_db(frequencies, response, 50e6)
+        high = gain_db(frequencies, response, 8e9)
+        print(f"code{code}_gain_50mhz_db = {low:.2f}")
+        print(f"code{code}_gain_8ghz_db = {high:.2f}")
+        print(f"code{code}_peaking_db = {high - low:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

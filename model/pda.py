@@ -1,0 +1,157 @@
+"""Pattern eye by superposition of the pulse response, and the peak-distortion eye."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import eye as eye_measure
+from model.prbs import prbs7
+from model.pulse import UI, peak
+
+# The bench transmitter's one, as an open-circuit differential voltage (400 mVppd into 100 ohm)
+LEVEL = 0.4
+PREAMBLE = 64
+COMPARED = 127
+SEED = 0x7F
+
+
+@dataclass
+class PatternEye:
+    eye: eye_measure.Eye
+    peak_time: float
+    peak_height: float
+    t: np.ndarray
+    v: np.ndarray
+
+
+@dataclass
+class PeakDistortion:
+    height: float            # V, at the best phase
+    height_at_peak: float    # V, sampling on the pulse peak
+    width_ui: float
+    best_phase_ui: float
+    main: float              # main cursor of the unit pulse at the pulse peak
+    isi_sum: float           # sum of |ISI| at the pulse peak
+    cursors: np.ndarray      # cursors at the pulse peak, first is cursor -pre
+    pre: int
+    opening: np.ndarray      # worst-case opening over phase (V)
+    phases: np.ndarray
+
+
+def check_pulse(t, p):
+    t = np.asarray(t, dtype=float)
+    p = np.asarray(p, dtype=float)
+    if t.ndim != 1 or t.shape != p.shape or t.size < 3:
+        raise ValueError("pulse needs matching time and value arrays of three points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(p))):
+        raise ValueError("pulse contains NaN or infinity")
+    step = np.diff(t)
+    if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+        raise ValueError("pulse must sit on a uniform, increasing time grid")
+    if abs(t[0]) > 1e-6 * step[0]:
+        raise ValueError("pulse time must start at the bit's launch, t = 0")
+    return t, p
+
+
+def pattern(t, p, bits, ui=UI, level=LEVEL):
+    """Waveform of the bit sequence, bit k launched at k*ui, on the pulse's own grid.
+
+    The transmitter rests at zero before the first bit, so nothing is added before it.
+    The waveform is exact only while every bit's pulse is still inside the span.
+    """
+    t, p = check_pulse(t, p)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    if not ui > 0 or not level > 0:
+        raise ValueError("ui and level must be positive")
+
+    step = t[1] - t[0]
+    amplitudes = level * (2.0 * bits - 1.0)
+    v = np.zeros_like(p)
+    shift = ui / step
+    if abs(shift - round(shift)) < 1e-6:
+        shift = int(round(shift))
+        for index, amplitude in enumerate(amplitudes):
+            start = index * shift
+            if start >= t.size:
+                break
+            v[start:] += amplitude * p[:t.size - start]
+    else:
+        for index, amplitude in enumerate(amplitudes):
+            v += amplitude * np.interp(t - index * ui, t, p, left=0.0, right=0.0)
+    return t, v
+
+
+def lane_bits(preamble=PREAMBLE, compared=COMPARED, seed=SEED):
+    return np.asarray(prbs7(preamble + compared, seed=seed))
+
+
+def pattern_eye(t, p, ui=UI, level=LEVEL, preamble=PREAMBLE, compared=COMPARED, seed=SEED,
+                bins=64, limiter=None):
+    """The lane's PRBS7 pattern through the pulse, folded on the pulse peak.
+
+    A limiter, if given, maps the linear waveform onto the chain's large-signal output.
+    """
+    t, p = check_pulse(t, p)
+    bits = lane_bits(preamble, compared, seed)
+    peak_time, peak_height = peak(t, p)
+    last = peak_time + (bits.size - 0.5) * ui
+    if last > t[-1]:
+        raise ValueError(f"pulse span {t[-1]:g} s ends before the last compared bit at {last:g} s")
+    tt, v = pattern(t, p, bits, ui, level)
+    if limiter is not None:
+        v = np.asarray(limiter(v), dtype=float)
+        if v.shape != tt.shape or not np.all(np.isfinite(v)):
+            raise ValueError("limiter returned a garbled waveform")
+    measured = eye_measure.measure(tt, v, 0.0, ui, bits, peak_time, preamble, compared, bins)
+    return PatternEye(measured, peak_time, peak_height, tt, v)
+
+
+def cursors_at(t, p, time, ui, pre, post):
+    offsets = np.arange(-pre, post + 1)
+    return np.interp(time + offsets * ui, t, p, left=0.0, right=0.0)
+
+
+def peak_distortion(t, p, ui=UI, level=LEVEL, pre=None, post=None, bins=64):
+    """Worst-case eye from the cursors, 2*level*(main - sum |ISI|), swept over phase.
+
+    pre and post default to every cursor inside the pulse span. Note that an AC coupled
+    pulse has a long tail of small cursors, so post should be the run length that the
+    pattern can really build (the bits sent before the last compared one).
+    """
+    t, p = check_pulse(t, p)
+    peak_time, _ = peak(t, p)
+    available_pre = int(np.floor(peak_time / ui))
+    available_post = int(np.floor((t[-1] - peak_time) / ui))
+    pre = available_pre if pre is None else int(pre)
+    post = available_post if post is None else int(post)
+    if pre < 0 or post < 0:
+        raise ValueError("cursor counts must not be negative")
+    if post > available_post:
+        raise ValueError(f"{post} post-cursors asked but the span holds {available_post}")
+
+    phases = (np.arange(bins) + 0.5) / bins - 0.5
+    opening = np.empty(bins)
+    for index, phase in enumerate(phases):
+        values = cursors_at(t, p, peak_time + phase * ui, ui, pre, post)
+        main = values[pre]
+        opening[index] = 2 * level * (main - (np.sum(np.abs(values)) - abs(main)))
+
+    at_peak = cursors_at(t, p, peak_time, ui, pre, post)
+    main = at_peak[pre]
+    isi_sum = float(np.sum(np.abs(at_peak)) - abs(main))
+
+    best = int(np.argmax(opening))
+    open_bins = opening > 0
+    width = 0.0
+    if open_bins[best]:
+        left = right = best
+        while left > 0 and open_bins[left - 1]:
+            left -= 1
+        while right < bins - 1 and open_bins[right + 1]:
+            right += 1
+        width = (right - left + 1) / bins
+    return PeakDistortion(height=float(opening[best]), height_at_peak=float(2 * level * (main - isi_sum)),
+                          width_ui=float(width), best_phase_ui=float(phases[best]), main=float(main),
+                          isi_sum=isi_sum, cursors=at_peak, pre=pre, opening=opening, phases=phases)

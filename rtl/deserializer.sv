@@ -1,0 +1,86 @@
+`timescale 1ps/1ps
+
+// Frames the demux's 8-bit groups at 2 GHz into 32-bit data and edge words at 500 MHz.
+// A holding register takes the newest group and the three before it two clk2g cycles before
+// clk500 rises, so the framing does not depend on how far clk500 lags clk2g. We find that
+// edge by sampling clk500 on the falling edge of clk2g, half a cycle away from its transitions.
+module deserializer (
+    input  logic        clk2g,
+    input  logic        clk500,
+    input  logic        rst_2g,
+    input  logic        rst_500,
+    input  logic [7:0]  dout,
+    input  logic [7:0]  eout,
+    output logic [31:0] data_word,
+    output logic [31:0] edge_word,
+    output logic        word_valid
+);
+
+    logic        clk500_sample;
+    logic        clk500_seen;
+    logic        load;
+    logic [1:0]  groups;
+    logic [23:0] data_shift;
+    logic [23:0] edge_shift;
+    logic [31:0] data_hold;
+    logic [31:0] edge_hold;
+    logic        hold_valid;
+
+    // Frame position from clk500
+    always_ff @(negedge clk2g or posedge rst_2g) begin
+        if (rst_2g) clk500_sample <= 1'b0;
+        else clk500_sample <= clk500;
+    end
+
+    // The rise is seen one clk2g cycle after clk500 rises, so loading on the next edge
+    // puts the load two cycles before the following clk500 rise.
+    always_ff @(posedge clk2g or posedge rst_2g) begin
+        if (rst_2g) begin
+            clk500_seen <= 1'b0;
+            load <= 1'b0;
+        end else begin
+            clk500_seen <= clk500_sample;
+            load <= clk500_sample & ~clk500_seen;
+        end
+    end
+
+    // Collect groups, oldest at the bottom
+    always_ff @(posedge clk2g or posedge rst_2g) begin
+        if (rst_2g) begin
+            data_shift <= '0;
+            edge_shift <= '0;
+            groups <= '0;
+        end else begin
+            data_shift <= {dout, data_shift[23:8]};
+            edge_shift <= {eout, edge_shift[23:8]};
+            if (groups != 2'd3) groups <= groups + 2'd1;
+        end
+    end
+
+    // Holding register
+    always_ff @(posedge clk2g or posedge rst_2g) begin
+        if (rst_2g) begin
+            data_hold <= '0;
+            edge_hold <= '0;
+            hold_valid <= 1'b0;
+        end else if (load) begin
+            data_hold <= {dout, data_shift};
+            edge_hold <= {eout, edge_shift};
+            hold_valid <= groups == 2'd3;
+        end
+    end
+
+    // Word register
+    always_ff @(posedge clk500 or posedge rst_500) begin
+        if (rst_500) begin
+            data_word <= '0;
+            edge_word <= '0;
+            word_valid <= 1'b0;
+        end else begin
+            data_word <= data_hold;
+            edge_word <= edge_hold;
+            word_valid <= hold_valid;
+        end
+    end
+
+endmodule

@@ -1,0 +1,19 @@
+`timescale 1ps/1ps
+
+// Reset synchronizer, asserted asynchronously and released on the clock
+module reset_sync (
+    input  logic clk,
+    input  logic rst_in,
+    output logic rst_out
+);
+
+    logic [1:0] stages;
+
+    always_ff @(posedge clk or posedge rst_in) begin
+        if (rst_in) stages <= 2'b11;
+        else stages <= {stages[0], 1'b0};
+    end
+
+    assign rst_out = stages[1];
+
+endmodule

@@ -1,0 +1,246 @@
+import shutil
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import channel_char, codes, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+W = 2 * np.pi
+F = np.geomspace(1e6, 40e9, 921)
+S = 2j * np.pi * F
+CHAIN_F = np.geomspace(1e6, 40e9, 185)
+CHAIN_S = 2j * np.pi * CHAIN_F
+
+
+def zero_of(code):
+    """Synthetic CTLE zero, 20 GHz at code 0 down to 1 GHz at code 15."""
+    return 20e9 * 10 ** (-code * np.log10(20) / 15)
+
+
+def ctle(code):
+    """Fixed high-frequency gain, so a lower zero gives more peaking and less DC gain."""
+    z = zero_of(code)
+    H = 3 * (CHAIN_S + W * z) / (CHAIN_S + W * 20e9) / (1 + CHAIN_S / (W * 20e9))
+    return CHAIN_F, H * np.exp(-CHAIN_S * 10e-12)
+
+
+def chains(picked=range(16)):
+    return {code: ctle(code) for code in picked}
+
+
+def test_lossy_channel_picks_the_matching_zero():
+    pole = 2e9
+    channel = (F, np.exp(-S * 500e-12) / ((1 + S / (W * pole)) * (1 + S / (W * 10e9))))
+    assert 20 * np.log10(abs(channel[1][np.argmin(abs(F - 8e9))])) == pytest.approx(-14.4, abs=0.2)
+    code, table = codes.choose_ctle_code(channel, chains(range(0, 16, 3)))
+    assert code in (9, 12)
+    assert 0.5 * pole < zero_of(code) < 2 * pole
+    assert table[code]["eye_height"] > table[0]["eye_height"] + 0.1
+    assert table[code]["eye_height"] > table[15]["eye_height"]
+    assert table[code]["peak_time"] == pytest.approx(580e-12, abs=30e-12)
+
+
+def test_flat_channel_picks_the_lowest_code():
+    channel = (F, np.exp(-S * 200e-12) / (1 + S / (W * 30e9)))
+    code, table = codes.choose_ctle_code(channel, chains((0, 5, 10, 15)))
+    assert code == 0
+    heights = [table[c]["eye_height"] for c in (0, 5, 10, 15)]
+    assert heights == sorted(heights, reverse=True)
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_pick_takes_the_larger_eye_in_either_order(order):
+    for larger in order:
+        table = {c: {"eye_height": 0.05} for c in order}
+        table[larger]["eye_height"] = 0.08
+        assert codes.pick(table) == larger
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_pick_takes_the_lower_code_on_a_tie(order):
+    table = {c: {"eye_height": 0.05} for c in order}
+    assert codes.pick(table) == 3
+    table[7]["eye_height"] = 0.05 + 0.05e-3
+    assert codes.pick(table) == 3
+
+
+def test_lock_point_adds_the_centre_phase():
+    assert codes.lock_point(600e-12, 0.1) == pytest.approx(606.25e-12)
+    assert codes.lock_point(600e-12, -0.1) == pytest.approx(593.75e-12)
+    with pytest.raises(ValueError):
+        codes.lock_point(600e-12, 0.7)
+    with pytest.raises(ValueError):
+        codes.lock_point(np.nan, 0.0)
+
+
+def test_trim_code_cancels_the_offset():
+    assert codes.trim_code(10e-3, 5e-3) == (14, False)
+    assert codes.trim_code(-10e-3, 5e-3) == (18, False)
+    assert codes.trim_code(0.0, 5e-3) == (16, False)
+    assert codes.trim_code(200e-3, 5e-3) == (0, True)
+    with pytest.raises(ValueError, match="reversed"):
+        codes.trim_code(10e-3, -5e-3)
+
+
+def test_combine_on_different_grids():
+    channel = (F, np.exp(-S * 500e-12) / (1 + S / (W * 2e9)))
+    f, H = codes.combine(channel, ctle(6))
+    z = zero_of(6)
+    exact = (channel[1] * 3 * (S + W * z) / (S + W * 20e9) / (1 + S / (W * 20e9))
+             * np.exp(-S * 10e-12))
+    assert f == pytest.approx(F)
+    assert np.max(np.abs(H - exact)) < 1e-3 * np.max(np.abs(exact))
+
+
+def tanh_transfer(gain=10.0, swing=0.4):
+    vin = np.linspace(-0.3, 0.3, 241)
+    return vin, swing * np.tanh(gain * vin / swing)
+
+
+def test_limiter_passes_small_signals_and_clips_large_ones():
+    limiter = codes.Limiter(*tanh_transfer())
+    assert limiter.gain == pytest.approx(10.0, rel=1e-3)
+    assert limiter.swing == pytest.approx((-0.4, 0.4), rel=1e-3)
+    assert limiter(np.array([0.01, -0.01])) == pytest.approx([0.01, -0.01], rel=0.01)
+    assert limiter(np.array([5.0, -5.0])) == pytest.approx([0.4, -0.4], rel=1e-3)
+    assert limiter(np.array([0.4]))[0] == pytest.approx(0.4 * np.tanh(1.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["inverted", "unsorted", "nan", "short"])
+def test_limiter_refuses_a_garbled_transfer(garble):
+    vin, vout = tanh_transfer()
+    if garble == "inverted":
+        vout = -vout
+    elif garble == "unsorted":
+        vin = vin[::-1]
+    elif garble == "nan":
+        vout[3] = np.nan
+    elif garble == "short":
+        vin, vout = vin[:4], vout[:4]
+    with pytest.raises(ValueError):
+        codes.Limiter(vin, vout)
+
+
+def test_step_levels_alternate_about_zero():
+    points, windows, stop = codes.step_levels([0.01, 0.1], hold=0.5e-9, edge=15e-12, rest=1e-9)
+    assert stop == pytest.approx(3e-9)
+    assert [level for _, _, level in windows] == [0.01, -0.01, 0.1, -0.1]
+    assert points[0] == (0.0, 0.0) and points[1] == (1e-9, 0.0)
+    assert points[2] == pytest.approx((1.015e-9, 0.01))
+    for low, high, level in windows:
+        held = [v for t, v in points if low <= t <= high]
+        assert held and all(v == level for v in held)
+
+
+def test_chain_limit_refuses_a_missing_result(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "model.chain_char",
+                        types.SimpleNamespace(chain_netlist=lambda cells, code: ""))
+    monkeypatch.setattr(spice, "run", lambda deck, workdir, timeout=3600, name="deck": ("", {}))
+    with pytest.raises(spice.SpiceError):
+        codes.chain_limit(("* header", "* cells"), tmp_path)
+
+
+def test_limiter_caps_the_pattern_eye():
+    channel = (F, np.exp(-S * 500e-12) / ((1 + S / (W * 2e9)) * (1 + S / (W * 10e9))))
+    linear = codes.evaluate(channel, ctle(12))
+    limited = codes.evaluate(channel, ctle(12), limiter=codes.Limiter(*tanh_transfer(swing=0.05)))
+    assert limited["linear_eye_height"] == pytest.approx(linear["eye_height"])
+    assert 0.05 < limited["eye_height"] < 0.1
+    assert limited["eye_width_ui"] == pytest.approx(linear["eye_width_ui"], abs=0.02)
+
+
+def fake_blocks(monkeypatch, failing=None):
+    channel = (F, np.exp(-S * 500e-12) / ((1 + S / (W * 2e9)) * (1 + S / (W * 10e9))))
+    calls = []
+
+    def fail_if(name):
+        calls.append(name)
+        if name == failing:
+            raise spice.SpiceError(f"{name} failed")
+
+    def offset(context, workdir, trim_code):
+        fail_if("sampler_offset")
+        return 3e-3 + (trim_code - 16) * 5e-3
+
+    modules = {
+        "channel_char": {"channel_ac": lambda context, workdir: (fail_if("channel_ac"), channel)[1]},
+        "chain_char": {"chain_ac": lambda context, workdir, code: (fail_if("chain_ac"), ctle(code))[1]},
+        "ring_char": {"band_and_code":
+                      lambda context, workdir, hz: (fail_if("ring"), {"band": 3, "code": 530})[1]},
+        "sampler_char": {"decision_delay": lambda context, workdir: (fail_if("delay"), 20e-12)[1],
+                         "sampler_offset": offset},
+    }
+    for name, functions in modules.items():
+        monkeypatch.setitem(sys.modules, f"model.{name}", types.SimpleNamespace(**functions))
+
+    def limit(context, workdir, code):
+        fail_if("chain_limit")
+        return tanh_transfer(swing=0.4)
+
+    monkeypatch.setattr(codes, "chain_limit", limit)
+    return calls
+
+
+def test_train_with_stand_in_blocks(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch)
+    result = codes.train(("* header", "* cells"), tmp_path, "tt", codes=(0, 6, 12))
+    assert result["ctle_code"] == 12
+    assert result["chain_swing"] == pytest.approx((-0.4, 0.4), rel=1e-3)
+    assert result["eye_height"] < result["linear_eye_height"]
+    assert result["band"] == 3 and result["dac_code"] == 530
+    assert result["trim_lsb"] == pytest.approx(5e-3)
+    assert set(result["trim_codes"].values()) == {15}
+    assert result["lock_point"] == pytest.approx(
+        result["peak_time"] + result["centre_phase_ui"] * 62.5e-12)
+    assert "ctle_code = 12" in codes.figures(result)
+
+
+@pytest.mark.parametrize("failing", ["channel_ac", "chain_ac", "chain_limit", "ring", "delay",
+                                     "sampler_offset"])
+def test_train_raises_when_a_block_fails(monkeypatch, tmp_path, failing):
+    fake_blocks(monkeypatch, failing)
+    with pytest.raises(spice.SpiceError, match=failing):
+        codes.train(("* header", "* cells"), tmp_path, "tt", codes=(0, 12))
+
+
+CTLE_ONLY = ("* header", ".subckt ctle inp inn outp outn code3 code2 code1 code0 ibias vdd vss\n.ends\n")
+
+
+def test_channel_ac_needs_the_channel_file(monkeypatch, tmp_path):
+    monkeypatch.setattr(channel_char, "CHANNEL_FILE", tmp_path / "nochannel.sp")
+    with pytest.raises(FileNotFoundError):
+        channel_char.channel_ac(CTLE_ONLY, tmp_path)
+
+
+@pytest.mark.parametrize("raw", [None, "model_garbled_raw.txt"])
+def test_channel_ac_refuses_a_missing_or_garbled_result(monkeypatch, tmp_path, raw):
+    def fake_run(deck, workdir, timeout=3600, name="deck"):
+        if raw:
+            shutil.copy(CASES / raw, Path(workdir) / "channel.raw")
+        return "", {}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SpiceError):
+        channel_char.channel_ac(CTLE_ONLY, tmp_path)
+
+
+def test_channel_ac_rejects_an_uneven_grid():
+    with pytest.raises(ValueError):
+        channel_char.sweep_of(np.linspace(1e6, 40e9, 100))
+    assert channel_char.sweep_of(np.geomspace(1e6, 1e9, 31)) == (1e6, 1e9, 10)
+
+
+def test_channel14_at_typical(tmp_path):
+    context = (spice.header("tt"), spice.cells(["rx_term", "ctle", "bias"]))
+    f, H = channel_char.channel_ac(context, tmp_path)
+    assert f[0] == pytest.approx(1e6) and f[-1] == pytest.approx(40e9)
+
+    # into a matched load the pads see half the open-circuit voltage, so S21 = 2 H
+    loss = -20 * np.log10(2 * abs(H[np.argmin(abs(f - 8e9))]))
+    assert loss == pytest.approx(14.0, abs=1.5)
+    assert 0.8 < 2 * abs(H[np.argmin(abs(f - 50e6))]) < 1.05
+    assert np.real(H[np.argmin(abs(f - 50e6))]) > 0

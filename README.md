@@ -1,0 +1,56 @@
+# GAYLE
+
+GAYLE is a 16 Gb/s NRZ receiver slice for the host link of an accelerator, designed on the
+ASAP7 predictive FinFET models at 0.70 V. It takes the differential pad signal through a
+100 ohm termination, two CTLE stages and two gain stages to eight quarter-rate StrongARM
+samplers (four for data, four for edges), retimes their decisions in a transistor 1:2 demux
+and builds a 32-bit word at 500 MHz in an RTL 1:4 deserializer. The sampling clock is a
+four-stage differential ring at 4 GHz with eight phases half a UI apart, tuned by three band
+bits and a 10-bit current DAC and steered by a bang-bang phase detector and a digital loop
+filter.
+
+```
+ bench TX ── channel ── pad/ESD ─ rx_term ─ ctle ─ ctle ─ gain_stage ─ gain_stage ─┬─ 4 data samplers ─ SR ─┐
+ 400 mVppd   14 dB @ 8 GHz        100 ohm    (code)                                 └─ 4 edge samplers ─ SR ─┤
+                                   cal                                                       demux12 (1:2, 2 GHz)
+ bias ─ ring (4 diff stages, 8 phases) ─ clock_buffer x8 ─ samplers     divider ─ clk2g, clk500           │ 16 bits
+         ^ band[2:0], current_dac[9:0]                                                         RTL deserializer (1:4)
+         └────────── loop filter ─ bang-bang PD ─ (sequencer, PRBS, registers) ── word[31:0] ─────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+Two commands do all the set-up on a fresh machine of the project's kind (Debian with the
+ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` installed):
+
+| Command | What it does |
+|---|---|
+| `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 10 CPU minutes). |
+| `make test` | Builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
+
+`.ci/run` installs the Python packages of `requirements.txt` and any missing Debian tools,
+checks that the machine's own tools are present and calls `make test`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It runs every bench at the corners of
+`signoff/gayle.limits.toml` (a copy of the locked limits) and holds each figure to the
+specification. Only a last line of `SIGNOFF PASS` is signed off. While rows remain open, the
+run ends `SIGNOFF OPEN`, and every open row is listed with its reason in `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ip/` | One block a file as a hand-written SPICE subcircuit, and the levels above (`ring`, `sampler_bank`, `gayle_slice`) |
+| `channel/` | Channel ladders, pad and ESD load, and the bench transmitter |
+| `rtl/` | SystemVerilog of the deserializer, phase detector and loop filter |
+| `model/` | The Python model, block characterisation and measurement code |
+| `benches/` | ngspice decks and the lane command bench |
+| `signoff/` | `gayle.toml`, the copied limits and the pending list |
+| `tests/` | pytest for the measurement code, the model and the logic |
+| `doc/` | Design review, design notes, sizing report and plots |
