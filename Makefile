@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
-.PHONY: all build lane test pytest signoff clean
+.PHONY: all build lane review plots test pytest signoff clean
 
 all: build
 
@@ -11,6 +11,18 @@ build: cosim
 
 lane: build
 	signoff sim $(CONFIG) lane --corner tt --at wire_scale=1.0
+
+# design-review decks too long for CI, at the slow and fast corners
+review:
+	for corner in ss ff; do \
+		signoff sim $(CONFIG) demux_order --corner $$corner --at wire_scale=1.0 || exit 1; \
+		signoff sim $(CONFIG) ring_tuning --corner $$corner --at wire_scale=1.0 || exit 1; \
+	done
+
+# committed plots, each from its generator
+plots: build
+	$(PYTHON) -m channel.plot_loss
+	$(PYTHON) benches/lane.py --corner tt --workdir build/plots/lane --eye-plot doc/plots/eye_tt.png
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,7 @@ PREAMBLE = 64
 COMPARED = 127
 REST = 1e-9
 PROBE_STOP = 3e-9
-SETTLE_AFTER = 1.2e-9
+SETTLE_AFTER = 1.6e-9
 STEP = "1p"
 RESET_RELEASE = 5e-9
 DATA_CLOCKS = ("ck0", "ck2", "ck4", "ck6")
@@ -125,7 +125,7 @@ def demux_bits(wave, vdd, start, stop):
     """Data bits in time order, sampled mid-cycle after every clk2g rising edge."""
     time = wave["time"]
     rises = measure.crossing_times(time, wave["v(clk2g)"], vdd / 2)
-    rises = rises[(rises > start) & (rises + 500e-12 < stop)]
+    rises = rises[(rises > start) & (rises + 260e-12 < stop)]
     stream = []
     for edge in rises:
         when = np.array([edge + 250e-12])
@@ -253,6 +253,18 @@ def main():
     mean_first = measure.mean_in_window(time, input_diff, first_centre, half)
     mean_second = measure.mean_in_window(time, input_diff, half, window_stop)
 
+    # offset of the sampler input in each half, as the midpoint of the one and zero levels
+    # at the eye centre, so that the pattern's own balance does not enter
+    centres = tx_delay + np.arange(len(bits)) * UI + centre_shift
+    levels = np.interp(centres, time, diff)
+    sent = np.asarray(bits)
+    offsets_mv = []
+    for lo, hi in ((PREAMBLE, PREAMBLE + COMPARED // 2),
+                   (PREAMBLE + COMPARED // 2, PREAMBLE + COMPARED)):
+        ones = levels[lo:hi][sent[lo:hi] == 1]
+        zeros = levels[lo:hi][sent[lo:hi] == 0]
+        offsets_mv.append((ones.mean() + zeros.mean()) / 2 * 1e3)
+
     # model against transistors
     model_height = training["eye_height"]
     model_width = training["eye_width_ui"]
@@ -277,6 +289,8 @@ def main():
         "sampling_phase_error_last_ui": errors_ui[1],
         "input_mean_first_mv": mean_first * 1e3,
         "input_mean_second_mv": mean_second * 1e3,
+        "input_offset_first_mv": offsets_mv[0],
+        "input_offset_second_mv": offsets_mv[1],
         "ctle_code": training["ctle_code"],
         "band": training["band"],
         "dac_code": training["dac_code"],

@@ -79,6 +79,78 @@ Offset from split tails
    are now AC coupled (500 fF and 200 kohm, a corner near 1.6 MHz like the termination's),
    so only the last pair's offset reaches the samplers.
 
+Samplers, demux and divider
+---------------------------
+
+Decision reversal in the StrongARM
+   The first transistor lane at tt made 32 errors in 127 bits although the sampler-input
+   eye was 770 mV high and 0.86 UI wide, and sampling that eye at the measured decision
+   instants gave no error. With the chain's 400 mV swing, an input that reversed 20 to 50 ps
+   after the clock edge pulled the decided low output back up, because the trim current
+   keeps lifting the integrating node on the side whose input device has turned off, and
+   the latch device passes it to the output. The SR latch then followed the reversal. A
+   pair of cross-coupled pull-downs now holds the low output, with a foot switched two gate
+   delays after ``clk`` so that it adds nothing to the integration. A single StrongARM
+   with a reversing input of 50 mV and 400 mV, 7 to 52 ps after the edge, decides
+   correctly at tt, ss and ff, and the lane at tt has no error.
+
+Trim taken from the input pair's bias
+   NMOS trim devices beside the input pair on the shared tail, gated by the trim bits,
+   moved code 16 to -120 mV and one fin was worth 47 mV, because with their gates at
+   ``vdd`` they charge the tail during precharge and dominate early evaluation. With I/gm of
+   the pair near 29 mV, a range of 75 mV would need 2.6 times one side's current. The trim
+   is PMOS current fed into the integrating nodes instead, which meets the 5 mV LSB at the
+   middle codes but not the plan's rule that the trim current tracks the pair's bias.
+
+Unequal loading of the integrating nodes
+   31 fins of trim drains on one integrating node against 16 on the other gave -10.9 mV of
+   systematic offset with the trim off. Idle copies now load both nodes equally, and each
+   bit is built from unit stacks whose merged nodes carry wire load in proportion, which
+   brought the steps next to code 16 to 5.0 and 5.2 mV.
+
+Divider operating point
+   At ff the divide-by-two loop did not converge at the operating point, because its output
+   floats while the clock is low. A 100 Mohm resistor to ``vdd`` on that node settles it and
+   also starts clk2g low.
+
+clk2g against the ck0 group
+   clk2g rises one divider delay (35 ps at tt, 50 ps at ss) after ck0, which is when the
+   flops merged onto ck0 change. That group is re-registered on ck4 before the 1:2 split.
+
+Ring and DAC
+------------
+
+Starving from the top
+   A ring stage starved from the top with a decoupled virtual supply barely followed its
+   current (1.5 times the current gave 1.17 times the frequency), because the virtual supply
+   rose with current and the keeper fight carried much of it. The stages are now starved at
+   the NMOS foot without decoupling, and the frequency goes roughly as I^0.7.
+
+Wire load dominating the ring nodes
+   With small devices the 3 fF phase wire dominated each ring node, so doubling the wire
+   load at ss cut the frequency by 27% and the spread from ff to ss with doubled wires
+   (1.68) was wider than the bands could cover. Wider inverters and buffer inputs make the
+   device capacitance dominate, which brought the spread to about 1.3.
+
+Keepers that held the ring latched
+   Started from the common-mode latch state, keepers of 8 to 16 fins against 48-fin
+   inverters stayed latched, and 20 to 24 fins started only after 0.4 to 1.3 ns. With 32
+   fins the ring starts within 0.3 ns at every corner. A power-up ramp from zero started
+   even with weak keepers, so the start-up deck begins from the latch state.
+
+Non-monotonic first DAC
+   The first DAC made sub-reference densities of 1.25 uA and 39 nA per fin and was
+   non-monotonic even at nominal (-32 LSB at 511 to 512), because DIBL at 20 nm makes
+   low-Vds diodes mirror badly. Every bit now runs at the density of ``ibase``, and the lower
+   half is mirrored back to an NMOS sink at 35:1 so that it stays short of one upper LSB at
+   every corner.
+
+Phase spacing under mismatch
+   With the ring starved from the top, a mismatch draw gave up to 0.11 UI of phase spacing
+   error, 0.05 UI of it from buffers fed by slow starved edges. Starving at the foot with
+   500 ohm of degeneration and a doubled first buffer inverter brought the worst of 8 seeds
+   to 0.03 UI.
+
 Logic and co-simulation
 -----------------------
 
@@ -125,3 +197,29 @@ Eye width at the fold edge
    open span ends at the fold edge the opening jumps as the label changes, and
    interpolating towards the closed bin on the other side is meaningless. The measurement
    now extrapolates from the open side and stops at the edge.
+
+Breakpoints that stalled the lane
+   The first full lane stopped at the start of the transmitter's bit 127 with a time step of
+   1e-24 s, and a chain-only run of the same pattern did not. Breakpoints of the
+   transmitter's PWL and of the clock edges fell within rounding of each other, which the
+   default breakpoint spacing cannot separate. The lane sets ``minbreak`` to 1e-16 s, after
+   which the same deck runs through.
+
+One compared bit short at ss
+   The slow-corner lane reported 64 errors while its words had none. The demux delivers the
+   last compared bit about 1.4 ns after its eye centre at ss, and the run stopped 1.2 ns
+   after it, so the stream was one bit short and the alignment moved to a wrong shift. The
+   lane now runs 1.6 ns past the last eye centre and samples every clk2g cycle that is
+   260 ps old at the stop.
+
+Clock crossing between sampler runs
+   The decision-delay search at ff failed because the interpolated clock crossing moved by a
+   few tens of fs between runs, which the search checked against 0.01 ps. The input step's
+   breakpoints move the time points, so the check now uses the search's own tolerance of
+   0.1 ps and the mean crossing.
+
+CTLE code chosen on height alone
+   The first training picked code 0 at every corner. The gain stages clip, so the clipped
+   eye's height was within 25 mV over codes 0 to 5 while code 0 had the narrowest eye. The
+   code is now chosen on the product of the pattern eye's height and width, and tt moved to
+   code 3.

@@ -26,14 +26,19 @@ First review
      - serious
      - The lane measures the decision delay of the sampler on its own corner and adds it to
        the preset. The preset error is budgeted at 0.1 UI.
-     - ``lane`` prints ``sampling_phase_error_first_ui`` and ``sampling_phase_error_last_ui``.
+     - ``lane`` prints ``sampling_phase_error_first_ui`` and ``sampling_phase_error_last_ui``:
+       0.001 and 0.013 UI at tt, 0.018 and 0.000 UI at ss, 0.026 and -0.003 UI at ss with
+       doubled wire loads (whole signoff run).
    * - DR2
      - A transmitter that starts on a data level charges the coupling capacitors at the
        operating point, and the decaying offset caused errors in a linear model.
      - serious
      - The transmitter rests at zero differential through the operating point and its first
        nanosecond, and the coupling time constant is 100 ns (500 fF into 200 kohm).
-     - ``lane`` prints ``input_mean_first_mv`` and ``input_mean_second_mv`` at the CTLE input.
+     - ``lane`` prints ``input_mean_first_mv`` and ``input_mean_second_mv`` at the CTLE input,
+       and ``input_offset_first_mv`` and ``input_offset_second_mv``, the midpoint of the one
+       and zero levels at the sampler input, which the pattern's balance does not move:
+       2.4 and -0.6 mV at tt, 4.8 and -1.6 mV at ss.
    * - DR3
      - A calibration short behind the coupling capacitors leaks most of the pad signal into
        the samplers during trim.
@@ -41,16 +46,20 @@ First review
      - Series transmission gates open between the coupling capacitors and the CTLE gates in
        calibration, and the gates are tied to ``vcm_in``. The leak must be 1% or less at
        8 GHz.
-     - ``benches/cal_leak.sp`` prints ``cal_leak_pct``. The offset run with PRBS7 on the pad
-       is not built yet.
+     - ``benches/cal_leak.sp`` prints ``cal_leak_pct`` (3e-4 % at ss), run at tt, ss and ff
+       by ``tests/test_review_decks.py``. The kit's cards give an open switch almost no
+       drain-source capacitance, so the hold switches are sized for 0.65% at ss with an
+       assumed 0.5 fF across each series switch. The offset run with PRBS7 on the pad is not
+       built yet.
    * - DR4
      - A ring fed only by the DAC stops at code 0 and has a coarse LSB, and the logic clocked
        by it then cannot flag the failure.
      - serious
      - A base current from ``bias`` plus a DAC adding 0 to 15%. The DAC resets to mid scale.
        A watchdog in the reference domain flags a stopped clock.
-     - ``benches/ring_tuning.sp`` prints the frequency at bands 0 and 7 and codes 0, 512 and
-       1023. The watchdog case is not built yet.
+     - ``benches/ring_tuning.sp`` (``make review``) prints the frequency at bands 0 and 7 and
+       codes 0, 512 and 1023: 4.89 to 5.66 GHz in band 0 and 3.19 to 3.68 GHz in band 7 at
+       ss, 4.86 to 5.90 and 3.67 to 4.45 GHz at ff. The watchdog case is not built yet.
    * - DR5
      - Counting clk500 quantises the frequency search too coarsely, and the tracking gear is
        entered too far off frequency.
@@ -82,25 +91,31 @@ First review
      - No single clock phase captures all four data decisions at both ss and ff.
      - serious
      - Retime each decision five phases later, merge onto ``ck4`` and ``ck0``, then split 1:2.
-     - ``benches/demux_order.sp`` at ss and ff checks the order of all 16 bits.
+     - ``benches/demux_order.py`` (``make review``) at ss and ff checks the order of all 16
+       bits: no error in 272 bits at either corner.
    * - DR10
      - The tracking loop's error under 0.2 UIpp at 20 MHz needs a wider eye at the 1e-12
        threshold than planned.
      - serious
      - Budget 0.45 UI at threshold and hold the loop latency to three cycles.
-     - Not built yet (the ``model`` bench).
+     - The decision-to-DAC latency of the RTL is 1.75 to 2.5 clk500 cycles
+       (``tests/test_rtl.py``). The tracking error under jitter needs the ``model`` bench,
+       which is not built yet.
    * - DR11
      - The lane's trims came from a model without the lane's own sampler offsets.
      - minor
      - The lane measures each sampler's offset with ``cal`` high before training.
-     - The lane's training measures the offset. The ones-fraction run with ``cal`` high is
-       not built yet.
+     - The lane's training measures the sampler's offset with ``cal`` high at codes 12, 16
+       and 20 and sets the trims from it. The ones-fraction run with ``cal`` high is not
+       built yet, because on the nominal, noiseless netlist every sampler sits on its
+       threshold and the fraction means nothing without a mismatch draw.
    * - DR12
      - clk500 lags clk2g by a divider delay, so the word framing in co-simulation differs
        from the routed netlist.
      - minor
      - A clk2g holding register loaded two cycles before clk500 rises.
-     - Not built yet (the logic bench with 0, 30 and 60 ps of lag).
+     - ``tests/test_rtl.py`` gives identical words with clk500 lagging by 0, 30 and 60 ps in
+       a d_cosim deck. The cocotb logic bench case is not built yet.
    * - DR13
      - The NAND SR latch's threshold depends on the previous decision when driven at the
        output-side input.
@@ -113,17 +128,22 @@ First review
      - serious
      - Characterise the ring with the lane's own step settings, and start the integrator at
        the trained code.
-     - The lane's sampling phase error at the first and last compared bits.
+     - ``model/ring_char.py`` uses the lane's step settings, and the lane's integrator loads
+       the trained code during reset. Covered by the lane's sampling phase error at the
+       first and last compared bits (DR1's run).
    * - DR15
      - Mismatch in the ring's current devices breaks the phase spacing budget.
      - minor
      - Size the current devices and buffers for matching.
-     - Not built yet (a mismatch run of the ring).
+     - Not built yet as a project run. A mismatch run outside the project gave 0.030 UI at
+       ss over 8 seeds, at the budget.
    * - DR16
      - Three thermometer bits do not keep the DAC monotonic under mismatch.
      - minor
      - More thermometer bits or a binary part sized for matching.
-     - Not built yet (a mismatch run of the DAC).
+     - Not built yet as a project run. A mismatch run outside the project gave -110 LSB of
+       DNL at a major carry, because the DAC is still plain binary. This fault is open in
+       ``signoff/pending``.
    * - DR17
      - An eye that straddles the fold edge is truncated.
      - minor
@@ -134,7 +154,10 @@ First review
        lose gain at 0.665 V above 5 uA per fin.
      - minor
      - Size the keepers for start-up, and run chain pairs at 5 uA per fin or less.
-     - ``benches/ring_startup.sp`` at every corner, and the sizing report's operating points.
+     - ``benches/ring_startup.sp`` at tt, ss and ff in ``tests/test_review_decks.py``
+       (0.19, 0.23 and 0.17 ns to full swing with 32-fin keepers), and the sizing report's
+       operating points. The gain-stage pairs run at 5.75 uA per fin at ff, above the rule,
+       which stands in ``signoff/pending``.
 
 Second review
 -------------

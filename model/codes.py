@@ -10,7 +10,8 @@ import numpy as np
 
 from model import fit, pda, pulse, spice
 
-CODES = tuple(range(16))
+CODES = (0, 4, 8, 12, 15)
+REFINE = 2
 TRIM_MID = 16
 TRIM_MAX = 31
 RING_HZ = 4e9
@@ -198,7 +199,7 @@ def evaluate(channel_H, chain_H, ui=pulse.UI, level=pda.LEVEL, limiter=None):
 
 def choose_ctle_code(channel_H, chain_H_by_code, ui=pulse.UI, level=pda.LEVEL, tie=TIE,
                      limiter=None):
-    """Code with the largest PRBS7 pattern eye height, the lower code on a tie.
+    """Code with the largest PRBS7 pattern eye (height times width), the lower code on a tie.
 
     Without a limiter the eye is the linear one. Returns (code, table) where the table
     maps each code to its evaluate() row.
@@ -213,13 +214,23 @@ def choose_ctle_code(channel_H, chain_H_by_code, ui=pulse.UI, level=pda.LEVEL, t
     return pick(table, tie), table
 
 
+def merit(row):
+    """Height times width of the pattern eye, in V UI.
+
+    The gain stages clip, so the clipped eye's height hardly moves across codes while its
+    width does. A closed eye counts as zero whatever its depth.
+    """
+    height, width = row["eye_height"], row["eye_width_ui"]
+    if not (np.isfinite(height) and np.isfinite(width)):
+        raise ValueError("eye height and width must be finite")
+    return max(height, 0.0) * max(width, 0.0)
+
+
 def pick(table, tie=TIE):
     best = None
     for code in sorted(table):
-        height = table[code]["eye_height"]
-        if not np.isfinite(height):
-            raise ValueError(f"code {code} has no eye height")
-        if best is None or height > table[best]["eye_height"] + tie:
+        value = merit(table[code])
+        if best is None or value > merit(table[best]) + tie:
             best = code
     return best
 
@@ -257,8 +268,8 @@ def ring_codes(found):
 def train(context, workdir, corner_name, codes=CODES, target_hz=RING_HZ):
     """The whole first training on the model at one corner, returned as a dict.
 
-    All 16 codes are simulated by default, because an AC run of the chain takes only
-    seconds and a coarse search would gain little.
+    A coarse set of codes is simulated first and then the neighbours of the best one,
+    because each code costs an AC run and a high-order fit.
     """
     if context is None or len(context) != 2:
         raise ValueError("context must be a (header, cells) pair")
@@ -273,19 +284,26 @@ def train(context, workdir, corner_name, codes=CODES, target_hz=RING_HZ):
     mark = time.monotonic()
     channel_H = block("channel_char").channel_ac(context, workdir / "channel")
     seconds["channel"] = time.monotonic() - mark
-    mark = time.monotonic()
-    chain = {code: chain_char.chain_ac(context, workdir / f"chain_{code:02d}", code) for code in codes}
-    seconds["chain"] = time.monotonic() - mark
-
     # The gain stages clip, and the CTLE codes only change the gain ahead of them, so
     # one large-signal run at a middle code serves every code.
     mark = time.monotonic()
     limiter = Limiter(*chain_limit(context, workdir / "limit", LIMIT_CODE))
     seconds["limit"] = time.monotonic() - mark
 
-    # code choice and lock point
+    # code search, coarse then the neighbours of the best
     mark = time.monotonic()
-    code, table = choose_ctle_code(channel_H, chain, limiter=limiter)
+    table = {}
+
+    def visit(selection):
+        for code in selection:
+            if code not in table:
+                response = chain_char.chain_ac(context, workdir / f"chain_{code:02d}", code)
+                table[code] = evaluate(channel_H, response, limiter=limiter)
+
+    visit(codes)
+    best = pick(table)
+    visit(c for c in range(best - REFINE, best + REFINE + 1) if 0 <= c <= 15)
+    code = pick(table)
     chosen = table[code]
     seconds["model"] = time.monotonic() - mark
 

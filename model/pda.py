@@ -6,6 +6,7 @@ import numpy as np
 
 from model import eye as eye_measure
 from model.prbs import prbs7
+from model import pulse
 from model.pulse import UI, peak
 
 # The bench transmitter's one, as an open-circuit differential voltage (400 mVppd into 100 ohm)
@@ -39,14 +40,9 @@ class PeakDistortion:
 
 
 def check_pulse(t, p):
-    t = np.asarray(t, dtype=float)
-    p = np.asarray(p, dtype=float)
-    if t.ndim != 1 or t.shape != p.shape or t.size < 3:
-        raise ValueError("pulse needs matching time and value arrays of three points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(p))):
-        raise ValueError("pulse contains NaN or infinity")
+    t, p = pulse.check_pulse(t, p)
     step = np.diff(t)
-    if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+    if np.ptp(step) > 1e-6 * step.mean():
         raise ValueError("pulse must sit on a uniform, increasing time grid")
     if abs(t[0]) > 1e-6 * step[0]:
         raise ValueError("pulse time must start at the bit's launch, t = 0")

@@ -113,8 +113,8 @@ def pulse(response, ui=UI, edge=EDGE, step=STEP, span=None):
     raise TypeError("response must be a Fit or an (f, H) pair")
 
 
-def peak(t, p):
-    """Time and height of the pulse maximum, refined by a parabola through three points."""
+def check_pulse(t, p):
+    """Matching finite arrays of three points or more, on an increasing time axis."""
     t = np.asarray(t, dtype=float)
     p = np.asarray(p, dtype=float)
     if t.ndim != 1 or t.shape != p.shape or t.size < 3:
@@ -123,6 +123,12 @@ def peak(t, p):
         raise ValueError("pulse contains NaN or infinity")
     if np.any(np.diff(t) <= 0):
         raise ValueError("pulse time must increase")
+    return t, p
+
+
+def peak(t, p):
+    """Time and height of the pulse maximum, refined by a parabola through three points."""
+    t, p = check_pulse(t, p)
     index = int(np.argmax(p))
     if p[index] <= 0 or p[index] < -p.min():
         raise ValueError("pulse swings further negative than positive, so the response is inverted or zero")

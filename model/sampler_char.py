@@ -201,9 +201,12 @@ def decision_delay(context, workdir, cm=0.5, swing=0.04, tolerance=0.1e-12):
         return _decisions(figures, len(offsets), vdd_level)
 
     instant = _narrow(-60e-12, 120e-12, decide, tolerance, "sampling instant")
-    if max(crossing) - min(crossing) > 0.01e-12:
+    # The input step's breakpoints move the time points, so the interpolated clock
+    # crossing wanders by a few tens of fs between runs. More than the search's own
+    # tolerance means the runs are not comparable.
+    if max(crossing) - min(crossing) > tolerance:
         raise CharError("clock crossing moved between runs")
-    return edge + instant - crossing[0]
+    return edge + instant - float(np.mean(crossing))
 
 
 def fit_regeneration(time, outp, outn, clock, vdd_level, vthp, vin):

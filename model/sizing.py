@@ -28,9 +28,10 @@ OFFSET_BUDGET = 10e-3
 
 # Sampler figures assumed until the sampler's own characterisation is in
 SAMPLER_TSA = 120e-12
-SAMPLER_TINT = 15e-12
-SAMPLER_TAU = 5e-12
-SAMPLER_GINT = 2.0
+# StrongARM at tt with 1 mV in, from model/sampler_char.py regeneration()
+SAMPLER_TINT = 44e-12
+SAMPLER_TAU = 9.2e-12
+SAMPLER_GINT = 71.0
 
 REPORT = spice.ROOT / "doc" / "sizing_report.rst"
 
@@ -308,8 +309,8 @@ def report(processes, chains, measured, cells):
         "",
         "The sampler's swing need is VDD / (Gint exp((TSA - Tint) / tau_reg)). With TSA = "
         f"{SAMPLER_TSA * 1e12:.0f} ps it is {swing_need(tt.vdd) * 1e9:.2f} nV, using Gint = {SAMPLER_GINT:g}, "
-        f"Tint = {SAMPLER_TINT * 1e12:.0f} ps and tau_reg = {SAMPLER_TAU * 1e12:.0f} ps. These three are assumed until "
-        "the sampler's own characterisation replaces them. At quarter rate the regeneration time is",
+        f"Tint = {SAMPLER_TINT * 1e12:.0f} ps and tau_reg = {SAMPLER_TAU * 1e12:.1f} ps, measured on the StrongARM at tt "
+        "by the regeneration run of model/sampler_char.py. At quarter rate the regeneration time is",
         "so long that the swing need never binds. The chain is sized instead by the eye that the",
         f"voltage budget asks for ({EYE_TARGET * 1e3:.0f} mV), the noise need ({NOISE_NEED * 1e3:.1f} mV rms) and "
         f"the offset budget ({OFFSET_BUDGET * 1e3:.0f} mV sigma with {VTH_SIGMA_FIN * 1e3:.0f} mV / sqrt(fins) per device).",

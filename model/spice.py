@@ -143,8 +143,10 @@ def run(deck, workdir, timeout=3600, name="deck"):
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(close_control(deck))
     try:
+        # decks include the project's own files through $ROOT, as under signoff
+        env = dict(os.environ, ROOT=str(ROOT))
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=timeout)
+                              text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"ngspice timed out after {timeout} s on {deck_path}") from exc
     log = proc.stdout + proc.stderr

@@ -55,14 +55,14 @@ def test_flat_channel_picks_the_lowest_code():
 @pytest.mark.parametrize("order", [(3, 7), (7, 3)])
 def test_pick_takes_the_larger_eye_in_either_order(order):
     for larger in order:
-        table = {c: {"eye_height": 0.05} for c in order}
+        table = {c: {"eye_height": 0.05, "eye_width_ui": 0.8} for c in order}
         table[larger]["eye_height"] = 0.08
         assert codes.pick(table) == larger
 
 
 @pytest.mark.parametrize("order", [(3, 7), (7, 3)])
 def test_pick_takes_the_lower_code_on_a_tie(order):
-    table = {c: {"eye_height": 0.05} for c in order}
+    table = {c: {"eye_height": 0.05, "eye_width_ui": 0.8} for c in order}
     assert codes.pick(table) == 3
     table[7]["eye_height"] = 0.05 + 0.05e-3
     assert codes.pick(table) == 3
@@ -244,3 +244,18 @@ def test_channel14_at_typical(tmp_path):
     assert loss == pytest.approx(14.0, abs=1.5)
     assert 0.8 < 2 * abs(H[np.argmin(abs(f - 50e6))]) < 1.05
     assert np.real(H[np.argmin(abs(f - 50e6))]) > 0
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_pick_takes_the_wider_eye_at_equal_height(order):
+    for wider in order:
+        table = {c: {"eye_height": 0.4, "eye_width_ui": 0.6} for c in order}
+        table[wider]["eye_width_ui"] = 0.85
+        assert codes.pick(table) == wider
+
+
+def test_closed_eye_counts_as_zero():
+    table = {2: {"eye_height": -0.3, "eye_width_ui": 0.0},
+             5: {"eye_height": 0.01, "eye_width_ui": 0.1}}
+    assert codes.merit(table[2]) == 0.0
+    assert codes.pick(table) == 5

@@ -20,7 +20,28 @@ filter.
 
 ## Results
 
-RESULTS_TABLE
+The transistor lane at the typical corner carries PRBS7 from the bench transmitter through
+the 14 dB channel into the slice and compares 127 bits after a 64-bit preamble with those
+sent. Every figure below is from the lane bench (225 bits simulated a corner), run at each
+corner by `signoff sim` on this revision, except where the source column names a deck. The datasheet
+(`doc/datasheet.rst`) has the full table.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
+| Sampler-input eye height | 50 mV at ss | 766 mV | 647 mV | 806 mV | schematic |
+| Sampler-input eye width | 0.40 UI at ss | 0.876 UI | 0.901 UI | 0.780 UI | schematic |
+| Model eye height against the lane | 20% | 0.7% | 0.4% | 1.1% | model and schematic |
+| Model eye width against the lane | 20% | 0.2% | 0.6% | 0.4% | model and schematic |
+| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.30 pJ | 0.24 pJ | 0.40 pJ | schematic |
+| Sampling phase error, first and last compared bits | 0.1 UI budget | 0.001, 0.013 UI | 0.018, 0.000 UI | 0.003, 0.006 UI | schematic |
+| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 12.08 dB | | schematic, `peaking` deck |
+| Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
+
+With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 632 mV and
+0.899 UI. A short run proves no low error rate, and ngspice's devices are silent in
+transient, so these counts are counts on these bits only. Rows that are not met yet, and the
+parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Setting up and running
 
@@ -29,7 +50,8 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 10 CPU minutes). |
+| `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 12 CPU minutes). |
+| `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make test` | Builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
 `.ci/run` installs the Python packages of `requirements.txt` and any missing Debian tools,
@@ -53,4 +75,4 @@ run ends `SIGNOFF OPEN`, and every open row is listed with its reason in `signof
 | `benches/` | ngspice decks and the lane command bench |
 | `signoff/` | `gayle.toml`, the copied limits and the pending list |
 | `tests/` | pytest for the measurement code, the model and the logic |
-| `doc/` | Design review, design notes, sizing report and plots |
+| `doc/` | Datasheet, design review, design notes, the sizing report (written by `model/sizing.py`) and the plots (written by `make plots`) |
