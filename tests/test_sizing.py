@@ -63,7 +63,8 @@ def test_stage_gain_rejects_bad_inputs(beta, ratio, fs):
 def test_sampler_swing_need():
     gain = sizing.sampler_gain(2.0, 120e-12, 15e-12, 5e-12)
     assert gain == pytest.approx(2.0 * math.exp(21.0))
-    assert sizing.swing_need(0.7) == pytest.approx(0.7 / (2.0 * math.exp(21.0)))
+    need = sizing.swing_need(0.7, gint=2.0, tsa=120e-12, tint=15e-12, tau=5e-12)
+    assert need == pytest.approx(0.7 / (2.0 * math.exp(21.0)))
 
 
 def process(ft=270e9):
