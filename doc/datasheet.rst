@@ -42,9 +42,8 @@ Measured figures
 
 The lane figures come from the ``lane`` bench, which trains on the model, presets the ring
 phase and simulates 225 bits of PRBS7 on the transistor slice, of which 127 after a 64-bit
-preamble are compared. Each corner was run by ``signoff sim signoff/gayle.toml lane`` (or the
-bench's own script with the same header) on this revision, and CI's ``signoff run`` runs the
-same four.
+preamble are compared. The figures are those of a whole ``signoff run signoff/gayle.toml``
+on this revision, as CI runs it, which runs the lane at the four corners of the table.
 A short run proves no low error rate, and ngspice's devices are silent in transient, so the
 error counts are counts on these bits only.
 
@@ -68,8 +67,7 @@ CTLE code, ring band, DAC code                             3, 5, 340  0, 4, 420 
 
 The same lane at ss with the run stopped 1.2 ns past the last eye centre counted 64 errors at the
 demux outputs while its words had none, because the stream was one bit short (see the design
-notes). The lane now runs 1.6 ns past it, which is the run in the table for tt, ss and ff.
-The ss column with doubled wire loads is from the shorter run, which had no error there.
+notes). The lane now runs 1.6 ns past it.
 
 ==============================================  ========  =====================================  ============================
 Figure                                          Limit     Value                                  Source

@@ -22,8 +22,9 @@ filter.
 
 The transistor lane at the typical corner carries PRBS7 from the bench transmitter through
 the 14 dB channel into the slice and compares 127 bits after a 64-bit preamble with those
-sent. Every figure below is from the lane bench (225 bits simulated a corner), run at each
-corner by `signoff sim` on this revision, except where the source column names a deck. The datasheet
+sent. Every figure below is from the lane bench (225 bits simulated a corner) in a whole
+`signoff run signoff/gayle.toml` of this revision, as CI runs it, except where the source
+column names a deck. The datasheet
 (`doc/datasheet.rst`) has the full table.
 
 | Figure | Limit | tt | ss | ff | Source |
