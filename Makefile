@@ -24,8 +24,9 @@ plots: build
 	$(PYTHON) -m channel.plot_loss
 	$(PYTHON) benches/lane.py --corner tt --workdir build/plots/lane --eye-plot doc/plots/eye_tt.png
 
+# spread over the cores; each test keeps its own run folder
 pytest: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,9 +1,10 @@
 `timescale 1ps/1ps
 
-// Lane logic for co-simulation with the transistor slice through d_cosim
+// Lane logic for co-simulation with the transistor slice through d_cosim. The lane starts at
+// the trained codes, so only the tracking gear runs, from init_fine.
 module lane_logic (
-    input  logic [28:0] in_vec,
-    output logic [42:0] out_vec
+    input  logic [23:0] in_vec,
+    output logic [63:0] out_vec
 );
 
     logic        clk2g;
@@ -11,29 +12,37 @@ module lane_logic (
     logic        rst;
     logic [7:0]  dout;
     logic [7:0]  eout;
-    logic [9:0]  init_code;
+    logic [4:0]  init_fine;
 
     logic        rst_2g;
     logic        rst_500;
-    logic        rst_filter;
+    logic        loading;
     logic [31:0] data_word;
     logic [31:0] edge_word;
     logic        word_valid;
     logic signed [6:0] vote;
-    logic [9:0]  dac_code;
+    logic [4:0]  fine_code;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [16:0] integrator;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [30:0] fine;
 
     assign clk2g = in_vec[0];
     assign clk500 = in_vec[1];
     assign rst = in_vec[2];
     assign dout = in_vec[10:3];
     assign eout = in_vec[18:11];
-    assign init_code = in_vec[28:19];
+    assign init_fine = in_vec[23:19];
 
     reset_sync sync_2g (.clk(clk2g), .rst_in(rst), .rst_out(rst_2g));
     reset_sync sync_500 (.clk(clk500), .rst_in(rst), .rst_out(rst_500));
 
-    // The loop filter uses its reset as a synchronous load, so it gets its own synchronizer
-    reset_sync sync_filter (.clk(clk500), .rst_in(rst), .rst_out(rst_filter));
+    // The filter loads init_fine on the first clk500 edge after its reset, and the output
+    // shows init_fine until then
+    always_ff @(posedge clk500 or posedge rst_500) begin
+        if (rst_500) loading <= 1'b1;
+        else loading <= 1'b0;
+    end
 
     deserializer deserializer (
         .clk2g(clk2g),
@@ -56,16 +65,23 @@ module lane_logic (
         .vote(vote)
     );
 
-    // The lane starts at the trained code, so only the tracking gear is used here
-    loop_filter loop_filter (
+    loop_filter #(.CODE_BITS(5), .PROPORTIONAL(1)) fine_filter (
         .clk500(clk500),
-        .rst(rst_filter),
-        .tracking(1'b1),
+        .rst(rst_500),
+        .load(loading),
+        .enable(1'b1),
+        .init_code(init_fine),
         .vote(vote),
-        .init_code(init_code),
-        .dac_code(dac_code)
+        .integral_shift(4'd8),
+        .code(fine_code),
+        .integrator(integrator)
     );
 
-    assign out_vec = {word_valid, data_word, dac_code};
+    thermometer #(.CODE_BITS(5), .UNITS(31)) fine_decoder (
+        .code(loading ? init_fine : fine_code),
+        .units(fine)
+    );
+
+    assign out_vec = {word_valid, data_word, fine};
 
 endmodule

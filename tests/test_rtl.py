@@ -1,6 +1,9 @@
-"""Lane logic through ngspice d_cosim, checked against a cycle model, and its lint."""
+"""Lane logic through ngspice d_cosim against a cycle model, the loop filter's gears, and
+lint and Icarus compiles of every logic module."""
 
+import fcntl
 import random
+import shutil
 import subprocess
 import tempfile
 from bisect import bisect_right
@@ -9,10 +12,12 @@ from pathlib import Path
 import pytest
 
 from model import spice
+from model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "rtl" / "lane_logic.so"
 RUNS = Path("/tmp/rtl")
+RTL_MODULES = sorted(path.stem for path in (ROOT / "rtl").glob("*.sv"))
 
 VDD = 0.7
 CLK2G_PS = 500
@@ -24,15 +29,22 @@ EDGE_PS = 10
 BRIDGE_DELAY_PS = 1
 COSIM_DELAY_PS = 10
 FRACTION_BITS = 12
+FINE_BITS = 5
+FINE_UNITS = 31
+COARSE_BITS = 10
 TRACK_PROPORTIONAL = 1
 TRACK_INTEGRAL_SHIFT = 8
-ACQUIRE_PROPORTIONAL = 8
-ACQUIRE_INTEGRAL_SHIFT = 6
+ACQUIRE_PROPORTIONAL = 3
+ACQUIRE_INTEGRAL_SHIFT = 9
 
-INPUTS = ([f"init_code{i}" for i in range(9, -1, -1)] + [f"eout{i}" for i in range(7, -1, -1)]
+# The vote is registered one cycle after the word and the code one cycle after the vote
+LATENCY = 2
+
+INPUTS = ([f"init_fine{i}" for i in range(FINE_BITS - 1, -1, -1)]
+          + [f"eout{i}" for i in range(7, -1, -1)]
           + [f"dout{i}" for i in range(7, -1, -1)] + ["rst", "clk500", "clk2g"])
 OUTPUTS = (["valid"] + [f"word{i}" for i in range(31, -1, -1)]
-           + [f"dac_code{i}" for i in range(9, -1, -1)])
+           + [f"fine{i}" for i in range(FINE_UNITS - 1, -1, -1)])
 
 
 class VcdError(RuntimeError):
@@ -101,7 +113,16 @@ def bus_at(changes, prefix, width, time):
     return sum(bit_at(changes, f"{prefix}{i}", time) << i for i in range(width))
 
 
-# Cycle model of bbpd and loop_filter in the tracking gear
+def thermometer_at(changes, prefix, units, time):
+    """Code of a thermometer bus, which must have its lowest units on and no gap."""
+    bits = [bit_at(changes, f"{prefix}{i}", time) for i in range(units)]
+    code = sum(bits)
+    if bits != [1] * code + [0] * (units - code):
+        raise VcdError(f"{prefix} is not a thermometer code at {time:.4g} s: {bits}")
+    return code
+
+
+# Cycle model of bbpd and loop_filter
 
 def vote_sum(data, edges, valid, last_data, last_edge, last_valid):
     total = 0
@@ -115,18 +136,20 @@ def vote_sum(data, edges, valid, last_data, last_edge, last_valid):
 
 
 def loop_codes(init_code, votes, proportional_step=TRACK_PROPORTIONAL,
-               integral_shift=TRACK_INTEGRAL_SHIFT):
-    """DAC code after each clock edge, for votes made just after the edge before."""
-    top = (1 << (10 + FRACTION_BITS)) - 1
-    integrator, modulator, codes = init_code << FRACTION_BITS, 0, []
-    for vote in votes:
-        fraction = integrator & ((1 << FRACTION_BITS) - 1)
-        carry = (modulator + fraction) >> FRACTION_BITS
-        proportional = proportional_step * ((vote > 0) - (vote < 0))
-        code = min(max((integrator >> FRACTION_BITS) + carry + proportional, 0), 1023)
-        modulator = (modulator + fraction) & ((1 << FRACTION_BITS) - 1)
-        step = vote * (1 << (FRACTION_BITS - integral_shift))
-        integrator = min(max(integrator + step, 0), top)
+               integral_shift=TRACK_INTEGRAL_SHIFT, code_bits=FINE_BITS, enables=None):
+    """Code after each clock edge, for votes made just before it; a disabled edge holds."""
+    top = (1 << (code_bits + FRACTION_BITS)) - 1
+    code_top = (1 << code_bits) - 1
+    integrator, modulator, code, codes = init_code << FRACTION_BITS, 0, init_code, []
+    for index, vote in enumerate(votes):
+        if enables is None or enables[index]:
+            fraction = integrator & ((1 << FRACTION_BITS) - 1)
+            carry = (modulator + fraction) >> FRACTION_BITS
+            proportional = proportional_step * ((vote > 0) - (vote < 0))
+            code = min(max((integrator >> FRACTION_BITS) + carry + proportional, 0), code_top)
+            modulator = (modulator + fraction) & ((1 << FRACTION_BITS) - 1)
+            step = vote * (1 << (FRACTION_BITS - integral_shift))
+            integrator = min(max(integrator + step, 0), top)
         codes.append(code)
     return codes
 
@@ -152,7 +175,7 @@ def run_lane_logic(data_groups, edge_groups, init_code, lag_ps=30, name="lane_lo
     rows = []
     for group in range(count):
         time_ps = 0 if group == 0 else FIRST_EDGE_PS + (group - 1) * CLK2G_PS + DATA_DELAY_PS
-        bits = ([(init_code >> i) & 1 for i in range(9, -1, -1)]
+        bits = ([(init_code >> i) & 1 for i in range(FINE_BITS - 1, -1, -1)]
                 + [(edge_groups[group] >> i) & 1 for i in range(7, -1, -1)]
                 + [(data_groups[group] >> i) & 1 for i in range(7, -1, -1)])
         rows.append(f"{time_ps}e-12 " + " ".join(f"{bit}s" for bit in bits))
@@ -192,12 +215,12 @@ eprvcd clk2g clk500 rst {" ".join(OUTPUTS)} > lane_logic.vcd
 
 
 def observed(changes, rises):
-    """Valid, word and DAC code just before each clk500 edge, for the edge before it."""
+    """Valid, word and fine code just before each clk500 edge, for the edge before it."""
     rows = []
     for edge, following in zip(rises, rises[1:]):
         time = following - 100e-12
         rows.append((edge, bit_at(changes, "valid", time), bus_at(changes, "word", 32, time),
-                     bus_at(changes, "dac_code", 10, time)))
+                     thermometer_at(changes, "fine", FINE_UNITS, time)))
     return rows
 
 
@@ -224,10 +247,11 @@ def check_against_model(data_groups, edge_groups, init_code, rows):
     assert all(row[1] for row in rows[first:]), "valid dropped"
     assert rows[first][0] > RESET_END_PS * 1e-12
 
-    # Votes are zero until the first valid word, so the model starts at the reset code
+    # Votes are zero until the first valid word, so the model starts at the initial code
     codes = loop_codes(init_code, votes)
     observed_codes = [row[3] for row in rows]
-    assert observed_codes[1:] == codes[:-1]
+    assert observed_codes[:LATENCY] == [init_code] * LATENCY
+    assert observed_codes[LATENCY:] == codes[:-LATENCY]
     return observed_codes
 
 
@@ -240,7 +264,11 @@ def random_groups(count, seed):
 
 @pytest.fixture(scope="module")
 def library():
-    result = subprocess.run(["make", "cosim"], cwd=ROOT, capture_output=True, text=True)
+    # pytest-xdist workers would rebuild the library over each other, so one builds at a time
+    (ROOT / "build").mkdir(exist_ok=True)
+    with open(ROOT / "build" / "cosim.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "cosim"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert LIBRARY.is_file()
     return LIBRARY
@@ -290,18 +318,24 @@ def test_model_votes_and_codes_known_answer():
     assert vote_sum(0x00000000, 0x00000000, 1, 1, 0, 1) == 1
     assert vote_sum(0x00000000, 0x00000000, 1, 1, 1, 1) == -1
     # 32 late votes add 1/8 LSB a cycle on top of one LSB of proportional step
-    assert loop_codes(500, [32] * 12) == [501] * 4 + [502, 501] + [502] * 5 + [503]
-    assert loop_codes(500, [-32] * 12) == [499, 498, 499, 499, 498, 499] + [498] * 5 + [497]
-    assert loop_codes(1023, [32] * 4) == [1023] * 4
+    assert loop_codes(16, [32] * 12) == [17] * 4 + [18, 17] + [18] * 5 + [19]
+    assert loop_codes(16, [-32] * 12) == [15, 14, 15, 15, 14, 15] + [14] * 5 + [13]
+    assert loop_codes(31, [32] * 4) == [31] * 4
     assert loop_codes(0, [-32] * 4) == [0] * 4
+    # The acquisition gear on the coarse code, and a hold
+    assert loop_codes(500, [32] * 4, ACQUIRE_PROPORTIONAL, ACQUIRE_INTEGRAL_SHIFT,
+                      COARSE_BITS) == [503] * 4
+    assert loop_codes(1022, [32] * 2, ACQUIRE_PROPORTIONAL, ACQUIRE_INTEGRAL_SHIFT,
+                      COARSE_BITS) == [1023] * 2
+    assert loop_codes(16, [32] * 4, enables=[0, 1, 0, 1]) == [16, 17, 17, 17]
 
 
 def test_words_and_codes_match_model(library):
     data_groups = random_groups(160, seed=7)
     edge_groups = random_groups(160, seed=8)
-    changes, rises = run_lane_logic(data_groups, edge_groups, 665, name="random")
+    changes, rises = run_lane_logic(data_groups, edge_groups, 21, name="random")
     rows = observed(changes, rises)
-    check_against_model(data_groups, edge_groups, 665, rows)
+    check_against_model(data_groups, edge_groups, 21, rows)
     assert sum(row[1] for row in rows) >= 30
 
 
@@ -310,9 +344,9 @@ def test_words_do_not_depend_on_clk500_lag(library):
     edge_groups = random_groups(80, seed=12)
     results = []
     for lag_ps in (0, 30, 60):
-        changes, rises = run_lane_logic(data_groups, edge_groups, 300, lag_ps, name=f"lag{lag_ps}")
+        changes, rises = run_lane_logic(data_groups, edge_groups, 9, lag_ps, name=f"lag{lag_ps}")
         rows = observed(changes, rises)
-        check_against_model(data_groups, edge_groups, 300, rows)
+        check_against_model(data_groups, edge_groups, 9, rows)
         results.append([(edge_index(row[0]), row[1], row[2], row[3]) for row in rows])
     assert results[0] == results[1] == results[2]
 
@@ -320,17 +354,17 @@ def test_words_do_not_depend_on_clk500_lag(library):
 def test_code_is_init_code_during_reset(library):
     data_groups = [0xAA] * 40
     edge_groups = [0x55] * 40
-    changes, rises = run_lane_logic(data_groups, edge_groups, 665, name="reset")
+    changes, rises = run_lane_logic(data_groups, edge_groups, 23, name="reset")
     for time_ps in range(2 * COSIM_DELAY_PS, RESET_END_PS, 250):
-        assert bus_at(changes, "dac_code", 10, time_ps * 1e-12) == 665
+        assert thermometer_at(changes, "fine", FINE_UNITS, time_ps * 1e-12) == 23
         assert bit_at(changes, "valid", time_ps * 1e-12) == 0
 
 
 @pytest.mark.parametrize("edge_pattern, init_code, direction", [
-    (0x55, 665, +1),
-    (0xAA, 665, -1),
-    (0x55, 1020, +1),
-    (0xAA, 3, -1),
+    (0x55, 16, +1),
+    (0xAA, 16, -1),
+    (0x55, 29, +1),
+    (0xAA, 2, -1),
 ])
 def test_code_follows_votes(library, edge_pattern, init_code, direction):
     # Alternating data, with each edge sample equal to the later bit (0x55, clock late)
@@ -340,66 +374,172 @@ def test_code_follows_votes(library, edge_pattern, init_code, direction):
     changes, rises = run_lane_logic(data_groups, edge_groups, init_code,
                                     name=f"votes_{init_code}_{edge_pattern:02x}")
     codes = check_against_model(data_groups, edge_groups, init_code, observed(changes, rises))
-    rail = 1023 if direction > 0 else 0
-    expected = min(max(init_code + direction * 6, 0), 1023)
+    rail = (1 << FINE_BITS) - 1 if direction > 0 else 0
+    expected = min(max(init_code + direction * 6, 0), (1 << FINE_BITS) - 1)
     assert codes[0] == init_code
     assert direction * (codes[-1] - expected) >= 0
     assert min(codes) >= min(init_code, rail) and max(codes) <= max(init_code, rail)
 
 
-def run_loop_filter(votes, init_code, tracking):
-    """Run loop_filter alone under Icarus; return the reset codes and the code after each edge."""
+def run_loop_filter(votes, init_code, code_bits, proportional_step, integral_shift,
+                    hold=(0, -1)):
+    """Run loop_filter alone under Icarus; return the reset and load codes and the code after
+    each edge. Votes with an index in the hold range are given with enable low."""
     RUNS.mkdir(parents=True, exist_ok=True)
     workdir = Path(tempfile.mkdtemp(prefix="loop_filter_", dir=RUNS))
     (workdir / "votes.txt").write_text("\n".join(str(vote) for vote in votes) + "\n")
     sources = [ROOT / "tests" / "cases" / "rtl_loop_filter_tb.sv", ROOT / "rtl" / "loop_filter.sv"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"),
+                               f"-Prtl_loop_filter_tb.CODE_BITS={code_bits}",
+                               f"-Prtl_loop_filter_tb.PROPORTIONAL={proportional_step}"]
                               + [str(path) for path in sources], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    result = subprocess.run(["vvp", "-n", str(workdir / "tb.vvp"), f"+votes={workdir / 'votes.txt'}",
-                             f"+init={init_code}", f"+tracking={int(tracking)}"],
+    result = subprocess.run(["vvp", "-n", str(workdir / "tb.vvp"),
+                             f"+votes={workdir / 'votes.txt'}",
+                             f"+init={init_code}", f"+shift={integral_shift}",
+                             f"+hold_first={hold[0]}", f"+hold_last={hold[1]}"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    reset, codes = [], []
+    fixed, codes = {}, []
     for line in result.stdout.splitlines():
         fields = line.split()
-        if fields and fields[0] in ("reset", "code"):
-            (reset if fields[0] == "reset" else codes).append(int(fields[1]))
+        if fields and fields[0] in ("reset", "load"):
+            fixed[fields[0]] = int(fields[1])
+        elif fields and fields[0] == "code":
+            codes.append(int(fields[1]))
         elif line.strip() and "$finish called" not in line:
             raise AssertionError(f"unparsed line {line!r}")
     assert len(codes) == len(votes)
-    return reset, codes
+    return fixed, codes
 
 
-@pytest.mark.parametrize("tracking, proportional_step, integral_shift, rise", [
-    (False, ACQUIRE_PROPORTIONAL, ACQUIRE_INTEGRAL_SHIFT, 28),
-    (True, TRACK_PROPORTIONAL, TRACK_INTEGRAL_SHIFT, 6),
+@pytest.mark.parametrize("code_bits, proportional_step, integral_shift, inits, rise", [
+    (COARSE_BITS, ACQUIRE_PROPORTIONAL, ACQUIRE_INTEGRAL_SHIFT, (1015, 700, 5), 5),
+    (FINE_BITS, TRACK_PROPORTIONAL, TRACK_INTEGRAL_SHIFT, (30, 16, 1), 6),
 ])
-def test_loop_filter_gears(tracking, proportional_step, integral_shift, rise):
+def test_loop_filter_gears(code_bits, proportional_step, integral_shift, inits, rise):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed")
     generator = random.Random(5)
     votes = ([32] * 40 + [-32] * 40 + [0] * 5
              + [generator.randint(-20, 24) for _ in range(150)] + [-32] * 200)
-    for init_code in (1015, 700, 5):
-        reset, codes = run_loop_filter(votes, init_code, tracking)
-        assert reset == [init_code, init_code]
-        assert codes == loop_codes(init_code, votes, proportional_step, integral_shift)
+    hold = (100, 119)
+    enables = [not hold[0] <= index <= hold[1] for index in range(len(votes))]
+    for init_code in inits:
+        fixed, codes = run_loop_filter(votes, init_code, code_bits, proportional_step,
+                                       integral_shift, hold)
+        assert fixed == {"reset": 1 << (code_bits - 1), "load": init_code}
+        assert codes == loop_codes(init_code, votes, proportional_step, integral_shift,
+                                   code_bits, enables)
+        assert len(set(codes[hold[0]:hold[1] + 1])) == 1
     # 40 cycles of 32 late votes: the proportional step plus 40 * 32 / 2^shift LSB
-    assert abs(codes[39] - 5 - rise) <= 1
+    assert abs(codes[39] - inits[-1] - rise) <= 1
+
+
+def run_case(bench, sources, arguments, name, parameters=()):
+    """Compile a testbench of tests/cases with rtl sources under Icarus and return its lines."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed")
+    RUNS.mkdir(parents=True, exist_ok=True)
+    workdir = Path(tempfile.mkdtemp(prefix=f"{name}_", dir=RUNS))
+    files = [ROOT / "tests" / "cases" / bench] + [ROOT / "rtl" / source for source in sources]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"), *parameters]
+                              + [str(path) for path in files], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(workdir / "tb.vvp"), *arguments],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [line.split() for line in result.stdout.splitlines()
+            if line.strip() and "$finish called" not in line]
+
+
+def prbs_run(mode, words=12):
+    lines = run_case("rtl_prbs_tb.sv", ["prbs_generator.sv", "prbs_checker.sv"],
+                     [f"+words={words}", f"+mode={mode}"], f"prbs{mode}")
+    sent = [int(fields[1], 16) for fields in lines if fields[0] == "word"]
+    checks = [tuple(int(value) for value in fields[1:]) for fields in lines if fields[0] == "check"]
+    if len(sent) + len(checks) != len(lines) or len(sent) != words or len(checks) != words:
+        raise AssertionError(f"unparsed PRBS output {lines}")
+    return sent, checks
+
+
+def test_prbs_generator_matches_model():
+    sent, checks = prbs_run(0)
+    bits = prbs7(32 * len(sent))
+    assert sent == [sum(int(bits[32 * word + i]) << i for i in range(32))
+                    for word in range(len(sent))]
+    assert checks == [(1, 1, 0)] * len(sent)
+
+
+def test_prbs_checker_counts_dead_and_flipped_words():
+    # A dead input is never clean, one error a word
+    _, checks = prbs_run(1)
+    assert checks == [(1, 0, count) for count in range(1, len(checks) + 1)]
+    # One flipped bit is seen at its place and again six and seven bits later
+    _, checks = prbs_run(2)
+    assert [check[1] for check in checks] == [1] * 5 + [0] + [1] * 6
+    assert checks[-1][2] == 3
+
+
+@pytest.mark.parametrize("ppm", [0, 30000, -30000])
+def test_freq_counter_counts_clk2g(ppm):
+    period_ps = 500 / (1 + ppm * 1e-6)
+    lines = run_case("rtl_freq_counter_tb.sv", ["freq_counter.sv"], [f"+period={period_ps:.6f}"],
+                     f"freq_counter{ppm}")
+    results = {fields[0]: (int(fields[1]), int(fields[2])) for fields in lines}
+    assert sorted(results) == ["long", "queued", "short"] and len(lines) == 3
+    assert abs(results["short"][0] - 4096 * (1 + ppm * 1e-6)) <= 1
+    assert abs(results["long"][0] - 16384 * (1 + ppm * 1e-6)) <= 1
+    # A start during a long count: only the later short count is reported
+    assert abs(results["queued"][0] - 4096 * (1 + ppm * 1e-6)) <= 1
+    # A short count takes its 2048 ns gate plus the crossings
+    first_ns = results["short"][1] - 20
+    assert 2048 <= first_ns <= 2048 + 120
+
+
+def tool_output(command):
+    """Output of a tool run from the repository root; a missing tool fails the test."""
+    if shutil.which(command[0]) is None:
+        pytest.fail(f"{command[0]} is not installed")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_every_module_is_in_the_makefile():
+    code, output = tool_output(["make", "--no-print-directory", "-s", "rtl-sources"])
+    assert code == 0, output
+    listed = sorted(Path(name).stem for name in output.split())
+    assert listed == RTL_MODULES
+
+
+@pytest.mark.parametrize("module", RTL_MODULES)
+def test_module_lint(module):
+    sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL_MODULES]
+    code, output = tool_output(["verilator", "--lint-only", "-Wall", "--top-module", module]
+                               + sources)
+    assert code == 0, output
+    assert "%Warning" not in output and "%Error" not in output, output
+
+
+@pytest.mark.parametrize("module", RTL_MODULES)
+def test_module_iverilog(module, tmp_path):
+    sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL_MODULES]
+    code, output = tool_output(["iverilog", "-g2012", "-Wall", "-s", module,
+                                "-o", str(tmp_path / f"{module}.vvp")] + sources)
+    assert code == 0, output
+    assert not output.strip(), output
 
 
 def test_lint_is_clean():
-    result = subprocess.run(["make", "--no-print-directory", "rtl-lint"], cwd=ROOT,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
+    code, output = tool_output(["make", "--no-print-directory", "rtl-lint"])
+    assert code == 0, output
     assert "%Warning" not in output and "%Error" not in output
-    assert output.count("lint ") == len(list((ROOT / "rtl").glob("*.sv")))
+    assert output.count("lint ") == len(RTL_MODULES)
 
 
 def test_iverilog_compiles():
-    result = subprocess.run(["make", "--no-print-directory", "rtl-iverilog"], cwd=ROOT,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
+    code, output = tool_output(["make", "--no-print-directory", "rtl-iverilog"])
+    assert code == 0, output
     lines = [line for line in output.splitlines() if line.strip()]
-    assert lines and all(line.startswith("iverilog ") for line in lines), output
+    assert len(lines) == len(RTL_MODULES), output
+    assert all(line.startswith("iverilog ") for line in lines), output

@@ -1,0 +1,152 @@
+Slice logic and registers
+=========================
+
+The slice logic (``rtl/gayle_logic.sv``) trains the slice after reset and then keeps the
+ring locked to the data. It runs on ``clk500``, the ring divided by eight, so every time
+below is given at 500 MHz and scales with the ring during the band search. Only the
+deserializer and the frequency counter's front run on ``clk2g``, and the watchdog runs on
+the 125 MHz ``ref_clk``. A register port on ``clk500`` sets the CTLE code, the loop gains
+and the mode, and reads back the codes and the status.
+
+Training
+--------
+
+Training starts when ``rst`` is released or when CONTROL.restart is written. Each step has
+its own time-out, and a step that fails stops training in state 7 with a failure code that
+stays until reset or a restart.
+
+=====  ========================  ========================================================  ========  =========
+State  Step                      Method                                                    Time      Time-out
+=====  ========================  ========================================================  ========  =========
+0      settle                    fixed wait, then the first valid word                     1.0 us    2 us
+1      offset trim               ``cal`` high, all eight samplers at once, 5-step search   1.1 us    4 us
+                                 and two recounts, 64 words a count
+2      band search               bands 0 to 7 at coarse 512 and fine 16, 2 us count each   16.9 us   28 us
+3      frequency acquisition     search of the coarse code with 2 us counts, then one      27.3 us   32 us
+                                 8 us count applied as a correction
+4      phase lock, acquisition   bang-bang loop on the coarse code until its integrator    0.5 us    16 us
+                                 stays within one coarse LSB for 256 words                 or more   (4 and 5)
+5      phase lock, tracking      bang-bang loop on the fine code, 1024 consecutive         2.0 us
+                                 error-free PRBS7 words                                    or more
+6      ready                     tracking goes on
+7      failed                    codes hold, see ``fail_code``
+=====  ========================  ========================================================  ========  =========
+
+The times of states 0 to 3 are set by their counts, so with about 3 us of phase lock on
+clean data training reaches ready near 49 us after reset. The time-outs add up to 82 us, so
+even a failure is flagged within the 100 us of the training limit.
+
+The CTLE register is copied onto ``ctle`` when the trim starts. Writing it after ready
+repeats the trim and then phase lock from state 4, starting from the band and coarse code
+already found (about 6 us in all). A write made after the trim has started is taken up the
+same way once ready is reached.
+
+Offset trim
+~~~~~~~~~~~
+
+Each sampler's ones are counted in its own bit positions of the word (data sampler ``i``
+in ``data_word`` bits ``i``, ``i+4`` ... ``i+28``, edge sampler ``i`` likewise in the edge
+word), 512 samples in 64 words. A count above 256 keeps the trial bit, because a higher
+code raises the threshold. After the five steps the final code and its upper neighbour are
+recounted, and the one nearer to 256 is kept. The trim of sampler ``i`` fails with
+8'h10 + ``i`` (the lowest failing sampler is named) when both recounts lie outside 205 to
+307 on the same side of 256, or when the kept code is 0 or 31.
+
+Frequency acquisition
+~~~~~~~~~~~~~~~~~~~~~
+
+The frequency counter counts ``clk2g`` over 256 ``ref_clk`` cycles (target 4096, 244 ppm
+a count) or 1024 cycles (target 16384, 61 ppm a count). The band search keeps the band
+whose count is nearest 4096 and fails with 8'h20 when that count is more than 246 away
+(6%). Its count at coarse 512 decides the first bit of the coarse search, so the search
+takes nine more short counts. The long count's error is then turned into whole coarse LSBs
+with the ``coarse_lsb_ppm`` field of GAINS and applied. Acquisition fails with 8'h30 when
+the searched or corrected code is 0 or 1023 or when the correction exceeds 6 LSB.
+
+Loop filter
+~~~~~~~~~~~
+
+The phase detector sums 32 Alexander votes a word. The acquisition gear steps the coarse
+code by 3 LSB (about 550 ppm) with the vote's sign and integrates the votes on the coarse
+code. At the gear change the coarse code is set to its integrator rounded and held, and the
+tracking gear then steps the fine code by one unit (about 100 ppm) and integrates on the fine
+code. Both integrators carry a 12-bit fraction, which a first-order sigma-delta turns into
+a carry on the code.
+
+The latency from the ``clk500`` edge that registers a word to the DAC code output changing
+is two ``clk500`` cycles, one for the vote register and one for the code register. The fine
+code is thermometer decoded onto ``fine[30:0]`` (unit ``u`` on when the code is above
+``u``) without a further register.
+
+Watchdog
+~~~~~~~~
+
+A heartbeat from ``clk500`` is watched in the ``ref_clk`` domain. When it has not changed
+for 16 ``ref_clk`` cycles (128 ns), the outputs are forced to band 3, coarse 512 and fine 16,
+``state`` to 7, ``fail_code`` to 8'h50 and ``failed`` high, with no ``clk500`` edge needed.
+The trip clears on reset or on a restart.
+
+Failure codes
+-------------
+
+==============  ============================================================
+Code            Cause
+==============  ============================================================
+8'h00           none
+8'h10 + i       trim of sampler ``i`` (0 to 3 data, 4 to 7 edge) failed
+8'h20           band search found no band within 6%, or timed out
+8'h30           frequency acquisition railed, needed more than 6 LSB of
+                correction, or timed out
+8'h40           phase lock timed out
+8'h50           watchdog, ``clk500`` stopped
+8'h60           settle or trim timed out
+==============  ============================================================
+
+Modes
+-----
+
+====  ==========  ==============================================================
+Mode  Name        Behaviour
+====  ==========  ==============================================================
+0     mission     training and tracking, ERRORS holds
+1     PRBS-check  as mission, and the PRBS7 checker's errors add into ERRORS
+2     hold        the loop filters, the codes and the sequencer with its
+                  time-outs are frozen
+3     (reserved)  as mission
+====  ==========  ==============================================================
+
+The checker predicts each bit from the bits six and seven places before it
+(x^7 + x^6 + 1), so it locks to any PRBS7 phase. A word of all zeros or all ones adds one
+error, because a dead input would predict itself without error.
+
+Registers
+---------
+
+Registers are 16 bits wide on ``clk500``. ``reg_rdata`` is a combinational read of
+``reg_addr``, writes take effect on the next ``clk500`` edge, and unlisted addresses read
+zero.
+
+=======  ========  ======  =========  ======================================================
+Address  Name      Access  Reset      Fields
+=======  ========  ======  =========  ======================================================
+0x00     CONTROL   RW      0x0000     [1:0] mode, [4] restart (write 1, reads 0)
+0x01     STATUS    RO      0x0000     [0] ready, [1] failed, [7:4] state, [15:8] fail_code
+0x02     CTLE      RW      0x0008     [3:0] CTLE code, loaded at the next trim
+0x03     BAND      RO      0x0003     [2:0] ring band
+0x04     COARSE    RO      0x0200     [9:0] coarse DAC code
+0x05     FINE      RO      0x0010     [4:0] fine DAC code
+0x06+i   TRIMi     RO      0x0010     [4:0] trim of sampler ``i``, i = 0 to 7
+0x0E     ERRORS    RO/W    0x0000     [15:0] PRBS7 errors, saturating; any write clears
+0x0F     GAINS     RW      0x94BE     [9:0] coarse LSB in ppm (190), [12:10] acquisition
+                                      integral shift less 4 (5, so 2^-9), [15:13] tracking
+                                      integral shift less 4 (4, so 2^-8)
+0x10     LOCK      RO      0x0000     [13:0] last frequency count less its target, signed
+                                      and saturating, [14] that count was a long one,
+                                      [15] tracking gear
+=======  ========  ======  =========  ======================================================
+
+BAND, COARSE, FINE, STATUS and LOCK show the values on the slice outputs, so they show the
+watchdog's forced codes once it has tripped. An integral shift of ``s`` adds the vote sum
+times 2^-s of a code LSB to the integrator each word. In GAINS the coarse LSB should be set
+from the ring's characterisation, because it scales the final correction of the coarse
+code.

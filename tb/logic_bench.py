@@ -1,0 +1,556 @@
+#!/usr/bin/env python3
+"""Logic bench: gayle_logic trained around the slice model, and its reset test in Icarus."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.codes import Limiter  # noqa: E402
+from model.slice_model import TRIM_MID, UI, SliceModel, SliceParameters  # noqa: E402
+from tb import sim  # noqa: E402
+from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band_starts,  # noqa: E402
+                         model_for, run_until, summary, train_to_end)
+
+STEP = 0.5e-12
+TRIM, READY = 1, 6
+CTLE = 0x02
+TRAINING_LIMIT_US = 150.0
+CHECK_WORDS = 1000
+TRIM_FAILURE_US = 10.0
+RESIDUAL_LIMIT_V = 8e-3
+OUTPUTS = ("reg_rdata", "cal", "ctle", "band", "coarse", "fine", "trim", "data_word", "word_valid",
+           "ready", "failed", "fail_code", "state", "error_count")
+SAMPLER_NAMES = ("td0", "td1", "td2", "td3", "te0", "te1", "te2", "te3")
+
+
+class BenchError(RuntimeError):
+    """A result the bench cannot read."""
+
+
+# Stated slice parameters
+
+def channel_pulse(fast_tau, gain, slow_share, slow_tau, delay=100e-12, span=6e-9):
+    """One bit through a third-order roll-off plus a slow tail, as at the sampler inputs."""
+    t = np.arange(0, span, STEP)
+
+    def step(x):
+        x = np.clip(x, 0, None)
+        y = x / fast_tau
+        fast = 1 - np.exp(-y) * (1 + y + y * y / 2)
+        return (1 - slow_share) * fast + slow_share * (1 - np.exp(-x / slow_tau))
+
+    return t, gain * (step(t - delay) - step(t - delay - UI))
+
+
+def pulse_family(fast_tau, gain, slow_share, slow_tau):
+    # a higher CTLE code speeds the pulse up and lowers its gain a little
+    return {code: channel_pulse(fast_tau * (1 + 0.03 * (8 - code)), gain * (1 - 0.02 * (code - 8)),
+                                slow_share, slow_tau)
+            for code in range(16)}
+
+
+# 14 dB: linear PRBS7 eye of 314 mV and 0.88 UI at code 8. 30 dB: closed at every code.
+CHANNEL_14DB = (14e-12, 0.3, 0.2, 150e-12)
+CHANNEL_30DB = (30e-12, 0.12, 0.4, 300e-12)
+
+
+def ring_table():
+    """Bands 6% apart (band 0 fastest, band 3 at 4 GHz mid-code), 190 ppm a coarse LSB."""
+    codes = np.arange(1024) - 512
+    bow = 190e-6 * codes + 2e-8 * codes ** 2
+    wander = np.cumsum(np.random.default_rng(7).normal(0, 0.1, 1024)) * 19e-6
+    return np.outer(4e9 * 1.06 ** (3 - np.arange(8)), (1 + bow) * (1 + wander))
+
+
+def fine_table():
+    """31 units near 100 ppm each with 3% mismatch, zero at code 16."""
+    units = 100.0 * (1 + 0.03 * np.random.default_rng(11).standard_normal(31))
+    steps = np.concatenate([[0.0], np.cumsum(units)])
+    return steps - steps[16]
+
+
+def stated_parameters(channel=CHANNEL_14DB, **changes):
+    vin = np.linspace(-0.3, 0.3, 61)
+    aperture_t = np.linspace(-18e-12, 6e-12, 13)
+    weights = np.exp(-((aperture_t + 6e-12) / 7e-12) ** 2)
+    values = dict(
+        ring_hz=ring_table(),
+        fine_ppm=fine_table(),
+        pulses=pulse_family(*channel),
+        limiter=Limiter(vin, 0.4 * np.tanh(3 * vin / 0.4)),
+        aperture_t=aperture_t,
+        aperture_w=weights / weights.sum(),
+        offset_v=np.array([3.1, -2.4, 4.7, -1.2, 0.8, -3.6, 2.2, -4.3]) * 1e-3,
+        ctle_offset_v={code: 6e-3 * (code - 8) for code in range(16)},
+        trim_lsb_v=np.full(8, 5e-3),
+        noise_v=1.5e-3,
+        cal_leak=0.01,
+        rj_s=0.5e-12,
+    )
+    values.update(changes)
+    return SliceParameters(**values)
+
+
+# Result readers
+
+def parse_reset_report(text):
+    """{port: 1 if it had an unknown bit} from the reset test's output; BenchError otherwise."""
+    found = {}
+    done = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line == "reset check done":
+            done = True
+            continue
+        match = re.fullmatch(r"output (\w+) ([01])", line)
+        if match is None:
+            if line.startswith("output"):
+                raise BenchError(f"unreadable reset test line {line!r}")
+            continue
+        name, value = match.groups()
+        if name not in OUTPUTS or name in found:
+            raise BenchError(f"reset test names output {name!r} unexpectedly")
+        found[name] = int(value)
+    missing = [name for name in OUTPUTS if name not in found]
+    if missing or not done:
+        raise BenchError(f"reset test ended without {', '.join(missing) or 'its closing line'}")
+    return found
+
+
+def prbs_errors(words):
+    """Errors of PRBS7 (x^7 + x^6 + 1) in a run of 32-bit words, bit 0 earliest.
+
+    Every bit is checked against the bits seven and six before it, from the eighth bit
+    of the run on, and a word of all zeros or all ones counts as one more error.
+    None ends a run.
+    """
+    errors = 0
+    history = []
+    for word in list(words) + [None]:
+        if word is None:
+            bits = np.asarray(history, dtype=np.int8)
+            if bits.size > 7:
+                errors += int(np.sum(bits[7:] ^ bits[:-7] ^ bits[1:-6]))
+            history = []
+            continue
+        if not 0 <= word < 1 << 32:
+            raise BenchError(f"word {word!r} is not 32 bits")
+        errors += int(word in (0, 0xFFFFFFFF))
+        history.extend((word >> index) & 1 for index in range(32))
+    return errors
+
+
+def framing(sent, received, latencies=range(0, 6)):
+    """(latency, mismatches): the word delay at which the logic's words best match those sent."""
+    if len(sent) != len(received) or not sent:
+        raise BenchError("sent and received words must be non-empty runs of equal length")
+    best = None
+    for latency in latencies:
+        pairs = [(sent[index - latency], word) for index, word in enumerate(received)
+                 if index >= latency and word is not None]
+        if not pairs:
+            continue
+        mismatches = sum(a != b for a, b in pairs)
+        if best is None or mismatches < best[1]:
+            best = (latency, mismatches, len(pairs))
+    if best is None:
+        raise BenchError("no valid word was received")
+    return best
+
+
+def residuals(parameters, ctle, trims):
+    """Each sampler's threshold with cal high at the trims found (V)."""
+    trims = np.asarray(trims, dtype=float)
+    return (parameters.offset_v + parameters.ctle_offset_v.get(ctle, 0.0)
+            + (trims - TRIM_MID) * parameters.trim_lsb_v)
+
+
+@dataclass
+class Outcome:
+    name: str
+    passed: bool
+    detail: str
+
+
+def training_note(training):
+    if training.ready:
+        return f"ready in {training.training_us:.1f} us"
+    return f"not ready after {training.end_us:.1f} us (state {training.state}, fail_code 0x{training.fail_code:02x})"
+
+
+# Jobs, run inside the simulator process
+
+async def check_prbs(harness, words):
+    """PRBS-check mode for words words: the logic's error count and our own."""
+    await harness.write(CONTROL, PRBS_CHECK)
+    await harness.write(ERRORS, 0)
+    harness.keep_words = True
+    harness.received = []
+    harness.sent = []
+    await harness.run(words)
+    harness.keep_words = False
+    return {"rtl_errors": harness.outputs.error_count, "own_errors": prbs_errors(harness.received),
+            "words": len(harness.received), "ready": harness.outputs.ready}
+
+
+async def band_job(harness, parameters, start):
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    check = await check_prbs(harness, CHECK_WORDS) if training.ready else None
+    training.trace = {}
+    return {"training": training, "check": check}
+
+
+async def trim_job(harness, parameters, start, limit_us):
+    training = await train_to_end(harness, model_for(parameters, start), start, limit_us)
+    states = training.trace["state"]
+    training.trace = {}
+    return {"training": training, "ever_ready": bool(np.any(states == READY))}
+
+
+async def beyond_job(harness, parameters, start, after_us):
+    """Training that must fail: run to the failure, then on for after_us to see it stay."""
+    model = model_for(parameters, start)
+    training = await train_to_end(harness, model, start, TRAINING_LIMIT_US)
+    await run_until(harness, training.end_us + after_us, lambda outputs: False)
+    final = summary(harness, start, training.cpu_s)
+    ever_ready = bool(np.any(final.trace["state"] == READY))
+    final.trace = {}
+    return {"training": final, "ever_ready": ever_ready}
+
+
+async def stop_job(harness, parameters, start, stopped_us):
+    """Train to ready (or to a failure), then stop the ring and watch the reference side."""
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    training.trace = {}
+    harness.model.stopped = True
+    await harness.step()
+    stopped_at = harness.now_fs()
+    while (harness.now_fs() - stopped_at) * 1e-9 < stopped_us:
+        await harness.step()
+    return {"training": training, "stalled": bool(harness.stalled and harness.outputs.stalled),
+            "outputs": harness.outputs, "stopped_us": (harness.now_fs() - stopped_at) * 1e-9}
+
+
+async def lag_job(harness, parameters, start):
+    harness.keep_words = True
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    harness.keep_words = False
+    training.trace = {}
+    return {"training": training, "latency": framing(harness.sent, harness.received),
+            "received": list(harness.received)}
+
+
+async def boundary_job(harness, parameters, seeds, limit_us):
+    """Trim only, once for each seed: runs until the sequencer leaves the trim."""
+    rows = []
+    for seed in seeds:
+        start = Start(band=None, ref_ppm=300, seed=seed)
+        model = SliceModel(parameters, tx_offset_ui=start.tx_offset_ui, seed=seed)
+        await harness.start(model, ref_ppm=start.ref_ppm)
+        await harness.release()
+        await run_until(harness, limit_us, lambda outputs: outputs.state > TRIM or outputs.failed)
+        outputs = harness.outputs
+        rows.append({"seed": seed, "state": outputs.state, "fail_code": outputs.fail_code,
+                     "trims": outputs.trim, "ctle": outputs.ctle})
+    return rows
+
+
+async def ctle_job(harness, parameters, start, code, limit_us):
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    training.trace = {}
+    if not training.ready:
+        return {"training": training}
+    before = harness.outputs
+    await harness.write(CTLE, code)
+    states = []
+    written_at = harness.now_fs()
+    limit_fs = written_at + limit_us * 1e9
+    while harness.now_fs() < limit_fs:
+        outputs = await harness.step()
+        states.append(outputs.state)
+        if len(states) > 16 and (outputs.ready or outputs.failed):
+            break
+    after = harness.outputs
+    return {"training": training, "before": before, "after": after, "states": states,
+            "retrain_us": (harness.now_fs() - written_at) * 1e-9}
+
+
+async def mode_job(harness, parameters, start):
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    training.trace = {}
+    if not training.ready:
+        return {"training": training}
+    steps = []
+
+    async def settle(mode, words):
+        await harness.write(CONTROL, mode)
+        await harness.run(words)
+        steps.append({"mode": mode, "ready": harness.outputs.ready})
+
+    await settle(MISSION, 300)
+    steps.append({"mode": PRBS_CHECK, **await check_prbs(harness, CHECK_WORDS)})
+    await harness.write(CONTROL, HOLD)
+    frozen = []
+    for _ in range(300):
+        outputs = await harness.step()
+        frozen.append((outputs.ctle, outputs.band, outputs.coarse, outputs.fine, outputs.trim))
+    steps.append({"mode": HOLD, "codes": len(set(frozen[2:])), "ready": harness.outputs.ready})
+    await settle(MISSION, 500)
+    steps.append({"mode": PRBS_CHECK, **await check_prbs(harness, CHECK_WORDS)})
+    await settle(MISSION, 100)
+    return {"training": training, "steps": steps}
+
+
+# Cases
+
+@dataclass
+class Case:
+    name: str
+    job: dict
+    judge: object
+
+
+def judge_band(result):
+    training, check = result["training"], result["check"]
+    if not training.ready:
+        return False, training_note(training)
+    detail = (f"{training_note(training)}, band {training.band} coarse {training.coarse} "
+              f"fine {training.fine}, {check['words']} words checked, "
+              f"errors {check['rtl_errors']} (logic) {check['own_errors']} (bench)")
+    passed = (check["rtl_errors"] == 0 and check["own_errors"] == 0 and check["ready"]
+              and check["words"] >= CHECK_WORDS - 8 and training.invalid_fine_words == 0)
+    if training.invalid_fine_words:
+        detail += f", fine not a thermometer code in {training.invalid_fine_words} words"
+    return passed, detail
+
+
+def judge_trim(sampler):
+    def judge(result):
+        training = result["training"]
+        expected = 0x10 + sampler
+        passed = (training.failed and training.fail_code == expected and not result["ever_ready"]
+                  and training.end_us <= TRIM_FAILURE_US)
+        return passed, (f"fail_code 0x{training.fail_code:02x} (0x{expected:02x} expected) at "
+                        f"{training.end_us:.2f} us, trims {list(training.trims)}"
+                        + (", ready seen" if result["ever_ready"] else ""))
+    return judge
+
+
+def judge_beyond(result):
+    training = result["training"]
+    passed = training.failed and not result["ever_ready"]
+    return passed, (f"failed {int(training.failed)} fail_code 0x{training.fail_code:02x} at "
+                    f"{training.end_us:.1f} us, ready {'seen' if result['ever_ready'] else 'never seen'}")
+
+
+def judge_stop(result):
+    training, outputs = result["training"], result["outputs"]
+    passed = (result["stalled"] and outputs.failed and outputs.fail_code == 0x50 and outputs.band == 3
+              and outputs.coarse == 512 and outputs.fine == 16 and not outputs.ready)
+    return passed, (f"stopped {'when ready' if training.ready else 'after ' + training_note(training)}, "
+                    f"clocks stopped {int(result['stalled'])} for {result['stopped_us']:.1f} us, "
+                    f"fail_code 0x{outputs.fail_code:02x} failed {outputs.failed} ready {outputs.ready}, "
+                    f"band {outputs.band} coarse {outputs.coarse} fine {outputs.fine}")
+
+
+def judge_lags(results):
+    """Every lag frames each word as it was sent, at one latency."""
+    details = []
+    passed = True
+    latencies = set()
+    for lag, result in results.items():
+        latency, mismatches, compared = result["latency"]
+        latencies.add(latency)
+        passed &= mismatches == 0
+        details.append(f"{lag} ps: {mismatches} of {compared} words differ at latency {latency}, "
+                       f"{training_note(result['training'])}")
+    passed &= len(latencies) == 1
+    streams = [result["received"] for result in results.values()]
+    same = all(stream == streams[0] for stream in streams[1:])
+    details.append("runs identical word for word" if same else "runs differ after the same framing")
+    return passed, "; ".join(details)
+
+
+def judge_boundary(parameters):
+    def judge(rows):
+        rejected = [row for row in rows if row["state"] <= TRIM or row["fail_code"] != 0]
+        worst = max(float(np.max(np.abs(residuals(parameters, row["ctle"], row["trims"])))) for row in rows)
+        seeds = [row["seed"] for row in rows]
+        passed = not rejected and worst <= parameters.trim_lsb_v.max() + 1e-9
+        detail = (f"{len(rows)} seeds ({' '.join(map(str, seeds))}), {len(rejected)} rejected, "
+                  f"worst residual {worst * 1e3:.1f} mV")
+        if rejected:
+            detail += ", rejected: " + " ".join(f"{row['seed']}:0x{row['fail_code']:02x}" for row in rejected)
+        return passed, detail
+    return judge
+
+
+def judge_ctle(parameters, code):
+    def judge(result):
+        training = result["training"]
+        if not training.ready:
+            return False, "never ready before the write: " + training_note(training)
+        before, after, states = result["before"], result["after"], result["states"]
+        stale = np.max(np.abs(residuals(parameters, code, before.trim)))
+        left = np.abs(residuals(parameters, after.ctle, after.trim))
+        retrained = TRIM in states
+        passed = (retrained and after.ready and after.ctle == code
+                  and float(np.max(left)) <= RESIDUAL_LIMIT_V)
+        return passed, (f"trim {'repeated' if retrained else 'not repeated'}, ready {after.ready} "
+                        f"after {result['retrain_us']:.1f} us, ctle {after.ctle}, worst residual "
+                        f"{np.max(left) * 1e3:.1f} mV ({stale * 1e3:.1f} mV with the old trims)")
+    return judge
+
+
+def judge_modes(result):
+    training = result["training"]
+    if not training.ready:
+        return False, "never ready: " + training_note(training)
+    notes = []
+    passed = True
+    for step in result["steps"]:
+        if step["mode"] == PRBS_CHECK:
+            ok = step["rtl_errors"] == 0 and step["own_errors"] == 0 and step["ready"]
+            notes.append(f"check {step['rtl_errors']}/{step['own_errors']} errors")
+        elif step["mode"] == HOLD:
+            ok = step["codes"] == 1
+            notes.append(f"hold {'frozen' if ok else str(step['codes']) + ' code sets'}")
+        else:
+            ok = bool(step["ready"])
+            notes.append(f"mission ready {step['ready']}")
+        passed &= ok
+    return passed, ", ".join(notes)
+
+
+def build_cases(parameters):
+    cases = []
+
+    def add(name, function, judge, **arguments):
+        cases.append(Case(name, sim.job(name, f"tb.logic_bench:{function}", **arguments), judge))
+
+    for start in band_starts():
+        add(f"train_{start.label}", "band_job", judge_band, parameters=parameters, start=start)
+
+    for sampler in (1, 6):
+        for millivolts in (110, -110, 150, -150):
+            offsets = parameters.offset_v.copy()
+            offsets[sampler] += millivolts * 1e-3
+            add(f"trim_{SAMPLER_NAMES[sampler]}_{millivolts:+d}mV", "trim_job", judge_trim(sampler),
+                parameters=replace(parameters, offset_v=offsets), start=Start(band=3, ref_ppm=300, seed=40),
+                limit_us=TRIM_FAILURE_US + 2)
+
+    beyond = replace(parameters, pulses=pulse_family(*CHANNEL_30DB))
+    add("channel_30db", "beyond_job", judge_beyond, parameters=beyond,
+        start=Start(band=3, ref_ppm=-300, seed=50), after_us=10.0)
+    # no signal: a silent pad, where the samplers read their own noise, and a transmitter
+    # parked at its zero level, where every sampler reads 0 (R2.2 of the design review)
+    add("no_signal_silent", "beyond_job", judge_beyond, parameters=replace(parameters, level=0.0),
+        start=Start(band=5, ref_ppm=300, seed=51), after_us=10.0)
+    add("no_signal_parked_at_zero", "beyond_job", judge_beyond,
+        parameters=replace(parameters, pattern=np.zeros(1, dtype=int)),
+        start=Start(band=1, ref_ppm=-300, seed=55), after_us=10.0)
+
+    add("ring_stop", "stop_job", judge_stop, parameters=parameters, start=Start(band=2, ref_ppm=-300, seed=52),
+        stopped_us=2.0)
+
+    # offsets on whole trim codes, so the final code's ones fraction is a coin toss
+    boundary = replace(parameters, offset_v=np.array([10, -5, 15, -10, 5, 0, -15, 20]) * 1e-3)
+    add("trim_recount_boundary", "boundary_job", judge_boundary(boundary), parameters=boundary,
+        seeds=list(range(100, 116)), limit_us=6.0)
+
+    add("ctle_write_after_ready", "ctle_job", judge_ctle(parameters, 10), parameters=parameters,
+        start=Start(band=4, ref_ppm=300, seed=53), code=10, limit_us=40.0)
+    add("mode_changes", "mode_job", judge_modes, parameters=parameters, start=Start(band=6, ref_ppm=-300, seed=54))
+    return cases
+
+
+def lag_cases(parameters):
+    return {lag: sim.job(f"clk500_lag_{lag}ps", "tb.logic_bench:lag_job", parameters=parameters,
+                         start=Start(band=3, ref_ppm=300, seed=60, lag_ps=lag))
+            for lag in (0, 30, 60)}
+
+
+# Reset test
+
+def reset_test(work_dir):
+    """Unknown output ports of gayle_logic after reset, from Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise sim.SimulationError(f"{tool} is not installed")
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    image = work_dir / "reset_check.vvp"
+    command = ["iverilog", "-g2012", "-s", "reset_check", "-o", str(image),
+               *map(str, sim.rtl_sources()), str(ROOT / "tb" / "reset_check.sv")]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise sim.SimulationError(f"Icarus compile failed:\n{compiled.stdout}{compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work_dir)
+    if ran.returncode != 0:
+        raise sim.SimulationError(f"Icarus run failed:\n{ran.stdout}{ran.stderr}")
+    return parse_reset_report(ran.stdout)
+
+
+# Bench
+
+def run_bench(work_dir, processes=sim.MAX_PROCESSES):
+    parameters = stated_parameters()
+    cpu_started = sim.cpu_seconds()
+    unknown = reset_test(work_dir / "reset")
+
+    simulator = sim.Simulator(work_dir / "build").build()
+    cases = build_cases(parameters)
+    lags = lag_cases(parameters)
+    jobs = [case.job for case in cases] + list(lags.values())
+    results = simulator.run_split(jobs, work_dir / "runs", processes)
+
+    errors = [f"{result['name']}:\n{result['error']}" for result in results if "error" in result]
+    if errors:
+        raise sim.SimulationError("jobs raised:\n" + "\n".join(errors))
+    by_name = {result["name"]: result["result"] for result in results}
+
+    outcomes = []
+    for case in cases:
+        passed, detail = case.judge(by_name[case.name])
+        outcomes.append(Outcome(case.name, passed, detail))
+    passed, detail = judge_lags({lag: by_name[job["name"]] for lag, job in lags.items()})
+    outcomes.append(Outcome("clk500_lag_0_30_60ps", passed, detail))
+    return outcomes, unknown, simulator.build_seconds, sim.cpu_seconds() - cpu_started
+
+
+def main():
+    work_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
+    wall = time.monotonic()
+    try:
+        outcomes, unknown, build_seconds, cpu = run_bench(work_dir)
+    except (sim.SimulationError, BenchError) as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 1
+
+    for outcome in outcomes:
+        print(f"case {outcome.name}: {'pass' if outcome.passed else 'miss'}, {outcome.detail}")
+    for port, flag in unknown.items():
+        if flag:
+            print(f"reset: output {port} has an unknown bit")
+    print(f"build_cpu_s = {build_seconds:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.monotonic() - wall:.1f}")
+    print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
+    print(f"cases = {len(outcomes)}")
+    print(f"reset_unknown_outputs = {sum(unknown.values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

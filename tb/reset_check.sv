@@ -1,0 +1,101 @@
+`timescale 1ps/1ps
+
+// Icarus reset test: with rst held and the clocks running, and again after release with
+// quiet inputs, every output of gayle_logic must be free of X and Z. One line a port.
+module reset_check;
+
+    logic        clk2g = 1'b0;
+    logic        clk500 = 1'b0;
+    logic        ref_clk = 1'b0;
+    logic        rst = 1'b0;
+    logic [7:0]  dout = '0;
+    logic [7:0]  eout = '0;
+    logic        reg_write = 1'b0;
+    logic [4:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+
+    logic [15:0] reg_rdata;
+    logic        cal;
+    logic [3:0]  ctle;
+    logic [2:0]  band;
+    logic [9:0]  coarse;
+    logic [30:0] fine;
+    logic [39:0] trim;
+    logic [31:0] data_word;
+    logic        word_valid;
+    logic        ready;
+    logic        failed;
+    logic [7:0]  fail_code;
+    logic [3:0]  state;
+    logic [15:0] error_count;
+
+    gayle_logic logic_under_test (
+        .clk2g(clk2g),
+        .clk500(clk500),
+        .ref_clk(ref_clk),
+        .rst(rst),
+        .dout(dout),
+        .eout(eout),
+        .reg_write(reg_write),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_rdata(reg_rdata),
+        .cal(cal),
+        .ctle(ctle),
+        .band(band),
+        .coarse(coarse),
+        .fine(fine),
+        .trim(trim),
+        .data_word(data_word),
+        .word_valid(word_valid),
+        .ready(ready),
+        .failed(failed),
+        .fail_code(fail_code),
+        .state(state),
+        .error_count(error_count)
+    );
+
+    // 2 GHz, 500 MHz a quarter of it, and a 125 MHz reference
+    int cycle = 0;
+    always #250 clk2g = ~clk2g;
+    always @(posedge clk2g) begin
+        cycle <= cycle + 1;
+        if (cycle % 2 == 1) clk500 <= ~clk500;
+    end
+    always #4000 ref_clk = ~ref_clk;
+
+    logic [13:0] unknown = '0;
+
+    task automatic check();
+        unknown |= {$isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle), $isunknown(band),
+                    $isunknown(coarse), $isunknown(fine), $isunknown(trim), $isunknown(data_word),
+                    $isunknown(word_valid), $isunknown(ready), $isunknown(failed),
+                    $isunknown(fail_code), $isunknown(state), $isunknown(error_count)};
+    endtask
+
+    initial begin
+        // rst rises after time 0, so the asynchronous resets see an edge
+        #1 rst = 1'b1;
+        #40000 check();
+        rst = 1'b0;
+        #200000 check();
+
+        $display("output reg_rdata %0d", unknown[13]);
+        $display("output cal %0d", unknown[12]);
+        $display("output ctle %0d", unknown[11]);
+        $display("output band %0d", unknown[10]);
+        $display("output coarse %0d", unknown[9]);
+        $display("output fine %0d", unknown[8]);
+        $display("output trim %0d", unknown[7]);
+        $display("output data_word %0d", unknown[6]);
+        $display("output word_valid %0d", unknown[5]);
+        $display("output ready %0d", unknown[4]);
+        $display("output failed %0d", unknown[3]);
+        $display("output fail_code %0d", unknown[2]);
+        $display("output state %0d", unknown[1]);
+        $display("output error_count %0d", unknown[0]);
+        $display("reset check done");
+        $finish;
+    end
+
+endmodule

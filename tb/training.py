@@ -1,0 +1,201 @@
+"""Trainings of gayle_logic around the slice model, for the model and logic benches."""
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model.slice_model import SliceModel, scaled_to_band
+from tb import sim
+
+LIMIT_US = 150.0
+SJ_HZ = 20e6
+SJ_PERIODS = 10
+SETTLE_PERIODS = 3
+READY_STATE = 6
+CONTROL, ERRORS = 0x00, 0x0E
+MISSION, PRBS_CHECK, HOLD = 0, 1, 2
+
+
+@dataclass
+class Start:
+    """One training start: the band placed at 4 GHz (None keeps the table) and the reference."""
+
+    band: int | None = None
+    ref_ppm: float = 0.0
+    seed: int = 1
+    tx_offset_ui: float = 0.37
+    lag_ps: float = 0.0
+
+    @property
+    def label(self):
+        band = "table" if self.band is None else f"band{self.band}"
+        return f"{band}_{self.ref_ppm:+.0f}ppm_seed{self.seed}"
+
+
+@dataclass
+class Training:
+    start: Start
+    ready: bool
+    failed: bool
+    training_us: float | None      # reset release to ready, None when never ready
+    end_us: float                  # time of the last word run
+    fail_code: int
+    state: int
+    ctle: int
+    band: int
+    coarse: int
+    fine: int
+    trims: tuple
+    words: int
+    cpu_s: float                   # CPU time of the training in the simulator process
+    invalid_fine_words: int        # words whose fine output was not a thermometer code
+    trace: dict = field(repr=False, default_factory=dict)
+
+
+@dataclass
+class JitterRun:
+    training: Training
+    dither_uipp: float
+    amplitudes_uipp: list
+    tracking_error_uipp: list
+    errors: list                   # PRBS errors counted over each amplitude's window
+    frequency_hz: float
+    periods: int
+
+
+def band_starts(ref_ppms=(300, -300), bands=range(8), seed=1):
+    return [Start(band=band, ref_ppm=ppm, seed=seed + index)
+            for index, (band, ppm) in enumerate((b, p) for b in bands for p in ref_ppms)]
+
+
+def model_for(parameters, start):
+    placed = parameters if start.band is None else scaled_to_band(parameters, start.band)
+    return SliceModel(placed, tx_offset_ui=start.tx_offset_ui, seed=start.seed)
+
+
+def trace_arrays(trace):
+    return {name: np.asarray(values) for name, values in vars(trace).items()}
+
+
+def ended(outputs):
+    return outputs.ready or outputs.failed
+
+
+async def run_until(harness, limit_us, until):
+    """Run words until until(outputs) holds or limit_us passes after reset release."""
+    limit_fs = harness.release_fs + limit_us * 1e9
+    while harness.model.time_fs < limit_fs:
+        outputs = await harness.step()
+        if until(outputs):
+            return True
+    return False
+
+
+async def train_to_end(harness, model, start, limit_us=LIMIT_US):
+    """Reset under the model, release, and run until ready, failure or limit_us."""
+    cpu = time.process_time()
+    await harness.start(model, ref_ppm=start.ref_ppm, lag_ps=start.lag_ps)
+    await harness.release()
+    await run_until(harness, limit_us, ended)
+    return summary(harness, start, time.process_time() - cpu)
+
+
+def summary(harness, start, cpu_s):
+    outputs = harness.outputs
+    trace = trace_arrays(harness.trace)
+    ready_at = np.flatnonzero(trace["state"] == READY_STATE) if trace["state"].size else []
+    return Training(start=start, ready=bool(outputs.ready), failed=bool(outputs.failed),
+                    training_us=float(trace["time_us"][ready_at[0]]) if len(ready_at) else None,
+                    end_us=float(trace["time_us"][-1]) if trace["time_us"].size else 0.0,
+                    fail_code=outputs.fail_code, state=outputs.state, ctle=outputs.ctle,
+                    band=outputs.band, coarse=outputs.coarse, fine=outputs.fine,
+                    trims=outputs.trim, words=harness.words, cpu_s=cpu_s,
+                    invalid_fine_words=harness.invalid_fine, trace=trace)
+
+
+# jobs, run inside the simulator process
+async def training_job(harness, parameters, start, limit_us=LIMIT_US):
+    return await train_to_end(harness, model_for(parameters, start), start, limit_us)
+
+
+async def jitter_job(harness, parameters, start, amplitudes, frequency_hz=SJ_HZ, periods=SJ_PERIODS,
+                     limit_us=LIMIT_US):
+    model = model_for(parameters, start)
+    training = await train_to_end(harness, model, start, limit_us)
+    if not training.ready:
+        return JitterRun(training, float("nan"), list(amplitudes), [float("nan")] * len(amplitudes),
+                         [None] * len(amplitudes), frequency_hz, periods)
+
+    await harness.write(CONTROL, PRBS_CHECK)
+    words_per_period = int(np.ceil(1 / frequency_hz / word_seconds(harness)))
+
+    async def window(count):
+        first = len(harness.trace.tracking_error_ui)
+        await harness.write(ERRORS, 0)
+        await harness.run(count)
+        errors = harness.outputs.error_count
+        tracking = np.unwrap(np.asarray(harness.trace.tracking_error_ui[first:]), period=1)
+        return float(np.ptp(tracking)), errors
+
+    dither, _ = await window(periods * words_per_period)
+    tracking_errors, errors = [], []
+    for amplitude in amplitudes:
+        model.set_jitter(amplitude, frequency_hz, start_s=model.time_fs * 1e-15)
+        await harness.run(SETTLE_PERIODS * words_per_period)
+        spread, count = await window(periods * words_per_period)
+        tracking_errors.append(spread)
+        errors.append(count)
+    model.set_jitter(0.0)
+    return JitterRun(training, dither, list(amplitudes), tracking_errors, errors, frequency_hz, periods)
+
+
+def word_seconds(harness):
+    return harness.word.ring_fs * 8e-15
+
+
+class Trainer:
+    """gayle_tb built once, trainings run in one or two simulator processes.
+
+    For example, from a plain script:
+        trainer = Trainer("build/model/tb").build()
+        results = trainer.train(parameters, band_starts(), processes=2)
+        jitter = trainer.jitter(parameters, Start(band=3, ref_ppm=300), [0.1, 0.2, 0.3])
+    """
+
+    def __init__(self, work_dir, sources=None):
+        self.work_dir = Path(work_dir).resolve()
+        self.simulator = sim.Simulator(self.work_dir / "build", sources)
+        self.runs = 0
+
+    def build(self):
+        self.simulator.build()
+        return self
+
+    def next_dir(self, name):
+        self.runs += 1
+        return self.work_dir / f"{name}{self.runs}"
+
+    def train(self, parameters, starts, limit_us=LIMIT_US, processes=1):
+        """One Training for each start, in order."""
+        jobs = [sim.job(start.label, "tb.training:training_job", parameters=parameters, start=start,
+                        limit_us=limit_us) for start in starts]
+        return [unwrap(result) for result in
+                self.simulator.run_split(jobs, self.next_dir("train"), processes)]
+
+    def jitter(self, parameters, start, amplitudes, frequency_hz=SJ_HZ, periods=SJ_PERIODS,
+               limit_us=LIMIT_US):
+        """Train from start, then measure the dither and the tracking error at each amplitude."""
+        if periods < 10:
+            raise ValueError("the tracking error needs ten jitter periods or more")
+        jobs = [sim.job(f"jitter_{start.label}", "tb.training:jitter_job", parameters=parameters,
+                        start=start, amplitudes=list(amplitudes), frequency_hz=frequency_hz,
+                        periods=periods, limit_us=limit_us)]
+        return unwrap(self.simulator.run(jobs, self.next_dir("jitter"))[0])
+
+
+def unwrap(result):
+    if "error" in result:
+        raise sim.SimulationError(f"job {result['name']} raised:\n{result['error']}")
+    return result["result"]
