@@ -22,6 +22,7 @@ review:
 # committed plots, each from its generator
 plots: build
 	$(PYTHON) -m channel.plot_loss
+	$(PYTHON) benches/plot_training.py
 	$(PYTHON) benches/lane.py --corner tt --workdir build/plots/lane --eye-plot doc/plots/eye_tt.png
 
 # spread over the cores; each test keeps its own run folder

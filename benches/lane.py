@@ -6,13 +6,17 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# The fits and FFTs are small, and the machine is shared, so numpy keeps to one thread
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import tx  # noqa: E402
-from model import ber, codes, eye, measure, spice, vcd  # noqa: E402
+from model import ber, eye, measure, slice_char, spice, vcd  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "demux12", "divider",
@@ -40,7 +44,8 @@ def tie(level):
 
 def slice_instance(training):
     band = " ".join(tie(b) for b in bits_of(training["band"], 3))
-    code = " ".join(f"code{k}" for k in range(9, -1, -1))
+    coarse = " ".join(tie(b) for b in bits_of(training["dac_code"], 10))
+    fine = " ".join(f"fine{k}" for k in range(30, -1, -1))
     ctle = " ".join(tie(b) for b in bits_of(training["ctle_code"], 4))
     trims = []
     for kind in ("td", "te"):
@@ -48,20 +53,29 @@ def slice_instance(training):
             trims += [tie(b) for b in bits_of(training["trim_codes"][f"{kind}{index}"], 5)]
     douts = " ".join(f"dout{k}" for k in range(7, -1, -1))
     eouts = " ".join(f"eout{k}" for k in range(7, -1, -1))
-    return (f"xslice padp padn iref 0 {band} {code}\n+ {ctle}\n+ {' '.join(trims)}\n"
-            f"+ {douts} {eouts} clk2g clk500 vdd 0 gayle_slice\n")
+    # ngspice reads the hundredth and later nodes of an X line as parameters when a .param
+    # has their name, which would leave the slice unpowered on a node called {vdd}. The
+    # supply comes in through a node that no .param names.
+    return ("vslice_supply slice_vdd vdd 0\n"
+            f"xslice padp padn iref 0 {band} {coarse}\n+ {fine}\n+ {ctle}\n+ {' '.join(trims)}\n"
+            f"+ {douts} {eouts} clk2g clk500 slice_vdd 0 gayle_slice\n")
 
 
 def logic(training, release):
-    """Deserializer, phase detector and loop filter through d_cosim, bridged both ways."""
+    """Deserializer, phase detector and tracking loop through d_cosim, bridged both ways.
+
+    The coarse code is tied in the slice instance, and the loop moves only the fine
+    thermometer, from its mid code.
+    """
     library = ROOT / "build/rtl/lane_logic.so"
     if not library.is_file():
         raise SystemExit(f"lane: {library} is missing (make cosim)")
     names = lambda stem, count: " ".join(f"{stem}{k}" for k in range(count - 1, -1, -1))
     digital = lambda text: " ".join(f"{net}_d" for net in text.split())
     inputs = f"clk2g clk500 rst {names('dout', 8)} {names('eout', 8)}"
-    ties = "".join(f"atie{k} init_code{k}_d {'tie_high' if bit else 'tie_low'}\n"
-                   for k, bit in zip(range(9, -1, -1), bits_of(training["dac_code"], 10)))
+    init_fine = 16
+    ties = "".join(f"atie{k} init_fine{k}_d {'tie_high' if bit else 'tie_low'}\n"
+                   for k, bit in zip(range(4, -1, -1), bits_of(init_fine, 5)))
     words = f"word_valid {names('word', 32)}"
     return (
         ".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)\n"
@@ -69,13 +83,14 @@ def logic(training, release):
         ".model tie_high d_pullup\n"
         ".model tie_low d_pulldown\n"
         f'.model lane_logic d_cosim(simulation="{library}" delay=10p)\n'
-        f"vrst rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 10e-12:.4e} 0)\n"
+        # rst rises just after the start, because the flops reset on its edge or on a clock
+        f"vrst rst 0 pwl(0 0 100p 0 110p {{vdd}} {release:.4e} {{vdd}} {release + 10e-12:.4e} 0)\n"
         f"alogic_in [{inputs}]\n+ [{digital(inputs)}] to_digital\n"
         + ties +
-        f"alane_logic [{digital(names('init_code', 10))} {digital(names('eout', 8))} "
+        f"alane_logic [{digital(names('init_fine', 5))} {digital(names('eout', 8))} "
         f"{digital(names('dout', 8))} rst_d clk500_d clk2g_d]\n"
-        f"+ [{digital(words)} {digital(names('dac_code', 10))}] lane_logic\n"
-        f"alogic_out [{digital(names('dac_code', 10))}] [{names('code', 10)}] to_analog\n"
+        f"+ [{digital(words)} {digital(names('fine', 31))}] lane_logic\n"
+        f"alogic_out [{digital(names('fine', 31))}] [{names('fine', 31)}] to_analog\n"
     )
 
 
@@ -160,29 +175,64 @@ def best_alignment(sent, received):
                for shift in range(len(sent) - len(received) + 1))
 
 
+def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0):
+    """Transmitter delay that puts the data decisions shift_ui after the model's lock point.
+
+    The ring's phase is set by the deck, so the transmitter moves instead. ck0_edge is a
+    rising edge of ck0 and period the ring period, both from the phase probe. The data
+    decision nearest the middle compared bit fixes the delay, and a positive shift
+    samples late.
+    """
+    for name, value in (("ck0 edge", ck0_edge), ("period", period), ("decision delay", decision_delay),
+                        ("lock point", lock_point), ("shift", shift_ui)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    if not 3 * UI < period < 5 * UI:
+        raise ValueError(f"ring period {period:g} s is not near four UI")
+    middle = REST + (PREAMBLE + COMPARED // 2) * UI + lock_point
+    cycles = round((middle - ck0_edge) / period)
+    decision = ck0_edge + cycles * period + decision_delay
+    offset = (decision - lock_point - shift_ui * UI - REST) % UI
+    return REST + offset
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
     parser.add_argument("--eye-plot", help="write the folded sampler-input eye to this PNG")
+    parser.add_argument("--phase-shift-ui", type=float, default=0.0,
+                        help="move the ring phase preset by this many UI, positive late")
     args = parser.parse_args()
 
+    started = slice_char.cpu_seconds()
     workdir = Path(args.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     context = spice.context()
     if context is None:
         context = (spice.header(args.corner, args.wire_scale), spice.cells(CELLS))
     vdd = spice.corners()[args.corner].vdd
+    seconds = {}
 
-    # training on the model
-    training = codes.train(context, workdir / "train", args.corner)
+    def step(label, function, *arguments, **keywords):
+        value, seconds[label] = slice_char.elapsed(function, *arguments, **keywords)
+        return value
+
+    # blocks at this corner, and the logic trained around the slice model
+    found = slice_char.characterise(context, workdir / "char", channels=slice_char.CHANNELS[:1])
+    seconds.update(found.seconds)
+    bench = step("tb_build", slice_char.trainer, workdir)
+    training = step("training", slice_char.trained_codes, found, bench)
+    second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
+                       found)
 
     # phase probe: the ring's own phase in this very deck, transmitter silent
     silent = [0] * 4
     probe_saves = ["v(xslice.ck0)"]
-    spice.run(deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw", probe_saves),
-              workdir / "probe", name="probe")
+    step("probe", spice.run,
+         deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw", probe_saves),
+         workdir / "probe", name="probe")
     probe = spice.read_raw(workdir / "probe" / "probe.raw")
     ck0 = measure.crossing_times(probe["time"], probe["v(xslice.ck0)"], vdd / 2)
     ck0 = ck0[ck0 > PROBE_STOP / 2]
@@ -190,23 +240,19 @@ def main():
         raise SystemExit("lane: the ring did not run in the phase probe")
     period = np.polyfit(np.arange(len(ck0)), ck0, 1)[0]
 
-    # preset: the model's eye centre of the middle compared bit on a data decision
+    # preset: the model's lock point on a data decision, moved by the shift asked for
     lock = training["lock_point"]
-    middle = REST + (PREAMBLE + COMPARED // 2) * UI + lock
-    cycles = round((middle - ck0[-1]) / period)
-    decision = ck0[-1] + cycles * period + training["decision_delay"]
-    offset = (decision - lock - REST) % UI
-    tx_delay = REST + offset
+    tx_delay = preset_delay(ck0[-1], period, training["decision_delay"], lock, args.phase_shift_ui)
     bits = list(prbs7(PREAMBLE + COMPARED + 8))
     last_centre = tx_delay + (PREAMBLE + COMPARED) * UI + lock
     stop = last_centre + SETTLE_AFTER
 
-    saves = (["v(xslice.sp)", "v(xslice.sn)", "v(xslice.tp)", "v(xslice.tn)", "i(vdd)",
-              "v(clk2g)", "v(clk500)"]
+    saves = (["v(xslice.sp)", "v(xslice.sn)", "v(xslice.tp)", "v(xslice.tn)", "v(xslice.c2p)",
+              "v(xslice.c2n)", "i(vdd)", "v(clk2g)", "v(clk500)"]
              + [f"v(xslice.{name})" for name in DATA_CLOCKS]
              + [f"v(dout{k})" for k in range(8)])
-    spice.run(deck(context, training, bits, tx_delay, stop, "lane.raw", saves),
-              workdir / "lane", name="lane")
+    step("lane", spice.run, deck(context, training, bits, tx_delay, stop, "lane.raw", saves),
+         workdir / "lane", name="lane")
     wave = spice.read_raw(workdir / "lane" / "lane.raw")
     time = wave["time"]
     if time[-1] < stop * 0.999:
@@ -231,6 +277,11 @@ def main():
         eye.plot(folded, args.eye_plot, lane_eye,
                  title=f"{args.corner} lane, {COMPARED} bits: {lane_eye.height * 1e3:.0f} mV, "
                        f"{lane_eye.width_ui:.2f} UI")
+
+    # eye at the second CTLE's output, folded on the model's pulse peak there
+    linear = wave["v(xslice.c2p)"] - wave["v(xslice.c2n)"]
+    linear_eye = eye.measure(time, linear, tx_delay, UI, bits, second_ctle["peak_time"], PREAMBLE,
+                             COMPARED)
 
     # energy over the compared bits
     first_centre = tx_delay + PREAMBLE * UI + training["peak_time"]
@@ -268,8 +319,7 @@ def main():
     # model against transistors
     model_height = training["eye_height"]
     model_width = training["eye_width_ui"]
-    height_error = abs(model_height - lane_eye.height) / lane_eye.height * 100
-    width_error = abs(model_width - lane_eye.width_ui) / lane_eye.width_ui * 100
+    model_linear = second_ctle["linear_eye_height"]
 
     simulated = int(round((stop - tx_delay) / UI))
     figures = {
@@ -282,11 +332,17 @@ def main():
         "eye_width_ui": lane_eye.width_ui,
         "eye_height_model_mv": model_height * 1e3,
         "eye_width_model_ui": model_width,
-        "eye_height_model_error_pct": height_error,
-        "eye_width_model_error_pct": width_error,
+        "eye_height_model_error_pct": eye.model_error_pct(model_height, lane_eye.height),
+        "eye_width_model_error_pct": eye.model_error_pct(model_width, lane_eye.width_ui),
+        "second_ctle_eye_height_mv": linear_eye.height * 1e3,
+        "second_ctle_eye_width_ui": linear_eye.width_ui,
+        "second_ctle_eye_height_model_mv": model_linear * 1e3,
+        "second_ctle_eye_width_model_ui": second_ctle["linear_eye_width_ui"],
+        "linear_eye_height_model_error_pct": eye.model_error_pct(model_linear, linear_eye.height),
         "energy_pj_per_bit": energy * 1e12,
         "sampling_phase_error_first_ui": errors_ui[0],
         "sampling_phase_error_last_ui": errors_ui[1],
+        "phase_shift_ui": args.phase_shift_ui,
         "input_mean_first_mv": mean_first * 1e3,
         "input_mean_second_mv": mean_second * 1e3,
         "input_offset_first_mv": offsets_mv[0],
@@ -294,7 +350,17 @@ def main():
         "ctle_code": training["ctle_code"],
         "band": training["band"],
         "dac_code": training["dac_code"],
+        "fine_code": training["fine"],
+        **{f"trim_{name}": code for name, code in training["trim_codes"].items()},
+        "training_us": training["training_us"],
+        "lock_point_ps": lock * 1e12,
+        "pulse_peak_ps": training["peak_time"] * 1e12,
+        "decision_delay_ps": training["decision_delay"] * 1e12,
     }
+    seconds["total"] = slice_char.cpu_seconds() - started
+    figures.update({f"cpu_{name}_s": value for name, value in seconds.items()})
+    print(f"note: transistors, noiseless transient, {result.compared} bits compared of "
+          f"{simulated} simulated, so the count proves no error rate")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -141,9 +141,41 @@ Keepers that held the ring latched
 Non-monotonic first DAC
    The first DAC made sub-reference densities of 1.25 uA and 39 nA per fin and was
    non-monotonic even at nominal (-32 LSB at 511 to 512), because DIBL at 20 nm makes
-   low-Vds diodes mirror badly. Every bit now runs at the density of ``ibase``, and the lower
-   half is mirrored back to an NMOS sink at 35:1 so that it stays short of one upper LSB at
-   every corner.
+   low-Vds diodes mirror badly. The second DAC ran every bit at the density of ``ibase`` and
+   mirrored its lower half back to an NMOS sink at 35:1, which held it monotonic at nominal
+   but not under mismatch (next note).
+
+Binary DAC carries under mismatch
+   At 5 uA per fin one fin's threshold offset moves a bit by about 40%, and a mismatch run
+   gave -110 LSB at the 511 to 512 carry. The DAC is now split into a coarse code, held
+   after training, and a fine thermometer. Every source runs at 19.5 nA per fin with 150 mV
+   across its own resistor, which divides a threshold offset by about six, and a coarse LSB
+   is 8 fins. A mismatch run of 8 seeds at tt, outside CI, gave a largest coarse step of
+   633 ppm of ring frequency and a worst fine DNL of -0.20 LSB.
+
+Series switches out of headroom at ss
+   With the 161-fin summing diode, ``sum`` sat at 0.32 V at ss and a unit behind three series
+   switches had 3.3 Ut of drain voltage left. The summing diode is now 483 fins, which puts
+   ``sum`` at 0.40 V at ss, only the top two bits are thermometer units, and their switches
+   are 128 fins, so every source keeps at least 5 Ut.
+
+A DAC that doubled the ring's run time
+   ngspice evaluates every device at every time step, static or not, and a split DAC with
+   two devices a fine unit took a 3 ns ring run from 9.5 to 17.7 CPU seconds. Each fine unit
+   is now one PMOS whose resistor hangs from its own enable, and the thermometer bits are
+   decoded in the switch networks rather than in gates, which leaves the DAC at 68 devices.
+
+Bit weights that did not add
+   The output mirror compresses the DAC's sum by about 7% over full scale, so a table built
+   by adding bit weights measured above the mid code put the top binary carries 0.24 LSB
+   off. The characterisation undoes a quadratic compression fitted to the spans of the
+   thermometer levels before it adds the bits, which leaves 0.02 LSB.
+
+The slice's supply on its hundredth port
+   With the fine enables the slice has 112 ports, and ngspice reads the hundredth and later
+   nodes of an X line as parameters when a .param has their name. The lane's ``vdd`` became
+   a node called ``{vdd}`` and the whole slice sat at 0 V. The lane now feeds the slice
+   through a node that no .param names.
 
 Phase spacing under mismatch
    With the ring starved from the top, a mismatch draw gave up to 0.11 UI of phase spacing
@@ -175,6 +207,20 @@ Tracking gear that diverged
    0.0032 UI a cycle per LSB) showed that a tracking gear with only an integrator step of one
    LSB a cycle diverges. With a one-LSB proportional step and 2^-8 LSB per vote into the
    integrator it settles to 0.036 UIpp.
+
+Step timer cleared one cycle late
+   The first sequencer failed every training with 8'h40 at about 46 us. Its step timer
+   was cleared by the state change, so on the first cycle of a new state the time-out
+   test still saw the previous step's count, and frequency acquisition (about 13,600
+   cycles) had already passed the phase lock's time-out of 8,000. The logic bench's
+   trainings showed it. The time-out now compares a count that reads zero on a state's
+   first cycle, and every start reaches ready near 49 us.
+
+CTLE code written in reset
+   The model bench's trainings ran at CTLE code 8 although the bench wrote the chosen
+   code right after releasing reset. The register write landed while the logic's reset
+   synchronisers still held the registers, so it was lost. The bench now writes the code
+   16 words after release, well inside the 1 us settle step and before the trim loads it.
 
 Simulation and measurement
 --------------------------

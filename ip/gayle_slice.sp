@@ -1,5 +1,6 @@
 * GAYLE receiver slice
-.subckt gayle_slice padp padn iref cal band2 band1 band0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+.subckt gayle_slice padp padn iref cal band2 band1 band0 coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + ctle3 ctle2 ctle1 ctle0
 + td0_4 td0_3 td0_2 td0_1 td0_0 td1_4 td1_3 td1_2 td1_1 td1_0 td2_4 td2_3 td2_2 td2_1 td2_0 td3_4 td3_3 td3_2 td3_1 td3_0 te0_4 te0_3 te0_2 te0_1 te0_0 te1_4 te1_3 te1_2 te1_1 te1_0 te2_4 te2_3 te2_2 te2_1 te2_0 te3_4 te3_3 te3_2 te3_1 te3_0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 clk2g clk500 vdd vss
@@ -18,10 +19,44 @@ xsamplers sp sn ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0
 + d3 d2 d1 d0 e3 e2 e1 e0 vdd vss sampler_bank
 
 * clocking
-xring band2 band1 band0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibase ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 vdd vss ring
+xring band2 band1 band0 coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ibase ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 vdd vss ring
 xdivider ck0 clk2g clk500 vdd vss divider
 xdemux d3 d2 d1 d0 e3 e2 e1 e0 ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 clk2g
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 vdd vss demux12
+
+* divider load dummies
+* ck0 also drives the divider's input inverter, so every other phase drives a copy of it
+* with the same next stage, and all eight phases carry the same load.
+Ndp1 dummy_b1 ck1 vdd vdd pmos_lvt l=20n nfin=1
+Ndn1 dummy_b1 ck1 vss vss nmos_lvt l=20n nfin=1
+Ndbp1 dummy_i1 dummy_b1 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn1 dummy_i1 dummy_b1 vss vss nmos_lvt l=20n nfin=2
+Ndp2 dummy_b2 ck2 vdd vdd pmos_lvt l=20n nfin=1
+Ndn2 dummy_b2 ck2 vss vss nmos_lvt l=20n nfin=1
+Ndbp2 dummy_i2 dummy_b2 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn2 dummy_i2 dummy_b2 vss vss nmos_lvt l=20n nfin=2
+Ndp3 dummy_b3 ck3 vdd vdd pmos_lvt l=20n nfin=1
+Ndn3 dummy_b3 ck3 vss vss nmos_lvt l=20n nfin=1
+Ndbp3 dummy_i3 dummy_b3 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn3 dummy_i3 dummy_b3 vss vss nmos_lvt l=20n nfin=2
+Ndp4 dummy_b4 ck4 vdd vdd pmos_lvt l=20n nfin=1
+Ndn4 dummy_b4 ck4 vss vss nmos_lvt l=20n nfin=1
+Ndbp4 dummy_i4 dummy_b4 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn4 dummy_i4 dummy_b4 vss vss nmos_lvt l=20n nfin=2
+Ndp5 dummy_b5 ck5 vdd vdd pmos_lvt l=20n nfin=1
+Ndn5 dummy_b5 ck5 vss vss nmos_lvt l=20n nfin=1
+Ndbp5 dummy_i5 dummy_b5 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn5 dummy_i5 dummy_b5 vss vss nmos_lvt l=20n nfin=2
+Ndp6 dummy_b6 ck6 vdd vdd pmos_lvt l=20n nfin=1
+Ndn6 dummy_b6 ck6 vss vss nmos_lvt l=20n nfin=1
+Ndbp6 dummy_i6 dummy_b6 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn6 dummy_i6 dummy_b6 vss vss nmos_lvt l=20n nfin=2
+Ndp7 dummy_b7 ck7 vdd vdd pmos_lvt l=20n nfin=1
+Ndn7 dummy_b7 ck7 vss vss nmos_lvt l=20n nfin=1
+Ndbp7 dummy_i7 dummy_b7 vdd vdd pmos_lvt l=20n nfin=3
+Ndbn7 dummy_i7 dummy_b7 vss vss nmos_lvt l=20n nfin=2
 
 * wire loads between blocks
 Cw_tp tp vss {1f*capacitor_scale*wire_scale}
@@ -60,4 +95,19 @@ Cw_e0 e0 vss {1f*capacitor_scale*wire_scale}
 Cw_e1 e1 vss {1f*capacitor_scale*wire_scale}
 Cw_e2 e2 vss {1f*capacitor_scale*wire_scale}
 Cw_e3 e3 vss {1f*capacitor_scale*wire_scale}
+* dummy nets
+Cw_dummy_b1 dummy_b1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_b2 dummy_b2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_b3 dummy_b3 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_b4 dummy_b4 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_b5 dummy_b5 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_b6 dummy_b6 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_b7 dummy_b7 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i1 dummy_i1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i2 dummy_i2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i3 dummy_i3 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i4 dummy_i4 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i5 dummy_i5 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i6 dummy_i6 vss {0.15f*capacitor_scale*wire_scale}
+Cw_dummy_i7 dummy_i7 vss {0.15f*capacitor_scale*wire_scale}
 .ends gayle_slice

@@ -1,8 +1,11 @@
 * Four-stage differential ring with its DAC and eight phase buffers
-.subckt ring band2 band1 band0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibase
-+ ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 vdd vss
+.subckt ring band2 band1 band0 coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ibase ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 vdd vss
 
-xdac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibase ictl vdd vss current_dac
+xdac coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ibase ictl vdd vss current_dac
 
 * stages, the last one crossed
 xstage1 ph7 ph3 ph0 ph4 band2 band1 band0 ictl vdd vss ring_stage

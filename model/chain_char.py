@@ -14,6 +14,8 @@ LOAD_CELLS = ["rx_term", "strongarm"]
 CODE_BITS = 4
 SAMPLERS = 8
 IREF = 20e-6
+SAMPLER_INPUTS = ("sp", "sn")
+SECOND_CTLE = ("c2p", "c2n")
 SAMPLER_BUS_STAND_IN = 8.7e-15  # eight StrongARMs per side, four evaluating, at tt
 
 
@@ -41,11 +43,13 @@ def code_sources(code):
     return "\n".join(lines) + "\n"
 
 
-def front_end(cells_text):
+def front_end(cells_text, cal=False):
     """Pad to the first CTLE's inputs: rx_term when it exists, else its R and C stand-in."""
     if has_cell(cells_text, "rx_term"):
-        return ("Vcal cal 0 0\n"
+        return (f"Vcal cal 0 {'{vdd}' if cal else 0}\n"
                 "xterm padp padn tp tn vcm_in cal vdd 0 rx_term\n")
+    if cal:
+        raise ValueError("the rx_term stand-in has no calibration switches")
     # stand-in for the missing rx_term, its coupling network only
     return ("Rtermp padp ctap {50*resistor_scale}\nRtermn padn ctap {50*resistor_scale}\n"
             "Cctap ctap 0 {1p*capacitor_scale}\n"
@@ -53,9 +57,9 @@ def front_end(cells_text):
             "Rbiasp tp vcm_in {200k*resistor_scale}\nRbiasn tn vcm_in {200k*resistor_scale}\n")
 
 
-def sampler_load(cells_text):
+def sampler_load(cells_text, samplers=True):
     """Eight samplers on the bus, half evaluating as in operation, or their stand-in."""
-    if has_cell(cells_text, "strongarm"):
+    if samplers and has_cell(cells_text, "strongarm"):
         # own supply, so the chain's current is read alone
         lines = ["Vddsampler vddsampler 0 {vdd}", "Vckhigh ckhigh 0 {vdd}", "Vcklow cklow 0 0"]
         for index in range(SAMPLERS):
@@ -67,17 +71,22 @@ def sampler_load(cells_text):
             f"Csamplern sn 0 {{{SAMPLER_BUS_STAND_IN:g}*capacitor_scale}}\n")
 
 
-def chain_netlist(cells_text, code):
+def chain_netlist(cells_text, code, cal=False, samplers=True):
+    """Bias, termination, chain and sampler bus, with cal high or low.
+
+    samplers=False puts the capacitor stand-in on the bus. Settled large-signal runs
+    need only the load's capacitance, and the stand-in has a tenth of the devices.
+    """
     return ("Vdd vdd 0 {vdd}\n"
             f"Iref vdd iref {IREF:g}\n"
             "xbias iref ictle igain ibase vcm_in vdd 0 bias\n"
             + code_sources(code)
-            + front_end(cells_text)
+            + front_end(cells_text, cal)
             + "xctle1 tp tn c1p c1n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=1\n"
             "xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=2\n"
             "xgain1 c2p c2n g1p g1n igain vdd 0 gain_stage\n"
             "xgain2 g1p g1n sp sn igain vdd 0 gain_stage\n"
-            + sampler_load(cells_text)
+            + sampler_load(cells_text, samplers)
             # wire loads between blocks and on the sampler bus
             + "".join(f"Cw_{net} {net} 0 {{1f*capacitor_scale*wire_scale}}\n"
                       for net in ("tp", "tn", "c1p", "c1n", "c2p", "c2n", "g1p", "g1n"))
@@ -90,10 +99,17 @@ def log_grid(start=1e6, stop=40e9, per_decade=40):
     return start * 10 ** (np.arange(int(round(decades * per_decade)) + 1) / per_decade)
 
 
-def chain_ac(context, workdir, code, freqs=None):
-    """Frequencies and complex gain from the pad differential voltage to the sampler inputs."""
+def chain_ac(context, workdir, code, freqs=None, cal=False, output=SAMPLER_INPUTS):
+    """Frequencies and complex gain from the pad differential voltage to the sampler inputs.
+
+    With cal high the gain is the leak of the termination's calibration switches. output
+    names another differential pair of the chain to read instead (SECOND_CTLE).
+    """
     if context is None or len(context) != 2:
         raise ValueError("context must be a (header, cells) pair")
+    if tuple(output) not in (SAMPLER_INPUTS, SECOND_CTLE):
+        raise ValueError(f"output {output!r} is not a differential pair of the chain")
+    positive, negative = (f"v({node})" for node in output)
     header, cells_text = context
     grid = log_grid() if freqs is None else np.asarray(freqs, dtype=float)
     if grid.size < 2 or np.any(grid <= 0):
@@ -101,19 +117,24 @@ def chain_ac(context, workdir, code, freqs=None):
     start, stop = grid[0], grid[-1]
     per_decade = max(1, int(round((grid.size - 1) / np.log10(stop / start))))
     deck = ("* chain pad to sampler inputs, AC\n" + header + cells_text + "\n"
-            + chain_netlist(cells_text, code)
+            + chain_netlist(cells_text, code, cal)
             # the pad source rests at zero differential on the termination's own tap
             + "Vpadp padp padmid dc 0 ac 0.5\nVpadn padn padmid dc 0 ac -0.5\n"
             "Rpadmid padmid 0 1g\n"
             + ".control\n"
             f"ac dec {per_decade} {start:g} {stop:g}\n"
-            "write chain_ac.raw v(padp) v(padn) v(sp) v(sn)\n"
+            f"write chain_ac.raw v(padp) v(padn) {positive} {negative}\n"
             ".endc\n.end\n")
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "chain_ac.raw").unlink(missing_ok=True)
     spice.run(deck, workdir, name="chain_ac")
     raw = spice.read_raw(workdir / "chain_ac.raw")
+    for name in ("frequency", "v(padp)", "v(padn)", positive, negative):
+        if name not in raw:
+            raise spice.SpiceError(f"chain_ac.raw in {workdir} lacks {name}")
     frequencies = np.real(raw["frequency"])
-    response = (raw["v(sp)"] - raw["v(sn)"]) / (raw["v(padp)"] - raw["v(padn)"])
+    response = (raw[positive] - raw[negative]) / (raw["v(padp)"] - raw["v(padn)"])
     if freqs is not None:
         response = (np.interp(grid, frequencies, response.real)
                     + 1j * np.interp(grid, frequencies, response.imag))
@@ -150,6 +171,27 @@ def chain_operating_point(context, workdir, code=15):
     return result
 
 
+def cal_operating_point(context, workdir, code):
+    """Differential output (V) and common mode (V) at the sampler inputs with cal high."""
+    header, cells_text = context
+    deck = ("* chain operating point with cal high\n" + header + cells_text + "\n"
+            + chain_netlist(cells_text, code, cal=True, samplers=False)
+            + "Vpadp padp 0 0\nVpadn padn 0 0\n"
+            + ".control\nop\n"
+            "let cal_output_diff = v(sp) - v(sn)\n"
+            "let cal_output_cm = (v(sp) + v(sn)) / 2\n"
+            "print cal_output_diff cal_output_cm\n"
+            ".endc\n.end\n")
+    _, figures = spice.run(deck, workdir, name="chain_cal_op")
+    missing = {"cal_output_diff", "cal_output_cm"} - figures.keys()
+    if missing:
+        raise spice.SpiceError(f"operating point with cal high lacks {sorted(missing)}")
+    diff, cm = figures["cal_output_diff"], figures["cal_output_cm"]
+    if not (abs(diff) < 0.5 and 0 < cm < 1.5):
+        raise spice.SpiceError(f"cal operating point is garbled: {diff:g} V differential, {cm:g} V common")
+    return diff, cm
+
+
 def chain_noise(context, workdir, code, start=1e6, stop=40e9):
     """Integrated differential noise (V rms) at the sampler inputs over start..stop."""
     header, cells_text = context
@@ -166,7 +208,10 @@ def chain_noise(context, workdir, code, start=1e6, stop=40e9):
     _, figures = spice.run(deck, workdir, name="chain_noise")
     if "chain_noise_v" not in figures:
         raise spice.SpiceError("noise run printed no total")
-    return figures["chain_noise_v"]
+    noise = figures["chain_noise_v"]
+    if not 0 < noise < 1:
+        raise spice.SpiceError(f"noise total {noise!r} V rms is not a plausible figure")
+    return noise
 
 
 def main(argv=None):

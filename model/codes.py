@@ -21,8 +21,10 @@ LEAF_CELLS = ("rx_term", "ctle", "gain_stage", "bias", "strongarm", "sr_latch", 
 
 # The fit only fills in outside the sampled band, so a loose fit is tolerable, a poor one is not
 FIT_LIMIT = 0.02
-# A higher code must beat the lower ones by more than this to be chosen (V)
+# A higher code must beat the lower ones by more than this to be chosen (V UI)
 TIE = 0.1e-3
+# The coarse walk stops once the eye has fallen below this share of the best one
+FALL = 0.9
 
 
 def check_pair(response, name):
@@ -86,7 +88,7 @@ def limit_deck(context, code, points, stop):
     pwl_p = " ".join(f"{t:.6e} {level / 2:.6f}" for t, level in points)
     pwl_n = " ".join(f"{t:.6e} {-level / 2:.6f}" for t, level in points)
     return ("* chain large-signal steps from the pads\n" + header + cells + "\n"
-            + chain_char.chain_netlist(cells, code)
+            + chain_char.chain_netlist(cells, code, samplers=False)
             + f"Vpadp padp 0 pwl({pwl_p})\nVpadn padn 0 pwl({pwl_n})\n"
             ".control\n"
             f"tran 1p {stop:.6e} 0 1p\n"
@@ -160,14 +162,32 @@ def combine(channel_H, chain_H):
     return f, H_channel[inside] * resample(f_chain, H_chain, f)
 
 
-def evaluate(channel_H, chain_H, ui=pulse.UI, level=pda.LEVEL, limiter=None):
+def fitted_pair(f, H, channel_fit=None, chain_fit=None):
+    """Fit of the combined response, the product of the two fits when both are given.
+
+    The product's error is measured against the combined response, so a fit of the
+    wrong chain or channel shows as a poor fit.
+    """
+    if channel_fit is None or chain_fit is None:
+        return fit.fit(f, H)
+    fitted = fit.product(channel_fit, chain_fit)
+    error = np.abs(fitted.evaluate(f) - H)
+    fitted.rms_error = float(np.sqrt(np.mean(error ** 2) / np.mean(np.abs(H) ** 2)))
+    fitted.max_error = float(error.max() / np.abs(H).max())
+    return fitted
+
+
+def evaluate(channel_H, chain_H, ui=pulse.UI, level=pda.LEVEL, limiter=None, channel_fit=None,
+             chain_fit=None):
     """Pattern eye and peak-distortion eye of one chain response behind the channel.
 
     The pattern eye passes through the limiter when one is given. The linear eye and
-    the peak-distortion eye never do.
+    the peak-distortion eye never do. With fits of the channel and of the chain given,
+    their product stands for the fit of the combined response, which is far cheaper
+    than fitting the combination afresh.
     """
     f, H = combine(channel_H, chain_H)
-    fitted = fit.fit(f, H)
+    fitted = fitted_pair(f, H, channel_fit, chain_fit)
     if fitted.rms_error > FIT_LIMIT:
         raise ValueError(f"combined response fits only to {fitted.rms_error:.3f} rms "
                          f"with {fitted.order} poles")
@@ -235,6 +255,34 @@ def pick(table, tie=TIE):
     return best
 
 
+def search(evaluate_code, codes=CODES, refine=REFINE, fall=FALL, tie=TIE):
+    """CTLE code of the largest pattern eye, visiting as few codes as the eye allows.
+
+    The coarse codes are walked upwards and the walk stops once the merit has fallen
+    below fall times the best so far, because the eye only closes further from there.
+    The neighbours of the best coarse code within refine are then visited. evaluate_code
+    maps a code to its evaluate() row, and the rows visited are returned with the code.
+    """
+    table = {}
+
+    def visit(code):
+        if code not in table:
+            table[code] = evaluate_code(code)
+        return merit(table[code])
+
+    best = 0.0
+    for code in sorted(codes):
+        value = visit(code)
+        if value < fall * best:
+            break
+        best = max(best, value)
+    centre = pick(table, tie)
+    for code in range(centre - refine, centre + refine + 1):
+        if 0 <= code <= 15:
+            visit(code)
+    return pick(table, tie), table
+
+
 def lock_point(peak_time, centre_phase_ui, ui=pulse.UI):
     """Time from a bit's launch at the transmitter to the model eye centre at the samplers."""
     if not (np.isfinite(peak_time) and np.isfinite(centre_phase_ui)):
@@ -254,6 +302,28 @@ def trim_code(offset, lsb):
     return int(min(max(code, 0), TRIM_MAX)), not 0 < code < TRIM_MAX
 
 
+class ChainResponses:
+    """Chain AC responses and their fits by CTLE code, each simulated once."""
+
+    def __init__(self, simulate):
+        self.simulate = simulate
+        self.responses = {}
+        self.fits = {}
+
+    def __getitem__(self, code):
+        if code not in self.responses:
+            self.responses[code] = check_pair(self.simulate(code), f"chain response of code {code}")
+        return self.responses[code]
+
+    def fit(self, code):
+        if code not in self.fits:
+            self.fits[code] = fit.fit(*self[code])
+        return self.fits[code]
+
+    def __contains__(self, code):
+        return code in self.responses
+
+
 def block(name):
     return importlib.import_module(f"model.{name}")
 
@@ -268,8 +338,9 @@ def ring_codes(found):
 def train(context, workdir, corner_name, codes=CODES, target_hz=RING_HZ):
     """The whole first training on the model at one corner, returned as a dict.
 
-    A coarse set of codes is simulated first and then the neighbours of the best one,
-    because each code costs an AC run and a high-order fit.
+    The CTLE search simulates as few codes as search() allows, because each code costs
+    an AC run. The channel is fitted once and each chain response once, and their
+    product stands for the fit of every combination.
     """
     if context is None or len(context) != 2:
         raise ValueError("context must be a (header, cells) pair")
@@ -290,20 +361,17 @@ def train(context, workdir, corner_name, codes=CODES, target_hz=RING_HZ):
     limiter = Limiter(*chain_limit(context, workdir / "limit", LIMIT_CODE))
     seconds["limit"] = time.monotonic() - mark
 
-    # code search, coarse then the neighbours of the best
+    # code search
     mark = time.monotonic()
-    table = {}
+    channel_fit = fit.fit(*channel_H)
+    responses = ChainResponses(lambda code: chain_char.chain_ac(context, workdir / f"chain_{code:02d}",
+                                                                code))
 
-    def visit(selection):
-        for code in selection:
-            if code not in table:
-                response = chain_char.chain_ac(context, workdir / f"chain_{code:02d}", code)
-                table[code] = evaluate(channel_H, response, limiter=limiter)
+    def evaluate_code(code):
+        return evaluate(channel_H, responses[code], limiter=limiter, channel_fit=channel_fit,
+                        chain_fit=responses.fit(code))
 
-    visit(codes)
-    best = pick(table)
-    visit(c for c in range(best - REFINE, best + REFINE + 1) if 0 <= c <= 15)
-    code = pick(table)
+    code, table = search(evaluate_code, codes)
     chosen = table[code]
     seconds["model"] = time.monotonic() - mark
 
@@ -315,8 +383,8 @@ def train(context, workdir, corner_name, codes=CODES, target_hz=RING_HZ):
     # samplers, one for all eight on the nominal netlist
     mark = time.monotonic()
     decision_delay = float(sampler_char.decision_delay(context, workdir / "sampler_delay"))
-    offsets = {trim: float(sampler_char.sampler_offset(context, workdir / f"sampler_offset_{trim}", trim))
-               for trim in (TRIM_MID - 4, TRIM_MID, TRIM_MID + 4)}
+    offsets = sampler_char.thresholds(context, workdir / "sampler_thresholds",
+                                      (TRIM_MID - 4, TRIM_MID, TRIM_MID + 4))
     lsb = (offsets[TRIM_MID + 4] - offsets[TRIM_MID - 4]) / 8
     trim, saturated = trim_code(offsets[TRIM_MID], lsb)
     seconds["sampler"] = time.monotonic() - mark

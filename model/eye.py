@@ -122,6 +122,21 @@ def measure(t, v, t0, ui, bits, centre, first, count, bins=64):
     return measure_fold(fold(t, v, t0, ui, bits, centre, first, count, bins))
 
 
+def model_error_pct(model, measured):
+    """|model - measured| / measured in percent, for an eye figure that is open on transistors.
+
+    A closed or missing measured figure gives no meaningful ratio, so it raises.
+    """
+    for name, value in (("model", model), ("measured", measured)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{name} figure {value!r} is not a number")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} figure is not finite")
+    if not measured > 0:
+        raise ValueError(f"measured figure {measured:g} is not positive, so the eye is closed")
+    return float(abs(model - measured) / measured * 100)
+
+
 def plot(folded, path, eye=None, title=None):
     """Write a small PNG of the folded eye, traces coloured by the bit sent."""
     import matplotlib

@@ -30,6 +30,11 @@ class Fit:
         f = np.asarray(f, dtype=float)
         return self.rational(f) * np.exp(-1j * TWO_PI * f * self.delay)
 
+    def at(self, s):
+        """The rational part at complex frequencies s (rad/s)."""
+        s = np.asarray(s, dtype=complex)
+        return (self.residues[None, :] / (s[..., None] - self.poles[None, :])).sum(axis=-1) + self.direct
+
     def dc_gain(self):
         return float(np.real(self.direct - np.sum(self.residues / self.poles)))
 
@@ -295,3 +300,22 @@ def fit(f, H, order=None, delay=None, max_order=24, target=1e-3, weight=None):
     if best is None:
         raise ValueError(f"{f.size} frequencies are too few to fit")
     return best
+
+
+def product(first, second):
+    """The cascade of two fits as one fit, exactly, by partial fractions.
+
+    Each pole keeps its own residue times the other fit at that pole, so the two fits
+    must share no pole. The errors are left at zero for the caller to judge.
+    """
+    for name, value in (("first", first), ("second", second)):
+        if not isinstance(value, Fit):
+            raise TypeError(f"{name} must be a Fit, got {type(value).__name__}")
+    gaps = np.abs(first.poles[:, None] - second.poles[None, :])
+    scale = np.maximum(np.abs(first.poles[:, None]), np.abs(second.poles[None, :]))
+    if first.order and second.order and np.any(gaps <= 1e-9 * scale):
+        raise ValueError("the two fits share a pole, so their product has a double pole")
+    poles = np.concatenate([first.poles, second.poles])
+    residues = np.concatenate([first.residues * second.at(first.poles),
+                               second.residues * first.at(second.poles)])
+    return Fit(poles, residues, first.direct * second.direct, first.delay + second.delay, 0.0, 0.0)

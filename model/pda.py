@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import ber
 from model import eye as eye_measure
 from model.prbs import prbs7
 from model import pulse
@@ -151,3 +152,91 @@ def peak_distortion(t, p, ui=UI, level=LEVEL, pre=None, post=None, bins=64):
     return PeakDistortion(height=float(opening[best]), height_at_peak=float(2 * level * (main - isi_sum)),
                           width_ui=float(width), best_phase_ui=float(phases[best]), main=float(main),
                           isi_sum=isi_sum, cursors=at_peak, pre=pre, opening=opening, phases=phases)
+
+
+# sampler aperture and the budget at an error rate
+
+def check_aperture(aperture_t, aperture_w, ui=UI):
+    aperture_t = np.asarray(aperture_t, dtype=float)
+    aperture_w = np.asarray(aperture_w, dtype=float)
+    if aperture_t.ndim != 1 or aperture_t.shape != aperture_w.shape or aperture_t.size == 0:
+        raise ValueError("aperture needs matching, non-empty times and weights")
+    if not (np.all(np.isfinite(aperture_t)) and np.all(np.isfinite(aperture_w))):
+        raise ValueError("aperture holds NaN or infinity")
+    if abs(aperture_w.sum() - 1) > 1e-6:
+        raise ValueError(f"aperture weights sum to {aperture_w.sum():.6f}, not 1")
+    if np.any(np.abs(aperture_t) > 2 * ui):
+        raise ValueError("aperture reaches more than two UI from the decision instant")
+    return aperture_t, aperture_w
+
+
+def apply_aperture(t, p, aperture_t, aperture_w, ui=UI):
+    """The pulse as the sampler weighs it, the weighted input over the aperture at each instant."""
+    t, p = check_pulse(t, p)
+    aperture_t, aperture_w = check_aperture(aperture_t, aperture_w, ui)
+    weighted = np.zeros_like(p)
+    for offset, weight in zip(aperture_t, aperture_w):
+        # nothing arrives before the launch, and the coupling tail holds its last value
+        weighted += weight * np.interp(t + offset, t, p, left=0.0, right=p[-1])
+    return weighted
+
+
+def width_at(opening, phases, level):
+    """Span of phase (UI) around the best bin where the opening exceeds level.
+
+    The edges are interpolated between bins. The label changes at the fold edge, so a
+    span that reaches it stops there.
+    """
+    opening = np.asarray(opening, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if opening.ndim != 1 or opening.shape != phases.shape or opening.size < 8:
+        raise ValueError("width needs matching openings and phases, eight or more")
+    if not (np.all(np.isfinite(opening)) and np.isfinite(level)):
+        raise ValueError("opening and level must be finite")
+    step = phases[1] - phases[0]
+    best = int(np.argmax(opening))
+    if opening[best] <= level:
+        return 0.0
+
+    def edge(direction):
+        index = best
+        while 0 <= index + direction < opening.size and opening[index + direction] > level:
+            index += direction
+        if not 0 <= index + direction < opening.size:
+            return phases[index] + direction * step / 2
+        inner, outer = opening[index], opening[index + direction]
+        return phases[index] + direction * step * (inner - level) / (inner - outer)
+
+    return float(edge(+1) - edge(-1))
+
+
+def budget(t, p, aperture_t, aperture_w, offset, resolution, noise, rj_s, ui=UI, level=LEVEL,
+           rate=1e-12, bins=256):
+    """Linear PRBS7 eye through the aperture against the vertical and timing needs at rate.
+
+    The eye is the linear one (no limiter), so offset, resolution and noise meet it in
+    the same domain. The width at the vertical threshold loses the random jitter's
+    peak-to-peak at the rate, and the bathtub spreads the voltage rates over phase by it.
+    """
+    weighted = apply_aperture(t, p, aperture_t, aperture_w, ui)
+    linear = pattern_eye(t, weighted, ui=ui, level=level, bins=bins).eye
+    threshold = ber.vertical_threshold(offset, resolution, noise, rate)
+    width = width_at(linear.opening, linear.phases, threshold)
+    jitter = ber.random_jitter_ui(rj_s, ui, rate)
+    rates, bathtub_width = ber.bathtub(linear.phases, linear.opening, offset + resolution, noise,
+                                       rj_s / ui, rate)
+    worst = peak_distortion(t, weighted, ui=ui, level=level, post=PREAMBLE + COMPARED - 1)
+    return {
+        "linear_eye_height": linear.height,
+        "linear_eye_width_ui": linear.width_ui,
+        "vertical_threshold": threshold,
+        "vertical_margin": linear.height - threshold,
+        "width_at_threshold_ui": width,
+        "random_jitter_ui": jitter,
+        "eye_width_threshold_ui": max(width - jitter, 0.0),
+        "bathtub_phases": linear.phases,
+        "bathtub_rates": rates,
+        "bathtub_width_ui": bathtub_width,
+        "pda_height": worst.height,
+        "centre_phase_ui": linear.centre_phase_ui,
+    }

@@ -35,11 +35,34 @@ def _context(context):
     return header, cells
 
 
-def _instance(index, inp_source, inn_source, trim_code):
+def _trim_switch(index, trim_code, at):
+    """Trim bits that hold code 16 through the operating point and switch to the code at `at`.
+
+    A code with several trim stacks off leaves their inner nodes floating, and the
+    operating point of a deck holding a few such samplers falls back to source stepping,
+    which costs more than the transient itself. Code 16 converges directly.
+    """
+    nets, sources = [], []
+    for bit, (start, final) in enumerate(zip(_bits(TRIM_MID), _bits(trim_code))):
+        if start == final:
+            nets.append("vdd" if final else "0")
+            continue
+        net = f"trim{index}_{bit}"
+        low, high = ("{vdd}", "0") if start else ("0", "{vdd}")
+        sources.append(f"vtrim{index}_{bit} {net} 0 pwl(0 {low} {at:.4e} {low} "
+                       f"{at + CLOCK_EDGE:.4e} {high})")
+        nets.append(net)
+    return " ".join(nets), sources
+
+
+def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS, switch_at=None):
     """One sampler with its own clock inverters, input resistors, latch and wire loads."""
     k = index
-    trims = " ".join("vdd" if bit else "0" for bit in _bits(trim_code))
-    return "\n".join([
+    if switch_at is None:
+        trims, sources = " ".join("vdd" if bit else "0" for bit in _bits(trim_code)), []
+    else:
+        trims, sources = _trim_switch(k, trim_code, switch_at)
+    return "\n".join(sources + [
         f"Npckb{k} ckb{k} cksrc vdd vdd pmos_lvt l=20n nfin=2",
         f"Nnckb{k} ckb{k} cksrc 0 0 nmos_lvt l=20n nfin=2",
         f"Npck{k} clk{k} ckb{k} vdd vdd pmos_lvt l=20n nfin=6",
@@ -47,8 +70,8 @@ def _instance(index, inp_source, inn_source, trim_code):
         f"Cwck{k} clk{k} 0 {{3f*capacitor_scale*wire_scale}}",
         f"vinp{k} sp{k} 0 {inp_source}",
         f"vinn{k} sn{k} 0 {inn_source}",
-        f"Rinp{k} sp{k} inp{k} {SOURCE_OHMS:g}",
-        f"Rinn{k} sn{k} inn{k} {SOURCE_OHMS:g}",
+        f"Rinp{k} sp{k} inp{k} {source_ohms:g}",
+        f"Rinn{k} sn{k} inn{k} {source_ohms:g}",
         f"Cwinp{k} inp{k} 0 {{4f*capacitor_scale*wire_scale}}",
         f"Cwinn{k} inn{k} 0 {{4f*capacitor_scale*wire_scale}}",
         f"xsa{k} inp{k} inn{k} clk{k} outp{k} outn{k} {trims} vdd 0 strongarm",
@@ -264,3 +287,208 @@ def regeneration(context, workdir, cm=0.5, vin=1e-3):
     keep = t >= FIRST_EDGE + PERIOD - 0.3 * PERIOD
     return fit_regeneration(t[keep], waves["v(outp0)"][keep], waves["v(outn0)"][keep],
                             waves["v(clk0)"][keep], vdd_level, vthp, vin)
+
+
+# small-signal readout through the first evaluation
+
+def _differential(cm, diff):
+    return f"{cm + diff / 2:.6f}", f"{cm - diff / 2:.6f}"
+
+
+def _first_evaluation(context, workdir, instances, count, stop, name):
+    """Run instances through the first clock edge; return time, clk0 crossing and outn - outp."""
+    header, _ = _context(context)
+    vdd_level = _vdd(header)
+    vectors = " ".join(f"v(outp{k}) v(outn{k})" for k in range(count))
+    control = ["set filetype=binary", f"write {name}.raw v(clk0) {vectors}"]
+    control += [f"meas tran q{k} find v(q{k}) at={stop - 2e-12:.4e}" for k in range(count)]
+    control += [f"echo q{k} = $&q{k}" for k in range(count)]
+    # Every latch starts from the same state. Left to the operating point, each copy lands
+    # in either state, and the latch's pull on the outputs (DR13) differs between copies
+    # by more than the signals read here.
+    start = [f".ic v(q{k})=0 v(qb{k})={vdd_level:g}" for k in range(count)]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.raw").unlink(missing_ok=True)
+    _, figures = spice.run(_deck(context, [*instances, *start], stop, control), workdir, name=name)
+    waves = spice.read_raw(workdir / f"{name}.raw")
+    for vector in ["v(clk0)"] + [f"v(out{side}{k})" for k in range(count) for side in "pn"]:
+        if vector not in waves:
+            raise CharError(f"{name}.raw lacks {vector}")
+    time = np.real(waves["time"])
+    if time[-1] < stop * (1 - 1e-6):
+        raise CharError(f"{name} stopped at {time[-1]:g} s of {stop:g} s")
+    crossings = np.nonzero((waves["v(clk0)"][:-1] < vdd_level / 2)
+                           & (waves["v(clk0)"][1:] >= vdd_level / 2))[0]
+    if crossings.size == 0:
+        raise CharError(f"{name}: clk0 never rose")
+    i = crossings[0]
+    clock = np.real(waves["v(clk0)"])
+    t_clock = time[i] + (vdd_level / 2 - clock[i]) / (clock[i + 1] - clock[i]) * (time[i + 1] - time[i])
+    diffs = np.array([np.real(waves[f"v(outn{k})"] - waves[f"v(outp{k})"]) for k in range(count)])
+    return time, t_clock, diffs, _decisions(figures, count, vdd_level)
+
+
+def readout_time(time, diffs, level, after):
+    """First time after `after` at which the largest |difference| reaches level."""
+    time = np.asarray(time, dtype=float)
+    largest = np.max(np.abs(np.atleast_2d(diffs)), axis=0)
+    index = np.nonzero((time > after) & (largest >= level))[0]
+    if index.size == 0:
+        raise CharError(f"no output difference reached {level * 1e3:.0f} mV")
+    i = index[0]
+    if i == 0 or time[i - 1] <= after:
+        return float(time[i])
+    fraction = (level - largest[i - 1]) / (largest[i] - largest[i - 1])
+    return float(time[i - 1] + fraction * (time[i] - time[i - 1]))
+
+
+def linear_zero(low_input, high_input, low_output, high_output):
+    """Input at which a straight line through two (input, output) points crosses zero."""
+    if not high_input > low_input:
+        raise CharError("the two inputs must differ and be in order")
+    slope = (high_output - low_output) / (high_input - low_input)
+    if not slope > 0:
+        raise CharError("the output difference does not rise with the input, so the sign is swapped")
+    return float(low_input - low_output / slope)
+
+
+def thresholds(context, workdir, trim_codes=(TRIM_MID - 1, TRIM_MID, TRIM_MID + 1), cm=0.5,
+               step=1e-3, lsb_guess=5e-3, level=0.05):
+    """Input-referred threshold of each trim code from the sampler's small-signal output.
+
+    Each code gets a pair of inputs step either side of its estimate, and the zero of
+    outn - outp between them is read once the larger difference reaches level, while the
+    latch is still near linear. The second pass centres the pair on the first estimate,
+    and its decisions must then fall either side, so every threshold is also bracketed by
+    real decisions within step.
+    """
+    trim_codes = [int(code) for code in trim_codes]
+    if len(set(trim_codes)) != len(trim_codes) or not trim_codes:
+        raise CharError("trim codes must be distinct")
+    estimates = {code: (code - TRIM_MID) * lsb_guess for code in trim_codes}
+    stop = FIRST_EDGE + 0.8 * PERIOD
+    workdir = Path(workdir)
+    for attempt in range(2):
+        instances = []
+        for n, code in enumerate(trim_codes):
+            for side, diff in enumerate((estimates[code] - step, estimates[code] + step)):
+                instances.append(_instance(2 * n + side, *_differential(cm, diff), code,
+                                           switch_at=0.2 * FIRST_EDGE))
+        time, t_clock, diffs, decided = _first_evaluation(
+            context, workdir / f"pass{attempt}", instances, len(instances), stop, "linear")
+        at = readout_time(time, diffs, level, t_clock)
+        outputs = [float(np.interp(at, time, row)) for row in diffs]
+        for n, code in enumerate(trim_codes):
+            if attempt and (decided[2 * n] or not decided[2 * n + 1]):
+                raise CharError(f"code {code}: decisions do not change sign within "
+                                f"{step * 1e3:.1f} mV of {estimates[code] * 1e3:.2f} mV")
+            estimates[code] = linear_zero(estimates[code] - step, estimates[code] + step,
+                                          outputs[2 * n], outputs[2 * n + 1])
+    return estimates
+
+
+def trim_step(found):
+    """Mean threshold step per code (V) over the codes measured, from a least-squares line."""
+    codes = np.array(sorted(found), dtype=float)
+    if codes.size < 2:
+        raise CharError("a trim step needs thresholds at two codes or more")
+    values = np.array([found[int(code)] for code in codes])
+    if not np.all(np.isfinite(values)):
+        raise CharError("thresholds must be finite")
+    slope = float(np.polyfit(codes, values, 1)[0])
+    if not slope > 0:
+        raise CharError(f"the threshold falls as the trim code rises ({slope * 1e3:.2f} mV a code)")
+    return slope
+
+
+def aperture_weights(times, sensitivity, slot):
+    """Weights that sum to one, the decision instant and the span holding 80% of them.
+
+    Each sensitivity is the output's response to a pulse of width slot centred at its
+    time. The decision instant is where the cumulative weight passes one half, the
+    instant a step input must cross to leave the decision balanced.
+    """
+    times = np.asarray(times, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if times.ndim != 1 or times.shape != sensitivity.shape or times.size < 5:
+        raise CharError("aperture needs matching times and sensitivities, five or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(sensitivity))):
+        raise CharError("aperture data hold NaN or infinity")
+    if np.any(np.diff(times) <= 0) or not slot > 0:
+        raise CharError("aperture times must increase and the slot must be positive")
+    total = float(np.sum(sensitivity))
+    if not total > 0:
+        raise CharError("the sampler does not respond to its input with the right sign")
+    weights = sensitivity / total
+    peak = np.max(np.abs(weights))
+    if abs(weights[0]) > 0.05 * peak or abs(weights[-1]) > 0.05 * peak:
+        raise CharError("the aperture reaches past the pulse times simulated")
+
+    edges = np.concatenate([[times[0] - slot / 2], times + slot / 2])
+    cumulative = np.concatenate([[0.0], np.cumsum(weights)])
+
+    def when(fraction, last=False):
+        above = cumulative >= fraction
+        if last:
+            # last upward crossing, so a weight that dips below zero is counted once
+            below = np.nonzero(~above[:-1] & above[1:])[0]
+            i = below[-1] if below.size else 0
+        else:
+            i = int(np.argmax(above)) - 1
+        i = max(i, 0)
+        rise = cumulative[i + 1] - cumulative[i]
+        fraction_of_slot = 0.0 if rise == 0 else (fraction - cumulative[i]) / rise
+        return float(edges[i] + fraction_of_slot * (edges[i + 1] - edges[i]))
+
+    instant = when(0.5)
+    return {"t": times - instant, "w": weights, "instant": instant,
+            "span": when(0.9, last=True) - when(0.1)}
+
+
+def _pulse_source(cm, bias, centre, width, amplitude, edge=2e-12):
+    """Differential PWL with a trapezoid pulse of the given width at half height."""
+    rise = centre - width / 2 - edge / 2
+    points = [(0.0, bias), (rise, bias), (rise + edge, bias + amplitude),
+              (rise + width, bias + amplitude), (rise + width + edge, bias)]
+    inp = " ".join(f"{t:.5e} {cm + level / 2:.6f}" for t, level in points)
+    inn = " ".join(f"{t:.5e} {cm - level / 2:.6f}" for t, level in points)
+    return f"pwl({inp})", f"pwl({inn})"
+
+
+def aperture(context, workdir, tint, threshold=0.0, cm=0.5, slot=None, amplitude=5e-3,
+             level=0.1, source_ohms=50.0):
+    """Timing sensitivity of the decision, measured with a small pulse moved across the edge.
+
+    The input rests on the sampler's threshold. One sampler sees no pulse and every other
+    sees a pulse of width slot (tint/6 by default) at its own time, from the source edge
+    to 30 ps past the integration time tint. The change of outn - outp against the
+    pulseless one, read while the latch is still near linear, is that time's weight. A
+    low source resistance keeps the weights those of the pin voltage. Times are taken from the clk pin crossing
+    vdd/2 and returned relative to the decision instant, with the decision delay, the 80%
+    span and the share of a held input's effect that the pulses cover.
+    """
+    if not 0 < tint < PERIOD / 2:
+        raise CharError(f"integration time {tint!r} s is outside the clock's high phase")
+    # a sixth of the integration time still resolves the fast corner's narrow peak
+    slot = float(np.clip(tint / 6, 2.5e-12, 5e-12)) if slot is None else float(slot)
+    offsets = np.arange(0.0, tint + 30e-12 + slot / 2, slot)
+    instances = [_instance(0, *_differential(cm, threshold), TRIM_MID, source_ohms),
+                 _instance(1, *_differential(cm, threshold + amplitude), TRIM_MID, source_ohms)]
+    for k, offset in enumerate(offsets, 2):
+        inp, inn = _pulse_source(cm, threshold, FIRST_EDGE + offset, slot, amplitude)
+        instances.append(_instance(k, inp, inn, TRIM_MID, source_ohms))
+    count = len(instances)
+    end = FIRST_EDGE + 0.5 * PERIOD
+    time, t_clock, diffs, _ = _first_evaluation(context, workdir, instances, count, end, "aperture")
+    response = diffs - diffs[0]
+    at = readout_time(time, response[1:], level, t_clock)
+    values = np.array([float(np.interp(at, time, row)) for row in response])
+    held, sensitivity = values[1], values[2:]
+    result = aperture_weights(FIRST_EDGE + offsets - t_clock, sensitivity, slot)
+    result["decision_delay"] = result["instant"]
+    result["coverage"] = float(np.sum(sensitivity) / held) if held > 0 else float("nan")
+    if not 0.8 < result["coverage"] < 1.2:
+        raise CharError(f"the pulses cover {result['coverage']:.2f} of a held input's effect, "
+                        "so the aperture is not all inside the times simulated")
+    return result

@@ -14,7 +14,7 @@ SJ_HZ = 20e6
 SJ_PERIODS = 10
 SETTLE_PERIODS = 3
 READY_STATE = 6
-CONTROL, ERRORS = 0x00, 0x0E
+CONTROL, CTLE, ERRORS = 0x00, 0x02, 0x0E
 MISSION, PRBS_CHECK, HOLD = 0, 1, 2
 
 
@@ -27,6 +27,7 @@ class Start:
     seed: int = 1
     tx_offset_ui: float = 0.37
     lag_ps: float = 0.0
+    ctle: int | None = None        # CTLE code written right after release, None keeps reset's
 
     @property
     def label(self):
@@ -98,6 +99,12 @@ async def train_to_end(harness, model, start, limit_us=LIMIT_US):
     cpu = time.process_time()
     await harness.start(model, ref_ppm=start.ref_ppm, lag_ps=start.lag_ps)
     await harness.release()
+
+    # The logic's reset synchronisers hold the registers for a few words after release, and
+    # the settle step lasts 1 us, so the code goes in after 16 words and before the trim
+    if start.ctle is not None:
+        await harness.run(16)
+        await harness.write(CTLE, start.ctle)
     await run_until(harness, limit_us, ended)
     return summary(harness, start, time.process_time() - cpu)
 

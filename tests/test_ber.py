@@ -114,3 +114,78 @@ def test_fewer_errors_wins_in_either_order(flips_first, flips_second, expected):
     result = compare(sent, received, preamble=100, count=20)
     assert result.shift == expected
     assert result.errors == 0
+
+
+# error-rate estimates
+
+from model import ber  # noqa: E402
+
+
+def test_q_function_and_its_inverse():
+    assert ber.q_function(0.0) == pytest.approx(0.5)
+    assert ber.q_function(1.0) == pytest.approx(0.158655, rel=1e-5)
+    assert ber.q_function(-1.0) == pytest.approx(1 - 0.158655, rel=1e-5)
+    assert ber.Q_1E12 == pytest.approx(7.0345, abs=1e-3)
+    assert ber.q_inverse(1e-3) == pytest.approx(3.0902, abs=1e-3)
+    for rate in (0.7, 0.0, -1e-12):
+        with pytest.raises(ValueError):
+            ber.q_inverse(rate)
+
+
+def test_vertical_threshold_counts_both_sides():
+    assert ber.vertical_threshold(5e-3, 1e-6, 12e-3) == pytest.approx(
+        2 * (5e-3 + 1e-6 + 7.0345 * 12e-3), rel=1e-4)
+    assert ber.vertical_threshold(0.0, 0.0, 1e-3, rate=1e-3) == pytest.approx(2 * 3.0902e-3, rel=1e-3)
+    for bad in ((-1e-3, 0.0, 1e-3), (0.0, float("nan"), 1e-3), (0.0, 0.0, "1e-3")):
+        with pytest.raises(ValueError):
+            ber.vertical_threshold(*bad)
+
+
+def test_random_jitter_takes_a_ninth_of_a_ui():
+    assert ber.random_jitter_ui(0.5e-12, 62.5e-12) == pytest.approx(0.11255, rel=1e-3)
+    with pytest.raises(ValueError):
+        ber.random_jitter_ui(0.5e-12, 0.0)
+
+
+def triangle(centre=0.0, bins=256):
+    phases = (np.arange(bins) + 0.5) / bins - 0.5
+    return phases, 0.4 * (1 - 4 * np.abs(phases - centre))
+
+
+def test_bathtub_without_jitter_meets_the_vertical_threshold():
+    phases, opening = triangle()
+    rates, width = ber.bathtub(phases, opening, 5e-3, 2e-3, 0.0)
+    threshold = ber.vertical_threshold(5e-3, 0.0, 2e-3)
+    # opening >= threshold over a width of 0.5 (1 - threshold / 0.4)
+    assert width == pytest.approx(0.5 * (1 - threshold / 0.4), abs=2e-3)
+    assert rates[np.argmin(np.abs(phases))] < 1e-100
+    assert rates[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("centre", [-0.1, 0.1])
+def test_bathtub_jitter_narrows_it_wherever_the_eye_sits(centre):
+    phases, opening = triangle(centre)
+    _, plain = ber.bathtub(phases, opening, 5e-3, 2e-3, 0.0)
+    rates, jittered = ber.bathtub(phases, opening, 5e-3, 2e-3, 0.01)
+    assert plain - 2 * 7.04 * 0.01 < jittered < plain - 0.01
+    inside = phases[rates <= 1e-12]
+    assert 0.5 * (inside.min() + inside.max()) == pytest.approx(centre, abs=0.01)
+
+
+def test_bathtub_of_a_closed_eye_is_zero_wide():
+    phases, opening = triangle()
+    assert ber.bathtub(phases, opening - 0.5, 5e-3, 2e-3, 0.0)[1] == 0.0
+
+
+def test_bathtub_refuses_garbled_input():
+    phases, opening = triangle()
+    with pytest.raises(ValueError):
+        ber.bathtub(phases, opening[:-1], 5e-3, 2e-3, 0.0)
+    with pytest.raises(ValueError):
+        ber.bathtub(phases, opening, 5e-3, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        ber.bathtub(phases[::-1], opening, 5e-3, 2e-3, 0.0)
+    garbled = opening.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError):
+        ber.bathtub(phases, garbled, 5e-3, 2e-3, 0.0)

@@ -74,3 +74,58 @@ def test_garbled_cells_fail(tmp_path):
     header = spice.header("tt")
     with pytest.raises(spice.SpiceError):
         chain_char.chain_ac((header, ".subckt ctle a b\n.ends ctle\n"), tmp_path, 15)
+
+
+def test_cal_high_opens_the_termination(context):
+    _, cells = context
+    assert "Vcal cal 0 {vdd}" in chain_char.chain_netlist(cells, 8, cal=True)
+    assert "Vcal cal 0 0" in chain_char.chain_netlist(cells, 8)
+    with pytest.raises(ValueError):
+        chain_char.front_end(".subckt ctle a b\n.ends\n", cal=True)
+
+
+def test_stand_in_bus_replaces_the_samplers(context):
+    _, cells = context
+    with_samplers = chain_char.chain_netlist(cells, 8)
+    stand_in = chain_char.chain_netlist(cells, 8, samplers=False)
+    assert with_samplers.count(" strongarm") == 8
+    assert " strongarm" not in stand_in and "Csamplerp sp 0" in stand_in
+
+
+def fake_run(figures):
+    return lambda deck, workdir, timeout=3600, name="deck": ("", figures)
+
+
+@pytest.mark.parametrize("figures", [{}, {"cal_output_diff": 0.0}, {"cal_output_diff": 0.0, "cal_output_cm": -1.0}])
+def test_cal_operating_point_refuses_missing_or_garbled_figures(monkeypatch, context, tmp_path, figures):
+    monkeypatch.setattr(spice, "run", fake_run(figures))
+    with pytest.raises(spice.SpiceError):
+        chain_char.cal_operating_point(context, tmp_path, 8)
+
+
+def test_cal_operating_point_returns_difference_then_common_mode(monkeypatch, context, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run({"cal_output_diff": -2e-3, "cal_output_cm": 0.49}))
+    assert chain_char.cal_operating_point(context, tmp_path, 8) == (-2e-3, 0.49)
+
+
+@pytest.mark.parametrize("figures", [{}, {"chain_noise_v": 0.0}, {"chain_noise_v": 3.0}])
+def test_noise_refuses_a_missing_or_implausible_total(monkeypatch, context, tmp_path, figures):
+    monkeypatch.setattr(spice, "run", fake_run(figures))
+    with pytest.raises(spice.SpiceError):
+        chain_char.chain_noise(context, tmp_path, 8)
+
+
+def test_chain_ac_refuses_a_missing_raw_file(monkeypatch, context, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run({}))
+    with pytest.raises(spice.SpiceError):
+        chain_char.chain_ac(context, tmp_path, 8)
+
+
+def test_cal_leak_is_small_and_the_common_mode_sits_mid_rail(context, tmp_path):
+    grid = chain_char.log_grid(per_decade=10)
+    normal = chain_char.chain_ac(context, tmp_path / "normal", 8, grid)
+    leaking = chain_char.chain_ac(context, tmp_path / "cal", 8, grid, cal=True)
+    at = np.argmin(abs(grid - 8e9))
+    assert abs(leaking[1][at]) < 0.01 * abs(normal[1][at])
+    diff, cm = chain_char.cal_operating_point(context, tmp_path / "op", 8)
+    assert abs(diff) < 5e-3 and 0.45 < cm < 0.55

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import channel_char, codes, spice
+from model import channel_char, codes, fit, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 W = 2 * np.pi
@@ -138,7 +138,7 @@ def test_step_levels_alternate_about_zero():
 
 def test_chain_limit_refuses_a_missing_result(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "model.chain_char",
-                        types.SimpleNamespace(chain_netlist=lambda cells, code: ""))
+                        types.SimpleNamespace(chain_netlist=lambda cells, code, **options: ""))
     monkeypatch.setattr(spice, "run", lambda deck, workdir, timeout=3600, name="deck": ("", {}))
     with pytest.raises(spice.SpiceError):
         codes.chain_limit(("* header", "* cells"), tmp_path)
@@ -162,9 +162,9 @@ def fake_blocks(monkeypatch, failing=None):
         if name == failing:
             raise spice.SpiceError(f"{name} failed")
 
-    def offset(context, workdir, trim_code):
-        fail_if("sampler_offset")
-        return 3e-3 + (trim_code - 16) * 5e-3
+    def thresholds(context, workdir, trim_codes):
+        fail_if("sampler_thresholds")
+        return {code: 3e-3 + (code - 16) * 5e-3 for code in trim_codes}
 
     modules = {
         "channel_char": {"channel_ac": lambda context, workdir: (fail_if("channel_ac"), channel)[1]},
@@ -172,7 +172,7 @@ def fake_blocks(monkeypatch, failing=None):
         "ring_char": {"band_and_code":
                       lambda context, workdir, hz: (fail_if("ring"), {"band": 3, "code": 530})[1]},
         "sampler_char": {"decision_delay": lambda context, workdir: (fail_if("delay"), 20e-12)[1],
-                         "sampler_offset": offset},
+                         "thresholds": thresholds},
     }
     for name, functions in modules.items():
         monkeypatch.setitem(sys.modules, f"model.{name}", types.SimpleNamespace(**functions))
@@ -200,7 +200,7 @@ def test_train_with_stand_in_blocks(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("failing", ["channel_ac", "chain_ac", "chain_limit", "ring", "delay",
-                                     "sampler_offset"])
+                                     "sampler_thresholds"])
 def test_train_raises_when_a_block_fails(monkeypatch, tmp_path, failing):
     fake_blocks(monkeypatch, failing)
     with pytest.raises(spice.SpiceError, match=failing):
@@ -259,3 +259,88 @@ def test_closed_eye_counts_as_zero():
              5: {"eye_height": 0.01, "eye_width_ui": 0.1}}
     assert codes.merit(table[2]) == 0.0
     assert codes.pick(table) == 5
+
+
+# search with as few codes as the eye allows
+
+def row(merit):
+    return {"eye_height": merit, "eye_width_ui": 1.0}
+
+
+def counting(merits):
+    visited = []
+
+    def evaluate_code(code):
+        visited.append(code)
+        return row(merits[code])
+
+    return evaluate_code, visited
+
+
+def test_search_stops_where_the_eye_falls_and_refines_the_peak():
+    merits = {code: 0.6 - 0.01 * (code - 3) ** 2 for code in range(16)}
+    evaluate_code, visited = counting(merits)
+    code, table = codes.search(evaluate_code, codes=(0, 4, 8, 12, 15))
+    assert code == 3
+    # 8 has fallen to 0.35 against 0.59 at 4, so 12 and 15 are never simulated
+    assert 8 in visited and 12 not in visited and 15 not in visited
+    assert sorted(visited) == [0, 2, 3, 4, 5, 6, 8]
+    assert set(table) == set(visited)
+
+
+@pytest.mark.parametrize("peak", [2, 13])
+def test_search_finds_a_peak_at_either_end(peak):
+    merits = {code: 0.6 - 0.01 * (code - peak) ** 2 for code in range(16)}
+    evaluate_code, visited = counting(merits)
+    assert codes.search(evaluate_code)[0] == peak
+    assert len(visited) == len(set(visited))
+
+
+def test_search_walks_on_across_a_closed_eye():
+    merits = {code: max(0.0, 0.05 * (code - 6)) for code in range(16)}
+    evaluate_code, _ = counting(merits)
+    assert codes.search(evaluate_code)[0] == 15
+
+
+# cascaded fits
+
+def test_product_of_fits_is_the_cascade():
+    channel = (F, np.exp(-S * 500e-12) / ((1 + S / (W * 2e9)) * (1 + S / (W * 10e9))))
+    chain = ctle(9)
+    channel_fit, chain_fit = fit.fit(*channel), fit.fit(*chain)
+    product = fit.product(channel_fit, chain_fit)
+    f, H = codes.combine(channel, chain)
+    assert product.delay == pytest.approx(channel_fit.delay + chain_fit.delay)
+    assert np.max(np.abs(product.evaluate(f) - H)) < 2e-3 * np.max(np.abs(H))
+    assert product.dc_gain() == pytest.approx(channel_fit.dc_gain() * chain_fit.dc_gain(), rel=1e-6)
+
+
+def test_product_refuses_a_shared_pole_and_a_non_fit():
+    single = fit.Fit(np.array([-1e9 + 0j]), np.array([1e9 + 0j]), 0.0, 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError, match="share"):
+        fit.product(single, single)
+    with pytest.raises(TypeError):
+        fit.product(single, (F, F))
+
+
+def test_evaluate_with_fits_matches_a_fresh_fit():
+    channel = (F, np.exp(-S * 500e-12) / ((1 + S / (W * 2e9)) * (1 + S / (W * 10e9))))
+    fresh = codes.evaluate(channel, ctle(9))
+    cascaded = codes.evaluate(channel, ctle(9), channel_fit=fit.fit(*channel),
+                              chain_fit=fit.fit(*ctle(9)))
+    assert cascaded["linear_eye_height"] == pytest.approx(fresh["linear_eye_height"], rel=1e-3)
+    assert cascaded["peak_time"] == pytest.approx(fresh["peak_time"], abs=0.2e-12)
+    with pytest.raises(ValueError, match="fits only"):
+        codes.evaluate(channel, ctle(9), channel_fit=fit.fit(*channel), chain_fit=fit.fit(*ctle(2)))
+
+
+def test_chain_responses_simulate_each_code_once():
+    calls = []
+    responses = codes.ChainResponses(lambda code: (calls.append(code), ctle(code))[1])
+    first = responses[5]
+    assert responses[5] is first and 5 in responses and 6 not in responses
+    assert responses.fit(5) is responses.fit(5)
+    assert calls == [5]
+    garbled = codes.ChainResponses(lambda code: (CHAIN_F, CHAIN_F[:-1]))
+    with pytest.raises(ValueError):
+        garbled[3]

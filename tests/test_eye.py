@@ -183,3 +183,22 @@ def test_plot_writes_png(bits, tmp_path):
     path = tmp_path / "eye.png"
     eye.plot(folded, path, eye.measure_fold(folded))
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("model, measured, expected", [
+    (0.12, 0.10, 20.0),
+    (0.08, 0.10, 20.0),
+    (0.10, 0.12, 100 / 6),
+    (0.10, 0.05, 100.0),
+])
+def test_model_error_is_relative_to_the_transistors(model, measured, expected):
+    assert eye.model_error_pct(model, measured) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, measured", [
+    (0.1, 0.0), (0.1, -0.02), (0.1, float("nan")), (float("inf"), 0.1), (None, 0.1),
+    (0.1, "0.1"), (True, 0.1),
+])
+def test_model_error_refuses_a_closed_or_garbled_figure(model, measured):
+    with pytest.raises(ValueError):
+        eye.model_error_pct(model, measured)

@@ -90,3 +90,65 @@ def test_short_or_garbled_pulses_raise():
         pda.pattern_eye(bent, p)
     with pytest.raises(ValueError):
         pda.peak_distortion(t, p, post=10000)
+
+
+# aperture and budget
+
+def test_aperture_of_one_tap_shifts_the_pulse_earlier_or_later():
+    t, p = cursor_pulse(span=2e-9)
+    later = pda.apply_aperture(t, p, [10e-12], [1.0])
+    index = int(round(PEAK / STEP))
+    # a decision that weighs the input 10 ps after it sees the peak 10 ps sooner
+    assert later[index - 20] == pytest.approx(p[index])
+    earlier = pda.apply_aperture(t, p, [-10e-12], [1.0])
+    assert earlier[index + 20] == pytest.approx(p[index])
+
+
+def test_two_taps_average_the_pulse():
+    t, p = cursor_pulse(span=2e-9)
+    both = pda.apply_aperture(t, p, [-5e-12, 5e-12], [0.25, 0.75])
+    index = int(round(PEAK / STEP))
+    expected = 0.25 * p[index - 10] + 0.75 * p[index + 10]
+    assert both[index] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("weights, times", [([0.5, 0.4], [0.0, 1e-12]), ([1.0], [200e-12]),
+                                            ([np.nan], [0.0]), ([0.5, 0.5], [0.0])])
+def test_aperture_refuses_garbled_weights(weights, times):
+    t, p = cursor_pulse(span=2e-9)
+    with pytest.raises(ValueError):
+        pda.apply_aperture(t, p, times, weights)
+
+
+def test_width_at_a_level_of_a_triangle():
+    phases = (np.arange(64) + 0.5) / 64 - 0.5
+    opening = 1.0 - 4 * np.abs(phases - 0.05)
+    assert pda.width_at(opening, phases, 0.0) == pytest.approx(0.5, abs=1e-6)
+    assert pda.width_at(opening, phases, 0.6) == pytest.approx(0.2, abs=1e-6)
+    assert pda.width_at(opening, phases, 1.5) == 0.0
+    # an eye open to the fold edge stops there
+    assert pda.width_at(np.ones(64), phases, 0.5) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        pda.width_at(opening[:-1], phases, 0.0)
+
+
+def test_budget_of_a_known_eye():
+    t, p = cursor_pulse()
+    result = pda.budget(t, p, [0.0], [1.0], offset=5e-3, resolution=0.0, noise=2e-3, rj_s=0.5e-12)
+    assert result["linear_eye_height"] == pytest.approx(0.4, rel=0.03)
+    assert result["vertical_threshold"] == pytest.approx(2 * (5e-3 + 7.0345 * 2e-3), rel=1e-3)
+    assert result["vertical_margin"] == pytest.approx(result["linear_eye_height"]
+                                                      - result["vertical_threshold"])
+    assert result["random_jitter_ui"] == pytest.approx(2 * 7.0345 * 0.5e-12 / UI, rel=1e-3)
+    assert result["eye_width_threshold_ui"] == pytest.approx(result["width_at_threshold_ui"]
+                                                             - result["random_jitter_ui"])
+    assert 0 < result["width_at_threshold_ui"] < result["linear_eye_width_ui"]
+    noisier = pda.budget(t, p, [0.0], [1.0], offset=5e-3, resolution=0.0, noise=8e-3, rj_s=0.5e-12)
+    assert noisier["width_at_threshold_ui"] < result["width_at_threshold_ui"]
+
+
+def test_budget_of_a_closed_eye_has_no_width():
+    t, p = cursor_pulse({-1: 0.5, 0: 1.0, 1: 0.6})
+    result = pda.budget(t, p, [0.0], [1.0], offset=5e-3, resolution=0.0, noise=2e-3, rj_s=0.5e-12)
+    assert result["vertical_margin"] < 0
+    assert result["eye_width_threshold_ui"] == 0.0

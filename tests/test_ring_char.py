@@ -138,3 +138,225 @@ def test_vdd_from_the_corner_header():
     assert ring_char._vdd(spice.header("ss")) == pytest.approx(0.665)
     with pytest.raises(spice.SpiceError):
         ring_char._vdd("* no supply here\n.temp 27\n")
+
+
+def test_deck_rejects_a_bad_fine_code_or_start():
+    with pytest.raises(ValueError):
+        ring_char.ring_deck(("", ""), 3, 512, fine=32)
+    with pytest.raises(ValueError):
+        ring_char.ring_deck(("", ""), 3, 512, start="warm")
+
+
+def test_deck_drives_coarse_and_fine_pins():
+    deck = ring_char.ring_deck(("", ""), 3, 513, fine=2)
+    assert "Vcoarse9 coarse9 0 {vdd}" in deck and "Vcoarse0 coarse0 0 {vdd}" in deck
+    assert "Vcoarse8 coarse8 0 0" in deck
+    assert "Vfine1 fine1 0 {vdd}" in deck and "Vfine2 fine2 0 0" in deck
+    assert "Vband1 band1 0 {vdd}" in deck and "Vband2 band2 0 0" in deck
+
+
+def test_mean_period_of_eight_phases():
+    time, waves = eight_phases(240e-12)
+    assert ring_char.mean_period(time, waves, VDD, 1e-9) == pytest.approx(240e-12, rel=1e-4)
+
+
+def test_mean_period_rejects_phases_that_disagree():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    waves = [clock(time, 250e-12, 7e-12 + k * 31.25e-12) for k in range(7)]
+    waves.append(clock(time, 275e-12, 7e-12))
+    with pytest.raises(spice.SpiceError):
+        ring_char.mean_period(time, waves, VDD, 1e-9)
+
+
+def test_mean_period_needs_two_edges_on_every_phase():
+    time, waves = eight_phases(250e-12)
+    with pytest.raises(spice.SpiceError):
+        ring_char.mean_period(time, waves, VDD, 2.8e-9)
+
+
+def test_dac_codes_hold_levels_bits_and_every_fine_code():
+    codes = ring_char.dac_codes()
+    for level in range(4):
+        assert (256 * level, 16) in codes and (256 * level + 255, 16) in codes
+    for bit in range(8):
+        assert (512 + (1 << bit), 16) in codes
+    assert [fine for coarse, fine in codes if coarse == 512 and fine != 16] == \
+        [f for f in range(32) if f != 16]
+    assert (0, 16) in codes and (1023, 16) in codes
+
+
+def linear_dac(bit_weights, level_steps, start=0.1):
+    """Output of a thermometer-over-binary DAC that adds its parts exactly."""
+    bit_weights = np.asarray(bit_weights, dtype=float)
+    levels = np.concatenate([[0.0], np.cumsum(level_steps)])
+    codes = np.arange(1024)
+    low = ((codes[:, None] & 255) >> np.arange(8)) & 1
+    return start + levels[codes >> 8] + low @ bit_weights
+
+
+def parts(output):
+    ends = [[output[256 * level], output[256 * level + 255]] for level in range(4)]
+    return ends, output[512], [output[512 + (1 << bit)] for bit in range(8)]
+
+
+def test_coarse_currents_of_an_exact_dac():
+    lsb = 20e-6
+    weights = lsb * 2.0 ** np.arange(8) * (1 + 0.01 * np.array([3, -2, 1, 0, -1, 2, -3, 1]))
+    output = linear_dac(weights, [256.7 * lsb, 255.1 * lsb, 256.3 * lsb])
+    assert ring_char.coarse_currents(*parts(output)) == pytest.approx(output, abs=1e-6 * lsb)
+
+
+def test_coarse_currents_show_a_doubled_bit():
+    lsb = 20e-6
+    weights = lsb * 2.0 ** np.arange(8)
+    weights[5] *= 2
+    output = linear_dac(weights, [256 * lsb] * 3)
+    table = ring_char.coarse_currents(*parts(output))
+    # bit 5 now carries 64 LSB, so the step into code 32 is 33 LSB and into 64 is -31 LSB
+    assert (table[32] - table[31]) / lsb == pytest.approx(33, abs=0.01)
+    assert (table[64] - table[63]) / lsb == pytest.approx(-31, abs=0.01)
+
+
+def test_coarse_currents_undo_the_mirror_compression():
+    # The output bends 5 % over full scale. Added without undoing it, the bits measured
+    # above the mid code would misplace the top binary carries by about 0.3 LSB.
+    lsb = 20e-6
+    total = linear_dac(lsb * 2.0 ** np.arange(8), [256 * lsb] * 3, start=0)
+    k = 0.05 / (2 * total[-1])
+    output = 0.1 + total - k * total ** 2
+    table = ring_char.coarse_currents(*parts(output))
+    assert np.max(np.abs(table - output)) / lsb < 0.02
+    step = (table[128] - table[127]) / (output[128] - output[127])
+    assert step == pytest.approx(1, abs=0.02)
+
+
+@pytest.mark.parametrize("change", ["shape", "nan", "falling_level", "dead_bit"])
+def test_coarse_currents_reject_garbled_parts(change):
+    lsb = 20e-6
+    ends, middle, bits = parts(linear_dac(lsb * 2.0 ** np.arange(8), [256 * lsb] * 3))
+    ends = np.array(ends)
+    bits = np.array(bits)
+    if change == "shape":
+        bits = bits[:7]
+    elif change == "nan":
+        ends[2, 1] = np.nan
+    elif change == "falling_level":
+        ends[1] = ends[1][::-1]
+    else:
+        bits[3] = middle
+    with pytest.raises(ValueError):
+        ring_char.coarse_currents(ends, middle, bits)
+
+
+def tuning_samples(amplitude, slope, curvature):
+    """A ring with log f = log A_b + slope_b x + curvature x^2, x = log(I / I_mid)."""
+    currents = {0: 0.100, 512: 0.114, 1023: 0.128}
+    centre = np.log(currents[512])
+    frequencies = {}
+    for band in range(8):
+        for code in (0, 512, 1023):
+            x = np.log(currents[code]) - centre
+            log_ratio = slope[band] * x + curvature * x * x
+            frequencies[(band, code)] = amplitude[band] * np.exp(log_ratio)
+    return currents, frequencies
+
+
+def test_fit_tuning_recovers_each_band():
+    amplitude = 4e9 * 1.055 ** (3 - np.arange(8))
+    slope = np.linspace(0.85, 0.7, 8)
+    currents, frequencies = tuning_samples(amplitude, slope, -0.04)
+    coefficients, centre = ring_char.fit_tuning(currents, frequencies)
+    assert centre == pytest.approx(np.log(0.114))
+    assert coefficients[:, 0] == pytest.approx(np.log(amplitude), abs=1e-12)
+    assert coefficients[:, 1] == pytest.approx(slope, abs=1e-9)
+    assert coefficients[:, 2] == pytest.approx(-0.04, abs=1e-9)
+
+
+def test_fit_tuning_rejects_a_band_that_slows_with_code():
+    currents, frequencies = tuning_samples(np.full(8, 4e9), np.full(8, 0.8), 0.0)
+    frequencies[(5, 0)], frequencies[(5, 1023)] = frequencies[(5, 1023)], frequencies[(5, 0)]
+    with pytest.raises(ValueError):
+        ring_char.fit_tuning(currents, frequencies)
+
+
+def test_fit_tuning_rejects_currents_out_of_order():
+    currents, frequencies = tuning_samples(np.full(8, 4e9), np.full(8, 0.8), 0.0)
+    currents[512] = 0.13
+    with pytest.raises(ValueError):
+        ring_char.fit_tuning(currents, frequencies)
+
+
+def test_tuning_table_of_a_ring_that_follows_its_current():
+    # frequency in proportion to DAC output in every band, 6 % between bands
+    coefficients = np.column_stack([np.log(4e9 * 1.06 ** (3 - np.arange(8))), np.ones(8),
+                                    np.zeros(8)])
+    centre = np.log(0.114)
+    coarse = np.linspace(0.100, 0.128, 1024)
+    fine = 0.114 * (1 + 100e-6 * (np.arange(32) - 16))
+    ring_hz, fine_ppm = ring_char.tuning_table(coefficients, centre, coarse, fine)
+    assert ring_hz.shape == (8, 1024)
+    assert ring_hz[3] == pytest.approx(4e9 * coarse / 0.114, rel=1e-12)
+    assert ring_hz[0, 0] / ring_hz[1, 0] == pytest.approx(1.06)
+    assert fine_ppm[16] == 0
+    assert fine_ppm == pytest.approx(100 * (np.arange(32) - 16), abs=1e-6)
+
+
+def test_tuning_table_halves_the_fine_step_with_half_the_slope():
+    coefficients = np.column_stack([np.full(8, np.log(4e9)), np.full(8, 0.5), np.zeros(8)])
+    fine = 0.114 * (1 + 100e-6 * (np.arange(32) - 16))
+    _, fine_ppm = ring_char.tuning_table(coefficients, np.log(0.114), np.linspace(0.1, 0.128, 1024),
+                                         fine)
+    assert fine_ppm[31] == pytest.approx(750, rel=1e-3)
+    assert fine_ppm[0] == pytest.approx(-800, rel=1e-3)
+
+
+def test_tuning_table_rejects_missing_codes():
+    coefficients = np.column_stack([np.full(8, np.log(4e9)), np.ones(8), np.zeros(8)])
+    with pytest.raises(ValueError):
+        ring_char.tuning_table(coefficients, 0.0, np.ones(1023), np.ones(32))
+    with pytest.raises(ValueError):
+        ring_char.tuning_table(coefficients, 0.0, np.ones(1024), np.r_[np.ones(31), 0.0])
+
+
+def test_dac_weights_from_the_netlist(tmp_path):
+    # every binary bit twice the one below, the top levels 256 LSB, a fine unit half an LSB
+    context = (spice.header("tt"), spice.cells(["bias", "current_dac"]))
+    codes = ring_char.dac_codes()
+    output = ring_char.dac_currents(context, tmp_path, codes)
+    middle = output[(512, 16)]
+    bits = np.array([output[(512 + (1 << bit), 16)] - middle for bit in range(8)])
+    lsb = bits[0]
+    assert bits / lsb == pytest.approx(2.0 ** np.arange(8), rel=0.03)
+    for level in range(3):
+        step = output[(256 * (level + 1), 16)] - output[(256 * level, 16)]
+        assert step / lsb == pytest.approx(256, rel=0.06)
+    fine = np.diff([output[(512, f)] for f in range(32)])
+    assert fine / lsb == pytest.approx(np.full(31, 0.53), rel=0.1)
+
+
+@pytest.mark.parametrize("garble", ["short", "missing", "shifted"])
+def test_dac_sweep_that_falls_short_fails(monkeypatch, garble):
+    codes = ring_char.dac_codes()
+    step = np.arange(0, 2 * len(codes), 0.25)
+    raw = {"v-sweep": step, "v(xdac.out)": 0.1 + 1e-5 * step}
+    if garble == "short":
+        raw = {name: vector[: step.size // 2] for name, vector in raw.items()}
+    elif garble == "missing":
+        del raw["v(xdac.out)"]
+    else:
+        raw["v-sweep"] = step + 0.1
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", {}))
+    monkeypatch.setattr(spice, "read_raw", lambda path: raw)
+    with pytest.raises(spice.SpiceError):
+        ring_char.dac_currents(("* tt\n.param vdd=0.7\n", ""), "unused", codes)
+
+
+def test_dac_sweep_reads_each_code_half_way(monkeypatch):
+    codes = ring_char.dac_codes()
+    step = np.arange(0, 2 * len(codes), 0.25)
+    raw = {"v-sweep": step, "v(xdac.out)": 0.1 + 1e-5 * step}
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ("", {}))
+    monkeypatch.setattr(spice, "read_raw", lambda path: raw)
+    output = ring_char.dac_currents(("* tt\n.param vdd=0.7\n", ""), "unused", codes)
+    assert output[codes[0]] == pytest.approx(0.1 + 0.5e-5)
+    assert output[codes[10]] == pytest.approx(0.1 + 20.5e-5)

@@ -165,16 +165,143 @@ def test_corner_comes_from_the_header():
 # the sampler itself, typical corner
 
 def test_offset_at_mid_code_is_small(nominal, tmp_path):
-    offset = sc.sampler_offset(nominal, tmp_path, trim_code=16)
+    offset = sc.sampler_offset(nominal, tmp_path, trim_code=16, span=0.02, tolerance=0.5e-3)
     assert abs(offset) <= 3e-3
 
 
 def test_higher_code_raises_the_threshold(nominal, tmp_path):
-    mid = sc.sampler_offset(nominal, tmp_path / "mid", trim_code=16, tolerance=0.5e-3)
-    high = sc.sampler_offset(nominal, tmp_path / "high", trim_code=20, tolerance=0.5e-3)
+    mid = sc.sampler_offset(nominal, tmp_path / "mid", trim_code=16, span=0.05, tolerance=0.5e-3)
+    high = sc.sampler_offset(nominal, tmp_path / "high", trim_code=20, span=0.05, tolerance=0.5e-3)
     assert high - mid > 5e-3
 
 
 def test_decision_delay_is_plausible(nominal, tmp_path):
     delay = sc.decision_delay(nominal, tmp_path, tolerance=0.5e-12)
     assert 0 < delay < 60e-12
+
+
+# small-signal readout
+
+def test_readout_time_interpolates_the_larger_difference():
+    time = np.arange(0, 100e-12, 1e-12)
+    small = 1e-3 * np.exp(time / 10e-12)
+    large = -2 * small
+    at = sc.readout_time(time, [small, large], 0.05, after=5e-12)
+    assert at == pytest.approx(10e-12 * np.log(25), abs=0.2e-12)
+    with pytest.raises(sc.CharError):
+        sc.readout_time(time, [small * 1e-6], 0.05, after=0.0)
+
+
+def test_linear_zero_finds_the_threshold_on_either_side():
+    line = lambda v: 40 * (v - 0.7e-3)  # noqa: E731
+    assert sc.linear_zero(-1e-3, 1e-3, line(-1e-3), line(1e-3)) == pytest.approx(0.7e-3)
+    assert sc.linear_zero(2e-3, 4e-3, line(2e-3), line(4e-3)) == pytest.approx(0.7e-3)
+    with pytest.raises(sc.CharError, match="swapped"):
+        sc.linear_zero(-1e-3, 1e-3, line(1e-3), line(-1e-3))
+    with pytest.raises(sc.CharError):
+        sc.linear_zero(1e-3, -1e-3, line(1e-3), line(-1e-3))
+
+
+def test_trim_step_fits_a_line_and_refuses_a_reversed_trim():
+    assert sc.trim_step({15: -4.6e-3, 16: 0.1e-3, 17: 4.9e-3}) == pytest.approx(4.75e-3)
+    assert sc.trim_step({12: -20e-3, 20: 20e-3}) == pytest.approx(5e-3)
+    with pytest.raises(sc.CharError, match="falls"):
+        sc.trim_step({15: 5e-3, 16: 0.0, 17: -5e-3})
+    with pytest.raises(sc.CharError):
+        sc.trim_step({16: 0.0})
+    with pytest.raises(sc.CharError):
+        sc.trim_step({15: float("nan"), 16: 0.0})
+
+
+def test_trim_switch_holds_code_16_first():
+    nets, sources = sc._trim_switch(3, 15, 20e-12)
+    assert nets.split() == [f"trim3_{bit}" for bit in range(5)]
+    # code 16 is 10000 and code 15 is 01111, so the top bit falls and the others rise
+    assert sources[0].startswith("vtrim3_0 trim3_0 0 pwl(0 {vdd}")
+    assert sources[0].rstrip(")").endswith(" 0")
+    assert all(source.startswith(f"vtrim3_{bit} trim3_{bit} 0 pwl(0 0")
+               for bit, source in enumerate(sources[1:], 1))
+    nets, sources = sc._trim_switch(0, 16, 20e-12)
+    assert nets.split() == ["vdd", "0", "0", "0", "0"] and sources == []
+
+
+def test_pulse_source_is_differential_with_the_width_at_half_height():
+    inp, inn = sc._pulse_source(0.5, 1e-3, 120e-12, 4e-12, 5e-3, edge=2e-12)
+    values = [float(word) for word in inp[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == pytest.approx(0.5005) and max(levels) == pytest.approx(0.503)
+    half = 0.5005 + 1.25e-3
+    crossings = [t for t0, t1, v0, v1 in zip(times, times[1:], levels, levels[1:])
+                 if (v0 - half) * (v1 - half) < 0
+                 for t in [t0 + (half - v0) / (v1 - v0) * (t1 - t0)]]
+    assert crossings == pytest.approx([118e-12, 122e-12], abs=1e-15)
+    assert [float(word) for word in inn[4:-1].split()][1] == pytest.approx(0.4995)
+
+
+# aperture weights
+
+def gaussian_weights(centre=3e-12, sigma=5e-12, step=2e-12):
+    times = np.arange(-30e-12, 40e-12, step)
+    return times, np.exp(-0.5 * ((times - centre) / sigma) ** 2), step
+
+
+def test_aperture_of_a_gaussian():
+    times, sensitivity, step = gaussian_weights()
+    result = sc.aperture_weights(times, 7.0 * sensitivity, step)
+    assert result["w"].sum() == pytest.approx(1.0)
+    assert result["instant"] == pytest.approx(3e-12, abs=0.1e-12)
+    # 80% of a Gaussian lies within 1.2816 sigma either side
+    assert result["span"] == pytest.approx(2 * 1.2816 * 5e-12, rel=0.03)
+    assert result["t"] == pytest.approx(times - result["instant"])
+
+
+def test_aperture_instant_follows_a_skew_either_way():
+    times = np.arange(0, 40e-12, 2e-12)
+    late = np.where(times < 30e-12, times, 0.0)
+    early = late[::-1].copy()
+    assert sc.aperture_weights(times, late, 2e-12)["instant"] > 19e-12
+    assert sc.aperture_weights(times, early, 2e-12)["instant"] < 19e-12
+
+
+def test_aperture_refuses_bad_input():
+    times, sensitivity, step = gaussian_weights()
+    with pytest.raises(sc.CharError, match="sign"):
+        sc.aperture_weights(times, -sensitivity, step)
+    with pytest.raises(sc.CharError, match="past"):
+        sc.aperture_weights(times[:20], sensitivity[:20], step)
+    with pytest.raises(sc.CharError):
+        sc.aperture_weights(times, sensitivity[:-1], step)
+    garbled = sensitivity.copy()
+    garbled[4] = np.nan
+    with pytest.raises(sc.CharError):
+        sc.aperture_weights(times, garbled, step)
+    with pytest.raises(sc.CharError):
+        sc.aperture_weights(times[::-1], sensitivity, step)
+
+
+def test_aperture_needs_a_plausible_integration_time(nominal, tmp_path):
+    with pytest.raises(sc.CharError):
+        sc.aperture(nominal, tmp_path, tint=-1e-12)
+
+
+def test_first_evaluation_refuses_a_missing_result(monkeypatch, tmp_path, nominal):
+    monkeypatch.setattr(spice, "run", lambda deck, workdir, timeout=3600, name="deck": ("", {}))
+    with pytest.raises((sc.CharError, spice.SpiceError)):
+        sc._first_evaluation(nominal, tmp_path, [], 1, 200e-12, "missing")
+
+
+# the sampler's small-signal figures at tt
+
+def test_thresholds_and_step_at_typical(nominal, tmp_path):
+    found = sc.thresholds(nominal, tmp_path)
+    assert abs(found[16]) < 1e-3
+    assert 4e-3 < sc.trim_step(found) < 6e-3
+    assert found[15] < found[16] < found[17]
+
+
+def test_aperture_at_typical(nominal, tmp_path):
+    found = sc.aperture(nominal, tmp_path, tint=27e-12)
+    assert found["w"].sum() == pytest.approx(1.0)
+    assert 0.8 < found["coverage"] < 1.2
+    assert 0.1 * 62.5e-12 < found["span"] < 0.3 * 62.5e-12
+    assert 5e-12 < found["decision_delay"] < 16e-12

@@ -1,0 +1,289 @@
+"""Block characterisation at one corner and wire scale, and the slice model's parameters from it."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import chain_char, channel_char, codes, fit, pda, sampler_char, spice
+from model.pulse import UI
+
+CHANNELS = ("channel14", "channel18")
+NYQUIST = 8e9
+# time the sampler has to resolve, inside its 125 ps evaluation phase
+TSA = 120e-12
+RJ = 0.5e-12
+SAMPLERS = 8
+SAMPLER_NAMES = ("td0", "td1", "td2", "td3", "te0", "te1", "te2", "te3")
+# words at the end of a training whose phase sets the lock point
+LOCK_WORDS = 32
+# The chain's response is smooth, so 20 points a decade carry its pulse within 0.1%
+CHAIN_POINTS = 20
+# the leak is taken as the worst ratio over the band that carries the data
+LEAK_BAND = (100e6, 10e9)
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+@dataclass
+class Characterisation:
+    """Everything the model takes from the transistors at one corner, in SI units."""
+
+    vdd: float
+    channels: dict                  # name -> (f, H), transmitter to pads
+    limiter: codes.Limiter
+    responses: codes.ChainResponses
+    tables: dict                    # channel name -> {ctle code: codes.evaluate row}
+    ctle: dict                      # channel name -> chosen code
+    noise_v: dict                   # ctle code -> rms noise at the sampler inputs
+    cal_leak: float
+    cal_offset_v: float             # chain output with cal high, differential
+    sampler_cm: float               # chain output common mode with cal high
+    regeneration: dict              # tint, tau_reg, gint
+    thresholds: dict                # trim code -> input-referred threshold
+    trim_lsb_v: float
+    aperture: dict                  # t, w, span, decision_delay, coverage
+    ring_hz: np.ndarray = None
+    fine_ppm: np.ndarray = None
+    seconds: dict = field(default_factory=dict)
+
+    @property
+    def resolution_v(self):
+        """Smallest input the sampler resolves to full swing by TSA."""
+        regeneration = self.regeneration
+        return self.vdd / (regeneration["gint"]
+                           * np.exp((TSA - regeneration["tint"]) / regeneration["tau_reg"]))
+
+    @property
+    def offset_v(self):
+        """Threshold at trim code 16 against the signal, the chain's own output included."""
+        return self.thresholds[sampler_char.TRIM_MID] - self.cal_offset_v
+
+    def chain_gain(self, code, at=NYQUIST):
+        f, H = self.responses[code]
+        if not f[0] <= at <= f[-1]:
+            raise ValueError(f"{at:g} Hz lies outside the chain sweep")
+        return float(np.exp(np.interp(np.log(at), np.log(f), np.log(np.abs(H)))))
+
+    def noise_at_pads(self, code):
+        """Noise at the sampler inputs referred to the pads through the gain at Nyquist."""
+        return self.noise_v[code] / self.chain_gain(code)
+
+
+def vdd_of(header):
+    for line in header.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) >= 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise ValueError("the corner header does not set vdd")
+
+
+def cal_leak(normal, leaking, band=LEAK_BAND):
+    """Worst ratio of the cal-high response to the normal one over the band."""
+    f, H = codes.check_pair(normal, "normal response")
+    f_cal, H_cal = codes.check_pair(leaking, "cal response")
+    if f.size != f_cal.size or not np.allclose(f, f_cal, rtol=1e-9):
+        raise ValueError("the two responses must share their frequencies")
+    inside = (f >= band[0]) & (f <= band[1])
+    if not np.any(inside):
+        raise ValueError("no frequency inside the leak band")
+    return float(np.max(np.abs(H_cal[inside]) / np.abs(H[inside])))
+
+
+def ring_table(context, workdir):
+    from model import ring_char
+
+    ring_hz, fine_ppm = ring_char.frequency_table(context, workdir)
+    ring_hz, fine_ppm = np.asarray(ring_hz, dtype=float), np.asarray(fine_ppm, dtype=float)
+    if ring_hz.shape != (8, 1024) or fine_ppm.shape != (32,):
+        raise ValueError(f"ring table has shapes {ring_hz.shape} and {fine_ppm.shape}")
+    return ring_hz, fine_ppm
+
+
+def characterise(context, workdir, ring=True, channels=CHANNELS):
+    """Measure the blocks at the context's corner and wire scale.
+
+    The CTLE code is chosen per channel as codes.train chooses it, each chain response
+    simulated once and shared. Noise is integrated at every chosen code. The samplers
+    are measured at the chain's own output common mode with cal high. One ngspice run
+    goes at a time, and each step's CPU seconds are kept.
+    """
+    if context is None or len(context) != 2:
+        raise ValueError("context must be a (header, cells) pair")
+    header, _ = context
+    workdir = Path(workdir)
+    seconds = {}
+
+    def step(name, function, *arguments, **keywords):
+        mark = cpu_seconds()
+        value = function(*arguments, **keywords)
+        seconds[name] = seconds.get(name, 0.0) + cpu_seconds() - mark
+        return value
+
+    # channels and limiter
+    responses_of = {name: step("channel", channel_char.channel_ac, context, workdir / name, name)
+                    for name in channels}
+    limiter = codes.Limiter(*step("limiter", codes.chain_limit, context, workdir / "limit",
+                                  codes.LIMIT_CODE))
+
+    # code search, each chain response shared by the channels
+    grid = chain_char.log_grid(per_decade=CHAIN_POINTS)
+    responses = codes.ChainResponses(
+        lambda code: chain_char.chain_ac(context, workdir / f"chain_{code:02d}", code, grid))
+    tables, chosen = {}, {}
+    for name in channels:
+        channel_fit = step("ctle_search", fit.fit, *responses_of[name])
+
+        def evaluate_code(code, name=name, channel_fit=channel_fit):
+            return codes.evaluate(responses_of[name], responses[code], limiter=limiter,
+                                  channel_fit=channel_fit, chain_fit=responses.fit(code))
+
+        chosen[name], tables[name] = step("ctle_search", codes.search, evaluate_code)
+
+    # noise and the calibration leak
+    noise = {code: step("noise", chain_char.chain_noise, context, workdir / f"noise_{code:02d}", code)
+             for code in sorted(set(chosen.values()))}
+    main = chosen[channels[0]]
+    leaking = step("cal", chain_char.chain_ac, context, workdir / "cal_ac", main, grid, cal=True)
+    leak = cal_leak(responses[main], leaking)
+    cal_offset, cm = step("cal", chain_char.cal_operating_point, context, workdir / "cal_op", main)
+
+    # samplers at the chain's output common mode
+    regeneration = step("sampler", sampler_char.regeneration, context, workdir / "regeneration", cm)
+    thresholds = step("sampler", sampler_char.thresholds, context, workdir / "thresholds", cm=cm)
+    lsb = sampler_char.trim_step(thresholds)
+    aperture = step("aperture", sampler_char.aperture, context, workdir / "aperture",
+                    regeneration["tint"], thresholds[sampler_char.TRIM_MID], cm)
+
+    found = Characterisation(
+        vdd=vdd_of(header), channels=responses_of, limiter=limiter, responses=responses,
+        tables=tables, ctle=chosen, noise_v=noise, cal_leak=leak, cal_offset_v=cal_offset,
+        sampler_cm=cm, regeneration=regeneration, thresholds=thresholds, trim_lsb_v=lsb,
+        aperture=aperture, seconds=seconds)
+    if ring:
+        found.ring_hz, found.fine_ppm = step("ring", ring_table, context, workdir / "ring")
+    return found
+
+
+def slice_parameters(found, rj_s=RJ, channel=CHANNELS[0]):
+    """SliceParameters for the slice model from a characterisation.
+
+    The pulses are those of every code the search visited on the channel, scaled to the
+    transmitter's one level. The eight samplers share one netlist, so they share one
+    threshold and one trim step, and the chain's samplers see no offset that a CTLE code
+    changes, because the gain stages are AC coupled.
+    """
+    from model.slice_model import SliceParameters
+
+    if found.ring_hz is None or found.fine_ppm is None:
+        raise ValueError("the characterisation holds no ring table")
+    pulses = {code: (row["pulse"][0], pda.LEVEL * row["pulse"][1])
+              for code, row in found.tables[channel].items()}
+    weights = np.asarray(found.aperture["w"], dtype=float)
+    return SliceParameters(
+        ring_hz=found.ring_hz, fine_ppm=found.fine_ppm, pulses=pulses, limiter=found.limiter,
+        aperture_t=np.asarray(found.aperture["t"], dtype=float), aperture_w=weights / weights.sum(),
+        offset_v=np.full(SAMPLERS, found.offset_v), ctle_offset_v={},
+        trim_lsb_v=np.full(SAMPLERS, found.trim_lsb_v),
+        noise_v=float(found.noise_v[found.ctle[channel]]), cal_leak=found.cal_leak, rj_s=rj_s)
+
+
+def budget(found, channel=CHANNELS[0], code=None, rj_s=RJ, rate=1e-12):
+    """The peak-distortion budget of one channel at its chosen code (or the code given).
+
+    The offset left after trim is one trim step, the worst of a sign search.
+    """
+    code = found.ctle[channel] if code is None else code
+    if code not in found.noise_v:
+        raise ValueError(f"no noise figure at CTLE code {code}")
+    t, p = found.tables[channel][code]["pulse"]
+    result = pda.budget(t, p, found.aperture["t"], found.aperture["w"], found.trim_lsb_v,
+                        found.resolution_v, found.noise_v[code], rj_s, rate=rate)
+    result["ctle_code"] = code
+    result["noise_pad_v"] = found.noise_at_pads(code)
+    return result
+
+
+def second_ctle_eye(context, workdir, found, channel=CHANNELS[0], code=None):
+    """Linear PRBS7 eye at the second CTLE's outputs (c2p, c2n) behind the channel.
+
+    This is the model's linear part alone, ahead of the gain stages that clip, so the
+    lane can hold it against its own eye at the same nodes.
+    """
+    code = found.ctle[channel] if code is None else code
+    grid = chain_char.log_grid(per_decade=CHAIN_POINTS)
+    response = chain_char.chain_ac(context, workdir, code, grid, output=chain_char.SECOND_CTLE)
+    row = codes.evaluate(found.channels[channel], response)
+    row["ctle_code"] = code
+    return row
+
+
+# one training for the transistor lane
+
+def trainer(workdir):
+    """gayle_tb built in workdir/tb, ready to train."""
+    from tb.training import Trainer
+
+    return Trainer(Path(workdir) / "tb").build()
+
+
+def lock_point(training, peak_time, words=LOCK_WORDS):
+    """Launch to data decision (s), from the circular mean of the last words' phase."""
+    phases = np.asarray(training.trace["phase_error_ui"], dtype=float)[-words:]
+    if phases.size == 0:
+        raise ValueError("the training left no phase trace")
+    mean = np.angle(np.mean(np.exp(2j * np.pi * phases))) / (2 * np.pi)
+    return float(peak_time + mean * UI)
+
+
+def trained_codes(found, bench, parameters=None, channel=CHANNELS[0]):
+    """Codes that the logic finds on the slice model at this corner, for the transistor lane.
+
+    One start is enough: the corner's own ring table, so that the band and coarse code
+    apply to its ring, the reference at 0 ppm and the model's chosen CTLE code written
+    at release. bench is a built trainer.
+    """
+    from tb.training import Start
+
+    parameters = slice_parameters(found, channel=channel) if parameters is None else parameters
+    chosen = found.ctle[channel]
+    training = bench.train(parameters, [Start(band=None, ref_ppm=0.0, ctle=chosen)])[0]
+    if not training.ready:
+        raise RuntimeError(f"training on the model never reached ready (state {training.state}, "
+                           f"fail_code 0x{training.fail_code:02x})")
+    if training.ctle != chosen:
+        raise RuntimeError(f"the logic holds CTLE code {training.ctle}, not the model's {chosen}")
+    row = found.tables[channel][chosen]
+    return {
+        "ctle_code": training.ctle,
+        "band": training.band,
+        "coarse": training.coarse,
+        "dac_code": training.coarse,
+        "fine": training.fine,
+        "trims": tuple(training.trims),
+        "trim_codes": dict(zip(SAMPLER_NAMES, training.trims)),
+        "lock_point": lock_point(training, row["peak_time"]),
+        "decision_delay": found.aperture["decision_delay"],
+        "peak_time": row["peak_time"],
+        "eye_height": row["eye_height"],
+        "eye_width_ui": row["eye_width_ui"],
+        "linear_eye_height": row["linear_eye_height"],
+        "training_us": training.training_us,
+    }
+
+
+def local_context(corner, wire_scale=None):
+    """Header and every leaf cell, as signoff gives them, for runs by hand."""
+    return spice.header(corner, wire_scale), spice.cells(codes.LEAF_CELLS)
+
+
+def elapsed(function, *arguments, **keywords):
+    """Value and CPU seconds of a call, children included."""
+    mark = cpu_seconds()
+    value = function(*arguments, **keywords)
+    return value, cpu_seconds() - mark
+
