@@ -65,7 +65,7 @@ def logic(training, release):
     """Deserializer, phase detector and tracking loop through d_cosim, bridged both ways.
 
     The coarse code is tied in the slice instance, and the loop moves only the fine
-    thermometer, from its mid code.
+    thermometer, from the trained fine code.
     """
     library = ROOT / "build/rtl/lane_logic.so"
     if not library.is_file():
@@ -73,7 +73,7 @@ def logic(training, release):
     names = lambda stem, count: " ".join(f"{stem}{k}" for k in range(count - 1, -1, -1))
     digital = lambda text: " ".join(f"{net}_d" for net in text.split())
     inputs = f"clk2g clk500 rst {names('dout', 8)} {names('eout', 8)}"
-    init_fine = 16
+    init_fine = int(training["fine"])
     ties = "".join(f"atie{k} init_fine{k}_d {'tie_high' if bit else 'tie_low'}\n"
                    for k, bit in zip(range(4, -1, -1), bits_of(init_fine, 5)))
     words = f"word_valid {names('word', 32)}"
@@ -183,8 +183,9 @@ def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0):
     decision nearest the middle compared bit fixes the delay, and a positive shift
     samples late.
     """
-    for name, value in (("ck0 edge", ck0_edge), ("period", period), ("decision delay", decision_delay),
-                        ("lock point", lock_point), ("shift", shift_ui)):
+    for name, value in (("ck0 edge", ck0_edge), ("period", period),
+                        ("decision delay", decision_delay), ("lock point", lock_point),
+                        ("shift", shift_ui)):
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
     if not 3 * UI < period < 5 * UI:

@@ -70,12 +70,19 @@ def worst_gear_changes(trainings):
     return worst
 
 
-def training_time(trainings):
-    """Worst time to ready (us); a start that never got ready counts with its whole run."""
+def training_time(trainings, limit_us=None):
+    """Worst time to ready (us).
+
+    A start that never got ready counts as the simulation's limit, because its time to
+    ready is at least that long, whenever its run stopped (a failed sequencer stops early).
+    """
+    from tb.training import LIMIT_US
+
+    limit_us = LIMIT_US if limit_us is None else limit_us
     if not trainings:
         raise ValueError("no trainings to judge")
-    times = [item.training_us if item.ready and item.training_us is not None else item.end_us
-             for item in trainings]
+    times = [item.training_us if item.ready and item.training_us is not None
+             else max(limit_us, item.end_us) for item in trainings]
     worst = int(np.argmax(times))
     return float(times[worst]), worst
 
@@ -125,17 +132,21 @@ def run(context, workdir):
     training_us, worst = training_time(trainings)
     ready = [index for index in np.argsort([-(item.training_us or 0.0) for item in trainings])
              if trainings[index].ready]
-    if not ready:
-        raise RuntimeError("no training reached ready, so there is no jitter run")
-    jitter, seconds["jitter"] = slice_char.elapsed(bench.jitter, parameters,
-                                                   trainings[ready[0]].start, AMPLITUDES_UIPP,
-                                                   SJ_HZ, SJ_PERIODS)
-    if not jitter.training.ready:
-        raise RuntimeError("the jitter run's training never reached ready")
-    required = AMPLITUDES_UIPP.index(SJ_REQUIRED_UIPP)
-    tolerance, bound = jitter_tolerance(jitter.amplitudes_uipp, jitter.tracking_error_uipp,
-                                        jitter.dither_uipp, main["eye_width_threshold_ui"])
-    tracking = jitter.tracking_error_uipp[required]
+    # A logic that never locks tolerates no jitter, and then the figures that the jitter
+    # run measures are left out rather than made up
+    jitter = None
+    if ready:
+        jitter, seconds["jitter"] = slice_char.elapsed(bench.jitter, parameters,
+                                                       trainings[ready[0]].start, AMPLITUDES_UIPP,
+                                                       SJ_HZ, SJ_PERIODS)
+        if not jitter.training.ready:
+            raise RuntimeError("the jitter run's training never reached ready")
+        required = AMPLITUDES_UIPP.index(SJ_REQUIRED_UIPP)
+        tolerance, bound = jitter_tolerance(jitter.amplitudes_uipp, jitter.tracking_error_uipp,
+                                            jitter.dither_uipp, main["eye_width_threshold_ui"])
+        tracking = jitter.tracking_error_uipp[required]
+    else:
+        tolerance, bound = 0.0, False
     gears = worst_gear_changes(trainings)
 
     figures = {
@@ -147,11 +158,8 @@ def run(context, workdir):
         "training_ctle_code": trainings[worst].ctle,
         "jtol_uipp": tolerance,
         "jtol_lower_bound": int(bound),
-        "dither_uipp": jitter.dither_uipp,
-        "tracking_error_uipp": tracking,
-        "sj_errors": jitter.errors[required],
+        "jitter_run": int(jitter is not None),
         "margin_18db_mv": 1e3 * stretch["vertical_margin"],
-        "margin_18db_ui": stretch["eye_width_threshold_ui"] - tracking - PHASE_SPACING_UI,
         "ctle_code": ctle,
         "linear_eye_height_mv": 1e3 * main["linear_eye_height"],
         "linear_eye_width_ui": main["linear_eye_width_ui"],
@@ -181,6 +189,11 @@ def run(context, workdir):
         "cal_leak": found.cal_leak,
         "chain_output_cm_v": found.sampler_cm,
     }
+    if jitter is not None:
+        figures["dither_uipp"] = jitter.dither_uipp
+        figures["tracking_error_uipp"] = tracking
+        figures["sj_errors"] = jitter.errors[required]
+        figures["margin_18db_ui"] = stretch["eye_width_threshold_ui"] - tracking - PHASE_SPACING_UI
     for name, change in gears.items():
         if change is None:
             figures[f"{name}_reached"] = 0
@@ -199,6 +212,9 @@ def run(context, workdir):
         f"jtol and the 18 dB timing margin assume {PHASE_SPACING_UI} UI of phase spacing error, "
         f"and the tracking error measured on the 14 dB model includes the dither",
     ]
+    if jitter is None:
+        notes.append("no training reached ready, so jtol_uipp is 0 and the jitter run, its "
+                     "tracking error and the 18 dB timing margin were not measured")
     return {"figures": figures, "notes": notes, "found": found, "parameters": parameters,
             "trainings": trainings, "worst": worst, "jitter": jitter, "budget": (main, stretch)}
 

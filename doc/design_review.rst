@@ -59,20 +59,26 @@ First review
        A watchdog in the reference domain flags a stopped clock.
      - ``benches/ring_tuning.sp`` (``make review``) prints the frequency at bands 0 and 7 and
        codes 0, 512 and 1023: 4.89 to 5.66 GHz in band 0 and 3.19 to 3.68 GHz in band 7 at
-       ss, 4.86 to 5.90 and 3.67 to 4.45 GHz at ff. The watchdog case is not built yet.
+       ss, 4.86 to 5.90 and 3.67 to 4.45 GHz at ff, from the DAC before its split. The
+       logic bench's ``ring_stop`` case stops the clocks after ready and gets failure code
+       8'h50 with band 3, coarse 512 and fine 16 forced.
    * - DR5
      - Counting clk500 quantises the frequency search too coarsely, and the tracking gear is
        entered too far off frequency.
      - serious
      - Count clk2g, apply the final count as a correction, and enter the tracking gear only
        once the integrator has settled. Bands are 6% apart with a DAC window of 9% or more.
-     - Not built yet (the ``model`` bench).
+     - The ``model`` bench prints the frequency error and the codes at the entry of each
+       gear for the worst of its 16 starts at every corner
+       (``acquisition_entry_freq_error_ppm``, ``tracking_entry_freq_error_ppm``,
+       ``ready_entry_freq_error_ppm``).
    * - DR6
      - A binary trim search always finishes, so a sampler beyond the trim range reports
        ready.
      - serious
      - Recount at the final code and its neighbour, and flag codes 0 and 31.
-     - Not built yet (the logic bench).
+     - The logic bench puts +110, -110, +150 and -150 mV on ``td1`` and on ``te2``, and every
+       case ends in 8'h11 or 8'h16 at 2.1 us, within the 10 us asked.
    * - DR7
      - A sign-only search leaves up to one LSB, not half.
      - serious
@@ -98,9 +104,10 @@ First review
        threshold than planned.
      - serious
      - Budget 0.45 UI at threshold and hold the loop latency to three cycles.
-     - The decision-to-DAC latency of the RTL is 1.75 to 2.5 clk500 cycles
-       (``tests/test_rtl.py``). The tracking error under jitter needs the ``model`` bench,
-       which is not built yet.
+     - The decision-to-DAC latency of the RTL is two ``clk500`` cycles, one for the vote
+       register and one for the code register (``doc/registers.rst``). The ``model`` bench
+       prints ``dither_uipp``, ``tracking_error_uipp`` under 0.2 UIpp at 20 MHz and
+       ``eye_width_threshold_ui`` at every corner.
    * - DR11
      - The lane's trims came from a model without the lane's own sampler offsets.
      - minor
@@ -115,7 +122,9 @@ First review
      - minor
      - A clk2g holding register loaded two cycles before clk500 rises.
      - ``tests/test_rtl.py`` gives identical words with clk500 lagging by 0, 30 and 60 ps in
-       a d_cosim deck. The cocotb logic bench case is not built yet.
+       a d_cosim deck. The logic bench's ``clk500_lag_0_30_60ps`` case trains with each lag
+       and compares every word with the bits sent, with no word different at the same
+       two-word latency.
    * - DR13
      - The NAND SR latch's threshold depends on the previous decision when driven at the
        output-side input.
@@ -141,9 +150,9 @@ First review
      - Three thermometer bits do not keep the DAC monotonic under mismatch.
      - minor
      - More thermometer bits or a binary part sized for matching.
-     - Not built yet as a project run. A mismatch run outside the project gave -110 LSB of
-       DNL at a major carry, because the DAC is still plain binary. This fault is open in
-       ``signoff/pending``.
+     - The DAC is now a held coarse code and a fine thermometer (DR26). Its mismatch run is
+       not a project run yet (``dac_mismatch_run`` in ``signoff/pending``). A scratch run of
+       8 seeds gave a worst fine DNL of -0.22 LSB at ff.
    * - DR17
      - An eye that straddles the fold edge is truncated.
      - minor
@@ -190,7 +199,10 @@ cases stand in ``signoff/pending`` until then.
      - serious
      - The checker counts an all-zero word as an error, because PRBS7 never has more than
        six zeros in a row. The logic bench gets a no-signal case that must end in failure.
-     - Not built yet (sequencer, PRBS checker and logic bench).
+     - The logic bench's ``no_signal_parked_at_zero`` case parks the transmitter so that
+       every decision is zero, and the logic fails with 8'h40 and never reports ready. The
+       fault ``checker_passes_zeros`` takes the all-zero rule out of the checker, and the
+       same case then reaches ready.
    * - R2.3
      - The trim recount at the final code and its neighbour has a sigma of 2.2% in the ones
        fraction at 512 samples, so a sampler whose residual is near zero can fail the
@@ -198,14 +210,17 @@ cases stand in ``signoff/pending`` until then.
      - serious
      - Accept the trim when either recount lies within a noise band around one half (40% to
        60%), and fail only when both counts are clearly on the same side.
-     - Not built yet (sequencer and logic bench).
+     - The logic bench's ``trim_recount_boundary`` case puts every sampler's offset on a
+       trim code boundary with 1.5 mV of noise, and no trim was rejected over 16 seeds.
    * - R2.4
      - A CTLE code written after the trim changes the chain's DC gain and so its offset at
        the samplers, while status still shows ready.
      - serious
      - The CTLE code is loaded before the trim starts, and a write to it repeats the trim.
        The logic bench gets a case that writes a new code after ready.
-     - Not built yet (sequencer, registers and logic bench).
+     - The logic bench's ``ctle_write_after_ready`` case writes code 10 after ready, the
+       trim repeats and ready returns after 3.7 us with every residual within 2.3 mV, where
+       the old trims would have left 14.2 mV.
    * - R2.5
      - Training clocks the logic from the ring while it searches, so clk500 and clk2g can
        run faster than the flow's 500 MHz and 2 GHz during the band and DAC search.
@@ -213,3 +228,109 @@ cases stand in ``signoff/pending`` until then.
      - The flow constrains clk500 and clk2g to the highest frequency that the ring reaches
        over every band and DAC code used in training, at the matching corner.
      - Not built yet (the flow script).
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane was reviewed with its netlists, benches, waveforms, plots, design notes and
+pending list in hand, and with the figures of a whole CI run. One more review worked cases
+against the revised plan by hand, in Python and in short ngspice runs of its own. The
+findings changed the plan and are kept here with the run that covers each. Runs named
+"whole signoff run" are those of ``signoff run signoff/gayle.toml`` on this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR19
+     - The StrongARM's trim does not track the pair's bias, and at ss the sampler does not
+       resolve at a 0.40 V input common mode or at trim code 0, so a trim search can store a
+       code at which the sampler cannot decide.
+     - serious
+     - Hold the trim to outcomes: a step of 6 mV or less, a range of 75 mV or more, and a
+       decision at every code over the chain's output common mode ±50 mV.
+     - Not built yet (the ``offset`` bench, and ``sampler_trim`` in ``signoff/pending``).
+       The ``model`` bench prints the trim step at each corner (``trim_lsb_mv``).
+   * - DR20
+     - The binary DAC gave -110 LSB of DNL at a major carry in one mismatch draw.
+     - serious
+     - Superseded by DR26.
+     - DR26's run.
+   * - DR21
+     - ``ck0`` carries the divider's input inverter and the other phases carry no dummy.
+     - minor
+     - A matching dummy on each other phase.
+     - ``ip/gayle_slice.sp`` puts a copy of the divider's input stage on ``ck1`` to ``ck7``.
+       The ring mismatch run that prints the spacing error with the dummies in place is not
+       built yet (``dr15_ring_mismatch`` in ``signoff/pending``).
+   * - DR22
+     - The gain stages clip, so the clipped eye cannot show whether the chain's noise
+       matters.
+     - serious
+     - Keep the vertical budget on the model's linear eye, with offset, resolution and
+       ``.noise`` in the same domain, and hold the noise referred to the pads at 1 mV rms or
+       less.
+     - The ``model`` bench prints ``linear_eye_height_mv``, ``noise_pad_uv`` and
+       ``vertical_threshold_mv`` at every corner.
+   * - DR23
+     - The model's agreement with the lane rests on a limiter taken from the same
+       transistors, so it barely tests the linear model.
+     - serious
+     - Compare the model's linear eye with the lane's eye at the second CTLE's output.
+     - The ``lane`` prints ``linear_eye_height_model_error_pct`` at every corner, held to
+       20% by the row ``model_linear_eye_agreement``.
+   * - DR24
+     - Zero errors in 127 bits with a clipped eye and a preset phase says nothing about how
+       far the lane is from failing.
+     - minor
+     - A margin scan of the transistor lane over phase and swing beside the model's
+       bathtub.
+     - Not built yet (``make margins``). Two lanes at tt with the phase moved 0.3 UI early
+       and late are recorded under DR29.
+   * - DR25
+     - The first CI took 23.5 minutes before the model, offset, logic and flow benches were
+       added.
+     - serious
+     - A CPU budget for every bench, measured and recorded, and pytest over the cores.
+     - Each bench's CPU time and CI's wall time are recorded in ``doc/design_notes.rst``.
+       pytest runs with pytest-xdist.
+   * - DR26
+     - A thermometer upper segment under the stated mismatch left a DNL of -13 to -45 LSB,
+       and a lock code near a carry makes a large bang-bang step.
+     - serious
+     - A held coarse code and a fine thermometer segment of equal units, moved only by the
+       tracking gear, whose range covers the largest coarse step plus 600 ppm.
+     - ``ip/current_dac.sp`` and ``benches/ring_tuning.sp``. The mismatch run is a scratch
+       run for now (``dac_mismatch_run`` in ``signoff/pending``).
+   * - DR27
+     - One coarse LSB held for a cycle moves the phase 0.0061 UI, which makes 0.07 UIpp of
+       dither and 0.29 UIpp of tracking error.
+     - serious
+     - A tracking step near 100 ppm in the fine segment, and 0.50 UI at threshold.
+     - The ``model`` bench prints ``dither_uipp``, ``tracking_error_uipp`` and
+       ``eye_width_threshold_ui`` at every corner.
+   * - DR28
+     - Faults run after the main batch, and cocotb that wakes on every clock edge makes
+       sixteen trainings cost minutes.
+     - serious
+     - Clocks generated in HDL and a slice model that acts once per word, and faults aimed
+       at the shortest bench.
+     - ``tb/gayle_tb.sv`` generates ``clk2g``, ``clk500`` and ``ref_clk``, and the model acts
+       once per word. The ``model`` bench prints the CPU seconds of its trainings
+       (``cpu_training_s``).
+   * - DR29
+     - The model folds the sampler input as an instant sample, but the StrongARM integrates
+       its input for tens of picoseconds, so timing figures are too kind.
+     - serious
+     - Measure the sampler's timing sensitivity at each corner and weight the input by it
+       before every timing figure.
+     - The ``model`` bench prints ``aperture_ui`` and applies the weights in its bathtub,
+       eye width at threshold, jitter tolerance and 18 dB timing margin. Two lanes at tt with
+       the phase preset moved by +0.3 and -0.3 UI (``benches/lane.py --phase-shift-ui``,
+       outside CI) had no error in 127 bits each, and the model's noiseless decisions stay
+       error-free from -0.416 to +0.434 UI around the preset.

@@ -107,7 +107,7 @@ def ring_table(context, workdir):
 def characterise(context, workdir, ring=True, channels=CHANNELS):
     """Measure the blocks at the context's corner and wire scale.
 
-    The CTLE code is chosen per channel as codes.train chooses it, each chain response
+    The CTLE code is chosen per channel by codes.search, each chain response
     simulated once and shared. Noise is integrated at every chosen code. The samplers
     are measured at the chain's own output common mode with cal high. One ngspice run
     goes at a time, and each step's CPU seconds are kept.

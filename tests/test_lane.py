@@ -46,7 +46,8 @@ def test_known_delay():
 def test_shift_moves_the_decision_late_by_the_shift(shift):
     tx_delay = lane.preset_delay(EDGE, PERIOD, DELAY, LOCK, shift)
     decisions = data_decisions()
-    for index in (lane.PREAMBLE, lane.PREAMBLE + lane.COMPARED // 2, lane.PREAMBLE + lane.COMPARED - 1):
+    middle = lane.PREAMBLE + lane.COMPARED // 2
+    for index in (lane.PREAMBLE, middle, lane.PREAMBLE + lane.COMPARED - 1):
         assert phase_at(tx_delay, decisions, index) == pytest.approx(shift, abs=1e-9)
 
 

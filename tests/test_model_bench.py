@@ -64,6 +64,12 @@ def test_training_time_is_the_worst_start(order):
 def test_a_start_that_never_got_ready_counts_its_whole_run():
     runs = [training(True, 48.0, 48.0), training(False, None, 150.0)]
     assert bench.training_time(runs) == (150.0, 1)
+
+
+def test_a_start_that_failed_early_still_counts_the_limit():
+    # a sequencer that fails at 62 us stops the run there, but it never reaches ready
+    runs = [training(False, None, 62.7), training(True, 49.0, 49.0)]
+    assert bench.training_time(runs, limit_us=150.0) == (150.0, 0)
     with pytest.raises(ValueError):
         bench.training_time([])
 
