@@ -30,7 +30,8 @@ padp, padn              analog   differential input, 100 ohm termination
 iref                    analog   20 uA reference current into the slice
 cal                     digital  high disconnects the chain from the pads for offset trim
 band[2:0]               digital  ring band, 0 the fastest
-code[9:0]               digital  ring DAC code, higher is faster, reset to 512
+coarse[9:0]             digital  ring DAC coarse code, higher is faster, set by training and held
+fine[30:0]              digital  ring DAC fine thermometer (31 equal units), moved by the tracking loop
 ctle[3:0]               digital  CTLE code, 15 the most peaking
 td<i>[4:0], te<i>[4:0]  digital  trim of data and edge sampler i, offset binary, 16 near zero
 dout[7:0], eout[7:0]    digital  data and edge decisions at 2 GHz, dout0 the earliest

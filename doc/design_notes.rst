@@ -183,6 +183,14 @@ Phase spacing under mismatch
    500 ohm of degeneration and a doubled first buffer inverter brought the worst of 8 seeds
    to 0.03 UI.
 
+Threshold readout beside real decisions
+   The lane at ss with doubled wire loads stopped in its characterisation: the threshold
+   of trim code 15, read from the sampler's small-signal output, was -4.91 mV, and the
+   decisions 1 mV either side of it did not fall on either side. The bisection of real
+   decisions puts it at -4.15 mV, so the latch was not linear enough at the readout for
+   that code. A code whose decisions do not bracket the readout is now bisected on real
+   decisions, which the readout was only a faster stand-in for.
+
 Logic and co-simulation
 -----------------------
 

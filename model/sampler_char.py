@@ -361,7 +361,8 @@ def thresholds(context, workdir, trim_codes=(TRIM_MID - 1, TRIM_MID, TRIM_MID + 
     outn - outp between them is read once the larger difference reaches level, while the
     latch is still near linear. The second pass centres the pair on the first estimate,
     and its decisions must then fall either side, so every threshold is also bracketed by
-    real decisions within step.
+    real decisions within step. Where they do not, the latch was not linear enough at the
+    readout, and that code's threshold is found by bisecting real decisions instead.
     """
     trim_codes = [int(code) for code in trim_codes]
     if len(set(trim_codes)) != len(trim_codes) or not trim_codes:
@@ -381,8 +382,8 @@ def thresholds(context, workdir, trim_codes=(TRIM_MID - 1, TRIM_MID, TRIM_MID + 
         outputs = [float(np.interp(at, time, row)) for row in diffs]
         for n, code in enumerate(trim_codes):
             if attempt and (decided[2 * n] or not decided[2 * n + 1]):
-                raise CharError(f"code {code}: decisions do not change sign within "
-                                f"{step * 1e3:.1f} mV of {estimates[code] * 1e3:.2f} mV")
+                estimates[code] = sampler_offset(context, workdir / f"bisect_{code}", code, cm)
+                continue
             estimates[code] = linear_zero(estimates[code] - step, estimates[code] + step,
                                           outputs[2 * n], outputs[2 * n + 1])
     return estimates

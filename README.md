@@ -71,7 +71,8 @@ run ends `SIGNOFF OPEN`, and every open row is listed with its reason in `signof
 |---|---|
 | `ip/` | One block a file as a hand-written SPICE subcircuit, and the levels above (`ring`, `sampler_bank`, `gayle_slice`) |
 | `channel/` | Channel ladders, pad and ESD load, and the bench transmitter |
-| `rtl/` | SystemVerilog of the deserializer, phase detector and loop filter |
+| `rtl/` | SystemVerilog of the slice logic (`gayle_logic`: deserializer, phase detector, two-gear loop filter, sequencer, frequency counter, watchdog, PRBS checker, registers) and the lane's co-simulation top |
+| `tb/` | The cocotb testbench around the slice model, its training runner and the Icarus reset test |
 | `model/` | The Python model, block characterisation and measurement code |
 | `benches/` | ngspice decks and the lane command bench |
 | `signoff/` | `gayle.toml`, the copied limits and the pending list |
