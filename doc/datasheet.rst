@@ -41,52 +41,136 @@ clk2g, clk500           digital  divided clocks for the deserializer and the log
 Measured figures
 ----------------
 
-The lane figures come from the ``lane`` bench, which trains on the model, presets the ring
-phase and simulates 225 bits of PRBS7 on the transistor slice, of which 127 after a 64-bit
-preamble are compared. The figures are those of a whole ``signoff run signoff/gayle.toml``
-on this revision, as CI runs it, which runs the lane at the four corners of the table.
-A short run proves no low error rate, and ngspice's devices are silent in transient, so the
-error counts are counts on these bits only.
+The lane figures come from the ``lane`` bench. It characterises the blocks at its corner,
+trains the real logic around the slice model to find the CTLE, band, coarse, fine and trim
+codes, presets the ring phase from the model's lock point and simulates 225 bits of PRBS7
+on the transistor slice, of which 127 after a 64-bit preamble are compared. The figures are
+those of a whole ``signoff run signoff/gayle.toml`` on this revision, as CI runs it, which
+runs the lane at the four corners of the table. A short run proves no low error rate, and
+ngspice's devices are silent in transient, so the error counts are counts on these bits
+only.
 
-=============================================  ==========  =========  =========  ===========  =========  ===================
-Figure                                         Limit       tt         ss         ss, wire x2  ff         Source
-=============================================  ==========  =========  =========  ===========  =========  ===================
-Bit errors, 127 bits compared                  0           0          0          0            0          schematic
-Sampler-input eye height (mV)                  50 at ss    766        647        632          806        schematic
-Sampler-input eye width (UI)                   0.40 at ss  0.876      0.901      0.899        0.780      schematic
-Model eye height (mV)                                      761        644        632          796        model
-Model eye width (UI)                                       0.877      0.906      0.904        0.777      model
-Model against lane, height (%)                 20          0.7        0.4        0.0          1.1        model and schematic
-Model against lane, width (%)                  20          0.2        0.6        0.6          0.4        model and schematic
-Energy (pJ/bit), ring and buffers included     1.3 at tt   0.30       0.24       0.25         0.40       schematic
-Sampling phase error, first compared bit (UI)  0.1 budget  0.001      0.018      0.026        0.003      schematic
-Sampling phase error, last compared bit (UI)   0.1 budget  0.013      0.000      -0.003       0.006      schematic
-Sampler-input offset, first half (mV)                      2.4        4.8        5.6          2.6        schematic
-Sampler-input offset, second half (mV)                     -0.6       -1.6       -2.0         -0.6       schematic
-CTLE code, ring band, DAC code                             3, 5, 340  0, 4, 420  0, 2, 705    0, 6, 252  model
-=============================================  ==========  =========  =========  ===========  =========  ===================
+==============================================  ==========  ===========  ===========  ============  ===========  ===================
+Figure                                          Limit       tt           ss           ss, wire x2   ff           Source
+==============================================  ==========  ===========  ===========  ============  ===========  ===================
+Bit errors, 127 bits compared                   0           0            0            0             0            schematic
+Word errors of the co-simulated deserializer                0 of 64      0 of 96      0 of 96       0 of 64      schematic
+Sampler-input eye height (mV)                   50 at ss    767          648          636           819          schematic
+Sampler-input eye width (UI)                    0.40 at ss  0.875        0.901        0.899         0.779        schematic
+Model eye height (mV)                                       761          643          632           796          model
+Model eye width (UI)                                        0.877        0.906        0.904         0.776        model
+Model against lane, height (%)                  20          0.9          0.7          0.8           2.9          model and schematic
+Model against lane, width (%)                   20          0.2          0.6          0.5           0.4          model and schematic
+Eye height at the second CTLE (mV)                          244          237          230           217          schematic
+Model linear eye at the second CTLE (mV)                    253          250          243           222          model
+Model against lane, second CTLE (%)             20          3.5          5.8          5.5           2.1          model and schematic
+Energy (pJ/bit), ring and buffers included      1.3 at tt   0.31         0.25         0.26          0.40         schematic
+Sampling phase error, first compared bit (UI)   0.1 budget  -0.024       -0.006       -0.034        -0.009       schematic
+Sampling phase error, last compared bit (UI)    0.1 budget  0.001        -0.045       -0.047        -0.015       schematic
+Sampler-input offset, first half (mV)                       2.6          4.8          5.5           2.6          schematic
+Sampler-input offset, second half (mV)                      -0.7         -1.6         -2.0          -0.6         schematic
+Trained CTLE code, band, coarse, fine                       3, 3, 513,   0, 3, 650,   0, 0, 639,    0, 4, 540,   model and RTL
+                                                            14           18           16            15
+Trained trims, all eight samplers                           16           16           16            16           model and RTL
+Training time of the lane's own start (us)                  48.9         48.9         49.4          48.8         model and RTL
+==============================================  ==========  ===========  ===========  ============  ===========  ===================
 
-The same lane at ss with the run stopped 1.2 ns past the last eye centre counted 64 errors at the
-demux outputs while its words had none, because the stream was one bit short (see the design
-notes). The lane now runs 1.6 ns past it.
+The trims are all 16 because the lane's netlist carries no mismatch and its samplers'
+offset with ``cal`` high is under a millivolt, within a trim step.
 
-==============================================  ========  =====================================  ============================
-Figure                                          Limit     Value                                  Source
-==============================================  ========  =====================================  ============================
-Peaking at 8 GHz over 50 MHz, code 15 (dB)      10 at ss  12.08 at ss                            schematic, peaking deck
-Differential return loss to 8 GHz (dB)          10        14.03 at tt, 12.11 at ss, 15.01 at ff  schematic, return_loss deck
-Pad signal at the CTLE input with cal high (%)  1         3e-4 at ss                             schematic, cal_leak deck
-Ring start-up from the common-mode state (ns)             0.23 at ss                             schematic, ring_startup deck
-Demux bit order over 272 bits (errors)          0         0 at ss                                schematic, demux_order bench
-==============================================  ========  =====================================  ============================
+Model figures
+-------------
 
-The peaking and return-loss figures are signoff's figures of a whole ``signoff run``. The
-cal leak, start-up and demux order figures come from ``signoff sim`` of each bench at ss,
-and the first two also run in the pytest suite at tt, ss and ff.
+The ``model`` bench characterises the blocks at its corner, runs the peak-distortion
+budget on the linear eye and trains the real logic around the slice model from 16 starts:
+the ring table scaled so that each of the eight bands in turn holds 4 GHz at its middle
+coarse code, with the reference 300 ppm fast and 300 ppm slow. Every error rate is an
+estimate that assumes the lane's PRBS7 pattern, Gaussian noise from the chain's integrated
+``.noise``, 0.5 ps rms of random jitter, a residual offset of one trim step and 0.06 UI of
+phase spacing error. The figures are those of the same whole ``signoff run``.
+
+===================================================  ==========  ==========  ==========  ==========  ======
+Figure                                               Limit       tt          ss          ff          Source
+===================================================  ==========  ==========  ==========  ==========  ======
+Training from reset to ready, worst of 16 (us)       100         49.8        50.0        49.8        model
+Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.58        0.59        0.49        model
+Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.252       0.257       0.258       model
+Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.029       0.027       0.026       model
+Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.687       0.705       0.587       model
+Sampler aperture, 80% of the weight (UI)             0.3 plan    0.197       0.313       0.118       model
+Chosen CTLE code                                                 3           0           0           model
+Linear eye height at the samplers (mV)                           1595        1043        1724        model
+Noise at the samplers (mV rms)                                   14.7        10.5        18.1        model
+Noise referred to the pads (uV rms)                  1000 plan   754         865         694         model
+Vertical threshold at 1e-12 (mV)                     half eye    216         157         264         model
+Trim step (mV)                                       6 plan      4.74        4.98        4.66        model
+Frequency error entering the acquisition gear (ppm)              -559        -642        -564        model
+Frequency error entering the tracking gear (ppm)                 -63         -56         -129        model
+Frequency error at ready (ppm)                                   -21         -13         19          model
+18 dB channel: voltage margin (mV), stretch          0           499         331         321         model
+18 dB channel: timing margin (UI), stretch           0           0.129       0.187       -0.059      model
+===================================================  ==========  ==========  ==========  ==========  ======
+
+``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 with
+the reference 300 ppm fast), drawn by ``benches/plot_training.py`` from the trace that the
+bench saved. The gear-change errors are those of the worst of the 16 starts. The frequency acquisition
+leaves up to 642 ppm, the 300 ppm of the reference plus about two coarse steps, which the
+acquisition gear's proportional step of three coarse LSB (about 570 ppm) pulls in. The
+18 dB timing margin is missed at ff, where the aperture is narrowest but the eye at
+threshold on the 18 dB channel is only 0.26 UI wide. It is a stretch row and gates nothing.
+
+Logic
+-----
+
+The logic's registers, training steps, failure codes and time-outs are in
+``doc/registers.rst``. The logic bench (``tb/logic_bench.py``) trains ``gayle_logic`` in
+Verilator around the slice model with stated parameters and checks 32 cases: training from
+each band at +300 and -300 ppm followed by error-free PRBS-check, ±110 and ±150 mV on a data
+and an edge sampler, a 30 dB channel, a stopped ring, clk500 lagging clk2g by 0, 30 and
+60 ps, no signal (silent and parked at zero), trim offsets on a code boundary over 16 seeds,
+a CTLE write after ready and mode changes. In the whole ``signoff run`` every case passed,
+and the Icarus reset test found no output unknown after reset (RTL and model).
+
+Ring and DAC
+------------
+
+The ring's current DAC is a coarse code that training sets and then holds, and a fine
+segment of 31 equal units that only the tracking loop moves. The figures below come from
+``signoff sim signoff/gayle.toml ring_tuning --corner tt`` (schematic).
+
+==================================================  ===========================
+Figure                                              tt
+==================================================  ===========================
+Band 0, coarse 0, 512 and 1023 (GHz)                4.238, 4.699, 5.135
+Band 7, coarse 0, 512 and 1023 (GHz)                2.978, 3.298, 3.599
+Band 3, coarse 512, fine 0, 16 and 31 (GHz)         3.9928, 3.9992, 4.0050
+Fine LSB and range (ppm)                            98.2 and 3045
+Mean coarse LSB (ppm)                               194
+Coarse step at 127/128, 255/256, 511/512 (ppm)      209, 189, 184
+Coarse step at 767/768 (ppm)                        151
+==================================================  ===========================
+
+A mismatch run of the DAC alone (8 seeds, ``delvtrand`` of 30 mV/sqrt(fins) on every DAC
+device) was made outside the project's runs and is not yet a make target. Its largest
+coarse step was 633, 493 and 703 ppm at tt, ss and ff, and its worst fine DNL -0.20, -0.17
+and -0.22 LSB, so the narrowest fine range still covered the largest step plus 600 ppm
+with 1243 ppm or more to spare (schematic, scratch run).
+
+Aperture against the transistor lane
+------------------------------------
+
+Two transistor lanes at tt with the ring phase preset moved 0.3 UI late and 0.3 UI early
+(``benches/lane.py --corner tt --phase-shift-ui 0.3`` and ``-0.3``, outside CI) had no
+error in 127 bits each, with their measured sampling phases at +0.284 and -0.316 UI from
+the eye centre (schematic). With the sampler's measured aperture the model's noiseless
+decisions stay free of error from -0.416 to +0.434 UI around the preset, and its bathtub
+at an estimated 1e-12 is open from -0.363 to +0.372 UI (model). Both shifted lanes are
+inside those bounds, so they agree with the model but do not test its edge. The scan to
+±0.4 UI is part of ``make margins``, which is not built yet.
 
 What is not characterised yet
 -----------------------------
 
-Offset after trim over mismatch, training time and jitter tolerance wait for the offset
-bench, the sequencer and the model bench. The list of open rows with their reasons is
+The offset after trim over mismatch, the crossed corners, the logic's flow and the 20 Gb/s
+lane are not built yet. Every open row and part, with its reason, is listed in
 ``signoff/pending``.

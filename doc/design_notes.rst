@@ -277,3 +277,31 @@ CTLE code chosen on height alone
    eye's height was within 25 mV over codes 0 to 5 while code 0 had the narrowest eye. The
    code is now chosen on the product of the pattern eye's height and width, and tt moved to
    code 3.
+
+CPU time in CI
+--------------
+
+Each bench's CPU time below is what the bench itself prints (``cpu_total_s`` of the lane
+and the ``model`` bench, ``cpu_s`` of the logic bench) in the whole ``signoff run`` of
+this revision, run by ``.ci/run`` on a clean clone of eight cores.
+
+=====================  ==========  =================================================================
+Run                    CPU (s)     Notes
+=====================  ==========  =================================================================
+lane, tt               816         characterisation, training and second-CTLE eye 138, probe 116, main 562
+lane, ss               787
+lane, ss, wire x2      841
+lane, ff               913
+model, tt              177         of which the 16 trainings 45 and the Verilator build 20
+model, ss              181
+model, ff              240
+logic                  95          55 s of wall time, two simulator processes
+=====================  ==========  =================================================================
+
+The whole ``.ci/run`` took 1282 s of wall time: pytest 120 s over eight cores with
+pytest-xdist, the main batch of signoff 915 s, bounded by the lanes, and the fault batch
+231 s (the logic bench with the checker fault, and the ``model`` bench at three corners with
+the DAC fault). A lane still takes near 14 CPU minutes against the 8 aimed at, because the
+split DAC's devices slowed the transistor deck. That item is open in ``signoff/pending``.
+``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under
+``make review``, because no row uses it.

@@ -27,8 +27,8 @@ First review
      - The lane measures the decision delay of the sampler on its own corner and adds it to
        the preset. The preset error is budgeted at 0.1 UI.
      - ``lane`` prints ``sampling_phase_error_first_ui`` and ``sampling_phase_error_last_ui``:
-       0.001 and 0.013 UI at tt, 0.018 and 0.000 UI at ss, 0.026 and -0.003 UI at ss with
-       doubled wire loads (whole signoff run).
+       -0.024 and 0.001 UI at tt, -0.006 and -0.045 UI at ss, -0.034 and -0.047 UI at ss
+       with doubled wire loads, -0.009 and -0.015 UI at ff (whole signoff run).
    * - DR2
      - A transmitter that starts on a data level charges the coupling capacitors at the
        operating point, and the decaying offset caused errors in a linear model.
@@ -38,7 +38,7 @@ First review
      - ``lane`` prints ``input_mean_first_mv`` and ``input_mean_second_mv`` at the CTLE input,
        and ``input_offset_first_mv`` and ``input_offset_second_mv``, the midpoint of the one
        and zero levels at the sampler input, which the pattern's balance does not move:
-       2.4 and -0.6 mV at tt, 4.8 and -1.6 mV at ss.
+       2.6 and -0.7 mV at tt, 4.8 and -1.6 mV at ss (whole signoff run).
    * - DR3
      - A calibration short behind the coupling capacitors leaks most of the pad signal into
        the samplers during trim.
@@ -112,8 +112,9 @@ First review
      - The lane's trims came from a model without the lane's own sampler offsets.
      - minor
      - The lane measures each sampler's offset with ``cal`` high before training.
-     - The lane's training measures the sampler's offset with ``cal`` high at codes 12, 16
-       and 20 and sets the trims from it. The ones-fraction run with ``cal`` high is not
+     - The sampler's threshold with ``cal`` high is measured at its corner at codes 15, 16
+       and 17 and given to the slice model, and the lane's trims are those the sequencer
+       found by training around that model. The ones-fraction run with ``cal`` high is not
        built yet, because on the nominal, noiseless netlist every sampler sits on its
        threshold and the fraction means nothing without a mismatch draw.
    * - DR12
@@ -137,8 +138,8 @@ First review
      - serious
      - Characterise the ring with the lane's own step settings, and start the integrator at
        the trained code.
-     - ``model/ring_char.py`` uses the lane's step settings, and the lane's integrator loads
-       the trained code during reset. Covered by the lane's sampling phase error at the
+     - ``model/ring_char.py`` uses the lane's step settings, and the lane's co-simulated
+       loop loads the trained fine code during reset. Covered by the lane's sampling phase error at the
        first and last compared bits (DR1's run).
    * - DR15
      - Mismatch in the ring's current devices breaks the phase spacing budget.

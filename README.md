@@ -20,29 +20,40 @@ filter.
 
 ## Results
 
-The transistor lane at the typical corner carries PRBS7 from the bench transmitter through
-the 14 dB channel into the slice and compares 127 bits after a 64-bit preamble with those
-sent. Every figure below is from the lane bench (225 bits simulated a corner) in a whole
-`signoff run signoff/gayle.toml` of this revision, as CI runs it, except where the source
-column names a deck. The datasheet
-(`doc/datasheet.rst`) has the full table.
+The slice trains itself. After reset the logic trims the eight samplers with `cal` high,
+searches the ring's bands, sets the coarse DAC code from frequency counts against the
+125 MHz reference and closes the phase loop, first on the coarse code and then on the fine
+segment, and reports ready after 1024 error-free PRBS7 words. The `model` bench runs that
+training with the real SystemVerilog around a slice model whose parameters come from
+ngspice runs of the blocks at the same corner. The transistor lane then runs on the codes
+that this training found: PRBS7 from the bench transmitter through the 14 dB channel into
+the slice, 127 bits compared after a 64-bit preamble (225 bits simulated a corner).
+
+Every figure below is from a whole `signoff run signoff/gayle.toml` of this revision, as CI
+runs it, except where the source column names a deck. The datasheet (`doc/datasheet.rst`)
+has the full tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
-| Sampler-input eye height | 50 mV at ss | 766 mV | 647 mV | 806 mV | schematic |
-| Sampler-input eye width | 0.40 UI at ss | 0.876 UI | 0.901 UI | 0.780 UI | schematic |
-| Model eye height against the lane | 20% | 0.7% | 0.4% | 1.1% | model and schematic |
+| Sampler-input eye height | 50 mV at ss | 767 mV | 648 mV | 819 mV | schematic |
+| Sampler-input eye width | 0.40 UI at ss | 0.875 UI | 0.901 UI | 0.779 UI | schematic |
+| Model eye height against the lane | 20% | 0.9% | 0.7% | 2.9% | model and schematic |
 | Model eye width against the lane | 20% | 0.2% | 0.6% | 0.4% | model and schematic |
-| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.30 pJ | 0.24 pJ | 0.40 pJ | schematic |
-| Sampling phase error, first and last compared bits | 0.1 UI budget | 0.001, 0.013 UI | 0.018, 0.000 UI | 0.003, 0.006 UI | schematic |
+| Model linear eye at the second CTLE against the lane | 20% | 3.5% | 5.8% | 2.1% | model and schematic |
+| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.31 pJ | 0.25 pJ | 0.40 pJ | schematic |
+| Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 49.8 us | 50.0 us | 49.8 us | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.58 UIpp | 0.59 UIpp | 0.49 UIpp | model |
+| Logic bench cases failed, of 32 | 0 | 0 | | | RTL and model |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 12.08 dB | | schematic, `peaking` deck |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
+| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 499 mV, 0.13 UI | 331 mV, 0.19 UI | 321 mV, −0.06 UI | model |
 
-With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 632 mV and
+With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 636 mV and
 0.899 UI. A short run proves no low error rate, and ngspice's devices are silent in
-transient, so these counts are counts on these bits only. Rows that are not met yet, and the
-parts not built yet, are listed with their reasons in `signoff/pending`.
+transient, so these counts are counts on these bits only. The model's rates are estimates
+that assume the chain's integrated noise and 0.5 ps rms of random jitter. Rows that are not
+met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Setting up and running
 
@@ -51,12 +62,13 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 12 CPU minutes). |
+| `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 14 CPU minutes). |
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make test` | Builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
-`.ci/run` installs the Python packages of `requirements.txt` and any missing Debian tools,
-checks that the machine's own tools are present and calls `make test`.
+`.ci/run` installs the Python packages of `requirements.txt` (cocotb and pytest-xdist among
+them) and any missing Debian tools, checks that the machine's own tools are present and
+calls `make test`. pytest runs over every core.
 
 ## Sign-off
 
