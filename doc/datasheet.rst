@@ -111,11 +111,12 @@ Frequency error at ready (ppm)                                   -21         -13
 18 dB channel: timing margin (UI), stretch           0           0.129       0.187       -0.059      model
 ===================================================  ==========  ==========  ==========  ==========  ======
 
-``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 with
-the reference 300 ppm fast), drawn by ``benches/plot_training.py`` from the trace that the
-bench saved. The gear-change errors are those of the worst of the 16 starts. The frequency acquisition
-leaves up to 642 ppm, the 300 ppm of the reference plus about two coarse steps, which the
-acquisition gear's proportional step of three coarse LSB (about 570 ppm) pulls in. The
+``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 at
++300 ppm), drawn by ``benches/plot_training.py`` from the trace that the bench saved. The
+gear-change errors are those of the worst of the 16 starts. The frequency acquisition
+leaves up to 642 ppm, the 300 ppm of the reference plus about two coarse steps. That is
+more than the acquisition gear's proportional step of three coarse LSB (about 570 ppm),
+and its integrator pulls in the rest, so every start reached ready. The
 18 dB timing margin is missed at ff, where the aperture is narrowest but the eye at
 threshold on the 18 dB channel is only 0.26 UI wide. It is a stretch row and gates nothing.
 
