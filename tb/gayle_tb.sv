@@ -44,31 +44,7 @@ module gayle_tb;
     logic [3:0]  state;
     logic [15:0] error_count;
 
-    gayle_logic logic_under_test (
-        .clk2g(clk2g),
-        .clk500(clk500),
-        .ref_clk(ref_clk),
-        .rst(rst),
-        .dout(dout),
-        .eout(eout),
-        .reg_write(reg_write),
-        .reg_addr(reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_rdata(reg_rdata),
-        .cal(cal),
-        .ctle(ctle),
-        .band(band),
-        .coarse(coarse),
-        .fine(fine),
-        .trim(trim),
-        .data_word(data_word),
-        .word_valid(word_valid),
-        .ready(ready),
-        .failed(failed),
-        .fail_code(fail_code),
-        .state(state),
-        .error_count(error_count)
-    );
+    gayle_logic logic_under_test (.*);
 
     // Packed view, so Python reads one handle a word
     logic [4:0]  fine_units;
