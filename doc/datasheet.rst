@@ -163,9 +163,11 @@ Aperture against the transistor lane
 Two transistor lanes at tt with the ring phase preset moved 0.3 UI late and 0.3 UI early
 (``benches/lane.py --corner tt --phase-shift-ui 0.3`` and ``-0.3``, outside CI) had no
 error in 127 bits each, with their measured sampling phases at +0.284 and -0.316 UI from
-the eye centre (schematic). With the sampler's measured aperture the model's noiseless
-decisions stay free of error from -0.416 to +0.434 UI around the preset, and its bathtub
-at an estimated 1e-12 is open from -0.363 to +0.372 UI (model). Both shifted lanes are
+the eye centre (schematic). A scan of the slice model at tt with the sampler's measured
+aperture, made outside the project's runs with ``model/pda.py`` and the characterisation
+of ``model/slice_char.py``, keeps its noiseless decisions free of error from -0.416 to
++0.434 UI around the preset, and its bathtub at an estimated 1e-12 open from -0.363 to
++0.372 UI (model, scratch scan). Both shifted lanes are
 inside those bounds, so they agree with the model but do not test its edge. The scan to
 ±0.4 UI is part of ``make margins``, which is not built yet.
 

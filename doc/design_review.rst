@@ -333,5 +333,6 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - The ``model`` bench prints ``aperture_ui`` and applies the weights in its bathtub,
        eye width at threshold, jitter tolerance and 18 dB timing margin. Two lanes at tt with
        the phase preset moved by +0.3 and -0.3 UI (``benches/lane.py --phase-shift-ui``,
-       outside CI) had no error in 127 bits each, and the model's noiseless decisions stay
-       error-free from -0.416 to +0.434 UI around the preset.
+       outside CI) had no error in 127 bits each, and a scratch scan of the model at tt
+       outside the project's runs keeps its noiseless decisions error-free from -0.416 to
+       +0.434 UI around the preset.
