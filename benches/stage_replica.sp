@@ -1,8 +1,10 @@
 * GAYLE gain stage loaded by its own replica, alpha and beta
 
 Vdd vdd 0 {vdd}
-Iref vdd iref 20u
-xbias iref ictle igain ibase vcm_in vdd 0 bias
+* bias on its own supply, so stage_ma counts the six stages alone
+Vddbias vddbias 0 {vdd}
+Iref vddbias iref 20u
+xbias iref ictle igain ibase vcm_in vddbias 0 bias
 Vcm cm 0 {vdd*0.5/0.7}
 
 * gain path, each stage loaded by the next
@@ -46,13 +48,14 @@ meas ac yside_f find yside at=1g
 let cin_ff = -cin_f / (2 * pi * 1e9 * 0.5) * 1e15
 let ctotal_ff = yside_f / (2 * pi * 1e9) * 1e15
 let ft_ghz = @n.xa.ninp[didsdvg] / (2 * pi * @n.xa.ninp[cgg]) / 1e9
-let pair_ua_per_fin = @n.xa.ninp[ids] / 140 * 1e6
+let pair_fins = @n.xa.ninp[nfin]
+let pair_ua_per_fin = @n.xa.ninp[ids] / pair_fins * 1e6
 let cwire_ff = @cw_ap2[capacitance] * 1e15
 let cout_ff = ctotal_ff - cin_ff - cwire_ff
 let stage_f3_ghz = stage_f3 / 1e9
 let gbw_ghz = stage_gain * stage_f3_ghz
 let alpha = gbw_ghz / ft_ghz
 let beta = cout_ff / cin_ff
-print stage_gain stage_f3_ghz gbw_ghz ft_ghz alpha beta cin_ff cout_ff pair_ua_per_fin
+print stage_gain stage_f3_ghz gbw_ghz ft_ghz alpha beta cin_ff cout_ff pair_fins pair_ua_per_fin
 .endc
 .end

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from model import chain_char, spice
+from model import chain_char, mismatch, spice
 
 BIT_RATE = 16e9
 CHAIN_BANDWIDTH = 0.7 * BIT_RATE
@@ -232,18 +232,43 @@ def measure(corner, workdir, context=None):
     if missing or "sampler_bus_ff" not in load:
         raise spice.SpiceError(f"replica benches did not print {sorted(missing) or ['sampler_bus_ff']}")
     pair_fins = cell_fins("gain_stage", "Ninp")
+    current_fin = stage["pair_ua_per_fin"] * 1e-6
     corner_data = spice.corners()[corner]
     return Process(corner=corner, vdd=corner_data.vdd, temp_c=corner_data.temp,
                    alpha=stage["alpha"], beta=stage["beta"], ft=stage["ft_ghz"] * 1e9,
                    stage_gain=stage["stage_gain"], cin_fin=stage["cin_ff"] * 1e-15 / pair_fins,
-                   current_fin=stage["pair_ua_per_fin"] * 1e-6,
+                   current_fin=current_fin,
                    sampler_bus=load["sampler_bus_ff"] * 1e-15)
+
+
+def last_pair_offset(context, workdir, code=15, shift=1e-3):
+    """Offset sigma (V) at the sampler inputs from the last gain stage's pair, cal high.
+
+    Both gain stages get the shift, but the second one's coupling capacitors stop the
+    first one's, so the samplers see the last pair alone.
+    """
+    header, cells_text = context
+    block = re.search(r"^\.subckt gain_stage\b.*?^\.ends gain_stage\b", cells_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise ValueError("no gain_stage subcircuit in the cells")
+    pair = re.search(r"^Ninp\s[^$\n]*", block.group(0), re.MULTILINE | re.IGNORECASE)
+    if not pair:
+        raise ValueError("gain_stage has no Ninp")
+    shifted = block.group(0).replace(pair.group(0), f"{pair.group(0).rstrip()} delvtrand={shift:g} ", 1)
+    workdir = Path(workdir)
+    base, _ = chain_char.cal_operating_point(context, workdir / "offset_nominal", code)
+    moved, _ = chain_char.cal_operating_point(
+        (header, cells_text.replace(block.group(0), shifted)), workdir / "offset_shifted", code)
+    fins = mismatch.device_fins(pair.group(0))
+    return abs(moved - base) / shift * math.sqrt(2) * VTH_SIGMA_FIN / math.sqrt(fins)
 
 
 def measure_chain(corner, workdir, codes=(0, 4, 8, 12, 15)):
     context = chain_char.local_context(corner)
     figures = chain_char.chain_operating_point(context, workdir / "chain")
     figures["noise"] = chain_char.chain_noise(context, workdir / "chain", 15)
+    figures["offset"] = last_pair_offset(context, workdir / "chain")
     figures["codes"] = {}
     for code in codes:
         frequencies, response = chain_char.chain_ac(context, workdir / "chain", code)
@@ -371,10 +396,19 @@ def report(processes, chains, measured, cells):
         "",
         table(["cell", "device", "fins per side", "reason"], cells),
         "",
-        "The gain stage is one cell used twice, so both instances carry the width the last stage",
-        "needs, rounded up so that its pair offset sits at the offset budget. The CTLE is also one",
-        "cell. Its instance parameter ``stage`` (1 or 2) selects the bank, the zero and the load,",
-        "so the second CTLE must be instantiated with ``stage=2``. The CTLE pairs run at 2.5 uA per fin",
+        "The gain stage is one cell used twice, so both instances carry the width that the last",
+        "stage needs. Only that stage's pair offset reaches the samplers, times its DC gain, which",
+        f"is highest at ff. At {cell_fins('gain_stage', 'Ninp')} fins per side it stays under the offset budget at every corner",
+        f"(see the measured chain below), and the pairs run at {processes['ff'].current_fin * 1e6:.1f} uA per fin at ff, under the",
+        "5 uA per fin above which they lose gain at the low supply. The loads carry the replica's",
+        "current, so they set the output common mode, and their drop alone would give the wide",
+        "pair more gain than the chain was set for. A resistor in each source takes the gain",
+        "back to that value (the stage gain in the first table) and leaves the loads, and so the",
+        "common mode and the clipped swing, as they were. The degeneration lowers the",
+        "replica-loaded stage's gain-bandwidth, and with it alpha.",
+        "",
+        "The CTLE is also one cell. Its instance parameter ``stage`` (1 or 2) selects the bank,",
+        "the zero and the load, so the second CTLE must be instantiated with ``stage=2``. The CTLE pairs run at 2.5 uA per fin",
         "so that their lower gate-source voltage leaves the tails enough drain voltage. The",
         "tails' output resistance sits across the degeneration and would otherwise cap K near 6",
         "at ss. A fixed capacitor (``cextra``) in the first CTLE's bank makes up for that output",
@@ -392,7 +426,8 @@ def report(processes, chains, measured, cells):
         lines += [
             f"At {corner}, the output common mode is {figures['output_cm']:.3f} V, the chain and bias draw "
             f"{figures['supply_current'] * 1e3:.2f} mA, and the integrated noise at code 15 (1 MHz to 40 GHz) is "
-            f"{figures['noise'] * 1e3:.1f} mV rms.",
+            f"{figures['noise'] * 1e3:.1f} mV rms. With cal high, the last gain stage's pair gives an offset sigma "
+            f"of {figures['offset'] * 1e3:.1f} mV at the samplers.",
             "",
             table(["code", "gain at 50 MHz (dB)", "gain at 8 GHz (dB)", "peaking (dB)"],
                   [[code, f"{low:.2f}", f"{high:.2f}", f"{high - low:.2f}"]
@@ -406,7 +441,7 @@ def cell_table():
     gain_fins = cell_fins("gain_stage", "Ninp")
     ctle_fins = cell_fins("ctle", "Ninp")
     return [
-        ["gain_stage", "Ninp, Ninn", str(gain_fins), "last stage offset inside the budget"],
+        ["gain_stage", "Ninp, Ninn", str(gain_fins), "last stage offset under the budget at ff"],
         ["gain_stage", "Ntail", str(cell_fins("gain_stage", "Ntail")), "2.5 uA per fin, matches the bias replica"],
         ["ctle", "Ninp, Ninn", str(ctle_fins), "2.5 uA per fin for tail headroom"],
         ["ctle", "Ntailp, Ntailn", str(cell_fins("ctle", "Ntailp")), "2.5 uA per fin, matches the bias replica"],
@@ -420,7 +455,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.workdir = args.workdir or tempfile.mkdtemp(prefix="sizing_")
     processes = {}
-    for corner in ("tt", "ss"):
+    for corner in ("tt", "ss", "ff"):
         processes[corner] = measure(corner, Path(args.workdir) / corner)
     chains = [size_chain(processes["tt"], count) for count in range(1, 7)]
     measured = {corner: measure_chain(corner, Path(args.workdir) / corner)
