@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
-.PHONY: all build lane review plots test pytest signoff clean
+.PHONY: all build lane review crossed plots test pytest signoff clean
 
 all: build
 
@@ -18,6 +18,47 @@ review:
 		signoff sim $(CONFIG) demux_order --corner $$corner --at wire_scale=1.0 || exit 1; \
 		signoff sim $(CONFIG) ring_tuning --corner $$corner --at wire_scale=1.0 || exit 1; \
 	done
+
+# crossed corners of supply, temperature and R/C, outside CI
+# signoff sets resistor_scale only on a deck that names it, so the deck benches run their
+# R/C crossings through benches/crossed_decks.py, which prints figures and judges no row.
+# Peaking runs at the slow crossings only, because its row holds at ss. Every run is made,
+# and the target fails at the end if any of them exited non-zero.
+CROSSED_POINTS = "ss_cold ss temp=0" \
+	"ff_hot_low ff temp=100 vdd=0.665" \
+	"ss_rc_low ss resistor_scale=0.85 capacitor_scale=0.85" \
+	"ff_rc_high ff resistor_scale=1.15 capacitor_scale=1.15"
+CROSSED_BENCHES = return_loss cal_leak peaking ring_tuning ring_startup demux_order
+CROSSED_OUT = build/crossed
+
+crossed:
+	@failed=""; runs=0; \
+	for point in $(CROSSED_POINTS); do \
+		set -- $$point; name=$$1; corner=$$2; shift 2; \
+		mkdir -p $(CROSSED_OUT)/$$name; \
+		for bench in $(CROSSED_BENCHES); do \
+			if [ $$bench = peaking ] && [ $$corner != ss ]; then continue; fi; \
+			case "$$bench $$*" in \
+				demux_order*) tool=signoff ;; \
+				*resistor_scale=*) tool=decks ;; \
+				*) tool=signoff ;; \
+			esac; \
+			out=$(CROSSED_OUT)/$$name/$$bench; runs=$$((runs + 1)); \
+			echo "== $$name $$bench $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; \
+			if [ $$tool = decks ]; then \
+				sets=""; for setting; do sets="$$sets --set $$setting"; done; \
+				$(PYTHON) benches/crossed_decks.py $$bench --corner $$corner $$sets \
+					--workdir $$out > $$out.txt 2>&1; \
+			else \
+				ats=""; for setting; do ats="$$ats --at $$setting"; done; \
+				signoff sim $(CONFIG) $$bench --corner $$corner $$ats -j 1 --out $$out \
+					> $$out.txt 2>&1; \
+			fi || failed="$$failed $$name/$$bench"; \
+			cat $$out.txt; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossed: $$runs runs, failed:$$failed"; exit 1; fi; \
+	echo "crossed: $$runs runs, none failed"
 
 # committed plots, each from its generator
 plots: build

@@ -2,6 +2,8 @@
 """Bit order of demux12 with decisions settling at their earliest and latest times."""
 
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,7 +20,7 @@ CELLS = ["divider", "demux12"]
 PERIOD = 250e-12
 STEP = 31.25e-12
 FIRST = 100e-12
-STOP = 10.1e-9
+PROBE_STOP = 1.1e-9
 RAMP = 10e-12
 CLOCK_EDGE = 15e-12
 CYCLES = 38
@@ -26,9 +28,7 @@ CYCLES = 38
 # Settle time after the sampler's clock, latch included, in seconds: (earliest, latest)
 SETTLE_SS = {"data": (27e-12, 72e-12), "edge": (27e-12, 142e-12)}
 SPEEDUP = {"ss": 1.0, "tt": 0.8, "ff": 0.6}
-# Delay of the bench's phase inverters, from the ideal edge's midpoint to the ck crossing
-CLOCK_BUFFER = {"ss": 18.7e-12, "tt": 14e-12, "ff": 11e-12}
-CLOCK_BUFFER_TOLERANCE = 3e-12
+PHASE_DELAY_TOLERANCE = 1e-12
 DATA_PHASE = (0, 2, 4, 6)
 EDGE_PHASE = (1, 3, 5, 7)
 
@@ -42,6 +42,13 @@ def corner_of(header):
     if len(first) < 2 or first[0] != "*" or first[1] not in SPEEDUP:
         raise OrderError(f"cannot tell the corner from the header line {first!r}")
     return first[1]
+
+
+def supply_of(header):
+    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header)
+    if len(found) != 1:
+        raise OrderError(f"the header sets vdd {len(found)} times, not once")
+    return float(found[0])
 
 
 def patterns(cycles, seed=3):
@@ -66,9 +73,9 @@ def pwl_source(name, node, phase, values, late, settle, base):
     return f"v{name} {node} 0 pwl({text})"
 
 
-def inputs(corner, data, edges, late):
+def inputs(corner, phase_delay_s, data, edges, late):
     scale = SPEEDUP[corner]
-    base = CLOCK_EDGE / 2 + CLOCK_BUFFER[corner]
+    base = CLOCK_EDGE / 2 + phase_delay_s
     lines = []
     for i in range(4):
         settle = tuple(s * scale for s in SETTLE_SS["data"])
@@ -134,6 +141,9 @@ def divider_deck(context, state):
         "Cw_clk2g clk2g 0 {2f*capacitor_scale*wire_scale}",
         "Cw_clk500 clk500 0 {2f*capacitor_scale*wire_scale}",
         f".ic {levels}",
+        # Below about 10 C at ss the operating point from some forced states does not
+        # converge, because the flops' dynamic nodes float. 1 Gohm on every node holds them.
+        ".option rshunt=1e9",
         ".tran 1p 5n 0 1p", ".control", "run", "write divider.raw v(ck0) v(clk2g) v(clk500)",
         ".endc", ".end", ""])
 
@@ -158,10 +168,13 @@ def check_divider(waves, vdd_level):
 
 
 def divider_startup(context, workdir):
-    """Start the divider from all eight flop states; returns (failures, clk500 lag, clk2g delay)."""
+    """Start the divider from all eight flop states.
+
+    Returns (start failures, states the simulator could not run, clk500 lag, clk2g delay).
+    """
     header, _ = context
-    vdd_level = float(spice.corners()[corner_of(header)].vdd)
-    failures, lags, delays = 0, [], []
+    vdd_level = supply_of(header)
+    failures, unrun, lags, delays = 0, [], [], []
     for index in range(8):
         state = [(index >> bit) & 1 for bit in (2, 1, 0)]
         folder = Path(workdir) / f"divider_{index}"
@@ -172,48 +185,86 @@ def divider_startup(context, workdir):
             print(f"divider from state {state}: {exc}", file=sys.stderr)
             failures += 1
             continue
+        except spice.SpiceError as exc:
+            print(f"divider from state {state} did not run: {exc}", file=sys.stderr)
+            unrun.append(state)
+            continue
         lags.append(lag)
         delays.append(delay)
-    return failures, max(lags, default=float("nan")), max(delays, default=float("nan"))
+    return failures, unrun, max(lags, default=float("nan")), max(delays, default=float("nan"))
+
+
+def phase_delay(waves, vdd_level):
+    """Delay of the bench's phase inverters, from the ideal edge's midpoint to the ck0 crossing."""
+    ck0 = rising(waves["time"], waves["v(ck0)"], vdd_level / 2)
+    if ck0.size < 2:
+        raise OrderError(f"ck0 rose only {ck0.size} times")
+    return float(np.median(ck0 - FIRST - CLOCK_EDGE / 2 - PERIOD * np.round((ck0 - FIRST) / PERIOD)))
+
+
+def order_deck(header, cells, stop=None):
+    body = DECK.read_text().split("\n", 1)[1]
+    if stop is not None:
+        body, count = re.subn(r"(?m)^(\.tran\s+\S+\s+)\S+", rf"\g<1>{stop:.4e}", body)
+        if count != 1:
+            raise OrderError(f"the order deck holds {count} .tran lines, not one")
+    return "* demux12 order\n" + header + cells + "\n" + body
 
 
 def run(context, workdir):
+    """Order check; returns (errors, bits checked, latest settle, phase inverter delay)."""
     header, cells = context
     corner = corner_of(header)
-    vdd_level = float(spice.corners()[corner].vdd)
+    vdd_level = supply_of(header)
     data, edges, late = patterns(CYCLES)
     workdir = Path(workdir)
+
+    # phase delay at this header
+    # The phase inverters' delay moves with temperature, supply and R/C as well as with the
+    # process, so a short run with static inputs measures it before the inputs are timed.
+    probe = workdir / "probe"
+    probe.mkdir(parents=True, exist_ok=True)
+    still = np.zeros((1, 8), dtype=int)
+    (probe / "demux_inputs.sp").write_text(inputs(corner, 0.0, still[:, :4], still[:, :4], still))
+    spice.run(order_deck(header, cells, PROBE_STOP), probe, name="demux_order")
+    assumed = phase_delay(spice.read_raw(probe / "demux_order.raw"), vdd_level)
+
+    # order run
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "demux_inputs.sp").write_text(inputs(corner, data, edges, late))
-    deck = "* demux12 order\n" + header + cells + "\n" + DECK.read_text().split("\n", 1)[1]
-    spice.run(deck, workdir, name="demux_order")
+    (workdir / "demux_inputs.sp").write_text(inputs(corner, assumed, data, edges, late))
+    spice.run(order_deck(header, cells), workdir, name="demux_order")
     waves = spice.read_raw(workdir / "demux_order.raw")
-    ck0 = rising(waves["time"], waves["v(ck0)"], vdd_level / 2)
-    buffer = np.median(ck0 - FIRST - CLOCK_EDGE / 2 - PERIOD * np.round((ck0 - FIRST) / PERIOD))
-    if abs(buffer - CLOCK_BUFFER[corner]) > CLOCK_BUFFER_TOLERANCE:
-        raise OrderError(f"phase inverter delay {buffer * 1e12:.1f} ps, the inputs assume "
-                         f"{CLOCK_BUFFER[corner] * 1e12:.1f} ps")
-    return check_order(waves, vdd_level, data, edges)
+    measured = phase_delay(waves, vdd_level)
+    if abs(measured - assumed) > PHASE_DELAY_TOLERANCE:
+        raise OrderError(f"phase inverter delay {measured * 1e12:.2f} ps, the inputs assume "
+                         f"{assumed * 1e12:.2f} ps")
+    return (*check_order(waves, vdd_level, data, edges), measured)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff when run outside signoff")
-    parser.add_argument("--workdir", default="runs/tmp/demux_order")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/demux_order"))
     args = parser.parse_args()
     context = spice.context()
     if context is None:
         if args.corner is None:
             parser.error("give --corner outside signoff")
         context = (spice.header(args.corner), spice.cells(CELLS))
-    errors, checked, latest = run(context, args.workdir)
-    failures, lag, delay = divider_startup(context, Path(args.workdir) / "divider")
+    workdir = Path(args.workdir).resolve()
+    errors, checked, latest, phase = run(context, workdir)
+    failures, unrun, lag, delay = divider_startup(context, workdir / "divider")
     print(f"order_errors = {errors}")
     print(f"bits_checked = {checked}")
     print(f"output_settle_ps = {latest * 1e12:.1f}")
+    print(f"phase_delay_ps = {phase * 1e12:.2f}")
     print(f"divider_start_failures = {failures}")
     print(f"clk2g_delay_ps = {delay * 1e12:.1f}")
     print(f"clk500_lag_ps = {lag * 1e12:.1f}")
+    if unrun:
+        raise OrderError(f"the divider deck did not run from states {unrun}")
+    if errors or failures:
+        raise OrderError(f"{errors} order errors, {failures} divider start failures")
 
 
 if __name__ == "__main__":

@@ -84,6 +84,10 @@ Cw_e1 e1 0 {1f*capacitor_scale*wire_scale}
 Cw_e2 e2 0 {1f*capacitor_scale*wire_scale}
 Cw_e3 e3 0 {1f*capacitor_scale*wire_scale}
 
+* Inputs timed from the measured phase delay (12.65 ps at tt) stalled the step at 1e-24 s on
+* an input breakpoint, as the lane did, and a wider breakpoint spacing lets the run through.
+.option minbreak=1e-16
+
 * The operating point of the divider driving the demux does not converge at tt with
 * these cards, so the run starts from all nodes at zero, one of the states the
 * divider must start from.
