@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
-.PHONY: all build lane review crossed plots test pytest signoff clean
+.PHONY: all build lane review crossed plots test pytest signoff clean dac-mismatch ring-mismatch
 
 all: build
 
@@ -59,6 +59,23 @@ crossed:
 	done; \
 	if [ -n "$$failed" ]; then echo "crossed: $$runs runs, failed:$$failed"; exit 1; fi; \
 	echo "crossed: $$runs runs, none failed"
+
+# mismatch runs outside CI, every corner; each keeps its figures, and a miss fails the target
+MISMATCH_CORNERS := tt ss ff
+
+dac-mismatch:
+	mkdir -p build/mismatch
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) benches/dac_mismatch.py --corner $$corner > build/mismatch/dac_$$corner.txt 2>&1 || status=1; \
+		cat build/mismatch/dac_$$corner.txt; \
+	done; exit $$status
+
+ring-mismatch:
+	mkdir -p build/mismatch
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) benches/ring_mismatch.py --corner $$corner > build/mismatch/ring_$$corner.txt 2>&1 || status=1; \
+		cat build/mismatch/ring_$$corner.txt; \
+	done; exit $$status
 
 # committed plots, each from its generator
 plots: build
