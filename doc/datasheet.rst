@@ -151,11 +151,56 @@ Coarse step at 127/128, 255/256, 511/512 (ppm)      209, 189, 184
 Coarse step at 767/768 (ppm)                        151
 ==================================================  ===========================
 
-A mismatch run of the DAC alone (8 seeds, ``delvtrand`` of 30 mV/sqrt(fins) on every DAC
-device) was made outside the project's runs and is not yet a make target. Its largest
-coarse step was 633, 493 and 703 ppm at tt, ss and ff, and its worst fine DNL -0.20, -0.17
-and -0.22 LSB, so the narrowest fine range still covered the largest step plus 600 ppm
-with 1243 ppm or more to spare (schematic, scratch run).
+Mismatch runs
+-------------
+
+``make dac-mismatch`` and ``make ring-mismatch`` draw a ``delvtrand`` of
+``vth_sigma_fin_mv``/sqrt(fins) (30 mV) on every device of the blocks named below, over the
+eight named seeds of ``model/mismatch.py``, at each corner. They run outside CI, and the
+figures are those of their runs on this revision (schematic). The DAC run converts current
+to frequency with the nominal ring's measured slope d ln f / d ln I at the corner.
+
+==================================================  ==========  ===========  ===========  ===========
+Figure                                              Outcome     tt           ss           ff
+==================================================  ==========  ===========  ===========  ===========
+Largest coarse step, worst seed (ppm)                           566          465          619
+Worst coarse DNL (LSB)                                          -2.49        -2.20        -2.75
+Mean fine LSB (ppm)                                 near 100    99.8         86.5         103.3
+Narrowest fine range (ppm)                                      2851         2513         2923
+Worst fine DNL (LSB)                                above -0.5  -0.20        -0.17        -0.22
+Fine range less largest step less 600 ppm (ppm)     above 0     1685         1447         1704
+Worst phase spacing error, ring and buffers (UI)    ±0.03       0.0525       0.0430       0.0590
+Rms phase spacing error (UI)                                    0.0146       0.0130       0.0162
+==================================================  ==========  ===========  ===========  ===========
+
+The coarse code is not monotonic under mismatch (down to -2.75 LSB at a carry), which the
+frequency count absorbs because the coarse code is held once it is found. The phase spacing
+misses its budget at every corner. Its cause and a scratch fix are in the design notes, and
+the item is listed in ``signoff/pending``.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the blocks' shortest benches at four crossings of the specification's
+ranges: ss at 0 C, ff at 100 C and 0.665 V, ss with resistors and capacitors at 0.85, and
+ff with both at 1.15 (schematic, outside CI). Termination, cal leak, ring start-up, ring
+tuning and the demux order hold at all four. The ring reaches 4 GHz inside the coarse
+window in at least one band at every crossing (band 1 at ss and 0 C, bands 6 and 7 at ff,
+100 C and 0.665 V). Peaking falls to 6.34 dB at ss with low resistors against the 10 dB
+that the slow corner must give, and that case is listed in ``signoff/pending``. The lane,
+model and offset benches have not been run at the crossings.
+
+==================================  ==========  ==========  ===========  ==========  ===========
+Figure                              Limit       ss, 0 C     ff, 100 C,   ss, R/C     ff, R/C
+                                                            0.665 V      0.85        1.15
+==================================  ==========  ==========  ===========  ==========  ===========
+Return loss (dB)                    10          12.09       15.02        15.12       11.96
+Cal leak at 8 GHz (%)               1           5e-7        2.9e-4       3.1e-4      1.4e-7
+Peaking, highest code (dB)          10 at ss    11.42       7.14         6.34        11.60
+Ring start-up to full swing (ns)                0.219       0.185        0.208       0.196
+Bands holding 4 GHz                             1           6, 7         4, 5        1, 2
+demux_order errors, all 16 bits     0           0 of 272    0 of 288     0 of 272    0 of 272
+==================================  ==========  ==========  ===========  ==========  ===========
 
 Aperture against the transistor lane
 ------------------------------------
@@ -174,6 +219,6 @@ inside those bounds, so they agree with the model but do not test its edge. The 
 What is not characterised yet
 -----------------------------
 
-The offset after trim over mismatch, the crossed corners, the logic's flow and the 20 Gb/s
-lane are not built yet. Every open row and part, with its reason, is listed in
+The offset after a working trim, the lane and model at the crossed corners, the logic's flow
+and the 20 Gb/s lane are not built yet. Every open row and part, with its reason, is listed in
 ``signoff/pending``.

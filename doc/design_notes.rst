@@ -79,6 +79,39 @@ Offset from split tails
    are now AC coupled (500 fF and 200 kohm, a corner near 1.6 MHz like the termination's),
    so only the last pair's offset reaches the samplers.
 
+Gain pairs above 5 uA per fin at ff
+   The replica sets about 0.2 V across a load that is 15% smaller at ff, so the 140-fin
+   gain pairs ran at 5.8 uA per fin there, and the chain's offset at the samplers was
+   10.0 to 10.7 mV against the 10 mV budget. Widening the pairs alone (180 to 256 fins) left
+   the offset at 10.4 to 10.6 mV, because gm/Id rose about as fast as the threshold spread
+   fell. A 2.5 kohm shunt across the outputs met the offset but cut the clipped swing by
+   20%, and the ff CTLE search moved from code 0 to code 5. The pairs now have 224 fins with
+   20 ohm of source degeneration a side, which sets the DC gain back to 2.7 at tt and 3.0 at
+   ff. A 64-draw run with every device of the chain drawn gave 7.4, 6.3 and 8.0 mV at tt,
+   ss and ff, at 2.9, 2.4 and 3.6 uA per fin.
+
+Replica mismatch moved the common mode
+   With 2-fin and 4-fin replica devices and 2-fin loop amplifiers, 64 mismatch draws moved
+   the chain's output common mode with a sigma of 65, 57 and 71 mV at tt, ss and ff, and up
+   to 29 draws in 64 left the samplers' ±50 mV window. The gain replica is now 100 times
+   larger (200 and 400 fins on 200 ohm) and the CTLE replica 32 times, and the loop
+   amplifiers have 384-fin rvt pairs, degenerated 96-fin mirrors and a resistor tail, which
+   gives 8.6, 7.1 and 9.5 mV with no draw beyond 26 mV. The price is 1.48 mA at tt. A wide
+   LVT pair in the loop amplifier first ran so deep in weak inversion that its output device
+   neared triode, and a tail mirrored from ``ibase`` followed the ring diode's own mismatch,
+   so the pair is rvt at 0.15 uA per fin and the tail a 2 kohm resistor. Both loops keep a
+   phase margin of 84 degrees or more at every corner.
+
+Peaking with low resistors at ss
+   At ss with resistors and capacitors at 0.85 (a crossed corner, ``make crossed``) the
+   peaking falls to 6.34 dB. The replica gives the first CTLE's tails 334 uA against 249 uA
+   at ss, their drains sit at 0.19 V, and their output resistance (3.3 kohm) shunts the
+   3.4 kohm of degeneration, so the zero moves from 2.1 to 4.2 GHz. Three attempts did not
+   mend it within the design's rules: stacked tail devices and a higher ``vcm_in`` each
+   recovered too little on their own, and moving the first zero from 2.6 to 1.0 GHz gave
+   10.69 dB there but took the zero off the channel's dominant pole and raised tt to
+   14.3 dB. The case stays listed in ``signoff/pending``.
+
 Samplers, demux and divider
 ---------------------------
 
@@ -116,6 +149,13 @@ Divider operating point
 clk2g against the ck0 group
    clk2g rises one divider delay (35 ps at tt, 50 ps at ss) after ck0, which is when the
    flops merged onto ck0 change. That group is re-registered on ck4 before the 1:2 split.
+
+demux_order at the crossed corners
+   The divider start-up deck found no operating point from flop state [0, 0, 1] between 0
+   and 10 C, and at ss with low resistors the bench stopped on its own timing check because
+   its input timing was keyed to the corner's name. The divider deck now carries
+   ``rshunt=1e9`` like the lane, the inputs are timed from a phase-inverter delay measured at
+   the run's own header, and the bench passes at every crossing.
 
 Ring and DAC
 ------------
@@ -181,7 +221,15 @@ Phase spacing under mismatch
    With the ring starved from the top, a mismatch draw gave up to 0.11 UI of phase spacing
    error, 0.05 UI of it from buffers fed by slow starved edges. Starving at the foot with
    500 ohm of degeneration and a doubled first buffer inverter brought the worst of 8 seeds
-   to 0.03 UI.
+   to 0.03 UI in a ring deck with lumped loads. The project's run (``make ring-mismatch``)
+   draws the ring and buffers inside the whole slice, with its samplers, divider and
+   dummies, and gives 0.0525, 0.0430 and 0.0590 UI at tt, ss and ff against the 0.03 UI
+   budget. A linear model fitted to single-device shifts puts 32% of the variance at ff in
+   the stage feet, 27% in the keeper PMOS and 20% in the buffers' first NMOS. Doubling every
+   ring device would leave about 0.042 UI. A scratch copy with every ring device four times
+   wider (feet at 125 ohm) and 96-fin buffer inputs gave 0.0257, 0.0208 and 0.0290 UI at a
+   cost of about 0.1 pJ/bit, with 4 GHz moving from band 3 to band 5. It is not in the
+   design yet, so the miss stays listed.
 
 Threshold readout beside real decisions
    The lane at ss with doubled wire loads stopped in its characterisation: the threshold
