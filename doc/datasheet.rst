@@ -55,22 +55,22 @@ Figure                                          Limit       tt           ss     
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 Bit errors, 127 bits compared                   0           0            0            0             0            schematic
 Word errors of the co-simulated deserializer                0 of 64      0 of 96      0 of 96       0 of 64      schematic
-Sampler-input eye height (mV)                   50 at ss    767          648          636           819          schematic
-Sampler-input eye width (UI)                    0.40 at ss  0.875        0.901        0.899         0.779        schematic
-Model eye height (mV)                                       761          643          632           796          model
-Model eye width (UI)                                        0.877        0.906        0.904         0.776        model
-Model against lane, height (%)                  20          0.9          0.7          0.8           2.9          model and schematic
-Model against lane, width (%)                   20          0.2          0.6          0.5           0.4          model and schematic
-Eye height at the second CTLE (mV)                          244          237          230           217          schematic
-Model linear eye at the second CTLE (mV)                    253          250          243           222          model
-Model against lane, second CTLE (%)             20          3.5          5.8          5.5           2.1          model and schematic
-Energy (pJ/bit), ring and buffers included      1.3 at tt   0.31         0.25         0.26          0.40         schematic
-Sampling phase error, first compared bit (UI)   0.1 budget  -0.024       -0.006       -0.034        -0.009       schematic
-Sampling phase error, last compared bit (UI)    0.1 budget  0.001        -0.045       -0.047        -0.015       schematic
-Sampler-input offset, first half (mV)                       2.6          4.8          5.5           2.6          schematic
-Sampler-input offset, second half (mV)                      -0.7         -1.6         -2.0          -0.6         schematic
-Trained CTLE code, band, coarse, fine                       3, 3, 513,   0, 3, 650,   0, 0, 639,    0, 4, 540,   model and RTL
-                                                            14           18           16            15
+Sampler-input eye height (mV)                   50 at ss    746          631          615           784          schematic
+Sampler-input eye width (UI)                    0.40 at ss  0.871        0.898        0.899         0.770        schematic
+Model eye height (mV)                                       741          625          612           759          model
+Model eye width (UI)                                        0.868        0.901        0.900         0.761        model
+Model against lane, height (%)                  20          0.8          1.0          0.6           3.1          model and schematic
+Model against lane, width (%)                   20          0.3          0.4          0.2           1.3          model and schematic
+Eye height at the second CTLE (mV)                          233          227          217           206          schematic
+Model linear eye at the second CTLE (mV)                    241          239          228           210          model
+Model against lane, second CTLE (%)             20          3.3          5.5          4.9           2.0          model and schematic
+Energy (pJ/bit), ring and buffers included      1.3 at tt   0.38         0.30         0.31          0.49         schematic
+Sampling phase error, first compared bit (UI)   0.1 budget  -0.017       -0.008       -0.023        -0.005       schematic
+Sampling phase error, last compared bit (UI)    0.1 budget  0.008        -0.026       -0.025        -0.013       schematic
+Sampler-input offset, first half (mV)                       3.1          5.0          5.8           3.3          schematic
+Sampler-input offset, second half (mV)                      -0.9         -1.8         -2.1          -0.8         schematic
+Trained CTLE code, band, coarse, fine                       3, 3, 513,   0, 3, 650,   1, 0, 639,    0, 4, 539,   model and RTL
+                                                            14           16           15            17
 Trained trims, all eight samplers                           16           16           16            16           model and RTL
 Training time of the lane's own start (us)                  48.9         48.9         49.4          48.8         model and RTL
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
@@ -92,33 +92,77 @@ phase spacing error. The figures are those of the same whole ``signoff run``.
 ===================================================  ==========  ==========  ==========  ==========  ======
 Figure                                               Limit       tt          ss          ff          Source
 ===================================================  ==========  ==========  ==========  ==========  ======
-Training from reset to ready, worst of 16 (us)       100         49.8        50.0        49.8        model
-Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.58        0.59        0.49        model
-Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.252       0.257       0.258       model
-Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.029       0.027       0.026       model
-Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.687       0.705       0.587       model
-Sampler aperture, 80% of the weight (UI)             0.3 plan    0.197       0.313       0.118       model
+Training from reset to ready, worst of 16 (us)       100         49.7        50.0        49.8        model
+Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.57        0.59        0.46        model
+Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.238       0.239       0.251       model
+Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.032       0.030       0.033       model
+Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.680       0.699       0.572       model
+Sampler aperture, 80% of the weight (UI)             0.3 plan    0.197       0.313       0.120       model
 Chosen CTLE code                                                 3           0           0           model
-Linear eye height at the samplers (mV)                           1595        1043        1724        model
-Noise at the samplers (mV rms)                                   14.7        10.5        18.1        model
-Noise referred to the pads (uV rms)                  1000 plan   754         865         694         model
-Vertical threshold at 1e-12 (mV)                     half eye    216         157         264         model
-Trim step (mV)                                       6 plan      4.74        4.98        4.66        model
-Frequency error entering the acquisition gear (ppm)              -559        -642        -564        model
-Frequency error entering the tracking gear (ppm)                 -63         -56         -129        model
-Frequency error at ready (ppm)                                   -21         -13         19          model
-18 dB channel: voltage margin (mV), stretch          0           499         331         321         model
-18 dB channel: timing margin (UI), stretch           0           0.129       0.187       -0.059      model
+Linear eye height at the samplers (mV)                           1503        1032        1543        model
+Noise at the samplers (mV rms)                                   13.5        10.1        16.0        model
+Noise referred to the pads (uV rms)                  1000 plan   727         836         668         model
+Vertical threshold at 1e-12 (mV)                     half eye    200         152         235         model
+Trim step (mV)                                       6 plan      4.75        4.97        4.72        model
+Frequency error entering the acquisition gear (ppm)              -559        -639        -564        model
+Frequency error entering the tracking gear (ppm)                 -58         75          76        model
+Frequency error at ready (ppm)                                   15          -13         -10          model
+18 dB channel: voltage margin (mV), stretch          0           422         309         238         model
+18 dB channel: timing margin (UI), stretch           0           0.136       0.209       -0.070      model
 ===================================================  ==========  ==========  ==========  ==========  ======
 
-``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 at
+``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 1 at
 +300 ppm), drawn by ``benches/plot_training.py`` from the trace that the bench saved. The
 gear-change errors are those of the worst of the 16 starts. The frequency acquisition
-leaves up to 642 ppm, the 300 ppm of the reference plus about two coarse steps. That is
+leaves up to 639 ppm, the 300 ppm of the reference plus about two coarse steps. That is
 more than the acquisition gear's proportional step of three coarse LSB (about 570 ppm),
 and its integrator pulls in the rest, so every start reached ready. The
 18 dB timing margin is missed at ff, where the aperture is narrowest but the eye at
-threshold on the 18 dB channel is only 0.26 UI wide. It is a stretch row and gates nothing.
+threshold on the 18 dB channel is only 0.24 UI wide. It is a stretch row and gates nothing.
+
+Sampler offset and doubled wire loads
+-------------------------------------
+
+The ``offset`` bench draws eight chips from the named seeds of ``model/mismatch.py``: each
+chain (bias, termination, both CTLEs and both gain stages, ``cal`` high) and eight
+StrongARMs with their latches carry a ``delvtrand`` of 30 mV/sqrt(fins) on every device.
+Each sampler sees its chain's DC output through the gain stage's load resistance, and the
+sequencer's trim search runs on real transistor decisions from a previous 0 and a previous
+1. The figures below are those of the same whole ``signoff run`` (schematic). The trim that
+is in the design cannot lower the threshold by more than 9 to 46 mV, so many searches end
+at code 0 and the residual is not finite. The offset rows are missed and listed in
+``signoff/pending``, and at ff with normal wire loads the bench stopped on a time step too
+small at the sampler's keeper delay line.
+
+==============================================  ==========  ========  ========  ========  ========  ========
+Figure                                          Limit       tt        tt, x2    ss        ss, x2    ff, x2
+==============================================  ==========  ========  ========  ========  ========  ========
+Residual offset after trim, worst (mV)          8           none      none      54.4      none      none
+Searches flagged by the sequencer, of 128                   54        44        24        68        54
+Chain offset sigma at the samplers (mV)         10 plan     8.32      8.32      7.07      7.07      8.98
+Mean trim step, nominal sampler (mV)            6 plan      3.92      4.68      5.12      4.61      4.49
+Largest single trim step (mV)                   6 plan      11.4      12.8      11.8      13.3      13.1
+Trim range below code 16 (mV)                   -75 plan    -9.1      -24.9     -45.6     -21.8     -13.8
+Trim range above code 16 (mV)                   75 plan     112.5     120.2     113.2     121.0     125.3
+Undecided cases, of 256                         0 plan      124       123       99        159       143
+CPU time (s)                                    240 plan    286       281       247       380       330
+==============================================  ==========  ========  ========  ========  ========  ========
+
+Doubled wire loads move the margins as follows (same run, schematic). The eye and offset
+rows are the ones that the specification reruns with every wire load doubled.
+
+==============================================  ==========  ==========  ========
+Margin at ss                                    Normal      Doubled     Moved
+==============================================  ==========  ==========  ========
+Sampler-input eye height over 50 mV (mV)        581         565         -3%
+Sampler-input eye width over 0.40 UI (UI)       0.498       0.499       0%
+Eye height at the second CTLE (mV)              227         217         -4%
+Linear-eye agreement, margin to 20% (points)    14.5        15.1        +4%
+Residual offset after trim, margin to 8 mV      -46.4       none        not met
+==============================================  ==========  ==========  ========
+
+No margin that is met shrinks by more than a third. The offset margin is not met at either
+load with the trim in the design.
 
 Logic
 -----

@@ -336,20 +336,26 @@ this revision, run by ``.ci/run`` on a clean clone of eight cores.
 =====================  ==========  =================================================================
 Run                    CPU (s)     Notes
 =====================  ==========  =================================================================
-lane, tt               816         characterisation, training and second-CTLE eye 138, probe 116, main 562
-lane, ss               787
-lane, ss, wire x2      841
-lane, ff               913
-model, tt              177         of which the 16 trainings 45 and the Verilator build 20
-model, ss              181
-model, ff              240
-logic                  95          55 s of wall time, two simulator processes
+lane, tt               997
+lane, ss               997
+lane, ss, wire x2      1050
+lane, ff               1072
+model, tt              254
+model, ss              267
+model, ff              296
+offset, tt             286         search 136, residual, raw offsets and undecided check the rest
+offset, tt, wire x2    281
+offset, ss             247
+offset, ss, wire x2    380
+offset, ff             none        stopped on a time step too small at the sampler's keeper delay line
+offset, ff, wire x2    330
 =====================  ==========  =================================================================
 
-The whole ``.ci/run`` took 1282 s of wall time: pytest 120 s over eight cores with
-pytest-xdist, the main batch of signoff 915 s, bounded by the lanes, and the fault batch
-231 s (the logic bench with the checker fault, and the ``model`` bench at three corners with
-the DAC fault). A lane still takes near 14 CPU minutes against the 8 aimed at, because the
-split DAC's devices slowed the transistor deck. That item is open in ``signoff/pending``.
+The whole ``.ci/run`` took about 30 minutes of wall time: pytest 128 s over eight cores
+with pytest-xdist, the main batch of signoff 1305 s and the fault batch 248 s. The machine
+also ran four other simulation processes during that run, which raised every bench's CPU
+time by roughly a fifth against the previous quiet run (lane 816 to 913 s then). A lane
+takes 16 to 18 CPU minutes on that loaded machine against the 8 aimed at, and the offset
+bench up to 380 s against 240. Both items are open in ``signoff/pending``.
 ``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under
 ``make review``, because no row uses it.

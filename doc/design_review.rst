@@ -49,8 +49,8 @@ First review
      - ``benches/cal_leak.sp`` prints ``cal_leak_pct`` (3e-4 % at ss), run at tt, ss and ff
        by ``tests/test_review_decks.py``. The kit's cards give an open switch almost no
        drain-source capacitance, so the hold switches are sized for 0.65% at ss with an
-       assumed 0.5 fF across each series switch. The offset run with PRBS7 on the pad is not
-       built yet.
+       assumed 0.5 fF across each series switch. The offset run with PRBS7 on the pad
+       (``make cal-prbs``) is not run yet (``dr3_cal_prbs`` in ``signoff/pending``).
    * - DR4
      - A ring fed only by the DAC stops at code 0 and has a coarse LSB, and the logic clocked
        by it then cannot flag the failure.
@@ -84,15 +84,20 @@ First review
      - serious
      - Budget one LSB plus DNL, aim at a 5 mV LSB that tracks gm, and a range of 75 mV or
        more.
-     - Not built yet (the ``offset`` bench).
+     - The ``offset`` bench prints ``lsb_mv``, ``max_step_mv``, ``range_mv`` and
+       ``residual_mv`` at every corner and with doubled wire loads. In the whole signoff run
+       the mean step is 3.9 to 5.1 mV, but single steps reach 13.3 mV and the range below
+       code 16 is only -9.1 to -45.6 mV with the trim in the design, so the residual is not
+       met (``sampler_trim`` in ``signoff/pending``).
    * - DR8
      - The least-energy chain had no offset constraint, so the chain's offset was too large
        to trim on some chips.
      - serious
      - The chain's offset is a sizing constraint, and each CTLE zero sits on its own channel
        pole so both keep DC degeneration.
-     - ``doc/sizing_report.rst`` lists each stage's offset share. ``chain_sigma_mv`` of the
-       offset bench is not built yet.
+     - ``doc/sizing_report.rst`` lists each stage's offset share. The ``offset`` bench
+       prints ``chain_sigma_mv`` over 32 chain draws with every chain device drawn: 8.32,
+       7.07 and 8.98 mV at tt, ss and ff (whole signoff run, ff with doubled wire loads).
    * - DR9
      - No single clock phase captures all four data decisions at both ss and ff.
      - serious
@@ -131,7 +136,9 @@ First review
        output-side input.
      - serious
      - The StrongARM drives the NANDs' ground-side inputs.
-     - Not built yet (the ``offset`` bench from both previous states).
+     - The ``offset`` bench runs each trim search and measures each final threshold from
+       a previous 0 and a previous 1, prints ``residual_prev0_mv`` and
+       ``residual_prev1_mv``, and takes the worse as ``residual_mv``.
    * - DR14
      - The ring's frequency moves with the time step, and the co-simulated integrator starts
        at its reset value.
@@ -145,15 +152,15 @@ First review
      - Mismatch in the ring's current devices breaks the phase spacing budget.
      - minor
      - Size the current devices and buffers for matching.
-     - Not built yet as a project run. A mismatch run outside the project gave 0.030 UI at
-       ss over 8 seeds, at the budget.
+     - ``make ring-mismatch`` (8 seeds, ring and buffers drawn inside the whole slice) gives
+       0.0525, 0.0430 and 0.0590 UI at tt, ss and ff, beyond the budget. Listed as
+       ``dr15_ring_mismatch`` in ``signoff/pending`` with a scratch fix.
    * - DR16
      - Three thermometer bits do not keep the DAC monotonic under mismatch.
      - minor
      - More thermometer bits or a binary part sized for matching.
-     - The DAC is now a held coarse code and a fine thermometer (DR26). Its mismatch run is
-       not a project run yet (``dac_mismatch_run`` in ``signoff/pending``). A scratch run of
-       8 seeds gave a worst fine DNL of -0.22 LSB at ff.
+     - The DAC is now a held coarse code and a fine thermometer (DR26). ``make dac-mismatch``
+       gives a worst fine DNL of -0.20, -0.17 and -0.22 LSB at tt, ss and ff (8 seeds).
    * - DR17
      - An eye that straddles the fold edge is truncated.
      - minor
@@ -166,8 +173,9 @@ First review
      - Size the keepers for start-up, and run chain pairs at 5 uA per fin or less.
      - ``benches/ring_startup.sp`` at tt, ss and ff in ``tests/test_review_decks.py``
        (0.19, 0.23 and 0.17 ns to full swing with 32-fin keepers), and the sizing report's
-       operating points. The gain-stage pairs run at 5.75 uA per fin at ff, above the rule,
-       which stands in ``signoff/pending``.
+       operating points. The gain-stage pairs now have 224 fins and run at 2.9, 2.4 and
+       3.6 uA per fin at tt, ss and ff, and at 4.04 uA per fin or less in 64 mismatch draws
+       at ff (scratch runs recorded in the design notes).
 
 Second review
 -------------
@@ -255,8 +263,10 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - serious
      - Hold the trim to outcomes: a step of 6 mV or less, a range of 75 mV or more, and a
        decision at every code over the chain's output common mode ±50 mV.
-     - Not built yet (the ``offset`` bench, and ``sampler_trim`` in ``signoff/pending``).
-       The ``model`` bench prints the trim step at each corner (``trim_lsb_mv``).
+     - The ``offset`` bench prints ``undecided_codes`` over every code at the chain's
+       common mode ±50 mV and 0.40 V: 99 to 159 of 256 cases with the trim in the design
+       (whole signoff run), so the redesign stays open (``sampler_trim`` in
+       ``signoff/pending``).
    * - DR20
      - The binary DAC gave -110 LSB of DNL at a major carry in one mismatch draw.
      - serious
@@ -267,8 +277,8 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - minor
      - A matching dummy on each other phase.
      - ``ip/gayle_slice.sp`` puts a copy of the divider's input stage on ``ck1`` to ``ck7``.
-       The ring mismatch run that prints the spacing error with the dummies in place is not
-       built yet (``dr15_ring_mismatch`` in ``signoff/pending``).
+       ``make ring-mismatch`` prints the spacing error with the dummies in place (DR15's
+       run).
    * - DR22
      - The gain stages clip, so the clipped eye cannot show whether the chain's noise
        matters.
@@ -306,8 +316,10 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - serious
      - A held coarse code and a fine thermometer segment of equal units, moved only by the
        tracking gear, whose range covers the largest coarse step plus 600 ppm.
-     - ``ip/current_dac.sp`` and ``benches/ring_tuning.sp``. The mismatch run is a scratch
-       run for now (``dac_mismatch_run`` in ``signoff/pending``).
+     - ``ip/current_dac.sp`` and ``benches/ring_tuning.sp``. ``make dac-mismatch`` gives a
+       largest coarse step of 566, 465 and 619 ppm and a narrowest fine range of 2851, 2513
+       and 2923 ppm at tt, ss and ff, so the fine range covers the step plus 600 ppm with
+       1447 ppm or more to spare.
    * - DR27
      - One coarse LSB held for a cycle moves the phase 0.0061 UI, which makes 0.07 UIpp of
        dither and 0.29 UIpp of tracking error.

@@ -36,20 +36,22 @@ has the full tables.
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
-| Sampler-input eye height | 50 mV at ss | 767 mV | 648 mV | 819 mV | schematic |
-| Sampler-input eye width | 0.40 UI at ss | 0.875 UI | 0.901 UI | 0.779 UI | schematic |
-| Model eye height against the lane | 20% | 0.9% | 0.7% | 2.9% | model and schematic |
-| Model eye width against the lane | 20% | 0.2% | 0.6% | 0.4% | model and schematic |
-| Model linear eye at the second CTLE against the lane | 20% | 3.5% | 5.8% | 2.1% | model and schematic |
-| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.31 pJ | 0.25 pJ | 0.40 pJ | schematic |
-| Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 49.8 us | 50.0 us | 49.8 us | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.58 UIpp | 0.59 UIpp | 0.49 UIpp | model |
+| Sampler-input eye height | 50 mV at ss | 746 mV | 631 mV | 784 mV | schematic |
+| Sampler-input eye width | 0.40 UI at ss | 0.871 UI | 0.898 UI | 0.770 UI | schematic |
+| Model eye height against the lane | 20% | 0.8% | 1.0% | 3.1% | model and schematic |
+| Model eye width against the lane | 20% | 0.3% | 0.4% | 1.3% | model and schematic |
+| Model linear eye at the second CTLE against the lane | 20% | 3.3% | 5.5% | 2.0% | model and schematic |
+| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.38 pJ | 0.30 pJ | 0.49 pJ | schematic |
+| Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 49.7 us | 50.0 us | 49.8 us | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.57 UIpp | 0.59 UIpp | 0.46 UIpp | model |
 | Logic bench cases failed, of 32 | 0 | 0 | | | RTL and model |
-| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 12.08 dB | | schematic, `peaking` deck |
+| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 11.53 dB | | schematic, `peaking` deck |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
-| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 499 mV, 0.13 UI | 331 mV, 0.19 UI | 321 mV, −0.06 UI | model |
+| Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | not met | 54.4 mV | not met | schematic, `offset` bench |
+| Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV (wire x2) | schematic, `offset` bench |
+| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 422 mV, 0.14 UI | 309 mV, 0.21 UI | 238 mV, −0.07 UI | model |
 
-With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 636 mV and
+With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 615 mV and
 0.899 UI. A short run proves no low error rate, and ngspice's devices are silent in
 transient, so these counts are counts on these bits only. The model's rates are estimates
 that assume the chain's integrated noise and 0.5 ps rms of random jitter. Rows that are not
@@ -64,6 +66,9 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 |---|---|
 | `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 14 CPU minutes). |
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
+| `make crossed` | Runs the blocks' shortest benches at the crossed corners (ss at 0 C, ff at 100 C and 0.665 V, R/C at 0.85 with ss and 1.15 with ff), outside CI, into `build/crossed/` (about 35 CPU minutes). |
+| `make dac-mismatch` | Mismatch run of the current DAC over eight named seeds at tt, ss and ff, into `build/mismatch/` (about 9 CPU minutes). |
+| `make ring-mismatch` | Mismatch run of the ring and clock buffers inside the slice over eight named seeds at tt, ss and ff (about 49 CPU minutes); it fails while the phase spacing misses its budget. |
 | `make test` | Builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
 `.ci/run` installs the Python packages of `requirements.txt` (cocotb and pytest-xdist among
