@@ -32,7 +32,7 @@ REACH = 32e-3
 UNBOUNDED = ("residual_mv", "residual_prev0_mv", "residual_prev1_mv", "raw_sigma_mv")
 FIGURES = ("residual_mv", "residual_prev0_mv", "residual_prev1_mv", "raw_sigma_mv",
            "chain_sigma_mv", "lsb_mv", "max_step_mv", "range_mv", "range_low_mv",
-           "range_high_mv", "undecided_codes", "flagged_samplers", "cpu_s")
+           "range_high_mv", "undecided_codes", "moved_threshold_cases", "flagged_samplers", "cpu_s")
 
 
 def local_context(corner, wire_scale=None):
@@ -175,9 +175,12 @@ def raw_offsets(bench, seeds, owners, decisions, seen, table, workdir):
 
 
 def undecided(bench, table, commons, workdir):
-    """Cases that fail to resolve 20 mV either side of each code's threshold, by common mode.
+    """Cases 20 mV either side of each code's threshold that fail to decide, by common mode.
 
-    The latch starts in the opposite state, so a right decision has to flip it.
+    A case decides when its outputs end the high phase full swing apart and q holds the
+    level they set. The latch starts in the opposite state, so a decision has to flip it.
+    The thresholds come from the chain's common mode, so a case that decides the other way
+    at another common mode shows how far the threshold moved, and is counted apart.
     """
     cases, labels = [], []
     for code in range(offset_trim.TRIM_TOP + 1):
@@ -188,11 +191,16 @@ def undecided(bench, table, commons, workdir):
                                   common + diff / 2, common - diff / 2))
                 labels.append((code, common, sign))
     outcomes = offset_sim.simulate(bench, cases, workdir, "undecided")
-    failed = [label for label, outcome in zip(labels, outcomes)
-              if not offset_sim.decided(outcome, bench.vdd, label[2])]
-    unresolved = [label for label, outcome in zip(labels, outcomes)
-                  if offset_sim.resolved(outcome, bench.vdd) == 0]
-    return failed, unresolved
+    failed, unresolved, moved = [], [], []
+    for label, outcome in zip(labels, outcomes):
+        sign = offset_sim.resolved(outcome, bench.vdd)
+        if sign == 0:
+            unresolved.append(label)
+        if sign == 0 or not offset_sim.decided(outcome, bench.vdd, sign):
+            failed.append(label)
+        elif sign != label[2]:
+            moved.append(label)
+    return failed, unresolved, moved
 
 
 def check_figures(figures):
@@ -251,7 +259,7 @@ def run(context, workdir, environment):
     clock.lap("raw")
 
     commons = [common + shift for shift in COMMON_MODE_SHIFTS] + [LOW_COMMON_MODE]
-    failed, unresolved = undecided(bench, table, commons, workdir / "undecided")
+    failed, unresolved, moved = undecided(bench, table, commons, workdir / "undecided")
     clock.lap("undecided")
 
     figures = {
@@ -274,6 +282,7 @@ def run(context, workdir, environment):
         "residual_thresholds_inverted": sum(result.inverted for result in found.values()),
         "undecided_codes": len(failed),
         "unresolved_cases": len(unresolved),
+        "moved_threshold_cases": len(moved),
         "flagged_samplers": sum(search.flagged for search in searches.values()),
         "searches": len(searches),
         "decks": bench.decks,
@@ -302,8 +311,11 @@ def run(context, workdir, environment):
         "decisions bracket them within 8 mV, or by splitting the bracket to 0.3 mV where "
         "the outputs do not agree, and a drawn sampler's threshold not found within 32 mV of "
         "its guess makes its figure inf",
-        "undecided_codes takes each code's threshold at the chain's common mode for all four "
-        "common modes, and the demux flop loading q is not simulated",
+        "undecided_codes counts cases 20 mV either side of each code's threshold, taken at "
+        "the chain's common mode, that fail to end the high phase full swing with q at the "
+        "level the outputs set, at all four common modes, and moved_threshold_cases those that "
+        "decided the other way because the threshold moved with the common mode; the demux "
+        "flop loading q is not simulated",
     ]
     return figures, notes
 

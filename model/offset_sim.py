@@ -307,7 +307,10 @@ def _deck(bench, cases, name):
         if guesses:
             parts.append(".nodeset " + " ".join(guesses))
         vectors += [f"v(q{k})", f"v(x{k}.clk)", f"v(x{k}.outp)", f"v(x{k}.outn)"]
-    parts += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.3e}", ".control", "set filetype=binary",
+    # With the latch held by .ic, gmin stepping fails on the kit's internal nodes and
+    # ends in source stepping anyway, after up to ten times the run's own cost.
+    parts += [".option gminsteps=0",
+              f".tran 1p {stop:.4e} 0 {MAX_STEP:.3e}", ".control", "set filetype=binary",
               "run", f"write {name}.raw " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(parts), stop
 
@@ -336,6 +339,10 @@ def simulate(bench, cases, workdir, name="cases"):
             outp = _vector(waves, f"v(x{k}.outp)", deck_name)
             outn = _vector(waves, f"v(x{k}.outn)", deck_name)
             q = _vector(waves, f"v(q{k})", deck_name)
+            start = q[0] / bench.vdd
+            if not (start >= LOGIC_HIGH if batch[k].previous else start <= LOGIC_LOW):
+                raise OffsetError(f"{deck_name}: sampler {k} started with q = {q[0]:g} V, "
+                                  f"not the previous {batch[k].previous}")
             outcomes.append(Outcome(time, outn - outp, rises[0], ends[0],
                                     float(np.interp(ends[0] + SETTLE, time, q)),
                                     float(np.interp(ends[0], time, outp)),

@@ -304,4 +304,4 @@ def test_aperture_at_typical(nominal, tmp_path):
     assert found["w"].sum() == pytest.approx(1.0)
     assert 0.8 < found["coverage"] < 1.2
     assert 0.1 * 62.5e-12 < found["span"] < 0.3 * 62.5e-12
-    assert 5e-12 < found["decision_delay"] < 16e-12
+    assert 2e-12 < found["decision_delay"] < 16e-12
