@@ -265,11 +265,15 @@ def fit_regeneration(time, outp, outn, clock, vdd_level, vthp, vin):
     return {"tint": t_int - t_clock, "tau_reg": 1.0 / slope, "gint": gain}
 
 
-def regeneration(context, workdir, cm=0.5, vin=1e-3):
-    """Tint and tau_reg in seconds (and Gint) from the output difference growth."""
+def regeneration(context, workdir, cm=0.5, vin=1e-3, threshold=0.0):
+    """Tint and tau_reg in seconds (and Gint) from the output difference growth.
+
+    The input is vin above the sampler's threshold at code 16, because that threshold
+    sits about half a trim step from zero.
+    """
     header, _ = _context(context)
     vdd_level = _vdd(header)
-    instance = _instance(0, f"{cm + vin / 2:.6f}", f"{cm - vin / 2:.6f}", TRIM_MID)
+    instance = _instance(0, *_differential(cm, threshold + vin), TRIM_MID)
     # Diode-connected PMOS at 1 uA per fin gives the threshold that ends integration.
     probe = "\n".join(["Npvth vthnode vthnode vdd vdd pmos_lvt l=20n nfin=1",
                        "ivth vthnode 0 1u"])

@@ -153,8 +153,9 @@ def characterise(context, workdir, ring=True, channels=CHANNELS):
     cal_offset, cm = step("cal", chain_char.cal_operating_point, context, workdir / "cal_op", main)
 
     # samplers at the chain's output common mode
-    regeneration = step("sampler", sampler_char.regeneration, context, workdir / "regeneration", cm)
     thresholds = step("sampler", sampler_char.thresholds, context, workdir / "thresholds", cm=cm)
+    regeneration = step("sampler", sampler_char.regeneration, context, workdir / "regeneration", cm,
+                        threshold=thresholds[sampler_char.TRIM_MID])
     lsb = sampler_char.trim_step(thresholds)
     aperture = step("aperture", sampler_char.aperture, context, workdir / "aperture",
                     regeneration["tint"], thresholds[sampler_char.TRIM_MID], cm)

@@ -63,7 +63,7 @@ def blocks(monkeypatch):
     monkeypatch.setattr(chain_char, "chain_noise", lambda context, workdir, code: log("noise", 1e-3))
     monkeypatch.setattr(chain_char, "cal_operating_point",
                         lambda context, workdir, code: log("cal_op", (2e-3, 0.48)))
-    monkeypatch.setattr(sampler_char, "regeneration", lambda context, workdir, cm:
+    monkeypatch.setattr(sampler_char, "regeneration", lambda context, workdir, cm, threshold=0.0:
                         log(f"regeneration_{cm}", {"tint": 30e-12, "tau_reg": 6e-12, "gint": 4.0}))
     monkeypatch.setattr(sampler_char, "thresholds", lambda context, workdir, cm:
                         log(f"thresholds_{cm}", {15: -4e-3, 16: 1e-3, 17: 6e-3}))
