@@ -119,27 +119,72 @@ Decision reversal in the StrongARM
    The first transistor lane at tt made 32 errors in 127 bits although the sampler-input
    eye was 770 mV high and 0.86 UI wide, and sampling that eye at the measured decision
    instants gave no error. With the chain's 400 mV swing, an input that reversed 20 to 50 ps
-   after the clock edge pulled the decided low output back up, because the trim current
-   keeps lifting the integrating node on the side whose input device has turned off, and
-   the latch device passes it to the output. The SR latch then followed the reversal. A
-   pair of cross-coupled pull-downs now holds the low output, with a foot switched two gate
-   delays after ``clk`` so that it adds nothing to the integration. A single StrongARM
-   with a reversing input of 50 mV and 400 mV, 7 to 52 ps after the edge, decides
-   correctly at tt, ss and ff, and the lane at tt has no error.
+   after the clock edge pulled the decided low output back up, because the PMOS trim current
+   of that design kept lifting the integrating node on the side whose input device had
+   turned off. Cross-coupled keepers with a late foot held the low output then. The trim is
+   now made of NMOS units that only discharge the integrating nodes, so nothing lifts a
+   decided side, and the keepers and their delay line are gone.
 
-Trim taken from the input pair's bias
-   NMOS trim devices beside the input pair on the shared tail, gated by the trim bits,
-   moved code 16 to -120 mV and one fin was worth 47 mV, because with their gates at
-   ``vdd`` they charge the tail during precharge and dominate early evaluation. With I/gm of
-   the pair near 29 mV, a range of 75 mV would need 2.6 times one side's current. The trim
-   is PMOS current fed into the integrating nodes instead, which meets the 5 mV LSB at the
-   middle codes but not the plan's rule that the trim current tracks the pair's bias.
+PMOS trim that could not lower the threshold
+   The PMOS trim fed current into the integrating nodes. It could move the threshold only
+   9 to 46 mV below code 16, was not monotonic, and at a 0.40 V input common mode its current
+   held both nodes up so that 99 to 159 of 256 cases never decided (whole signoff run on
+   c1d0045). An earlier NMOS trim beside the input pair, gated by the bits and sourced at the
+   tail, moved code 16 to -120 mV, one fin being worth 47 mV.
 
-Unequal loading of the integrating nodes
-   31 fins of trim drains on one integrating node against 16 on the other gave -10.9 mV of
-   systematic offset with the trim off. Idle copies now load both nodes equally, and each
-   bit is built from unit stacks whose merged nodes carry wire load in proportion, which
-   brought the steps next to code 16 to 5.0 and 5.2 mV.
+Steered trim units
+   Each bit now drives a unit on ``xp`` and its twin on ``xn`` from complementary lines, so 31
+   fins of unit conduct at every code and only their split follows the code. The x nodes carry
+   the same capacitance at every code, and the step is linear. All units share one source
+   node ``ts``, whose current two feet set. Units with a node of their own (a stack, a series
+   resistor, or a pair of steering switches) moved that node's charge into the integrating
+   node with the code, which gave steps of the wrong sign and bit weights that did not add,
+   and stacked units left floating nodes on which the operating point failed.
+
+Bit drivers too weak for their units
+   With 1-fin inverters on every bit line the 16-fin unit's gate followed the integrating
+   node's fall through its overlap capacitance, and the step from code 15 to 16 was
+   -24.3 mV at tt. The drivers now have the fins of their unit, and the steps at tt lie
+   between 4.74 and 5.51 mV.
+
+Trim step over corners
+   A foot on the shared tail alone gave a mean step of 4.06 mV at ff and 5.33 mV at ss. A
+   foot switched by ``clk`` alone gave 5.84 and 5.30 mV with steps 30% larger at the ends of
+   the code range. Two fins on the tail and nine on ``clk``, with one always-on fin on each
+   side, give 5.12, 5.02 and 5.23 mV at ff, tt and ss with the largest step 5.75, 5.72 and
+   5.95 mV and a range of 78.6, 76.5 and 79.7 mV (scratch nominal tables, the offset bench's
+   own walk).
+
+Residual offset under mismatch
+   The offset bench at tt (``benches/offset.py``, commit f29cee2, single run outside CI)
+   leaves 11.4 mV against the 8 mV row. Five of the eight worst samplers end at code 15 with
+   code 16 deciding the other way, so the threshold jumps by 11 mV or more at the top bit's
+   carry. The units run in moderate inversion under the feet, so one fin's current has a
+   sigma near a quarter of its value, and the carry's error is about 0.7 of a step. Three
+   attempts are recorded:
+
+   #. The design as it stands: 11.4 mV at tt, raw sigma 22.6 mV.
+   #. A strong clocked foot (24 fins) with 16 always-on fins a side, so that the units run
+      harder: 16.6 mV, range 69 mV, eight searches flagged at code 0 or 31.
+   #. A top bit of 15 fins for one unit of overlap at the carry: 10.3 mV, but the largest
+      step reached 6.08 and 6.23 mV at ff and ss.
+
+   Meeting 8 mV needs a carry error under about 0.6 of a step at the worst of 64 samplers,
+   which with units of this kind means some ten fins per step. The row stays listed.
+
+Undecided cases and a moving threshold
+   The offset bench first counted a case as undecided when it decided the other way from
+   the chain's threshold at another common mode. The trim's step grows as the common mode
+   falls, so at 0.40 V the codes far from 16 decide the other way although their outputs
+   reach full swing. The bench now counts as undecided only a case whose outputs do not end
+   the high phase full swing or whose q disagrees with them, and prints the others as
+   ``moved_threshold_cases``.
+
+Offset bench run time
+   Each deck holds the SR latches' previous state with ``.ic``, and ngspice's gmin stepping
+   then failed on the kit's internal nodes before source stepping found the operating point,
+   at up to 60 CPU seconds for 16 samplers at some codes. With ``gminsteps=0`` the same decks
+   take 5 s and give the same waveforms, and a run at tt took 247 CPU seconds.
 
 Divider operating point
    At ff the divide-by-two loop did not converge at the operating point, because its output
