@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
-.PHONY: all build lane review crossed plots test pytest signoff clean dac-mismatch ring-mismatch
+.PHONY: all build lane review crossed plots test pytest signoff clean dac-mismatch ring-mismatch \
+	cal-prbs cal-lane
 
 all: build
 
@@ -75,6 +76,22 @@ ring-mismatch:
 	status=0; for corner in $(MISMATCH_CORNERS); do \
 		$(PYTHON) benches/ring_mismatch.py --corner $$corner > build/mismatch/ring_$$corner.txt 2>&1 || status=1; \
 		cat build/mismatch/ring_$$corner.txt; \
+	done; exit $$status
+
+# offset trim with cal high on one mismatch draw (seed ash): PRBS7 on the pads against quiet
+# pads, and the ones fraction at the trimmed codes in the chain's own noise
+cal-prbs:
+	mkdir -p build/cal
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) benches/cal_prbs.py --corner $$corner --workdir build/cal/prbs_$$corner > build/cal/prbs_$$corner.txt 2>&1 || status=1; \
+		cat build/cal/prbs_$$corner.txt; \
+	done; exit $$status
+
+cal-lane:
+	mkdir -p build/cal
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) benches/cal_lane.py --corner $$corner --workdir build/cal/lane_$$corner > build/cal/lane_$$corner.txt 2>&1 || status=1; \
+		cat build/cal/lane_$$corner.txt; \
 	done; exit $$status
 
 # committed plots, each from its generator

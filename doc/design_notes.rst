@@ -266,15 +266,22 @@ Phase spacing under mismatch
    With the ring starved from the top, a mismatch draw gave up to 0.11 UI of phase spacing
    error, 0.05 UI of it from buffers fed by slow starved edges. Starving at the foot with
    500 ohm of degeneration and a doubled first buffer inverter brought the worst of 8 seeds
-   to 0.03 UI in a ring deck with lumped loads. The project's run (``make ring-mismatch``)
-   draws the ring and buffers inside the whole slice, with its samplers, divider and
-   dummies, and gives 0.0525, 0.0430 and 0.0590 UI at tt, ss and ff against the 0.03 UI
-   budget. A linear model fitted to single-device shifts puts 32% of the variance at ff in
-   the stage feet, 27% in the keeper PMOS and 20% in the buffers' first NMOS. Doubling every
-   ring device would leave about 0.042 UI. A scratch copy with every ring device four times
-   wider (feet at 125 ohm) and 96-fin buffer inputs gave 0.0257, 0.0208 and 0.0290 UI at a
-   cost of about 0.1 pJ/bit, with 4 GHz moving from band 3 to band 5. It is not in the
-   design yet, so the miss stays listed.
+   to 0.03 UI in a ring deck with lumped loads, but the project's run (``make
+   ring-mismatch``), which draws the ring and buffers inside the whole slice, gave 0.0525,
+   0.0430 and 0.0590 UI at tt, ss and ff. A linear model fitted to single-device threshold
+   shifts in a ring deck put most of the variance in the ring's PMOS, the buffers' input
+   devices and the feet, and little in the ring's NMOS. The feet now have 1344 fins at
+   166.7 ohm, the ring's PMOS are twice its NMOS, the keepers and band capacitors follow,
+   and the DAC's output diode grew to keep the feet's ratio. The buffers' input inverter has
+   twice the PMOS of its NMOS, so it trips above mid-supply where the ring's rising edge is
+   steeper. ``make ring-mismatch`` now gives 0.0212, 0.0191 and 0.0215 UI (a copy of the
+   working tree before commit, 897 to 1118 CPU s a corner), and 4 GHz stays in band 3.
+
+Buffer input that stopped the lane's operating point
+   Three times the NMOS in the buffers' input PMOS gave 0.0202, 0.0181 and 0.0216 UI, but
+   the lane's phase-probe deck at ss then found no operating point: gmin and source
+   stepping both failed, with or without ``gminsteps=0``. With twice the NMOS the same deck
+   converges in 29 CPU s, and the spacing stays within 0.022 UI.
 
 Threshold readout beside real decisions
    The lane at ss with doubled wire loads stopped in its characterisation: the threshold

@@ -6,8 +6,8 @@
 * summing diode and output mirror
 Nsum sum sum vdd vdd pmos_lvt l=20n nfin=483 $ low density keeps sum high, so the DAC stacks keep 5 Ut of drain headroom at ss
 Nmirror ictl sum vdd vdd pmos_lvt l=20n nfin=107 $ 107/483 puts band 3 at mid codes near 4 GHz at tt
-Nout ictl ictl out vss nmos_lvt l=20n nfin=80 $ ring feet run at 112/80 of its current
-Rout out vss {700*resistor_scale} $ same degeneration as the feet, scaled by 112/80
+Nout ictl ictl out vss nmos_lvt l=20n nfin=320 $ ring feet run at 1344/320 of its current, at the same low density
+Rout out vss {700*resistor_scale} $ same degeneration as the feet, scaled by 1344/320
 Cdec ictl vss {100f*capacitor_scale} $ holds ictl against the feet's gate kickback
 
 * base current
