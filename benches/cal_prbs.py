@@ -141,9 +141,13 @@ def clock_lines():
 
 
 def stop_time(evaluations):
-    """Just past the last read of the latest phase, whose clock pin lags its source about 10 ps."""
+    """Just past the last read of the latest phase, whose clock pin lags its source about 10 ps.
+
+    The stop lies on a whole 10 ps, because a stop a hair past ngspice's last step left it
+    a final step too small to take.
+    """
     last = FIRST_EDGE + (SETTLE_CYCLES + evaluations - 1) * PERIOD + 7 * PHASE_STEP
-    return last + READ_AFTER + 30e-12
+    return round(np.ceil((last + READ_AFTER + 30e-12) / 10e-12)) * 10e-12
 
 
 def pad_lines(run, stop):

@@ -45,7 +45,7 @@ The lane figures come from the ``lane`` bench. It characterises the blocks at it
 trains the real logic around the slice model to find the CTLE, band, coarse, fine and trim
 codes, presets the ring phase from the model's lock point and simulates 225 bits of PRBS7
 on the transistor slice, of which 127 after a 64-bit preamble are compared. The figures are
-those of a whole ``signoff run signoff/gayle.toml`` on this revision, as CI runs it, which
+those of a whole ``signoff run signoff/gayle.toml`` on commit 4869813, as CI runs it, which
 runs the lane at the four corners of the table. A short run proves no low error rate, and
 ngspice's devices are silent in transient, so the error counts are counts on these bits
 only.
@@ -54,29 +54,31 @@ only.
 Figure                                          Limit       tt           ss           ss, wire x2   ff           Source
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 Bit errors, 127 bits compared                   0           0            0            0             0            schematic
-Word errors of the co-simulated deserializer                0 of 64      0 of 96      0 of 96       0 of 64      schematic
-Sampler-input eye height (mV)                   50 at ss    746          631          615           784          schematic
-Sampler-input eye width (UI)                    0.40 at ss  0.871        0.898        0.899         0.770        schematic
-Model eye height (mV)                                       741          625          612           759          model
-Model eye width (UI)                                        0.868        0.901        0.900         0.761        model
-Model against lane, height (%)                  20          0.8          1.0          0.6           3.1          model and schematic
-Model against lane, width (%)                   20          0.3          0.4          0.2           1.3          model and schematic
+Word errors of the co-simulated deserializer                0 of 64      0 of 64      0 of 96       0 of 64      schematic
+Sampler-input eye height (mV)                   50 at ss    746          634          618           760          schematic
+Sampler-input eye width (UI)                    0.40 at ss  0.870        0.898        0.898         0.771        schematic
+Model eye height (mV)                                       741          626          612           760          model
+Model eye width (UI)                                        0.868        0.902        0.901         0.761        model
+Model against lane, height (%)                  20          0.6          1.4          1.0           0.02         model and schematic
+Model against lane, width (%)                   20          0.2          0.4          0.3           1.2          model and schematic
 Eye height at the second CTLE (mV)                          233          227          217           206          schematic
 Model linear eye at the second CTLE (mV)                    241          239          228           210          model
-Model against lane, second CTLE (%)             20          3.3          5.5          4.9           2.0          model and schematic
-Energy (pJ/bit), ring and buffers included      1.3 at tt   0.38         0.30         0.31          0.49         schematic
-Sampling phase error, first compared bit (UI)   0.1 budget  -0.017       -0.008       -0.023        -0.005       schematic
-Sampling phase error, last compared bit (UI)    0.1 budget  0.008        -0.026       -0.025        -0.013       schematic
-Sampler-input offset, first half (mV)                       3.1          5.0          5.8           3.3          schematic
-Sampler-input offset, second half (mV)                      -0.9         -1.8         -2.1          -0.8         schematic
-Trained CTLE code, band, coarse, fine                       3, 3, 513,   0, 3, 650,   1, 0, 639,    0, 4, 539,   model and RTL
-                                                            14           16           15            17
+Model against lane, second CTLE (%)             20          3.3          5.4          5.0           1.9          model and schematic
+Energy (pJ/bit), ring and buffers included      1.3 at tt   0.40         0.33         0.34          0.50         schematic
+Sampling phase error, first compared bit (UI)   0.1 budget  -0.014       0.073        0.089         -0.054       schematic
+Sampling phase error, last compared bit (UI)    0.1 budget  -0.029       -0.148       -0.198        0.020        schematic
+Sampler-input offset, first half (mV)                       2.8          4.2          5.1           2.9          schematic
+Sampler-input offset, second half (mV)                      -0.7         -1.2         -1.6          -0.5         schematic
+Trained CTLE code, band, coarse, fine                       3, 4, 546,   0, 4, 678,   1, 3, 612,    0, 5, 497,   model and RTL
+                                                            16           15           16            16
 Trained trims, all eight samplers                           16           16           16            16           model and RTL
-Training time of the lane's own start (us)                  48.9         48.9         49.4          48.8         model and RTL
+Training time of the lane's own start (us)                  48.7         48.8         48.9          48.6         model and RTL
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 
 The trims are all 16 because the lane's netlist carries no mismatch and its samplers'
-offset with ``cal`` high is under a millivolt, within a trim step.
+offset with ``cal`` high is about a millivolt, within a trim step. The sampling phase
+drifts by up to 0.2 UI over the run at ss with the resized ring, beyond its 0.1 UI budget
+though no bit is in error; that is listed in ``signoff/pending``.
 
 Model figures
 -------------
@@ -87,34 +89,34 @@ the ring table scaled so that each of the eight bands in turn holds 4 GHz at its
 coarse code, with the reference 300 ppm fast and 300 ppm slow. Every error rate is an
 estimate that assumes the lane's PRBS7 pattern, Gaussian noise from the chain's integrated
 ``.noise``, 0.5 ps rms of random jitter, a residual offset of one trim step and 0.06 UI of
-phase spacing error. The figures are those of the same whole ``signoff run``.
+phase spacing error. The figures are those of the same whole ``signoff run`` on commit 4869813.
 
 ===================================================  ==========  ==========  ==========  ==========  ======
 Figure                                               Limit       tt          ss          ff          Source
 ===================================================  ==========  ==========  ==========  ==========  ======
-Training from reset to ready, worst of 16 (us)       100         49.7        50.0        49.8        model
-Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.57        0.59        0.46        model
-Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.238       0.239       0.251       model
-Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.032       0.030       0.033       model
-Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.680       0.699       0.572       model
-Sampler aperture, 80% of the weight (UI)             0.3 plan    0.197       0.313       0.120       model
+Training from reset to ready, worst of 16 (us)       100         50.1        50.2        50.0        model
+Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.57        0.61        0.47        model
+Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.234       0.236       0.265       model
+Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.033       0.026       0.028       model
+Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.684       0.708       0.573       model
+Sampler aperture, 80% of the weight (UI)             0.3 plan    0.074       0.110       0.067       model
 Chosen CTLE code                                                 3           0           0           model
-Linear eye height at the samplers (mV)                           1503        1032        1543        model
-Noise at the samplers (mV rms)                                   13.5        10.1        16.0        model
-Noise referred to the pads (uV rms)                  1000 plan   727         836         668         model
-Vertical threshold at 1e-12 (mV)                     half eye    200         152         235         model
-Trim step (mV)                                       6 plan      4.75        4.97        4.72        model
-Frequency error entering the acquisition gear (ppm)              -559        -639        -564        model
-Frequency error entering the tracking gear (ppm)                 -58         75          76        model
-Frequency error at ready (ppm)                                   15          -13         -10          model
-18 dB channel: voltage margin (mV), stretch          0           422         309         238         model
-18 dB channel: timing margin (UI), stretch           0           0.136       0.209       -0.070      model
+Linear eye height at the samplers (mV)                           1548        1109        1546        model
+Noise at the samplers (mV rms)                                   13.6        10.2        16.1        model
+Noise referred to the pads (uV rms)                  1000 plan   729         838         670         model
+Vertical threshold at 1e-12 (mV)                     half eye    200         153         236         model
+Trim step (mV)                                       6 plan      4.57        4.73        4.55        model
+Frequency error entering the acquisition gear (ppm)              -541        -508        -701        model
+Frequency error entering the tracking gear (ppm)                 44          -48         -72         model
+Frequency error at ready (ppm)                                   -24         -14         15          model
+18 dB channel: voltage margin (mV), stretch          0           447         350         240         model
+18 dB channel: timing margin (UI), stretch           0           0.148       0.228       -0.083      model
 ===================================================  ==========  ==========  ==========  ==========  ======
 
-``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 1 at
+``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 at
 +300 ppm), drawn by ``benches/plot_training.py`` from the trace that the bench saved. The
 gear-change errors are those of the worst of the 16 starts. The frequency acquisition
-leaves up to 639 ppm, the 300 ppm of the reference plus about two coarse steps. That is
+leaves up to 701 ppm, the 300 ppm of the reference plus about two coarse steps. That is
 more than the acquisition gear's proportional step of three coarse LSB (about 570 ppm),
 and its integrator pulls in the rest, so every start reached ready. The
 18 dB timing margin is missed at ff, where the aperture is narrowest but the eye at
@@ -128,25 +130,33 @@ chain (bias, termination, both CTLEs and both gain stages, ``cal`` high) and eig
 StrongARMs with their latches carry a ``delvtrand`` of 30 mV/sqrt(fins) on every device.
 Each sampler sees its chain's DC output through the gain stage's load resistance, and the
 sequencer's trim search runs on real transistor decisions from a previous 0 and a previous
-1. The figures below are those of the same whole ``signoff run`` (schematic). The trim that
-is in the design cannot lower the threshold by more than 9 to 46 mV, so many searches end
-at code 0 and the residual is not finite. The offset rows are missed and listed in
-``signoff/pending``, and at ff with normal wire loads the bench stopped on a time step too
-small at the sampler's keeper delay line.
+1. The step, range and undecided counts are those of the nominal sampler, and every code is
+checked at the chain's common mode, 50 mV either side of it and 0.40 V. The figures are
+those of the whole ``signoff run`` on commit 4869813 (schematic). The trim meets its step,
+range and decisions at every corner, but the residual after the search is two to three
+times the 8 mV row, because the carries of the one-fin units leave gaps under mismatch
+(see the design notes). The offset rows are listed in ``signoff/pending``.
 
-==============================================  ==========  ========  ========  ========  ========  ========
-Figure                                          Limit       tt        tt, x2    ss        ss, x2    ff, x2
-==============================================  ==========  ========  ========  ========  ========  ========
-Residual offset after trim, worst (mV)          8           none      none      54.4      none      none
-Searches flagged by the sequencer, of 128                   54        44        24        68        54
-Chain offset sigma at the samplers (mV)         10 plan     8.32      8.32      7.07      7.07      8.98
-Mean trim step, nominal sampler (mV)            6 plan      3.92      4.68      5.12      4.61      4.49
-Largest single trim step (mV)                   6 plan      11.4      12.8      11.8      13.3      13.1
-Trim range below code 16 (mV)                   -75 plan    -9.1      -24.9     -45.6     -21.8     -13.8
-Trim range above code 16 (mV)                   75 plan     112.5     120.2     113.2     121.0     125.3
-Undecided cases, of 256                         0 plan      124       123       99        159       143
-CPU time (s)                                    240 plan    286       281       247       380       330
-==============================================  ==========  ========  ========  ========  ========  ========
+==============================================  ==========  ========  ========  ========  ========  ========  ========
+Figure                                          Limit       tt        tt, x2    ss        ss, x2    ff        ff, x2
+==============================================  ==========  ========  ========  ========  ========  ========  ========
+Residual offset after trim, worst (mV)          8           15.1      15.6      21.8      9.5       16.4      12.9
+Raw offset sigma at code 16 (mV)                16 plan     22.4      23.8      23.9      25.7      23.7      24.6
+Chain offset sigma at the samplers (mV)         10 plan     8.32      8.32      7.07      7.07      8.98      8.98
+Mean trim step, nominal sampler (mV)            5 plan      5.02      5.07      5.26      5.48      5.09      4.67
+Largest single trim step (mV)                   6           5.72      5.83      5.99      6.34      5.72      5.35
+Smallest single trim step (mV)                              4.21      4.06      4.33      4.48      4.24      3.63
+Trim range below code 16 (mV)                   -75         -79.1     -80.2     -83.1     -86.9     -79.7     -73.5
+Trim range above code 16 (mV)                   75          76.5      77.1      80.1      83.1      78.1      71.4
+Undecided cases, of 256                         0           0         0         0         0         0         0
+Cases whose threshold moved with common mode                32        20        18        16        20        22
+Searches flagged by the sequencer, of 128                   0         0         0         0         0         0
+CPU time (s)                                    240         186       178       180       206       190       215
+==============================================  ==========  ========  ========  ========  ========  ========  ========
+
+With doubled wire loads the step grows by 4% at ss and shrinks by 8% at ff, so the largest
+step at ss passes 6 mV and the range at ff falls under 75 mV. Both are outside the locked
+corners' own loads, and the residual moves with the carries' gaps rather than the step.
 
 Doubled wire loads move the margins as follows (same run, schematic). The eye and offset
 rows are the ones that the specification reruns with every wire load doubled.
@@ -154,15 +164,16 @@ rows are the ones that the specification reruns with every wire load doubled.
 ==============================================  ==========  ==========  ========
 Margin at ss                                    Normal      Doubled     Moved
 ==============================================  ==========  ==========  ========
-Sampler-input eye height over 50 mV (mV)        581         565         -3%
-Sampler-input eye width over 0.40 UI (UI)       0.498       0.499       0%
+Sampler-input eye height over 50 mV (mV)        584         568         -3%
+Sampler-input eye width over 0.40 UI (UI)       0.498       0.498       0%
 Eye height at the second CTLE (mV)              227         217         -4%
-Linear-eye agreement, margin to 20% (points)    14.5        15.1        +4%
-Residual offset after trim, margin to 8 mV      -46.4       none        not met
+Linear-eye agreement, margin to 20% (points)    14.6        15.0        +3%
+Residual offset after trim, margin to 8 mV      -13.8       -1.5        not met
 ==============================================  ==========  ==========  ========
 
 No margin that is met shrinks by more than a third. The offset margin is not met at either
-load with the trim in the design.
+load; at ss it is smaller with doubled loads only because the gaps fall elsewhere among the
+64 samplers.
 
 Logic
 -----
@@ -200,27 +211,25 @@ Mismatch runs
 
 ``make dac-mismatch`` and ``make ring-mismatch`` draw a ``delvtrand`` of
 ``vth_sigma_fin_mv``/sqrt(fins) (30 mV) on every device of the blocks named below, over the
-eight named seeds of ``model/mismatch.py``, at each corner. They run outside CI, and the
-figures are those of their runs on this revision (schematic). The DAC run converts current
-to frequency with the nominal ring's measured slope d ln f / d ln I at the corner.
+eight named seeds of ``model/mismatch.py``, at each corner. They run outside CI (schematic).
+The DAC run converts current to frequency with the nominal ring's measured slope
+d ln f / d ln I at the corner. The DAC figures come from a working copy with the resized
+ring, DAC mirror and the first buffer sizing tried (three times the NMOS in the buffers'
+input PMOS), and the ring figures from a copy of commit 4869813's circuits.
 
 ==================================================  ==========  ===========  ===========  ===========
 Figure                                              Outcome     tt           ss           ff
 ==================================================  ==========  ===========  ===========  ===========
-Largest coarse step, worst seed (ppm)                           566          465          619
-Worst coarse DNL (LSB)                                          -2.49        -2.20        -2.75
-Mean fine LSB (ppm)                                 near 100    99.8         86.5         103.3
-Narrowest fine range (ppm)                                      2851         2513         2923
+Largest coarse step, worst seed (ppm)                           540          486          570
 Worst fine DNL (LSB)                                above -0.5  -0.20        -0.17        -0.22
-Fine range less largest step less 600 ppm (ppm)     above 0     1685         1447         1704
-Worst phase spacing error, ring and buffers (UI)    ±0.03       0.0525       0.0430       0.0590
-Rms phase spacing error (UI)                                    0.0146       0.0130       0.0162
+Fine range less largest step less 600 ppm (ppm)     above 0     1580         1549         1526
+Worst phase spacing error, ring and buffers (UI)    ±0.03       0.0212       0.0191       0.0215
+Rms phase spacing error (UI)                                    0.0066       0.0064       0.0067
 ==================================================  ==========  ===========  ===========  ===========
 
-The coarse code is not monotonic under mismatch (down to -2.75 LSB at a carry), which the
-frequency count absorbs because the coarse code is held once it is found. The phase spacing
-misses its budget at every corner. Its cause and a scratch fix are in the design notes, and
-the item is listed in ``signoff/pending``.
+The coarse code is not monotonic under mismatch at its carries, which the frequency count
+absorbs because the coarse code is held once it is found. The phase spacing now meets its
+budget at every corner, after the ring and buffers were resized (design notes).
 
 Crossed corners
 ---------------
@@ -231,7 +240,10 @@ ff with both at 1.15 (schematic, outside CI). Termination, cal leak, ring start-
 tuning and the demux order hold at all four. The ring reaches 4 GHz inside the coarse
 window in at least one band at every crossing (band 1 at ss and 0 C, bands 6 and 7 at ff,
 100 C and 0.665 V). Peaking falls to 6.34 dB at ss with low resistors against the 10 dB
-that the slow corner must give, and that case is listed in ``signoff/pending``.
+that the slow corner must give, and that case is listed in ``signoff/pending``. The ring
+rows of the table below are those of the ring before its resizing. The resized ring, with
+the first buffer sizing tried, started and held 4 GHz in a coarse window at all four
+crossings in runs of a working copy, and ``make crossed`` has not been rerun since.
 
 The sampler's shortest bench is the offset bench, and the model bench characterises every
 block of the slice at the crossing before it trains the logic, so both ran once at each

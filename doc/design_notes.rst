@@ -156,14 +156,17 @@ Trim step over corners
    own walk).
 
 Residual offset under mismatch
-   The offset bench at tt (``benches/offset.py``, commit f29cee2, single run outside CI)
-   leaves 11.4 mV against the 8 mV row. Five of the eight worst samplers end at code 15 with
-   code 16 deciding the other way, so the threshold jumps by 11 mV or more at the top bit's
-   carry. The units run in moderate inversion under the feet, so one fin's current has a
-   sigma near a quarter of its value, and the carry's error is about 0.7 of a step. Three
-   attempts are recorded:
+   The whole signoff run on commit 4869813 leaves 15.1, 21.8 and 16.4 mV at tt, ss and ff
+   against the 8 mV row. In a run of the same bench at tt with each sampler's search
+   printed, five of the eight worst samplers ended at code 15 with code 16 deciding the
+   other way, so the threshold jumps by 11 mV or more at the top bit's carry. The units run
+   in moderate inversion under the feet, so one fin's current has a sigma near a quarter of
+   its value, and the carry's error is about 0.7 of a step. Three attempts are recorded,
+   each an offset bench run at tt on a scratch copy of the sampler. The scratch runs read
+   the cells in another order, so the same seeds gave other samplers than the bench's, and
+   the three compare only among themselves:
 
-   #. The design as it stands: 11.4 mV at tt, raw sigma 22.6 mV.
+   #. The design as it stands: 11.4 mV, raw sigma 22.6 mV.
    #. A strong clocked foot (24 fins) with 16 always-on fins a side, so that the units run
       harder: 16.6 mV, range 69 mV, eight searches flagged at code 0 or 31.
    #. A top bit of 15 fins for one unit of overlap at the carry: 10.3 mV, but the largest
@@ -171,6 +174,17 @@ Residual offset under mismatch
 
    Meeting 8 mV needs a carry error under about 0.6 of a step at the worst of 64 samplers,
    which with units of this kind means some ten fins per step. The row stays listed.
+
+Calibration runs
+   The first lane run of DR11 simulated the whole slice with ring and demux and took over an
+   hour a corner, so ``benches/cal_lane.py`` now runs the front end and samplers alone on the
+   same draw as ``benches/cal_prbs.py``. A noiseless recount always leaves up to a whole
+   step, so the recount's two counts come from a slow ramp that reads each sampler's residual
+   and the count that the chain's noise would give it. Pulse clocks set breakpoints that
+   doubled the run time, so the clocks are tanh-shaped sines through the kit inverters. A
+   3 ps step aborted at ff, and a stop a hair past ngspice's last step left a final step too
+   small to take, so the runs use 2 to 2.5 ps and stop on a whole 10 ps. The PRBS runs take
+   459 to 574 CPU s a corner and the lane runs 795 to 879 CPU s.
 
 Undecided cases and a moving threshold
    The offset bench first counted a case as undecided when it decided the other way from
@@ -184,7 +198,8 @@ Offset bench run time
    Each deck holds the SR latches' previous state with ``.ic``, and ngspice's gmin stepping
    then failed on the kit's internal nodes before source stepping found the operating point,
    at up to 60 CPU seconds for 16 samplers at some codes. With ``gminsteps=0`` the same decks
-   take 5 s and give the same waveforms, and a run at tt took 247 CPU seconds.
+   take 5 s and give the same waveforms. The bench took 178 to 215 CPU seconds a run in the
+   whole signoff run on commit 4869813.
 
 Divider operating point
    At ff the divide-by-two loop did not converge at the operating point, because its output
@@ -382,32 +397,31 @@ CPU time in CI
 --------------
 
 Each bench's CPU time below is what the bench itself prints (``cpu_total_s`` of the lane
-and the ``model`` bench, ``cpu_s`` of the logic bench) in the whole ``signoff run`` of
-this revision, run by ``.ci/run`` on a clean clone of eight cores.
+and the ``model`` bench, ``cpu_s`` of the offset and logic benches) in the whole
+``signoff run`` on commit 4869813, run by ``.ci/run`` on a clean clone of eight cores.
 
 =====================  ==========  =================================================================
 Run                    CPU (s)     Notes
 =====================  ==========  =================================================================
-lane, tt               997
-lane, ss               997
-lane, ss, wire x2      1050
-lane, ff               1072
-model, tt              254
-model, ss              267
-model, ff              296
-offset, tt             286         search 136, residual, raw offsets and undecided check the rest
-offset, tt, wire x2    281
-offset, ss             247
-offset, ss, wire x2    380
-offset, ff             none        stopped on a time step too small at the sampler's keeper delay line
-offset, ff, wire x2    330
+lane, tt               719         main transistor run 512
+lane, ss               729
+lane, ss, wire x2      670
+lane, ff               736
+model, tt              172
+model, ss              176
+model, ff              204
+offset, tt             186
+offset, tt, wire x2    178
+offset, ss             180
+offset, ss, wire x2    206
+offset, ff             190         searches 91, undecided check 35
+offset, ff, wire x2    215
+logic                  124
 =====================  ==========  =================================================================
 
-The whole ``.ci/run`` took about 30 minutes of wall time: pytest 128 s over eight cores
-with pytest-xdist, the main batch of signoff 1305 s and the fault batch 248 s. The machine
-also ran four other simulation processes during that run, which raised every bench's CPU
-time by roughly a fifth against the previous quiet run (lane 816 to 913 s then). A lane
-takes 16 to 18 CPU minutes on that loaded machine against the 8 aimed at, and the offset
-bench up to 380 s against 240. Both items are open in ``signoff/pending``.
+The whole ``.ci/run`` took about 25 minutes of wall time: pytest 97 s over eight cores with
+pytest-xdist, the main batch of signoff 850 s and the fault batch 443 s, with two other
+simulation processes beside it. A lane takes about 12 CPU minutes against the 8 aimed at,
+which stays open in ``signoff/pending``. The offset bench is within its 240 s.
 ``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under
 ``make review``, because no row uses it.

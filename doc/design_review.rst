@@ -49,8 +49,10 @@ First review
      - ``benches/cal_leak.sp`` prints ``cal_leak_pct`` (3e-4 % at ss), run at tt, ss and ff
        by ``tests/test_review_decks.py``. The kit's cards give an open switch almost no
        drain-source capacitance, so the hold switches are sized for 0.65% at ss with an
-       assumed 0.5 fF across each series switch. The offset run with PRBS7 on the pad
-       (``make cal-prbs``) is not run yet (``dr3_cal_prbs`` in ``signoff/pending``).
+       assumed 0.5 fF across each series switch. ``make cal-prbs`` trims one mismatch draw
+       (seed ash) with quiet pads and with PRBS7 from the bench transmitter on the pads: the
+       codes differ by at most 1 at tt and ff and not at all at ss (single runs outside CI,
+       the trim of commit f29cee2).
    * - DR4
      - A ring fed only by the DAC stops at code 0 and has a coarse LSB, and the logic clocked
        by it then cannot flag the failure.
@@ -86,9 +88,10 @@ First review
        more.
      - The ``offset`` bench prints ``lsb_mv``, ``max_step_mv``, ``range_mv`` and
        ``residual_mv`` at every corner and with doubled wire loads. In the whole signoff run
-       the mean step is 3.9 to 5.1 mV, but single steps reach 13.3 mV and the range below
-       code 16 is only -9.1 to -45.6 mV with the trim in the design, so the residual is not
-       met (``sampler_trim`` in ``signoff/pending``).
+       on commit 4869813 the steered NMOS trim has a mean step of 5.02 to 5.26 mV, a largest
+       step of 5.72 to 5.99 mV and a range of 76.5 mV or more at tt, ss and ff, but the
+       residual is 15.1 to 21.8 mV, because the carries of one-fin units leave gaps under
+       mismatch. Three attempts are in the design notes, and the row is listed.
    * - DR8
      - The least-energy chain had no offset constraint, so the chain's offset was too large
        to trim on some chips.
@@ -119,9 +122,12 @@ First review
      - The lane measures each sampler's offset with ``cal`` high before training.
      - The sampler's threshold with ``cal`` high is measured at its corner at codes 15, 16
        and 17 and given to the slice model, and the lane's trims are those the sequencer
-       found by training around that model. The ones-fraction run with ``cal`` high is not
-       built yet, because on the nominal, noiseless netlist every sampler sits on its
-       threshold and the fraction means nothing without a mismatch draw.
+       found by training around that model. ``make cal-lane`` runs the front end and
+       samplers of one mismatch draw (seed ash) with ``cal`` high at the codes the search
+       found, with the chain's own noise injected at the first CTLE's inputs, and counts 512
+       decisions a sampler. The worst ones fraction lies 0.188, 0.209 and 0.150 from 0.5 at
+       tt, ss and ff against 0.1 (single runs outside CI), because the trim's carries leave
+       gaps of 10 to 14 mV in this draw. Listed as ``dr11_ones_fraction``.
    * - DR12
      - clk500 lags clk2g by a divider delay, so the word framing in co-simulation differs
        from the routed netlist.
@@ -138,7 +144,8 @@ First review
      - The StrongARM drives the NANDs' ground-side inputs.
      - The ``offset`` bench runs each trim search and measures each final threshold from
        a previous 0 and a previous 1, prints ``residual_prev0_mv`` and
-       ``residual_prev1_mv``, and takes the worse as ``residual_mv``.
+       ``residual_prev1_mv``, and takes the worse as ``residual_mv``. In the whole signoff
+       run on commit 4869813 the two differ by 0.1 to 0.6 mV at every corner.
    * - DR14
      - The ring's frequency moves with the time step, and the co-simulated integrator starts
        at its reset value.
@@ -153,8 +160,8 @@ First review
      - minor
      - Size the current devices and buffers for matching.
      - ``make ring-mismatch`` (8 seeds, ring and buffers drawn inside the whole slice) gives
-       0.0525, 0.0430 and 0.0590 UI at tt, ss and ff, beyond the budget. Listed as
-       ``dr15_ring_mismatch`` in ``signoff/pending`` with a scratch fix.
+       0.0212, 0.0191 and 0.0215 UI at tt, ss and ff on commit 4869813's circuits, within
+       the 0.03 UI budget.
    * - DR16
      - Three thermometer bits do not keep the DAC monotonic under mismatch.
      - minor
@@ -263,10 +270,12 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - serious
      - Hold the trim to outcomes: a step of 6 mV or less, a range of 75 mV or more, and a
        decision at every code over the chain's output common mode ±50 mV.
-     - The ``offset`` bench prints ``undecided_codes`` over every code at the chain's
-       common mode ±50 mV and 0.40 V: 99 to 159 of 256 cases with the trim in the design
-       (whole signoff run), so the redesign stays open (``sampler_trim`` in
-       ``signoff/pending``).
+     - The trim is now steered NMOS units that only discharge the integrating nodes. The
+       ``offset`` bench prints ``undecided_codes`` over every code at the chain's common mode
+       ±50 mV and 0.40 V: none of 256 at tt, ss and ff with normal and doubled wire loads in
+       the whole signoff run on commit 4869813, with the steps and range of DR7's run. At the
+       crossed corners the range falls to 73.5 mV at ss and 0 C and the largest step reaches
+       6.38 mV at ff, 100 C and 0.665 V, which is listed.
    * - DR20
      - The binary DAC gave -110 LSB of DNL at a major carry in one mismatch draw.
      - serious

@@ -142,6 +142,15 @@ def test_a_run_too_short_for_the_count_fails():
         cal_prbs.decisions(wave, VDD, evaluations)
 
 
+def test_stop_lies_on_a_whole_10_ps_past_the_last_read():
+    for evaluations in (8, 16, 20, 512):
+        stop = cal_prbs.stop_time(evaluations)
+        assert stop / 10e-12 == pytest.approx(round(stop / 10e-12), abs=1e-6)
+        last_read = (cal_prbs.FIRST_EDGE + 7 * cal_prbs.PHASE_STEP + cal_prbs.READ_AFTER
+                     + (cal_prbs.SETTLE_CYCLES + evaluations - 1) * cal_prbs.PERIOD + 10e-12)
+        assert last_read < stop < last_read + 40e-12
+
+
 def test_trims_switch_from_mid_code_after_the_operating_point():
     nets, lines = cal_prbs.trim_sources([16, 16, 16, 16, 16, 16, 16, 17])
     assert nets[:35] == ["vdd", "0", "0", "0", "0"] * 7

@@ -29,30 +29,31 @@ ngspice runs of the blocks at the same corner. The transistor lane then runs on 
 that this training found: PRBS7 from the bench transmitter through the 14 dB channel into
 the slice, 127 bits compared after a 64-bit preamble (225 bits simulated a corner).
 
-Every figure below is from a whole `signoff run signoff/gayle.toml` of this revision, as CI
+Every figure below is from a whole `signoff run signoff/gayle.toml` on commit 4869813, as CI
 runs it, except where the source column names a deck. The datasheet (`doc/datasheet.rst`)
 has the full tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
-| Sampler-input eye height | 50 mV at ss | 746 mV | 631 mV | 784 mV | schematic |
-| Sampler-input eye width | 0.40 UI at ss | 0.871 UI | 0.898 UI | 0.770 UI | schematic |
-| Model eye height against the lane | 20% | 0.8% | 1.0% | 3.1% | model and schematic |
-| Model eye width against the lane | 20% | 0.3% | 0.4% | 1.3% | model and schematic |
-| Model linear eye at the second CTLE against the lane | 20% | 3.3% | 5.5% | 2.0% | model and schematic |
-| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.38 pJ | 0.30 pJ | 0.49 pJ | schematic |
-| Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 49.7 us | 50.0 us | 49.8 us | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.57 UIpp | 0.59 UIpp | 0.46 UIpp | model |
+| Sampler-input eye height | 50 mV at ss | 746 mV | 634 mV | 760 mV | schematic |
+| Sampler-input eye width | 0.40 UI at ss | 0.870 UI | 0.898 UI | 0.771 UI | schematic |
+| Model eye height against the lane | 20% | 0.6% | 1.4% | 0.02% | model and schematic |
+| Model eye width against the lane | 20% | 0.2% | 0.4% | 1.2% | model and schematic |
+| Model linear eye at the second CTLE against the lane | 20% | 3.3% | 5.4% | 1.9% | model and schematic |
+| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.50 pJ | schematic |
+| Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 50.1 us | 50.2 us | 50.0 us | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.57 UIpp | 0.61 UIpp | 0.47 UIpp | model |
 | Logic bench cases failed, of 32 | 0 | 0 | | | RTL and model |
-| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 11.53 dB | | schematic, `peaking` deck |
+| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 11.56 dB | | schematic, `peaking` deck |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
-| Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | not met | 54.4 mV | not met | schematic, `offset` bench |
-| Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV (wire x2) | schematic, `offset` bench |
-| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 422 mV, 0.14 UI | 309 mV, 0.21 UI | 238 mV, −0.07 UI | model |
+| Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | 15.1 mV | 21.8 mV | 16.4 mV | schematic, `offset` bench |
+| Trim step, largest, and range, smaller side | 6 mV, 75 mV | 5.72, 76.5 mV | 5.99, 80.1 mV | 5.72, 78.1 mV | schematic, `offset` bench |
+| Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV | schematic, `offset` bench |
+| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 447 mV, 0.15 UI | 350 mV, 0.23 UI | 240 mV, −0.08 UI | model |
 
-With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 615 mV and
-0.899 UI. A short run proves no low error rate, and ngspice's devices are silent in
+With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 618 mV and
+0.898 UI. A short run proves no low error rate, and ngspice's devices are silent in
 transient, so these counts are counts on these bits only. The model's rates are estimates
 that assume the chain's integrated noise and 0.5 ps rms of random jitter. Rows that are not
 met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -68,7 +69,9 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make crossed` | Runs the blocks' shortest benches at the crossed corners (ss at 0 C, ff at 100 C and 0.665 V, R/C at 0.85 with ss and 1.15 with ff), outside CI, into `build/crossed/` (about 35 CPU minutes). |
 | `make dac-mismatch` | Mismatch run of the current DAC over eight named seeds at tt, ss and ff, into `build/mismatch/` (about 9 CPU minutes). |
-| `make ring-mismatch` | Mismatch run of the ring and clock buffers inside the slice over eight named seeds at tt, ss and ff (about 49 CPU minutes); it fails while the phase spacing misses its budget. |
+| `make ring-mismatch` | Mismatch run of the ring and clock buffers inside the slice over eight named seeds at tt, ss and ff (about 50 CPU minutes); it fails if the phase spacing misses its budget. |
+| `make cal-prbs` | Offset trim with `cal` high on one mismatch draw, with quiet pads and with PRBS7 on the pads, at tt, ss and ff, into `build/cal/` (DR3). |
+| `make cal-lane` | The lane's front end and samplers with `cal` high, a mismatch draw, the trimmed codes and the chain's own noise, ones fraction per sampler at tt, ss and ff (DR11). |
 | `make test` | Builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
 `.ci/run` installs the Python packages of `requirements.txt` (cocotb and pytest-xdist among
