@@ -294,6 +294,6 @@ inside those bounds, so they agree with the model but do not test its edge. The 
 What is not characterised yet
 -----------------------------
 
-The offset after a working trim, the lane and model at the crossed corners, the logic's flow
-and the 20 Gb/s lane are not built yet. Every open row and part, with its reason, is listed in
-``signoff/pending``.
+The residual offset after trim misses its row, and the transistor lane has not been run at
+the crossed corners. The logic's flow and the 20 Gb/s lane are not built yet. Every open row
+and part, with its reason, is listed in ``signoff/pending``.
