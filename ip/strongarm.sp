@@ -2,7 +2,7 @@
 .subckt strongarm inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * tail switch
-Ntail tail clk vss vss nmos_lvt l=20n nfin=16 $ two thirds of one input side, keeps the clk pin near 1.3 fF
+Ntail tail clk vss vss nmos_lvt l=20n nfin=16 $ two thirds of one input side; with the clocked trim foot the clk pin carries 25 fins
 
 * input pair
 Ninp xp inp tail vss nmos_lvt l=20n nfin=24 $ 6.1 mV offset sigma per device
@@ -64,7 +64,7 @@ Ndn xn vdd ts vss nmos_lvt l=20n nfin=1
 * The foot on the tail gives a step that grows from ff to ss, the clocked foot one that
 * shrinks, so 2 and 9 fins hold the step within 5.0 to 5.3 mV over the corners.
 Nfoot ts vdd tail vss nmos_lvt l=20n nfin=2
-Nfown ts clk vss vss nmos_lvt l=20n nfin=9
+Nfown ts clk vss vss nmos_lvt l=20n nfin=9 $ carries most of the trim current, off in precharge so nothing flows then
 
 * wire loads
 Cw_tail tail vss {0.15f*capacitor_scale*wire_scale}
