@@ -63,7 +63,7 @@ Ndn xn vdd ts vss nmos_lvt l=20n nfin=1
 * trim feet
 * The foot on the tail gives a step that grows from ff to ss, the clocked foot one that
 * shrinks, so 2 and 9 fins hold the step within 5.0 to 5.3 mV over the corners.
-Nfoot ts vdd tail vss nmos_lvt l=20n nfin=2
+Nfoot ts vdd tail vss nmos_lvt l=20n nfin=2 $ a small tail share, whose step grows toward ss against the clocked foot
 Nfown ts clk vss vss nmos_lvt l=20n nfin=9 $ carries most of the trim current, off in precharge so nothing flows then
 
 * wire loads
