@@ -1,14 +1,27 @@
 PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
-.PHONY: all build lane lane20 review crossed plots test pytest signoff clean dac-mismatch ring-mismatch \
-	cal-prbs cal-lane margins flow flow-plot
+.PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
+	dac-mismatch ring-mismatch cal-prbs cal-lane margins flow flow-plot
 
 all: build
 
 -include rtl/rtl.mk
 
-build: cosim
+build: python-packages cosim
+
+# Python packages of requirements.txt, installed once for this interpreter. The stamp keeps
+# the interpreter's prefix, so another Python installs them again.
+PYTHON_STAMP := build/python-packages.stamp
+PYTHON_PREFIX := $(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null)
+
+python-packages:
+	@if [ -z "$(PYTHON_PREFIX)" ]; then echo "make: $(PYTHON) does not run"; exit 1; fi
+	@if [ ! -f $(PYTHON_STAMP) ] || [ requirements.txt -nt $(PYTHON_STAMP) ] \
+		|| [ "$$(cat $(PYTHON_STAMP))" != "$(PYTHON_PREFIX)" ]; then \
+		$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt || exit 1; \
+		mkdir -p build && echo "$(PYTHON_PREFIX)" > $(PYTHON_STAMP); \
+	fi
 
 lane: build
 	signoff sim $(CONFIG) lane --corner tt --at wire_scale=1.0
@@ -35,7 +48,7 @@ CROSSED_POINTS = "ss_cold ss temp=0" \
 CROSSED_BENCHES = return_loss cal_leak peaking ring_tuning ring_startup demux_order
 CROSSED_OUT = build/crossed
 
-crossed:
+crossed: python-packages
 	@failed=""; runs=0; \
 	for point in $(CROSSED_POINTS); do \
 		set -- $$point; name=$$1; corner=$$2; shift 2; \
@@ -67,14 +80,14 @@ crossed:
 # mismatch runs outside CI, every corner; each keeps its figures, and a miss fails the target
 MISMATCH_CORNERS := tt ss ff
 
-dac-mismatch:
+dac-mismatch: python-packages
 	mkdir -p build/mismatch
 	status=0; for corner in $(MISMATCH_CORNERS); do \
 		$(PYTHON) benches/dac_mismatch.py --corner $$corner > build/mismatch/dac_$$corner.txt 2>&1 || status=1; \
 		cat build/mismatch/dac_$$corner.txt; \
 	done; exit $$status
 
-ring-mismatch:
+ring-mismatch: python-packages
 	mkdir -p build/mismatch
 	status=0; for corner in $(MISMATCH_CORNERS); do \
 		$(PYTHON) benches/ring_mismatch.py --corner $$corner > build/mismatch/ring_$$corner.txt 2>&1 || status=1; \
@@ -83,14 +96,14 @@ ring-mismatch:
 
 # offset trim with cal high on one mismatch draw (seed ash): PRBS7 on the pads against quiet
 # pads, and the ones fraction at the trimmed codes in the chain's own noise
-cal-prbs:
+cal-prbs: python-packages
 	mkdir -p build/cal
 	status=0; for corner in $(MISMATCH_CORNERS); do \
 		$(PYTHON) benches/cal_prbs.py --corner $$corner --workdir build/cal/prbs_$$corner > build/cal/prbs_$$corner.txt 2>&1 || status=1; \
 		cat build/cal/prbs_$$corner.txt; \
 	done; exit $$status
 
-cal-lane:
+cal-lane: python-packages
 	mkdir -p build/cal
 	status=0; for corner in $(MISMATCH_CORNERS); do \
 		$(PYTHON) benches/cal_lane.py --corner $$corner --workdir build/cal/lane_$$corner > build/cal/lane_$$corner.txt 2>&1 || status=1; \

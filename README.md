@@ -68,7 +68,7 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 16 CPU minutes in the last CI run). |
+| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 16 CPU minutes in the last CI run). |
 | `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (about 14 CPU minutes in the last CI run). |
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make crossed` | Runs the blocks' shortest benches at the crossed corners (ss at 0 C, ff at 100 C and 0.665 V, R/C at 0.85 with ss and 1.15 with ff), outside CI, into `build/crossed/` (about 35 CPU minutes). |
@@ -78,11 +78,12 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 | `make cal-lane` | The lane's front end and samplers with `cal` high, a mismatch draw, the trimmed codes and the chain's own noise, ones fraction per sampler at tt, ss and ff (DR11). |
 | `make margins` | Runs the transistor lane at tt with its sampling phase moved 0, ±0.2, ±0.3 and ±0.4 UI from the preset and with the transmitter at a half and a quarter of its swing, three runs at once into `build/margins/`, and draws `doc/plots/bathtub_tt.png` beside the model's bathtub (outside CI, about 180 CPU minutes, 80 minutes of wall time). It fails if any run failed, but not on bit errors. |
 | `make flow` | Places and routes `gayle_logic` with the kit's ORFS flow (`$FLOW_HOME`, by default `/opt/orfs/flow`) into `build/flow/` when the routed database is missing or older than the RTL and `flow/`, then prints its DRC count and its slack at the slow and fast libraries (about 80 CPU minutes from scratch, 4 for the checks alone). `make flow-plot` draws `doc/plots/logic_layout.png` from its GDS. |
-| `make test` | Builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
+| `make test` | Installs the Python packages, builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
-`.ci/run` installs the Python packages of `requirements.txt` (cocotb and pytest-xdist among
-them) and any missing Debian tools, checks that the machine's own tools are present and
-calls `make test`. pytest runs over every core.
+Every target that runs Python first installs the packages of `requirements.txt`, once for
+each interpreter (`make python-packages`, stamped in `build/`). `.ci/run` installs any missing
+Debian tools (pip among them), checks that the machine's own tools are present and calls
+`make test`. pytest runs over every core.
 
 ## Sign-off
 
