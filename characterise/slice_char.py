@@ -17,6 +17,9 @@ NYQUIST = 8e9
 # time the sampler has to resolve, inside its 125 ps evaluation phase
 TSA = 120e-12
 RJ = 0.5e-12
+# The vertical budget takes the specification's limit on the offset after trim, not a
+# trim step, because the offset bench measures the residual on the transistors.
+ASSUMED_OFFSET = 8e-3
 SAMPLERS = 8
 SAMPLER_NAMES = ("td0", "td1", "td2", "td3", "te0", "te1", "te2", "te3")
 # words at the end of a training whose phase sets the lock point
@@ -202,16 +205,13 @@ def slice_parameters(found, rj_s=RJ, channel=CHANNELS[0]):
         ui=found.ui)
 
 
-def budget(found, channel=CHANNELS[0], code=None, rj_s=RJ, rate=1e-12):
-    """The peak-distortion budget of one channel at its chosen code (or the code given).
-
-    The offset left after trim is one trim step, the worst of a sign search.
-    """
+def budget(found, channel=CHANNELS[0], code=None, rj_s=RJ, rate=1e-12, offset=ASSUMED_OFFSET):
+    """The peak-distortion budget of one channel at its chosen code (or the code given)."""
     code = found.ctle[channel] if code is None else code
     if code not in found.noise_v:
         raise ValueError(f"no noise figure at CTLE code {code}")
     t, p = found.tables[channel][code]["pulse"]
-    result = pda.budget(t, p, found.aperture["t"], found.aperture["w"], found.trim_lsb_v,
+    result = pda.budget(t, p, found.aperture["t"], found.aperture["w"], offset,
                         found.resolution_v, found.noise_v[code], rj_s, rate=rate)
     result["ctle_code"] = code
     result["noise_pad_v"] = found.noise_at_pads(code)

@@ -181,11 +181,11 @@ def apply_aperture(t, p, aperture_t, aperture_w, ui=UI):
     return weighted
 
 
-def width_at(opening, phases, level):
-    """Span of phase (UI) around the best bin where the opening exceeds level.
+def edges_at(opening, phases, level):
+    """Left and right edges (UI) of the span around the best bin where the opening exceeds level.
 
     The edges are interpolated between bins. The label changes at the fold edge, so a
-    span that reaches it stops there.
+    span that reaches it stops there. A closed eye gives the best bin's phase twice.
     """
     opening = np.asarray(opening, dtype=float)
     phases = np.asarray(phases, dtype=float)
@@ -196,7 +196,7 @@ def width_at(opening, phases, level):
     step = phases[1] - phases[0]
     best = int(np.argmax(opening))
     if opening[best] <= level:
-        return 0.0
+        return float(phases[best]), float(phases[best])
 
     def edge(direction):
         index = best
@@ -207,7 +207,13 @@ def width_at(opening, phases, level):
         inner, outer = opening[index], opening[index + direction]
         return phases[index] + direction * step * (inner - level) / (inner - outer)
 
-    return float(edge(+1) - edge(-1))
+    return float(edge(-1)), float(edge(+1))
+
+
+def width_at(opening, phases, level):
+    """Span of phase (UI) around the best bin where the opening exceeds level."""
+    left, right = edges_at(opening, phases, level)
+    return right - left
 
 
 def budget(t, p, aperture_t, aperture_w, offset, resolution, noise, rj_s, ui=UI, level=LEVEL,
@@ -217,12 +223,22 @@ def budget(t, p, aperture_t, aperture_w, offset, resolution, noise, rj_s, ui=UI,
     The eye is the linear one (no limiter), so offset, resolution and noise meet it in
     the same domain. The width at the vertical threshold loses the random jitter's
     peak-to-peak at the rate, and the bathtub spreads the voltage rates over phase by it.
+    The eye's edges at threshold, each moved in by half that jitter, are given against the
+    pulse's own peak, where the slice model's phase is zero.
     """
     weighted = apply_aperture(t, p, aperture_t, aperture_w, ui)
     linear = pattern_eye(t, weighted, ui=ui, level=level, bins=bins).eye
     threshold = ber.vertical_threshold(offset, resolution, noise, rate)
-    width = width_at(linear.opening, linear.phases, threshold)
+    left, right = edges_at(linear.opening, linear.phases, threshold)
+    width = right - left
     jitter = ber.random_jitter_ui(rj_s, ui, rate)
+
+    # The eye is folded on the weighted pulse's peak, but the slice model counts its phase
+    # from the pulse's own peak, so the edges move to that reference.
+    shift = (peak(t, weighted)[0] - peak(t, p)[0]) / ui
+    left, right = left + shift + jitter / 2, right + shift - jitter / 2
+    if left > right:
+        left = right = 0.5 * (left + right)
     rates, bathtub_width = ber.bathtub(linear.phases, linear.opening, offset + resolution, noise,
                                        rj_s / ui, rate)
     worst = peak_distortion(t, weighted, ui=ui, level=level, post=PREAMBLE + COMPARED - 1)
@@ -234,6 +250,8 @@ def budget(t, p, aperture_t, aperture_w, offset, resolution, noise, rj_s, ui=UI,
         "width_at_threshold_ui": width,
         "random_jitter_ui": jitter,
         "eye_width_threshold_ui": max(width - jitter, 0.0),
+        "eye_left_ui": left,
+        "eye_right_ui": right,
         "bathtub_phases": linear.phases,
         "bathtub_rates": rates,
         "bathtub_width_ui": bathtub_width,

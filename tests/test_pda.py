@@ -130,6 +130,24 @@ def test_width_at_a_level_of_a_triangle():
     assert pda.width_at(np.ones(64), phases, 0.5) == pytest.approx(1.0)
     with pytest.raises(ValueError):
         pda.width_at(opening[:-1], phases, 0.0)
+    assert pda.edges_at(opening, phases, 0.6) == pytest.approx((-0.05, 0.15), abs=1e-6)
+
+
+@pytest.mark.parametrize("delay_ui", [0.1, -0.1])
+def test_budget_edges_sit_about_the_pulse_peak_less_the_aperture_delay(delay_ui):
+    # the sampler weighs its input delay_ui after its instant, so it must sample that early
+    def centre(result):
+        return 0.5 * (result["eye_left_ui"] + result["eye_right_ui"])
+
+    single = pda.budget(*cursor_pulse({0: 1.0}), [0.0], [1.0], offset=5e-3, resolution=0.0,
+                        noise=2e-3, rj_s=0.5e-12)
+    assert centre(single) == pytest.approx(0.0, abs=0.01)
+    t, p = cursor_pulse()
+    held = pda.budget(t, p, [0.0], [1.0], offset=5e-3, resolution=0.0, noise=2e-3, rj_s=0.5e-12)
+    assert held["eye_right_ui"] - held["eye_left_ui"] == pytest.approx(held["eye_width_threshold_ui"])
+    moved = pda.budget(t, p, [delay_ui * UI], [1.0], offset=5e-3, resolution=0.0, noise=2e-3,
+                       rj_s=0.5e-12)
+    assert centre(moved) - centre(held) == pytest.approx(-delay_ui, abs=0.01)
 
 
 def test_budget_of_a_known_eye():

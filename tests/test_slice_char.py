@@ -118,7 +118,8 @@ def test_parameters_and_budget_from_a_characterisation(blocks, tmp_path):
 
     result = slice_char.budget(found)
     assert result["ctle_code"] == code
-    assert result["vertical_threshold"] == pytest.approx(2 * (5e-3 + found.resolution_v + 7.0345e-3),
+    # the residual offset is the specification's 8 mV, not the 5 mV trim step
+    assert result["vertical_threshold"] == pytest.approx(2 * (8e-3 + found.resolution_v + 7.0345e-3),
                                                          rel=1e-4)
     assert result["noise_pad_v"] == pytest.approx(1e-3 / found.chain_gain(code))
     with pytest.raises(ValueError, match="noise"):
