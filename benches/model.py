@@ -20,24 +20,59 @@ sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HE
 sys.path.insert(0, str(ROOT))
 
 from characterise import sampler_char, slice_char, spice  # noqa: E402
+from model import jitter as jitter_measure  # noqa: E402
 from model.pulse import UI  # noqa: E402
+from model.slice_model import RING_HZ  # noqa: E402
 
 SJ_HZ = 20e6
 SJ_REQUIRED_UIPP = 0.2
 AMPLITUDES_UIPP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8)
+# stated phase spacing error, 0.03 UI either way
 PHASE_SPACING_UI = 0.06
+# worst spacing error between adjacent phases of make ring-mismatch at tt, ss and ff
+RING_MISMATCH_SPACING_UI = 0.0215
 GEARS = {"acquisition": 4, "tracking": 5, "ready": 6}
 # words before a gear change whose frequency error is averaged
 GEAR_WORDS = 32
+REF_PPMS = (300, -300)
+RAIL_CODES = (100, 920)
 
 
 # training through the logic
 
-def starts(ctle):
-    """Every band at +300 and -300 ppm, each written the chosen CTLE code at release."""
-    from tb.training import band_starts
+def home_band(ring_hz, target_hz=RING_HZ):
+    """The band whose middle coarse code lies nearest target_hz on the table."""
+    middles = np.asarray(ring_hz, dtype=float)[:, ring_hz.shape[1] // 2]
+    if not np.all(middles > 0):
+        raise ValueError("a band of the ring table is stopped at its middle code")
+    return int(np.argmin(np.abs(np.log(middles / target_hz))))
 
-    return [dataclasses.replace(start, ctle=ctle) for start in band_starts()]
+
+def starts(ctle, ring_hz, target_hz=RING_HZ):
+    """Training starts, each with the reference 300 ppm slow and 300 ppm fast.
+
+    Every band with 4 GHz at its middle coarse code, then the corner's own table, then
+    tables placed around the band that holds 4 GHz on it: 4 GHz between that band and
+    its neighbour on the side of 4 GHz, and at coarse codes 100 and 920 of that band.
+    Each start writes the chosen CTLE code at release.
+    """
+    from tb.training import Start, band_starts
+
+    ring_hz = np.asarray(ring_hz, dtype=float)
+    band = home_band(ring_hz, target_hz)
+    # the lower band number is the faster one
+    slow = ring_hz[band, ring_hz.shape[1] // 2] < target_hz
+    lower = min(max(band - 1 if slow else band, 0), ring_hz.shape[0] - 2)
+    placements = [dict(band=None), dict(band=lower, between=True)]
+    placements += [dict(band=band, coarse=code) for code in RAIL_CODES]
+
+    chosen = band_starts(REF_PPMS)
+    seed = len(chosen) + 1
+    for placement in placements:
+        for ppm in REF_PPMS:
+            chosen.append(Start(ref_ppm=ppm, seed=seed, **placement))
+            seed += 1
+    return [dataclasses.replace(start, ctle=ctle) for start in chosen]
 
 
 def gear_changes(trace, words=GEAR_WORDS):
@@ -87,37 +122,35 @@ def training_time(trainings, limit_us=None):
     return float(times[worst]), worst
 
 
-def jitter_tolerance(amplitudes, tracking_errors, dither, width, spacing=PHASE_SPACING_UI):
-    """Largest sinusoidal amplitude (UIpp) whose tracking error and phase spacing fit in width.
-
-    The tracking error at zero amplitude is the dither. Between measured amplitudes the
-    error is interpolated linearly. Returns (amplitude, whether the largest amplitude
-    measured still fitted, so that the figure is only a lower bound).
-    """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    errors = np.asarray(tracking_errors, dtype=float)
-    if amplitudes.ndim != 1 or amplitudes.shape != errors.shape or amplitudes.size == 0:
-        raise ValueError("amplitudes and tracking errors must be matching, non-empty lists")
-    if not (np.all(np.isfinite(errors)) and np.isfinite(dither) and np.isfinite(width)):
-        raise ValueError("a tracking error, the dither or the width is not finite")
-    order = np.argsort(amplitudes)
-    amplitudes = np.r_[0.0, amplitudes[order]]
-    needs = np.r_[dither, errors[order]] + spacing
-    if needs[0] > width:
-        return 0.0, False
-    for index in range(1, amplitudes.size):
-        if needs[index] > width:
-            share = (width - needs[index - 1]) / (needs[index] - needs[index - 1])
-            return float(amplitudes[index - 1] + share * (amplitudes[index] - amplitudes[index - 1])), False
-    return float(amplitudes[-1]), True
-
-
 # the whole bench
+
+def group_of(start):
+    """The kind of placement of a start, for the per-group figures."""
+    if start.band is None:
+        return "table"
+    if start.between:
+        return "between"
+    if start.coarse in RAIL_CODES:
+        return f"code{start.coarse}"
+    return "bands"
+
+
+def measure_jitter(bench, parameters, start, amplitudes, budget):
+    """Tracking error's extremes at each amplitude and the tolerance against the eye's edges."""
+    from tb.training import LIMIT_US, SJ_PERIODS
+
+    measured = jitter_measure.measure(bench, parameters, start, amplitudes, SJ_HZ, SJ_PERIODS,
+                                      LIMIT_US)
+    if not measured.training.ready:
+        return measured, None
+    tolerance = jitter_measure.tolerance(measured.amplitudes_uipp, measured.lows, measured.highs,
+                                         measured.dither, budget["eye_left_ui"],
+                                         budget["eye_right_ui"], PHASE_SPACING_UI)
+    return measured, tolerance
+
 
 def run(context, workdir):
     """Characterise, budget, train and measure jitter; return every figure and the pieces."""
-    from tb.training import SJ_PERIODS
-
     workdir = Path(workdir)
     found = slice_char.characterise(context, workdir / "char")
     seconds = dict(found.seconds)
@@ -127,24 +160,30 @@ def run(context, workdir):
 
     # trainings
     (bench, seconds["tb_build"]) = slice_char.elapsed(slice_char.trainer, workdir)
-    trainings, seconds["training"] = slice_char.elapsed(bench.train, parameters, starts(ctle),
-                                                        processes=2)
+    chosen = starts(ctle, found.ring_hz)
+    trainings, seconds["training"] = slice_char.elapsed(bench.train, parameters, chosen, processes=2)
     training_us, worst = training_time(trainings)
     ready = [index for index in np.argsort([-(item.training_us or 0.0) for item in trainings])
              if trainings[index].ready]
+
     # A logic that never locks tolerates no jitter, and then the figures that the jitter
-    # run measures are left out rather than made up
-    jitter = None
+    # runs measure are left out rather than made up
+    jitter = stretch_jitter = None
     if ready:
-        jitter, seconds["jitter"] = slice_char.elapsed(bench.jitter, parameters,
-                                                       trainings[ready[0]].start, AMPLITUDES_UIPP,
-                                                       SJ_HZ, SJ_PERIODS)
-        if not jitter.training.ready:
-            raise RuntimeError("the jitter run's training never reached ready")
+        start = trainings[ready[0]].start
+        (jitter, found_tolerance), seconds["jitter"] = slice_char.elapsed(
+            measure_jitter, bench, parameters, start, AMPLITUDES_UIPP, main)
+        if found_tolerance is None:
+            raise RuntimeError(f"the jitter run's training from {start.label} never reached ready")
+        tolerance, bound = found_tolerance
         required = AMPLITUDES_UIPP.index(SJ_REQUIRED_UIPP)
-        tolerance, bound = jitter_tolerance(jitter.amplitudes_uipp, jitter.tracking_error_uipp,
-                                            jitter.dither_uipp, main["eye_width_threshold_ui"])
-        tracking = jitter.tracking_error_uipp[required]
+
+        # The 18 dB channel locks to its own crossings, so its lock point against its own
+        # eye comes from a run on its own pulses
+        stretch_parameters = slice_char.slice_parameters(found, channel=slice_char.CHANNELS[1])
+        stretch_start = dataclasses.replace(start, ctle=found.ctle[slice_char.CHANNELS[1]])
+        (stretch_jitter, _), seconds["jitter_18db"] = slice_char.elapsed(
+            measure_jitter, bench, stretch_parameters, stretch_start, (SJ_REQUIRED_UIPP,), stretch)
     else:
         tolerance, bound = 0.0, False
     gears = worst_gear_changes(trainings)
@@ -153,9 +192,17 @@ def run(context, workdir):
         "training_us": training_us,
         "trainings": len(trainings),
         "trainings_not_ready": sum(not item.ready for item in trainings),
-        "training_worst_band": trainings[worst].start.band,
+        "training_worst_band": -1 if trainings[worst].start.band is None else trainings[worst].start.band,
+        "training_worst_placed_code": (-1 if trainings[worst].start.band is None
+                                       else trainings[worst].start.coarse),
+        "training_worst_between": int(trainings[worst].start.between),
         "training_worst_ref_ppm": trainings[worst].start.ref_ppm,
         "training_ctle_code": trainings[worst].ctle,
+    }
+    for group in ("bands", "table", "between", *(f"code{code}" for code in RAIL_CODES)):
+        members = [item for item in trainings if group_of(item.start) == group]
+        figures[f"training_{group}_us"] = training_time(members)[0]
+    figures.update({
         "jtol_uipp": tolerance,
         "jtol_lower_bound": int(bound),
         "jitter_run": int(jitter is not None),
@@ -165,11 +212,13 @@ def run(context, workdir):
         "linear_eye_width_ui": main["linear_eye_width_ui"],
         "noise_mv": 1e3 * found.noise_v[ctle],
         "noise_pad_uv": 1e6 * main["noise_pad_v"],
-        "offset_residual_mv": 1e3 * found.trim_lsb_v,
+        "offset_residual_assumed_mv": 1e3 * slice_char.ASSUMED_OFFSET,
         "resolution_uv": 1e6 * found.resolution_v,
         "vertical_threshold_mv": 1e3 * main["vertical_threshold"],
         "vertical_margin_mv": 1e3 * main["vertical_margin"],
         "eye_width_threshold_ui": main["eye_width_threshold_ui"],
+        "eye_left_threshold_ui": main["eye_left_ui"],
+        "eye_right_threshold_ui": main["eye_right_ui"],
         "width_at_threshold_before_rj_ui": main["width_at_threshold_ui"],
         "random_jitter_ui": main["random_jitter_ui"],
         "bathtub_width_ui_est": main["bathtub_width_ui"],
@@ -178,6 +227,8 @@ def run(context, workdir):
         "linear_eye_height_18db_mv": 1e3 * stretch["linear_eye_height"],
         "vertical_threshold_18db_mv": 1e3 * stretch["vertical_threshold"],
         "eye_width_threshold_18db_ui": stretch["eye_width_threshold_ui"],
+        "eye_left_threshold_18db_ui": stretch["eye_left_ui"],
+        "eye_right_threshold_18db_ui": stretch["eye_right_ui"],
         "aperture_ui": found.aperture["span"] / UI,
         "aperture_coverage": found.aperture["coverage"],
         "decision_delay_ps": 1e12 * found.aperture["decision_delay"],
@@ -188,12 +239,24 @@ def run(context, workdir):
         "trim_lsb_mv": 1e3 * found.trim_lsb_v,
         "cal_leak": found.cal_leak,
         "chain_output_cm_v": found.sampler_cm,
-    }
+    })
     if jitter is not None:
+        low, high = jitter.lows[required], jitter.highs[required]
         figures["dither_uipp"] = jitter.dither_uipp
-        figures["tracking_error_uipp"] = tracking
+        figures["dither_low_ui"], figures["dither_high_ui"] = jitter.dither
+        figures["tracking_error_uipp"] = high - low
+        figures["tracking_error_low_ui"] = low
+        figures["tracking_error_high_ui"] = high
         figures["sj_errors"] = jitter.errors[required]
-        figures["margin_18db_ui"] = stretch["eye_width_threshold_ui"] - tracking - PHASE_SPACING_UI
+    if stretch_jitter is not None and stretch_jitter.training.ready:
+        stretch_low, stretch_high = stretch_jitter.lows[0], stretch_jitter.highs[0]
+        figures["tracking_error_18db_low_ui"] = stretch_low
+        figures["tracking_error_18db_high_ui"] = stretch_high
+        # twice the narrower side, which is the width less the tracking error and the
+        # spacing when the lock sits at the eye's centre
+        figures["margin_18db_ui"] = 2 * jitter_measure.timing_margin(
+            stretch_low, stretch_high, stretch["eye_left_ui"], stretch["eye_right_ui"],
+            PHASE_SPACING_UI)
     for name, change in gears.items():
         if change is None:
             figures[f"{name}_reached"] = 0
@@ -204,17 +267,34 @@ def run(context, workdir):
     seconds["total"] = sum(seconds.values())
     for name, value in seconds.items():
         figures[f"cpu_{name}_s"] = value
+
     notes = [
         f"error rates and the figures at 1e-12 are estimates from the model, assuming the lane's "
         f"PRBS7 pattern, Gaussian noise of {1e3 * found.noise_v[ctle]:.2f} mV rms at the samplers "
         f"from the chain's integrated noise, {slice_char.RJ * 1e12:.1f} ps rms of random jitter "
-        f"and a residual offset of one trim step",
-        f"jtol and the 18 dB timing margin assume {PHASE_SPACING_UI} UI of phase spacing error, "
-        f"and the tracking error measured on the 14 dB model includes the dither",
+        f"and a residual offset after trim of {1e3 * slice_char.ASSUMED_OFFSET:g} mV, the "
+        f"specification's limit, assumed (offset_residual_assumed_mv) rather than measured here",
+        f"jtol and the 18 dB timing margin hold the tracking error's lowest and highest "
+        f"excursion, dither included, against the eye's left and right edges at the 1e-12 "
+        f"threshold, both counted from the pulse's peak, with {PHASE_SPACING_UI} UI of phase "
+        f"spacing error assumed ({PHASE_SPACING_UI / 2:g} UI either way), where make "
+        f"ring-mismatch measured a worst spacing error of {RING_MISMATCH_SPACING_UI} UI between "
+        f"adjacent phases over tt, ss and ff",
+        f"worst training start: {trainings[worst].start.label} "
+        f"({'ready' if trainings[worst].ready else 'never ready'}, band {trainings[worst].band}, "
+        f"coarse code {trainings[worst].coarse} at the end)",
     ]
+    for group in ("table", "between", *(f"code{code}" for code in RAIL_CODES)):
+        for item in (item for item in trainings if group_of(item.start) == group):
+            notes.append(f"start {item.start.label} ended in band {item.band} at coarse code "
+                         f"{item.coarse} after {item.end_us:.1f} us "
+                         f"({'ready' if item.ready else 'never ready'})")
     if jitter is None:
-        notes.append("no training reached ready, so jtol_uipp is 0 and the jitter run, its "
+        notes.append("no training reached ready, so jtol_uipp is 0 and the jitter runs, their "
                      "tracking error and the 18 dB timing margin were not measured")
+    elif not stretch_jitter.training.ready:
+        notes.append("the training on the 18 dB channel never reached ready, so its tracking "
+                     "error and margin_18db_ui were not measured")
     return {"figures": figures, "notes": notes, "found": found, "parameters": parameters,
             "trainings": trainings, "worst": worst, "jitter": jitter, "budget": (main, stretch)}
 

@@ -402,9 +402,22 @@ class Draws:
 
 def scaled_to_band(parameters, band, target_hz=RING_HZ):
     """A copy whose ring table puts target_hz at the middle coarse code of band."""
+    return placed(parameters, band, target_hz=target_hz)
+
+
+def placed(parameters, band, coarse=COARSE_CODES // 2, between=False, target_hz=RING_HZ):
+    """A copy of the parameters with the whole ring table scaled so that target_hz sits at
+    coarse code coarse of band, or between band and band + 1 at that code (at the
+    geometric mean of their two frequencies) when between is set."""
     if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
         raise ValueError(f"band {band!r} is outside 0 .. 7")
-    middle = parameters.ring_hz[band, COARSE_CODES // 2]
-    if not middle > 0:
-        raise ValueError(f"band {band} is stopped at the middle coarse code")
-    return replace(parameters, ring_hz=parameters.ring_hz * (target_hz / middle))
+    if isinstance(coarse, bool) or not isinstance(coarse, (int, np.integer)) \
+            or not 0 <= coarse < COARSE_CODES:
+        raise ValueError(f"coarse code {coarse!r} is outside 0 .. {COARSE_CODES - 1}")
+    if between and band == BANDS - 1:
+        raise ValueError(f"band {band} has no band above it")
+    bands = (band, band + 1) if between else (band,)
+    frequencies = parameters.ring_hz[bands, coarse]
+    if not np.all(frequencies > 0):
+        raise ValueError(f"band {band} is stopped at coarse code {coarse}")
+    return replace(parameters, ring_hz=parameters.ring_hz * (target_hz / np.exp(np.mean(np.log(frequencies)))))

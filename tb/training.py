@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.slice_model import SliceModel, scaled_to_band
+from model.slice_model import COARSE_CODES, SliceModel, placed
 from tb import sim
 
 LIMIT_US = 150.0
@@ -16,14 +16,16 @@ SETTLE_PERIODS = 3
 READY_STATE = 6
 CONTROL, CTLE, ERRORS = 0x00, 0x02, 0x0E
 MISSION, PRBS_CHECK, HOLD = 0, 1, 2
+COARSE_MID = COARSE_CODES // 2
 
 
 @dataclass
 class Start:
     """One training start: the band placed at 4 GHz (None keeps the table) and the reference.
 
-    The logic counts sixteen clk2g cycles a reference cycle, so ref_hz sets the ring's
-    target (156.25 MHz for 5 GHz).
+    The table is scaled so that 4 GHz sits at coarse code coarse of band, or between band
+    and the band above it at that code when between is set. The logic counts sixteen
+    clk2g cycles a reference cycle, so ref_hz sets the ring's target (156.25 MHz for 5 GHz).
     """
 
     band: int | None = None
@@ -33,11 +35,20 @@ class Start:
     lag_ps: float = 0.0
     ctle: int | None = None        # CTLE code written right after release, None keeps reset's
     ref_hz: float | None = None    # None keeps the bench's 125 MHz
+    coarse: int = COARSE_MID
+    between: bool = False
 
     @property
     def label(self):
-        band = "table" if self.band is None else f"band{self.band}"
-        return f"{band}_{self.ref_ppm:+.0f}ppm_seed{self.seed}"
+        if self.band is None:
+            place = "table"
+        elif self.between:
+            place = f"band{self.band}-{self.band + 1}"
+        else:
+            place = f"band{self.band}"
+        if self.band is not None and self.coarse != COARSE_MID:
+            place += f"_code{self.coarse}"
+        return f"{place}_{self.ref_ppm:+.0f}ppm_seed{self.seed}"
 
 
 @dataclass
@@ -77,8 +88,9 @@ def band_starts(ref_ppms=(300, -300), bands=range(8), seed=1):
 
 
 def model_for(parameters, start):
-    placed = parameters if start.band is None else scaled_to_band(parameters, start.band)
-    return SliceModel(placed, tx_offset_ui=start.tx_offset_ui, seed=start.seed)
+    if start.band is not None:
+        parameters = placed(parameters, start.band, start.coarse, start.between)
+    return SliceModel(parameters, tx_offset_ui=start.tx_offset_ui, seed=start.seed)
 
 
 def trace_arrays(trace):

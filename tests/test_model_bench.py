@@ -74,23 +74,37 @@ def test_a_start_that_failed_early_still_counts_the_limit():
         bench.training_time([])
 
 
-def test_jitter_tolerance_interpolates_where_the_budget_meets_the_width():
-    amplitudes = [0.1, 0.2, 0.4]
-    errors = [0.10, 0.20, 0.60]
-    # with 0.06 of spacing the error may reach 0.44 at a width of 0.5, 60% of the way to 0.4
-    tolerance, bound = bench.jitter_tolerance(amplitudes, errors, 0.04, 0.5)
-    assert tolerance == pytest.approx(0.32)
-    assert not bound
-    assert bench.jitter_tolerance(amplitudes[::-1], errors[::-1], 0.04, 0.5)[0] == pytest.approx(tolerance)
+def ring_table(home_middle_hz=3.976e9, spacing=1.065):
+    """Bands 6.5% apart, band 0 the fastest, 7.5% from the middle code to code 100."""
+    middles = home_middle_hz * spacing ** (4 - np.arange(8))
+    return np.outer(middles, 1 + 0.075 * (np.arange(1024) - 512) / 412)
 
 
-def test_jitter_tolerance_bounds_and_failures():
-    assert bench.jitter_tolerance([0.1, 0.2], [0.1, 0.2], 0.04, 0.9) == (0.2, True)
-    assert bench.jitter_tolerance([0.1, 0.2], [0.1, 0.2], 0.5, 0.5) == (0.0, False)
+def test_home_band_holds_four_ghz_nearest_its_middle():
+    assert bench.home_band(ring_table()) == 4
+    assert bench.home_band(ring_table(home_middle_hz=4e9 * 1.065 ** 2)) == 6
+    stopped = ring_table()
+    stopped[2, 512] = 0.0
     with pytest.raises(ValueError):
-        bench.jitter_tolerance([0.1, 0.2], [0.1, float("nan")], 0.04, 0.5)
-    with pytest.raises(ValueError):
-        bench.jitter_tolerance([0.1, 0.2], [0.1], 0.04, 0.5)
+        bench.home_band(stopped)
+
+
+@pytest.mark.parametrize("home_middle_hz, between", [(3.976e9, 3), (4.02e9, 4)])
+def test_starts_cover_every_band_the_table_between_bands_and_both_rails(home_middle_hz, between):
+    chosen = bench.starts(5, ring_table(home_middle_hz))
+    assert len(chosen) == 24
+    assert all(start.ctle == 5 for start in chosen)
+    assert len({start.seed for start in chosen}) == 24
+    groups = [bench.group_of(start) for start in chosen]
+    assert groups.count("bands") == 16
+    for group in ("table", "between", "code100", "code920"):
+        members = [start for start, name in zip(chosen, groups) if name == group]
+        assert sorted(start.ref_ppm for start in members) == [-300, 300]
+    # 4 GHz lies above band 4's middle in the first table and below it in the second, so
+    # the band between is the faster neighbour in the first and the slower in the second
+    assert {start.band for start in chosen if start.between} == {between}
+    assert {start.band for start, name in zip(chosen, groups) if name.startswith("code")} == {4}
+    assert {start.band for start, name in zip(chosen, groups) if name == "bands"} == set(range(8))
 
 
 def test_training_trace_must_be_whole(tmp_path):

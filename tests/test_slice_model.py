@@ -253,6 +253,22 @@ def test_scaled_table_puts_four_ghz_at_the_middle_of_a_band():
         assert scaled.ring_hz[0, 0] / scaled.ring_hz[7, 1023] == pytest.approx(ring[0, 0] / ring[7, 1023])
 
 
+def test_placed_table_puts_four_ghz_at_a_code_or_between_two_bands():
+    ring = np.outer(4.5e9 * 1.06 ** -np.arange(8), 1 + 190e-6 * (np.arange(1024) - 512))
+    p = parameters(ring_hz=ring)
+    near_rail = slice_model.placed(p, 0, coarse=100)
+    assert near_rail.ring_hz[0, 100] == pytest.approx(4e9, rel=1e-12)
+    assert near_rail.ring_hz[0, 512] > 4e9
+    assert slice_model.placed(p, 7, coarse=920).ring_hz[7, 920] == pytest.approx(4e9, rel=1e-12)
+    between = slice_model.placed(p, 3, between=True).ring_hz
+    # 6% apart, so 4 GHz lies 3% above band 4's middle and 3% below band 3's
+    assert between[3, 512] / 4e9 == pytest.approx(1.06 ** 0.5, rel=1e-9)
+    assert between[4, 512] / 4e9 == pytest.approx(1.06 ** -0.5, rel=1e-9)
+    for band, coarse, between in ((8, 512, False), (3, 1024, False), (7, 512, True), (2, -1, False)):
+        with pytest.raises(ValueError):
+            slice_model.placed(p, band, coarse=coarse, between=between)
+
+
 @pytest.mark.parametrize("change", [
     dict(ring_hz=np.full((8, 512), 4e9)),
     dict(ring_hz=np.full((8, 1024), 4.0)),
