@@ -98,3 +98,29 @@ def test_slow_devices_cannot_reach_six_stage_bandwidth():
 def test_cell_fins_missing_device_fails():
     with pytest.raises(ValueError):
         sizing.cell_fins("gain_stage", "Nnothere")
+
+
+def sampler_figures(tint, tau, gint):
+    need = sizing.swing_need(0.7, gint, tint, tau)
+    return {"cm": 0.5, "tint": tint, "tau_reg": tau, "gint": gint, "vdd": 0.7, "swing_need": need}
+
+
+def chain_figures():
+    return {"output_cm": 0.5, "supply_current": 5e-3, "noise": 10e-3, "offset": 8e-3,
+            "codes": {15: (5.0, 15.0)}}
+
+
+def test_report_carries_the_measured_sampler_and_its_command():
+    chains = [sizing.size_chain(process(), count) for count in range(1, 7)]
+    samplers = {"tt": sampler_figures(11e-12, 3.2e-12, 1.5),
+                "ss": sampler_figures(14e-12, 4.0e-12, 1.2),
+                "ff": sampler_figures(9e-12, 2.8e-12, 1.7)}
+    text = sizing.report({"tt": process(), "ss": process(), "ff": process()}, chains,
+                         {"tt": chain_figures()}, sizing.cell_table(), samplers)
+    assert sizing.COMMAND in text.splitlines()[0]
+    # 0.7 / (1.2 exp(106 / 4)), the slowest regeneration, is the largest need
+    assert "at ss, is 1.81e-12 V" in text
+    assert "11.00" in text and "3.20" in text and "1.500" in text
+    with pytest.raises(KeyError):
+        sizing.report({"tt": process(), "ss": process(), "ff": process()}, chains,
+                      {"tt": chain_figures()}, sizing.cell_table(), {"ss": samplers["ss"]})
