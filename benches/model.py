@@ -42,7 +42,8 @@ RAIL_CODES = (100, 920)
 
 def home_band(ring_hz, target_hz=RING_HZ):
     """The band whose middle coarse code lies nearest target_hz on the table."""
-    middles = np.asarray(ring_hz, dtype=float)[:, ring_hz.shape[1] // 2]
+    ring_hz = np.asarray(ring_hz, dtype=float)
+    middles = ring_hz[:, ring_hz.shape[1] // 2]
     if not np.all(middles > 0):
         raise ValueError("a band of the ring table is stopped at its middle code")
     return int(np.argmin(np.abs(np.log(middles / target_hz))))

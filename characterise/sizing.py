@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from characterise import chain_char, mismatch, sampler_char, spice
+from characterise import chain_char, mismatch, sampler_char, slice_char, spice
 
 BIT_RATE = 16e9
 CHAIN_BANDWIDTH = 0.7 * BIT_RATE
@@ -268,7 +268,7 @@ def measure_sampler(corner, workdir, code=SAMPLER_CODE):
     The sampler sits at the chain's output common mode with cal high, and its input lies
     1 mV above its threshold at trim code 16.
     """
-    context = chain_char.local_context(corner)
+    context = slice_char.local_context(corner)
     workdir = Path(workdir)
     _, cm = chain_char.cal_operating_point(context, workdir / "cal_op", code)
     middle = sampler_char.TRIM_MID
@@ -493,7 +493,7 @@ def main(argv=None):
                 for corner in ("tt", "ss", "ff")}
     samplers = {corner: measure_sampler(corner, Path(args.workdir) / corner / "sampler")
                 for corner in ("tt", "ss", "ff")}
-    Path(args.report).write_text(report(processes, chains, measured, cell_table(), samplers) + "\n")
+    Path(args.report).write_text(report(processes, chains, measured, cell_table(), samplers))
     for chain in chains:
         print(f"stages{chain.stages_count}_power_mw = {chain.power * 1e3:.3f}")
     for corner, figures in samplers.items():
