@@ -104,43 +104,64 @@ Model figures
 -------------
 
 The ``model`` bench characterises the blocks at its corner, runs the peak-distortion
-budget on the linear eye and trains the real logic around the slice model from 16 starts:
-the ring table scaled so that each of the eight bands in turn holds 4 GHz at its middle
-coarse code, with the reference 300 ppm fast and 300 ppm slow. Every error rate is an
-estimate that assumes the lane's PRBS7 pattern, Gaussian noise from the chain's integrated
-``.noise``, 0.5 ps rms of random jitter, a residual offset of one trim step and 0.06 UI of
-phase spacing error. The figures are those of the same whole ``signoff run`` on commit d19a319.
+budget on the linear eye and trains the real logic around the slice model from 24 starts,
+each with the reference 300 ppm fast and 300 ppm slow. Sixteen scale the ring table so that
+each of the eight bands in turn holds 4 GHz at its middle coarse code. The other eight take
+the corner's own table, a table with 4 GHz between the band that holds it and its
+neighbour, and tables with 4 GHz at coarse codes 100 and 920 of that band. The training
+time is the worst of all 24. Every error rate is an estimate that assumes the lane's PRBS7
+pattern, Gaussian noise from the chain's integrated ``.noise``, 0.5 ps rms of random jitter,
+a residual offset after trim of 8 mV (the specification's limit, assumed rather than
+measured) and 0.06 UI of phase spacing error. Jitter tolerance and the 18 dB timing margin
+hold the tracking error's lowest and highest excursion against the left and right edges of
+the eye at the 1e-12 threshold, both counted from the pulse's peak, so an offset between
+the lock point and the eye's centre counts. The 18 dB channel gets its own training and
+jitter run. The figures are those of ``signoff sim signoff/gayle.toml model --corner``
+``tt``, ``ss`` and ``ff`` on commit 8a18bb7.
 
-===================================================  ==========  ==========  ==========  ==========  ======
-Figure                                               Limit       tt          ss          ff          Source
-===================================================  ==========  ==========  ==========  ==========  ======
-Training from reset to ready, worst of 16 (us)       100         50.1        50.2        49.9        model
-Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.57        0.54        0.46        model
-Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.240       0.267       0.268       model
-Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.033       0.029       0.028       model
-Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.684       0.708       0.573       model
-Sampler aperture, 80% of the weight (UI)             0.3 plan    0.074       0.110       0.067       model
-Chosen CTLE code                                                 3           0           0           model
-Linear eye height at the samplers (mV)                           1548        1109        1546        model
-Noise at the samplers (mV rms)                                   13.6        10.2        16.1        model
-Noise referred to the pads (uV rms)                  1000 plan   729         838         670         model
-Vertical threshold at 1e-12 (mV)                     half eye    200         153         236         model
-Trim step (mV)                                       6 plan      4.57        4.73        4.55        model
-Frequency error entering the acquisition gear (ppm)              -539        -674        -538        model
-Frequency error entering the tracking gear (ppm)                 56          -53         -67         model
-Frequency error at ready (ppm)                                   -18         25          18          model
-18 dB channel: voltage margin (mV), stretch          0           447         350         240         model
-18 dB channel: timing margin (UI), stretch           0           0.141       0.196       -0.086      model
-===================================================  ==========  ==========  ==========  ==========  ======
+===================================================  ==========  ==============  ==============  ==============  ======
+Figure                                               Limit       tt              ss              ff              Source
+===================================================  ==========  ==============  ==============  ==============  ======
+Training from reset to ready, worst of 24 (us)       100         50.1            50.2            49.9            model
+Slowest start (band at 4 GHz, reference)                         band 0, fast    band 0, slow    band 0, slow    model
+Slowest start on the corner's own table (us)                     49.3            49.2            49.0            model
+Slowest start with 4 GHz between two bands (us)                  49.1            49.2            48.8            model
+Slowest start, 4 GHz at coarse code 100 (us)                     49.1            48.8            48.6            model
+Slowest start, 4 GHz at coarse code 920 (us)                     49.5            49.2            48.9            model
+Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.55            0.52            0.44            model
+Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.240           0.267           0.268           model
+Its lowest and highest excursion (UI)                            -0.127, +0.113  -0.133, +0.134  -0.141, +0.127  model
+Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.033           0.029           0.028           model
+Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.681           0.704           0.571           model
+Its left and right edges (UI)                                    -0.339, +0.342  -0.344, +0.360  -0.281, +0.290  model
+Sampler aperture, 80% of the weight (UI)             0.3 plan    0.074           0.110           0.067           model
+Chosen CTLE code                                                 3               0               0               model
+Linear eye height at the samplers (mV)                           1548            1109            1546            model
+Noise at the samplers (mV rms)                                   13.6            10.2            16.1            model
+Noise referred to the pads (uV rms)                  1000 plan   729             838             670             model
+Residual offset in the budget, assumed (mV)          8           8               8               8               model
+Vertical threshold at 1e-12 (mV)                     half eye    207             159             243             model
+Trim step (mV)                                       6 plan      4.57            4.73            4.55            model
+Frequency error entering the acquisition gear (ppm)              -647            -674            -611            model
+Frequency error entering the tracking gear (ppm)                 56              -56             76              model
+Frequency error at ready (ppm)                                   -18             25              18              model
+18 dB channel: voltage margin (mV), stretch          0           440             344             233             model
+18 dB channel: timing margin (UI), stretch           0           0.123           0.195           -0.094          model
+CPU time of the bench (s)                            360 plan    547             446             385             model
+===================================================  ==========  ==============  ==============  ==============  ======
 
-``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 at
-+300 ppm), drawn by ``benches/plot_training.py`` from the trace that the bench saved. The
-gear-change errors are those of the worst of the 16 starts. The frequency acquisition
-leaves up to 674 ppm, the 300 ppm of the reference plus about two coarse steps. That is
-more than the acquisition gear's proportional step of three coarse LSB (about 570 ppm),
-and its integrator pulls in the rest, so every start reached ready. The
-18 dB timing margin is missed at ff, where the aperture is narrowest but the eye at
-threshold on the 18 dB channel is only 0.24 UI wide (see the design notes). It is a stretch row and gates nothing.
+``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 with the
+reference 300 ppm fast), drawn by ``benches/plot_training.py`` from the trace that the bench
+saved. In the table, a fast reference is the start at -300 ppm and a slow one the start at
++300 ppm. The gear-change errors are those of the worst of the 24 starts. The frequency
+acquisition leaves up to 674 ppm, the 300 ppm of the reference plus about two coarse steps.
+That is more than the acquisition gear's proportional step of three coarse LSB (about
+570 ppm), and its integrator pulls in the rest, so every start reached ready. The band
+search keeps the band whose count at the middle code lies nearest 4 GHz, so the starts
+placed at codes 100 and 920 train in a neighbouring band (see the design notes). The 18 dB
+timing margin is missed at ff, where the eye at threshold on the 18 dB channel is only
+0.24 UI wide. It is a stretch row and gates nothing. The bench's CPU time is above the
+six minutes planned for it (see the design notes).
 
 Sampler offset and doubled wire loads
 -------------------------------------

@@ -527,20 +527,62 @@ CTLE code chosen on height alone
    code is now chosen on the product of the pattern eye's height and width, and tt moved to
    code 3.
 
+Residual offset of one trim step
+   The model's vertical budget took one trim step (4.57 mV at tt) as the offset left after
+   trim and printed it as ``offset_residual_mv``, while the offset bench measures 15 to
+   22 mV. The budget now takes the specification's limit of 8 mV as an assumption, printed
+   as ``offset_residual_assumed_mv``, and the trim step is printed only as ``trim_lsb_mv``.
+   The vertical threshold at tt rose from 200.4 to 207.3 mV. Note that the model's figures
+   hold only once the trim meets its own row (``offset_trimmed`` in ``signoff/pending``).
+
+Jitter tolerance from the peak-to-peak alone
+   Jitter tolerance held the tracking error's peak-to-peak against the eye width at
+   threshold, as if the bang-bang loop locked on the eye's centre. It locks where the edge
+   samplers see as many early crossings as late ones, and with unequal ISI before and after
+   the cursor that is not the centre. The bench now reads the lowest and highest tracking
+   error over each window (``model/jitter.py``) and holds each against its own edge of the
+   eye at the 1e-12 threshold, both counted from the pulse's peak, with half of the 0.06 UI
+   of phase spacing on each side. A lock offset then costs twice itself, which a pytest case
+   checks on the slice model with its codes held, beside one where the tracking error must
+   equal the injected jitter. The 18 dB channel locks on its own crossings, so it gets its
+   own training and a jitter run at 0.2 UIpp, and its margin is twice the narrower side. At
+   tt the middle of the tracking error under 0.2 UIpp sits 0.009 UI before the centre of the
+   14 dB eye at threshold and 0.002 UI after that of the 18 dB eye. jtol fell from 0.571 to
+   0.554 UIpp, mostly from that offset and partly from the 8 mV residual above.
+
+Training starts at the middle of a band only
+   The sixteen starts each scaled the ring table so that 4 GHz sat at the middle coarse code
+   of one band, so all of them read 50.0 to 50.2 us. Eight more starts now train on the
+   corner's own table, with 4 GHz between the band that holds it and its neighbour, and with
+   4 GHz at coarse codes 100 and 920 of that band, each with the reference 300 ppm slow and
+   fast. The band search keeps the band whose count at code 512 lies nearest the target, so
+   at tt a target at code 100 of band 4 trains in band 5 at code 386, and one at code 920
+   trains in band 3 at code 546. The logic therefore never ends near a coarse rail of a middle
+   band. In the end bands a target at code 100 of band 7 or at code 920 of band 0 lies 8.2%
+   or 6.6% from that band's middle at tt, beyond the search's 6% limit, so the search would
+   fail there with code 0x20. Such a table puts 4 GHz outside what the eight bands cover,
+   and it is not trained. Every one of the 24 starts reached ready at tt, ss and ff. The
+   eight new starts took 48.5 to 49.5 us, and the slowest start is still band 0 at its
+   middle code (50.1, 50.2 and 49.9 us).
+
 18 dB channel at ff
 -------------------
 
 The stretch row on the 18 dB channel holds its voltage margin at every corner but misses
-its timing margin at ff, -0.086 UI in the whole ``signoff run`` on commit d19a319 (0.141 UI
-at tt and 0.196 UI at ss). The model picks CTLE code 3 for the 18 dB channel at ff, and the
-linear eye at the samplers is 466 mV high. The fast chain has the most gain and the most
-noise at the samplers (16.1 mV rms at the 14 dB code, against 10.2 mV at ss), so the
-vertical threshold at 1e-12 is 227 mV, nearly half of that eye, and the eye is only
-0.242 UI wide at the threshold. The tracking error under 0.2 UIpp at 20 MHz is 0.268 UIpp
-and the phase spacing takes 0.06 UI, which leaves -0.086 UI. At ss the same budget has a
-146 mV threshold on a 496 mV eye, 0.523 UI wide. The row is a stretch row and gates
-nothing. A third CTLE stage, which the specification names as later work for longer board
-reach, or a lower tracking error would close it, and neither is in this design.
+its timing margin at ff, -0.094 UI in ``signoff sim signoff/gayle.toml model --corner ff``
+on commit 8a18bb7 (0.123 UI at tt and 0.195 UI at ss, -0.086 UI at ff in the whole
+``signoff run`` on d19a319 before the budget took 8 mV and the tracking error's extremes).
+The model picks CTLE code 3 for the 18 dB channel at ff, and the linear eye at the samplers
+is 466 mV high. The fast chain has the most gain and the most noise at the samplers
+(16.1 mV rms at the 14 dB code, against 10.2 mV at ss), so the vertical threshold at 1e-12
+is 234 mV, half of that eye, and the eye is only 0.236 UI wide at the threshold, from
+-0.104 to +0.133 UI about the pulse's peak. Trained on its own pulses, the loop's tracking
+error under 0.2 UIpp at 20 MHz runs from -0.104 to +0.150 UI, so with 0.03 UI of phase
+spacing either way the late side is 0.047 UI short, twice which is the -0.094 UI printed.
+At ss the same budget has a 152 mV threshold on a 496 mV eye, 0.517 UI wide. The row is a
+stretch row and gates nothing. A third CTLE stage, which the specification names as later
+work for longer board reach, or a lower tracking error would close it, and neither is in
+this design.
 
 Lane at 20 Gb/s
 ---------------
@@ -650,6 +692,17 @@ started after the lanes and which routes for about 28 minutes, and the whole is 
 200 CPU minutes that a two-core machine allows within CI's 120 minutes.
 ``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under ``make review``,
 because no row uses it.
+
+The ``model`` bench with 24 training starts and its two jitter runs took 547, 446 and
+385 CPU s at tt, ss and ff (``signoff sim`` on commit 8a18bb7, one corner at a time, on a
+machine that other work kept near a load average of 9 on eight cores), against the six
+minutes planned for it. The bench before that change took 505 CPU s at tt on the same
+machine an hour earlier, with 141 s of training for 16 starts, where the whole run on
+d19a319 measured 265 s. The eight added starts cost half the training time again (190 s
+for 24 starts at tt) and the 18 dB jitter run 5 to 11 s. The ring table takes 111 to
+155 s and the Verilator build 37 to 56 s, and the starts change neither. Scaled by the run
+on d19a319 the bench would take about 320 s at tt and ss and 360 s at ff, but that is not
+measured, and ``model_cpu_time`` stays open in ``signoff/pending``.
 
 Almost all of a lane's CPU time goes into two transient runs of the whole slice, the 3 ns
 phase probe and the main run of about 15.1 ns. Both step at the 1 ps limit, so they take one

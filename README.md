@@ -30,7 +30,7 @@ that this training found: PRBS7 from the bench transmitter through the 14 dB cha
 the slice, 127 bits compared after a 64-bit preamble (225 bits simulated a corner).
 
 Every figure below is from a whole `signoff run signoff/gayle.toml` on commit d19a319, as CI
-runs it, except where the source column names a deck. The datasheet (`doc/datasheet.rst`)
+runs it, except where the source column names a deck or another run. The datasheet (`doc/datasheet.rst`)
 has the full tables.
 
 | Figure | Limit | tt | ss | ff | Source |
@@ -42,8 +42,8 @@ has the full tables.
 | Model eye width against the lane | 20% | 0.2% | 0.4% | 1.2% | model and schematic |
 | Model linear eye at the second CTLE against the lane | 20% | 3.3% | 5.4% | 1.9% | model and schematic |
 | Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.50 pJ | schematic |
-| Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 50.1 us | 50.2 us | 49.9 us | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.57 UIpp | 0.54 UIpp | 0.46 UIpp | model |
+| Training from reset to ready, worst of 24 starts at ±300 ppm | 100 us | 50.1 us | 50.2 us | 49.9 us | model, `signoff sim` on 8a18bb7 |
+| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.55 UIpp | 0.52 UIpp | 0.44 UIpp | model, `signoff sim` on 8a18bb7 |
 | Logic bench cases failed, of 32 | 0 | 0 | | | RTL and model |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 11.56 dB | | schematic, `peaking` deck |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
@@ -105,4 +105,4 @@ run ends `SIGNOFF OPEN`, and every open row is listed with its reason in `signof
 | `flow/` | The ORFS configuration and constraints of `gayle_logic`, the checks of its routed database and the layout plot's script |
 | `signoff/` | `gayle.toml`, the copied limits and the pending list |
 | `tests/` | pytest for the measurement code, the model and the logic |
-| `doc/` | Datasheet, design review, design notes, the sizing report (written by `characterise/sizing.py`) and the plots (written by `make plots`) |
+| `doc/` | Datasheet, design review, design notes, the sizing report (written by `python3 -m characterise.sizing`) and the plots (written by `make plots`) |
