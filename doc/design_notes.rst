@@ -559,9 +559,10 @@ Training starts at the middle of a band only
    at tt a target at code 100 of band 4 trains in band 5 at code 386, and one at code 920
    trains in band 3 at code 546. The logic therefore never ends near a coarse rail of a middle
    band. In the end bands a target at code 100 of band 7 or at code 920 of band 0 lies 8.2%
-   or 6.6% from that band's middle at tt, beyond the search's 6% limit, so the search would
-   fail there with code 0x20. Such a table puts 4 GHz outside what the eight bands cover,
-   and it is not trained. Every one of the 24 starts reached ready at tt, ss and ff. The
+   or 6.6% from that band's middle at tt, beyond the search's 6% limit, and the search fails
+   there with code 0x20 (at 18.4 and 19.8 us in two trainings on the tt parameters of
+   commit 8a18bb7, run outside the bench). Such a table puts 4 GHz outside what the eight
+   bands cover, so the bench does not train it. Every one of the 24 starts reached ready at tt, ss and ff. The
    eight new starts took 48.5 to 49.5 us, and the slowest start is still band 0 at its
    middle code (50.1, 50.2 and 49.9 us).
 
