@@ -2,10 +2,10 @@
 
 // Proportional-plus-integral filter from the vote sum to one DAC code. The logic uses one for
 // each gear: the acquisition gear on the coarse code and the tracking gear on the fine code.
-// The proportional path steps the code by PROPORTIONAL with the sign of the vote, and the
-// integrator adds the vote sum times 2^-integral_shift of a code LSB. A first-order sigma-delta
-// turns the integrator's fraction into a carry on the code. Load sets the integrator and the
-// code to init_code, and while enable is low both hold.
+// The proportional path steps the code by PROPORTIONAL with the sign of this word's vote, and
+// the integrator adds the previous word's vote sum times 2^-integral_shift of a code LSB. A
+// first-order sigma-delta turns the integrator's fraction into a carry on the code. Load sets
+// the integrator and the code to init_code, and while enable is low both hold.
 module loop_filter #(
     parameter int CODE_BITS = 10,
     parameter int FRACTION_BITS = 12,
@@ -27,57 +27,68 @@ module loop_filter #(
     localparam logic signed [WIDTH+1:0] TOP = (WIDTH + 2)'((64'd1 << WIDTH) - 64'd1);
     localparam logic signed [CODE_BITS+2:0] CODE_TOP =
         (CODE_BITS + 3)'((64'd1 << CODE_BITS) - 64'd1);
+    localparam logic signed [CODE_BITS+2:0] STEP = (CODE_BITS + 3)'(PROPORTIONAL);
 
-    logic [CODE_BITS-1:0]      whole;
-    logic [FRACTION_BITS-1:0]  fraction;
-    logic [FRACTION_BITS-1:0]  modulator;
-    logic [FRACTION_BITS:0]    modulator_sum;
-    logic                      carry;
-    logic [3:0]                shift;
-    logic signed [WIDTH+1:0]   step;
-    logic signed [WIDTH+1:0]   integrator_sum;
-    logic signed [CODE_BITS+2:0] proportional;
-    logic signed [CODE_BITS+2:0] code_sum;
+    logic signed [6:0]           vote_held;
+    logic [CODE_BITS-1:0]        whole;
+    logic [FRACTION_BITS-1:0]    fraction;
+    logic [FRACTION_BITS-1:0]    modulator;
+    logic [FRACTION_BITS:0]      modulator_sum;
+    logic                        carry;
+    logic [3:0]                  shift;
+    logic signed [WIDTH+1:0]     step;
+    logic signed [WIDTH+1:0]     integrator_sum;
+    logic signed [CODE_BITS+2:0] base;
+    logic [CODE_BITS-1:0]        code_up;
+    logic [CODE_BITS-1:0]        code_held;
+    logic [CODE_BITS-1:0]        code_down;
+    logic                        late;
+    logic                        early;
+
+    function automatic logic [CODE_BITS-1:0] clamp(input logic signed [CODE_BITS+2:0] value);
+        if (value < 0) return '0;
+        else if (value > CODE_TOP) return CODE_TOP[CODE_BITS-1:0];
+        else return value[CODE_BITS-1:0];
+    endfunction
 
     // Integral step, the shift limited to the fraction
     assign shift = (integral_shift > 4'(FRACTION_BITS)) ? 4'(FRACTION_BITS) : integral_shift;
-    assign step = (WIDTH + 2)'(vote) <<< (4'(FRACTION_BITS) - shift);
+    assign step = (WIDTH + 2)'(vote_held) <<< (4'(FRACTION_BITS) - shift);
 
-    // Proportional step
-    always_comb begin
-        if (vote > 0) proportional = (CODE_BITS + 3)'(PROPORTIONAL);
-        else if (vote < 0) proportional = -(CODE_BITS + 3)'(PROPORTIONAL);
-        else proportional = '0;
-    end
-
-    // Integrator, sigma-delta and code
+    // Integrator and sigma-delta
     assign whole = integrator[WIDTH-1:FRACTION_BITS];
     assign fraction = integrator[FRACTION_BITS-1:0];
     assign integrator_sum = $signed({2'b00, integrator}) + step;
     assign modulator_sum = {1'b0, modulator} + {1'b0, fraction};
     assign carry = modulator_sum[FRACTION_BITS];
-    assign code_sum = $signed({3'b000, whole}) + $signed({{(CODE_BITS + 2){1'b0}}, carry})
-                      + proportional;
+
+    // The next code for each sign of this word's vote comes from registers only, so the vote
+    // just picks one. Its sum is a tree over the whole word, the longest path on clk500.
+    assign base = $signed({3'b000, whole}) + $signed({{(CODE_BITS + 2){1'b0}}, carry});
+    assign code_up = load ? init_code : enable ? clamp(base + STEP) : code;
+    assign code_held = load ? init_code : enable ? clamp(base) : code;
+    assign code_down = load ? init_code : enable ? clamp(base - STEP) : code;
+    assign late = vote > 0;
+    assign early = vote < 0;
 
     always_ff @(posedge clk500 or posedge rst) begin
         if (rst) begin
+            vote_held <= '0;
             integrator <= {MID, {FRACTION_BITS{1'b0}}};
             modulator <= '0;
             code <= MID;
-        end else if (load) begin
-            integrator <= {init_code, {FRACTION_BITS{1'b0}}};
-            modulator <= '0;
-            code <= init_code;
-        end else if (enable) begin
-            if (integrator_sum < 0) integrator <= '0;
-            else if (integrator_sum > TOP) integrator <= TOP[WIDTH-1:0];
-            else integrator <= integrator_sum[WIDTH-1:0];
-
-            modulator <= modulator_sum[FRACTION_BITS-1:0];
-
-            if (code_sum < 0) code <= '0;
-            else if (code_sum > CODE_TOP) code <= CODE_TOP[CODE_BITS-1:0];
-            else code <= code_sum[CODE_BITS-1:0];
+        end else begin
+            vote_held <= vote;
+            code <= late ? code_up : early ? code_down : code_held;
+            if (load) begin
+                integrator <= {init_code, {FRACTION_BITS{1'b0}}};
+                modulator <= '0;
+            end else if (enable) begin
+                if (integrator_sum < 0) integrator <= '0;
+                else if (integrator_sum > TOP) integrator <= TOP[WIDTH-1:0];
+                else integrator <= integrator_sum[WIDTH-1:0];
+                modulator <= modulator_sum[FRACTION_BITS-1:0];
+            end
         end
     end
 

@@ -1,11 +1,11 @@
 `timescale 1ps/1ps
 
-// Training sequencer on clk500. After a settling wait it trims the eight sampler offsets with
-// cal high, searches the ring bands, sets the coarse DAC code from frequency counts and closes
-// the phase loop, first in the acquisition gear on the coarse code and then in the tracking
-// gear on the fine code. Every step has a time-out, and a failure stops training with a sticky
-// code until reset or a restart. A CTLE write is loaded at the next trim, and once ready it
-// starts a trim and a new phase lock at once.
+// Training sequencer on clk500. It raises cal and applies the CTLE code on entering settle,
+// trims the eight sampler offsets, searches the ring bands, sets the coarse DAC code from
+// frequency counts and closes the phase loop, first in the acquisition gear on the coarse code
+// and then in the tracking gear on the fine code. Every step has a time-out, and a failure
+// stops training with a sticky code until reset or a restart. A CTLE write during settle is
+// applied at once, a later one is held until ready and then starts a trim and a new phase lock.
 module sequencer (
     input  logic        clk500,
     input  logic        rst,
@@ -64,7 +64,7 @@ module sequencer (
     localparam logic [13:0] BAND_TIMEOUT = 14'd14000;
     localparam logic [13:0] FREQUENCY_TIMEOUT = 14'd16000;
     localparam logic [13:0] LOCK_TIMEOUT = 14'd8000;
-    localparam logic [6:0]  CAL_WAIT = 7'd64;
+    localparam logic [9:0]  CAL_SETTLE = 10'd600;
     localparam logic [6:0]  TRIM_WAIT = 7'd4;
     localparam logic [6:0]  RING_WAIT = 7'd16;
     localparam logic [6:0]  TRIM_WORDS = 7'd64;
@@ -87,6 +87,8 @@ module sequencer (
 
     logic [2:0]   trip_sync;
     logic         ctle_pending;
+    logic [9:0]   cal_age;
+    logic         cal_settled;
     logic         retrain;
     logic [3:0]   last_state;
     logic [13:0]  timer;
@@ -105,6 +107,7 @@ module sequencer (
     logic [7:0][4:0]  neighbour;
     logic [7:0][4:0]  trim_chosen;
     logic [7:0]       trim_bad;
+    logic [7:0][9:0]  rail_count;
     logic [2:0]       bad_index;
     logic [2:0]       search_bit;
 
@@ -166,11 +169,16 @@ module sequencer (
                                                      : HALF - first_count[i];
             distance_second = (ones[i] > HALF) ? ones[i] - HALF : HALF - ones[i];
             trim_chosen[i] = (distance_first <= distance_second) ? search_code[i] : neighbour[i];
+            rail_count[i] = (distance_first <= distance_second) ? first_count[i] : ones[i];
             accepted = (first_count[i] >= BAND_LOW && first_count[i] <= BAND_HIGH)
                        || (ones[i] >= BAND_LOW && ones[i] <= BAND_HIGH)
                        || (first_count[i] > HALF && ones[i] < HALF)
                        || (first_count[i] < HALF && ones[i] > HALF);
-            trim_bad[i] = !accepted || trim_chosen[i] == 5'd0 || trim_chosen[i] == 5'd31;
+
+            // A rail code fails only when its own count still asks for a code beyond it
+            trim_bad[i] = !accepted
+                          || (trim_chosen[i] == 5'd31 && rail_count[i] > BAND_HIGH)
+                          || (trim_chosen[i] == 5'd0 && rail_count[i] < BAND_LOW);
         end
         bad_index = '0;
         for (int i = 7; i >= 0; i--)
@@ -218,6 +226,12 @@ module sequencer (
     assign drifted = drift[22] ? (-drift > 23'd4096) : (drift > 23'd4096);
     assign rounded = {1'b0, coarse_integrator[21:12]} + 11'(coarse_integrator[11]);
 
+    // The first trim count waits for the step that cal or a CTLE change sends through the
+    // gain stages' couplings to die out, six time constants at ss or 800 ns. The wait is
+    // counted in clk500 cycles from the change on ctle, and 600 of them last 826 ns even at
+    // the fastest ring that training can reach (1376 ps a cycle), or 1.2 us at 4 GHz.
+    assign cal_settled = cal_age == CAL_SETTLE;
+
     // Step timer, zero on the first cycle of a step
     assign step_entry = state != last_state && !(state == TRACK && last_state == ACQUIRE);
     assign elapsed = step_entry ? '0 : timer;
@@ -228,6 +242,7 @@ module sequencer (
         if (rst) begin
             trip_sync <= '0;
             ctle_pending <= 1'b0;
+            cal_age <= '0;
             retrain <= 1'b0;
             state <= SETTLE;
             last_state <= SETTLE;
@@ -243,7 +258,7 @@ module sequencer (
             coarse_enable <= 1'b0;
             fine_load <= 1'b0;
             fine_enable <= 1'b0;
-            cal <= 1'b0;
+            cal <= 1'b1;
             ctle <= 4'd8;
             band <= 3'd3;
             trim <= {8{5'd16}};
@@ -269,6 +284,7 @@ module sequencer (
             count_start <= 1'b0;
             fine_load <= 1'b0;
             if (ctle_write) ctle_pending <= 1'b1;
+            if (!cal_settled) cal_age <= cal_age + 10'd1;
 
             if (run) begin
                 last_state <= state;
@@ -286,7 +302,10 @@ module sequencer (
                 coarse_enable <= 1'b0;
                 fine_load <= 1'b1;
                 fine_enable <= 1'b0;
-                cal <= 1'b0;
+                cal <= 1'b1;
+                ctle <= ctle_value;
+                ctle_pending <= 1'b0;
+                cal_age <= '0;
                 band <= 3'd3;
                 trim <= {8{5'd16}};
             end else if (trip_sync[1] && !trip_sync[2]) begin
@@ -300,15 +319,17 @@ module sequencer (
                 case (state)
 
                     SETTLE: begin
-                        if (elapsed >= SETTLE_CYCLES && word_valid) begin
-                            state <= TRIM;
-                            cal <= 1'b1;
+                        if (ctle_write) begin
                             ctle <= ctle_value;
                             ctle_pending <= 1'b0;
+                            cal_age <= '0;
+                        end
+                        if (elapsed >= SETTLE_CYCLES && word_valid) begin
+                            state <= TRIM;
                             trim <= {8{5'd16}};
                             trim_step <= '0;
                             phase <= WAIT;
-                            wait_count <= CAL_WAIT;
+                            wait_count <= TRIM_WAIT;
                             words <= '0;
                             ones <= '0;
                         end else if (elapsed >= SETTLE_TIMEOUT) begin
@@ -323,8 +344,8 @@ module sequencer (
                             fail_code <= 8'h60;
                             cal <= 1'b0;
                         end else if (phase == WAIT) begin
-                            if (wait_count == '0) phase <= MEASURE;
-                            else wait_count <= wait_count - 7'd1;
+                            if (wait_count != '0) wait_count <= wait_count - 7'd1;
+                            else if (cal_settled) phase <= MEASURE;
                         end else if (words != TRIM_WORDS) begin
                             if (word_valid) begin
                                 words <= words + 7'd1;
@@ -511,12 +532,13 @@ module sequencer (
                             cal <= 1'b1;
                             ctle <= ctle_value;
                             ctle_pending <= 1'b0;
+                            cal_age <= '0;
                             coarse_load <= 1'b1;
                             fine_enable <= 1'b0;
                             trim <= {8{5'd16}};
                             trim_step <= '0;
                             phase <= WAIT;
-                            wait_count <= CAL_WAIT;
+                            wait_count <= TRIM_WAIT;
                             words <= '0;
                             ones <= '0;
                         end
