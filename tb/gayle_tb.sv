@@ -49,16 +49,32 @@ module gayle_tb;
     // Packed view, so Python reads one handle a word
     logic [4:0]  fine_units;
     logic        fine_thermometer;
+    logic        counting;
+    logic [15:0] clk500_edges = '0;
+    logic [15:0] group_edges = '0;
     logic [63:0] codes_view;
     logic [63:0] status_view;
-    logic [159:0] view;
+    logic [31:0] edges_view;
+    logic [191:0] view;
 
     assign fine_units = 5'($countones(fine));
     assign fine_thermometer = (fine & (fine + 31'd1)) == '0;
+
+    // The sequencer's own state and code, which the watchdog's forced outputs hide, and
+    // whether the word on data_word goes into a trim count at the next clk500 edge
+    assign counting = logic_under_test.sequencer.state == 4'd1
+                      && logic_under_test.sequencer.phase == 2'd1
+                      && logic_under_test.sequencer.words != 7'd64 && word_valid;
     assign codes_view = {1'b0, trim, fine_units, coarse, band, ctle, cal};
-    assign status_view = {15'(0), reg_rdata, error_count, stalled, fine_thermometer, word_valid,
+    assign status_view = {2'd0, logic_under_test.sequencer_fail_code,
+                          logic_under_test.sequencer_state, counting,
+                          reg_rdata, error_count, stalled, fine_thermometer, word_valid,
                           state, fail_code, failed, ready};
-    assign view = {data_word, status_view, codes_view};
+    assign edges_view = {group_edges, clk500_edges};
+    assign view = {edges_view, data_word, status_view, codes_view};
+
+    // clk500 rising edges, and their count when a word's first group reached dout
+    always @(posedge clk500) clk500_edges <= clk500_edges + 16'd1;
 
     // clk2g, clk500 and the demux groups
     logic [31:0] ring = '0;
@@ -100,6 +116,7 @@ module gayle_tb;
             edge_hold = edge_next;
             dout = data_hold[7:0];
             eout = edge_hold[7:0];
+            group_edges = clk500_edges;
             #(ring);
 
             clk2g = 1'b1;

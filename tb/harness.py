@@ -21,6 +21,7 @@ STALL_POLL_NS = 20
 MAX_LAG_FS = 150_000
 TRIMS = 8
 MASK64 = (1 << 64) - 1
+MASK32 = (1 << 32) - 1
 
 
 @dataclass
@@ -43,11 +44,17 @@ class Outputs:
     error_count: int
     reg_rdata: int
     data_word: int
+    counting: int = 0
+    sequencer_state: int = 0
+    sequencer_fail_code: int = 0
+    clk500_edges: int = 0
+    group_edges: int = 0
 
     @classmethod
     def decode(cls, view):
         codes = view & MASK64
         status = (view >> 64) & MASK64
+        edges = view >> 160
         return cls(cal=codes & 1, ctle=(codes >> 1) & 0xF, band=(codes >> 5) & 0x7,
                    coarse=(codes >> 8) & 0x3FF, fine=(codes >> 18) & 0x1F,
                    trim=tuple((codes >> (23 + 5 * i)) & 0x1F for i in range(TRIMS)),
@@ -55,7 +62,9 @@ class Outputs:
                    state=(status >> 10) & 0xF, word_valid=(status >> 14) & 1,
                    fine_thermometer=(status >> 15) & 1, stalled=(status >> 16) & 1,
                    error_count=(status >> 17) & 0xFFFF, reg_rdata=(status >> 33) & 0xFFFF,
-                   data_word=view >> 128)
+                   counting=(status >> 49) & 1, sequencer_state=(status >> 50) & 0xF,
+                   sequencer_fail_code=(status >> 54) & 0xFF, data_word=(view >> 128) & MASK32,
+                   clk500_edges=edges & 0xFFFF, group_edges=(edges >> 16) & 0xFFFF)
 
     @property
     def slice_codes(self):
@@ -68,6 +77,9 @@ class Trace:
 
     time_us: list = field(default_factory=list)
     state: list = field(default_factory=list)
+    cal: list = field(default_factory=list)
+    ctle: list = field(default_factory=list)
+    counting: list = field(default_factory=list)
     band: list = field(default_factory=list)
     coarse: list = field(default_factory=list)
     fine: list = field(default_factory=list)
@@ -78,12 +90,30 @@ class Trace:
     def add(self, time_us, outputs, word):
         self.time_us.append(time_us)
         self.state.append(outputs.state)
+        self.cal.append(outputs.cal)
+        self.ctle.append(outputs.ctle)
+        self.counting.append(outputs.counting)
         self.band.append(outputs.band)
         self.coarse.append(outputs.coarse)
         self.fine.append(outputs.fine)
         self.frequency_error_ppm.append(word.frequency_error_ppm)
         self.phase_error_ui.append(word.phase_error_ui)
         self.tracking_error_ui.append(word.tracking_error_ui)
+
+
+def forced_edges(data, sign):
+    """Edge samples that make every transition of a 32-bit data word vote sign (+1 late, -1 early).
+
+    Edge bit j lies between data bits j and j + 1. A late clock samples the later bit there,
+    an early one the earlier bit. Bit 31 votes with the next word's first bit on its transitions.
+    """
+    if sign not in (1, -1):
+        raise ValueError(f"vote sign {sign!r} is not +1 or -1")
+    if not 0 <= data < 1 << 32:
+        raise ValueError(f"data {data!r} is not a 32-bit word")
+    if sign < 0:
+        return data
+    return (data >> 1) | ((~data >> 31 & 1) << 31)
 
 
 def ref_half_period_fs(ref_ppm, ref_hz=REF_HZ):
@@ -123,6 +153,7 @@ class Harness:
         self.invalid_fine = 0
         self.first = True
         self.lag_fs = 0
+        self.force_next = None
 
     # raw access
     def read_outputs(self):
@@ -208,7 +239,11 @@ class Harness:
 
         if word.ring_fs <= self.lag_fs:
             raise ValueError(f"ring period {word.ring_fs} fs is shorter than the clk500 lag")
-        self.write_word(word.ring_fs, word.data, word.edges)
+        edges = word.edges
+        if self.force_next is not None:
+            edges = forced_edges(word.data, self.force_next)
+            self.force_next = None
+        self.write_word(word.ring_fs, word.data, edges)
         self.stalled = False
         self.word = word
         self.words += 1

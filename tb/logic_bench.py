@@ -17,14 +17,19 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.codes import Limiter  # noqa: E402
-from model.slice_model import TRIM_MID, UI, SliceModel, SliceParameters  # noqa: E402
+from model.slice_model import TRIM_MAX, TRIM_MID, UI, SliceModel, SliceParameters  # noqa: E402
 from tb import sim  # noqa: E402
 from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band_starts,  # noqa: E402
                          model_for, run_until, summary, train_to_end)
 
 STEP = 0.5e-12
-TRIM, READY = 1, 6
+SETTLE, TRIM, BAND_SEARCH, ACQUIRE, READY, FAILED = 0, 1, 2, 4, 6, 7
+PHASE_LOCK_FAILURE, WATCHDOG_FAILURE = 0x40, 0x50
 CTLE = 0x02
+RESTART = 0x10
+CAL_WAIT_NS = 800.0
+LATENCY_LIMIT_CYCLES = 3
+TRACK_PROPORTIONAL = 1
 TRAINING_LIMIT_US = 150.0
 CHECK_WORDS = 1000
 TRIM_FAILURE_US = 10.0
@@ -32,6 +37,10 @@ RESIDUAL_LIMIT_V = 8e-3
 OUTPUTS = ("reg_rdata", "cal", "ctle", "band", "coarse", "fine", "trim", "data_word", "word_valid",
            "ready", "failed", "fail_code", "state", "error_count")
 SAMPLER_NAMES = ("td0", "td1", "td2", "td3", "te0", "te1", "te2", "te3")
+REGISTERS = 32
+RESET_REGISTERS = {0x00: 0x0000, 0x01: 0x0000, 0x02: 0x0008, 0x03: 0x0003, 0x04: 0x0200,
+                   0x05: 0x0010, **{0x06 + index: 0x0010 for index in range(8)}, 0x0E: 0x0000,
+                   0x0F: 0x94BE, 0x10: 0x0000}
 
 
 class BenchError(RuntimeError):
@@ -128,6 +137,37 @@ def parse_reset_report(text):
     return found
 
 
+def parse_register_reads(text):
+    """{phase: {address: value or None when unknown}} from the reset test's register lines.
+
+    The test reads every address once with rst held ("reset") and once after release
+    ("released"), one line each: register PHASE ADDRESS VALUE, the value in hex.
+    """
+    reads = {"reset": {}, "released": {}}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("register"):
+            continue
+        match = re.fullmatch(r"register (reset|released) (\d+) ([0-9a-fA-FxXzZ]{4})", line)
+        if match is None:
+            raise BenchError(f"unreadable reset test line {line!r}")
+        phase, address, value = match.group(1), int(match.group(2)), match.group(3)
+        if address >= REGISTERS or address in reads[phase]:
+            raise BenchError(f"reset test reads address {address} unexpectedly")
+        reads[phase][address] = None if re.search("[xXzZ]", value) else int(value, 16)
+    for phase, found in reads.items():
+        if len(found) != REGISTERS:
+            raise BenchError(f"reset test read {len(found)} of {REGISTERS} addresses {phase}")
+    return reads
+
+
+def register_mismatches(reads):
+    """[(phase, address, value)] of every read that is unknown or not its reset value."""
+    return [(phase, address, value) for phase, found in reads.items()
+            for address, value in sorted(found.items())
+            if value is None or value != RESET_REGISTERS.get(address, 0)]
+
+
 def prbs_errors(words):
     """Errors of PRBS7 (x^7 + x^6 + 1) in a run of 32-bit words, bit 0 earliest.
 
@@ -167,6 +207,81 @@ def framing(sent, received, latencies=range(0, 6)):
     if best is None:
         raise BenchError("no valid word was received")
     return best
+
+
+def first_count_waits(time_us, cal, ctle, counting, latency):
+    """Waits from each CTLE change or rise of cal to the first trim count after it.
+
+    Row k of the arrays holds the outputs read at the start of word k, and counting[k] says
+    that the word then on data_word joins a count. That word holds the decisions of word
+    k - latency, so the wait runs from the start of the first word sampled with the new code
+    to the start of the first word counted. Cal high from the first row counts from there.
+    A change followed by another before any count is passed over. Returns a list of
+    {"row", "count_row", "wait_ns"}.
+    """
+    time_us, cal, ctle, counting = (np.asarray(values) for values in (time_us, cal, ctle, counting))
+    if not (time_us.size == cal.size == ctle.size == counting.size) or time_us.size < 2:
+        raise BenchError("the trace needs equal columns of two rows or more")
+    if not 0 <= latency < time_us.size:
+        raise BenchError(f"word latency {latency} does not fit the trace")
+    changes = [0] if cal[0] else []
+    changes += [row for row in range(1, time_us.size)
+                if ctle[row] != ctle[row - 1] or (cal[row] and not cal[row - 1])]
+    counts = np.flatnonzero(counting)
+    waits = []
+    for index, row in enumerate(changes):
+        later = counts[counts >= row]
+        if later.size == 0:
+            continue
+        count_row = int(later[0])
+        if index + 1 < len(changes) and changes[index + 1] <= count_row:
+            continue
+        decided = count_row - latency
+        waits.append({"row": row, "count_row": count_row,
+                      "wait_ns": (time_us[decided] - time_us[row]) * 1e3 if decided >= 0 else -np.inf})
+    return waits
+
+
+def impulse_response(codes, marks, lags):
+    """Mean code after words forced late less the mean after words forced early, at each lag.
+
+    codes[k] is the code read at the start of word k, and marks holds (k, sign) for each
+    forced word.
+    """
+    codes = np.asarray(codes, dtype=float)
+    response = []
+    for lag in lags:
+        late = [codes[row + lag] for row, sign in marks if sign > 0 and row + lag < codes.size]
+        early = [codes[row + lag] for row, sign in marks if sign < 0 and row + lag < codes.size]
+        if not late or not early:
+            raise BenchError(f"no forced word of each sign is followed by {lag} words")
+        response.append(float(np.mean(late) - np.mean(early)))
+    return np.array(response)
+
+
+def response_lag(response, step):
+    """The first lag at which late votes have raised the code by step or more."""
+    response = np.asarray(response, dtype=float)
+    if response.size == 0 or not np.all(np.isfinite(response)):
+        raise BenchError("the impulse response is empty or not finite")
+    hits = np.flatnonzero(response >= step)
+    if hits.size == 0:
+        raise BenchError(f"late votes never raised the code by {step} (response {np.round(response, 2)})")
+    return int(hits[0])
+
+
+def latency_cycles(clk500_edges, group_edges, marks, lag):
+    """clk500 edges from a forced word's first group on dout to the code that it moved.
+
+    clk500_edges[k] is the edge count when the code of word k was read, group_edges[k] the
+    count when word k - 1 reached dout. The counters are 16 bits wide. One value for every
+    forced word, or BenchError.
+    """
+    cycles = {(int(clk500_edges[row + lag]) - int(group_edges[row + 1])) % (1 << 16)
+              for row, _ in marks if row + max(lag, 1) < len(clk500_edges)}
+    if len(cycles) != 1:
+        raise BenchError(f"the forced words moved the code after {sorted(cycles) or 'no'} clk500 edges")
+    return cycles.pop()
 
 
 def residuals(parameters, ctle, trims):
@@ -211,11 +326,21 @@ async def band_job(harness, parameters, start):
     return {"training": training, "check": check}
 
 
+def state_before_failure(states):
+    """The last state before the trace first shows FAILED, None when it never does."""
+    states = np.asarray(states)
+    failed = np.flatnonzero(states == FAILED)
+    if failed.size == 0 or failed[0] == 0:
+        return None
+    return int(states[failed[0] - 1])
+
+
 async def trim_job(harness, parameters, start, limit_us):
     training = await train_to_end(harness, model_for(parameters, start), start, limit_us)
     states = training.trace["state"]
     training.trace = {}
-    return {"training": training, "ever_ready": bool(np.any(states == READY))}
+    return {"training": training, "ever_ready": bool(np.any(states == READY)),
+            "from_state": state_before_failure(states)}
 
 
 async def beyond_job(harness, parameters, start, after_us):
@@ -224,9 +349,10 @@ async def beyond_job(harness, parameters, start, after_us):
     training = await train_to_end(harness, model, start, TRAINING_LIMIT_US)
     await run_until(harness, training.end_us + after_us, lambda outputs: False)
     final = summary(harness, start, training.cpu_s)
-    ever_ready = bool(np.any(final.trace["state"] == READY))
+    states = final.trace["state"]
     final.trace = {}
-    return {"training": final, "ever_ready": ever_ready}
+    return {"training": final, "ever_ready": bool(np.any(states == READY)),
+            "from_state": state_before_failure(states)}
 
 
 async def stop_job(harness, parameters, start, stopped_us):
@@ -240,6 +366,125 @@ async def stop_job(harness, parameters, start, stopped_us):
         await harness.step()
     return {"training": training, "stalled": bool(harness.stalled and harness.outputs.stalled),
             "outputs": harness.outputs, "stopped_us": (harness.now_fs() - stopped_at) * 1e-9}
+
+
+async def range_job(harness, parameters, start):
+    """Training with one sampler's offset near an end of the trim's range."""
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    states = training.trace["state"]
+    training.trace = {}
+    return {"training": training, "ever_ready": bool(np.any(states == READY))}
+
+
+async def wait_job(harness, parameters, start, settle_words, first_code, code, limit_us):
+    """A training with a CTLE write late in settle, then a second write once ready."""
+    harness.keep_words = True
+    cpu = time.process_time()
+    await harness.start(model_for(parameters, start), ref_ppm=start.ref_ppm, lag_ps=start.lag_ps)
+    await harness.release()
+    await harness.run(settle_words)
+    await harness.write(CTLE, first_code)
+    await run_until(harness, TRAINING_LIMIT_US, lambda outputs: outputs.ready or outputs.failed)
+    training = summary(harness, start, time.process_time() - cpu)
+    retrained = None
+    if training.ready:
+        await harness.write(CTLE, code)
+        await run_until(harness, training.end_us + limit_us, lambda outputs: not outputs.ready)
+        await run_until(harness, training.end_us + limit_us, lambda outputs: outputs.ready or outputs.failed)
+        retrained = summary(harness, start, 0.0)
+    harness.keep_words = False
+    trace = retrained.trace if retrained else training.trace
+    training.trace = {}
+    if retrained:
+        retrained.trace = {}
+    latency, mismatches, _ = framing(harness.sent, harness.received)
+    return {"training": training, "retrained": retrained, "framing": (latency, mismatches),
+            "ready_row": int(np.flatnonzero(trace["state"] == READY)[0]) if training.ready else None,
+            "trace": {name: trace[name] for name in ("time_us", "cal", "ctle", "counting")}}
+
+
+async def latency_job(harness, parameters, start, impulses, seed):
+    """Train to ready, then force words of late or early votes and follow the fine code."""
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    training.trace = {}
+    if not training.ready:
+        return {"training": training}
+    generator = np.random.default_rng(seed)
+    signs = generator.permutation([1] * impulses + [-1] * impulses)
+    gaps = generator.integers(10, 18, size=signs.size)
+    rows, marks = [], []
+    for sign, gap in zip(signs, gaps):
+        harness.force_next = int(sign)
+        marks.append((len(rows), int(sign)))
+        for _ in range(int(gap)):
+            outputs = await harness.step()
+            rows.append((outputs.fine, outputs.clk500_edges, outputs.group_edges, outputs.ready))
+    fine, clk500_edges, group_edges, ready = (list(column) for column in zip(*rows))
+    return {"training": training, "fine": fine, "clk500_edges": clk500_edges,
+            "group_edges": group_edges, "marks": marks, "ready": bool(all(ready))}
+
+
+class StallingModel(SliceModel):
+    """A slice whose ring does not start at one band."""
+
+    dead_band = None
+
+    def frequency(self, band, coarse, fine):
+        if band == self.dead_band:
+            return 0.0
+        return super().frequency(band, coarse, fine)
+
+
+def snapshot(outputs):
+    return {"state": outputs.state, "fail_code": outputs.fail_code, "failed": outputs.failed,
+            "ready": outputs.ready, "band": outputs.band, "coarse": outputs.coarse, "fine": outputs.fine,
+            "sequencer_state": outputs.sequencer_state,
+            "sequencer_fail_code": outputs.sequencer_fail_code}
+
+
+async def band_stop_job(harness, parameters, start, dead_band, after_us):
+    """The ring stops at a band of the search, twice, and trains once the band runs again."""
+    model = StallingModel(parameters if start.band is None else model_for(parameters, start).parameters,
+                          tx_offset_ui=start.tx_offset_ui, seed=start.seed)
+    model.dead_band = dead_band
+    result = {"stops": []}
+
+    async def stop_and_recover(limit_us):
+        stalled = False
+        states = []
+        begun = harness.time_us()
+        while harness.time_us() < begun + limit_us:
+            outputs = await harness.step()
+            states.append(outputs.state)
+            stalled |= harness.stalled
+            if stalled and outputs.failed and not harness.stalled:
+                break
+        entered = [state for state in states if state != FAILED]
+        failed_at = harness.time_us()
+        await run_until(harness, failed_at + after_us, lambda outputs: False)
+        return {"stalled": stalled, "running": not harness.stalled,
+                "from_state": entered[-1] if entered else None, "at_us": failed_at,
+                "outputs": snapshot(harness.outputs)}
+
+    await harness.start(model, ref_ppm=start.ref_ppm, lag_ps=start.lag_ps)
+    await harness.release()
+    result["stops"].append(await stop_and_recover(20.0))
+
+    # a restart with the band still dead must clear the failure and stop again there
+    await harness.write(CONTROL, RESTART)
+    await harness.run(250)
+    result["cleared"] = snapshot(harness.outputs)
+    result["stops"].append(await stop_and_recover(20.0))
+
+    model.dead_band = None
+    await harness.write(CONTROL, RESTART)
+    restarted_at = harness.time_us()
+    await run_until(harness, restarted_at + TRAINING_LIMIT_US,
+                    lambda outputs: outputs.ready or (outputs.failed and outputs.state == FAILED
+                                                      and outputs.fail_code != WATCHDOG_FAILURE))
+    result["final"] = snapshot(harness.outputs)
+    result["retrain_us"] = harness.time_us() - restarted_at
+    return result
 
 
 async def lag_job(harness, parameters, start):
@@ -340,17 +585,25 @@ def judge_trim(sampler):
         training = result["training"]
         expected = 0x10 + sampler
         passed = (training.failed and training.fail_code == expected and not result["ever_ready"]
-                  and training.end_us <= TRIM_FAILURE_US)
-        return passed, (f"fail_code 0x{training.fail_code:02x} (0x{expected:02x} expected) at "
-                        f"{training.end_us:.2f} us, trims {list(training.trims)}"
-                        + (", ready seen" if result["ever_ready"] else ""))
+                  and result["from_state"] == TRIM and training.end_us <= TRIM_FAILURE_US)
+        return passed, (f"fail_code 0x{training.fail_code:02x} (0x{expected:02x} expected) from "
+                        f"{state_name(result['from_state'])} at {training.end_us:.2f} us, "
+                        f"trims {list(training.trims)}" + (", ready seen" if result["ever_ready"] else ""))
     return judge
 
 
+def state_name(state):
+    names = ("settle", "trim", "band search", "frequency", "acquire", "track", "ready", "failed")
+    return "none" if state is None else names[state] if 0 <= state < len(names) else str(state)
+
+
 def judge_beyond(result):
+    """Phase lock must fail with its own code, from acquisition or tracking."""
     training = result["training"]
-    passed = training.failed and not result["ever_ready"]
-    return passed, (f"failed {int(training.failed)} fail_code 0x{training.fail_code:02x} at "
+    passed = (training.failed and training.state == FAILED and training.fail_code == PHASE_LOCK_FAILURE
+              and result["from_state"] in (ACQUIRE, ACQUIRE + 1) and not result["ever_ready"])
+    return passed, (f"failed {int(training.failed)} fail_code 0x{training.fail_code:02x} "
+                    f"(0x{PHASE_LOCK_FAILURE:02x} expected) from {state_name(result['from_state'])} at "
                     f"{training.end_us:.1f} us, ready {'seen' if result['ever_ready'] else 'never seen'}")
 
 
@@ -362,6 +615,98 @@ def judge_stop(result):
                     f"clocks stopped {int(result['stalled'])} for {result['stopped_us']:.1f} us, "
                     f"fail_code 0x{outputs.fail_code:02x} failed {outputs.failed} ready {outputs.ready}, "
                     f"band {outputs.band} coarse {outputs.coarse} fine {outputs.fine}")
+
+
+def trim_range(parameters, sampler, ctle=8):
+    """(low, high): the sampler offsets that trim codes TRIM_MAX and 0 null exactly (V)."""
+    chain = parameters.ctle_offset_v.get(ctle, 0.0)
+    step = parameters.trim_lsb_v[sampler]
+    return -chain - (TRIM_MAX - TRIM_MID) * step, -chain + TRIM_MID * step
+
+
+def judge_range_inside(parameters, sampler, rail):
+    def judge(result):
+        training = result["training"]
+        if not training.ready:
+            return False, training_note(training)
+        left = residuals(parameters, training.ctle, training.trims)[sampler]
+        passed = training.trims[sampler] == rail and abs(left) <= RESIDUAL_LIMIT_V
+        return passed, (f"{training_note(training)}, {SAMPLER_NAMES[sampler]} trimmed to "
+                        f"{training.trims[sampler]} (rail {rail}), residual {left * 1e3:+.1f} mV")
+    return judge
+
+
+def judge_waits(result):
+    """The first count after the CTLE write in settle and after the one once ready."""
+    training, retrained = result["training"], result["retrained"]
+    latency, mismatches = result["framing"]
+    if not training.ready or retrained is None:
+        return False, "never ready before the second write: " + training_note(training)
+    trace = result["trace"]
+    try:
+        waits = first_count_waits(trace["time_us"], trace["cal"], trace["ctle"], trace["counting"], latency)
+    except BenchError as error:
+        return False, str(error)
+    before = [wait for wait in waits if wait["row"] < result["ready_row"]]
+    after = [wait for wait in waits if wait["row"] >= result["ready_row"]]
+    passed = (mismatches == 0 and len(before) == 1 and len(after) == 1 and retrained.ready
+              and retrained.ctle == trace["ctle"][-1]
+              and all(wait["wait_ns"] >= CAL_WAIT_NS for wait in waits))
+    shown = ", ".join(f"{wait['wait_ns']:.0f} ns" for wait in waits)
+    return passed, (f"waits from the code change to the first counted decision {shown or 'none'} "
+                    f"(training {len(before)}, after ready {len(after)}), words framed at latency "
+                    f"{latency} with {mismatches} mismatches, {training_note(training)}, "
+                    f"ready again {retrained.ready}")
+
+
+def measure_latency(result):
+    """(latency_cycles, word lag, response) of a latency job, or BenchError."""
+    if not result["training"].ready or not result.get("ready"):
+        raise BenchError("the loop was not ready throughout the forced words")
+    response = impulse_response(result["fine"], result["marks"], range(8))
+    lag = response_lag(response, TRACK_PROPORTIONAL)
+    return latency_cycles(result["clk500_edges"], result["group_edges"], result["marks"], lag), lag, response
+
+
+def judge_latency(result):
+    try:
+        cycles, lag, response = measure_latency(result)
+    except BenchError as error:
+        return False, str(error)
+    return cycles <= LATENCY_LIMIT_CYCLES, (
+        f"{cycles} clk500 cycles from a word's first group on dout to the fine code that its votes "
+        f"move (limit {LATENCY_LIMIT_CYCLES}), code read {lag} words after the forced word, "
+        f"{len(result['marks'])} forced words, response " + " ".join(f"{value:+.2f}" for value in response))
+
+
+def judge_band_stop(result):
+    def stopped(stop):
+        out = stop["outputs"]
+        return (stop["stalled"] and stop["running"] and stop["from_state"] == BAND_SEARCH
+                and out["failed"] and out["fail_code"] == WATCHDOG_FAILURE and out["band"] == 3
+                and out["coarse"] == 512 and out["fine"] == 16 and out["sequencer_state"] == FAILED
+                and out["sequencer_fail_code"] == WATCHDOG_FAILURE)
+
+    cleared, final = result["cleared"], result["final"]
+    checks = {
+        "first stop": stopped(result["stops"][0]),
+        "restart cleared": (not cleared["failed"] and cleared["fail_code"] == 0
+                            and cleared["sequencer_fail_code"] == 0 and cleared["state"] != FAILED),
+        "second stop": stopped(result["stops"][1]),
+        "ready once the band runs": bool(final["ready"]),
+    }
+    notes = []
+    for stop in result["stops"]:
+        out = stop["outputs"]
+        notes.append(f"stopped {int(stop['stalled'])} from {state_name(stop['from_state'])}, ring running "
+                     f"{int(stop['running'])}, fail_code 0x{out['fail_code']:02x} (sequencer "
+                     f"0x{out['sequencer_fail_code']:02x}, state {out['sequencer_state']}), band "
+                     f"{out['band']} coarse {out['coarse']} fine {out['fine']}")
+    missed = [name for name, ok in checks.items() if not ok]
+    return not missed, ("; ".join(notes) + f"; after restart state {cleared['state']} fail_code "
+                        f"0x{cleared['fail_code']:02x}; ready {final['ready']} "
+                        f"{result['retrain_us']:.1f} us after the last restart"
+                        + (f"; missed: {', '.join(missed)}" if missed else ""))
 
 
 def judge_lags(results):
@@ -450,6 +795,24 @@ def build_cases(parameters):
                 parameters=replace(parameters, offset_v=offsets), start=Start(band=3, ref_ppm=300, seed=40),
                 limit_us=TRIM_FAILURE_US + 2)
 
+    # offsets 2 mV inside and 3 mV outside the range that trim codes 31 and 0 reach
+    for sampler, end, rail in ((2, 0, TRIM_MAX), (5, 1, 0)):
+        edge = trim_range(parameters, sampler)[end]
+        inward = 1 if end == 0 else -1
+        for margin_mv, inside in ((2, True), (3, False)):
+            offsets = parameters.offset_v.copy()
+            offsets[sampler] = edge + inward * margin_mv * 1e-3 * (1 if inside else -1)
+            shifted = replace(parameters, offset_v=offsets)
+            name = (f"trim_range_{SAMPLER_NAMES[sampler]}_{offsets[sampler] * 1e3:+.0f}mV_"
+                    f"{'inside' if inside else 'outside'}")
+            start = Start(band=3, ref_ppm=-300, seed=70 + sampler)
+            if inside:
+                add(name, "range_job", judge_range_inside(shifted, sampler, rail), parameters=shifted,
+                    start=start)
+            else:
+                add(name, "trim_job", judge_trim(sampler), parameters=shifted, start=start,
+                    limit_us=TRIM_FAILURE_US + 2)
+
     beyond = replace(parameters, pulses=pulse_family(*CHANNEL_30DB))
     add("channel_30db", "beyond_job", judge_beyond, parameters=beyond,
         start=Start(band=3, ref_ppm=-300, seed=50), after_us=10.0)
@@ -463,6 +826,13 @@ def build_cases(parameters):
 
     add("ring_stop", "stop_job", judge_stop, parameters=parameters, start=Start(band=2, ref_ppm=-300, seed=52),
         stopped_us=2.0)
+    add("ring_stop_in_band_search", "band_stop_job", judge_band_stop, parameters=parameters,
+        start=Start(band=4, ref_ppm=300, seed=56), dead_band=1, after_us=2.0)
+
+    add("cal_wait_after_ctle_writes", "wait_job", judge_waits, parameters=parameters,
+        start=Start(band=5, ref_ppm=-300, seed=57), settle_words=300, first_code=3, code=10, limit_us=40.0)
+    add("decision_to_dac_latency", "latency_job", judge_latency, parameters=parameters,
+        start=Start(band=3, ref_ppm=300, seed=58), impulses=60, seed=58)
 
     # offsets on whole trim codes, so the final code's ones fraction is a coin toss
     boundary = replace(parameters, offset_v=np.array([10, -5, 15, -10, 5, 0, -15, 20]) * 1e-3)
@@ -484,7 +854,7 @@ def lag_cases(parameters):
 # Reset test
 
 def reset_test(work_dir):
-    """Unknown output ports of gayle_logic after reset, from Icarus."""
+    """Unknown output ports of gayle_logic after reset and every register read, from Icarus."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise sim.SimulationError(f"{tool} is not installed")
@@ -499,7 +869,7 @@ def reset_test(work_dir):
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work_dir)
     if ran.returncode != 0:
         raise sim.SimulationError(f"Icarus run failed:\n{ran.stdout}{ran.stderr}")
-    return parse_reset_report(ran.stdout)
+    return parse_reset_report(ran.stdout), parse_register_reads(ran.stdout)
 
 
 # Bench
@@ -507,7 +877,7 @@ def reset_test(work_dir):
 def run_bench(work_dir, processes=sim.MAX_PROCESSES):
     parameters = stated_parameters()
     cpu_started = sim.cpu_seconds()
-    unknown = reset_test(work_dir / "reset")
+    unknown, reads = reset_test(work_dir / "reset")
 
     simulator = sim.Simulator(work_dir / "build").build()
     cases = build_cases(parameters)
@@ -526,29 +896,45 @@ def run_bench(work_dir, processes=sim.MAX_PROCESSES):
         outcomes.append(Outcome(case.name, passed, detail))
     passed, detail = judge_lags({lag: by_name[job["name"]] for lag, job in lags.items()})
     outcomes.append(Outcome("clk500_lag_0_30_60ps", passed, detail))
-    return outcomes, unknown, simulator.build_seconds, sim.cpu_seconds() - cpu_started
+
+    wrong = register_mismatches(reads)
+    outcomes.append(Outcome("reset_registers", not wrong, (
+        f"{REGISTERS} addresses read in reset and after release, "
+        + (", ".join(f"{phase} 0x{address:02x} read {'unknown' if value is None else hex(value)}"
+                     for phase, address, value in wrong) if wrong else "every one at its reset value"))))
+
+    try:
+        latency = measure_latency(by_name["decision_to_dac_latency"])[0]
+    except BenchError:
+        latency = None
+    figures = {"unknown": unknown, "register_mismatches": len(wrong), "latency_cycles": latency}
+    return outcomes, figures, simulator.build_seconds, sim.cpu_seconds() - cpu_started
 
 
 def main():
     work_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     wall = time.monotonic()
     try:
-        outcomes, unknown, build_seconds, cpu = run_bench(work_dir)
+        outcomes, figures, build_seconds, cpu = run_bench(work_dir)
     except (sim.SimulationError, BenchError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
     for outcome in outcomes:
         print(f"case {outcome.name}: {'pass' if outcome.passed else 'miss'}, {outcome.detail}")
+    unknown = figures["unknown"]
     for port, flag in unknown.items():
         if flag:
             print(f"reset: output {port} has an unknown bit")
+    if figures["latency_cycles"] is not None:
+        print(f"latency_cycles = {figures['latency_cycles']}")
     print(f"build_cpu_s = {build_seconds:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.monotonic() - wall:.1f}")
     print(f"failures = {sum(not outcome.passed for outcome in outcomes)}")
     print(f"cases = {len(outcomes)}")
     print(f"reset_unknown_outputs = {sum(unknown.values())}")
+    print(f"reset_register_mismatches = {figures['register_mismatches']}")
     return 0
 
 

@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
 // Icarus reset test: with rst held and the clocks running, and again after release with
-// quiet inputs, every output of gayle_logic must be free of X and Z. One line a port.
+// quiet inputs, every output of gayle_logic must be free of X and Z. One line a port, and
+// one line for each register address read in reset and after release.
 module reset_check;
 
     logic        clk2g = 1'b0;
@@ -49,12 +50,23 @@ module reset_check;
                     $isunknown(fail_code), $isunknown(state), $isunknown(error_count)};
     endtask
 
+    task automatic read_all(input string phase);
+        for (int address = 0; address < 32; address++) begin
+            reg_addr = 5'(address);
+            #1000 check();
+            $display("register %s %0d %h", phase, address, reg_rdata);
+        end
+        reg_addr = '0;
+    endtask
+
     initial begin
         // rst rises after time 0, so the asynchronous resets see an edge
         #1 rst = 1'b1;
         #40000 check();
+        read_all("reset");
         rst = 1'b0;
         #200000 check();
+        read_all("released");
 
         $display("output reg_rdata %0d", unknown[13]);
         $display("output cal %0d", unknown[12]);

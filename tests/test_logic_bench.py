@@ -4,11 +4,19 @@ import pytest
 from model import pda
 from model.prbs import prbs7
 from tb import logic_bench
-from tb.harness import Outputs, ref_half_period_fs
-from tb.logic_bench import BenchError, framing, parse_reset_report, prbs_errors, residuals
+from tb.harness import Outputs, forced_edges, ref_half_period_fs
+from tb.logic_bench import (BenchError, first_count_waits, framing, impulse_response, latency_cycles,
+                            parse_register_reads, parse_reset_report, prbs_errors, register_mismatches,
+                            residuals, response_lag)
 from tb.training import Start, Training
 
 REPORT = "\n".join(f"output {name} 0" for name in logic_bench.OUTPUTS) + "\nreset check done\n"
+
+
+def register_report(values=None, phases=("reset", "released")):
+    values = values or {}
+    return "".join(f"register {phase} {address} {values.get(address, logic_bench.RESET_REGISTERS.get(address, 0)):04x}\n"
+                   for phase in phases for address in range(32))
 
 
 def words_of(bits):
@@ -34,6 +42,26 @@ def test_reset_report_counts_each_port():
 def test_garbled_reset_report_raises(garbled):
     with pytest.raises(BenchError):
         parse_reset_report(garbled)
+
+
+def test_register_reads_compare_with_reset_values():
+    reads = parse_register_reads("output ready 0\n" + register_report())
+    assert reads["reset"][0x0F] == 0x94BE and reads["released"][0x04] == 0x200
+    assert register_mismatches(reads) == []
+    wrong = parse_register_reads(register_report({0x02: 0x0009}).replace("released 31 0000", "released 31 00x0"))
+    assert register_mismatches(wrong) == [("reset", 2, 9), ("released", 2, 9), ("released", 31, None)]
+
+
+@pytest.mark.parametrize("garbled", [
+    register_report(phases=("reset",)),
+    register_report().replace("register reset 5 0010\n", ""),
+    register_report().replace("register reset 5 0010", "register reset 5 10"),
+    register_report() + "register reset 5 0010\n",
+    register_report().replace("register reset 5", "register reset 32"),
+])
+def test_garbled_register_reads_raise(garbled):
+    with pytest.raises(BenchError):
+        parse_register_reads(garbled)
 
 
 def test_prbs_checker_counts_known_errors():
@@ -102,12 +130,123 @@ def training(**changes):
     return Training(**values)
 
 
-def test_trim_judge_names_the_sampler_and_the_time():
+def test_trim_judge_names_the_sampler_the_state_and_the_time():
     judge = logic_bench.judge_trim(6)
-    assert judge({"training": training(), "ever_ready": False})[0]
-    assert not judge({"training": training(fail_code=0x15), "ever_ready": False})[0]
-    assert not judge({"training": training(end_us=10.5), "ever_ready": False})[0]
-    assert not judge({"training": training(), "ever_ready": True})[0]
+    trimmed = {"ever_ready": False, "from_state": logic_bench.TRIM}
+    assert judge({"training": training(), **trimmed})[0]
+    assert not judge({"training": training(fail_code=0x15), **trimmed})[0]
+    assert not judge({"training": training(end_us=10.5), **trimmed})[0]
+    assert not judge({"training": training(), **trimmed, "ever_ready": True})[0]
+    assert not judge({"training": training(), **trimmed, "from_state": logic_bench.BAND_SEARCH})[0]
+
+
+def test_beyond_judge_needs_the_phase_lock_code_after_acquisition():
+    failed = {"ever_ready": False, "from_state": logic_bench.ACQUIRE + 1}
+    assert logic_bench.judge_beyond({"training": training(fail_code=0x40), **failed})[0]
+    assert not logic_bench.judge_beyond({"training": training(fail_code=0x20), **failed})[0]
+    assert not logic_bench.judge_beyond({"training": training(fail_code=0x40), **failed,
+                                         "from_state": logic_bench.BAND_SEARCH})[0]
+    assert logic_bench.state_before_failure([0, 1, 1, 2, 4, 5, 7, 7]) == 5
+    assert logic_bench.state_before_failure([0, 1, 2]) is None
+
+
+def test_trim_range_ends_at_the_rail_codes():
+    p = logic_bench.stated_parameters()
+    low, high = logic_bench.trim_range(p, 2)
+    assert (low, high) == pytest.approx((-75e-3, 80e-3))
+    # the rail codes null those offsets exactly
+    assert residuals(p.__class__(**{**vars(p), "offset_v": np.full(8, low)}), 8, (31,) * 8) \
+        == pytest.approx(np.zeros(8), abs=1e-12)
+    assert logic_bench.trim_range(p, 2, ctle=10)[0] == pytest.approx(-87e-3)
+
+
+def test_first_count_waits_known_answer():
+    # 2 ns words; the code changes at row 3 and again at row 10, cal is high from row 0,
+    # and counts start at rows 7 (after the first change) and 20
+    rows = 30
+    time_us = np.arange(rows) * 2e-3
+    cal = np.ones(rows, dtype=int)
+    ctle = np.array([8] * 3 + [3] * 7 + [5] * 20)
+    counting = np.zeros(rows, dtype=int)
+    counting[[7, 8, 20, 21]] = 1
+    waits = first_count_waits(time_us, cal, ctle, counting, latency=2)
+    assert [(wait["row"], wait["count_row"]) for wait in waits] == [(3, 7), (10, 20)]
+    assert [wait["wait_ns"] for wait in waits] == pytest.approx([4.0, 16.0])
+    # a count of decisions taken before the change shows as a negative wait
+    assert first_count_waits(time_us, cal, ctle, counting, latency=6)[0]["wait_ns"] < 0
+    cal[12:] = 0
+    cal[15:] = 1
+    assert [wait["row"] for wait in first_count_waits(time_us, cal, ctle, counting, 2)] == [3, 15]
+
+
+def test_first_count_waits_rejects_bad_traces():
+    with pytest.raises(BenchError):
+        first_count_waits([0.0, 1.0], [1, 1], [8], [0, 1], 0)
+    with pytest.raises(BenchError):
+        first_count_waits([0.0, 1.0], [1, 1], [8, 8], [0, 1], 5)
+
+
+def impulse_codes(lag, step, rows=400, seed=3):
+    generator = np.random.default_rng(seed)
+    codes = 16 + generator.integers(-1, 2, size=rows).astype(float)
+    marks = [(row, 1 if index % 3 else -1) for index, row in enumerate(range(5, rows - 12, 13))]
+    for row, sign in marks:
+        codes[row + lag] += sign * step
+    return codes, marks
+
+
+def test_impulse_response_finds_the_lag():
+    codes, marks = impulse_codes(lag=3, step=1)
+    response = impulse_response(codes, marks, range(8))
+    assert response[3] == pytest.approx(2.0, abs=0.4)
+    assert np.all(np.abs(np.delete(response, 3)) < 0.6)
+    assert response_lag(response, 1) == 3
+    # a loop that moves the wrong way never reaches the step
+    flipped, _ = impulse_codes(lag=3, step=-1)
+    with pytest.raises(BenchError):
+        response_lag(impulse_response(flipped, marks, range(8)), 1)
+    with pytest.raises(BenchError):
+        impulse_response(codes, [(row, 1) for row, _ in marks], range(8))
+    with pytest.raises(BenchError):
+        response_lag([], 1)
+
+
+def test_latency_counts_clk500_edges():
+    # the first group of word k reaches dout one edge after word k's code is read, so a
+    # code read three words later has seen three edges since
+    rows = 40
+    clk500_edges = np.arange(rows) + 100
+    group_edges = np.concatenate([[0], clk500_edges[:-1]])
+    marks = [(5, 1), (17, -1), (29, 1)]
+    assert latency_cycles(clk500_edges, group_edges, marks, 3) == 3
+    assert latency_cycles(clk500_edges, group_edges, marks, 4) == 4
+    wrapped = (clk500_edges + 65_530) % 65_536
+    assert latency_cycles(wrapped, np.concatenate([[0], wrapped[:-1]]), marks, 3) == 3
+    skewed = group_edges.copy()
+    skewed[18] -= 1
+    with pytest.raises(BenchError):
+        latency_cycles(clk500_edges, skewed, marks, 3)
+
+
+def alexander_votes(data, edges):
+    """Late minus early votes of the 31 pairs inside one word."""
+    total = 0
+    for i in range(1, 32):
+        earlier, later, sample = (data >> (i - 1)) & 1, (data >> i) & 1, (edges >> (i - 1)) & 1
+        if earlier != later:
+            total += 1 if sample == later else -1
+    return total
+
+
+def test_forced_edges_vote_every_transition():
+    for data in (0xAAAAAAAA, 0x0F0F1234, 0x80000001):
+        transitions = bin((data ^ (data >> 1)) & 0x7FFFFFFF).count("1")
+        assert alexander_votes(data, forced_edges(data, 1)) == transitions
+        assert alexander_votes(data, forced_edges(data, -1)) == -transitions
+    with pytest.raises(ValueError):
+        forced_edges(5, 0)
+    with pytest.raises(ValueError):
+        forced_edges(1 << 32, 1)
 
 
 def test_lag_judge_needs_one_framing():
@@ -124,11 +263,15 @@ def test_outputs_decode_the_packed_view():
     codes = 1 | (10 << 1) | (5 << 5) | (700 << 8) | (17 << 18)
     for index, trim in enumerate(trims):
         codes |= trim << (23 + 5 * index)
-    status = 1 | (0x13 << 2) | (6 << 10) | (1 << 14) | (1 << 15) | (0xBEEF << 17) | (0x1234 << 33)
-    outputs = Outputs.decode(codes | status << 64 | 0xDEADBEEF << 128)
+    status = (1 | (0x13 << 2) | (6 << 10) | (1 << 14) | (1 << 15) | (0xBEEF << 17) | (0x1234 << 33)
+              | (1 << 49) | (7 << 50) | (0x50 << 54))
+    edges = 0x1234 | 0xABCD << 16
+    outputs = Outputs.decode(codes | status << 64 | 0xDEADBEEF << 128 | edges << 160)
     assert outputs.slice_codes == (1, 10, 5, 700, 17, trims)
     assert (outputs.ready, outputs.failed, outputs.fail_code, outputs.state) == (1, 0, 0x13, 6)
     assert (outputs.error_count, outputs.reg_rdata, outputs.data_word) == (0xBEEF, 0x1234, 0xDEADBEEF)
+    assert (outputs.counting, outputs.sequencer_state, outputs.sequencer_fail_code) == (1, 7, 0x50)
+    assert (outputs.clk500_edges, outputs.group_edges) == (0x1234, 0xABCD)
 
 
 def test_reference_offset_sign():

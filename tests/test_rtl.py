@@ -37,8 +37,8 @@ TRACK_INTEGRAL_SHIFT = 8
 ACQUIRE_PROPORTIONAL = 3
 ACQUIRE_INTEGRAL_SHIFT = 9
 
-# The vote is registered one cycle after the word and the code one cycle after the vote
-LATENCY = 2
+# The loop filter registers the word's vote sum straight into the code
+LATENCY = 1
 
 INPUTS = ([f"init_fine{i}" for i in range(FINE_BITS - 1, -1, -1)]
           + [f"eout{i}" for i in range(7, -1, -1)]
@@ -137,10 +137,15 @@ def vote_sum(data, edges, valid, last_data, last_edge, last_valid):
 
 def loop_codes(init_code, votes, proportional_step=TRACK_PROPORTIONAL,
                integral_shift=TRACK_INTEGRAL_SHIFT, code_bits=FINE_BITS, enables=None):
-    """Code after each clock edge, for votes made just before it; a disabled edge holds."""
+    """Code after each clock edge, for votes made just before it; a disabled edge holds.
+
+    The proportional step follows the vote at the same edge, and the integrator takes each
+    vote one edge later, whether or not that earlier edge was enabled.
+    """
     top = (1 << (code_bits + FRACTION_BITS)) - 1
     code_top = (1 << code_bits) - 1
     integrator, modulator, code, codes = init_code << FRACTION_BITS, 0, init_code, []
+    held = 0
     for index, vote in enumerate(votes):
         if enables is None or enables[index]:
             fraction = integrator & ((1 << FRACTION_BITS) - 1)
@@ -148,8 +153,9 @@ def loop_codes(init_code, votes, proportional_step=TRACK_PROPORTIONAL,
             proportional = proportional_step * ((vote > 0) - (vote < 0))
             code = min(max((integrator >> FRACTION_BITS) + carry + proportional, 0), code_top)
             modulator = (modulator + fraction) & ((1 << FRACTION_BITS) - 1)
-            step = vote * (1 << (FRACTION_BITS - integral_shift))
+            step = held * (1 << (FRACTION_BITS - integral_shift))
             integrator = min(max(integrator + step, 0), top)
+        held = vote
         codes.append(code)
     return codes
 
@@ -317,9 +323,10 @@ def test_model_votes_and_codes_known_answer():
     # One pair across the word boundary, 1 then 0 with the edge sample 0: late
     assert vote_sum(0x00000000, 0x00000000, 1, 1, 0, 1) == 1
     assert vote_sum(0x00000000, 0x00000000, 1, 1, 1, 1) == -1
-    # 32 late votes add 1/8 LSB a cycle on top of one LSB of proportional step
-    assert loop_codes(16, [32] * 12) == [17] * 4 + [18, 17] + [18] * 5 + [19]
-    assert loop_codes(16, [-32] * 12) == [15, 14, 15, 15, 14, 15] + [14] * 5 + [13]
+    # 32 late votes add 1/8 LSB a cycle, from the second edge, on top of one LSB of
+    # proportional step
+    assert loop_codes(16, [32] * 12) == [17] * 5 + [18, 17] + [18] * 5
+    assert loop_codes(16, [-32] * 12) == [15, 15, 14, 15, 15, 14, 15] + [14] * 5
     assert loop_codes(31, [32] * 4) == [31] * 4
     assert loop_codes(0, [-32] * 4) == [0] * 4
     # The acquisition gear on the coarse code, and a hold
