@@ -352,12 +352,12 @@ class Sequencer:
         result.second_count = ones
         first, second = result.first_count, result.second_count
         half = offset_trim.HALF
-        result.chosen = (result.search_code if abs(first - half) <= abs(second - half)
-                         else result.neighbour)
+        nearer = abs(first - half) <= abs(second - half)
+        result.chosen = result.search_code if nearer else result.neighbour
         result.accepted = (offset_trim.BAND_LOW <= first <= offset_trim.BAND_HIGH
                            or offset_trim.BAND_LOW <= second <= offset_trim.BAND_HIGH
                            or (first > half and second < half) or (first < half and second > half))
-        result.flagged = not result.accepted or result.chosen in (0, offset_trim.TRIM_TOP)
+        result.flagged = offset_trim.flagged(result.chosen, result.accepted, first if nearer else second)
 
 
 def largest_difference(first, second):

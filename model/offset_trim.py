@@ -12,7 +12,7 @@ COUNT_DECISIONS = 64 * WORD_DECISIONS
 HALF = COUNT_DECISIONS // 2
 BAND_LOW = 205
 BAND_HIGH = 307
-CAL_WAIT_DECISIONS = 64 * WORD_DECISIONS
+CAL_WAIT_DECISIONS = 600 * WORD_DECISIONS
 TRIM_WAIT_DECISIONS = 4 * WORD_DECISIONS
 
 
@@ -49,6 +49,13 @@ def run_decisions(after_zero, after_one, state, decisions):
 
 def neighbour(code):
     return TRIM_TOP - 1 if code == TRIM_TOP else code + 1
+
+
+def flagged(chosen, accepted, chosen_count):
+    """The sequencer's verdict: recounts not accepted, or a rail code whose own count still
+    asks for a code beyond it (more than 60% ones at the top code, fewer than 40% at 0)."""
+    return (not accepted or (chosen == TRIM_TOP and chosen_count > BAND_HIGH)
+            or (chosen == 0 and chosen_count < BAND_LOW))
 
 
 @dataclass
@@ -102,10 +109,11 @@ def search(decisions, previous):
     result.first_count = count(code, TRIM_WAIT_DECISIONS, [code, result.neighbour])
     result.second_count = count(result.neighbour, TRIM_WAIT_DECISIONS)
     first, second = result.first_count, result.second_count
-    result.chosen = code if abs(first - HALF) <= abs(second - HALF) else result.neighbour
+    nearer = abs(first - HALF) <= abs(second - HALF)
+    result.chosen = code if nearer else result.neighbour
     result.accepted = (BAND_LOW <= first <= BAND_HIGH or BAND_LOW <= second <= BAND_HIGH
                        or (first > HALF and second < HALF) or (first < HALF and second > HALF))
-    result.flagged = not result.accepted or result.chosen in (0, TRIM_TOP)
+    result.flagged = flagged(result.chosen, result.accepted, first if nearer else second)
     return result
 
 

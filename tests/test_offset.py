@@ -129,6 +129,27 @@ def test_a_non_monotonic_code_gives_a_large_residual():
     assert residual > 50e-3
 
 
+def test_an_offset_just_inside_either_rail_is_accepted():
+    # noise puts each rail code's threshold on the offset, so its own recount is balanced
+    top = table_from(linear(), 74e-3)
+    top[31] = (0.55, 0.55)
+    high = search(top, 0)
+    assert high.search_code == 31 and high.first_count == pytest.approx(281.6)
+    assert high.chosen == 31 and high.accepted and not high.flagged
+    bottom = table_from(linear(), -76e-3)
+    bottom[0] = (0.45, 0.45)
+    low = search(bottom, 1)
+    assert low.search_code == 0 and low.first_count == pytest.approx(230.4)
+    assert low.chosen == 0 and low.accepted and not low.flagged
+
+
+def test_a_rail_flags_only_a_count_beyond_it():
+    assert offset_trim.flagged(31, True, 308) and not offset_trim.flagged(31, True, 307)
+    assert offset_trim.flagged(0, True, 204) and not offset_trim.flagged(0, True, 205)
+    assert not offset_trim.flagged(31, True, 0) and not offset_trim.flagged(0, True, 512)
+    assert not offset_trim.flagged(30, True, 512) and offset_trim.flagged(16, False, 256)
+
+
 def test_an_offset_beyond_the_range_is_flagged():
     high = search(table_from(linear(), 0.2), 0)
     assert high.search_code == 31 and high.neighbour == 30
