@@ -39,11 +39,14 @@ module loop_filter #(
     logic signed [WIDTH+1:0]     step;
     logic signed [WIDTH+1:0]     integrator_sum;
     logic signed [CODE_BITS+2:0] base;
-    logic [CODE_BITS-1:0]        code_up;
-    logic [CODE_BITS-1:0]        code_held;
-    logic [CODE_BITS-1:0]        code_down;
-    logic                        late;
-    logic                        early;
+
+    // Kept as nets, so synthesis leaves the vote only a three-way pick before the code
+    // register instead of folding it into the clamps
+    (* keep *) logic [CODE_BITS-1:0] code_up;
+    (* keep *) logic [CODE_BITS-1:0] code_held;
+    (* keep *) logic [CODE_BITS-1:0] code_down;
+    (* keep *) logic                 late;
+    (* keep *) logic                 early;
 
     function automatic logic [CODE_BITS-1:0] clamp(input logic signed [CODE_BITS+2:0] value);
         if (value < 0) return '0;
