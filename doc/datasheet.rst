@@ -200,12 +200,34 @@ Logic
 
 The logic's registers, training steps, failure codes and time-outs are in
 ``doc/registers.rst``. The logic bench (``tb/logic_bench.py``) trains ``gayle_logic`` in
-Verilator around the slice model with stated parameters and checks 32 cases: training from
+Verilator around the slice model with stated parameters and checks 40 cases: training from
 each band at +300 and -300 ppm followed by error-free PRBS-check, ±110 and ±150 mV on a data
-and an edge sampler, a 30 dB channel, a stopped ring, clk500 lagging clk2g by 0, 30 and
-60 ps, no signal (silent and parked at zero), trim offsets on a code boundary over 16 seeds,
-a CTLE write after ready and mode changes. In the whole ``signoff run`` every case passed,
-and the Icarus reset test found no output unknown after reset (RTL and model).
+and an edge sampler, offsets 2 mV inside and 3 mV outside the trim's range at both ends, a
+30 dB channel, a stopped ring after ready and during band search with two restarts, clk500
+lagging clk2g by 0, 30 and 60 ps, no signal (silent and parked at zero), trim offsets on a
+code boundary over 16 seeds, CTLE writes in settle and after ready with the wait before the
+first trim count, the decision-to-DAC latency, mode changes and every register read after
+reset. Each failure case requires its own failure code and the state that it fails from.
+The Icarus reset test reads every register address in reset and after release.
+
+====================================================  ==========  ==========
+Logic bench figure                                    Required    Result
+====================================================  ==========  ==========
+Cases failed, of 40                                   0           0
+Decision-to-DAC latency, ``latency_cycles``           3 or less   3
+Wait from a CTLE change to the first trim count (ns)  800         1066, 1198
+Outputs unknown after reset                           0           0
+Register reads off their reset value                  0           0
+====================================================  ==========  ==========
+
+The failed cases and the unknown outputs are the specification's rows. The latency of three
+cycles is the loop's budget for its dither and limit cycle, and the 800 ns wait is six time
+constants of the gain stages' couplings at ss.
+
+The latency counts ``clk500`` edges from a word's first 8-bit group on the demux's output to
+the fine code that the word's votes move. The two waits are those after a write late in
+settle and after a write once ready, at the bench's ring of 4.49 and 4.0 GHz. The figures
+come from ``signoff sim signoff/gayle.toml logic`` on commit a685281 (RTL and model).
 
 The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 (the ``flow`` bench
 in the whole ``signoff run`` on commit d19a319, which gave the same figures as ``make flow`` on
@@ -213,7 +235,12 @@ commit 2f87b0b), with clk2g at 344 ps and clk500 at 1376 ps, the periods of the 
 that training can reach (5.807 GHz at ss), and a derate of 5% early and late. It holds
 1276 um2 of cells in a core about 47 um square. ``doc/plots/logic_layout.png`` shows its routing
 metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of ``make flow`` on commit
-2f87b0b.
+2f87b0b. These routed figures are of the RTL before commit 30c96c7, which moved the vote into the
+loop filters' code registers and added the trim's wait. The RTL of commit a685281 goes through
+the flow's synthesis step (Yosys with its slang reader) to 8566 cells and 1107 um2, against
+8500 cells and 1102 um2 before. Timed with ideal clocks and no wires at the slow library, its
+worst path into a code register has 87 ps of setup slack, where the former vote register had
+86 ps, and the clk2g paths are unchanged.
 
 ==========================================  ==========  ===========
 Figure                                      Limit       Routed

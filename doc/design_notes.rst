@@ -369,6 +369,25 @@ CTLE code written in reset
    synchronisers still held the registers, so it was lost. The bench now writes the code
    16 words after release, well inside the 1 us settle step and before the trim loads it.
 
+Vote and loop filter in one cycle
+   To bring the decision-to-DAC latency from four ``clk500`` edges to three we first fed the
+   vote sum straight into the filters' integrator and code registers. Synthesis at the slow
+   library then gave the integrator's path from the word register -472 ps of setup slack
+   against the 1376 ps period (ideal clocks, before any repair), because the vote tree, the
+   shift and the 22-bit add ran in series. The filters now keep the next code ready for a
+   late, an early and an empty vote and let the vote pick one, while the integrator takes
+   the vote a cycle later. The vote is also summed as one tree over each pair's vote plus
+   one, with no subtraction after it, and ``word_valid`` gates the sum instead of every pair.
+   Even so, ABC folded the three-way pick into the clamps in one of two syntheses and left
+   -21 ps, so the three codes and the vote's two signs are kept as nets. The worst path into
+   a code register then has +87 ps before repair, where the former vote register had +86 ps.
+
+Calibration wait counted at 4 GHz
+   A first wait of 410 ``clk500`` cycles before the trim's first count measured 728 ns in
+   the logic bench, because band 3 at the middle code ran at 4.49 GHz in that training and
+   a cycle lasted 1.78 ns. The wait has to hold at any ring that training can reach, so it
+   is now 600 cycles, 826 ns at the 1376 ps of the fastest ring.
+
 Logic layout
 ------------
 
@@ -476,7 +495,7 @@ Synthesis clock period from the constraints
    is a Tcl variable, so ABC ran without one. ``flow/config.mk`` reads the clk2g period from
    the SDC itself.
 
-With the RTL changes above, the logic bench still passes all 32 cases, with no output unknown
+With the RTL changes above, the logic bench still passed all 32 cases, with no output unknown
 after reset, and ``make rtl-lint`` is clean.
 
 Simulation and measurement

@@ -112,9 +112,10 @@ First review
        threshold than planned.
      - serious
      - Budget 0.45 UI at threshold and hold the loop latency to three cycles.
-     - The decision-to-DAC latency of the RTL is two ``clk500`` cycles, one for the vote
-       register and one for the code register (``doc/registers.rst``). The ``model`` bench
-       prints ``dither_uipp``, ``tracking_error_uipp`` under 0.2 UIpp at 20 MHz and
+     - The logic bench forces words of late and early votes and prints ``latency_cycles``,
+       the ``clk500`` edges from a word's first 8-bit group on the demux's output to the
+       fine code that its votes move: 3 (``doc/registers.rst``). The ``model`` bench prints
+       ``dither_uipp``, ``tracking_error_uipp`` under 0.2 UIpp at 20 MHz and
        ``eye_width_threshold_ui`` at every corner.
    * - DR11
      - The lane's trims came from a model without the lane's own sampler offsets.

@@ -18,9 +18,11 @@ stays until reset or a restart.
 =====  ========================  ========================================================  ========  =========
 State  Step                      Method                                                    Time      Time-out
 =====  ========================  ========================================================  ========  =========
-0      settle                    fixed wait, then the first valid word                     1.0 us    2 us
-1      offset trim               ``cal`` high, all eight samplers at once, 5-step search   1.1 us    4 us
-                                 and two recounts, 64 words a count
+0      settle                    ``cal`` high and the CTLE code applied, fixed wait,       1.0 us    2 us
+                                 then the first valid word
+1      offset trim               the rest of the 600-cycle wait, then all eight samplers   1.2 us    4 us
+                                 at once, 5-step search and two recounts, 64 words a
+                                 count
 2      band search               bands 0 to 7 at coarse 512 and fine 16, 2 us count each   16.9 us   28 us
 3      frequency acquisition     search of the coarse code with 2 us counts, then one      27.3 us   32 us
                                  8 us count applied as a correction
@@ -36,9 +38,15 @@ The times of states 0 to 3 are set by their counts, so with about 3 us of phase 
 clean data training reaches ready near 49 us after reset. The time-outs add up to 82 us, so
 even a failure is flagged within the 100 us of the training limit.
 
-The CTLE register is copied onto ``ctle`` when the trim starts. Writing it after ready
-repeats the trim and then phase lock from state 4, starting from the band and coarse code
-already found (about 6 us in all). A write made after the trim has started is taken up the
+The CTLE register is copied onto ``ctle`` on entering settle, and a write during settle is
+applied at once. Each change of the code sends a step through the gain stages' couplings
+(500 fF into 200 kohm, 132 ns at ss, two in cascade), and raising ``cal`` sends another.
+The first trim count therefore waits until ``cal`` has been high and the code unchanged for
+600 ``clk500`` cycles. That is 1.2 us at 4 GHz and still 826 ns at the fastest ring that
+training can reach (1376 ps a cycle), against the six time constants (800 ns) that the step
+needs to die out. Writing the register after ready raises ``cal``, applies the code, repeats
+the trim after the same wait and then phase lock from state 4, starting from the band and
+coarse code already found (about 5 us in all). A write made after settle is taken up the
 same way once ready is reached.
 
 Offset trim
@@ -50,7 +58,9 @@ word), 512 samples in 64 words. A count above 256 keeps the trial bit, because a
 code raises the threshold. After the five steps the final code and its upper neighbour are
 recounted, and the one nearer to 256 is kept. The trim of sampler ``i`` fails with
 8'h10 + ``i`` (the lowest failing sampler is named) when both recounts lie outside 205 to
-307 on the same side of 256, or when the kept code is 0 or 31.
+307 on the same side of 256. A kept code of 31 or 0 fails only when its own count still
+asks for a code beyond it, that is above 307 at code 31 or below 205 at code 0, so an
+offset that a rail code nulls is trimmed and the whole range stays usable.
 
 Frequency acquisition
 ~~~~~~~~~~~~~~~~~~~~~
@@ -73,10 +83,16 @@ tracking gear then steps the fine code by one unit (about 100 ppm) and integrate
 code. Both integrators carry a 12-bit fraction, which a first-order sigma-delta turns into
 a carry on the code.
 
-The latency from the ``clk500`` edge that registers a word to the DAC code output changing
-is two ``clk500`` cycles, one for the vote register and one for the code register. The fine
-code is thermometer decoded onto ``fine[30:0]`` (unit ``u`` on when the code is above
-``u``) without a further register.
+The vote sum is not registered. Each filter has the next code ready for a late, an early
+and an empty vote, and the word's vote picks one at the ``clk500`` edge after the word
+register, so the proportional step reaches the code one cycle after the word. The
+integrator takes the vote a cycle later, because the vote tree and the integrator's add in
+series would not fit in one cycle at the fastest ring. Counted from a decision's arrival on
+the demux's output (``dout`` and ``eout``), the code moves on the third ``clk500`` edge for
+the first 8-bit group of a word and on the second for the last, because the first group
+waits in the deserializer for the rest of its word. The logic bench measures the worst of
+these as ``latency_cycles``. The fine code is thermometer decoded onto ``fine[30:0]`` (unit
+``u`` on when the code is above ``u``) without a further register.
 
 Watchdog
 ~~~~~~~~
@@ -93,7 +109,8 @@ Failure codes
 Code            Cause
 ==============  ============================================================
 8'h00           none
-8'h10 + i       trim of sampler ``i`` (0 to 3 data, 4 to 7 edge) failed
+8'h10 + i       trim of sampler ``i`` (0 to 3 data, 4 to 7 edge) failed,
+                its offset beyond the trim's range
 8'h20           band search found no band within 6%, or timed out
 8'h30           frequency acquisition railed, needed more than 6 LSB of
                 correction, or timed out
@@ -131,7 +148,8 @@ Address  Name      Access  Reset      Fields
 =======  ========  ======  =========  ======================================================
 0x00     CONTROL   RW      0x0000     [1:0] mode, [4] restart (write 1, reads 0)
 0x01     STATUS    RO      0x0000     [0] ready, [1] failed, [7:4] state, [15:8] fail_code
-0x02     CTLE      RW      0x0008     [3:0] CTLE code, loaded at the next trim
+0x02     CTLE      RW      0x0008     [3:0] CTLE code, applied at once in settle, else
+                                      at a retrim once ready
 0x03     BAND      RO      0x0003     [2:0] ring band
 0x04     COARSE    RO      0x0200     [9:0] coarse DAC code
 0x05     FINE      RO      0x0010     [4:0] fine DAC code
