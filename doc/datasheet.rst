@@ -238,9 +238,7 @@ metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of 
 2f87b0b. These routed figures are of the RTL before commit 30c96c7, which moved the vote into the
 loop filters' code registers and added the trim's wait. The RTL of commit a685281 goes through
 the flow's synthesis step (Yosys with its slang reader) to 8566 cells and 1107 um2, against
-8500 cells and 1102 um2 before. Timed with ideal clocks and no wires at the slow library, its
-worst path into a code register has 87 ps of setup slack, where the former vote register had
-86 ps, and the clk2g paths are unchanged.
+8500 cells and 1102 um2 before. It has not been routed yet.
 
 ==========================================  ==========  ===========
 Figure                                      Limit       Routed

@@ -371,16 +371,17 @@ CTLE code written in reset
 
 Vote and loop filter in one cycle
    To bring the decision-to-DAC latency from four ``clk500`` edges to three we first fed the
-   vote sum straight into the filters' integrator and code registers. Synthesis at the slow
-   library then gave the integrator's path from the word register -472 ps of setup slack
-   against the 1376 ps period (ideal clocks, before any repair), because the vote tree, the
-   shift and the 22-bit add ran in series. The filters now keep the next code ready for a
-   late, an early and an empty vote and let the vote pick one, while the integrator takes
-   the vote a cycle later. The vote is also summed as one tree over each pair's vote plus
-   one, with no subtraction after it, and ``word_valid`` gates the sum instead of every pair.
-   Even so, ABC folded the three-way pick into the clamps in one of two syntheses and left
-   -21 ps, so the three codes and the vote's two signs are kept as nets. The worst path into
-   a code register then has +87 ps before repair, where the former vote register had +86 ps.
+   vote sum straight into the filters' integrator and code registers. OpenSTA on the flow's
+   synthesised netlist, with the project's constraints, the slow library, ideal clocks and
+   no wires, then gave the integrator's path from the word register -472 ps of setup slack
+   against the 1376 ps period, because the vote tree, the shift and the integrator's add ran
+   in series. The filters now keep the next code ready for a late, an early and an empty vote
+   and let the vote pick one, while the integrator takes the vote a cycle later. The vote is
+   also summed as one tree over each pair's vote plus one, with no subtraction after it, and
+   ``word_valid`` gates the sum instead of every pair. Even so, ABC folded the three-way pick
+   into the clamps in one of two syntheses and left -21 ps, so the three codes and the vote's
+   two signs are kept as nets. The worst path into a code register then has +87 ps in the
+   same timing, where the former vote register had +86 ps.
 
 Calibration wait counted at 4 GHz
    A first wait of 410 ``clk500`` cycles before the trim's first count measured 728 ns in
