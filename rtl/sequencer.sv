@@ -335,6 +335,7 @@ module sequencer (
                         end else if (elapsed >= SETTLE_TIMEOUT) begin
                             state <= FAILED;
                             fail_code <= 8'h60;
+                            cal <= 1'b0;
                         end
                     end
 
