@@ -23,7 +23,7 @@ from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band
                          model_for, run_until, summary, train_to_end)
 
 STEP = 0.5e-12
-SETTLE, TRIM, BAND_SEARCH, ACQUIRE, READY, FAILED = 0, 1, 2, 4, 6, 7
+TRIM, BAND_SEARCH, ACQUIRE, READY, FAILED = 1, 2, 4, 6, 7
 PHASE_LOCK_FAILURE, WATCHDOG_FAILURE = 0x40, 0x50
 CTLE = 0x02
 RESTART = 0x10
