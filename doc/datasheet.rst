@@ -227,7 +227,7 @@ constants of the gain stages' couplings at ss.
 The latency counts ``clk500`` edges from a word's first 8-bit group on the demux's output to
 the fine code that the word's votes move. The two waits are those after a write late in
 settle and after a write once ready, at the bench's ring of 4.49 and 4.0 GHz. The figures
-come from ``signoff sim signoff/gayle.toml logic`` on commit a685281 (RTL and model).
+come from ``signoff sim signoff/gayle.toml logic`` on commit 978ed03 (RTL and model).
 
 The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 (the ``flow`` bench
 in the whole ``signoff run`` on commit d19a319, which gave the same figures as ``make flow`` on
@@ -236,8 +236,8 @@ that training can reach (5.807 GHz at ss), and a derate of 5% early and late. It
 1276 um2 of cells in a core about 47 um square. ``doc/plots/logic_layout.png`` shows its routing
 metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of ``make flow`` on commit
 2f87b0b. These routed figures are of the RTL before commit 30c96c7, which moved the vote into the
-loop filters' code registers and added the trim's wait. The RTL of commit a685281 goes through
-the flow's synthesis step (Yosys with its slang reader) to 8566 cells and 1107 um2, against
+loop filters' code registers and added the trim's wait. The RTL of commit 96a7fc8 goes through
+the flow's synthesis step (Yosys with its slang reader) to 8489 cells and 1099 um2, against
 8500 cells and 1102 um2 before. It has not been routed yet.
 
 ==========================================  ==========  ===========

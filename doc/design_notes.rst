@@ -380,8 +380,11 @@ Vote and loop filter in one cycle
    also summed as one tree over each pair's vote plus one, with no subtraction after it, and
    ``word_valid`` gates the sum instead of every pair. Even so, ABC folded the three-way pick
    into the clamps in one of two syntheses and left -21 ps, so the three codes and the vote's
-   two signs are kept as nets. The worst path into a code register then has +87 ps in the
-   same timing, where the former vote register had +86 ps.
+   two signs are kept as nets. The worst path into a code register then has +29 to +87 ps
+   in the same timing over two syntheses, where the former vote register had +86 ps. Note
+   that ABC moves unchanged paths by about 100 ps between syntheses of nearly the same RTL.
+   The PRBS checker's error count, untouched here, had +94 ps before and -104 ps in the
+   synthesis of commit 96a7fc8, so only the routed flow can tell whether clk500 closes.
 
 Calibration wait counted at 4 GHz
    A first wait of 410 ``clk500`` cycles before the trim's first count measured 728 ns in

@@ -44,8 +44,8 @@ has the full tables.
 | Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.50 pJ | schematic |
 | Training from reset to ready, worst of 8 bands at ±300 ppm | 100 us | 50.1 us | 50.2 us | 49.9 us | model |
 | Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.57 UIpp | 0.54 UIpp | 0.46 UIpp | model |
-| Logic bench cases failed, of 40 | 0 | 0 | | | RTL and model, `signoff sim` of the `logic` bench on a685281 |
-| Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model, `signoff sim` of the `logic` bench on a685281 |
+| Logic bench cases failed, of 40 | 0 | 0 | | | RTL and model, `signoff sim` of the `logic` bench on 978ed03 |
+| Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model, `signoff sim` of the `logic` bench on 978ed03 |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 11.56 dB | | schematic, `peaking` deck |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
 | Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | 15.1 mV | 21.8 mV | 16.4 mV | schematic, `offset` bench |
