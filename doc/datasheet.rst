@@ -238,7 +238,9 @@ metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of 
 2f87b0b. These routed figures are of the RTL before commit 30c96c7, which moved the vote into the
 loop filters' code registers and added the trim's wait. The RTL of commit 96a7fc8 goes through
 the flow's synthesis step (Yosys with its slang reader) to 8489 cells and 1099 um2, against
-8500 cells and 1102 um2 before. It has not been routed yet.
+8500 cells and 1102 um2 before. Through placement and clock tree synthesis (the stock flow's
+``cts`` target) its worst setup slack is 11 ps with estimated wires. It has not been routed
+yet.
 
 ==========================================  ==========  ===========
 Figure                                      Limit       Routed

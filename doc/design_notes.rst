@@ -384,7 +384,9 @@ Vote and loop filter in one cycle
    in the same timing over two syntheses, where the former vote register had +86 ps. Note
    that ABC moves unchanged paths by about 100 ps between syntheses of nearly the same RTL.
    The PRBS checker's error count, untouched here, had +94 ps before and -104 ps in the
-   synthesis of commit 96a7fc8, so only the routed flow can tell whether clk500 closes.
+   synthesis of commit 96a7fc8. The flow's own repair took that synthesis through
+   placement and clock tree synthesis (the stock flow's ``cts`` target) to a worst setup
+   slack of 11 ps, with a shortest clk500 period of 1365 ps, and only routing is left.
 
 Calibration wait counted at 4 GHz
    A first wait of 410 ``clk500`` cycles before the trim's first count measured 728 ns in
