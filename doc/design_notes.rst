@@ -369,6 +369,31 @@ CTLE code written in reset
    synchronisers still held the registers, so it was lost. The bench now writes the code
    16 words after release, well inside the 1 us settle step and before the trim loads it.
 
+Vote and loop filter in one cycle
+   To bring the decision-to-DAC latency from four ``clk500`` edges to three we first fed the
+   vote sum straight into the filters' integrator and code registers. OpenSTA on the flow's
+   synthesised netlist, with the project's constraints, the slow library, ideal clocks and
+   no wires, then gave the integrator's path from the word register -472 ps of setup slack
+   against the 1376 ps period, because the vote tree, the shift and the integrator's add ran
+   in series. The filters now keep the next code ready for a late, an early and an empty vote
+   and let the vote pick one, while the integrator takes the vote a cycle later. The vote is
+   also summed as one tree over each pair's vote plus one, with no subtraction after it, and
+   ``word_valid`` gates the sum instead of every pair. Even so, ABC folded the three-way pick
+   into the clamps in one of two syntheses and left -21 ps, so the three codes and the vote's
+   two signs are kept as nets. The worst path into a code register then has +29 to +87 ps
+   in the same timing over two syntheses, where the former vote register had +86 ps. Note
+   that ABC moves unchanged paths by about 100 ps between syntheses of nearly the same RTL.
+   The PRBS checker's error count, untouched here, had +94 ps before and -104 ps in the
+   synthesis of commit 96a7fc8. The flow's own repair took that synthesis through
+   placement and clock tree synthesis (the stock flow's ``cts`` target) to a worst setup
+   slack of 11 ps, with a shortest clk500 period of 1365 ps, and only routing is left.
+
+Calibration wait counted at 4 GHz
+   A first wait of 410 ``clk500`` cycles before the trim's first count measured 728 ns in
+   the logic bench, because band 3 at the middle code ran at 4.49 GHz in that training and
+   a cycle lasted 1.78 ns. The wait has to hold at any ring that training can reach, so it
+   is now 600 cycles, 826 ns at the 1376 ps of the fastest ring.
+
 Logic layout
 ------------
 
@@ -476,7 +501,7 @@ Synthesis clock period from the constraints
    is a Tcl variable, so ABC ran without one. ``flow/config.mk`` reads the clk2g period from
    the SDC itself.
 
-With the RTL changes above, the logic bench still passes all 32 cases, with no output unknown
+With the RTL changes above, the logic bench still passed all 32 cases, with no output unknown
 after reset, and ``make rtl-lint`` is clean.
 
 Simulation and measurement
