@@ -10,9 +10,7 @@ from model.slice_model import COARSE_CODES, SliceModel, placed
 from tb import sim
 
 LIMIT_US = 150.0
-SJ_HZ = 20e6
 SJ_PERIODS = 10
-SETTLE_PERIODS = 3
 READY_STATE = 6
 CONTROL, CTLE, ERRORS = 0x00, 0x02, 0x0E
 MISSION, PRBS_CHECK, HOLD = 0, 1, 2
@@ -69,17 +67,6 @@ class Training:
     cpu_s: float                   # CPU time of the training in the simulator process
     invalid_fine_words: int        # words whose fine output was not a thermometer code
     trace: dict = field(repr=False, default_factory=dict)
-
-
-@dataclass
-class JitterRun:
-    training: Training
-    dither_uipp: float
-    amplitudes_uipp: list
-    tracking_error_uipp: list
-    errors: list                   # PRBS errors counted over each amplitude's window
-    frequency_hz: float
-    periods: int
 
 
 def band_starts(ref_ppms=(300, -300), bands=range(8), seed=1):
@@ -144,37 +131,6 @@ async def training_job(harness, parameters, start, limit_us=LIMIT_US):
     return await train_to_end(harness, model_for(parameters, start), start, limit_us)
 
 
-async def jitter_job(harness, parameters, start, amplitudes, frequency_hz=SJ_HZ, periods=SJ_PERIODS,
-                     limit_us=LIMIT_US):
-    model = model_for(parameters, start)
-    training = await train_to_end(harness, model, start, limit_us)
-    if not training.ready:
-        return JitterRun(training, float("nan"), list(amplitudes), [float("nan")] * len(amplitudes),
-                         [None] * len(amplitudes), frequency_hz, periods)
-
-    await harness.write(CONTROL, PRBS_CHECK)
-    words_per_period = int(np.ceil(1 / frequency_hz / word_seconds(harness)))
-
-    async def window(count):
-        first = len(harness.trace.tracking_error_ui)
-        await harness.write(ERRORS, 0)
-        await harness.run(count)
-        errors = harness.outputs.error_count
-        tracking = np.unwrap(np.asarray(harness.trace.tracking_error_ui[first:]), period=1)
-        return float(np.ptp(tracking)), errors
-
-    dither, _ = await window(periods * words_per_period)
-    tracking_errors, errors = [], []
-    for amplitude in amplitudes:
-        model.set_jitter(amplitude, frequency_hz, start_s=model.time_fs * 1e-15)
-        await harness.run(SETTLE_PERIODS * words_per_period)
-        spread, count = await window(periods * words_per_period)
-        tracking_errors.append(spread)
-        errors.append(count)
-    model.set_jitter(0.0)
-    return JitterRun(training, dither, list(amplitudes), tracking_errors, errors, frequency_hz, periods)
-
-
 def word_seconds(harness):
     return harness.word.ring_fs * 8e-15
 
@@ -185,7 +141,6 @@ class Trainer:
     For example, from a plain script:
         trainer = Trainer("build/model/tb").build()
         results = trainer.train(parameters, band_starts(), processes=2)
-        jitter = trainer.jitter(parameters, Start(band=3, ref_ppm=300), [0.1, 0.2, 0.3])
     """
 
     def __init__(self, work_dir, sources=None):
@@ -207,16 +162,6 @@ class Trainer:
                         limit_us=limit_us) for start in starts]
         return [unwrap(result) for result in
                 self.simulator.run_split(jobs, self.next_dir("train"), processes)]
-
-    def jitter(self, parameters, start, amplitudes, frequency_hz=SJ_HZ, periods=SJ_PERIODS,
-               limit_us=LIMIT_US):
-        """Train from start, then measure the dither and the tracking error at each amplitude."""
-        if periods < 10:
-            raise ValueError("the tracking error needs ten jitter periods or more")
-        jobs = [sim.job(f"jitter_{start.label}", "tb.training:jitter_job", parameters=parameters,
-                        start=start, amplitudes=list(amplitudes), frequency_hz=frequency_hz,
-                        periods=periods, limit_us=limit_us)]
-        return unwrap(self.simulator.run(jobs, self.next_dir("jitter"))[0])
 
 
 def unwrap(result):
