@@ -280,8 +280,11 @@ ranges: ss at 0 C, ff at 100 C and 0.665 V, ss with resistors and capacitors at 
 ff with both at 1.15 (schematic, outside CI). Termination, cal leak, ring start-up, ring
 tuning and the demux order hold at all four. The ring reaches 4 GHz inside the coarse
 window in at least one band at every crossing (band 1 at ss and 0 C, bands 6 and 7 at ff,
-100 C and 0.665 V). Peaking falls to 6.34 dB at ss with low resistors against the 10 dB
-that the slow corner must give, and that case is listed in ``signoff/pending``. The ring
+100 C and 0.665 V). Peaking at ss with low resistors fell to 6.34 dB against the 10 dB
+that the slow corner must give. The first CTLE now adds source capacitance from code 8 up
+(commit 31d820a), and the peaking there is 10.73 dB. The table's peaking row comes from that
+commit (``signoff sim`` with ``--at``, and ``benches/crossed_decks.py`` for the R/C
+crossings). The ring
 rows of the table below are those of the ring before its resizing. The resized ring, with
 the first buffer sizing tried, started and held 4 GHz in a coarse window at all four
 crossings in runs of a working copy, and ``make crossed`` has not been rerun since.
@@ -292,10 +295,10 @@ crossing (``signoff sim`` with ``--at`` for the model, the offset bench with an 
 header, schematic, outside CI, on commit 7a28f00 with the ring of that commit). The trim
 decides at every code everywhere. Its range falls to 73.5 mV at ss and 0 C, and its
 largest step reaches 6.38 mV at ff, 100 C and 0.665 V and 6.05 mV at ff with R/C 1.15,
-against the 75 mV and 6 mV that the locked corners meet. Training and jitter tolerance
-hold at every crossing. The 18 dB stretch margins are missed at ff, 100 C and 0.665 V and
-at ss with R/C 0.85, where the peaking is low. The transistor lane was not run at the
-crossings.
+against the 75 mV and 6 mV that the locked corners meet. The model rows of the table
+(training, jitter tolerance and the 18 dB margins) come from the model bench at each
+crossing on commit 31d820a, where training and jitter tolerance hold and the 18 dB stretch
+margins are met at all four. The transistor lane was not run at the crossings.
 
 ==================================  ==========  ==========  ===========  ==========  ===========
 Figure                              Limit       ss, 0 C     ff, 100 C,   ss, R/C     ff, R/C
@@ -303,7 +306,7 @@ Figure                              Limit       ss, 0 C     ff, 100 C,   ss, R/C
 ==================================  ==========  ==========  ===========  ==========  ===========
 Return loss (dB)                    10          12.09       15.02        15.12       11.96
 Cal leak at 8 GHz (%)               1           5e-7        2.9e-4       3.1e-4      1.4e-7
-Peaking, highest code (dB)          10 at ss    11.42       7.14         6.34        11.60
+Peaking, highest code (dB)          10 at ss    15.75       11.85        10.73       16.28
 Ring start-up to full swing (ns)                0.219       0.185        0.208       0.196
 Bands holding 4 GHz                             1           6, 7         4, 5        1, 2
 demux_order errors, all 16 bits     0           0 of 272    0 of 288     0 of 272    0 of 272
@@ -312,10 +315,10 @@ Trim step, largest (mV)             6           5.53        6.38         5.80   
 Trim range, smaller side (mV)       75          73.5        88.9         80.0        80.1
 Trim cases undecided of 256         0           0           0            0           0
 Residual offset after trim (mV)     8           11.8        15.8         23.0        14.4
-Training time (us)                  100         49.96       49.69        49.89       49.95
-Jitter tolerance (UIpp)             0.2         0.611       0.391        0.375       0.621
-18 dB margin, voltage (mV)          0           803         52.1         -0.63       1411
-18 dB margin, timing (UI)           0           0.263       -0.163       -0.314      0.324
+Training time (us)                  100         50.13       49.80        49.86       50.10
+Jitter tolerance (UIpp)             0.2         0.548       0.574        0.524       0.622
+18 dB margin, voltage (mV)          0           959         187          95.3        1745
+18 dB margin, timing (UI)           0           0.374       0.245        0.188       0.405
 ==================================  ==========  ==========  ===========  ==========  ===========
 
 Margin scan

@@ -104,13 +104,43 @@ Replica mismatch moved the common mode
 
 Peaking with low resistors at ss
    At ss with resistors and capacitors at 0.85 (a crossed corner, ``make crossed``) the
-   peaking falls to 6.34 dB. The replica gives the first CTLE's tails 334 uA against 249 uA
-   at ss, their drains sit at 0.19 V, and their output resistance (3.3 kohm) shunts the
-   3.4 kohm of degeneration, so the zero moves from 2.1 to 4.2 GHz. Three attempts did not
-   mend it within the design's rules: stacked tail devices and a higher ``vcm_in`` each
-   recovered too little on their own, and moving the first zero from 2.6 to 1.0 GHz gave
-   10.69 dB there but took the zero off the channel's dominant pole and raised tt to
-   14.3 dB. The case stays listed in ``signoff/pending``.
+   peaking at code 15 fell to 6.34 dB, and the first CTLE's zero moved from 2.1 to 4.2 GHz.
+   The ss corner runs both at 1.15, so the crossing takes Rs·Cs to 0.55 of its ss value,
+   which alone moves the zero 1.82 times. The replica also gives the first CTLE's tails
+   334 uA against 249 uA, their drains sit at 0.19 V, and their output resistance
+   (3.3 kohm) shunts the 3.4 kohm of degeneration, which adds the remaining 1.10 times. Our
+   first three attempts went after the smaller part. Stacked tail devices and a higher
+   ``vcm_in`` recovered little, and moving the first zero from 2.6 to 1.0 GHz at every code
+   gave 10.69 dB but took the zero off the channel's dominant pole at every code.
+
+   The first CTLE now adds Cs at its upper codes only. A 20 fF capacitor (``Cbridge3``)
+   bridges the bit-3 switch, which is open from code 8 up. At DC the branch stays out, so
+   the degeneration and the DC gain do not change, but at high frequency the capacitor in
+   series with the branch's own 31 fF adds about 12 fF to the 13 fF of Cs at code 15. Below
+   code 8 the closed switch shorts it. At ss with R and C at 0.85 the first CTLE's gain now
+   rises 3 dB above its DC value at 1.65 GHz (4.12 GHz before), which is below the 2.53 GHz
+   where it did at tt before, so the zero at code 15 stays under its nominal frequency. At
+   nominal R and C the zeros of codes 8 to 15 sit below the channel's pole, and the model
+   picks its code from the eyes, not from the zero. The second CTLE adds only 0.6 dB at
+   8 GHz at ss and is left as it was. Peaking at code 15 is given below. The figures after
+   come from commit 31d820a and those before from 68cf906, the tt and ss ones from
+   ``signoff sim signoff/gayle.toml peaking --corner tt`` (and ``ss``) and the crossed one
+   from ``python3 benches/crossed_decks.py peaking --corner ss --set resistor_scale=0.85
+   --set capacitor_scale=0.85``, each in under 3 CPU seconds.
+
+   ====================  ===========  ===========
+   Peaking, code 15      Before (dB)  After (dB)
+   ====================  ===========  ===========
+   tt                    9.69         14.28
+   ss                    11.56        15.59
+   ss, R and C at 0.85   6.38         10.73
+   ====================  ===========  ===========
+
+   The peaking still rises with the code at every corner, with a step of about 2 dB from
+   code 7 to code 8 where the capacitor comes in. Because code 8 now has more peaking, the
+   model picks it for the 14 dB channel at tt and ff (code 3 and 0 before), and higher
+   codes for the 18 dB channel, which gains margin everywhere (see the section on the
+   18 dB channel).
 
 Samplers, demux and divider
 ---------------------------
@@ -530,17 +560,42 @@ CTLE code chosen on height alone
 18 dB channel at ff
 -------------------
 
-The stretch row on the 18 dB channel holds its voltage margin at every corner but misses
-its timing margin at ff, -0.086 UI in the whole ``signoff run`` on commit d19a319 (0.141 UI
-at tt and 0.196 UI at ss). The model picks CTLE code 3 for the 18 dB channel at ff, and the
-linear eye at the samplers is 466 mV high. The fast chain has the most gain and the most
-noise at the samplers (16.1 mV rms at the 14 dB code, against 10.2 mV at ss), so the
-vertical threshold at 1e-12 is 227 mV, nearly half of that eye, and the eye is only
-0.242 UI wide at the threshold. The tracking error under 0.2 UIpp at 20 MHz is 0.268 UIpp
-and the phase spacing takes 0.06 UI, which leaves -0.086 UI. At ss the same budget has a
-146 mV threshold on a 496 mV eye, 0.523 UI wide. The row is a stretch row and gates
-nothing. A third CTLE stage, which the specification names as later work for longer board
-reach, or a lower tracking error would close it, and neither is in this design.
+The stretch row on the 18 dB channel missed its timing margin at ff, -0.086 UI in the whole
+``signoff run`` on commit d19a319 (0.141 UI at tt and 0.196 UI at ss). The model picked CTLE
+code 3 for the 18 dB channel at ff, and the linear eye at the samplers was 466 mV high.
+The fast chain has the most gain and the most noise at the samplers (16.1 mV rms at the
+14 dB code, against 10.2 mV at ss), so the vertical threshold at 1e-12 was 227 mV, nearly
+half of that eye, and the eye was only 0.242 UI wide at the threshold. The tracking error
+under 0.2 UIpp at 20 MHz took 0.268 UIpp and the phase spacing 0.06 UI, which left
+-0.086 UI.
+
+Since the first CTLE adds Cs from code 8 up (see Peaking with low resistors at ss), its upper
+codes peak more, and the model now picks code 12 for the 18 dB channel at ff. The eye
+there is 654 mV high with a 195 mV threshold and 0.586 UI wide at it, and with 0.251 UIpp
+of tracking error the timing margin is 0.275 UI. The table gives the model bench's picks and
+18 dB margins before (commit 68cf906, or the whole signoff run on d19a319, whose design
+files are the same) and after (commit 31d820a), each from ``signoff sim signoff/gayle.toml
+model --corner CORNER`` with ``--at`` for the crossings.
+
+=====================  ==============  ==============  ===================  ===================
+Corner                 Codes, 14 and   Codes, 14 and   18 dB margin before  18 dB margin after
+                       18 dB, before   18 dB, after    (mV, UI)             (mV, UI)
+=====================  ==============  ==============  ===================  ===================
+tt                     3, 5            8, 9            447.0, 0.141         691.9, 0.364
+ff                     0, 3            8, 12           240, -0.086          458.7, 0.275
+ss, R and C at 0.85    0, 6            8, 15           -0.63, -0.316        95.3, 0.188
+=====================  ==============  ==============  ===================  ===================
+
+The other three crossings of ``make crossed`` meet both 18 dB margins too (after only):
+186.5 mV and 0.245 UI at ff, 100 C and 0.665 V with codes 8 and 13, 958.9 mV and
+0.374 UI at ss and 0 C with codes 0 and 8, and 1744.8 mV and 0.405 UI at ff with R and C at
+1.15 with codes 0 and 8. Training reached ready from all 16 starts everywhere, and the
+jitter tolerance at 20 MHz lies between 0.52 and 0.62 UIpp at the four crossings (0.36 UIpp
+at ss with R and C at 0.85 before).
+
+The model bench took 471 CPU seconds at tt before and 502 after, 466 at ff after, 361 and
+367 at ss with R and C at 0.85 before and after, and 364 to 449 at the other crossings, on a
+machine shared with other runs.
 
 Lane at 20 Gb/s
 ---------------
