@@ -138,9 +138,11 @@ Frequency error at ready (ppm)                                   -18         25 
 gear-change errors are those of the worst of the 16 starts. The frequency acquisition
 leaves up to 674 ppm, the 300 ppm of the reference plus about two coarse steps. That is
 more than the acquisition gear's proportional step of three coarse LSB (about 570 ppm),
-and its integrator pulls in the rest, so every start reached ready. The
-18 dB timing margin is missed at ff, where the aperture is narrowest but the eye at
-threshold on the 18 dB channel is only 0.24 UI wide (see the design notes). It is a stretch row and gates nothing.
+and its integrator pulls in the rest, so every start reached ready. In that run the
+18 dB timing margin was missed at ff, where the eye at threshold on the 18 dB channel was
+only 0.24 UI wide. Since the first CTLE adds source capacitance from code 8 up (commit
+31d820a), the model picks codes 8 and 12 at ff for the two channels and the 18 dB margins
+there are 458.7 mV and 0.275 UI (``signoff sim``, see the design notes).
 
 Sampler offset and doubled wire loads
 -------------------------------------
