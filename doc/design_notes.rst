@@ -111,15 +111,16 @@ Peaking with low resistors at ss
    (3.3 kohm) shunts the 3.4 kohm of degeneration, which adds the remaining 1.10 times. Our
    first three attempts went after the smaller part. Stacked tail devices and a higher
    ``vcm_in`` recovered little, and moving the first zero from 2.6 to 1.0 GHz at every code
-   gave 10.69 dB but took the zero off the channel's dominant pole at every code.
+   gave 10.69 dB but took the zero off the channel's dominant pole.
 
    The first CTLE now adds Cs at its upper codes only. A 20 fF capacitor (``Cbridge3``)
    bridges the bit-3 switch, which is open from code 8 up. At DC the branch stays out, so
    the degeneration and the DC gain do not change, but at high frequency the capacitor in
    series with the branch's own 31 fF adds about 12 fF to the 13 fF of Cs at code 15. Below
-   code 8 the closed switch shorts it. At ss with R and C at 0.85 the first CTLE's gain now
-   rises 3 dB above its DC value at 1.65 GHz (4.12 GHz before), which is below the 2.53 GHz
-   where it did at tt before, so the zero at code 15 stays under its nominal frequency. At
+   code 8 the closed switch shorts it. With the first CTLE's output probed in the peaking
+   deck, its gain at ss with R and C at 0.85 now rises 3 dB above its DC value at 1.65 GHz
+   (4.12 GHz before), below the 2.53 GHz where it did at tt before, so the zero at code 15
+   stays under its nominal frequency. At
    nominal R and C the zeros of codes 8 to 15 sit below the channel's pole, and the model
    picks its code from the eyes, not from the zero. The second CTLE adds only 0.6 dB at
    8 GHz at ss and is left as it was. Peaking at code 15 is given below. The figures after
@@ -136,11 +137,30 @@ Peaking with low resistors at ss
    ss, R and C at 0.85   6.38         10.73
    ====================  ===========  ===========
 
-   The peaking still rises with the code at every corner, with a step of about 2 dB from
-   code 7 to code 8 where the capacitor comes in. Because code 8 now has more peaking, the
+   The peaking still rises with the code at every corner, with a step of 1.6 to 1.9 dB from
+   code 7 to code 8 where the capacitor comes in (``python3 -m characterise.chain_char
+   --corner tt --codes 0,4,7,8,12,15``, and ss and ff). Because code 8 now has more peaking, the
    model picks it for the 14 dB channel at tt and ff (code 3 and 0 before), and higher
    codes for the 18 dB channel, which gains margin everywhere (see the section on the
    18 dB channel).
+
+   The transistor lane trains the 14 dB code, so it now runs at code 8 at tt and ff with
+   the new capacitor in the signal path, and at code 0 at ss as before, where the closed
+   switch shorts it. It had no error at any of the three. The figures before are those of
+   the whole ``signoff run`` on commit d19a319, and those after come from ``signoff sim
+   signoff/gayle.toml lane --corner CORNER --at wire_scale=1.0`` on commit 31d820a, which
+   took 1528, 1170 and 1663 CPU seconds at tt, ss and ff on a machine shared with other
+   runs.
+
+   ==============================  =============  =============  =============
+   Lane figure, before and after   tt             ss             ff
+   ==============================  =============  =============  =============
+   Bit errors of 127               0, 0           0, 0           0, 0
+   CTLE code                       3, 8           0, 0           0, 8
+   Eye height (mV)                 746, 749       635, 635       758, 761
+   Eye width (UI)                  0.870, 0.911   0.899, 0.898   0.771, 0.914
+   Energy (pJ/bit)                 0.40, 0.40     0.33, 0.33     0.50, 0.50
+   ==============================  =============  =============  =============
 
 Samplers, demux and divider
 ---------------------------
