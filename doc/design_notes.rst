@@ -162,6 +162,11 @@ Peaking with low resistors at ss
    Energy (pJ/bit)                 0.40, 0.40     0.33, 0.33     0.50, 0.50
    ==============================  =============  =============  =============
 
+   The offset bench holds code 8 with ``cal`` high, so its chains carry the capacitor too.
+   Its figures at tt did not move (``signoff sim signoff/gayle.toml offset --corner tt`` on
+   commit aedf1d5, 466 and 461 CPU seconds): a residual of 15.14 and 15.64 mV with normal
+   and doubled wires, a chain sigma of 8.32 mV, and a largest step of 5.72 mV.
+
 Samplers, demux and divider
 ---------------------------
 

@@ -7,7 +7,7 @@
 * degeneration moves. At code 15 each CTLE's source pole meets its output pole.
 * The first CTLE's zero at code 15 rises about twice from ss to ss with R and C at 0.85,
 * so from code 8 up a capacitor bridges the open bit-3 switch and adds Cs. Its zero then
-* lies below the channel's pole at nominal R and C and near it at the low end.
+* lies below the channel's pole at nominal R and C and stays below it at the low end.
 * The second CTLE drives an AC-coupled gain stage, so its output common mode is free
 * and its smaller load lifts the output pole onto the source pole.
 .param runit={stage==1 ? 16k : 800}
@@ -15,6 +15,7 @@
 .param tauz={1/(6.283185307*zero)}
 .param cextra={stage==1 ? 5.5f : 0}
 .param rload={stage==1 ? 667 : 400}
+* The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
 .param cbridge={stage==1 ? 20f : 0}
 
 * loads
@@ -37,7 +38,7 @@ Cbase sp sn {(2*tauz/runit+cextra)*capacitor_scale} $ cextra makes up for the ta
 Rb3p sp b3p {runit/16*resistor_scale}
 Cb3p sp b3p {16*tauz/runit*capacitor_scale}
 Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin=24 $ about 6% of the first CTLE's branch resistance
-Cbridge3 b3p b3n {cbridge*capacitor_scale} $ 12 fF in series with the branch's 31 fF, which keeps 10.7 dB of peaking at ss with R and C at 0.85
+Cbridge3 b3p b3n {cbridge*capacitor_scale} $ in series with the branch's 31 fF it adds 12 fF of Cs, which keeps 10.7 dB of peaking at ss with R and C at 0.85
 Rb3n b3n sn {runit/16*resistor_scale}
 Cb3n b3n sn {16*tauz/runit*capacitor_scale}
 
