@@ -27,13 +27,24 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+
+# A free site on each side of every cell, so that no two cells abut. The router's pin
+# access then has no row of neighbours to search, and adjacent pins stop clashing on M1.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY = 0.75
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 10
 
 export NUM_CORES ?= 2
+
+# The checks time and extract the routed block themselves
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES :=
+export GND_NETS_VOLTAGES :=
 
 # The stock rule reads the first -period, which here is a Tcl variable
 export ABC_CLOCK_PERIOD_IN_PS = $(shell sed -n 's/^set clk2g_period \([0-9.]*\)$$/\1/p' $(SDC_FILE))
