@@ -27,13 +27,7 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-
-# A free site on each side of every cell, so that no two cells abut. The router's pin
-# access then has no row of neighbours to search, and adjacent pins stop clashing on M1.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-export PLACE_DENSITY = 0.75
-export GPL_ROUTABILITY_DRIVEN = 0
+export PLACE_DENSITY = 0.60
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 20
