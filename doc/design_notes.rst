@@ -504,6 +504,82 @@ Synthesis clock period from the constraints
 With the RTL changes above, the logic bench still passed all 32 cases, with no output unknown
 after reset, and ``make rtl-lint`` is clean.
 
+Flow run time
+~~~~~~~~~~~~~
+
+The flow was planned at 15 CPU minutes, and in the whole ``signoff run`` on commit d19a319
+it took 4359 CPU seconds and 41 minutes on two threads. Every ORFS step logs its own elapsed
+and CPU time, and those logs show three costs. The router's pin access runs twice, once
+before global routing and once in detailed routing, and on this block it took 429 and
+513 CPU seconds. Nearly all of that goes into choosing access points for rows of abutting
+cells (5942 such groups here), because each pair of neighbours is checked for spacing in
+every combination of their access patterns. The steps ahead of routing spend a further
+minute or two each on the stock metrics reports and, in global placement, on a routability
+mode that never inflated a cell on this block. The rest is detailed routing. The router
+always makes three full rip-up passes over the block, 7 by 7 global cells at a time, and a
+profile of one pass shows the time in the maze search and its spacing costs, not in
+congestion. Global routing uses a third of M2, a quarter of M3 and almost nothing above
+M5.
+
+The runs below were made on this machine while it carried a load of six to nine other
+processes on its eight cores, so the CPU times are not comparable with the CI run on a
+clean clone. Compare runs within the table, step by step.
+
+=======================================  ==================  ==================  =================
+Step (CPU s)                             Stock, RTL of       Padded, RTL of      Padded, RTL of
+                                         d19a319             d19a319             96783a3
+=======================================  ==================  ==================  =================
+Synthesis to global routing              1390                585                 499
+of which global routing                  728                 177                 197
+of which its pin access                  429                 51                  38
+Detailed routing, pin access             513                 42                  46
+Detailed routing, first pass             (stopped)           1188 (2562 viol.)   1287 (2662 viol.)
+Detailed routing, later passes                                (stopped)           1676, 1387, 528, 64
+Detailed routing, whole                                                          5057
+Fill, report and GDS                                                             68
+``make flow`` with its checks                                                    5972, 55.7 min
+=======================================  ==================  ==================  =================
+
+The padded runs place every cell with one free site on each side
+(``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT`` of 1,
+with ``PLACE_DENSITY`` raised to 0.75 because the padded cells fill 70% of the same core),
+turn off the routability mode of global placement (``GPL_ROUTABILITY_DRIVEN = 0``) and skip
+the metrics reports and the IR drop analysis of the flow's own steps, which the checks do
+not read. No cell then abuts another, so pin access sees single cells (10497 groups) and
+fell from 942 to 84 CPU seconds, and synthesis to global routing from 1390 to 499. The
+router's passes did not get cheaper. The padded run on the RTL of commit 96783a3 ended
+detailed routing with no violation after five iterations (2662, 350, 211, 9 and 0) and
+gave the figures below, from ``make flow`` in a copy of the project with that RTL.
+
+=============================  ==========  ===========================================
+Figure                         Limit       Padded run, RTL of 96783a3
+=============================  ==========  ===========================================
+DRC and placement violations   0           0, check_drc markers 129
+Setup slack, slow (ns)         0 or more   -0.0712
+Hold slack, slow (ns)          0 or more   0.0537
+Setup slack, fast (ns)         0 or more   0.0934
+Hold slack, fast (ns)          0 or more   0.0123
+Derate (%)                     5 or more   5
+=============================  ==========  ===========================================
+
+The setup miss is described below, and ``flow/config.mk`` is back to abutting cells at 60%
+density with the routability mode on. It keeps only the skipped reports and IR drop
+analysis, which leave the design unchanged. The RTL of the merge of commit 28e09a4 has not
+been routed with it yet, and ``flow_cpu_time`` stays open in ``signoff/pending``.
+
+Padded placement against the clk2g to clk500 transfer
+   With the cells a site apart, clk500 reached the deserializer's word registers 154 ps
+   after its edge at the slow library (30 ps of it the divider's source latency), against
+   97 ps for clk2g at the hold registers. Hold repair, which sees both libraries in one session, then put three
+   buffers on the output of ``deserializer.data_hold[23]``, in the stretch that feeds both
+   its own enable loop and ``deserializer.data_word[23]``, and three more in front of the
+   word register. The clk2g to clk500 transfer has one clk2g period (344 ps) for setup, so
+   the slow library missed by 71 ps on that path, by 54 ps on ``edge_hold[0]`` to
+   ``edge_word[0]`` and by 49 ps on the loop of ``data_hold[23]``. The placement of the
+   stock settings, which met setup there, is back in the configuration. The padding can
+   return once the hold and setup of this transfer are repaired apart, for example with the
+   hold buffers placed next to the word registers only.
+
 Simulation and measurement
 --------------------------
 
