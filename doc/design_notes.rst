@@ -565,7 +565,10 @@ Derate (%)                     5 or more   5
 The setup miss is described below, and ``flow/config.mk`` is back to abutting cells at 60%
 density with the routability mode on. It keeps only the skipped reports and IR drop
 analysis, which leave the design unchanged. The RTL of the merge of commit 28e09a4 has not
-been routed with it yet, and ``flow_cpu_time`` stays open in ``signoff/pending``.
+been routed with it yet. Through global routing (the stock flow's ``grt`` target, 1226 CPU
+seconds and 14 minutes) its repair ended with 7 ps of setup slack on estimated wires, at
+``prbs_checker.error_count[14]``, and inserted 125 hold buffers. ``flow_cpu_time`` stays
+open in ``signoff/pending``.
 
 Padded placement against the clk2g to clk500 transfer
    With the cells a site apart, clk500 reached the deserializer's word registers 154 ps
