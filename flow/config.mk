@@ -35,5 +35,10 @@ export SETUP_SLACK_MARGIN = 10
 
 export NUM_CORES ?= 2
 
+# The checks time and extract the routed block themselves
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES :=
+export GND_NETS_VOLTAGES :=
+
 # The stock rule reads the first -period, which here is a Tcl variable
 export ABC_CLOCK_PERIOD_IN_PS = $(shell sed -n 's/^set clk2g_period \([0-9.]*\)$$/\1/p' $(SDC_FILE))
