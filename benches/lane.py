@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from channel import tx  # noqa: E402
 from model import ber, eye, measure, vcd  # noqa: E402
-from characterise import slice_char, spice  # noqa: E402
+from characterise import ring_char, slice_char, spice  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "tspc_flop",
@@ -31,8 +31,16 @@ COMPARED = 127
 REST = 1e-9
 PROBE_STOP = 3e-9
 SETTLE_AFTER = 1.6e-9
+# bits sent after the compared ones, so that the words around the last compared bit carry data
+SENT_AFTER = 40
 STEP = "1p"
-RESET_RELEASE = 5e-9
+# The deserializer frames words from its third clk2g cycle after reset, so the logic leaves
+# reset early enough for the first word to hold the first compared bit.
+RESET_RELEASE = 2.5e-9
+# A decision reaches the demux outputs within 24 UI, and the holding register loads two
+# clk2g cycles (16 UI) before the clk500 rise that shows its word, read 16 UI later.
+DEMUX_LATENCY_UI = 24
+WORD_READ_UI = 16
 DATA_CLOCKS = ("ck0", "ck2", "ck4", "ck6")
 
 
@@ -157,15 +165,21 @@ def demux_bits(wave, vdd, start, stop, ui=UI):
     return stream
 
 
-def word_bits(path, ui=UI):
-    """Data bits of every valid word, sampled mid-way through each clk500 cycle."""
+def word_bits(path, ui=UI, stop=None):
+    """Data bits of every valid word, sampled mid-way through each clk500 cycle.
+
+    Without the run's end time the last clk500 rise is left out, because its word may
+    not have been read before the run ended.
+    """
     changes = vcd.read_vcd(path)
     rises = [time for (time, value), (_, before) in zip(changes["clk500_d"][1:],
                                                         changes["clk500_d"][:-1])
              if value == 1 and before == 0]
+    rises = rises[:-1] if stop is None else [edge for edge in rises
+                                             if edge + WORD_READ_UI * ui < stop]
     stream = []
-    for edge in rises[:-1]:
-        when = edge + 16 * ui
+    for edge in rises:
+        when = edge + WORD_READ_UI * ui
         if vcd.value_at(changes["word_valid_d"], when) != 1:
             continue
         word = sum(vcd.value_at(changes[f"word{k}_d"], when) << k for k in range(32))
@@ -178,14 +192,47 @@ def model_error(model, measured):
     return eye.model_error_pct(model, measured) if measured > 0 else None
 
 
-def best_alignment(sent, received):
-    """Fewest mismatches of a received stretch against the sent bits, over every shift."""
-    sent = np.asarray(sent)
-    received = np.asarray(received)
-    if len(received) == 0 or len(received) > len(sent):
-        raise SystemExit(f"lane: {len(received)} word bits cannot be aligned")
-    return min(int(np.sum(sent[shift:shift + len(received)] != received))
-               for shift in range(len(sent) - len(received) + 1))
+def word_stop(last_decision, clk500_edge, period, ui=UI):
+    """End of the main run at which the word holding the last compared bit has been read.
+
+    clk500_edge is a clk500 rise of the phase probe and period the ring's, so clk500 rises
+    every eight periods from it in the main run too.
+    """
+    for name, value in (("last decision", last_decision), ("clk500 edge", clk500_edge),
+                        ("period", period)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    cycle = 8 * period
+    earliest = last_decision + (DEMUX_LATENCY_UI + 16) * ui
+    rise = clk500_edge + np.ceil((earliest - clk500_edge) / cycle) * cycle
+    return float(rise + (WORD_READ_UI + 2) * ui)
+
+
+def word_errors(sent, words):
+    """Errors of the words on the compared bits, which they must cover."""
+    try:
+        return ber.compare(sent, words, preamble=PREAMBLE, count=COMPARED).errors
+    except ValueError as error:
+        raise SystemExit(f"lane: the deserializer's words miss compared bits: {error}") from None
+
+
+def ring_frequency(wave, vdd, start, stop):
+    """Frequency of the data clocks' rising edges between start and stop."""
+    period, _ = ring_char.window_period(wave["time"], [wave[f"v(xslice.{name})"]
+                                                       for name in DATA_CLOCKS], vdd, start, stop)
+    return 1 / period
+
+
+def fine_code(wave, vdd, when):
+    """Fine code on the slice's thermometer lines at a time."""
+    return int(sum(np.interp(when, wave["time"], wave[f"v(fine{k})"]) > vdd / 2
+                   for k in range(31)))
+
+
+def table_frequency(found, training):
+    """The model's ring frequency at the trained band, coarse and fine codes."""
+    band, coarse, fine = training["band"], training["dac_code"], training["fine"]
+    return float(found.ring_hz[band, coarse] * (1 + found.fine_ppm[fine] * 1e-6))
 
 
 def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0, ui=UI):
@@ -208,6 +255,115 @@ def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0, ui=
     decision = ck0_edge + cycles * period + decision_delay
     offset = (decision - lock_point - shift_ui * ui - REST) % ui
     return REST + offset
+
+
+def analyse(wave, words, bits, training, second_ctle, tx_delay, stop, vdd, ui, table_hz):
+    """Every figure of a finished main run, and its sampler-input eye.
+
+    A closed eye gives zero height and width and its error count, and the model errors
+    against it are left out (None).
+    """
+    time = wave["time"]
+
+    # bits at the demux outputs, and from the co-simulated deserializer
+    received = demux_bits(wave, vdd, tx_delay, stop, ui)
+    result = ber.compare(bits, received, preamble=PREAMBLE, count=COMPARED)
+    errors_in_words = word_errors(bits, words)
+
+    # sampler-input eye
+    diff = wave["v(xslice.sp)"] - wave["v(xslice.sn)"]
+    lane_eye = eye.measure(time, diff, tx_delay, ui, bits, training["peak_time"], PREAMBLE,
+                           COMPARED)
+
+    # eye at the second CTLE's output, folded on the model's pulse peak there
+    linear = wave["v(xslice.c2p)"] - wave["v(xslice.c2n)"]
+    linear_eye = eye.measure(time, linear, tx_delay, ui, bits, second_ctle["peak_time"], PREAMBLE,
+                             COMPARED)
+
+    # energy over the compared bits
+    first_centre = tx_delay + PREAMBLE * ui + training["peak_time"]
+    window_stop = first_centre + COMPARED * ui
+    energy = measure.energy_per_bit(time, -wave["i(vdd)"], vdd, first_centre, window_stop,
+                                    1 / ui)
+
+    # ring frequency over the compared bits against the model's table, and the fine code
+    # that the co-simulated loop holds at both ends
+    lane_hz = ring_frequency(wave, vdd, first_centre, window_stop)
+    fine_codes = [fine_code(wave, vdd, when) for when in (first_centre, window_stop)]
+
+    # sampling phase at the first and last compared bits
+    clocks = data_clock_edges(wave, vdd) + training["decision_delay"]
+    centre_shift = training["peak_time"] + lane_eye.centre_phase_ui * ui
+    errors_ui = []
+    for index in (PREAMBLE, PREAMBLE + COMPARED - 1):
+        centre = tx_delay + index * ui + centre_shift
+        nearest = clocks[np.argmin(np.abs(clocks - centre))]
+        errors_ui.append(measure.phase_error_ui(nearest, centre, ui))
+
+    # input mean over each half (coupling capacitors)
+    half = first_centre + (COMPARED // 2) * ui
+    input_diff = wave["v(xslice.tp)"] - wave["v(xslice.tn)"]
+    mean_first = measure.mean_in_window(time, input_diff, first_centre, half)
+    mean_second = measure.mean_in_window(time, input_diff, half, window_stop)
+
+    # offset of the sampler input in each half, as the midpoint of the one and zero levels
+    # at the eye centre, so that the pattern's own balance does not enter
+    centres = tx_delay + np.arange(len(bits)) * ui + centre_shift
+    levels = np.interp(centres, time, diff)
+    sent = np.asarray(bits)
+    offsets_mv = []
+    for lo, hi in ((PREAMBLE, PREAMBLE + COMPARED // 2),
+                   (PREAMBLE + COMPARED // 2, PREAMBLE + COMPARED)):
+        ones = levels[lo:hi][sent[lo:hi] == 1]
+        zeros = levels[lo:hi][sent[lo:hi] == 0]
+        offsets_mv.append((ones.mean() + zeros.mean()) / 2 * 1e3)
+
+    # model against transistors
+    model_height = training["eye_height"]
+    model_width = training["eye_width_ui"]
+    model_linear = second_ctle["linear_eye_height"]
+
+    figures = {
+        "errors": result.errors,
+        "bits_compared": result.compared,
+        "bits_simulated": int(round((stop - tx_delay) / ui)),
+        "word_bits": len(words),
+        "word_bits_compared": COMPARED,
+        "word_errors": errors_in_words,
+        "eye_height_mv": max(lane_eye.height, 0.0) * 1e3,
+        "eye_width_ui": lane_eye.width_ui,
+        "eye_height_model_mv": model_height * 1e3,
+        "eye_width_model_ui": model_width,
+        "eye_height_model_error_pct": model_error(model_height, lane_eye.height),
+        "eye_width_model_error_pct": model_error(model_width, lane_eye.width_ui),
+        "second_ctle_eye_height_mv": max(linear_eye.height, 0.0) * 1e3,
+        "second_ctle_eye_width_ui": linear_eye.width_ui,
+        "second_ctle_eye_height_model_mv": model_linear * 1e3,
+        "second_ctle_eye_width_model_ui": second_ctle["linear_eye_width_ui"],
+        "linear_eye_height_model_error_pct": model_error(model_linear, linear_eye.height),
+        "energy_pj_per_bit": energy * 1e12,
+        "ring_frequency_hz": lane_hz,
+        "ring_frequency_table_hz": table_hz,
+        "ring_frequency_model_error_ppm": (table_hz / lane_hz - 1) * 1e6,
+        "fine_code_first": fine_codes[0],
+        "fine_code_last": fine_codes[1],
+        "sampling_phase_error_first_ui": errors_ui[0],
+        "sampling_phase_error_last_ui": errors_ui[1],
+        "input_mean_first_mv": mean_first * 1e3,
+        "input_mean_second_mv": mean_second * 1e3,
+        "input_offset_first_mv": offsets_mv[0],
+        "input_offset_second_mv": offsets_mv[1],
+        "ctle_code": training["ctle_code"],
+        "band": training["band"],
+        "dac_code": training["dac_code"],
+        "fine_code": training["fine"],
+        **{f"trim_{name}": code for name, code in training["trim_codes"].items()},
+        "training_us": training["training_us"],
+        "lock_point_ps": training["lock_point"] * 1e12,
+        "pulse_peak_ps": training["peak_time"] * 1e12,
+        "decision_delay_ps": training["decision_delay"] * 1e12,
+    }
+    return figures, lane_eye
 
 
 def main(argv=None, rate=16e9, name="lane"):
@@ -242,8 +398,11 @@ def main(argv=None, rate=16e9, name="lane"):
         return value
 
     # blocks at this corner, and the logic trained around the slice model
-    found = slice_char.characterise(context, workdir / "char", channels=slice_char.CHANNELS[:1],
-                                    ui=ui)
+    try:
+        found = slice_char.characterise(context, workdir / "char",
+                                        channels=slice_char.CHANNELS[:1], ui=ui)
+    except ring_char.TableError as error:
+        raise SystemExit(f"{name}: {error}") from None
     seconds.update(found.seconds)
     bench = step("tb_build", slice_char.trainer, workdir)
     training = step("training", slice_char.trained_codes, found, bench)
@@ -252,7 +411,7 @@ def main(argv=None, rate=16e9, name="lane"):
 
     # phase probe: the ring's own phase in this very deck, transmitter silent
     silent = [0] * 4
-    probe_saves = ["v(xslice.ck0)"]
+    probe_saves = ["v(xslice.ck0)", "v(clk500)"]
     probe_log, _ = step("probe", spice.run,
                         deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw",
                              probe_saves, ui),
@@ -263,135 +422,53 @@ def main(argv=None, rate=16e9, name="lane"):
     if len(ck0) < 4:
         raise SystemExit("lane: the ring did not run in the phase probe")
     period = np.polyfit(np.arange(len(ck0)), ck0, 1)[0]
+    try:
+        clk500 = measure.crossing_times(probe["time"], probe["v(clk500)"], vdd / 2)[-1]
+    except ValueError:
+        raise SystemExit("lane: clk500 never rose in the phase probe") from None
 
     # preset: the model's lock point on a data decision, moved by the shift asked for
     lock = training["lock_point"]
     tx_delay = preset_delay(ck0[-1], period, training["decision_delay"], lock, args.phase_shift_ui,
                             ui)
-    bits = list(prbs7(PREAMBLE + COMPARED + 8))
+    bits = list(prbs7(PREAMBLE + COMPARED + SENT_AFTER))
     last_centre = tx_delay + (PREAMBLE + COMPARED) * ui + lock
-    stop = last_centre + SETTLE_AFTER * ui / UI
+    stop = max(last_centre + SETTLE_AFTER * ui / UI,
+               word_stop(last_centre - ui, clk500, period, ui))
 
     saves = (["v(xslice.sp)", "v(xslice.sn)", "v(xslice.tp)", "v(xslice.tn)", "v(xslice.c2p)",
               "v(xslice.c2n)", "i(vdd)", "v(clk2g)", "v(clk500)"]
              + [f"v(xslice.{name})" for name in DATA_CLOCKS]
-             + [f"v(dout{k})" for k in range(8)])
+             + [f"v(dout{k})" for k in range(8)]
+             + [f"v(fine{k})" for k in range(31)])
     lane_log, _ = step("lane", spice.run,
                        deck(context, training, bits, tx_delay, stop, "lane.raw", saves, ui,
                             args.tx_swing),
                        workdir / "lane", name="lane")
     wave = spice.read_raw(workdir / "lane" / "lane.raw")
-    time = wave["time"]
-    if time[-1] < stop * 0.999:
-        raise SystemExit(f"lane: simulation stopped at {time[-1]:.3e} s of {stop:.3e} s")
-
-    # bits at the demux outputs
-    received = demux_bits(wave, vdd, tx_delay, stop, ui)
-    result = ber.compare(bits, received, preamble=PREAMBLE, count=COMPARED)
-
-    # words from the co-simulated deserializer
-    words = word_bits(workdir / "lane" / "words.vcd", ui)
-    word_errors = best_alignment(bits, words)
-
-    # sampler-input eye
-    diff = wave["v(xslice.sp)"] - wave["v(xslice.sn)"]
-    lane_eye = eye.measure(time, diff, tx_delay, ui, bits, training["peak_time"], PREAMBLE,
-                           COMPARED)
+    if wave["time"][-1] < stop * 0.999:
+        raise SystemExit(f"lane: simulation stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
+    words = word_bits(workdir / "lane" / "words.vcd", ui, stop)
+    figures, lane_eye = analyse(wave, words, bits, training, second_ctle, tx_delay, stop, vdd, ui,
+                                table_frequency(found, training))
 
     if args.eye_plot:
-        folded = eye.fold(time, diff, tx_delay, ui, bits, training["peak_time"], PREAMBLE,
+        diff = wave["v(xslice.sp)"] - wave["v(xslice.sn)"]
+        folded = eye.fold(wave["time"], diff, tx_delay, ui, bits, training["peak_time"], PREAMBLE,
                           COMPARED)
         eye.plot(folded, args.eye_plot, lane_eye,
                  title=f"{args.corner} lane, {COMPARED} bits: {lane_eye.height * 1e3:.0f} mV, "
                        f"{lane_eye.width_ui:.2f} UI")
 
-    # eye at the second CTLE's output, folded on the model's pulse peak there
-    linear = wave["v(xslice.c2p)"] - wave["v(xslice.c2n)"]
-    linear_eye = eye.measure(time, linear, tx_delay, ui, bits, second_ctle["peak_time"], PREAMBLE,
-                             COMPARED)
-
-    # energy over the compared bits
-    first_centre = tx_delay + PREAMBLE * ui + training["peak_time"]
-    window_stop = first_centre + COMPARED * ui
-    energy = measure.energy_per_bit(time, -wave["i(vdd)"], vdd, first_centre, window_stop,
-                                    1 / ui)
-
-    # sampling phase at the first and last compared bits
-    clocks = data_clock_edges(wave, vdd) + training["decision_delay"]
-    centre_shift = training["peak_time"] + lane_eye.centre_phase_ui * ui
-    errors_ui = []
-    for index in (PREAMBLE, PREAMBLE + COMPARED - 1):
-        centre = tx_delay + index * ui + centre_shift
-        nearest = clocks[np.argmin(np.abs(clocks - centre))]
-        errors_ui.append(measure.phase_error_ui(nearest, centre, ui))
-
-    # input mean over each half (coupling capacitors)
-    half = first_centre + (COMPARED // 2) * ui
-    input_diff = wave["v(xslice.tp)"] - wave["v(xslice.tn)"]
-    mean_first = measure.mean_in_window(time, input_diff, first_centre, half)
-    mean_second = measure.mean_in_window(time, input_diff, half, window_stop)
-
-    # offset of the sampler input in each half, as the midpoint of the one and zero levels
-    # at the eye centre, so that the pattern's own balance does not enter
-    centres = tx_delay + np.arange(len(bits)) * ui + centre_shift
-    levels = np.interp(centres, time, diff)
-    sent = np.asarray(bits)
-    offsets_mv = []
-    for lo, hi in ((PREAMBLE, PREAMBLE + COMPARED // 2),
-                   (PREAMBLE + COMPARED // 2, PREAMBLE + COMPARED)):
-        ones = levels[lo:hi][sent[lo:hi] == 1]
-        zeros = levels[lo:hi][sent[lo:hi] == 0]
-        offsets_mv.append((ones.mean() + zeros.mean()) / 2 * 1e3)
-
-    # model against transistors
-    model_height = training["eye_height"]
-    model_width = training["eye_width_ui"]
-    model_linear = second_ctle["linear_eye_height"]
-
-    simulated = int(round((stop - tx_delay) / ui))
-    figures = {
-        "errors": result.errors,
-        "bits_compared": result.compared,
-        "bits_simulated": simulated,
-        "word_bits": len(words),
-        "word_errors": word_errors,
-        "eye_height_mv": lane_eye.height * 1e3,
-        "eye_width_ui": lane_eye.width_ui,
-        "eye_height_model_mv": model_height * 1e3,
-        "eye_width_model_ui": model_width,
-        "eye_height_model_error_pct": model_error(model_height, lane_eye.height),
-        "eye_width_model_error_pct": model_error(model_width, lane_eye.width_ui),
-        "second_ctle_eye_height_mv": linear_eye.height * 1e3,
-        "second_ctle_eye_width_ui": linear_eye.width_ui,
-        "second_ctle_eye_height_model_mv": model_linear * 1e3,
-        "second_ctle_eye_width_model_ui": second_ctle["linear_eye_width_ui"],
-        "linear_eye_height_model_error_pct": model_error(model_linear, linear_eye.height),
-        "energy_pj_per_bit": energy * 1e12,
-        "sampling_phase_error_first_ui": errors_ui[0],
-        "sampling_phase_error_last_ui": errors_ui[1],
-        "phase_shift_ui": args.phase_shift_ui,
-        "tx_swing_mvppd": args.tx_swing * 2 * tx.SWING * 1e3,
-        "input_mean_first_mv": mean_first * 1e3,
-        "input_mean_second_mv": mean_second * 1e3,
-        "input_offset_first_mv": offsets_mv[0],
-        "input_offset_second_mv": offsets_mv[1],
-        "ctle_code": training["ctle_code"],
-        "band": training["band"],
-        "dac_code": training["dac_code"],
-        "fine_code": training["fine"],
-        **{f"trim_{name}": code for name, code in training["trim_codes"].items()},
-        "training_us": training["training_us"],
-        "lock_point_ps": lock * 1e12,
-        "pulse_peak_ps": training["peak_time"] * 1e12,
-        "decision_delay_ps": training["decision_delay"] * 1e12,
-    }
+    figures["phase_shift_ui"] = args.phase_shift_ui
+    figures["tx_swing_mvppd"] = args.tx_swing * 2 * tx.SWING * 1e3
     seconds["total"] = slice_char.cpu_seconds() - started
     figures.update({f"cpu_{name}_s": value for name, value in seconds.items()})
     for label, log in (("probe", probe_log), ("lane", lane_log)):
         figures.update({f"{label}_{name}": value
                         for name, value in spice.transient_counts(log).items()})
-    print(f"note: transistors, noiseless transient, {result.compared} bits compared of "
-          f"{simulated} simulated, so the count proves no error rate")
+    print(f"note: transistors, noiseless transient, {figures['bits_compared']} bits compared of "
+          f"{figures['bits_simulated']} simulated, so the count proves no error rate")
     if args.rate != 16e9:
         print(f"note: {args.rate / 1e9:g} Gb/s, ring target {args.rate / 4e9:g} GHz, codes trained "
               f"by the logic on the slice model against a "

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import measure
+from model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
@@ -160,3 +161,102 @@ def test_model_error_is_left_out_against_a_closed_eye():
     assert lane.model_error(0.1, -0.02) is None
     with pytest.raises(ValueError):
         lane.model_error(float("nan"), 0.08)
+
+
+def test_a_word_stop_reads_the_word_after_the_last_decision():
+    # the decision at 12.0 ns needs a clk500 rise at 12.0 + 40 UI = 14.5 ns or later; the
+    # rises fall at 0.9 + 2 n ns, so 14.9 ns, read 16 UI later and stopped 2 UI after that
+    stop = lane.word_stop(12.0e-9, 0.9e-9, 250e-12)
+    assert stop == pytest.approx(14.9e-9 + 18 * UI, abs=1e-15)
+    assert lane.word_stop(12.0e-9, 0.9e-9 + 2e-9 * 5, 250e-12) == pytest.approx(stop, abs=1e-15)
+    with pytest.raises(ValueError):
+        lane.word_stop(12.0e-9, float("nan"), 250e-12)
+
+
+def test_words_that_miss_compared_bits_fail():
+    sent = list(prbs7(lane.PREAMBLE + lane.COMPARED + lane.SENT_AFTER))
+    assert lane.word_errors(sent, sent[30:]) == 0
+    flipped = sent[30:]
+    flipped[lane.PREAMBLE - 30] ^= 1
+    flipped[lane.PREAMBLE + lane.COMPARED - 31] ^= 1
+    assert lane.word_errors(sent, flipped) == 2
+    with pytest.raises(SystemExit):
+        lane.word_errors(sent, sent[100:200])
+
+
+def square(time, period, delay, vdd=0.7):
+    return vdd * (((time - delay) % period) < period / 2)
+
+
+def closed_eye_run(seed=7, ui=UI, ring_period=250e-12, vdd=0.7, stuck=False):
+    """Waves of a main run whose sampler inputs carry no trace of the data.
+
+    The clocks run as in a lane, the demux outputs toggle at random and the inputs carry a
+    tone that the PRBS never lines up with, so every eye is closed.
+    """
+    rng = np.random.default_rng(seed)
+    bits = list(prbs7(lane.PREAMBLE + lane.COMPARED + lane.SENT_AFTER))
+    tx_delay = 1.02e-9
+    stop = tx_delay + (len(bits) + 8) * ui
+    time = np.arange(0, stop, 1e-12)
+    tone = 0.05 * np.sin(2 * np.pi * 1.37e9 * time)
+    wave = {"time": time, "i(vdd)": np.full(time.size, -2e-3),
+            "v(xslice.sp)": 0.35 + tone, "v(xslice.sn)": 0.35 - tone,
+            "v(xslice.tp)": 0.35 + tone / 5, "v(xslice.tn)": 0.35 - tone / 5,
+            "v(xslice.c2p)": 0.35 + tone / 2, "v(xslice.c2n)": 0.35 - tone / 2,
+            "v(clk2g)": square(time, 2 * ring_period, 3e-12),
+            "v(clk500)": square(time, 8 * ring_period, 40e-12)}
+    for unit in range(31):
+        wave[f"v(fine{unit})"] = np.full(time.size, vdd * (unit < 14))
+    for index, name in enumerate(lane.DATA_CLOCKS):
+        wave[f"v(xslice.{name})"] = square(time, ring_period, 5e-12 + index * ring_period / 4)
+    cycle = 2 * ring_period
+    groups = np.floor((time - 225e-12) / cycle).astype(int)
+    for bit in range(8):
+        levels = np.zeros(groups.max() + 2) if stuck else rng.integers(0, 2, groups.max() + 2)
+        wave[f"v(dout{bit})"] = vdd * levels[np.clip(groups, 0, None)]
+    training = {"peak_time": 0.4e-9, "decision_delay": 10e-12, "lock_point": 0.41e-9,
+                "eye_height": 0.3, "eye_width_ui": 0.8, "ctle_code": 8, "band": 3,
+                "dac_code": 512, "fine": 16, "trim_codes": {"td0": 16}, "training_us": 50.0}
+    second_ctle = {"peak_time": 0.3e-9, "linear_eye_height": 0.2, "linear_eye_width_ui": 0.7}
+    words = [0 if stuck else int(bit) for bit in rng.integers(0, 2, len(bits) + 30)]
+    return wave, words, bits, training, second_ctle, tx_delay, stop
+
+
+@pytest.mark.parametrize("stuck", [False, True])
+def test_a_closed_eye_gives_its_errors_and_a_zero_eye(stuck):
+    wave, words, bits, training, second_ctle, tx_delay, stop = closed_eye_run(stuck=stuck)
+    figures, lane_eye = lane.analyse(wave, words, bits, training, second_ctle, tx_delay, stop,
+                                     0.7, UI, 4.001e9)
+    assert lane_eye.height < 0
+    assert figures["eye_height_mv"] == 0.0
+    assert figures["eye_width_ui"] == 0.0
+    assert figures["second_ctle_eye_height_mv"] == 0.0
+    assert figures["eye_height_model_error_pct"] is None
+    assert figures["linear_eye_height_model_error_pct"] is None
+    assert 30 < figures["errors"] < 100
+    assert 30 < figures["word_errors"] < 100
+    assert figures["bits_compared"] == lane.COMPARED
+    assert figures["fine_code_first"] == figures["fine_code_last"] == 14
+
+
+def test_ring_frequency_error_against_the_table():
+    # the clocks run at 4 GHz and the table says 4.001 GHz, so the model is 250 ppm fast
+    wave, words, bits, training, second_ctle, tx_delay, stop = closed_eye_run()
+    figures, _ = lane.analyse(wave, words, bits, training, second_ctle, tx_delay, stop, 0.7, UI,
+                              4.001e9)
+    assert figures["ring_frequency_hz"] == pytest.approx(4e9, rel=1e-6)
+    assert figures["ring_frequency_model_error_ppm"] == pytest.approx(250.0, abs=1.0)
+    slow, _ = lane.analyse(wave, words, bits, training, second_ctle, tx_delay, stop, 0.7, UI,
+                           3.999e9)
+    assert slow["ring_frequency_model_error_ppm"] == pytest.approx(-250.0, abs=1.0)
+
+
+def test_table_frequency_takes_the_fine_code():
+    class Found:
+        ring_hz = np.full((8, 1024), 4e9)
+        fine_ppm = np.linspace(-1600, 1500, 32)
+
+    Found.ring_hz[3, 600] = 4.1e9
+    training = {"band": 3, "dac_code": 600, "fine": 31}
+    assert lane.table_frequency(Found, training) == pytest.approx(4.1e9 * (1 + 1500e-6))
