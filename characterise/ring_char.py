@@ -225,6 +225,32 @@ def mean_period(time, waves, vdd, start):
     return float(periods.mean())
 
 
+def window_period(time, waves, vdd, start, stop):
+    """Mean period of every phase's rising edges inside [start, stop], and its drift.
+
+    The drift is how far in ppm the period moved against the same window half its length
+    earlier, which shows a ring that has not settled.
+    """
+    def period_in(begin, end):
+        periods = []
+        for wave in waves:
+            edges = rising_crossings(time, wave, vdd / 2)
+            edges = edges[(edges >= begin) & (edges <= end)]
+            if edges.size < 2:
+                raise spice.SpiceError(f"only {edges.size} rising edges between {begin:.4g} and "
+                                       f"{end:.4g} s")
+            periods.append(np.polyfit(np.arange(edges.size), edges, 1)[0])
+        periods = np.array(periods)
+        if np.ptp(periods) > 0.01 * periods.mean():
+            raise spice.SpiceError(f"phases disagree on the period: {periods}")
+        return float(periods.mean())
+
+    period = period_in(start, stop)
+    shift = (stop - start) / 2
+    earlier = period_in(start - shift, stop - shift)
+    return period, (period / earlier - 1) * 1e6
+
+
 def dac_codes():
     """(coarse, fine) codes whose DAC current builds the table.
 

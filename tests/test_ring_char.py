@@ -360,3 +360,36 @@ def test_dac_sweep_reads_each_code_half_way(monkeypatch):
     output = ring_char.dac_currents(("* tt\n.param vdd=0.7\n", ""), "unused", codes)
     assert output[codes[0]] == pytest.approx(0.1 + 0.5e-5)
     assert output[codes[10]] == pytest.approx(0.1 + 20.5e-5)
+
+
+def eight_clocks(period, chirp=0.0, vdd=0.7, stop=3e-9, edge=5e-12):
+    """Eight phases with linear edges whose period grows by chirp (relative) over the run."""
+    time = np.arange(0, stop, 0.5e-12)
+    phase = time / period * (1 - 0.5 * chirp * time / stop)
+    waves = []
+    for k in range(8):
+        since = ((phase - k / 8) % 1.0) * period
+        rising = np.clip(since / edge, 0, 1)
+        falling = np.clip((since - period / 2) / edge, 0, 1)
+        waves.append(vdd * (rising - falling))
+    return time, waves
+
+
+def test_window_period_of_known_clocks():
+    time, waves = eight_clocks(250e-12)
+    period, drift = ring_char.window_period(time, waves, 0.7, 1e-9, 2.5e-9)
+    assert period == pytest.approx(250e-12, rel=1e-5)
+    assert abs(drift) < 20
+
+
+def test_window_drift_shows_with_its_sign():
+    # the period grows by 1000 ppm over 3 ns, so by 250 ppm over the 0.75 ns shift
+    time, waves = eight_clocks(250e-12, chirp=1e-3)
+    _, drift = ring_char.window_period(time, waves, 0.7, 1e-9, 2.5e-9)
+    assert drift == pytest.approx(250, abs=40)
+
+
+def test_a_window_without_edges_fails():
+    time, waves = eight_clocks(250e-12)
+    with pytest.raises(spice.SpiceError):
+        ring_char.window_period(time, waves, 0.7, 1e-9, 1.2e-9)
