@@ -373,6 +373,50 @@ Threshold readout beside real decisions
    that code. A code whose decisions do not bracket the readout is now bisected on real
    decisions, which the readout was only a faster stand-in for.
 
+Ring table from the loaded slice
+   The lane prints ``ring_frequency_model_error_ppm``, the model table's frequency at the
+   trained band, coarse and fine codes against the lane's own ring, fitted over the
+   compared bits on the rising edges of ``ck0``, ``ck2``, ``ck4`` and ``ck6`` of the main
+   run. On the short-run table that the lane and the model bench still use, the sampling
+   phase drifts by up to 0.19 UI at ss (``lane_phase_drift`` in ``signoff/pending``).
+
+   The remedy is a table read on the ring as the slice loads it. Each of its 17 points
+   (coarse codes 0 and 1023 in every band, and 512 in band 3) is one transient of the whole
+   ``gayle_slice`` with its band and coarse code tied, fine code 16, every trim at 16, CTLE
+   code 8 and PRBS7 on the pads, so every phase drives its sampler with its latch, the
+   demux flops and the divider, exactly as in the lane. Each run starts from the slice's
+   operating point with the lane's solver settings, and the frequency is the mean over all
+   eight phases in a 0.75 ns window. A first attempt visited every band and code in one
+   transient, but a coarse code step rings the DAC's output for about 2 ns (``ictl`` at tt
+   went from 0.308 V to 0.360 V and was still at 0.353 V 0.5 ns later), so its read windows
+   drifted by 1.8 to 3.1%.
+
+   We measured the settling on runs of 12 ns at tt and 10 ns at ss. The ring and its DAC
+   output settle from the operating point within about nine cycles: at ss in band 3 a
+   0.75 ns window read from 1.3, 1.5, 1.8 and 2.0 ns lies 400, 190, 53 and 11 ppm below one
+   read from 2.3 ns, so a window from 2.0 ns is long enough to within the cycle-to-cycle
+   scatter (about 10 ppm over eight phases). The floating plates of the band capacitors
+   whose switches are open never settle in a run that we can afford. At tt they stretch the
+   period by 72 ppm in band 3 and 186 ppm in band 0 between 1.5 and 11 ns, and the lane's
+   compared bits see them 5 to 13 ns old, so the lane's ring is expected 40 to 70 ppm slower
+   than such a table in band 3. At ss the operating point of the whole slice at coarse code
+   1023 fails under KLU at the termination's coupling node, and the default solver with
+   source stepping finds it (7 ppm from KLU on a tt point).
+
+   Against the loaded runs, the short-run table at tt was 828 ppm fast in band 0 at code 0,
+   183 ppm slow in band 3 at code 512 and 740 ppm slow in band 3 at code 1023, so its slope
+   in band 3 was about 15% off. With a loaded table at tt read from 1.3 ns, the tt lane's
+   ring came within -30.4 ppm of it and its sampling phase error was -0.035 UI at the first
+   compared bit and -0.026 UI at the last, with no error (``signoff sim signoff/gayle.toml
+   lane --corner tt --at wire_scale=1.0`` on commit 3f5c05f, 1713 CPU s on a loaded
+   machine, of which 1225 s in the main run). That table took 2123 CPU s, and a point at ss
+   on the default solver about 4 CPU minutes, so a table costs 35 to 70 CPU minutes a
+   corner. It must be made once a corner and wire scale and committed with a hash of every
+   cell it simulates, and any change to a cell on the ring's load makes it again. The tables
+   at ss, ss with doubled wires and ff are not made, and the sampler's redesign for its trim
+   changes the load on every phase, so the lane moves to loaded tables once that sampler is
+   in. ``lane_phase_drift`` stays listed until then.
+
 Logic and co-simulation
 -----------------------
 
@@ -673,6 +717,19 @@ One compared bit short at ss
    after it, so the stream was one bit short and the alignment moved to a wrong shift. The
    lane now runs 1.6 ns past the last eye centre and samples every clk2g cycle that is
    260 ps old at the stop.
+
+Words that held half the compared bits
+   The co-simulated deserializer's words held only the last 64 of the 127 compared bits,
+   because the logic left reset at 5 ns and the deserializer frames its first word three
+   clk2g cycles after its own reset, while the first compared bit is decided near 5.5 ns.
+   The logic now leaves reset at 2.5 ns, and the main run ends 18 UI after the first clk500
+   rise that comes 40 UI or more after the last compared decision, found from the clk500
+   edges of the phase probe. That rise carries the word holding the last compared bit. The
+   lane sends 40 bits after the compared ones, so those words carry data, and
+   ``word_errors`` counts over all 127 compared bits. The main run is 3.4 ns longer for it.
+   A closed eye now prints its error counts with zero eye height and width rather than a
+   negative height or an exception (``tests/test_lane.py`` runs the analysis on a
+   synthetic closed eye).
 
 Clock crossing between sampler runs
    The decision-delay search at ff failed because the interpolated clock crossing moved by a
