@@ -369,3 +369,124 @@ findings changed the plan and are kept here with the run that covers each. Runs 
        early edge between -0.35 and -0.4 UI, while the model's noiseless eye, weighted by the
        aperture, closes at -0.427 UI, so the model overstates the early timing margin by at
        least 0.027 UI at tt.
+
+Review of the trained slice
+---------------------------
+
+The trained slice was reviewed from its netlists, RTL, benches, notes and a whole CI run.
+The findings below are each answered by a change and a run, or stand in
+``signoff/pending`` where the run is not yet made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR30
+     - The offset bench leaves 15.1, 21.8 and 16.4 mV after trim at tt, ss and ff against
+       8 mV. Binary weights made of transistors in moderate inversion carry a threshold
+       mismatch at every carry near 1.8 steps, and no split of the same fins changes that.
+     - serious
+     - A trim whose weights come from the ideal passives, so that a transistor's mismatch
+       can only scale the step or add a fixed offset.
+     - Waits for the sampler trim's redesign. ``offset_trimmed``, ``offset_trimmed_wire2``
+       and the fault ``trim_bit_swapped`` stand in ``signoff/pending``. With the rail rule
+       of DR33 the offset bench at tt still leaves 15.14 mV (``signoff sim`` on e6177fb).
+   * - DR31
+     - The sampler's raw offset sigma is 22 to 26 mV, so the trim's range covers only 2.7 to
+       3.2 sigma of sampler and chain.
+     - serious
+     - Enlarge the devices that a per-device sensitivity run shows to dominate, to 16 mV
+       or less, and hold the range at 3.5 sigma or more.
+     - Waits for the sampler trim's redesign.
+   * - DR32
+     - The CTLE code was written in the cycle that raised ``cal``, and the trim counted
+       128 ns later, while the coupling of each gain stage takes 132 ns at ss.
+     - serious
+     - Apply the code on entering settle and wait 800 ns or more before the first count,
+       also after a code written once ready.
+     - The sequencer raises ``cal`` and applies the code on entering settle, and the first
+       count waits 600 ``clk500`` cycles with the code unchanged (826 ns at the fastest
+       ring). The logic bench measures 1066 ns from a write late in settle and 1198 ns from
+       a write after ready to the first counted decision (``signoff sim`` of ``logic`` on
+       978ed03). The offset bench still holds code 8 throughout, and the run of a code
+       change at the sampler inputs waits for the sampler trim's redesign.
+   * - DR33
+     - A search that ended at code 0 or 31 failed even when its recount there was balanced,
+       so an offset inside the printed range could fail training.
+     - serious
+     - Fail at a rail code only when its own recount asks for a code beyond it.
+     - Logic bench cases at -73 and -78 mV and at +78 and +83 mV: the inside ones reach
+       ready on codes 31 and 0, the outside ones fail with 0x12 and 0x15 from the trim
+       state, naming the sampler (978ed03). The offset bench's search follows the same rule
+       (``model/offset_trim.py``) and flags none of its 128 searches at tt (e6177fb).
+   * - DR34
+     - The lane's ring runs 1750 to 2280 ppm off the model's table at ss, so its sampling
+       phase drifts by up to 0.2 UI over the compared bits.
+     - serious
+     - Characterise the ring with the slice's real phase loads, settled, and print the
+       lane's own ring frequency against the table's.
+     - The lane prints ``ring_frequency_model_error_ppm`` and the phase error at the first
+       and last compared bits. A table from whole-slice runs at tt brought the tt lane
+       within -30.4 ppm and -0.035 to -0.026 UI (3f5c05f). The tables at ss and ff wait for
+       the sampler's redesign, so ``lane_phase_drift`` stands in ``signoff/pending``.
+   * - DR35
+     - The model budgeted the residual offset as one trim step and held only the tracking
+       error's peak-to-peak against the eye.
+     - serious
+     - Budget the specification's 8 mV as an assumption, and hold the tracking error's
+       extremes against the eye's edges at threshold.
+     - The ``model`` bench prints ``offset_residual_assumed_mv`` and ``trim_lsb_mv`` apart,
+       and its jitter tolerance is 0.554, 0.525 and 0.437 UIpp at tt, ss and ff
+       (``signoff sim`` on 8a18bb7). ``tests/test_jitter.py`` checks that with the codes
+       held the measured tracking error equals the injected jitter, and that a lock offset
+       lowers the tolerance by twice itself. The phase spacing stays a stated 0.06 UI,
+       beside the 0.0215 UI that ``make ring-mismatch`` measured.
+   * - DR36
+     - Every training start placed 4 GHz at the middle coarse code of a band.
+     - serious
+     - Train also on the corner's own table, between two bands and near coarse codes 100
+       and 920, each at +300 and -300 ppm.
+     - The ``model`` bench trains 24 starts and prints the slowest: 50.09, 50.24 and
+       49.89 us at tt, ss and ff, band 0 at its middle code in each (8a18bb7).
+       ``doc/plots/training_tt.png`` shows the slowest start.
+   * - DR37
+     - The decision-to-DAC latency was counted from the word register, and from the
+       decision it was 3 to 4 cycles.
+     - serious
+     - Shorten the path and measure it in the logic bench.
+     - Each loop filter keeps its next code ready for a late, early or zero vote, and the
+       word's vote picks one. The logic bench prints ``latency_cycles`` = 3, from a word's
+       first 8-bit group on the demux's output to the fine code (978ed03).
+   * - DR38
+     - Failure cases accepted any failure code, the watchdog never tripped the sequencer,
+       and the reset test read one register.
+     - minor
+     - Each case requires its own code and the state it stops in, the ring is stopped in
+       band search, and the reset test reads every address.
+     - The beyond-reach and both no-signal cases end in 0x40 from tracking after
+       acquisition was reached. A ring stopped at band 1 is restarted by the watchdog's
+       forced codes, the sequencer ends in 0x50, and a restart clears it. The reset test
+       reads all 32 addresses (logic bench on 978ed03, 40 cases).
+   * - DR39
+     - Peaking at code 15 fell to 6.34 dB at ss with resistors and capacitors at 0.85.
+     - serious
+     - Let the highest codes add Cs, so that the zero stays at or below its nominal
+       frequency.
+     - A 20 fF capacitor across the first CTLE's bit-3 switch adds Cs from code 8 up.
+       Peaking at code 15 is 10.73 dB at ss with R and C at 0.85
+       (``benches/crossed_decks.py`` on 31d820a), 14.28 dB at tt and 15.59 dB at ss. The
+       lane on 31d820a had no error at tt, ss and ff.
+   * - DR40
+     - The stock flow's Yosys reader rejected a ``return`` inside a function, and the clocks
+       were constrained below the ring's fastest frequency in band search.
+     - minor
+     - Read the RTL through the slang front end and constrain the clocks at the fastest
+       ring that training reaches.
+     - ``flow/config.mk`` reads through slang, and ``flow/gayle_logic.sdc`` sets clk2g to
+       344 ps and clk500 to 1376 ps. The ``flow`` bench prints the router's violations and
+       the slack at the slow and fast libraries.
