@@ -825,7 +825,10 @@ at ss with R and C at 0.85 before).
 These runs were made on the model bench before its budget took the specification's 8 mV
 of residual offset and the tracking error's extremes about the eye centre, and before the
 training starts off the band centres, so the whole signoff run gives the figures at tt, ss
-and ff on the present bench. The model bench took 471 CPU seconds at tt before and 502 after, 466 at ff after, 361 and
+and ff on the present bench. On the present bench the worst crossing, ss with R and C at
+0.85, keeps 88.8 mV and 0.134 UI with codes 8 and 15, a jitter tolerance of 0.46 UIpp and
+every start ready in 50.0 us or less (``signoff sim signoff/gayle.toml model --corner ss
+--at resistor_scale=0.85 --at capacitor_scale=0.85`` on d77c301, 377 CPU s). The model bench took 471 CPU seconds at tt before and 502 after, 466 at ff after, 361 and
 367 at ss with R and C at 0.85 before and after, and 364 to 449 at the other crossings, on a
 machine shared with other runs.
 
