@@ -45,7 +45,7 @@ The lane figures come from the ``lane`` bench. It characterises the blocks at it
 trains the real logic around the slice model to find the CTLE, band, coarse, fine and trim
 codes, presets the ring phase from the model's lock point and simulates 225 bits of PRBS7
 on the transistor slice, of which 127 after a 64-bit preamble are compared. The figures are
-those of a whole ``signoff run signoff/gayle.toml`` on commit d19a319, as CI runs it, which
+those of a whole ``signoff run signoff/gayle.toml`` on commit a8735ec, as CI runs it, which
 runs the lane at the four corners of the table. A short run proves no low error rate, and
 ngspice's devices are silent in transient, so the error counts are counts on these bits
 only.
@@ -54,50 +54,56 @@ only.
 Figure                                          Limit       tt           ss           ss, wire x2   ff           Source
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 Bit errors, 127 bits compared                   0           0            0            0             0            schematic
-Word errors of the co-simulated deserializer                0 of 64      0 of 64      0 of 64       0 of 64      schematic
-Sampler-input eye height (mV)                   50 at ss    746          635          618           758          schematic
-Sampler-input eye width (UI)                    0.40 at ss  0.870        0.899        0.898         0.771        schematic
-Model eye height (mV)                                       741          626          612           760          model
-Model eye width (UI)                                        0.868        0.902        0.901         0.761        model
-Model against lane, height (%)                  20          0.7          1.5          1.0           0.3          model and schematic
-Model against lane, width (%)                   20          0.2          0.4          0.3           1.2          model and schematic
-Eye height at the second CTLE (mV)                          233          227          217           206          schematic
-Model linear eye at the second CTLE (mV)                    241          239          228           210          model
-Model against lane, second CTLE (%)             20          3.3          5.4          5.0           1.9          model and schematic
+Word errors of the co-simulated deserializer                0 of 127     0 of 127     0 of 127      0 of 127     schematic
+Sampler-input eye height (mV)                   50 at ss    749          635          619           764          schematic
+Sampler-input eye width (UI)                    0.40 at ss  0.911        0.898        0.899         0.914        schematic
+Model eye height (mV)                                       743          627          614           756          model
+Model eye width (UI)                                        0.911        0.901        0.900         0.914        model
+Model against lane, height (%)                  20          0.8          1.3          0.9           1.1          model and schematic
+Model against lane, width (%)                   20          0.04         0.3          0.1           0.01         model and schematic
+Eye height at the second CTLE (mV)                          235          228          218           198          schematic
+Model linear eye at the second CTLE (mV)                    243          240          229           200          model
+Model against lane, second CTLE (%)             20          3.1          5.4          5.0           1.4          model and schematic
 Energy (pJ/bit), ring and buffers included      1.3 at tt   0.40         0.33         0.34          0.50         schematic
-Sampling phase error, first compared bit (UI)   0.1 budget  -0.015       0.080        0.079         -0.067       schematic
-Sampling phase error, last compared bit (UI)    0.1 budget  -0.041       -0.173       -0.187        0.031        schematic
-Sampler-input offset, first half (mV)                       2.9          4.2          5.1           2.8          schematic
-Sampler-input offset, second half (mV)                      -0.6         -1.2         -1.6          -0.0         schematic
-Trained CTLE code, band, coarse, fine                       3, 4, 546,   0, 4, 678,   1, 3, 612,    0, 5, 497,   model and RTL
-                                                            17           18           14            14
-Trained trims, all eight samplers                           16           16           16            16           model and RTL
-Training time of the lane's own start (us)                  48.8         48.8         48.9          48.7         model and RTL
+Lane's ring against the model's table (ppm)     300         -72          -1877        -2236         +746         schematic and model
+Sampling phase error, first compared bit (UI)   0.1 budget  -0.014       0.077        0.079         -0.064       schematic
+Sampling phase error, last compared bit (UI)    0.1 budget  -0.023       -0.169       -0.189        0.027        schematic
+Sampler-input offset, first half (mV)                       2.1          4.2          5.1           3.5          schematic
+Sampler-input offset, second half (mV)                      0.1          -1.2         -1.6          0.2          schematic
+Trained CTLE code, band, coarse, fine                       8, 4, 546,   0, 4, 678,   1, 3, 612,    8, 5, 496,   model and RTL
+                                                            16           17           14            17
+Trained trims, all eight samplers                           16           16           16 (td3 15)   16           model and RTL
+Training time of the lane's own start (us)                  48.9         48.9         49.0          48.7         model and RTL
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 
-The trims are all 16 because the lane's netlist carries no mismatch and its samplers'
-offset with ``cal`` high is about a millivolt, within a trim step. The sampling phase
-drifts to -0.173 UI at ss and -0.187 UI at ss with doubled wires by the last compared bit,
-beyond its 0.1 UI budget though no bit is in error, and that is listed in
-``signoff/pending``.
+The trims are near 16 because the lane's netlist carries no mismatch and its samplers'
+offset with ``cal`` high is about a millivolt, within a trim step. The ring's frequency
+against the table is the table's frequency at the trained band, coarse and fine codes
+against the lane's own ring over the compared bits. The short-run table misses the loaded
+ring by up to 2236 ppm, so the sampling phase drifts to -0.169 UI at ss and -0.189 UI at ss
+with doubled wires by the last compared bit, beyond its 0.1 UI budget though no bit is in
+error. That is listed in ``signoff/pending``, and the design notes give the loaded-ring
+table that brought the tt lane within 30 ppm.
 
 20 Gb/s lane
 ------------
 
 The stretch lane runs the same deck at 50 ps a bit with the ring at 5 GHz, on codes that
 the logic trained on the slice model against a 156.25 MHz reference. The figures come from
-the whole ``signoff run`` on commit d19a319. The stretch row is met.
+the whole ``signoff run`` on commit a8735ec. The stretch row is met.
 
 ==============================================  ==========  ==============  ===================
 Figure                                          Limit       tt              Source
 ==============================================  ==========  ==============  ===================
 Bit errors at the demux outputs, 127 compared   0           0               schematic
-Word errors of the co-simulated deserializer                0 of 64         schematic
-Sampler-input eye height (mV) and width (UI)                655, 0.859      schematic
-Model eye height (mV) and width (UI)                        654, 0.850      model
+Word errors of the co-simulated deserializer                0 of 127        schematic
+Sampler-input eye height (mV) and width (UI)                685, 0.903      schematic
+Model eye height (mV) and width (UI)                        675, 0.906      model
 Energy (pJ/bit), ring and buffers included                  0.33            schematic
-Trained CTLE code, band, coarse, fine                       5, 1, 715, 16   model and RTL
-Training time of the lane's own start (us)                  39.5            model and RTL
+Lane's ring against the model's table (ppm)                 -279            schematic and model
+Sampling phase error, first and last bit (UI)               0.019, -0.025   schematic
+Trained CTLE code, band, coarse, fine                       8, 1, 715, 17   model and RTL
+Training time of the lane's own start (us)                  39.6            model and RTL
 ==============================================  ==========  ==============  ===================
 
 Model figures
@@ -116,55 +122,53 @@ measured) and 0.06 UI of phase spacing error. Jitter tolerance and the 18 dB tim
 hold the tracking error's lowest and highest excursion against the left and right edges of
 the eye at the 1e-12 threshold, both counted from the pulse's peak, so an offset between
 the lock point and the eye's centre counts. The 18 dB channel gets its own training and
-jitter run. The figures are those of ``signoff sim signoff/gayle.toml model --corner``
-``tt``, ``ss`` and ``ff`` on commit 8a18bb7.
+jitter run. The figures are those of the whole ``signoff run`` on commit a8735ec.
 
 ===================================================  ==========  ==============  ==============  ==============  ======
 Figure                                               Limit       tt              ss              ff              Source
 ===================================================  ==========  ==============  ==============  ==============  ======
-Training from reset to ready, worst of 24 (us)       100         50.1            50.2            49.9            model
-Slowest start (band at 4 GHz, reference)                         band 0, fast    band 0, slow    band 0, slow    model
-Slowest start on the corner's own table (us)                     49.3            49.2            49.0            model
-Slowest start with 4 GHz between two bands (us)                  49.1            49.2            48.8            model
-Slowest start, 4 GHz at coarse code 100 (us)                     49.1            48.8            48.6            model
-Slowest start, 4 GHz at coarse code 920 (us)                     49.5            49.2            48.9            model
-Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.55            0.52            0.44            model
-Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.240           0.267           0.268           model
-Its lowest and highest excursion (UI)                            -0.127, +0.113  -0.133, +0.134  -0.141, +0.127  model
-Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.033           0.029           0.028           model
-Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.681           0.704           0.571           model
-Its left and right edges (UI)                                    -0.339, +0.342  -0.344, +0.360  -0.281, +0.290  model
+Training from reset to ready, worst of 24 (us)       100         50.2            50.3            49.8            model
+Slowest start (band at 4 GHz, reference)                         band 0, fast    band 0, fast    band 1, fast    model
+Slowest start on the corner's own table (us)                     49.4            49.5            49.0            model
+Slowest start with 4 GHz between two bands (us)                  49.5            49.3            49.3            model
+Slowest start, 4 GHz at coarse code 100 (us)                     49.2            48.8            49.0            model
+Slowest start, 4 GHz at coarse code 920 (us)                     49.8            49.4            49.2            model
+Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.62            0.57            0.55            model
+Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.238           0.229           0.253           model
+Its lowest and highest excursion (UI)                            -0.141, +0.097  -0.109, +0.120  -0.152, +0.101  model
+Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.022           0.026           0.030           model
+Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.722           0.704           0.717           model
+Its left and right edges (UI)                                    -0.379, +0.343  -0.345, +0.359  -0.377, +0.340  model
 Sampler aperture, 80% of the weight (UI)             0.3 plan    0.074           0.110           0.067           model
-Chosen CTLE code                                                 3               0               0               model
-Linear eye height at the samplers (mV)                           1548            1109            1546            model
-Noise at the samplers (mV rms)                                   13.6            10.2            16.1            model
-Noise referred to the pads (uV rms)                  1000 plan   729             838             670             model
+Chosen CTLE code                                                 8               0               8               model
+Linear eye height at the samplers (mV)                           1587            1114            1513            model
+Noise at the samplers (mV rms)                                   12.9            10.2            14.5            model
+Noise referred to the pads (uV rms)                  1000 plan   759             838             786             model
 Residual offset in the budget, assumed (mV)          8           8               8               8               model
-Vertical threshold at 1e-12 (mV)                     half eye    207             159             243             model
+Vertical threshold at 1e-12 (mV)                     half eye    198             160             220             model
 Trim step (mV)                                       6 plan      4.57            4.73            4.55            model
-Frequency error entering the acquisition gear (ppm)              -647            -674            -611            model
-Frequency error entering the tracking gear (ppm)                 56              -56             76              model
-Frequency error at ready (ppm)                                   -18             25              18              model
-18 dB channel: voltage margin (mV), stretch          0           440             344             233             model
-18 dB channel: timing margin (UI), stretch           0           0.123           0.195           -0.094          model
-CPU time of the bench (s)                            360 plan    547             446             385             model
+Frequency error entering the acquisition gear (ppm)              -647            -629            -538            model
+Frequency error entering the tracking gear (ppm)                 -112            -111            99              model
+Frequency error at ready (ppm)                                   14              18              16              model
+18 dB channel: CTLE code                                         9               8               12              model
+18 dB channel: voltage margin (mV), stretch          0           685             469             452             model
+18 dB channel: timing margin (UI), stretch           0           0.339           0.351           0.267           model
+CPU time of the bench (s)                            360 plan    365             380             380             model
 ===================================================  ==========  ==============  ==============  ==============  ======
 
-``doc/plots/training_tt.png`` shows the slowest start at tt of the same run (band 0 with the
-reference 300 ppm fast), drawn by ``benches/plot_training.py`` from the trace that the bench
-saved. In the table, a fast reference is the start at -300 ppm and a slow one the start at
-+300 ppm. The gear-change errors are those of the worst of the 24 starts. The frequency
-acquisition leaves up to 674 ppm, the 300 ppm of the reference plus about two coarse steps.
-That is more than the acquisition gear's proportional step of three coarse LSB (about
-570 ppm), and its integrator pulls in the rest, so every start reached ready. The band
-search keeps the band whose count at the middle code lies nearest 4 GHz, so the starts
-placed at codes 100 and 920 train in a neighbouring band (see the design notes). On the
-former CTLE the 18 dB timing margin was missed at ff, where the eye at threshold on the
-18 dB channel was only 0.24 UI wide. Since the first CTLE adds source capacitance from code
-8 up (commit 31d820a), the model picks codes 8 and 12 at ff for the two channels, and the
-18 dB margins there were 458.7 mV and 0.275 UI on the budget before it took 8 mV and the
-tracking error's extremes (``signoff sim``, see the design notes). The bench's CPU time is above the
-six minutes planned for it (see the design notes).
+``doc/plots/training_tt.png`` shows the slowest start at tt of ``signoff sim`` on commit
+8a18bb7 (band 0 with the reference 300 ppm fast, 50.1 us), drawn by
+``benches/plot_training.py`` from the trace that the bench saved. In the table, a fast
+reference is the start at -300 ppm and a slow one the start at +300 ppm. The gear-change
+errors are those of the worst of the 24 starts. The frequency acquisition leaves up to
+647 ppm, the 300 ppm of the reference plus about two coarse steps. That is more than the
+acquisition gear's proportional step of three coarse LSB (about 570 ppm), and its
+integrator pulls in the rest, so every start reached ready. The band search keeps the band
+whose count at the middle code lies nearest 4 GHz, so the starts placed at codes 100 and
+920 train in a neighbouring band (see the design notes). The first CTLE adds source
+capacitance from code 8 up, so its upper codes peak more, the model picks code 8 for the
+14 dB channel at tt and ff, and the 18 dB margins hold at every corner. The bench's CPU time
+is slightly above the six minutes planned for it (see the design notes).
 
 Sampler offset and doubled wire loads
 -------------------------------------
@@ -176,7 +180,8 @@ Each sampler sees its chain's DC output through the gain stage's load resistance
 sequencer's trim search runs on real transistor decisions from a previous 0 and a previous
 1. The step, range and undecided counts are those of the nominal sampler, and every code is
 checked at the chain's common mode, 50 mV either side of it and 0.40 V. The figures are
-those of the whole ``signoff run`` on commit d19a319 (schematic). The trim meets its step,
+those of the whole ``signoff run`` on commit a8735ec (schematic), whose search fails a rail
+code only on an unbalanced recount there. The trim meets its step,
 range and decisions at every corner, but the residual after the search is two to three
 times the 8 mV row, because the carries of the one-fin units leave gaps under mismatch
 (see the design notes). The offset rows are listed in ``signoff/pending``.
@@ -195,7 +200,7 @@ Trim range above code 16 (mV)                   75          76.5      77.1      
 Undecided cases, of 256                         0           0         0         0         0         0         0
 Cases whose threshold moved with common mode                32        20        18        16        20        22
 Searches flagged by the sequencer, of 128                   0         0         0         0         0         0
-CPU time (s)                                    240         270       279       265       277       280       281
+CPU time (s)                                    240         316       305       315       316       322       321
 ==============================================  ==========  ========  ========  ========  ========  ========  ========
 
 With doubled wire loads the step grows by 4% at ss and shrinks by 8% at ff, so the largest
@@ -208,9 +213,9 @@ rows are the ones that the specification reruns with every wire load doubled.
 ==============================================  ==========  ==========  ========
 Margin at ss                                    Normal      Doubled     Moved
 ==============================================  ==========  ==========  ========
-Sampler-input eye height over 50 mV (mV)        585         568         -3%
-Sampler-input eye width over 0.40 UI (UI)       0.499       0.498       0%
-Eye height at the second CTLE (mV)              227         217         -4%
+Sampler-input eye height over 50 mV (mV)        585         569         -3%
+Sampler-input eye width over 0.40 UI (UI)       0.498       0.499       0%
+Eye height at the second CTLE (mV)              228         218         -4%
 Linear-eye agreement, margin to 20% (points)    14.6        15.0        +3%
 Residual offset after trim, margin to 8 mV      -13.8       -1.5        not met
 ==============================================  ==========  ==========  ========
@@ -254,30 +259,25 @@ settle and after a write once ready, at the bench's ring of 4.49 and 4.0 GHz. Th
 come from ``signoff sim signoff/gayle.toml logic`` on commit 978ed03 (RTL and model).
 
 The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 (the ``flow`` bench
-in the whole ``signoff run`` on commit d19a319, which gave the same figures as ``make flow`` on
-commit 2f87b0b), with clk2g at 344 ps and clk500 at 1376 ps, the periods of the fastest ring
-that training can reach (5.807 GHz at ss), and a derate of 5% early and late. It holds
-1276 um2 of cells in a core about 47 um square. ``doc/plots/logic_layout.png`` shows its routing
-metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of ``make flow`` on commit
-2f87b0b. These routed figures are of the RTL before commit 30c96c7, which moved the vote into the
-loop filters' code registers and added the trim's wait. The RTL of commit 96a7fc8 goes through
-the flow's synthesis step (Yosys with its slang reader) to 8489 cells and 1099 um2, against
-8500 cells and 1102 um2 before. Through placement and clock tree synthesis (the stock flow's
-``cts`` target) its worst setup slack is 11 ps with estimated wires. It has not been routed
-yet.
+in the whole ``signoff run`` on commit a8735ec), with clk2g at 344 ps and clk500 at 1376 ps,
+the periods of the fastest ring that training can reach (5.807 GHz at ss), and a derate of
+5% early and late. ``doc/plots/logic_layout.png`` shows its routing metals M2 to M7 and the
+power grid, drawn by ``make flow-plot`` from the GDS of ``make flow`` on commit 2f87b0b,
+before the vote moved into the loop filters' code registers and the trim's wait was added.
+The present RTL synthesises to 8489 cells and 1099 um2 (8500 and 1102 um2 before).
 
 ==========================================  ==========  ===========
 Figure                                      Limit       Routed
 ==========================================  ==========  ===========
 DRC and placement violations                0           0
-Setup and hold slack, slow library (ns)     0           0.0013, 0.0564
-Setup and hold slack, fast library (ns)     0           0.0992, 0.0195
+Setup and hold slack, slow library (ns)     0           0.0028, 0.0600
+Setup and hold slack, fast library (ns)     0           0.0993, 0.0157
 ==========================================  ==========  ===========
 
 The violations are the detailed router's count at its last iteration, with placement
-violations and unrouted nets. The router's standalone checker still reports 64 spacing and
-end-of-line markers on M2 and M3 of the same database, 59 of them within single nets, which
-stay open in ``signoff/pending`` until a third check judges them.
+violations and unrouted nets. The router's standalone checker still reports 88 spacing and
+end-of-line markers on the same database, which stay open in ``signoff/pending`` until a
+third check judges them.
 
 Ring and DAC
 ------------

@@ -377,8 +377,13 @@ Ring table from the loaded slice
    The lane prints ``ring_frequency_model_error_ppm``, the model table's frequency at the
    trained band, coarse and fine codes against the lane's own ring, fitted over the
    compared bits on the rising edges of ``ck0``, ``ck2``, ``ck4`` and ``ck6`` of the main
-   run. On the short-run table that the lane and the model bench still use, the sampling
-   phase drifts by up to 0.19 UI at ss (``lane_phase_drift`` in ``signoff/pending``).
+   run. On the short-run table that the lane and the model bench still use, the ss lane's
+   ring runs at 4.0078 GHz against the table's 4.00027 GHz at its trained codes (band 4,
+   coarse 678, fine 17), -1877 ppm, and its sampling phase moves from +0.077 UI at the
+   first compared bit to -0.169 UI at the last, still with no error in the 127 bits and in
+   the words over all of them (``signoff sim signoff/gayle.toml lane --corner ss --at
+   wire_scale=1.0`` on 727db28, 1276 CPU s). ``lane_phase_drift`` in ``signoff/pending``
+   holds it.
 
    The remedy is a table read on the ring as the slice loads it. Each of its 17 points
    (coarse codes 0 and 1023 in every band, and 512 in band 3) is one transient of the whole
@@ -663,11 +668,27 @@ Derate (%)                     5 or more   5
 
 The setup miss is described below, and ``flow/config.mk`` is back to abutting cells at 60%
 density with the routability mode on. It keeps only the skipped reports and IR drop
-analysis, which leave the design unchanged. The RTL of the merge of commit 28e09a4 has not
-been routed with it yet. Through global routing (the stock flow's ``grt`` target, 1226 CPU
-seconds and 14 minutes) its repair ended with 7 ps of setup slack on estimated wires, at
-``prbs_checker.error_count[14]``, and inserted 125 hold buffers. ``flow_cpu_time`` stays
-open in ``signoff/pending``.
+analysis, which leave the design unchanged. Through global routing (the stock flow's
+``grt`` target, 1226 CPU seconds and 14 minutes) the RTL of the merge of commit 28e09a4
+ended its repair with 7 ps of setup slack on estimated wires, at
+``prbs_checker.error_count[14]``, and inserted 125 hold buffers. The present RTL, routed
+with the stock placement and the reports still on (``make flow`` on commit 6baa2b1, whose
+RTL is that of 96a7fc8), meets every flow row with 2.8 ps of setup slack at the slow
+library. Its ORFS steps took 5495 CPU seconds and 62 minutes on two threads while the
+machine carried a load of about ten.
+
+=============================  ==========  ===========================================
+Figure                         Limit       Stock placement, RTL of 96a7fc8
+=============================  ==========  ===========================================
+DRC and placement violations   0           0, check_drc markers 88
+Setup slack, slow (ns)         0 or more   0.0028
+Hold slack, slow (ns)          0 or more   0.0600
+Setup slack, fast (ns)         0 or more   0.0993
+Hold slack, fast (ns)          0 or more   0.0157
+Derate (%)                     5 or more   5
+=============================  ==========  ===========================================
+
+``flow_cpu_time`` stays open in ``signoff/pending``.
 
 Padded placement against the clk2g to clk500 transfer
    With the cells a site apart, clk500 reached the deserializer's word registers 154 ps
@@ -904,40 +925,52 @@ CPU time in CI
 
 Each bench's CPU time below is what the bench itself prints (``cpu_total_s`` of the lanes
 and the ``model`` bench, ``cpu_s`` of the offset and logic benches) in the whole
-``signoff run`` on commit d19a319, run by ``.ci/run`` on a clean clone of eight cores. The
-flow's time is that of the whole bench, from its own log.
+``signoff run`` on commits a8735ec and d19a319, each run by ``.ci/run`` on a clean clone of
+eight cores. The flow's time is that of its ORFS steps, from their own logs.
 
-=====================  ==========  =================================================================
-Run                    CPU (s)     Notes
-=====================  ==========  =================================================================
-lane, tt               964         probe 130, main transistor run 671 (15,660 points)
-lane, ss               901
-lane, ss, wire x2      901
-lane, ff               980
-lane20, tt             838         main transistor run 494
-model, tt              265         training 92
-model, ss              267
-model, ff              309
-offset, tt             270
-offset, tt, wire x2    279
-offset, ss             265
-offset, ss, wire x2    277
-offset, ff             280
-offset, ff, wire x2    281
-logic                  196
-flow                   4359        ORFS steps from their own logs, 41 min of wall time on two threads
-=====================  ==========  =================================================================
+=====================  ==========  ==========  ===========================================================
+Run                    a8735ec     d19a319     Notes on a8735ec
+=====================  ==========  ==========  ===========================================================
+lane, tt               1245        964         probe 145, main transistor run 899 (19,214 points)
+lane, ss               1130        901
+lane, ss, wire x2      1138        901
+lane, ff               1260        980
+lane20, tt             1045        838         main transistor run 683 (15,555 points)
+model, tt              365         265         24 starts, training 137, ring table 90
+model, ss              380         267
+model, ff              380         309
+offset, tt             316         270
+offset, tt, wire x2    305         279
+offset, ss             315         265
+offset, ss, wire x2    316         277
+offset, ff             322         280
+offset, ff, wire x2    321         281
+logic                  229         196         40 cases, and 33 s to build
+flow                   4699        4359        detailed routing 3334, 44 min of wall time on two threads
+=====================  ==========  ==========  ===========================================================
+
+The lanes' main run is now about 3.4 ns longer, so that the deserializer's words reach the
+last compared bit, and the model bench trains 24 starts instead of 16. On a8735ec the flow
+skipped its own metrics reports and IR drop analysis and routed the new RTL, and it still
+took more than before, almost all of it in detailed routing.
 
 This machine ran slower than the one of the run on 4869813. The same lane at tt, on commit
 c721222, took 1119 CPU s here against 719 s there, so every figure above carries about a
 factor of 1.5 against the earlier table. The lane on KLU costs about 0.86 of the lane
 before it on the same machine (below). It stays above the 8 CPU minutes aimed at, and
 ``lane_cpu_time`` stays open. The flow is far above the 15 CPU minutes planned for it, and
-``flow_cpu_time`` stays open. The whole ``.ci/run`` on d19a319 took 74 minutes of wall time
-and 265 CPU minutes (259 user, 6 system): pytest 207 s over eight cores, the main batch of
-signoff 3260 s and the fault batch 1010 s. The main batch ends with the flow, which signoff
-started after the lanes and which routes for about 28 minutes, and the whole is above the
-200 CPU minutes that a two-core machine allows within CI's 120 minutes.
+``flow_cpu_time`` stays open.
+
+The whole ``.ci/run`` on a8735ec took 79 minutes of wall time and 303 CPU minutes (297 user,
+6 system): pytest 673 cases in 152 s over eight cores, the main batch of signoff 3607 s and
+the fault batch 939 s. On d19a319 it took 74 minutes and 265 CPU minutes (259 user, 6
+system), and a clean clone before the flow and the 20 Gb/s lane took 198 CPU minutes. The
+main batch ends with the flow, which signoff starts after the lanes and which routes for
+about 29 minutes. A machine of two cores allows 240 CPU minutes within CI's 120 minutes, and
+we hold the whole to 200 to leave room, so ``ci_cpu_time`` stands in ``signoff/pending``.
+The flow (78 minutes), the five lanes (97 minutes) and the model and offset benches
+(50 minutes) make most of it. The loaded-ring table, once committed, takes the ring runs out
+of the lanes and the model bench (about 11 minutes in all).
 ``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under ``make review``,
 because no row uses it.
 

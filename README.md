@@ -29,35 +29,37 @@ ngspice runs of the blocks at the same corner. The transistor lane then runs on 
 that this training found: PRBS7 from the bench transmitter through the 14 dB channel into
 the slice, 127 bits compared after a 64-bit preamble (225 bits simulated a corner).
 
-Every figure below is from a whole `signoff run signoff/gayle.toml` on commit d19a319, as CI
+Every figure below is from a whole `signoff run signoff/gayle.toml` on commit a8735ec, as CI
 runs it, except where the source column names a deck or another run. The datasheet (`doc/datasheet.rst`)
 has the full tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
-| Sampler-input eye height | 50 mV at ss | 746 mV | 635 mV | 758 mV | schematic |
-| Sampler-input eye width | 0.40 UI at ss | 0.870 UI | 0.899 UI | 0.771 UI | schematic |
-| Model eye height against the lane | 20% | 0.7% | 1.5% | 0.3% | model and schematic |
-| Model eye width against the lane | 20% | 0.2% | 0.4% | 1.2% | model and schematic |
-| Model linear eye at the second CTLE against the lane | 20% | 3.3% | 5.4% | 1.9% | model and schematic |
+| Sampler-input eye height | 50 mV at ss | 749 mV | 635 mV | 764 mV | schematic |
+| Sampler-input eye width | 0.40 UI at ss | 0.911 UI | 0.898 UI | 0.914 UI | schematic |
+| Model eye height against the lane | 20% | 0.8% | 1.3% | 1.1% | model and schematic |
+| Model eye width against the lane | 20% | 0.04% | 0.3% | 0.01% | model and schematic |
+| Model linear eye at the second CTLE against the lane | 20% | 3.1% | 5.4% | 1.4% | model and schematic |
 | Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.50 pJ | schematic |
-| Training from reset to ready, worst of 24 starts at ±300 ppm | 100 us | 50.1 us | 50.2 us | 49.9 us | model, `signoff sim` on 8a18bb7 |
-| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.55 UIpp | 0.52 UIpp | 0.44 UIpp | model, `signoff sim` on 8a18bb7 |
-| Logic bench cases failed, of 40 | 0 | 0 | | | RTL and model, `signoff sim` of the `logic` bench on 978ed03 |
-| Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model, `signoff sim` of the `logic` bench on 978ed03 |
-| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | | 11.56 dB | | schematic, `peaking` deck |
+| Lane's ring against the model's ring table at the trained codes | ±300 ppm | −72 ppm | −1877 ppm | +746 ppm | schematic and model |
+| Sampling phase error at the first and last compared bit | ±0.1 UI | −0.014, −0.023 UI | +0.077, −0.169 UI | −0.064, +0.027 UI | schematic |
+| Training from reset to ready, worst of 24 starts at ±300 ppm | 100 us | 50.2 us | 50.3 us | 49.8 us | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.62 UIpp | 0.57 UIpp | 0.55 UIpp | model |
+| Logic bench cases failed, of 40 | 0 | 0 | | | RTL and model |
+| Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model |
+| Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | 14.28 dB | 15.59 dB | | schematic, `peaking` deck (tt from `signoff sim` on 31d820a) |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
 | Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | 15.1 mV | 21.8 mV | 16.4 mV | schematic, `offset` bench |
 | Trim step, largest, and range, smaller side | 6 mV, 75 mV | 5.72, 76.5 mV | 5.99, 80.1 mV | 5.72, 78.1 mV | schematic, `offset` bench |
 | Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV | schematic, `offset` bench |
 | Sampling phase from the preset with no error in 127 bits (2 errors at −0.4 UI) | | −0.35 to +0.4 UI | | | schematic, `make margins` and one lane at −0.35 UI |
-| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 447 mV, 0.14 UI | 350 mV, 0.20 UI | 240 mV, −0.09 UI | model |
+| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 685 mV, 0.34 UI | 469 mV, 0.35 UI | 452 mV, 0.27 UI | model |
 | Bit errors at 20 Gb/s, 127 bits compared (stretch) | 0 | 0 | | | schematic |
-| Logic through the stock OpenROAD flow: router violations, worst setup and hold slack at the slow and fast libraries with a 5% derate | 0, 0 ns | 0; slow 1.3 ps, 56 ps; fast 99 ps, 20 ps | | | routed logic, `make flow` |
+| Logic through the stock OpenROAD flow: router violations, worst setup and hold slack at the slow and fast libraries with a 5% derate | 0, 0 ns | 0; slow 2.8 ps, 60 ps; fast 99 ps, 16 ps | | | routed logic, `flow` bench |
 
-With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 618 mV and
-0.898 UI. A short run proves no low error rate, and ngspice's devices are silent in
+With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 619 mV and
+0.899 UI. A short run proves no low error rate, and ngspice's devices are silent in
 transient, so these counts are counts on these bits only. The model's rates are estimates
 that assume the chain's integrated noise and 0.5 ps rms of random jitter. Rows that are not
 met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -69,8 +71,8 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 16 CPU minutes in the last CI run). |
-| `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (about 14 CPU minutes in the last CI run). |
+| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 21 CPU minutes in the last CI run). |
+| `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (about 17 CPU minutes in the last CI run). |
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make crossed` | Runs the blocks' shortest benches at the crossed corners (ss at 0 C, ff at 100 C and 0.665 V, R/C at 0.85 with ss and 1.15 with ff), outside CI, into `build/crossed/` (about 35 CPU minutes). |
 | `make dac-mismatch` | Mismatch run of the current DAC over eight named seeds at tt, ss and ff, into `build/mismatch/` (about 9 CPU minutes). |
