@@ -490,7 +490,8 @@ Vote and loop filter in one cycle
    The PRBS checker's error count, untouched here, had +94 ps before and -104 ps in the
    synthesis of commit 96a7fc8. The flow's own repair took that synthesis through
    placement and clock tree synthesis (the stock flow's ``cts`` target) to a worst setup
-   slack of 11 ps, with a shortest clk500 period of 1365 ps, and only routing is left.
+   slack of 11 ps, with a shortest clk500 period of 1365 ps. Routed, it keeps 2.8 ps of
+   setup slack at the slow library (see Flow run time).
 
 Calibration wait counted at 4 GHz
    A first wait of 410 ``clk500`` cycles before the trim's first count measured 728 ns in
