@@ -30,7 +30,7 @@ lane20: build
 	signoff sim $(CONFIG) lane20 --corner tt --at wire_scale=1.0
 
 # design-review decks too long for CI, at the slow and fast corners
-review:
+review: python-packages
 	for corner in ss ff; do \
 		signoff sim $(CONFIG) demux_order --corner $$corner --at wire_scale=1.0 || exit 1; \
 		signoff sim $(CONFIG) ring_tuning --corner $$corner --at wire_scale=1.0 || exit 1; \
