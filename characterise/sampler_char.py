@@ -35,34 +35,11 @@ def _context(context):
     return header, cells
 
 
-def _trim_switch(index, trim_code, at):
-    """Trim bits that hold code 16 through the operating point and switch to the code at `at`.
-
-    A code with several trim stacks off leaves their inner nodes floating, and the
-    operating point of a deck holding a few such samplers falls back to source stepping,
-    which costs more than the transient itself. Code 16 converges directly.
-    """
-    nets, sources = [], []
-    for bit, (start, final) in enumerate(zip(_bits(TRIM_MID), _bits(trim_code))):
-        if start == final:
-            nets.append("vdd" if final else "0")
-            continue
-        net = f"trim{index}_{bit}"
-        low, high = ("{vdd}", "0") if start else ("0", "{vdd}")
-        sources.append(f"vtrim{index}_{bit} {net} 0 pwl(0 {low} {at:.4e} {low} "
-                       f"{at + CLOCK_EDGE:.4e} {high})")
-        nets.append(net)
-    return " ".join(nets), sources
-
-
-def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS, switch_at=None):
+def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS):
     """One sampler with its own clock inverters, input resistors, latch and wire loads."""
     k = index
-    if switch_at is None:
-        trims, sources = " ".join("vdd" if bit else "0" for bit in _bits(trim_code)), []
-    else:
-        trims, sources = _trim_switch(k, trim_code, switch_at)
-    return "\n".join(sources + [
+    trims = " ".join("vdd" if bit else "0" for bit in _bits(trim_code))
+    return "\n".join([
         f"Npckb{k} ckb{k} cksrc vdd vdd pmos_lvt l=20n nfin=2",
         f"Nnckb{k} ckb{k} cksrc 0 0 nmos_lvt l=20n nfin=2",
         f"Npck{k} clk{k} ckb{k} vdd vdd pmos_lvt l=20n nfin=6",
@@ -378,8 +355,7 @@ def thresholds(context, workdir, trim_codes=(TRIM_MID - 1, TRIM_MID, TRIM_MID + 
         instances = []
         for n, code in enumerate(trim_codes):
             for side, diff in enumerate((estimates[code] - step, estimates[code] + step)):
-                instances.append(_instance(2 * n + side, *_differential(cm, diff), code,
-                                           switch_at=0.2 * FIRST_EDGE))
+                instances.append(_instance(2 * n + side, *_differential(cm, diff), code))
         time, t_clock, diffs, decided = _first_evaluation(
             context, workdir / f"pass{attempt}", instances, len(instances), stop, "linear")
         at = readout_time(time, diffs, level, t_clock)
@@ -405,6 +381,32 @@ def trim_step(found):
     if not slope > 0:
         raise CharError(f"the threshold falls as the trim code rises ({slope * 1e3:.2f} mV a code)")
     return slope
+
+
+def _reversing_source(cm, before, after, at, edge=STEP_EDGE):
+    """Differential PWL that holds `before` and moves to `after` at time `at`."""
+    points = [(0.0, before), (at, before), (at + edge, after)]
+    inp = " ".join(f"{t:.5e} {cm + level / 2:.6f}" for t, level in points)
+    inn = " ".join(f"{t:.5e} {cm - level / 2:.6f}" for t, level in points)
+    return f"pwl({inp})", f"pwl({inn})"
+
+
+def reversals(context, workdir, cm=0.5, swing=0.4, delays=(20e-12, 35e-12, 50e-12),
+              trim_codes=(0, TRIM_MID, 2 ** TRIM_BITS - 1)):
+    """Count of decisions that follow an input reversed after the clock edge.
+
+    Each sampler sees swing/2 of one sign until `delay` after the source's clock edge and
+    then swing/2 of the other. A sound StrongARM has decided by then, so q must keep the
+    first sign.
+    """
+    cases = [(code, delay, sign) for code in trim_codes for delay in delays for sign in (1, -1)]
+    instances = [_instance(k, *_reversing_source(cm, sign * swing / 2, -sign * swing / 2,
+                                                 FIRST_EDGE + delay), code)
+                 for k, (code, delay, sign) in enumerate(cases)]
+    stop = FIRST_EDGE + 0.8 * PERIOD
+    _, _, _, decided = _first_evaluation(context, workdir, instances, len(instances), stop,
+                                         "reversal")
+    return sum(1 for (code, delay, sign), high in zip(cases, decided) if high != (sign > 0))
 
 
 def aperture_weights(times, sensitivity, slot):

@@ -1,8 +1,8 @@
-* StrongARM sampler with steered NMOS offset trim
+* StrongARM sampler with an auxiliary-pair offset trim fed by two resistor ladders
 .subckt strongarm inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * tail switch
-Ntail tail clk vss vss nmos_lvt l=20n nfin=16 $ two thirds of one input side; with the clocked trim foot the clk pin carries 25 fins
+Ntail tail clk vss vss nmos_lvt l=20n nfin=16 $ two thirds of one input side
 
 * input pair
 Ninp xp inp tail vss nmos_lvt l=20n nfin=24 $ 6.1 mV offset sigma per device
@@ -21,56 +21,89 @@ Npprexp xp clk vdd vdd pmos_lvt l=20n nfin=2
 Npprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
 
 * offset trim
-* Each bit drives a unit on one side and its twin on the other, so exactly 31 fins of unit
-* always conduct and only their split between xp and xn follows the code. The x nodes then
-* carry the same unit capacitance at every code. The units share a source node whose current
-* is set by two feet, one on the tail and one switched by clk on its own.
-Ntbp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ bit drivers sized with their units, so x's kickback cannot lift a gate
-Ntbn0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=1
-Nttp0 trimt0 trimb0 vdd vdd pmos_lvt l=20n nfin=1
-Nttn0 trimt0 trimb0 vss vss nmos_lvt l=20n nfin=1
+* An auxiliary pair beside the input pair, with its own clocked tail, takes a differential
+* voltage gp - gn that two R-2R ladders make from the trim bits. The ladders' weights are
+* ratios of ideal resistors, so the code moves the threshold in equal steps under any
+* mismatch; the pair's mismatch only scales the step and adds a fixed offset that the
+* code absorbs. The xp ladder takes the inverted bits, so the threshold rises with the code
+* and code 15.5 lies at zero.
+Nauxp xp gp tsa vss nmos_lvt l=20n nfin=3 $ a quarter of the input pair: 19 mV a code at the gates gives about 5 mV
+Nauxn xn gn tsa vss nmos_lvt l=20n nfin=3
+Natail tsa clk vss vss nmos_lvt l=20n nfin=16 $ the input pair's tail ratio, so both pairs run at one current density
+
+* bit drivers: equal 2-fin inverters, about 8 kohm each against a 200 kohm leg, so their
+* on-resistance scales every leg alike and its mismatch moves a weight by 0.3% or less
+Ntbp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=2
+Ntbn0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=2
+Nttp0 trimt0 trimb0 vdd vdd pmos_lvt l=20n nfin=2
+Nttn0 trimt0 trimb0 vss vss nmos_lvt l=20n nfin=2
 Ntbp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=2
 Ntbn1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=2
 Nttp1 trimt1 trimb1 vdd vdd pmos_lvt l=20n nfin=2
 Nttn1 trimt1 trimb1 vss vss nmos_lvt l=20n nfin=2
-Ntbp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=4
-Ntbn2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=4
-Nttp2 trimt2 trimb2 vdd vdd pmos_lvt l=20n nfin=4
-Nttn2 trimt2 trimb2 vss vss nmos_lvt l=20n nfin=4
-Ntbp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=8
-Ntbn3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=8
-Nttp3 trimt3 trimb3 vdd vdd pmos_lvt l=20n nfin=8
-Nttn3 trimt3 trimb3 vss vss nmos_lvt l=20n nfin=8
-Ntbp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=16
-Ntbn4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=16
-Nttp4 trimt4 trimb4 vdd vdd pmos_lvt l=20n nfin=16
-Nttn4 trimt4 trimb4 vss vss nmos_lvt l=20n nfin=16
+Ntbp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=2
+Ntbn2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=2
+Nttp2 trimt2 trimb2 vdd vdd pmos_lvt l=20n nfin=2
+Nttn2 trimt2 trimb2 vss vss nmos_lvt l=20n nfin=2
+Ntbp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=2
+Ntbn3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=2
+Nttp3 trimt3 trimb3 vdd vdd pmos_lvt l=20n nfin=2
+Nttn3 trimt3 trimb3 vss vss nmos_lvt l=20n nfin=2
+Ntbp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=2
+Ntbn4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=2
+Nttp4 trimt4 trimb4 vdd vdd pmos_lvt l=20n nfin=2
+Nttn4 trimt4 trimb4 vss vss nmos_lvt l=20n nfin=2
 
-* units, on xp while their bit is 0
-Nup0 xp trimb0 ts vss nmos_lvt l=20n nfin=1 $ one fin a step, binary weights
-Nun0 xn trimt0 ts vss nmos_lvt l=20n nfin=1
-Nup1 xp trimb1 ts vss nmos_lvt l=20n nfin=2
-Nun1 xn trimt1 ts vss nmos_lvt l=20n nfin=2
-Nup2 xp trimb2 ts vss nmos_lvt l=20n nfin=4
-Nun2 xn trimt2 ts vss nmos_lvt l=20n nfin=4
-Nup3 xp trimb3 ts vss nmos_lvt l=20n nfin=8
-Nun3 xn trimt3 ts vss nmos_lvt l=20n nfin=8
-Nup4 xp trimb4 ts vss nmos_lvt l=20n nfin=16
-Nun4 xn trimt4 ts vss nmos_lvt l=20n nfin=16
-Ndp xp vdd ts vss nmos_lvt l=20n nfin=1 $ always on, takes a share of the trim current and sets the step near 5 mV
-Ndn xn vdd ts vss nmos_lvt l=20n nfin=1
+* R-2R ladders: each gives vdd x (its bits' value)/32 behind 100 kohm, which keeps the
+* drivers' on-resistance near 4% of a leg and the ladder's current near 2 uA a side
+Rlegp0 trimb0 lp0 {200k*resistor_scale}
+Rlegp1 trimb1 lp1 {200k*resistor_scale}
+Rlegp2 trimb2 lp2 {200k*resistor_scale}
+Rlegp3 trimb3 lp3 {200k*resistor_scale}
+Rlegp4 trimb4 gp {200k*resistor_scale}
+Rendp lp0 vss {200k*resistor_scale}
+Rserp0 lp0 lp1 {100k*resistor_scale}
+Rserp1 lp1 lp2 {100k*resistor_scale}
+Rserp2 lp2 lp3 {100k*resistor_scale}
+Rserp3 lp3 gp {100k*resistor_scale}
+Rlegn0 trimt0 ln0 {200k*resistor_scale}
+Rlegn1 trimt1 ln1 {200k*resistor_scale}
+Rlegn2 trimt2 ln2 {200k*resistor_scale}
+Rlegn3 trimt3 ln3 {200k*resistor_scale}
+Rlegn4 trimt4 gn {200k*resistor_scale}
+Rendn ln0 vss {200k*resistor_scale}
+Rsern0 ln0 ln1 {100k*resistor_scale}
+Rsern1 ln1 ln2 {100k*resistor_scale}
+Rsern2 ln2 ln3 {100k*resistor_scale}
+Rsern3 ln3 gn {100k*resistor_scale}
 
-* trim feet
-* The foot on the tail gives a step that grows from ff to ss, the clocked foot one that
-* shrinks, so 2 and 9 fins hold the step within 5.0 to 5.3 mV over the corners.
-Nfoot ts vdd tail vss nmos_lvt l=20n nfin=2 $ a small tail share, whose step grows toward ss against the clocked foot
-Nfown ts clk vss vss nmos_lvt l=20n nfin=9 $ carries most of the trim current, off in precharge so nothing flows then
+* Pull-ups to vdd divide each ladder's swing by 0.44 and lift the gates to 0.54 V at tt:
+* a code moves gp - gn by 19 mV, the ends stand at +-0.30 V, and the lower gate keeps
+* 0.39 V, above the threshold, so the pair does not compress at the ends.
+Rpullp gp vdd {55k*resistor_scale}
+Rpulln gn vdd {55k*resistor_scale}
+
+* Decoupling: with the ladders' 44 kohm it settles a code change in 2.2 ns (four clk500
+* cycles pass before a count), and it holds the x nodes' kickback through the pair's
+* gate-drain overlap to a few mV during the high phase, undone in precharge.
+Cdecp gp vss {50f*capacitor_scale}
+Cdecn gn vss {50f*capacitor_scale}
 
 * wire loads
 Cw_tail tail vss {0.15f*capacitor_scale*wire_scale}
+Cw_tsa tsa vss {0.15f*capacitor_scale*wire_scale}
 Cw_xp xp vss {0.15f*capacitor_scale*wire_scale}
 Cw_xn xn vss {0.15f*capacitor_scale*wire_scale}
-Cw_ts ts vss {0.15f*capacitor_scale*wire_scale}
+Cw_gp gp vss {0.15f*capacitor_scale*wire_scale}
+Cw_gn gn vss {0.15f*capacitor_scale*wire_scale}
+Cw_lp0 lp0 vss {0.15f*capacitor_scale*wire_scale}
+Cw_lp1 lp1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_lp2 lp2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_lp3 lp3 vss {0.15f*capacitor_scale*wire_scale}
+Cw_ln0 ln0 vss {0.15f*capacitor_scale*wire_scale}
+Cw_ln1 ln1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_ln2 ln2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_ln3 ln3 vss {0.15f*capacitor_scale*wire_scale}
 Cw_trimb0 trimb0 vss {0.15f*capacitor_scale*wire_scale}
 Cw_trimt0 trimt0 vss {0.15f*capacitor_scale*wire_scale}
 Cw_trimb1 trimb1 vss {0.15f*capacitor_scale*wire_scale}

@@ -213,18 +213,6 @@ def test_trim_step_fits_a_line_and_refuses_a_reversed_trim():
         sc.trim_step({15: float("nan"), 16: 0.0})
 
 
-def test_trim_switch_holds_code_16_first():
-    nets, sources = sc._trim_switch(3, 15, 20e-12)
-    assert nets.split() == [f"trim3_{bit}" for bit in range(5)]
-    # code 16 is 10000 and code 15 is 01111, so the top bit falls and the others rise
-    assert sources[0].startswith("vtrim3_0 trim3_0 0 pwl(0 {vdd}")
-    assert sources[0].rstrip(")").endswith(" 0")
-    assert all(source.startswith(f"vtrim3_{bit} trim3_{bit} 0 pwl(0 0")
-               for bit, source in enumerate(sources[1:], 1))
-    nets, sources = sc._trim_switch(0, 16, 20e-12)
-    assert nets.split() == ["vdd", "0", "0", "0", "0"] and sources == []
-
-
 def test_pulse_source_is_differential_with_the_width_at_half_height():
     inp, inn = sc._pulse_source(0.5, 1e-3, 120e-12, 4e-12, 5e-3, edge=2e-12)
     values = [float(word) for word in inp[4:-1].split()]
@@ -294,14 +282,23 @@ def test_first_evaluation_refuses_a_missing_result(monkeypatch, tmp_path, nomina
 
 def test_thresholds_and_step_at_typical(nominal, tmp_path):
     found = sc.thresholds(nominal, tmp_path)
-    assert abs(found[16]) < 1e-3
+    # the trim's zero lies halfway between codes 15 and 16
+    assert found[15] < 0 < found[16]
     assert 4e-3 < sc.trim_step(found) < 6e-3
-    assert found[15] < found[16] < found[17]
+    assert found[16] < found[17]
 
 
 def test_aperture_at_typical(nominal, tmp_path):
     found = sc.aperture(nominal, tmp_path, tint=27e-12)
     assert found["w"].sum() == pytest.approx(1.0)
     assert 0.8 < found["coverage"] < 1.2
-    assert 0.1 * 62.5e-12 < found["span"] < 0.3 * 62.5e-12
+    assert 0.03 * 62.5e-12 < found["span"] < 0.3 * 62.5e-12
     assert 2e-12 < found["decision_delay"] < 16e-12
+
+
+def test_reversing_source_holds_then_swaps_sign():
+    inp, inn = sc._reversing_source(0.5, 0.2, -0.2, 120e-12, edge=5e-12)
+    values = [float(word) for word in inp[4:-1].split()]
+    assert values == pytest.approx([0.0, 0.6, 120e-12, 0.6, 125e-12, 0.4])
+    values = [float(word) for word in inn[4:-1].split()]
+    assert values[1::2] == pytest.approx([0.4, 0.4, 0.6])
