@@ -110,6 +110,8 @@ cal-lane: python-packages
 		cat build/cal/lane_$$corner.txt; \
 	done; exit $$status
 
+code-change: python-packages ; $(PYTHON) benches/code_change.py
+
 # margin scan of the tt lane over sampling phase and transmitter swing, outside CI, three
 # runs at once; a run with errors is a result, and the target fails only if a run failed
 margins: build
