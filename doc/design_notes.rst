@@ -167,6 +167,54 @@ Peaking with low resistors at ss
    commit aedf1d5, 466 and 461 CPU seconds): a residual of 15.14 and 15.64 mV with normal
    and doubled wires, a chain sigma of 8.32 mV, and a largest step of 5.72 mV.
 
+Code change with cal high
+   A new CTLE code moves both CTLEs' DC offset, and the gain stages' couplings pass that
+   move on to the samplers as a step and then take it away again. The two couplings are in
+   cascade, each 500 fF into 200 kohm with the pair's gate behind it (131 to 137 ns at ss
+   and 100 to 103 ns at tt, read from the waveforms' zero crossings), so the step decays as
+   (1 - t/τ)·e^(-t/τ). It crosses zero near τ, undershoots by 13.5% of the step near 2τ, and
+   800 ns after the change, six time constants at ss, 1.3% of it is left. The sequencer
+   applies the code in settle with ``cal`` high and waits 600 ``clk500`` cycles from the
+   change (826 ns or more) before the trim's first count, and the trim needs 0.5 mV or less
+   left at the sampler inputs by 800 ns at ss.
+
+   ``benches/code_change.py`` (``make code-change``, outside CI) measures this on the 40
+   chains that the offset bench draws, one for each seed and four extra ones, with ``cal``
+   high. Each chain drives eight nominal StrongARMs as they stand at this commit (24 fins a
+   side in the input pair). Their clocks are held, four evaluating and four in precharge
+   as in the chain's AC runs, because the tail lasts a microsecond and a clocked sampler
+   needs picosecond steps. The code goes from 8 to 0 at t = 0 in 15 ps and the transient
+   runs to 2 us. The residue is the differential input at 800 ns less the same draw's
+   operating point at code 0. The step at 0+ is the move from the operating point at
+   code 8, taken back to t = 0 along a line through 3 and 6 ns, once the code edge's own
+   kick has died out. The transient uses Gear integration with steps of up to 5 ns,
+   because trapezoidal steps that long rang from point to point by ±0.8 mV on the chain's
+   picosecond poles. Rerun at 0.5 ns, the first draw's residue moved by 0.1 uV, and every
+   transient ends within 0.2 uV of its operating point at code 0. The figures come from
+   ``python3 benches/code_change.py --corner ss`` on commit 802e431 and ``--corner tt`` on
+   commit 18623d2, whose bench is the same.
+
+   ===================================  ===========  ===========
+   Code 8 to 0, 40 chains               ss           tt
+   ===================================  ===========  ===========
+   Residue at 800 ns, rms (mV)          0.148        0.058
+   Residue at 800 ns, worst (mV)        0.336        0.136
+   Step at 0+, rms (mV)                 11.1         20.0
+   Step at 0+, worst (mV)               25.3         47.2
+   Last draw within 0.5 mV (ns)         732          639
+   Chain offset at code 8, rms (mV)     7.07         8.32
+   CPU time (s)                         436          491
+   ===================================  ===========  ===========
+
+   The requirement is met at ss, with 0.16 mV to spare in the worst draw (the chain of seed
+   hazel, -0.34 mV). The couplings' time constant against the 800 ns wait sets the residue,
+   and the samplers only load the bus. The worst draw would reach 0.5 mV with a time
+   constant 9% longer (148 ns against its 135 ns) or with a step of 38 mV against its
+   25 mV. The operating points at code 0 and code 8 agree within 0.01 uV at the sampler
+   inputs, because the couplings stop the CTLEs' DC offset. At ss the offsets at code 8
+   match the offset bench's own chain operating points within 0.04 uV, so the draws are
+   the same.
+
 Samplers, demux and divider
 ---------------------------
 
