@@ -413,8 +413,10 @@ The findings below are each answered by a change and a run, or stand in
        count waits 600 ``clk500`` cycles with the code unchanged (826 ns at the fastest
        ring). The logic bench measures 1066 ns from a write late in settle and 1198 ns from
        a write after ready to the first counted decision (``signoff sim`` of ``logic`` on
-       978ed03). The offset bench still holds code 8 throughout, and the run of a code
-       change at the sampler inputs waits for the sampler trim's redesign.
+       978ed03). The offset bench still holds code 8 throughout. ``make code-change``
+       changes the code from 8 to 0 in the offset bench's 40 chain draws with ``cal`` high and leaves
+       0.148 mV rms and 0.336 mV at worst at the sampler inputs 800 ns later at ss, against
+       0.5 mV (design notes, Code change with cal high).
    * - DR33
      - A search that ended at code 0 or 31 failed even when its recount there was balanced,
        so an offset inside the printed range could fail training.
