@@ -414,9 +414,9 @@ The findings below are each answered by a change and a run, or stand in
        ring). The logic bench measures 1066 ns from a write late in settle and 1198 ns from
        a write after ready to the first counted decision (``signoff sim`` of ``logic`` on
        978ed03). The offset bench still holds code 8 throughout. ``make code-change``
-       changes the code from 8 to 0 in the offset bench's 40 chain draws with ``cal`` high and leaves
-       0.148 mV rms and 0.336 mV at worst at the sampler inputs 800 ns later at ss, against
-       0.5 mV (design notes, Code change with cal high).
+       changes the code from 8 to 0 in the offset bench's 40 chain draws with ``cal`` high,
+       which leaves 0.148 mV rms and 0.336 mV at worst at the sampler inputs 800 ns later
+       at ss, against 0.5 mV (design notes, Code change with cal high).
    * - DR33
      - A search that ended at code 0 or 31 failed even when its recount there was balanced,
        so an offset inside the printed range could fail training.
