@@ -146,14 +146,10 @@ def check_wave(time, diff, until):
     return time, diff
 
 
-def value_at(time, diff, at):
-    time, diff = check_wave(time, diff, at)
-    return float(np.interp(at, time, diff))
-
-
 def residue(time, diff, settled, at=READ_AT):
     """What is left at `at` of the move to the settled value (V, signed)."""
-    return value_at(time, diff, at) - settled
+    time, diff = check_wave(time, diff, at)
+    return float(np.interp(at, time, diff)) - settled
 
 
 def step(time, diff, reads=STEP_READS):

@@ -32,7 +32,8 @@ def leaves_band(step=STEP, band=0.5e-3, tau=TAU):
     low, high = 2.0, 40.0
     for _ in range(100):
         middle = (low + high) / 2
-        low, high = (middle, high) if step * np.exp(-middle) * (middle - 1) > band else (low, middle)
+        outside = step * np.exp(-middle) * (middle - 1) > band
+        low, high = (middle, high) if outside else (low, middle)
     return low * tau
 
 
