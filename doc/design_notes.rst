@@ -192,7 +192,8 @@ Code change with cal high
    picosecond poles. Rerun at 0.5 ns, the first draw's residue moved by 0.1 uV, and every
    transient ends within 0.2 uV of its operating point at code 0. The figures come from
    ``python3 benches/code_change.py --corner ss`` on commit 802e431 and ``--corner tt`` on
-   commit 18623d2, whose bench is the same.
+   commit 18623d2, whose bench is the same. ``make code-change`` on commit 8052f79 gave the
+   same ss figures in 387 CPU seconds.
 
    ===================================  ===========  ===========
    Code 8 to 0, 40 chains               ss           tt
