@@ -238,6 +238,7 @@ def run(context, workdir):
         "sampler_gint": found.regeneration["gint"],
         "sampler_offset_mv": 1e3 * found.offset_v,
         "trim_lsb_mv": 1e3 * found.trim_lsb_v,
+        "decision_reversals": found.reversals,
         "cal_leak": found.cal_leak,
         "chain_output_cm_v": found.sampler_cm,
     })

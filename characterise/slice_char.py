@@ -56,6 +56,7 @@ class Characterisation:
     thresholds: dict                # trim code -> input-referred threshold
     trim_lsb_v: float
     aperture: dict                  # t, w, span, decision_delay, coverage
+    reversals: int = None           # decisions that followed an input reversed after the edge
     ring_hz: np.ndarray = None
     fine_ppm: np.ndarray = None
     seconds: dict = field(default_factory=dict)
@@ -168,6 +169,7 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
     regeneration = step("sampler", sampler_char.regeneration, context, workdir / "regeneration", cm,
                         threshold=thresholds[sampler_char.TRIM_MID])
     lsb = sampler_char.trim_step(thresholds)
+    reversals = step("sampler", sampler_char.reversals, context, workdir / "reversal", cm)
     aperture = step("aperture", sampler_char.aperture, context, workdir / "aperture",
                     regeneration["tint"], thresholds[sampler_char.TRIM_MID], cm)
 
@@ -175,7 +177,7 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
         vdd=vdd_of(header), channels=responses_of, limiter=limiter, responses=responses,
         tables=tables, ctle=chosen, noise_v=noise, cal_leak=leak, cal_offset_v=cal_offset,
         sampler_cm=cm, regeneration=regeneration, thresholds=thresholds, trim_lsb_v=lsb,
-        aperture=aperture, seconds=seconds, ui=ui)
+        aperture=aperture, reversals=reversals, seconds=seconds, ui=ui)
     if ring:
         found.ring_hz, found.fine_ppm = step("ring", ring_table, context, workdir / "ring")
     return found

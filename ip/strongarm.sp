@@ -1,4 +1,4 @@
-* StrongARM sampler with an auxiliary-pair offset trim fed by two resistor ladders
+* StrongARM sampler with an offset trim from an auxiliary pair on two resistor ladders
 .subckt strongarm inp inn clk outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * tail switch
@@ -9,8 +9,8 @@ Ninp xp inp tail vss nmos_lvt l=20n nfin=24 $ 6.1 mV offset sigma per device
 Ninn xn inn tail vss nmos_lvt l=20n nfin=24
 
 * regenerative latch
-Nlatp outp outn xp vss nmos_lvt l=20n nfin=8 $ a third of the input pair, sets the trip point late
-Nlatn outn outp xn vss nmos_lvt l=20n nfin=8
+Nlatp outp outn xp vss nmos_lvt l=20n nfin=24 $ its threshold reaches the input nearly undivided, so as wide as the input pair
+Nlatn outn outp xn vss nmos_lvt l=20n nfin=24
 Nplatp outp outn vdd vdd pmos_lvt l=20n nfin=6 $ sets tau_reg with the SR latch load
 Nplatn outn outp vdd vdd pmos_lvt l=20n nfin=6
 
@@ -21,15 +21,14 @@ Npprexp xp clk vdd vdd pmos_lvt l=20n nfin=2
 Npprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
 
 * offset trim
-* An auxiliary pair beside the input pair, with its own clocked tail, takes a differential
-* voltage gp - gn that two R-2R ladders make from the trim bits. The ladders' weights are
-* ratios of ideal resistors, so the code moves the threshold in equal steps under any
-* mismatch; the pair's mismatch only scales the step and adds a fixed offset that the
-* code absorbs. The xp ladder takes the inverted bits, so the threshold rises with the code
-* and code 15.5 lies at zero.
-Nauxp xp gp tsa vss nmos_lvt l=20n nfin=3 $ a quarter of the input pair: 19 mV a code at the gates gives about 5 mV
-Nauxn xn gn tsa vss nmos_lvt l=20n nfin=3
-Natail tsa clk vss vss nmos_lvt l=20n nfin=16 $ the input pair's tail ratio, so both pairs run at one current density
+* An auxiliary pair beside the input pair takes a differential voltage gp - gn that two
+* R-2R ladders make from the trim bits. The weights are ratios of ideal resistors, so every
+* code moves the threshold by the same step under any mismatch. The pair's own mismatch
+* only scales the step and adds a fixed offset that the code absorbs. The xp ladder takes
+* the inverted bits, so the threshold rises with the code and zero lies between 15 and 16.
+Nauxp xp gp tsa vss nmos_lvt l=20n nfin=4 $ 14.6 mV a code at the gates gives about 5.3 mV at the input
+Nauxn xn gn tsa vss nmos_lvt l=20n nfin=4
+Natail tsa clk vss vss nmos_lvt l=20n nfin=16 $ a switch, not a current source: with 4 or 8 fins the pair steered and the ends compressed
 
 * bit drivers: equal 2-fin inverters, about 8 kohm each against a 200 kohm leg, so their
 * on-resistance scales every leg alike and its mismatch moves a weight by 0.3% or less
@@ -77,15 +76,16 @@ Rsern1 ln1 ln2 {100k*resistor_scale}
 Rsern2 ln2 ln3 {100k*resistor_scale}
 Rsern3 ln3 gn {100k*resistor_scale}
 
-* Pull-ups to vdd divide each ladder's swing by 0.44 and lift the gates to 0.54 V at tt:
-* a code moves gp - gn by 19 mV, the ends stand at +-0.30 V, and the lower gate keeps
-* 0.39 V, above the threshold, so the pair does not compress at the ends.
-Rpullp gp vdd {55k*resistor_scale}
-Rpulln gn vdd {55k*resistor_scale}
+* Pull-ups to vdd divide each ladder's swing by 3 and lift the gates to 0.58 V at tt.
+* A code then moves gp - gn by 14.6 mV, the ends stand at +-0.23 V, and the lower gate
+* keeps 0.47 V, so the pair stays linear at the ends at ss. Weaker pull-ups with a larger
+* swing compressed the top codes at ss.
+Rpullp gp vdd {50k*resistor_scale}
+Rpulln gn vdd {50k*resistor_scale}
 
-* Decoupling: with the ladders' 44 kohm it settles a code change in 2.2 ns (four clk500
-* cycles pass before a count), and it holds the x nodes' kickback through the pair's
-* gate-drain overlap to a few mV during the high phase, undone in precharge.
+* Decoupling: with the ladder and pull-up's 33 kohm it settles a code change in 1.7 ns
+* (four clk500 cycles pass before a count), and it holds the x nodes' kickback through
+* the pair's overlap to about a mV during the high phase, undone in precharge.
 Cdecp gp vss {50f*capacitor_scale}
 Cdecn gn vss {50f*capacitor_scale}
 
