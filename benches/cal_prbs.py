@@ -136,6 +136,7 @@ def clock_lines():
             f"Nnckb{phase} ckb{phase} cksrc{phase} 0 0 nmos_lvt l=20n nfin=2",
             f"Npck{phase} ck{phase} ckb{phase} vdd vdd pmos_lvt l=20n nfin=6",
             f"Nnck{phase} ck{phase} ckb{phase} 0 0 nmos_lvt l=20n nfin=4",
+            f"Cwckb{phase} ckb{phase} 0 {{0.15f*capacitor_scale*wire_scale}}",
             f"Cwck{phase} ck{phase} 0 {{3f*capacitor_scale*wire_scale}}",
         ]
     return lines

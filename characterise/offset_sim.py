@@ -190,6 +190,7 @@ def case_subckt(name, strongarm, latch):
         "Nnckb ckb cksrc 0 0 nmos_lvt l=20n nfin=2",
         "Npck clk ckb vdd vdd pmos_lvt l=20n nfin=6",
         "Nnck clk ckb 0 0 nmos_lvt l=20n nfin=4",
+        "Cwckb ckb 0 {0.15f*capacitor_scale*wire_scale}",
         "Cwck clk 0 {3f*capacitor_scale*wire_scale}",
         "Rinp sp inp {312.5*resistor_scale}",
         "Rinn sn inn {312.5*resistor_scale}",

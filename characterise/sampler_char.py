@@ -44,6 +44,7 @@ def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS)
         f"Nnckb{k} ckb{k} cksrc 0 0 nmos_lvt l=20n nfin=2",
         f"Npck{k} clk{k} ckb{k} vdd vdd pmos_lvt l=20n nfin=6",
         f"Nnck{k} clk{k} ckb{k} 0 0 nmos_lvt l=20n nfin=4",
+        f"Cwckb{k} ckb{k} 0 {{0.15f*capacitor_scale*wire_scale}}",
         f"Cwck{k} clk{k} 0 {{3f*capacitor_scale*wire_scale}}",
         f"vinp{k} sp{k} 0 {inp_source}",
         f"vinn{k} sn{k} 0 {inn_source}",

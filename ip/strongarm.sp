@@ -9,8 +9,8 @@ Ninp xp inp tail vss nmos_lvt l=20n nfin=24 $ 6.1 mV offset sigma per device
 Ninn xn inn tail vss nmos_lvt l=20n nfin=24
 
 * regenerative latch
-Nlatp outp outn xp vss nmos_lvt l=20n nfin=24 $ its threshold reaches the input nearly undivided, so as wide as the input pair
-Nlatn outn outp xn vss nmos_lvt l=20n nfin=24
+Nlatp outp outn xp vss nmos_lvt l=20n nfin=32 $ its threshold reaches the input nearly undivided, so wider than the input pair
+Nlatn outn outp xn vss nmos_lvt l=20n nfin=32
 Nplatp outp outn vdd vdd pmos_lvt l=20n nfin=6 $ sets tau_reg with the SR latch load
 Nplatn outn outp vdd vdd pmos_lvt l=20n nfin=6
 
@@ -30,28 +30,28 @@ Nauxp xp gp tsa vss nmos_lvt l=20n nfin=4 $ 14.6 mV a code at the gates gives ab
 Nauxn xn gn tsa vss nmos_lvt l=20n nfin=4
 Natail tsa clk vss vss nmos_lvt l=20n nfin=16 $ a switch, not a current source: with 4 or 8 fins the pair steered and the ends compressed
 
-* bit drivers: equal 2-fin inverters, about 8 kohm each against a 200 kohm leg, so their
-* on-resistance scales every leg alike and its mismatch moves a weight by 0.3% or less
-Ntbp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=2
-Ntbn0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=2
-Nttp0 trimt0 trimb0 vdd vdd pmos_lvt l=20n nfin=2
-Nttn0 trimt0 trimb0 vss vss nmos_lvt l=20n nfin=2
-Ntbp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=2
-Ntbn1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=2
-Nttp1 trimt1 trimb1 vdd vdd pmos_lvt l=20n nfin=2
-Nttn1 trimt1 trimb1 vss vss nmos_lvt l=20n nfin=2
-Ntbp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=2
-Ntbn2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=2
-Nttp2 trimt2 trimb2 vdd vdd pmos_lvt l=20n nfin=2
-Nttn2 trimt2 trimb2 vss vss nmos_lvt l=20n nfin=2
-Ntbp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=2
-Ntbn3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=2
-Nttp3 trimt3 trimb3 vdd vdd pmos_lvt l=20n nfin=2
-Nttn3 trimt3 trimb3 vss vss nmos_lvt l=20n nfin=2
-Ntbp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=2
-Ntbn4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=2
-Nttp4 trimt4 trimb4 vdd vdd pmos_lvt l=20n nfin=2
-Nttn4 trimt4 trimb4 vss vss nmos_lvt l=20n nfin=2
+* bit drivers: equal 4-fin inverters, about 4 kohm against a 200 kohm leg, so the
+* difference between a leg pulled up and one pulled down moves a weight by well under 1%
+Ntbp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=4
+Ntbn0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=4
+Nttp0 trimt0 trimb0 vdd vdd pmos_lvt l=20n nfin=4
+Nttn0 trimt0 trimb0 vss vss nmos_lvt l=20n nfin=4
+Ntbp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=4
+Ntbn1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=4
+Nttp1 trimt1 trimb1 vdd vdd pmos_lvt l=20n nfin=4
+Nttn1 trimt1 trimb1 vss vss nmos_lvt l=20n nfin=4
+Ntbp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=4
+Ntbn2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=4
+Nttp2 trimt2 trimb2 vdd vdd pmos_lvt l=20n nfin=4
+Nttn2 trimt2 trimb2 vss vss nmos_lvt l=20n nfin=4
+Ntbp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=4
+Ntbn3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=4
+Nttp3 trimt3 trimb3 vdd vdd pmos_lvt l=20n nfin=4
+Nttn3 trimt3 trimb3 vss vss nmos_lvt l=20n nfin=4
+Ntbp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=4
+Ntbn4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=4
+Nttp4 trimt4 trimb4 vdd vdd pmos_lvt l=20n nfin=4
+Nttn4 trimt4 trimb4 vss vss nmos_lvt l=20n nfin=4
 
 * R-2R ladders: each gives vdd x (its bits' value)/32 behind 100 kohm, which keeps the
 * drivers' on-resistance near 4% of a leg and the ladder's current near 2 uA a side

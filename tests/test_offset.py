@@ -421,11 +421,11 @@ def test_nominal_sampler_decides_both_ways(nominal_bench, tmp_path):
     assert 0 < low.edge < low.fall
 
 
-def test_nominal_threshold_at_mid_code_is_within_half_a_step(nominal_bench, tmp_path):
+def test_nominal_threshold_at_mid_code_is_about_half_a_step_up(nominal_bench, tmp_path):
     # the trim's zero falls between codes 15 and 16
-    job = Job("nominal", 16, 0, 0.5, 1e-3)
+    job = Job("nominal", 16, 0, 0.5, 2.5e-3)
     found = offset_sim.thresholds(nominal_bench, [job], tmp_path, "mid")
-    assert 0 < found[0].value < 3e-3
+    assert 1.5e-3 < found[0].value < 4e-3
     assert found[0].simulated == 2
 
 
