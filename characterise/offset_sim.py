@@ -15,7 +15,8 @@ CLOCK_DELAY = 0.0
 # and the run stops soon after, before precharge.
 HIGH_END = 0.9
 SETTLE = 2e-12
-MAX_STEP = 3e-12
+# The sampler integrates for about 7 ps at tt, and a 3 ps step moved a threshold by 8 mV.
+MAX_STEP = 1e-12
 # Decks of about 16 samplers cost the least a sampler. ngspice applies .nodeset and .ic
 # row by row over every node, so larger decks grow faster than their size.
 BATCH = 16
