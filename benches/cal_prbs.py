@@ -132,10 +132,10 @@ def clock_lines():
             f"Bck{phase} cksrc{phase} 0 V = time > {middle - PERIOD / 4:.5e} ? "
             f"{{vdd}}/2*(1+tanh({CLOCK_SHARPNESS:.4f}*sin({2 * np.pi / PERIOD:.6e}"
             f"*(time-{middle:.5e})))) : 0",
-            f"Npckb{phase} ckb{phase} cksrc{phase} vdd vdd pmos_lvt l=20n nfin=2",
-            f"Nnckb{phase} ckb{phase} cksrc{phase} 0 0 nmos_lvt l=20n nfin=2",
-            f"Npck{phase} ck{phase} ckb{phase} vdd vdd pmos_lvt l=20n nfin=6",
-            f"Nnck{phase} ck{phase} ckb{phase} 0 0 nmos_lvt l=20n nfin=4",
+            f"Npckb{phase} ckb{phase} cksrc{phase} vdd vdd pmos_lvt l=20n nfin=8",
+            f"Nnckb{phase} ckb{phase} cksrc{phase} 0 0 nmos_lvt l=20n nfin=6",
+            f"Npck{phase} ck{phase} ckb{phase} vdd vdd pmos_lvt l=20n nfin=32",
+            f"Nnck{phase} ck{phase} ckb{phase} 0 0 nmos_lvt l=20n nfin=24",
             f"Cwckb{phase} ckb{phase} 0 {{0.15f*capacitor_scale*wire_scale}}",
             f"Cwck{phase} ck{phase} 0 {{3f*capacitor_scale*wire_scale}}",
         ]

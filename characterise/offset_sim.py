@@ -182,15 +182,16 @@ class Bench:
 def case_subckt(name, strongarm, latch):
     """Clock inverters, Thevenin source resistors and wire loads around one sampler copy.
 
-    The clock comes from an ideal edge through two kit inverters, like the ring's buffers.
+    The clock comes from an ideal edge through two inverters, the second sized like the
+    clock buffer's output stage.
     Each input sees the last gain stage's load resistor and the bus wire.
     """
     return "\n".join([
         f".subckt {name} cksrc sp sn q qb t4 t3 t2 t1 t0 vdd",
-        "Npckb ckb cksrc vdd vdd pmos_lvt l=20n nfin=2",
-        "Nnckb ckb cksrc 0 0 nmos_lvt l=20n nfin=2",
-        "Npck clk ckb vdd vdd pmos_lvt l=20n nfin=6",
-        "Nnck clk ckb 0 0 nmos_lvt l=20n nfin=4",
+        "Npckb ckb cksrc vdd vdd pmos_lvt l=20n nfin=8",
+        "Nnckb ckb cksrc 0 0 nmos_lvt l=20n nfin=6",
+        "Npck clk ckb vdd vdd pmos_lvt l=20n nfin=32",
+        "Nnck clk ckb 0 0 nmos_lvt l=20n nfin=24",
         "Cwckb ckb 0 {0.15f*capacitor_scale*wire_scale}",
         "Cwck clk 0 {3f*capacitor_scale*wire_scale}",
         "Rinp sp inp {312.5*resistor_scale}",

@@ -40,10 +40,10 @@ def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS)
     k = index
     trims = " ".join("vdd" if bit else "0" for bit in _bits(trim_code))
     return "\n".join([
-        f"Npckb{k} ckb{k} cksrc vdd vdd pmos_lvt l=20n nfin=2",
-        f"Nnckb{k} ckb{k} cksrc 0 0 nmos_lvt l=20n nfin=2",
-        f"Npck{k} clk{k} ckb{k} vdd vdd pmos_lvt l=20n nfin=6",
-        f"Nnck{k} clk{k} ckb{k} 0 0 nmos_lvt l=20n nfin=4",
+        f"Npckb{k} ckb{k} cksrc vdd vdd pmos_lvt l=20n nfin=8",
+        f"Nnckb{k} ckb{k} cksrc 0 0 nmos_lvt l=20n nfin=6",
+        f"Npck{k} clk{k} ckb{k} vdd vdd pmos_lvt l=20n nfin=32",
+        f"Nnck{k} clk{k} ckb{k} 0 0 nmos_lvt l=20n nfin=24",
         f"Cwckb{k} ckb{k} 0 {{0.15f*capacitor_scale*wire_scale}}",
         f"Cwck{k} clk{k} 0 {{3f*capacitor_scale*wire_scale}}",
         f"vinp{k} sp{k} 0 {inp_source}",
@@ -63,7 +63,8 @@ def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS)
 
 def _deck(context, instances, stop, control):
     header, cells = _context(context)
-    # The clock source is ideal; every sampler sees it through two kit inverters.
+    # The clock source is ideal. Every sampler sees it through two inverters whose second
+    # one has the clock buffer's output stage, so the clk pin's edge is the slice's.
     clock = (f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "
              f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})")
     return "\n".join(["* strongarm characterisation", header, cells, "vdd vdd 0 {vdd}", clock,
