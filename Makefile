@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
 .PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
-	dac-mismatch ring-mismatch cal-prbs cal-lane margins flow flow-plot
+	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins flow flow-plot
 
 all: build
 
@@ -111,6 +111,8 @@ cal-lane: python-packages
 	done; exit $$status
 
 code-change: python-packages ; $(PYTHON) benches/code_change.py
+
+sampler-sensitivity: python-packages ; $(PYTHON) benches/sampler_sensitivity.py
 
 # margin scan of the tt lane over sampling phase and transmitter swing, outside CI, three
 # runs at once; a run with errors is a result, and the target fails only if a run failed

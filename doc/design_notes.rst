@@ -277,7 +277,68 @@ Residual offset under mismatch
       step reached 6.08 and 6.23 mV at ff and ss.
 
    Meeting 8 mV needs a carry error under about 0.6 of a step at the worst of 64 samplers,
-   which with units of this kind means some ten fins per step. The row stays listed.
+   which with units of this kind means some ten fins per step. The ladder trim below
+   replaced these units.
+
+Trim from an auxiliary pair
+   The trim is now an auxiliary pair beside the input pair, whose gates take a differential
+   voltage from two R-2R ladders that the trim bits drive (``ip/strongarm.sp``). The
+   ladders' weights are ratios of ideal resistors, so no carry has an error, and the pair's
+   own mismatch only scales the step and adds an offset that the code absorbs. Pull-ups of
+   50 kohm divide each ladder's swing by three and lift the gates to 0.58 V at tt, so a code
+   moves the gates apart by 14.6 mV and the lower gate stays at 0.47 V or more.
+
+   The first pair (6 fins a side) ran on a 4-fin tail of its own. That tail limited the
+   current, the pair steered it from side to side, and the thresholds at codes 0 and 31
+   reached only -25.6 and +22.4 mV from code 16, with steps of 0.2 to 3.6 mV (offset bench
+   at tt, first ladder draft). A 16-fin tail works as a switch instead, so each auxiliary
+   device's current follows its own gate. With weaker pull-ups (70 kohm, a wider swing)
+   the top codes compressed at ss to 2.6 mV a code, so the pull-ups stay at 50 kohm.
+
+Stacked auxiliary devices
+   The auxiliary pair carries a sixth of the sampler's offset variance. Stacking two
+   devices on each side (8 and 8 fins, then 12 and 12) cut that share to under 5%, but a
+   stack needs more headroom as the x nodes fall, and the ends of the range compressed:
+   the steps near codes 0 and 31 fell to 1.2 to 2 mV at tt, and at ff the decisions near
+   code 31 were not monotonic (sampler thresholds at codes 0 to 31, scratch runs). The
+   pair stays a single device on each side.
+
+Latch devices that set the offset
+   A run that moves one device's threshold by its own sigma at a time
+   (``benches/sampler_sensitivity.py``, ``make sampler-sensitivity``) showed that the latch
+   NMOS pass their threshold to the input almost undivided. At 8 fins they carried 54% of
+   the variance and the predicted raw sigma was 18.4 mV at tt. They now have 32 fins. The
+   table below is the run at tt on the sampler as it stands, at code 16 and a 0.5 V input
+   common mode. The bit drivers and the SR latch add less than 0.1% each.
+
+   ===================  ======  ===========  ============  ==========
+   Device               Fins    Sigma (mV)   Shift (mV)    Share (%)
+   ===================  ======  ===========  ============  ==========
+   Ninp, Ninn           24      6.12         6.11, 6.13    17.4, 17.5
+   Nlatp, Nlatn         32      5.30         5.42, 5.39    13.7, 13.5
+   Nauxp, Nauxn         4       15.0         5.93, 5.89    16.3, 16.2
+   Nplatp, Nplatn       6       12.2         2.04, 2.07    1.9, 2.0
+   Precharge (four)     2, 3    21.2, 17.3   0.80 to 0.91  0.3, 0.4
+   Ntail, Natail        16      7.50         0.21          0.0
+   Root sum of squares                       14.7
+   ===================  ======  ===========  ============  ==========
+
+Clock inverter without its wire load
+   At ff the offset bench stopped on a time step too small at the inner node of the clock
+   inverters that stand in for the clock buffer, which carried no wire load. With the
+   0.15 fF that every local net carries, the same deck runs in 2.6 CPU seconds.
+
+A 3 ps step on a 7 ps integration
+   The sampler now integrates for about 7 ps at tt, against 11 ps before, and the offset
+   bench's 3 ps step put the threshold at code 0 about 8 mV off: two cases 3 mV apart
+   decided apart at 3 ps and alike at 1 and 0.5 ps. The bench now steps at 1 ps, which
+   costs about 1.9 times the CPU time of a deck.
+
+Clock edges of the characterisation at ss
+   The auxiliary tail brings the clk pin to 42 fins. Through the characterisation's
+   2-fin and 6-fin inverters the clk pin rose in 50 ps at ss with doubled wires, and the
+   offset bench found no whole high phase. The second inverter now has the clock buffer's
+   output stage (32 and 24 fins), so the characterisation sees the slice's own edge.
 
 Calibration runs
    The first lane run of DR11 simulated the whole slice with ring and demux and took over an

@@ -79,6 +79,8 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 | `make ring-mismatch` | Mismatch run of the ring and clock buffers inside the slice over eight named seeds at tt, ss and ff (about 50 CPU minutes); it fails if the phase spacing misses its budget. |
 | `make cal-prbs` | Offset trim with `cal` high on one mismatch draw, with quiet pads and with PRBS7 on the pads, at tt, ss and ff, into `build/cal/` (DR3). |
 | `make cal-lane` | The lane's front end and samplers with `cal` high, a mismatch draw, the trimmed codes and the chain's own noise, ones fraction per sampler at tt, ss and ff (DR11). |
+| `make code-change` | A CTLE code change from 8 to 0 with `cal` high on the offset bench's 40 chain draws at ss, and what it leaves at the sampler inputs 800 ns later (DR32). |
+| `make sampler-sensitivity` | Each sampler device's threshold moved by its own sigma in turn at tt, and its share of the input-referred offset (DR31). |
 | `make margins` | Runs the transistor lane at tt with its sampling phase moved 0, ±0.2, ±0.3 and ±0.4 UI from the preset and with the transmitter at a half and a quarter of its swing, three runs at once into `build/margins/`, and draws `doc/plots/bathtub_tt.png` beside the model's bathtub (outside CI, about 180 CPU minutes, 80 minutes of wall time). It fails if any run failed, but not on bit errors. |
 | `make flow` | Places and routes `gayle_logic` with the kit's ORFS flow (`$FLOW_HOME`, by default `/opt/orfs/flow`) into `build/flow/` when the routed database is missing or older than the RTL and `flow/`, then prints its DRC count and its slack at the slow and fast libraries (about 80 CPU minutes from scratch, 4 for the checks alone). `make flow-plot` draws `doc/plots/logic_layout.png` from its GDS. |
 | `make test` | Installs the Python packages, builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
