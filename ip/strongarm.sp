@@ -26,9 +26,9 @@ Npprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
 * code moves the threshold by the same step under any mismatch. The pair's own mismatch
 * only scales the step and adds a fixed offset that the code absorbs. The xp ladder takes
 * the inverted bits, so the threshold rises with the code and zero lies between 15 and 16.
-Nauxp xp gp tsa vss nmos_lvt l=20n nfin=4 $ 14.6 mV a code at the gates gives about 5.3 mV at the input
-Nauxn xn gn tsa vss nmos_lvt l=20n nfin=4
-Natail tsa clk vss vss nmos_lvt l=20n nfin=16 $ a switch, not a current source: with 4 or 8 fins the pair steered and the ends compressed
+Nauxp xp gp tsa vss nmos_lvt l=20n nfin=5 $ 14.6 mV a code at the gates gives about 5.3 mV at the input
+Nauxn xn gn tsa vss nmos_lvt l=20n nfin=5
+Natail tsa clk vss vss nmos_lvt l=20n nfin=20 $ a switch, not a current source: with 4 or 8 fins the pair steered and the ends compressed
 
 * bit drivers: equal 4-fin inverters, about 4 kohm against a 200 kohm leg, so the
 * difference between a leg pulled up and one pulled down moves a weight by well under 1%
@@ -80,8 +80,8 @@ Rsern3 ln3 gn {100k*resistor_scale}
 * A code then moves gp - gn by 14.6 mV, the ends stand at +-0.23 V, and the lower gate
 * keeps 0.47 V, so the pair stays linear at the ends at ss. Weaker pull-ups with a larger
 * swing compressed the top codes at ss.
-Rpullp gp vdd {50k*resistor_scale}
-Rpulln gn vdd {50k*resistor_scale}
+Rpullp gp vdd {45k*resistor_scale}
+Rpulln gn vdd {45k*resistor_scale}
 
 * Decoupling: with the ladder and pull-up's 33 kohm it settles a code change in 1.7 ns
 * (four clk500 cycles pass before a count), and it holds the x nodes' kickback through
