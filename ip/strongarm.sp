@@ -26,9 +26,9 @@ Npprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
 * code moves the threshold by the same step under any mismatch. The pair's own mismatch
 * only scales the step and adds a fixed offset that the code absorbs. The xp ladder takes
 * the inverted bits, so the threshold rises with the code and zero lies between 15 and 16.
-Nauxp xp gp tsa vss nmos_lvt l=20n nfin=5 $ 14.6 mV a code at the gates gives about 5.3 mV at the input
+Nauxp xp gp tsa vss nmos_lvt l=20n nfin=5 $ 13.6 mV a code at the gates gives about 5.2 mV at the input
 Nauxn xn gn tsa vss nmos_lvt l=20n nfin=5
-Natail tsa clk vss vss nmos_lvt l=20n nfin=20 $ a switch, not a current source: with 4 or 8 fins the pair steered and the ends compressed
+Natail tsa clk vss vss nmos_lvt l=20n nfin=20 $ a switch, not a current source: a tail near the pair's size steered it and compressed the ends
 
 * bit drivers: equal 4-fin inverters, about 4 kohm against a 200 kohm leg, so the
 * difference between a leg pulled up and one pulled down moves a weight by well under 1%
@@ -76,14 +76,14 @@ Rsern1 ln1 ln2 {100k*resistor_scale}
 Rsern2 ln2 ln3 {100k*resistor_scale}
 Rsern3 ln3 gn {100k*resistor_scale}
 
-* Pull-ups to vdd divide each ladder's swing by 3 and lift the gates to 0.58 V at tt.
-* A code then moves gp - gn by 14.6 mV, the ends stand at +-0.23 V, and the lower gate
-* keeps 0.47 V, so the pair stays linear at the ends at ss. Weaker pull-ups with a larger
+* Pull-ups to vdd divide each ladder's swing by 3.2 and lift the gates to 0.59 V at tt.
+* A code then moves gp - gn by 13.6 mV, the ends stand at +-0.21 V, and the lower gate
+* keeps 0.48 V, so the pair stays linear at the ends at ss. Weaker pull-ups with a larger
 * swing compressed the top codes at ss.
 Rpullp gp vdd {45k*resistor_scale}
 Rpulln gn vdd {45k*resistor_scale}
 
-* Decoupling: with the ladder and pull-up's 33 kohm it settles a code change in 1.7 ns
+* Decoupling: with the ladder and pull-up's 31 kohm it settles a code change in 1.6 ns
 * (four clk500 cycles pass before a count), and it holds the x nodes' kickback through
 * the pair's overlap to about a mV during the high phase, undone in precharge.
 Cdecp gp vss {50f*capacitor_scale}
