@@ -36,10 +36,11 @@ TX_DELAY = 20e-12
 SETTLE_CYCLES = 3
 EVALUATIONS = 16
 READ_AFTER = 0.8 * PERIOD
-# The runs read only decisions, so the step may grow to 2 ps. At 3 ps the channel's delay
-# lines collapsed the step at ff.
+# The runs read only decisions, but the sampler integrates for about 7 ps, and a 2 ps
+# step left a decision near its threshold a quarter off in its outputs, so the step stays
+# at 1.5 ps.
 STEP = "1p"
-MAX_STEP = "2p"
+MAX_STEP = "1.5p"
 LOGIC_LOW = 0.25
 LOGIC_HIGH = 0.75
 DRAW_INDEX = 300

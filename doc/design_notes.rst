@@ -285,15 +285,20 @@ Trim from an auxiliary pair
    voltage from two R-2R ladders that the trim bits drive (``ip/strongarm.sp``). The
    ladders' weights are ratios of ideal resistors, so no carry has an error, and the pair's
    own mismatch only scales the step and adds an offset that the code absorbs. Pull-ups of
-   50 kohm divide each ladder's swing by three and lift the gates to 0.58 V at tt, so a code
-   moves the gates apart by 14.6 mV and the lower gate stays at 0.47 V or more.
+   45 kohm divide each ladder's swing by 3.2 and lift the gates to 0.59 V at tt, so a code
+   moves the gates apart by 13.6 mV and the lower gate stays at 0.48 V or more. The pair
+   has 5 fins a side on a 20-fin tail of its own.
 
    The first pair (6 fins a side) ran on a 4-fin tail of its own. That tail limited the
    current, the pair steered it from side to side, and the thresholds at codes 0 and 31
    reached only -25.6 and +22.4 mV from code 16, with steps of 0.2 to 3.6 mV (offset bench
    at tt, first ladder draft). A 16-fin tail works as a switch instead, so each auxiliary
    device's current follows its own gate. With weaker pull-ups (70 kohm, a wider swing)
-   the top codes compressed at ss to 2.6 mV a code, so the pull-ups stay at 50 kohm.
+   the top codes compressed at ss to 2.6 mV a code, so the swing is set by the pair's
+   width rather than by the pull-ups. Once the characterisation's clock had the slice's
+   edge (below), a 4-fin pair on 50 kohm gave a mean step of 4.1 mV at tt and a range of
+   61.6 mV above code 16, and a 5-fin pair on 50 kohm gave 5.58 mV at tt with a largest
+   step of 6.005 mV at ss (offset bench, scratch copies). The pair has 5 fins on 45 kohm.
 
 Stacked auxiliary devices
    The auxiliary pair carries a sixth of the sampler's offset variance. Stacking two
