@@ -179,33 +179,35 @@ StrongARMs with their latches carry a ``delvtrand`` of 30 mV/sqrt(fins) on every
 Each sampler sees its chain's DC output through the gain stage's load resistance, and the
 sequencer's trim search runs on real transistor decisions from a previous 0 and a previous
 1. The step, range and undecided counts are those of the nominal sampler, and every code is
-checked at the chain's common mode, 50 mV either side of it and 0.40 V. The figures are
-those of the whole ``signoff run`` on commit a8735ec (schematic), whose search fails a rail
-code only on an unbalanced recount there. The trim meets its step,
-range and decisions at every corner, but the residual after the search is two to three
-times the 8 mV row, because the carries of the one-fin units leave gaps under mismatch
-(see the design notes). The offset rows are listed in ``signoff/pending``.
+checked at the chain's common mode, 50 mV either side of it and 0.40 V. The trim is an
+auxiliary pair driven by two resistor ladders, so its steps are set by ideal resistors and
+carry no gap under mismatch. The figures come from ``signoff sim`` of the offset bench at
+each corner and wire load on commit 58ee103 (schematic). The residual after the search
+meets the 8 mV row at every corner with both wire loads.
 
 ==============================================  ==========  ========  ========  ========  ========  ========  ========
 Figure                                          Limit       tt        tt, x2    ss        ss, x2    ff        ff, x2
 ==============================================  ==========  ========  ========  ========  ========  ========  ========
-Residual offset after trim, worst (mV)          8           15.1      15.6      21.8      9.5       16.4      12.9
-Raw offset sigma at code 16 (mV)                16 plan     22.4      23.8      23.9      25.7      23.7      24.6
-Chain offset sigma at the samplers (mV)         10 plan     8.32      8.32      7.07      7.07      8.98      8.98
-Mean trim step, nominal sampler (mV)            5 plan      5.02      5.07      5.26      5.48      5.09      4.67
-Largest single trim step (mV)                   6           5.72      5.83      5.99      6.34      5.72      5.35
-Smallest single trim step (mV)                              4.21      4.06      4.33      4.48      4.24      3.63
-Trim range below code 16 (mV)                   -75         -79.1     -80.2     -83.1     -86.9     -79.7     -73.5
-Trim range above code 16 (mV)                   75          76.5      77.1      80.1      83.1      78.1      71.4
+Residual offset after trim, worst (mV)          8           5.83      5.10      6.00      4.65      5.78      5.33
+Raw offset sigma at code 16 (mV)                16 plan     15.3      14.3      15.3      14.3      15.9      14.7
+Mean trim step, nominal sampler (mV)            5 plan      5.18      4.84      5.45      4.97      5.40      4.84
+Largest single trim step (mV)                   6           5.45      5.10      5.59      5.15      5.99      5.30
+Smallest single trim step (mV)                              4.92      4.57      5.17      4.79      4.96      4.55
+Trim range below code 16 (mV)                   -75         -82.9     -77.5     -87.1     -79.4     -86.6     -77.5
+Trim range above code 16 (mV)                   75          77.7      72.7      81.8      74.6      80.9      72.4
 Undecided cases, of 256                         0           0         0         0         0         0         0
-Cases whose threshold moved with common mode                32        20        18        16        20        22
+Cases whose threshold moved with common mode                0         0         0         0         0         0
 Searches flagged by the sequencer, of 128                   0         0         0         0         0         0
-CPU time (s)                                    240         316       305       315       316       322       321
+CPU time (s)                                    240         490       503       473       469       492       500
 ==============================================  ==========  ========  ========  ========  ========  ========  ========
 
-With doubled wire loads the step grows by 4% at ss and shrinks by 8% at ff, so the largest
-step at ss passes 6 mV and the range at ff falls under 75 mV. Both are outside the locked
-corners' own loads, and the residual moves with the carries' gaps rather than the step.
+The chain's offset sigma at the samplers is that of the chains alone (8.32, 7.07 and 8.98 mV
+at tt, ss and ff), so the range above code 16 covers 4.4 to 4.9 sigma of sampler and chain
+together at the locked corners. The bench took 469 to 503 CPU seconds, against the 240
+planned, because the sampler's 7 ps integration needs a 1 ps step (design notes). With
+doubled wire loads the step shrinks by 7 to 10%, and the range above code 16 falls to 72.4 to 74.6 mV, under the 75 mV planned. The residual
+falls with it, because a search that ends a whole step from the offset is the worst case
+of a noiseless count.
 
 Doubled wire loads move the margins as follows (same run, schematic). The eye and offset
 rows are the ones that the specification reruns with every wire load doubled.

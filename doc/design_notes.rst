@@ -311,21 +311,22 @@ Stacked auxiliary devices
 Latch devices that set the offset
    A run that moves one device's threshold by its own sigma at a time
    (``benches/sampler_sensitivity.py``, ``make sampler-sensitivity``) showed that the latch
-   NMOS pass their threshold to the input almost undivided. At 8 fins they carried 54% of
-   the variance and the predicted raw sigma was 18.4 mV at tt. They now have 32 fins. The
-   table below is the run at tt on the sampler as it stands, at code 16 and a 0.5 V input
-   common mode. The bit drivers and the SR latch add less than 0.1% each.
+   NMOS pass their threshold to the input almost undivided. In the first ladder draft, at
+   8 fins, they carried 54% of the variance and the predicted raw sigma was 18.4 mV at tt
+   (with the characterisation's former clock inverters). They now have 32 fins. With the
+   slice's sharper clock edge they pass their threshold on 1.27 times, which is why they
+   still carry the largest share. The table below is the run at tt on commit 58ee103, at
+   code 16 and a 0.5 V input common mode, 90 CPU seconds. The bit drivers, the precharge
+   devices, the tails and the SR latch add less than 0.1% each.
 
    ===================  ======  ===========  ============  ==========
    Device               Fins    Sigma (mV)   Shift (mV)    Share (%)
    ===================  ======  ===========  ============  ==========
-   Ninp, Ninn           24      6.12         6.11, 6.13    17.4, 17.5
-   Nlatp, Nlatn         32      5.30         5.42, 5.39    13.7, 13.5
-   Nauxp, Nauxn         4       15.0         5.93, 5.89    16.3, 16.2
-   Nplatp, Nplatn       6       12.2         2.04, 2.07    1.9, 2.0
-   Precharge (four)     2, 3    21.2, 17.3   0.80 to 0.91  0.3, 0.4
-   Ntail, Natail        16      7.50         0.21          0.0
-   Root sum of squares                       14.7
+   Nlatp, Nlatn         32      5.30         6.71, 6.68    19.1, 18.9
+   Ninp, Ninn           24      6.12         6.12, 6.13    15.9, 15.9
+   Nauxp, Nauxn         5       13.4         5.37, 5.34    12.2, 12.1
+   Nplatp, Nplatn       6       12.2         2.60, 2.63    2.9, 2.9
+   Root sum of squares                       15.4
    ===================  ======  ===========  ============  ==========
 
 Clock inverter without its wire load

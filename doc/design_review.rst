@@ -393,16 +393,22 @@ The findings below are each answered by a change and a run, or stand in
      - serious
      - A trim whose weights come from the ideal passives, so that a transistor's mismatch
        can only scale the step or add a fixed offset.
-     - Waits for the sampler trim's redesign. ``offset_trimmed``, ``offset_trimmed_wire2``
-       and the fault ``trim_bit_swapped`` stand in ``signoff/pending``. With the rail rule
-       of DR33 the offset bench at tt still leaves 15.14 mV (``signoff sim`` on e6177fb).
+     - The trim is now an auxiliary pair beside the input pair, driven by two R-2R ladders
+       of ideal resistors from the trim bits (design notes, Trim from an auxiliary pair).
+       The offset bench leaves 5.83, 6.00 and 5.78 mV at tt, ss and ff, and 5.10, 4.65 and
+       5.33 mV with doubled wire loads (``signoff sim`` of ``offset`` on 58ee103). The fault
+       ``trim_bit_swapped`` now exchanges two resistors of one ladder.
    * - DR31
      - The sampler's raw offset sigma is 22 to 26 mV, so the trim's range covers only 2.7 to
        3.2 sigma of sampler and chain.
      - serious
      - Enlarge the devices that a per-device sensitivity run shows to dominate, to 16 mV
        or less, and hold the range at 3.5 sigma or more.
-     - Waits for the sampler trim's redesign.
+     - A per-device run (``make sampler-sensitivity``) put 54% of the variance on the
+       8-fin latch NMOS of the first ladder draft. With the latch NMOS at 32 fins the
+       predicted raw sigma is 15.4 mV at tt, and the offset bench measures 15.3, 15.3 and
+       15.9 mV at tt, ss and ff. The range above code 16 is 77.7 to 81.8 mV, 4.4 to 4.9
+       sigma of sampler and chain (same runs as DR30).
    * - DR32
      - The CTLE code was written in the cycle that raised ``cal``, and the trim counted
        128 ns later, while the coupling of each gain stage takes 132 ns at ss.

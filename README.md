@@ -50,8 +50,10 @@ has the full tables.
 | Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | 14.28 dB | 15.59 dB | | schematic, `peaking` deck (tt from `signoff sim` on 31d820a) |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
-| Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | 15.1 mV | 21.8 mV | 16.4 mV | schematic, `offset` bench |
-| Trim step, largest, and range, smaller side | 6 mV, 75 mV | 5.72, 76.5 mV | 5.99, 80.1 mV | 5.72, 78.1 mV | schematic, `offset` bench |
+| Sampler offset after trim, worst of 8 seeds x 8 samplers | 8 mV | 5.83 mV | 6.00 mV | 5.78 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
+| The same with every wire load doubled | 8 mV | 5.10 mV | 4.65 mV | 5.33 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
+| Sampler raw offset sigma at code 16 | 16 mV (plan) | 15.3 mV | 15.3 mV | 15.9 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
+| Trim step, largest, and range, smaller side | 6 mV, 75 mV | 5.45, 77.7 mV | 5.59, 81.8 mV | 5.99, 80.9 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
 | Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV | schematic, `offset` bench |
 | Sampling phase from the preset with no error in 127 bits (2 errors at −0.4 UI) | | −0.35 to +0.4 UI | | | schematic, `make margins` and one lane at −0.35 UI |
 | Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 685 mV, 0.34 UI | 469 mV, 0.35 UI | 452 mV, 0.27 UI | model |
