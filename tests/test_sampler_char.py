@@ -302,3 +302,18 @@ def test_reversing_source_holds_then_swaps_sign():
     assert values == pytest.approx([0.0, 0.6, 120e-12, 0.6, 125e-12, 0.4])
     values = [float(word) for word in inn[4:-1].split()]
     assert values[1::2] == pytest.approx([0.4, 0.4, 0.6])
+
+
+def test_reversals_count_decisions_that_follow_the_late_input(monkeypatch, tmp_path, nominal):
+    seen = {}
+
+    def evaluation(context, workdir, instances, count, stop, name):
+        seen["count"] = count
+        # cases run code by code, delay by delay, positive first: one reversal in the second
+        decided = [k % 2 == 0 for k in range(count)]
+        decided[1] = True
+        return None, None, None, decided
+
+    monkeypatch.setattr(sc, "_first_evaluation", evaluation)
+    assert sc.reversals(nominal, tmp_path) == 1
+    assert seen["count"] == 3 * 3 * 2

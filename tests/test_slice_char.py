@@ -68,6 +68,8 @@ def blocks(monkeypatch):
                         log(f"regeneration_{cm}", {"tint": 30e-12, "tau_reg": 6e-12, "gint": 4.0}))
     monkeypatch.setattr(sampler_char, "thresholds", lambda context, workdir, cm:
                         log(f"thresholds_{cm}", {15: -4e-3, 16: 1e-3, 17: 6e-3}))
+    monkeypatch.setattr(sampler_char, "reversals", lambda context, workdir, cm:
+                        log(f"reversals_{cm}", 0))
     times = np.arange(-10e-12, 12e-12, 2e-12)
     weights = np.exp(-0.5 * (times / 4e-12) ** 2)
     monkeypatch.setattr(sampler_char, "aperture", lambda context, workdir, tint, threshold, cm:
@@ -88,6 +90,7 @@ def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(bl
     # the lossier channel wants at least as much peaking
     assert found.ctle["channel18"] >= found.ctle["channel14"]
     assert "regeneration_0.48" in calls and "thresholds_0.48" in calls
+    assert "reversals_0.48" in calls and found.reversals == 0
     assert f"aperture_{1e-3}" in calls
     assert found.trim_lsb_v == pytest.approx(5e-3)
     assert found.offset_v == pytest.approx(-1e-3)
@@ -97,7 +100,7 @@ def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(bl
 
 
 @pytest.mark.parametrize("failing", ["channel18", "limit", "chain4", "noise", "cal_op",
-                                     "thresholds_0.48", "ring"])
+                                     "thresholds_0.48", "reversals_0.48", "ring"])
 def test_characterise_fails_with_any_block(blocks, tmp_path, failing):
     _, state = blocks
     state["failing"] = failing
