@@ -45,8 +45,9 @@ The lane figures come from the ``lane`` bench. It characterises the blocks at it
 trains the real logic around the slice model to find the CTLE, band, coarse, fine and trim
 codes, presets the ring phase from the model's lock point and simulates 225 bits of PRBS7
 on the transistor slice, of which 127 after a 64-bit preamble are compared. The figures are
-those of a whole ``signoff run signoff/gayle.toml`` on commit a8735ec, as CI runs it, which
-runs the lane at the four corners of the table. A short run proves no low error rate, and
+those of ``signoff sim`` of the lane at each corner of the table, as CI runs it, on commit
+58ee103 (tt and ss) and on commit 3a031a9 (ss with doubled wires and ff), whose circuits are
+the same. A short run proves no low error rate, and
 ngspice's devices are silent in transient, so the error counts are counts on these bits
 only.
 
@@ -55,32 +56,33 @@ Figure                                          Limit       tt           ss     
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 Bit errors, 127 bits compared                   0           0            0            0             0            schematic
 Word errors of the co-simulated deserializer                0 of 127     0 of 127     0 of 127      0 of 127     schematic
-Sampler-input eye height (mV)                   50 at ss    749          635          619           764          schematic
-Sampler-input eye width (UI)                    0.40 at ss  0.911        0.898        0.899         0.914        schematic
+Sampler-input eye height (mV)                   50 at ss    746          637          622           757          schematic
+Sampler-input eye width (UI)                    0.40 at ss  0.910        0.898        0.898         0.914        schematic
 Model eye height (mV)                                       743          627          614           756          model
 Model eye width (UI)                                        0.911        0.901        0.900         0.914        model
-Model against lane, height (%)                  20          0.8          1.3          0.9           1.1          model and schematic
-Model against lane, width (%)                   20          0.04         0.3          0.1           0.01         model and schematic
+Model against lane, height (%)                  20          0.5          1.6          1.3           0.1          model and schematic
+Model against lane, width (%)                   20          0.07         0.3          0.2           0.03         model and schematic
 Eye height at the second CTLE (mV)                          235          228          218           198          schematic
 Model linear eye at the second CTLE (mV)                    243          240          229           200          model
-Model against lane, second CTLE (%)             20          3.1          5.4          5.0           1.4          model and schematic
-Energy (pJ/bit), ring and buffers included      1.3 at tt   0.40         0.33         0.34          0.50         schematic
-Lane's ring against the model's table (ppm)     300         -72          -1877        -2236         +746         schematic and model
-Sampling phase error, first compared bit (UI)   0.1 budget  -0.014       0.077        0.079         -0.064       schematic
-Sampling phase error, last compared bit (UI)    0.1 budget  -0.023       -0.169       -0.189        0.027        schematic
-Sampler-input offset, first half (mV)                       2.1          4.2          5.1           3.5          schematic
-Sampler-input offset, second half (mV)                      0.1          -1.2         -1.6          0.2          schematic
-Trained CTLE code, band, coarse, fine                       8, 4, 546,   0, 4, 678,   1, 3, 612,    8, 5, 496,   model and RTL
-                                                            16           17           14            17
-Trained trims, all eight samplers                           16           16           16 (td3 15)   16           model and RTL
+Model against lane, second CTLE (%)             20          3.1          5.4          5.0           1.5          model and schematic
+Energy (pJ/bit), ring and buffers included      1.3 at tt   0.40         0.33         0.34          0.51         schematic
+Lane's ring against the model's table (ppm)     300         -44          -1840        -2218         +769         schematic and model
+Sampling phase error, first compared bit (UI)   0.1 budget  -0.014       0.080        0.080         -0.063       schematic
+Sampling phase error, last compared bit (UI)    0.1 budget  -0.008       -0.172       -0.197        0.044        schematic
+Sampler-input offset, first half (mV)                       2.1          4.1          5.1           3.4          schematic
+Sampler-input offset, second half (mV)                      0.1          -1.1         -1.7          1.5          schematic
+Trained CTLE code, band, coarse, fine                       8, 4, 546,   0, 4, 678,   1, 3, 612,    8, 5, 497,   model and RTL
+                                                            15           18           15            14
+Trained trims, all eight samplers                           16, td3 and  16, td3 and  16, td3 and   16, td3 and  model and RTL
+                                                            te2 15       te2 15       te2 15        te2 15
 Training time of the lane's own start (us)                  48.9         48.9         49.0          48.7         model and RTL
 ==============================================  ==========  ===========  ===========  ============  ===========  ===================
 
-The trims are near 16 because the lane's netlist carries no mismatch and its samplers'
-offset with ``cal`` high is about a millivolt, within a trim step. The ring's frequency
+The trims are 15 and 16 because the lane's netlist carries no mismatch, the trim's zero lies
+between codes 15 and 16, and the samplers' offset with ``cal`` high is within a step. The ring's frequency
 against the table is the table's frequency at the trained band, coarse and fine codes
 against the lane's own ring over the compared bits. The short-run table misses the loaded
-ring by up to 2236 ppm, so the sampling phase drifts to -0.169 UI at ss and -0.189 UI at ss
+ring by up to 2218 ppm, so the sampling phase drifts to -0.172 UI at ss and -0.197 UI at ss
 with doubled wires by the last compared bit, beyond its 0.1 UI budget though no bit is in
 error. That is listed in ``signoff/pending``, and the design notes give the loaded-ring
 table that brought the tt lane within 30 ppm.
@@ -90,19 +92,19 @@ table that brought the tt lane within 30 ppm.
 
 The stretch lane runs the same deck at 50 ps a bit with the ring at 5 GHz, on codes that
 the logic trained on the slice model against a 156.25 MHz reference. The figures come from
-the whole ``signoff run`` on commit a8735ec. The stretch row is met.
+``signoff sim`` of ``lane20`` at tt on commit 3a031a9. The stretch row is met.
 
 ==============================================  ==========  ==============  ===================
 Figure                                          Limit       tt              Source
 ==============================================  ==========  ==============  ===================
 Bit errors at the demux outputs, 127 compared   0           0               schematic
 Word errors of the co-simulated deserializer                0 of 127        schematic
-Sampler-input eye height (mV) and width (UI)                685, 0.903      schematic
+Sampler-input eye height (mV) and width (UI)                683, 0.903      schematic
 Model eye height (mV) and width (UI)                        675, 0.906      model
 Energy (pJ/bit), ring and buffers included                  0.33            schematic
-Lane's ring against the model's table (ppm)                 -279            schematic and model
-Sampling phase error, first and last bit (UI)               0.019, -0.025   schematic
-Trained CTLE code, band, coarse, fine                       8, 1, 715, 17   model and RTL
+Lane's ring against the model's table (ppm)                 -283            schematic and model
+Sampling phase error, first and last bit (UI)               0.024, -0.034   schematic
+Trained CTLE code, band, coarse, fine                       8, 1, 715, 18   model and RTL
 Training time of the lane's own start (us)                  39.6            model and RTL
 ==============================================  ==========  ==============  ===================
 
@@ -209,22 +211,23 @@ doubled wire loads the step shrinks by 7 to 10%, and the range above code 16 fal
 falls with it, because a search that ends a whole step from the offset is the worst case
 of a noiseless count.
 
-Doubled wire loads move the margins as follows (same run, schematic). The eye and offset
-rows are the ones that the specification reruns with every wire load doubled.
+Doubled wire loads move the margins at ss as follows (lanes and offset bench above,
+schematic). The eye and offset rows are the ones that the specification reruns with every
+wire load doubled.
 
 ==============================================  ==========  ==========  ========
 Margin at ss                                    Normal      Doubled     Moved
 ==============================================  ==========  ==========  ========
-Sampler-input eye height over 50 mV (mV)        585         569         -3%
-Sampler-input eye width over 0.40 UI (UI)       0.498       0.499       0%
+Sampler-input eye height over 50 mV (mV)        587         572         -3%
+Sampler-input eye width over 0.40 UI (UI)       0.498       0.498       0%
 Eye height at the second CTLE (mV)              228         218         -4%
 Linear-eye agreement, margin to 20% (points)    14.6        15.0        +3%
-Residual offset after trim, margin to 8 mV      -13.8       -1.5        not met
+Residual offset after trim, margin to 8 mV      2.00        3.35        +68%
 ==============================================  ==========  ==========  ========
 
-No margin that is met shrinks by more than a third. The offset margin is not met at either
-load; at ss it is smaller with doubled loads only because the gaps fall elsewhere among the
-64 samplers.
+No margin shrinks by more than a third. The offset margin grows with doubled loads because
+the heavier x nodes shrink the trim step, and the worst residual of a noiseless search is
+close to a whole step.
 
 Logic
 -----
