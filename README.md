@@ -29,23 +29,26 @@ ngspice runs of the blocks at the same corner. The transistor lane then runs on 
 that this training found: PRBS7 from the bench transmitter through the 14 dB channel into
 the slice, 127 bits compared after a 64-bit preamble (225 bits simulated a corner).
 
-Every figure below is from a whole `signoff run signoff/gayle.toml` on commit a8735ec, as CI
-runs it, except where the source column names a deck or another run. The datasheet (`doc/datasheet.rst`)
+The lane, model and offset figures below are from `signoff sim` of each bench at each corner,
+as CI runs it, on commits 58ee103 and 3a031a9, which hold the same circuits (the lanes at tt
+and ss and the offset bench on the first, the rest on the second). The other figures are from
+a whole `signoff run signoff/gayle.toml` on commit a8735ec, before the sampler's new trim,
+except where the source column names a deck or another run. The datasheet (`doc/datasheet.rst`)
 has the full tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
-| Sampler-input eye height | 50 mV at ss | 749 mV | 635 mV | 764 mV | schematic |
-| Sampler-input eye width | 0.40 UI at ss | 0.911 UI | 0.898 UI | 0.914 UI | schematic |
-| Model eye height against the lane | 20% | 0.8% | 1.3% | 1.1% | model and schematic |
-| Model eye width against the lane | 20% | 0.04% | 0.3% | 0.01% | model and schematic |
-| Model linear eye at the second CTLE against the lane | 20% | 3.1% | 5.4% | 1.4% | model and schematic |
-| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.50 pJ | schematic |
-| Lane's ring against the model's ring table at the trained codes | ±300 ppm | −72 ppm | −1877 ppm | +746 ppm | schematic and model |
-| Sampling phase error at the first and last compared bit | ±0.1 UI | −0.014, −0.023 UI | +0.077, −0.169 UI | −0.064, +0.027 UI | schematic |
-| Training from reset to ready, worst of 24 starts at ±300 ppm | 100 us | 50.2 us | 50.3 us | 49.8 us | model |
-| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.62 UIpp | 0.57 UIpp | 0.55 UIpp | model |
+| Sampler-input eye height | 50 mV at ss | 746 mV | 637 mV | 757 mV | schematic |
+| Sampler-input eye width | 0.40 UI at ss | 0.910 UI | 0.898 UI | 0.914 UI | schematic |
+| Model eye height against the lane | 20% | 0.5% | 1.6% | 0.1% | model and schematic |
+| Model eye width against the lane | 20% | 0.07% | 0.3% | 0.03% | model and schematic |
+| Model linear eye at the second CTLE against the lane | 20% | 3.1% | 5.4% | 1.5% | model and schematic |
+| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.51 pJ | schematic |
+| Lane's ring against the model's ring table at the trained codes | ±300 ppm | −44 ppm | −1840 ppm | +769 ppm | schematic and model |
+| Sampling phase error at the first and last compared bit | ±0.1 UI | −0.014, −0.008 UI | +0.080, −0.172 UI | −0.063, +0.044 UI | schematic |
+| Training from reset to ready, worst of 24 starts at ±300 ppm | 100 us | 50.1 us | 50.2 us | 49.9 us | model |
+| Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.54 UIpp | 0.52 UIpp | 0.61 UIpp | model |
 | Logic bench cases failed, of 40 | 0 | 0 | | | RTL and model |
 | Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | 14.28 dB | 15.59 dB | | schematic, `peaking` deck (tt from `signoff sim` on 31d820a) |
@@ -56,7 +59,7 @@ has the full tables.
 | Trim step, largest, and range, smaller side | 6 mV, 75 mV | 5.45, 77.7 mV | 5.59, 81.8 mV | 5.99, 80.9 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
 | Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV | schematic, `offset` bench |
 | Sampling phase from the preset with no error in 127 bits (2 errors at −0.4 UI) | | −0.35 to +0.4 UI | | | schematic, `make margins` and one lane at −0.35 UI |
-| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 685 mV, 0.34 UI | 469 mV, 0.35 UI | 452 mV, 0.27 UI | model |
+| Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 689 mV, 0.34 UI | 474 mV, 0.34 UI | 453 mV, 0.25 UI | model |
 | Bit errors at 20 Gb/s, 127 bits compared (stretch) | 0 | 0 | | | schematic |
 | Logic through the stock OpenROAD flow: router violations, worst setup and hold slack at the slow and fast libraries with a 5% derate | 0, 0 ns | 0; slow 2.8 ps, 60 ps; fast 99 ps, 16 ps | | | routed logic, `flow` bench |
 
