@@ -25,8 +25,8 @@ from characterise.slice_char import SAMPLER_NAMES, cpu_seconds  # noqa: E402
 
 PERIOD = cal_prbs.PERIOD
 COUNT = offset_trim.COUNT_DECISIONS
-# The sampler's 7 ps integration holds the step to 1.5 ps, as in the PRBS runs.
-MAX_STEP = "1.5p"
+# The sampler's 7 ps integration holds the step to 1 ps, as in the PRBS runs.
+MAX_STEP = "1p"
 # the recount ramps settle the last step, so the bit counts take fewer decisions
 SEARCH_EVALUATIONS = 8
 FRACTION_LIMIT = 0.1

@@ -37,10 +37,10 @@ SETTLE_CYCLES = 3
 EVALUATIONS = 16
 READ_AFTER = 0.8 * PERIOD
 # The runs read only decisions, but the sampler integrates for about 7 ps, and a 2 ps
-# step left a decision near its threshold a quarter off in its outputs, so the step stays
-# at 1.5 ps.
+# step left a decision near its threshold a quarter off in its outputs. At ff a 1.5 ps
+# step stopped the deck on a time step too small, so the step stays at 1 ps.
 STEP = "1p"
-MAX_STEP = "1.5p"
+MAX_STEP = "1p"
 LOGIC_LOW = 0.25
 LOGIC_HIGH = 0.75
 DRAW_INDEX = 300

@@ -210,7 +210,7 @@ def test_deck_brings_out_the_front_ends_ports_and_adds_sources():
     assert "\n+ d3 d2 d1 d0 e3 e2 e1 e0 tp tn sp sn vdd 0 cal_front_ash\n" in text
     assert "\nBnoise tn tp I = pwl(time, 0, 0, 1n, 1u)\n" in text
     assert "\n.ic v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0 v(e0)=0 v(e1)=0 v(e2)=0 v(e3)=0\n" in text
-    assert "\n.option minbreak=1e-16\n.tran 1p 5.00000e-09 0 1.5p\n" in text
+    assert "\n.option minbreak=1e-16\n.tran 1p 5.00000e-09 0 1p\n" in text
     assert " v(sp) v(sn) " in text
     assert ".subckt cal_front " in cal_prbs.front_text()
     assert " tp tn sp sn vdd vss\n" in cal_prbs.front_text()
