@@ -1088,6 +1088,14 @@ we hold the whole to 200 to leave room, so ``ci_cpu_time`` stands in ``signoff/p
 The flow (78 minutes), the five lanes (97 minutes) and the model and offset benches
 (50 minutes) make most of it. The loaded-ring table, once committed, takes the ring runs out
 of the lanes and the model bench (about 11 minutes in all).
+
+With the ladder trim the offset bench steps at 1 ps (A 3 ps step on a 7 ps integration),
+and ``signoff sim`` of it on commit 58ee103 took 490, 473 and 492 CPU s at tt, ss and ff
+and 503, 469 and 500 s with doubled wire loads, on a machine loaded to about ten
+processes. That is about twice the 4 CPU minutes planned, so ``offset_cpu_time`` stands in
+``signoff/pending``. The lanes on the same sampler took 1294, 1237, 1144 and 1271 CPU s at
+tt, ss, ss with doubled wires and ff, and the 20 Gb/s lane 1116 s (commits 58ee103 and
+3a031a9, same load).
 ``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under ``make review``,
 because no row uses it.
 
