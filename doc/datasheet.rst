@@ -346,13 +346,13 @@ the first buffer sizing tried, started and held 4 GHz in a coarse window at all 
 crossings in runs of a working copy, and ``make crossed`` has not been rerun since.
 
 The sampler's shortest bench is the offset bench, and the model bench characterises every
-block of the slice at the crossing before it trains the logic, so both ran once at each
-crossing (``signoff sim`` with ``--at`` for the model, the offset bench with an edited
-header, schematic, outside CI, on commit 7a28f00 with the ring of that commit). The trim
-decides at every code everywhere. Its range falls to 73.5 mV at ss and 0 C, and its
-largest step reaches 6.38 mV at ff, 100 C and 0.665 V and 6.05 mV at ff with R/C 1.15,
-against the 75 mV and 6 mV that the locked corners meet. The model rows of the table
-(training, jitter tolerance and the 18 dB margins) come from the model bench at each
+block of the slice at the crossing before it trains the logic. The offset bench ran at each
+crossing with ``signoff sim`` and ``--at`` on the ladder trim (schematic, outside CI, on
+commit 8044275). The trim decides at every code everywhere, its largest step is 5.94 mV or
+less, and the residual meets 8 mV at all four crossings. Its range above code 16 is
+74.8 mV at ss and 0 C, 0.2 mV under the 75 mV that the locked corners meet. The model
+rows of the table (training, jitter tolerance and the 18 dB margins) come from the model
+bench at each
 crossing on commit 31d820a, where training and jitter tolerance hold and the 18 dB stretch
 margins are met at all four. The transistor lane was not run at the crossings.
 
@@ -366,11 +366,11 @@ Peaking, highest code (dB)          10 at ss    15.75       11.85        10.73  
 Ring start-up to full swing (ns)                0.219       0.185        0.208       0.196
 Bands holding 4 GHz                             1           6, 7         4, 5        1, 2
 demux_order errors, all 16 bits     0           0 of 272    0 of 288     0 of 272    0 of 272
-Trim step, mean (mV)                            4.83        5.82         5.25        5.25
-Trim step, largest (mV)             6           5.53        6.38         5.80        6.05
-Trim range, smaller side (mV)       75          73.5        88.9         80.0        80.1
+Trim step, mean (mV)                            4.99        5.69         5.69        5.15
+Trim step, largest (mV)             6           5.20        5.94         5.85        5.38
+Trim range, smaller side (mV)       75          74.8        85.4         85.5        77.3
 Trim cases undecided of 256         0           0           0            0           0
-Residual offset after trim (mV)     8           11.8        15.8         23.0        14.4
+Residual offset after trim (mV)     8           5.30        5.74         6.32        5.50
 Training time (us)                  100         50.13       49.80        49.86       50.10
 Jitter tolerance (UIpp)             0.2         0.548       0.574        0.524       0.622
 18 dB margin, voltage (mV)          0           959         187          95.3        1745

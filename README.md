@@ -30,8 +30,9 @@ that this training found: PRBS7 from the bench transmitter through the 14 dB cha
 the slice, 127 bits compared after a 64-bit preamble (225 bits simulated a corner).
 
 The lane, model and offset figures below are from `signoff sim` of each bench at each corner,
-as CI runs it, on commits 58ee103 and 3a031a9, which hold the same circuits (the lanes at tt
-and ss and the offset bench on the first, the rest on the second). The other figures are from
+as CI runs it, on commits 58ee103 to 155be7d, which hold the same circuits (the lanes at tt
+and ss and the offset bench on 58ee103, the other lanes and the model at tt on 3a031a9, the
+model at ss and ff on 155be7d). The other figures are from
 a whole `signoff run signoff/gayle.toml` on commit a8735ec, before the sampler's new trim,
 except where the source column names a deck or another run. The datasheet (`doc/datasheet.rst`)
 has the full tables.
