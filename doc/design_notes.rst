@@ -354,8 +354,13 @@ Calibration runs
    and the count that the chain's noise would give it. Pulse clocks set breakpoints that
    doubled the run time, so the clocks are tanh-shaped sines through the kit inverters. A
    3 ps step aborted at ff, and a stop a hair past ngspice's last step left a final step too
-   small to take, so the runs use 2 to 2.5 ps and stop on a whole 10 ps. The PRBS runs take
-   459 to 574 CPU s a corner and the lane runs 795 to 879 CPU s.
+   small to take, so the runs used 2 to 2.5 ps and stop on a whole 10 ps. The PRBS runs took
+   459 to 574 CPU s a corner and the lane runs 795 to 879 CPU s on the steered trim.
+
+   The ladder trim's sampler integrates for about 7 ps, so the runs moved to 1.5 ps (see A
+   3 ps step on a 7 ps integration). At ff a 1.5 ps step stopped a search deck on a time
+   step too small at 110 ps, on the pad node, and 1.2 ps stopped the same deck at its last
+   point on a clock source. At 1 ps it ran through, so both runs now step at 1 ps.
 
 Undecided cases and a moving threshold
    The offset bench first counted a case as undecided when it decided the other way from
