@@ -289,7 +289,7 @@ def test_thresholds_and_step_at_typical(nominal, tmp_path):
 
 
 def test_aperture_at_typical(nominal, tmp_path):
-    found = sc.aperture(nominal, tmp_path, tint=27e-12)
+    found = sc.aperture(nominal, tmp_path, tint=6e-12)
     assert found["w"].sum() == pytest.approx(1.0)
     assert 0.8 < found["coverage"] < 1.2
     assert 0.03 * 62.5e-12 < found["span"] < 0.3 * 62.5e-12
