@@ -29,8 +29,6 @@ CLOCK_EDGE = 15e-12
 # tanh(k sin) rises from 10% to 90% over 2 atanh(0.8) / k radians
 CLOCK_SHARPNESS = 2 * np.arctanh(0.8) / (2 * np.pi * CLOCK_EDGE / PERIOD)
 FIRST_EDGE = 100e-12
-# trims hold code 16 through the operating point, so every step starts from the same one
-TRIM_SWITCH = 20e-12
 TX_DELAY = 20e-12
 # the PRBS reaches the pads 0.5 ns in, so counting starts after three clock cycles
 SETTLE_CYCLES = 3
@@ -98,25 +96,15 @@ def bits_of(code, width):
     return [(int(code) >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def trim_sources(codes):
-    """Trim nets of every sampler: code 16 through the operating point, then the step's code."""
+def trim_nets(codes):
+    """Trim bits of every sampler, tied to the step's code from the operating point on.
+
+    The ladders take 1.6 ns to settle a code change, longer than the settle cycles before
+    the counts, so each run starts at its own code rather than switching to it.
+    """
     if len(codes) != len(SAMPLER_NAMES):
         raise CalError(f"{len(codes)} trim codes for {len(SAMPLER_NAMES)} samplers")
-    nets, lines = [], []
-    for name, code in zip(SAMPLER_NAMES, codes):
-        start = offset_sim.trim_bits(offset_trim.TRIM_MID)
-        final = offset_sim.trim_bits(code)
-        for position, (before, after) in enumerate(zip(start, final)):
-            bit = offset_trim.TRIM_BITS - 1 - position
-            if before == after:
-                nets.append("vdd" if after else "0")
-                continue
-            net = f"trim_{name}_{bit}"
-            low, high = ("{vdd}", "0") if before else ("0", "{vdd}")
-            lines.append(f"v{net} {net} 0 pwl(0 {low} {TRIM_SWITCH:.4e} {low} "
-                         f"{TRIM_SWITCH + CLOCK_EDGE:.4e} {high})")
-            nets.append(net)
-    return nets, lines
+    return ["vdd" if bit else "0" for code in codes for bit in offset_sim.trim_bits(code)]
 
 
 def clock_lines():
@@ -185,7 +173,7 @@ def bench_lines(context, drawn, top, ctle, codes, pads, extra=()):
     sources and analyses can reach the first CTLE's inputs and the sampler inputs.
     """
     header, cells = context
-    nets, trims = trim_sources(codes)
+    nets = trim_nets(codes)
     ctle_ties = " ".join("vdd" if bit else "0" for bit in bits_of(ctle, 4))
     clocks = " ".join(f"ck{phase}" for phase in range(7, -1, -1))
     return [
@@ -196,7 +184,6 @@ def bench_lines(context, drawn, top, ctle, codes, pads, extra=()):
         "iref vdd iref 20u",
         *pads,
         *clock_lines(),
-        *trims,
         f"xfront padp padn vdd {ctle_ties} iref {clocks}\n+ {' '.join(nets)}\n"
         f"+ d3 d2 d1 d0 e3 e2 e1 e0 tp tn sp sn vdd 0 {top}",
         # An SR latch's operating point can be its metastable one, and regenerating from it

@@ -151,13 +151,12 @@ def test_stop_lies_on_a_whole_10_ps_past_the_last_read():
         assert last_read < stop < last_read + 40e-12
 
 
-def test_trims_switch_from_mid_code_after_the_operating_point():
-    nets, lines = cal_prbs.trim_sources([16, 16, 16, 16, 16, 16, 16, 17])
+def test_trims_are_tied_to_each_runs_code():
+    nets = cal_prbs.trim_nets([16, 16, 16, 16, 16, 16, 16, 17])
     assert nets[:35] == ["vdd", "0", "0", "0", "0"] * 7
-    assert nets[35:] == ["vdd", "0", "0", "0", "trim_te3_0"]
-    assert len(lines) == 1 and lines[0].startswith("vtrim_te3_0 trim_te3_0 0 pwl(0 0 ")
+    assert nets[35:] == ["vdd", "0", "0", "0", "vdd"]
     with pytest.raises(Exception):
-        cal_prbs.trim_sources([16] * 7 + [32])
+        cal_prbs.trim_nets([16] * 7 + [32])
 
 
 # bench clocks and deck
