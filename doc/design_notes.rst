@@ -362,6 +362,17 @@ Calibration runs
    step too small at 110 ps, on the pad node, and 1.2 ps stopped the same deck at its last
    point on a clock source. At 1 ps it ran through, so both runs now step at 1 ps.
 
+Calibration runs that switched the code
+   Each calibration run held code 16 through the operating point, switched the trims to the
+   run's code 20 ps in and counted from 0.85 ns. The ladders settle a code change with a
+   time constant of 1.6 ns at tt, so the counts saw a code still on its way. In
+   ``benches/cal_lane.py`` at tt (commit 3a031a9) the search of td0 counted 5 and then 3 of 8
+   ones at codes 28 and 29 and 93 of 512 at both on the recount, and three samplers were
+   flagged. The runs now tie each sampler's bits to the run's own code from the operating
+   point on. In the slice the sequencer waits four ``clk500`` cycles (8 ns) from a code
+   change to its count, 3.8 time constants even at ss (2.1 ns with R and C at 1.15), so
+   2% of the step is left as the count starts and less than 0.01 code over the count.
+
 Undecided cases and a moving threshold
    The offset bench first counted a case as undecided when it decided the other way from
    the chain's threshold at another common mode. The trim's step grows as the common mode
