@@ -126,9 +126,10 @@ First review
        found by training around that model. ``make cal-lane`` runs the front end and
        samplers of one mismatch draw (seed ash) with ``cal`` high at the codes the search
        found, with the chain's own noise injected at the first CTLE's inputs, and counts 512
-       decisions a sampler. The worst ones fraction lies 0.188, 0.209 and 0.150 from 0.5 at
-       tt, ss and ff against 0.1 (single runs outside CI), because the trim's carries leave
-       gaps of 10 to 14 mV in this draw. Listed as ``dr11_ones_fraction``.
+       decisions a sampler. On the ladder trim the worst ones fraction lies 0.090, 0.150 and
+       0.092 from 0.5 at tt, ss and ff against 0.1 (single runs on 66f8033, outside CI). At
+       ss the chain's noise is lowest and two samplers end about half a step from their
+       thresholds. Listed as ``dr11_ones_fraction``.
    * - DR12
      - clk500 lags clk2g by a divider delay, so the word framing in co-simulation differs
        from the routed netlist.
