@@ -372,6 +372,11 @@ Calibration runs that switched the code
    point on. In the slice the sequencer waits four ``clk500`` cycles (8 ns) from a code
    change to its count, 3.8 time constants even at ss (2.1 ns with R and C at 1.15), so
    2% of the step is left as the count starts and less than 0.01 code over the count.
+   With the bits tied, ``benches/cal_lane.py`` on commit 66f8033 flags no search, and the
+   worst ones fraction lies 0.090, 0.150 and 0.092 from one half at tt, ss and ff, in
+   2871, 2858 and 2969 CPU s on a loaded machine. At ss the chain's noise is 10.1 mV rms and
+   te2 ends 2.64 mV from its threshold, about half a step, so ``dr11_ones_fraction`` stays
+   listed.
 
 Undecided cases and a moving threshold
    The offset bench first counted a case as undecided when it decided the other way from
