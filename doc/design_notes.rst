@@ -1117,6 +1117,14 @@ processes. That is about twice the 4 CPU minutes planned, so ``offset_cpu_time``
 ``signoff/pending``. The lanes on the same sampler took 1294, 1237, 1144 and 1271 CPU s at
 tt, ss, ss with doubled wires and ff, and the 20 Gb/s lane 1116 s (commits 58ee103 and
 3a031a9, same load).
+
+Bench time-outs on a loaded machine
+   The whole ``.ci/run`` on a clean clone of commit 7d918e2 ran beside three runs of
+   ``benches/cal_lane.py`` outside it, eleven busy processes on eight cores. Every lane at
+   16 Gb/s passed its 30-minute time-out and every offset bench its 10 minutes, so their
+   rows had no value and the run failed; the model, logic, flow, deck and 20 Gb/s rows were
+   met. The offset bench now needs about 8 CPU minutes, so its time-out is 25 minutes, and
+   the lanes' is 45 minutes. No figure or gate changed with them.
 ``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under ``make review``,
 because no row uses it.
 
