@@ -1121,7 +1121,7 @@ tt, ss, ss with doubled wires and ff, and the 20 Gb/s lane 1116 s (commits 58ee1
 Bench time-outs on a loaded machine
    The whole ``.ci/run`` on a clean clone of commit 7d918e2 ran beside three runs of
    ``benches/cal_lane.py`` outside it, eleven busy processes on eight cores. Every lane at
-   16 Gb/s passed its 30-minute time-out and every offset bench its 10 minutes, so their
+   16 Gb/s ran past its 30-minute time-out and every offset bench past its 10 minutes, so their
    rows had no value and the run failed; the model, logic, flow, deck and 20 Gb/s rows were
    met. The offset bench now needs about 8 CPU minutes, so its time-out is 25 minutes, and
    the lanes' is 45 minutes. No figure or gate changed with them.
