@@ -1109,6 +1109,8 @@ we hold the whole to 200 to leave room, so ``ci_cpu_time`` stands in ``signoff/p
 The flow (78 minutes), the five lanes (97 minutes) and the model and offset benches
 (50 minutes) make most of it. The loaded-ring table, once committed, takes the ring runs out
 of the lanes and the model bench (about 11 minutes in all).
+``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under ``make review``,
+because no row uses it.
 
 With the ladder trim the offset bench steps at 1 ps (A 3 ps step on a 7 ps integration),
 and ``signoff sim`` of it on commit 58ee103 took 490, 473 and 492 CPU s at tt, ss and ff
@@ -1121,12 +1123,10 @@ tt, ss, ss with doubled wires and ff, and the 20 Gb/s lane 1116 s (commits 58ee1
 Bench time-outs on a loaded machine
    The whole ``.ci/run`` on a clean clone of commit 7d918e2 ran beside three runs of
    ``benches/cal_lane.py`` outside it, eleven busy processes on eight cores. Every lane at
-   16 Gb/s ran past its 30-minute time-out and every offset bench past its 10 minutes, so their
-   rows had no value and the run failed; the model, logic, flow, deck and 20 Gb/s rows were
-   met. The offset bench now needs about 8 CPU minutes, so its time-out is 25 minutes, and
-   the lanes' is 45 minutes. No figure or gate changed with them.
-``benches/ring_tuning.sp`` takes 414 CPU seconds at tt and runs only under ``make review``,
-because no row uses it.
+   16 Gb/s ran past its 30-minute time-out and every offset bench past its 10 minutes, so
+   their rows had no value and the run failed. The model, logic, flow, deck and 20 Gb/s
+   rows were met. The offset bench now needs about 8 CPU minutes, so its time-out is 25
+   minutes, and the lanes' is 45 minutes. No figure or gate changed with them.
 
 The ``model`` bench with 24 training starts and its two jitter runs took 547, 446 and
 385 CPU s at tt, ss and ff (``signoff sim`` on commit 8a18bb7, one corner at a time, on a
