@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
-// Receiver slice logic: deserializer, phase detector, the two loop filter gears, frequency
-// counter, PRBS checker, sequencer and registers on clk500, with the watchdog on ref_clk.
+// Receiver slice logic: deserializer, phase detector, the two loop filter gears, CTLE
+// adaptation, frequency counter, PRBS checker, sequencer and registers on clk500, with the
+// watchdog on ref_clk.
 // Once the watchdog trips it forces band 3, coarse 512, fine 16 and failure code 8'h50 on the
 // outputs directly, because the sequencer has no clock then.
 module gayle_logic (
@@ -51,6 +52,7 @@ module gayle_logic (
     logic        run;
     logic        restart;
     logic [3:0]  ctle_value;
+    logic        manual;
     logic        ctle_write;
     logic        errors_clear;
     logic [9:0]  coarse_lsb_ppm;
@@ -64,6 +66,13 @@ module gayle_logic (
     logic        coarse_enable;
     logic        fine_load;
     logic        fine_enable;
+    logic        adapt_walk;
+    logic [3:0]  adapt_code;
+    logic        adapt_done;
+    logic        adapted;
+    logic        adapt_rail;
+    logic [4:0]  adapt_steps;
+    logic signed [15:0] adapt_total;
     logic        sequencer_cal;
     logic [2:0]  sequencer_band;
     logic [3:0]  sequencer_state;
@@ -153,6 +162,7 @@ module gayle_logic (
         .mode(mode),
         .restart(restart),
         .ctle_value(ctle_value),
+        .manual(manual),
         .ctle_write(ctle_write),
         .errors_clear(errors_clear),
         .coarse_lsb_ppm(coarse_lsb_ppm),
@@ -167,7 +177,12 @@ module gayle_logic (
         .fine_code(fine_output),
         .trim(trim),
         .error_count(error_count),
-        .lock(lock)
+        .lock(lock),
+        .ctle(ctle),
+        .adapt_done(adapted),
+        .adapt_rail(adapt_rail),
+        .adapt_steps(adapt_steps),
+        .adapt_total(adapt_total)
     );
 
     sequencer sequencer (
@@ -177,6 +192,9 @@ module gayle_logic (
         .restart(restart),
         .ctle_write(ctle_write),
         .ctle_value(ctle_value),
+        .manual(manual),
+        .adapt_done(adapt_done),
+        .adapt_code(adapt_code),
         .word_valid(word_valid),
         .data_word(data_word),
         .edge_word(edge_word),
@@ -194,6 +212,7 @@ module gayle_logic (
         .coarse_enable(coarse_enable),
         .fine_load(fine_load),
         .fine_enable(fine_enable),
+        .adapt_walk(adapt_walk),
         .cal(sequencer_cal),
         .ctle(ctle),
         .band(sequencer_band),
@@ -201,6 +220,23 @@ module gayle_logic (
         .state(sequencer_state),
         .fail_code(sequencer_fail_code),
         .lock(lock)
+    );
+
+    ctle_adapt ctle_adapt (
+        .clk500(clk500),
+        .rst(rst_500),
+        .run(run),
+        .walk(adapt_walk),
+        .start_code(ctle),
+        .word_valid(word_valid),
+        .data_word(data_word),
+        .edge_word(edge_word),
+        .code(adapt_code),
+        .done(adapt_done),
+        .adapted(adapted),
+        .rail(adapt_rail),
+        .steps(adapt_steps),
+        .last_total(adapt_total)
     );
 
     // Acquisition gear on the coarse code, tracking gear on the fine code

@@ -14,6 +14,7 @@ module registers (
     output logic [1:0]  mode,
     output logic        restart,
     output logic [3:0]  ctle_value,
+    output logic        manual,
     output logic        ctle_write,
     output logic        errors_clear,
     output logic [9:0]  coarse_lsb_ppm,
@@ -29,7 +30,12 @@ module registers (
     input  logic [4:0]  fine_code,
     input  logic [39:0] trim,
     input  logic [15:0] error_count,
-    input  logic [15:0] lock
+    input  logic [15:0] lock,
+    input  logic [3:0]  ctle,
+    input  logic        adapt_done,
+    input  logic        adapt_rail,
+    input  logic [4:0]  adapt_steps,
+    input  logic [15:0] adapt_total
 );
 
     localparam logic [4:0] CONTROL = 5'h00;
@@ -43,6 +49,8 @@ module registers (
     localparam logic [4:0] ERRORS = 5'h0E;
     localparam logic [4:0] GAINS = 5'h0F;
     localparam logic [4:0] LOCK = 5'h10;
+    localparam logic [4:0] ADAPT = 5'h11;
+    localparam logic [4:0] VOTES = 5'h12;
 
     // Reset of GAINS: 190 ppm a coarse LSB, integral shifts of 9 (acquisition) and 8 (tracking)
     localparam logic [15:0] GAINS_RESET = {3'd4, 3'd5, 10'd190};
@@ -56,6 +64,7 @@ module registers (
             mode <= 2'd0;
             restart <= 1'b0;
             ctle_value <= 4'd8;
+            manual <= 1'b0;
             ctle_write <= 1'b0;
             errors_clear <= 1'b0;
             gains <= GAINS_RESET;
@@ -66,7 +75,7 @@ module registers (
             if (reg_write) begin
                 case (reg_addr)
                     CONTROL: mode <= reg_wdata[1:0];
-                    CTLE: ctle_value <= reg_wdata[3:0];
+                    CTLE: {manual, ctle_value} <= reg_wdata[4:0];
                     GAINS: gains <= reg_wdata;
                     default: ;
                 endcase
@@ -86,13 +95,15 @@ module registers (
         case (reg_addr)
             CONTROL: reg_rdata = {14'd0, mode};
             STATUS: reg_rdata = {fail_code, state, 2'd0, failed, ready};
-            CTLE: reg_rdata = {12'd0, ctle_value};
+            CTLE: reg_rdata = {11'd0, manual, ctle_value};
             BAND: reg_rdata = {13'd0, band};
             COARSE: reg_rdata = {6'd0, coarse};
             FINE: reg_rdata = {11'd0, fine_code};
             ERRORS: reg_rdata = error_count;
             GAINS: reg_rdata = gains;
             LOCK: reg_rdata = lock;
+            ADAPT: reg_rdata = {5'd0, adapt_steps, adapt_done, adapt_rail, ctle};
+            VOTES: reg_rdata = adapt_total;
             default:
                 if (reg_addr >= TRIM0 && reg_addr <= TRIM7)
                     reg_rdata = {11'd0, trim[5 * trim_index +: 5]};

@@ -2,7 +2,7 @@
 
 RTL_SOURCES := rtl/reset_sync.sv rtl/deserializer.sv rtl/bbpd.sv rtl/loop_filter.sv \
 	rtl/thermometer.sv rtl/freq_counter.sv rtl/watchdog.sv rtl/prbs_checker.sv \
-	rtl/prbs_generator.sv rtl/registers.sv rtl/sequencer.sv rtl/gayle_logic.sv rtl/lane_logic.sv
+	rtl/prbs_generator.sv rtl/registers.sv rtl/ctle_adapt.sv rtl/sequencer.sv rtl/gayle_logic.sv rtl/lane_logic.sv
 RTL_MODULES := $(basename $(notdir $(RTL_SOURCES)))
 LANE_SOURCES := rtl/reset_sync.sv rtl/deserializer.sv rtl/bbpd.sv rtl/loop_filter.sv \
 	rtl/thermometer.sv rtl/lane_logic.sv

@@ -3,9 +3,10 @@
 // Training sequencer on clk500. It raises cal and applies the CTLE code on entering settle,
 // trims the eight sampler offsets, searches the ring bands, sets the coarse DAC code from
 // frequency counts and closes the phase loop, first in the acquisition gear on the coarse code
-// and then in the tracking gear on the fine code. Every step has a time-out, and a failure
-// stops training with a sticky code until reset or a restart. A CTLE write during settle is
-// applied at once, a later one is held until ready and then starts a trim and a new phase lock.
+// and then in the tracking gear on the fine code, where ctle_adapt walks the CTLE code unless
+// the manual bit is set. Every step has a time-out, and a failure stops training with a sticky
+// code until reset or a restart. A CTLE write during settle is applied at once, a later one is
+// held until ready and then starts a trim, a new phase lock and a new walk.
 module sequencer (
     input  logic        clk500,
     input  logic        rst,
@@ -13,6 +14,9 @@ module sequencer (
     input  logic        restart,
     input  logic        ctle_write,
     input  logic [3:0]  ctle_value,
+    input  logic        manual,
+    input  logic        adapt_done,
+    input  logic [3:0]  adapt_code,
     input  logic        word_valid,
     input  logic [31:0] data_word,
     input  logic [31:0] edge_word,
@@ -30,6 +34,7 @@ module sequencer (
     output logic        coarse_enable,
     output logic        fine_load,
     output logic        fine_enable,
+    output logic        adapt_walk,
     output logic        cal,
     output logic [3:0]  ctle,
     output logic [2:0]  band,
@@ -47,7 +52,8 @@ module sequencer (
         ACQUIRE = 4'd4,
         TRACK = 4'd5,
         READY = 4'd6,
-        FAILED = 4'd7
+        FAILED = 4'd7,
+        ADAPT = 4'd8
     } state_t;
 
     typedef enum logic [1:0] {
@@ -64,6 +70,7 @@ module sequencer (
     localparam logic [13:0] BAND_TIMEOUT = 14'd14000;
     localparam logic [13:0] FREQUENCY_TIMEOUT = 14'd16000;
     localparam logic [13:0] LOCK_TIMEOUT = 14'd8000;
+    localparam logic [13:0] ADAPT_TIMEOUT = 14'd9000;
     localparam logic [9:0]  CAL_SETTLE = 10'd600;
     localparam logic [6:0]  TRIM_WAIT = 7'd4;
     localparam logic [6:0]  RING_WAIT = 7'd16;
@@ -92,6 +99,7 @@ module sequencer (
     logic         retrain;
     logic [3:0]   last_state;
     logic [13:0]  timer;
+    logic [13:0]  lock_elapsed;
     logic         step_entry;
     logic [13:0]  elapsed;
     phase_t       phase;
@@ -232,11 +240,14 @@ module sequencer (
     // the fastest ring that training can reach (1376 ps a cycle), or 1.2 us at 4 GHz.
     assign cal_settled = cal_age == CAL_SETTLE;
 
-    // Step timer, zero on the first cycle of a step
-    assign step_entry = state != last_state && !(state == TRACK && last_state == ACQUIRE);
+    // Step timer, zero on the first cycle of a step. Phase lock's time-out covers acquisition
+    // and tracking but not the walk between them, so the timer carries on from acquisition.
+    assign step_entry = state != last_state
+                        && !(state == TRACK && (last_state == ACQUIRE || last_state == ADAPT));
     assign elapsed = step_entry ? '0 : timer;
 
-    assign lock = {state == TRACK || state == READY, last_long, last_error};
+    assign adapt_walk = state == ADAPT;
+    assign lock = {state == TRACK || state == READY || state == ADAPT, last_long, last_error};
 
     always_ff @(posedge clk500 or posedge rst) begin
         if (rst) begin
@@ -247,6 +258,7 @@ module sequencer (
             state <= SETTLE;
             last_state <= SETTLE;
             timer <= '0;
+            lock_elapsed <= '0;
             phase <= WAIT;
             wait_count <= '0;
             words <= '0;
@@ -504,12 +516,26 @@ module sequencer (
                         end else if (window != LOCK_WINDOW - 9'd1) begin
                             window <= window + 9'd1;
                         end else begin
-                            state <= TRACK;
+                            state <= manual ? TRACK : ADAPT;
+                            lock_elapsed <= elapsed;
                             coarse_code <= rounded > 11'd1023 ? 10'd1023 : rounded[9:0];
                             coarse_load <= 1'b1;
                             coarse_enable <= 1'b0;
                             fine_enable <= 1'b1;
                             clean_words <= '0;
+                        end
+                    end
+
+                    ADAPT: begin
+                        coarse_load <= 1'b0;
+                        ctle <= adapt_code;
+                        if (elapsed >= ADAPT_TIMEOUT) begin
+                            state <= FAILED;
+                            fail_code <= 8'h70;
+                            fine_enable <= 1'b0;
+                        end else if (adapt_done) begin
+                            state <= TRACK;
+                            timer <= lock_elapsed;
                         end
                     end
 

@@ -55,7 +55,8 @@ module gayle_tb;
     logic [63:0] codes_view;
     logic [63:0] status_view;
     logic [31:0] edges_view;
-    logic [191:0] view;
+    logic [31:0] adapt_view;
+    logic [223:0] view;
 
     assign fine_units = 5'($countones(fine));
     assign fine_thermometer = (fine & (fine + 31'd1)) == '0;
@@ -71,7 +72,9 @@ module gayle_tb;
                           reg_rdata, error_count, stalled, fine_thermometer, word_valid,
                           state, fail_code, failed, ready};
     assign edges_view = {group_edges, clk500_edges};
-    assign view = {edges_view, data_word, status_view, codes_view};
+    assign adapt_view = {9'd0, logic_under_test.adapt_total, logic_under_test.adapt_steps,
+                         logic_under_test.adapt_rail, logic_under_test.adapted};
+    assign view = {adapt_view, edges_view, data_word, status_view, codes_view};
 
     // clk500 rising edges, and their count when a word's first group reached dout
     always @(posedge clk500) clk500_edges <= clk500_edges + 16'd1;

@@ -49,12 +49,18 @@ class Outputs:
     sequencer_fail_code: int = 0
     clk500_edges: int = 0
     group_edges: int = 0
+    adapted: int = 0
+    ctle_rail: int = 0
+    ctle_steps: int = 0
+    vote_total: int = 0
 
     @classmethod
     def decode(cls, view):
         codes = view & MASK64
         status = (view >> 64) & MASK64
-        edges = view >> 160
+        edges = (view >> 160) & MASK32
+        adapt = view >> 192
+        total = (adapt >> 7) & 0xFFFF
         return cls(cal=codes & 1, ctle=(codes >> 1) & 0xF, band=(codes >> 5) & 0x7,
                    coarse=(codes >> 8) & 0x3FF, fine=(codes >> 18) & 0x1F,
                    trim=tuple((codes >> (23 + 5 * i)) & 0x1F for i in range(TRIMS)),
@@ -64,7 +70,9 @@ class Outputs:
                    error_count=(status >> 17) & 0xFFFF, reg_rdata=(status >> 33) & 0xFFFF,
                    counting=(status >> 49) & 1, sequencer_state=(status >> 50) & 0xF,
                    sequencer_fail_code=(status >> 54) & 0xFF, data_word=(view >> 128) & MASK32,
-                   clk500_edges=edges & 0xFFFF, group_edges=(edges >> 16) & 0xFFFF)
+                   clk500_edges=edges & 0xFFFF, group_edges=(edges >> 16) & 0xFFFF,
+                   adapted=adapt & 1, ctle_rail=(adapt >> 1) & 1, ctle_steps=(adapt >> 2) & 0x1F,
+                   vote_total=total - (1 << 16) if total >> 15 else total)
 
     @property
     def slice_codes(self):

@@ -12,9 +12,12 @@ from tb import sim
 LIMIT_US = 150.0
 SJ_PERIODS = 10
 READY_STATE = 6
+ADAPT_STATE = 8
 CONTROL, CTLE, ERRORS = 0x00, 0x02, 0x0E
 MISSION, PRBS_CHECK, HOLD = 0, 1, 2
 COARSE_MID = COARSE_CODES // 2
+RESET_CTLE = 8
+MANUAL = 0x10
 
 
 @dataclass
@@ -24,6 +27,8 @@ class Start:
     The table is scaled so that 4 GHz sits at coarse code coarse of band, or between band
     and the band above it at that code when between is set. The logic counts sixteen
     clk2g cycles a reference cycle, so ref_hz sets the ring's target (156.25 MHz for 5 GHz).
+    The logic walks the CTLE code from ctle (or from reset's code 8), unless manual is set,
+    where the written code holds.
     """
 
     band: int | None = None
@@ -35,6 +40,7 @@ class Start:
     ref_hz: float | None = None    # None keeps the bench's 125 MHz
     coarse: int = COARSE_MID
     between: bool = False
+    manual: bool = False           # hold the CTLE code, no adaptation
 
     @property
     def label(self):
@@ -46,7 +52,8 @@ class Start:
             place = f"band{self.band}"
         if self.band is not None and self.coarse != COARSE_MID:
             place += f"_code{self.coarse}"
-        return f"{place}_{self.ref_ppm:+.0f}ppm_seed{self.seed}"
+        manual = "_manual" if self.manual else ""
+        return f"{place}_{self.ref_ppm:+.0f}ppm_seed{self.seed}{manual}"
 
 
 @dataclass
@@ -67,6 +74,11 @@ class Training:
     cpu_s: float                   # CPU time of the training in the simulator process
     invalid_fine_words: int        # words whose fine output was not a thermometer code
     trace: dict = field(repr=False, default_factory=dict)
+    adapted: bool = False          # the last CTLE walk has finished
+    ctle_steps: int = 0            # code steps of the last walk, a step back included
+    ctle_rail: bool = False        # the last walk stopped at code 0 or 15
+    vote_total: int = 0            # vote sum of the walk's last count
+    adapt_us: float = 0.0          # time spent in the walk's state
 
 
 def band_starts(ref_ppms=(300, -300), bands=range(8), seed=1):
@@ -106,11 +118,27 @@ async def train_to_end(harness, model, start, limit_us=LIMIT_US):
 
     # The logic's reset synchronisers hold the registers for a few words after release, and
     # the settle step lasts 1 us, so the code goes in after 16 words and before the trim
-    if start.ctle is not None:
+    if start.ctle is not None or start.manual:
         await harness.run(16)
-        await harness.write(CTLE, start.ctle)
+        await harness.write(CTLE, ctle_register(start))
     await run_until(harness, limit_us, ended)
     return summary(harness, start, time.process_time() - cpu)
+
+
+def ctle_register(start):
+    code = RESET_CTLE if start.ctle is None else int(start.ctle)
+    return code | (MANUAL if start.manual else 0)
+
+
+def state_us(time_us, states, state):
+    """Time spent in state over a trace, each row lasting until the next one (us)."""
+    time_us, states = np.asarray(time_us, dtype=float), np.asarray(states)
+    if time_us.size != states.size:
+        raise ValueError("the trace's time and state columns differ in length")
+    if time_us.size == 0:
+        return 0.0
+    durations = np.diff(time_us, append=time_us[-1])
+    return float(np.sum(durations[states == state]))
 
 
 def summary(harness, start, cpu_s):
@@ -123,7 +151,10 @@ def summary(harness, start, cpu_s):
                     fail_code=outputs.fail_code, state=outputs.state, ctle=outputs.ctle,
                     band=outputs.band, coarse=outputs.coarse, fine=outputs.fine,
                     trims=outputs.trim, words=harness.words, cpu_s=cpu_s,
-                    invalid_fine_words=harness.invalid_fine, trace=trace)
+                    invalid_fine_words=harness.invalid_fine, trace=trace,
+                    adapted=bool(outputs.adapted), ctle_steps=outputs.ctle_steps,
+                    ctle_rail=bool(outputs.ctle_rail), vote_total=outputs.vote_total,
+                    adapt_us=state_us(trace["time_us"], trace["state"], ADAPT_STATE))
 
 
 # jobs, run inside the simulator process
