@@ -123,19 +123,21 @@ margins: build
 	exit $$status
 
 # Logic layout through the kit's ORFS flow. The flow runs only when the routed database is
-# missing or older than the RTL and the flow's setup, and the checks always run on it.
+# missing or older than the RTL and the flow's setup, and the checks always run on it. The
+# flow ends last in CI's main batch, so it and its checks take a thread for every core.
 FLOW_HOME ?= /opt/orfs/flow
+FLOW_THREADS := $(shell nproc)
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/asap7/gayle_logic/base
 FLOW_ODB := $(FLOW_RESULTS)/6_final.odb
 FLOW_SDC := flow/gayle_logic.sdc
 FLOW_MAKE = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	WORK_HOME=$(CURDIR)/$(FLOW_WORK)
+	WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_THREADS)
 flow_variable = $$($(FLOW_MAKE) -s print-$(1) | sed -n 's/^$(1): //p')
 FLOW_ROUTE_LOG := $(FLOW_WORK)/logs/asap7/gayle_logic/base/5_2_route.log
 FLOW_CHECK = FLOW_ODB=$(FLOW_ODB) FLOW_ROUTE_LOG=$(FLOW_ROUTE_LOG) FLOW_SDC=$(FLOW_SDC) \
 	FLOW_CHECK_DIR=$(FLOW_WORK)/checks \
-	openroad -no_init -no_splash -threads 2 -exit flow/checks.tcl
+	openroad -no_init -no_splash -threads $(FLOW_THREADS) -exit flow/checks.tcl
 
 $(FLOW_ODB): $(filter-out rtl/lane_logic.sv,$(RTL_SOURCES)) rtl/rtl.mk flow/config.mk $(FLOW_SDC)
 	rm -rf $(FLOW_WORK)

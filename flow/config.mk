@@ -33,7 +33,7 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 10
 
-export NUM_CORES ?= 2
+export NUM_CORES ?= $(shell nproc)
 
 # The checks time and extract the routed block themselves
 export SKIP_REPORT_METRICS = 1
