@@ -11,6 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -19,12 +20,15 @@ if str(ROOT) not in sys.path:
 from model.codes import Limiter  # noqa: E402
 from model.slice_model import TRIM_MAX, TRIM_MID, UI, SliceModel, SliceParameters  # noqa: E402
 from tb import sim  # noqa: E402
-from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band_starts,  # noqa: E402
-                         model_for, run_until, summary, train_to_end)
+from tb.training import (CONTROL, ERRORS, HOLD, MANUAL, MISSION, PRBS_CHECK, Start,  # noqa: E402
+                         band_starts, ctle_register, ended, model_for, run_until, summary,
+                         train_to_end)
 
 STEP = 0.5e-12
-TRIM, BAND_SEARCH, ACQUIRE, READY, FAILED = 1, 2, 4, 6, 7
+TRIM, BAND_SEARCH, ACQUIRE, TRACK, READY, FAILED, ADAPT = 1, 2, 4, 5, 6, 7, 8
 PHASE_LOCK_FAILURE, WATCHDOG_FAILURE = 0x40, 0x50
+WALK_LIMIT_US = 20.0
+STEP_LIMIT_US = 1.3
 CTLE = 0x02
 RESTART = 0x10
 CAL_WAIT_NS = 800.0
@@ -40,7 +44,7 @@ SAMPLER_NAMES = ("td0", "td1", "td2", "td3", "te0", "te1", "te2", "te3")
 REGISTERS = 32
 RESET_REGISTERS = {0x00: 0x0000, 0x01: 0x0000, 0x02: 0x0008, 0x03: 0x0003, 0x04: 0x0200,
                    0x05: 0x0010, **{0x06 + index: 0x0010 for index in range(8)}, 0x0E: 0x0000,
-                   0x0F: 0x94BE, 0x10: 0x0000}
+                   0x0F: 0x94BE, 0x10: 0x0000, 0x11: 0x0008, 0x12: 0x0000}
 
 
 class BenchError(RuntimeError):
@@ -62,16 +66,42 @@ def channel_pulse(fast_tau, gain, slow_share, slow_tau, delay=100e-12, span=6e-9
     return t, gain * (step(t - delay) - step(t - delay - UI))
 
 
-def pulse_family(fast_tau, gain, slow_share, slow_tau):
-    # a higher CTLE code speeds the pulse up and lowers its gain a little
-    return {code: channel_pulse(fast_tau * (1 + 0.03 * (8 - code)), gain * (1 - 0.02 * (code - 8)),
-                                slow_share, slow_tau)
-            for code in range(16)}
+# CTLE like ip/ctle.sp: the source degeneration at code c is 1/(17 - c) of a unit, so the
+# peaking D = 1 + DEGENERATION / (17 - c), and the pole sits D times above the zero. From code
+# 8 up the bridge capacitor lowers the zero by BRIDGE with the pole held, so the step from 7
+# to 8 is the largest. The gain above the pole is the same at every code, and the stage adds
+# no offset that moves with the code.
+CTLE_ZERO_TAU = 100e-12
+DEGENERATION = 4.0
+BRIDGE = 1.2
 
 
-# 14 dB: linear PRBS7 eye of 314 mV and 0.88 UI at code 8. 30 dB: closed at every code.
-CHANNEL_14DB = (14e-12, 0.3, 0.2, 150e-12)
-CHANNEL_30DB = (30e-12, 0.12, 0.4, 300e-12)
+def ctle_pulse(t, v, code):
+    """A pulse through the CTLE at code, unit gain above its pole."""
+    if not 0 <= code < 16:
+        raise ValueError(f"CTLE code {code} is outside 0 .. 15")
+    peaking = 1 + DEGENERATION / (17 - code)
+    pole_tau = CTLE_ZERO_TAU / peaking
+    zero_tau = CTLE_ZERO_TAU * (BRIDGE if code >= 8 else 1.0)
+    decay = np.exp(-STEP / pole_tau)
+    low = lfilter([1 - decay], [1, -decay], v)
+    return t, v - (1 - pole_tau / zero_tau) * low
+
+
+def pulse_family(fast_tau, gain, slow_share, slow_tau, span=6e-9):
+    t, v = channel_pulse(fast_tau, gain, slow_share, slow_tau, span=span)
+    return {code: ctle_pulse(t, v, code) for code in range(16)}
+
+
+# The bench's channels. On the 14 dB stand-in the vote changes sign between codes 7 and 8,
+# where it is smaller at 7, and the linear PRBS7 eye is tallest at codes 5 to 7. On the long
+# channel the vote lies inside the dead band at code 11. The short channel is over-equalised
+# at every code, so the walk ends at code 0. The 30 dB channel is closed at every code.
+CHANNEL_14DB = (14e-12, 0.3, 0.3, 150e-12)
+CHANNEL_LONG = (14e-12, 0.3, 0.6, 250e-12)
+CHANNEL_SHORT = (14e-12, 0.3, 0.05, 150e-12)
+CHANNEL_30DB = (50e-12, 0.12, 0.45, 300e-12)
+ADAPTED_CODES = {"14db": 7, "long": 11, "short": 0}
 
 
 def ring_table():
@@ -101,7 +131,7 @@ def stated_parameters(channel=CHANNEL_14DB, **changes):
         aperture_t=aperture_t,
         aperture_w=weights / weights.sum(),
         offset_v=np.array([3.1, -2.4, 4.7, -1.2, 0.8, -3.6, 2.2, -4.3]) * 1e-3,
-        ctle_offset_v={code: 6e-3 * (code - 8) for code in range(16)},
+        ctle_offset_v={},
         trim_lsb_v=np.full(8, 5e-3),
         noise_v=1.5e-3,
         cal_leak=0.01,
@@ -518,16 +548,17 @@ async def ctle_job(harness, parameters, start, code, limit_us):
         return {"training": training}
     before = harness.outputs
     await harness.write(CTLE, code)
-    states = []
+    states, codes = [], []
     written_at = harness.now_fs()
     limit_fs = written_at + limit_us * 1e9
     while harness.now_fs() < limit_fs:
         outputs = await harness.step()
         states.append(outputs.state)
+        codes.append(outputs.ctle)
         if len(states) > 16 and (outputs.ready or outputs.failed):
             break
     after = harness.outputs
-    return {"training": training, "before": before, "after": after, "states": states,
+    return {"training": training, "before": before, "after": after, "states": states, "codes": codes,
             "retrain_us": (harness.now_fs() - written_at) * 1e-9}
 
 
@@ -557,6 +588,109 @@ async def mode_job(harness, parameters, start):
     return {"training": training, "steps": steps}
 
 
+def walk_steps(time_us, state, ctle):
+    """The codes that the walks went through and how long each code was held (us).
+
+    A walk runs while state reads ADAPT, and each code is timed from the row where it
+    appeared to the row where the next code or the end of the walk appeared.
+    """
+    time_us, state, ctle = (np.asarray(values) for values in (time_us, state, ctle))
+    if not (time_us.size == state.size == ctle.size):
+        raise BenchError("the trace's columns differ in length")
+    walks = []
+    rows = np.flatnonzero(state == ADAPT)
+    if rows.size == 0:
+        return walks
+    breaks = np.flatnonzero(np.diff(rows) > 1)
+    for first, last in zip(np.r_[rows[0], rows[breaks + 1]], np.r_[rows[breaks], rows[-1]]):
+        end = min(last + 1, time_us.size - 1)
+        changes = [first] + [row for row in range(first + 1, last + 1) if ctle[row] != ctle[row - 1]]
+        walks.append({"codes": [int(ctle[row]) for row in changes],
+                      "held_us": [float(time_us[later] - time_us[row])
+                                  for row, later in zip(changes, changes[1:] + [end])]})
+    return walks
+
+
+def walk_result(training, extra=None):
+    trace = training.trace
+    training.trace = {}
+    result = {"training": training, "walks": walk_steps(trace["time_us"], trace["state"], trace["ctle"]),
+              "states": [int(value) for value in np.unique(trace["state"])]}
+    result.update(extra or {})
+    return result
+
+
+async def begin(harness, model, start):
+    """Reset under the model, release and write the start's CTLE register, as training does."""
+    await harness.start(model, ref_ppm=start.ref_ppm, lag_ps=start.lag_ps, ref_hz=start.ref_hz)
+    await harness.release()
+    if start.ctle is not None or start.manual:
+        await harness.run(16)
+        await harness.write(CTLE, ctle_register(start))
+
+
+def walking(steps):
+    return lambda outputs: ended(outputs) or (outputs.state == ADAPT and outputs.ctle_steps >= steps)
+
+
+def snapshot_walk(outputs):
+    return {"state": outputs.state, "ctle": outputs.ctle, "steps": outputs.ctle_steps,
+            "vote_total": outputs.vote_total, "fail_code": outputs.fail_code}
+
+
+async def adapt_job(harness, parameters, start):
+    training = await train_to_end(harness, model_for(parameters, start), start, TRAINING_LIMIT_US)
+    return walk_result(training)
+
+
+async def reset_walk_job(harness, parameters, start, after_steps):
+    """Reset asserted in the middle of a walk, then a whole training from the reset code."""
+    model = model_for(parameters, start)
+    cpu = time.process_time()
+    await begin(harness, model, start)
+    await run_until(harness, TRAINING_LIMIT_US, walking(after_steps))
+    interrupted = snapshot_walk(harness.outputs)
+    await harness.start(model, ref_ppm=start.ref_ppm, lag_ps=start.lag_ps, ref_hz=start.ref_hz)
+    in_reset = snapshot_walk(harness.outputs)
+    await harness.release()
+    await run_until(harness, TRAINING_LIMIT_US, ended)
+    training = summary(harness, start, time.process_time() - cpu)
+    return walk_result(training, {"interrupted": interrupted, "in_reset": in_reset})
+
+
+async def hold_walk_job(harness, parameters, start, after_steps, hold_words):
+    """Hold mode for hold_words words in the middle of a walk, then mission mode again."""
+    cpu = time.process_time()
+    await begin(harness, model_for(parameters, start), start)
+    await run_until(harness, TRAINING_LIMIT_US, walking(after_steps))
+    held_from = snapshot_walk(harness.outputs)
+    await harness.write(CONTROL, HOLD)
+    held = []
+    for _ in range(hold_words):
+        held.append(tuple(snapshot_walk(await harness.step()).values()))
+    await harness.write(CONTROL, MISSION)
+    await run_until(harness, TRAINING_LIMIT_US, ended)
+    training = summary(harness, start, time.process_time() - cpu)
+    return walk_result(training, {"held_from": held_from, "held": held})
+
+
+async def write_walk_job(harness, parameters, start, after_steps, code):
+    """A CTLE write in the middle of a walk, which is taken up once ready."""
+    cpu = time.process_time()
+    await begin(harness, model_for(parameters, start), start)
+    await run_until(harness, TRAINING_LIMIT_US, walking(after_steps))
+    written = snapshot_walk(harness.outputs)
+    await harness.write(CTLE, code)
+    await run_until(harness, TRAINING_LIMIT_US, ended)
+    first = snapshot_walk(harness.outputs)
+    first_ready = bool(harness.outputs.ready)
+    if first_ready:
+        await run_until(harness, TRAINING_LIMIT_US, lambda outputs: not outputs.ready)
+        await run_until(harness, 2 * TRAINING_LIMIT_US, ended)
+    training = summary(harness, start, time.process_time() - cpu)
+    return walk_result(training, {"written": written, "first": first, "first_ready": first_ready})
+
+
 # Cases
 
 @dataclass
@@ -573,8 +707,10 @@ def judge_band(result):
     detail = (f"{training_note(training)}, band {training.band} coarse {training.coarse} "
               f"fine {training.fine}, {check['words']} words checked, "
               f"errors {check['rtl_errors']} (logic) {check['own_errors']} (bench)")
+    detail += f", {walk_note(training)}"
     passed = (check["rtl_errors"] == 0 and check["own_errors"] == 0 and check["ready"]
-              and check["words"] >= CHECK_WORDS - 8 and training.invalid_fine_words == 0)
+              and check["words"] >= CHECK_WORDS - 8 and training.invalid_fine_words == 0
+              and training.ctle == ADAPTED_CODES["14db"])
     if training.invalid_fine_words:
         detail += f", fine not a thermometer code in {training.invalid_fine_words} words"
     return passed, detail
@@ -593,7 +729,7 @@ def judge_trim(sampler):
 
 
 def state_name(state):
-    names = ("settle", "trim", "band search", "frequency", "acquire", "track", "ready", "failed")
+    names = ("settle", "trim", "band search", "frequency", "acquire", "track", "ready", "failed", "adapt")
     return "none" if state is None else names[state] if 0 <= state < len(names) else str(state)
 
 
@@ -741,7 +877,9 @@ def judge_boundary(parameters):
     return judge
 
 
-def judge_ctle(parameters, code):
+def judge_ctle(parameters, code, adapted):
+    """A write once ready repeats the trim at the written code, and a new walk then starts
+    from it and ends at the channel's own code."""
     def judge(result):
         training = result["training"]
         if not training.ready:
@@ -749,12 +887,116 @@ def judge_ctle(parameters, code):
         before, after, states = result["before"], result["after"], result["states"]
         stale = np.max(np.abs(residuals(parameters, code, before.trim)))
         left = np.abs(residuals(parameters, after.ctle, after.trim))
+        trim_codes = sorted({ctle for state, ctle in zip(states, result["codes"]) if state == TRIM})
         retrained = TRIM in states
-        passed = (retrained and after.ready and after.ctle == code
-                  and float(np.max(left)) <= RESIDUAL_LIMIT_V)
-        return passed, (f"trim {'repeated' if retrained else 'not repeated'}, ready {after.ready} "
-                        f"after {result['retrain_us']:.1f} us, ctle {after.ctle}, worst residual "
-                        f"{np.max(left) * 1e3:.1f} mV ({stale * 1e3:.1f} mV with the old trims)")
+        passed = (retrained and trim_codes == [code] and ADAPT in states and after.ready
+                  and after.ctle == adapted and float(np.max(left)) <= RESIDUAL_LIMIT_V)
+        return passed, (f"trim {'repeated' if retrained else 'not repeated'} at code "
+                        f"{' '.join(map(str, trim_codes)) or 'none'}, walk {'run' if ADAPT in states else 'not run'}, "
+                        f"ready {after.ready} after {result['retrain_us']:.1f} us, ctle {after.ctle} "
+                        f"({adapted} expected), worst residual {np.max(left) * 1e3:.1f} mV "
+                        f"({stale * 1e3:.1f} mV with the old trims)")
+    return judge
+
+
+def walk_note(training):
+    return (f"ctle {training.ctle} after {training.ctle_steps} steps"
+            + (" at a rail" if training.ctle_rail else "")
+            + f", last vote sum {training.vote_total:+d}, {training.adapt_us:.1f} us adapting")
+
+
+def walk_checks(result, expected, start_code, rail=False):
+    """Checks that every walking case shares: ready, the expected code and a walk by single
+    steps from start_code, with each code held no longer than a step may take."""
+    training, walks = result["training"], result["walks"]
+    codes = walks[-1]["codes"] if walks else []
+    held = walks[-1]["held_us"] if walks else []
+    return {
+        "ready": training.ready and training.state == READY and training.fail_code == 0,
+        "code": training.ctle == expected,
+        "rail flag": training.ctle_rail == rail,
+        "walk finished": training.adapted,
+        "single steps from the start code": (bool(codes) and codes[0] == start_code
+                                             and all(abs(a - b) == 1 for a, b in zip(codes, codes[1:]))),
+        "step time": bool(held) and max(held) <= STEP_LIMIT_US,
+    }
+
+
+def verdict(checks, detail):
+    missed = [name for name, ok in checks.items() if not ok]
+    return not missed, detail + (f"; missed: {', '.join(missed)}" if missed else "")
+
+
+def walk_detail(result):
+    training, walks = result["training"], result["walks"]
+    shown = "; ".join(" ".join(map(str, walk["codes"])) for walk in walks) or "none"
+    longest = max((max(walk["held_us"]) for walk in walks if walk["held_us"]), default=0.0)
+    return (f"{training_note(training)}, state {training.state}, {walk_note(training)}, codes {shown}, "
+            f"longest step {longest:.2f} us")
+
+
+def judge_adapt(expected, start_code, rail=False, steps=None):
+    def judge(result):
+        training = result["training"]
+        checks = walk_checks(result, expected, start_code, rail)
+        checks["walk time"] = training.adapt_us <= WALK_LIMIT_US
+        if steps is not None:
+            checks["steps"] = training.ctle_steps == steps
+        return verdict(checks, walk_detail(result))
+    return judge
+
+
+def judge_reset_walk(expected, after_steps):
+    def judge(result):
+        interrupted, in_reset = result["interrupted"], result["in_reset"]
+        checks = walk_checks(result, expected, 8)
+        checks["reset in the walk"] = interrupted["state"] == ADAPT and interrupted["steps"] >= after_steps
+        checks["reset values"] = (in_reset["state"] == 0 and in_reset["ctle"] == 8 and in_reset["steps"] == 0
+                                  and in_reset["vote_total"] == 0 and in_reset["fail_code"] == 0)
+        checks["one walk after reset"] = len(result["walks"]) == 1
+        return verdict(checks, (f"reset at code {interrupted['ctle']} after {interrupted['steps']} steps, "
+                                f"in reset state {in_reset['state']} code {in_reset['ctle']}, then "
+                                + walk_detail(result)))
+    return judge
+
+
+def judge_hold_walk(expected, start_code):
+    def judge(result):
+        held_from, held = result["held_from"], result["held"]
+        frozen = set(held[2:])
+        checks = walk_checks(result, expected, start_code)
+        del checks["step time"]
+        checks["held in the walk"] = held_from["state"] == ADAPT
+        checks["frozen"] = len(frozen) == 1 and next(iter(frozen))[0] == ADAPT
+        return verdict(checks, (f"held at code {held_from['ctle']} after {held_from['steps']} steps for "
+                                f"{len(held)} words, {len(frozen)} sets of walk outputs while held, then "
+                                + walk_detail(result)))
+    return judge
+
+
+def judge_write_walk(expected, code):
+    def judge(result):
+        written, first = result["written"], result["first"]
+        walks = result["walks"]
+        checks = walk_checks(result, expected, code)
+        checks["written in the walk"] = written["state"] == ADAPT
+        checks["first walk ended ready"] = result["first_ready"] and first["ctle"] == expected
+        checks["second walk"] = len(walks) == 2
+        return verdict(checks, (f"written at code {written['ctle']} after {written['steps']} steps, first "
+                                f"ready at code {first['ctle']}, then " + walk_detail(result)))
+    return judge
+
+
+def judge_manual(code):
+    def judge(result):
+        training = result["training"]
+        checks = {
+            "ready": training.ready and training.state == READY and training.fail_code == 0,
+            "code held": training.ctle == code,
+            "no walk": ADAPT not in result["states"] and not training.adapted and training.ctle_steps == 0,
+        }
+        return verdict(checks, f"{training_note(training)}, state {training.state}, ctle {training.ctle}, "
+                               f"states seen {' '.join(map(str, result['states']))}")
     return judge
 
 
@@ -839,9 +1081,33 @@ def build_cases(parameters):
     add("trim_recount_boundary", "boundary_job", judge_boundary(boundary), parameters=boundary,
         seeds=list(range(100, 116)), limit_us=6.0)
 
-    add("ctle_write_after_ready", "ctle_job", judge_ctle(parameters, 10), parameters=parameters,
-        start=Start(band=4, ref_ppm=300, seed=53), code=10, limit_us=40.0)
+    # With adaptation on, the written code starts the retrim and a new walk, which goes back
+    # to the channel's own code, so the code no longer holds at the written value
+    add("ctle_write_after_ready", "ctle_job", judge_ctle(parameters, 10, ADAPTED_CODES["14db"]),
+        parameters=parameters, start=Start(band=4, ref_ppm=300, seed=53), code=10, limit_us=40.0)
     add("mode_changes", "mode_job", judge_modes, parameters=parameters, start=Start(band=6, ref_ppm=-300, seed=54))
+
+    # CTLE walks, each from its start code to its channel's code
+    channels = {"14db": parameters, "long": replace(parameters, pulses=pulse_family(*CHANNEL_LONG)),
+                "short": replace(parameters, pulses=pulse_family(*CHANNEL_SHORT))}
+    for index, (channel, code) in enumerate((channel, code) for channel in ("14db", "long")
+                                            for code in (0, 8, 15)):
+        add(f"adapt_{channel}_from_{code}", "adapt_job", judge_adapt(ADAPTED_CODES[channel], code),
+            parameters=channels[channel], start=Start(band=3, ref_ppm=300 if index % 2 else -300,
+                                                      seed=80 + index, ctle=code))
+    add("adapt_short_no_sign_change", "adapt_job", judge_adapt(0, 8, rail=True),
+        parameters=channels["short"], start=Start(band=5, ref_ppm=300, seed=86))
+    add("adapt_short_fifteen_steps", "adapt_job", judge_adapt(0, 15, rail=True, steps=15),
+        parameters=channels["short"], start=Start(band=2, ref_ppm=-300, seed=87, ctle=15))
+    add("adapt_reset_in_walk", "reset_walk_job", judge_reset_walk(ADAPTED_CODES["14db"], 3),
+        parameters=parameters, start=Start(band=3, ref_ppm=-300, seed=88, ctle=0), after_steps=3)
+    add("adapt_hold_in_walk", "hold_walk_job", judge_hold_walk(ADAPTED_CODES["long"], 0),
+        parameters=channels["long"], start=Start(band=4, ref_ppm=300, seed=89, ctle=0), after_steps=3,
+        hold_words=300)
+    add("adapt_ctle_write_in_walk", "write_walk_job", judge_write_walk(ADAPTED_CODES["14db"], 0),
+        parameters=parameters, start=Start(band=6, ref_ppm=-300, seed=90, ctle=15), after_steps=3, code=0)
+    add("adapt_manual_holds_code", "adapt_job", judge_manual(13), parameters=parameters,
+        start=Start(band=3, ref_ppm=300, seed=91, ctle=13, manual=True))
     return cases
 
 
