@@ -5,15 +5,17 @@ The slice logic (``rtl/gayle_logic.sv``) trains the slice after reset and then k
 ring locked to the data. It runs on ``clk500``, the ring divided by eight, so every time
 below is given at 500 MHz and scales with the ring during the band search. Only the
 deserializer and the frequency counter's front run on ``clk2g``, and the watchdog runs on
-the 125 MHz ``ref_clk``. A register port on ``clk500`` sets the CTLE code, the loop gains
-and the mode, and reads back the codes and the status.
+the 125 MHz ``ref_clk``. A register port on ``clk500`` sets the CTLE code that adaptation
+starts from (or holds, in manual mode), the loop gains and the mode, and reads back the codes
+and the status.
 
 Training
 --------
 
 Training starts when ``rst`` is released or when CONTROL.restart is written. Each step has
 its own time-out, and a step that fails stops training in state 7 with a failure code that
-stays until reset or a restart.
+stays until reset or a restart. The states run in the order 0 to 4, 8, 5 and 6. State 8 was
+added after the others, so they keep their numbers.
 
 =====  ========================  ========================================================  ========  =========
 State  Step                      Method                                                    Time      Time-out
@@ -28,6 +30,9 @@ State  Step                      Method                                         
                                  8 us count applied as a correction
 4      phase lock, acquisition   bang-bang loop on the coarse code until its integrator    0.5 us    16 us
                                  stays within one coarse LSB for 256 words                 or more   (4 and 5)
+8      CTLE adaptation           tracking gear on, the CTLE code walked one step at a      1.0 us    18 us
+                                 time from the CTLE register's code (see below), skipped   to 17.0 us
+                                 in manual mode
 5      phase lock, tracking      bang-bang loop on the fine code, 1024 consecutive         2.0 us
                                  error-free PRBS7 words                                    or more
 6      ready                     tracking goes on
@@ -35,8 +40,9 @@ State  Step                      Method                                         
 =====  ========================  ========================================================  ========  =========
 
 The times of states 0 to 3 are set by their counts, so with about 3 us of phase lock on
-clean data training reaches ready near 49 us after reset. The time-outs add up to 82 us, so
-even a failure is flagged within the 100 us of the training limit.
+clean data training reaches ready near 49 us after reset, plus the walk. The time-outs add
+up to 100 us, so even a failure is flagged within the 100 us of the training limit. Phase
+lock's time-out runs through states 4 and 5 and stops while the walk runs.
 
 The CTLE register is copied onto ``ctle`` on entering settle, and a write during settle is
 applied at once. Each change of the code sends a step through the gain stages' couplings
@@ -46,8 +52,50 @@ The first trim count therefore waits until ``cal`` has been high and the code un
 training can reach (1376 ps a cycle), against the six time constants (800 ns) that the step
 needs to die out. Writing the register after ready raises ``cal``, applies the code, repeats
 the trim after the same wait and then phase lock from state 4, starting from the band and
-coarse code already found (about 5 us in all). A write made after settle is taken up the
-same way once ready is reached.
+coarse code already found (about 5 us in all), and then a new walk from the written code.
+A write made after settle, during the walk too, is taken up the same way once ready is
+reached.
+
+CTLE adaptation
+~~~~~~~~~~~~~~~
+
+Once phase lock has moved to the tracking gear, ``ctle_adapt`` walks the CTLE code from the
+code in the CTLE register, with the phase loop still tracking. It uses the edge samples that
+the phase detector already has. Each transition between data bits d[n-1] and d[n] whose
+earlier bit d[n-2] is known votes. Its edge sample is late when it still equals d[n-1], and
+the vote is +1 when the transition is late after a run (d[n-2] = d[n-1]) or early after an
+isolated bit, and -1 otherwise. That is the same as +1 when the edge sample equals d[n-2].
+A positive sum means under-equalisation, so the code goes up.
+
+Each step waits 256 cycles for the phase loop to settle on the new group delay, then sums
+the votes of 256 words, about 4000 transitions of PRBS7. The sum then decides:
+
+===============================================  ============================================
+Sum at code c                                    Action
+===============================================  ============================================
+within +-192 (the dead band)                     the walk ends at c
+above +192                                       c + 1, or a rail at 15
+below -192                                       c - 1, or a rail at 0
+beyond the dead band against the last step       the walk ends at whichever of c and the code
+                                                 before gave the smaller sum, going back to
+                                                 it with one more settling wait if needed
+===============================================  ============================================
+
+A settling wait and a count take 516 cycles, 1.03 us at the locked 500 MHz, so the longest
+walk, sixteen counts and a step back, takes about 8520 cycles (17.0 us), and the 18 us
+time-out (9000 cycles) fails only a walk that has stopped. The time-out fails with 8'h70 in state 8. A
+walk that ends at a rail sets ADAPT.rail and goes on to state 5, because a channel may need
+less or more equalisation than the CTLE has and still be error-free there. ADAPT and VOTES
+read the code, the rail flag, the number of steps and the last count's sum.
+
+The walk does not raise ``cal`` and does not retrim. The gain stages are AC coupled, so the
+samplers' offset does not follow the CTLE code once the couplings have settled. The step that
+a code change sends through the couplings moves rising and falling transitions in opposite
+directions, and PRBS7 has as many of each after runs and after isolated bits, so it cancels
+in the sum, and it has fallen to 2% by the end of the settling wait anyway.
+
+With CTLE.manual set, state 4 goes straight to state 5 and the written code holds. Hold
+mode freezes the walk with the rest of the sequencer.
 
 Offset trim
 ~~~~~~~~~~~
@@ -117,6 +165,7 @@ Code            Cause
 8'h40           phase lock timed out
 8'h50           watchdog, ``clk500`` stopped
 8'h60           settle or trim timed out
+8'h70           CTLE adaptation timed out
 ==============  ============================================================
 
 Modes
@@ -149,7 +198,8 @@ Address  Name      Access  Reset      Fields
 0x00     CONTROL   RW      0x0000     [1:0] mode, [4] restart (write 1, reads 0)
 0x01     STATUS    RO      0x0000     [0] ready, [1] failed, [7:4] state, [15:8] fail_code
 0x02     CTLE      RW      0x0008     [3:0] CTLE code, applied at once in settle, else
-                                      at a retrim once ready
+                                      at a retrim once ready, where adaptation starts,
+                                      [4] manual, the code holds and is not adapted
 0x03     BAND      RO      0x0003     [2:0] ring band
 0x04     COARSE    RO      0x0200     [9:0] coarse DAC code
 0x05     FINE      RO      0x0010     [4:0] fine DAC code
@@ -161,6 +211,10 @@ Address  Name      Access  Reset      Fields
 0x10     LOCK      RO      0x0000     [13:0] last frequency count less its target, signed
                                       and saturating, [14] that count was a long one,
                                       [15] tracking gear
+0x11     ADAPT     RO      0x0008     [3:0] CTLE code on ``ctle``, [4] the last walk ended at
+                                      a rail, [5] the last walk has finished, [10:6] code
+                                      steps of the last walk, the step back included
+0x12     VOTES     RO      0x0000     [15:0] vote sum of the last walk's last count, signed
 =======  ========  ======  =========  ======================================================
 
 BAND, COARSE, FINE, STATUS and LOCK show the values on the slice outputs, so they show the

@@ -8,7 +8,7 @@ from tb.harness import Outputs, forced_edges, ref_half_period_fs
 from tb.logic_bench import (BenchError, first_count_waits, framing, impulse_response, latency_cycles,
                             parse_register_reads, parse_reset_report, prbs_errors, register_mismatches,
                             residuals, response_lag)
-from tb.training import Start, Training
+from tb.training import Start, Training, ctle_register, state_us
 
 REPORT = "\n".join(f"output {name} 0" for name in logic_bench.OUTPUTS) + "\nreset check done\n"
 
@@ -101,16 +101,44 @@ def test_residual_sign_follows_the_trim():
     p = logic_bench.stated_parameters()
     left = residuals(p, 8, (16,) * 8)
     assert left == pytest.approx(p.offset_v)
-    # one code up raises every threshold by one step, and code 10 adds 12 mV of chain offset
-    assert residuals(p, 10, (17,) * 8) - left == pytest.approx(np.full(8, 17e-3))
+    # one code up raises every threshold by one step, and the CTLE code adds no offset
+    assert residuals(p, 10, (17,) * 8) - left == pytest.approx(np.full(8, 5e-3))
+    assert residuals(p, 15, (16,) * 8) == pytest.approx(residuals(p, 0, (16,) * 8))
 
 
 def test_stated_channels_open_and_close():
-    # the pulses are at code 8 and span the lane's 191 bits
-    t, wide = logic_bench.channel_pulse(*logic_bench.CHANNEL_14DB, span=14e-9)
-    _, closed = logic_bench.channel_pulse(*logic_bench.CHANNEL_30DB, span=14e-9)
-    assert pda.pattern_eye(t, wide, level=1.0).eye.height == pytest.approx(0.314, abs=0.01)
-    assert pda.pattern_eye(t, closed, level=1.0).eye.height < 0
+    # pulses spanning the lane's 191 bits; the 14 dB eye is tallest at codes 5 to 7
+    heights = {}
+    for name in ("CHANNEL_14DB", "CHANNEL_30DB"):
+        family = logic_bench.pulse_family(*getattr(logic_bench, name), span=14e-9)
+        heights[name] = [pda.pattern_eye(t, v, level=1.0).eye.height for t, v in family.values()]
+    assert heights["CHANNEL_14DB"][7] == pytest.approx(0.319, abs=0.005)
+    assert int(np.argmax(heights["CHANNEL_14DB"])) in (5, 6, 7)
+    assert max(heights["CHANNEL_30DB"]) < 0
+
+
+def test_ctle_pulse_gain_and_peaking():
+    t, v = logic_bench.channel_pulse(*logic_bench.CHANNEL_14DB)
+    area = np.sum(v)
+    ratios = []
+    for code in range(16):
+        _, out = logic_bench.ctle_pulse(t, v, code)
+        ratios.append(np.sum(out) / area)
+        # the gain above the pole is one at every code
+        first = np.flatnonzero(v > 1e-3 * v.max())[0]
+        assert out[first] == pytest.approx(v[first], rel=0.05)
+    # the DC gain falls as 1/D, with D = 1 + 4/(17 - c), and the bridge divides it by 1.2 from code 8
+    assert ratios[0] == pytest.approx(1 / (1 + 4 / 17), rel=0.01)
+    assert ratios[15] == pytest.approx(1 / (3 * 1.2), rel=0.01)
+    steps = -np.diff(ratios)
+    assert np.all(steps > 0) and int(np.argmax(steps)) == 7
+    with pytest.raises(ValueError):
+        logic_bench.ctle_pulse(t, v, 16)
+
+
+def test_stated_parameters_carry_no_ctle_offset():
+    p = logic_bench.stated_parameters()
+    assert all(value == 0 for value in p.ctle_offset_v.values())
 
 
 def test_stated_ring_table():
@@ -157,7 +185,7 @@ def test_trim_range_ends_at_the_rail_codes():
     # the rail codes null those offsets exactly
     assert residuals(p.__class__(**{**vars(p), "offset_v": np.full(8, low)}), 8, (31,) * 8) \
         == pytest.approx(np.zeros(8), abs=1e-12)
-    assert logic_bench.trim_range(p, 2, ctle=10)[0] == pytest.approx(-87e-3)
+    assert logic_bench.trim_range(p, 2, ctle=10) == pytest.approx((low, high))
 
 
 def test_first_count_waits_known_answer():
@@ -279,3 +307,86 @@ def test_reference_offset_sign():
     assert ref_half_period_fs(0) == 4_000_000
     assert ref_half_period_fs(300) == round(4_000_000 / (1 - 300e-6))
     assert ref_half_period_fs(-300) < 4_000_000
+
+
+def walk_trace():
+    # 2 ns rows: a walk 8, 7, 8 from row 3 to row 9, a ready stretch, then a walk 0, 1 from row 14
+    states = [4] * 3 + [8] * 7 + [6] * 4 + [8] * 3 + [5] * 2
+    ctle = [8] * 3 + [8, 8, 7, 7, 7, 8, 8] + [8] * 4 + [0, 1, 1] + [1] * 2
+    return np.arange(len(states)) * 2e-3, np.array(states), np.array(ctle)
+
+
+def test_walk_steps_known_answer():
+    time_us, states, ctle = walk_trace()
+    walks = logic_bench.walk_steps(time_us, states, ctle)
+    assert [walk["codes"] for walk in walks] == [[8, 7, 8], [0, 1]]
+    assert walks[0]["held_us"] == pytest.approx([4e-3, 6e-3, 4e-3])
+    assert walks[1]["held_us"] == pytest.approx([2e-3, 4e-3])
+    assert logic_bench.walk_steps(time_us, np.full(time_us.size, 6), ctle) == []
+    with pytest.raises(BenchError):
+        logic_bench.walk_steps(time_us, states[:-1], ctle)
+
+
+def test_state_us_known_answer():
+    time_us, states, _ = walk_trace()
+    assert state_us(time_us, states, 8) == pytest.approx(10 * 2e-3)
+    assert state_us(time_us, states, 6) == pytest.approx(4 * 2e-3)
+    assert state_us([], [], 8) == 0.0
+    with pytest.raises(ValueError):
+        state_us(time_us, states[:-1], 8)
+
+
+def test_ctle_register_sets_the_manual_bit():
+    assert ctle_register(Start()) == 8
+    assert ctle_register(Start(ctle=3)) == 3
+    assert ctle_register(Start(ctle=13, manual=True)) == 0x1D
+    assert Start(band=3, manual=True).label.endswith("_manual")
+
+
+def test_outputs_decode_the_walk():
+    for total in (-1386, 524):
+        adapt = 1 | (1 << 1) | (15 << 2) | ((total & 0xFFFF) << 7)
+        outputs = Outputs.decode(adapt << 192)
+        assert (outputs.adapted, outputs.ctle_rail, outputs.ctle_steps, outputs.vote_total) == (1, 1, 15, total)
+        assert outputs.clk500_edges == outputs.group_edges == 0
+
+
+def walk_result(held=(1.03, 1.03), codes=(8, 7), **changes):
+    values = dict(ready=True, failed=False, fail_code=0, state=6, ctle=codes[-1], adapted=True, training_us=52.0,
+                  ctle_steps=len(codes) - 1, adapt_us=sum(held))
+    values.update(changes)
+    return {"training": training(**values), "walks": [{"codes": list(codes), "held_us": list(held)}],
+            "states": [0, 1, 2, 3, 4, 5, 6, 8]}
+
+
+def test_adapt_judge_needs_the_code_the_rail_and_the_times():
+    judge = logic_bench.judge_adapt(7, 8)
+    assert judge(walk_result())[0]
+    assert not judge(walk_result(codes=(8, 9)))[0]
+    assert not judge(walk_result(ctle_rail=True))[0]
+    assert not judge(walk_result(held=(1.03, 1.4)))[0]
+    assert not judge(walk_result(held=(1.4, 1.03)))[0]
+    assert not judge(walk_result(codes=(8, 6, 7)))[0]
+    assert not judge(walk_result(codes=(9, 8, 7)))[0]
+    assert not judge(walk_result(state=7, fail_code=0x70, ready=False))[0]
+    fifteen = list(range(15, -1, -1))
+    rail = logic_bench.judge_adapt(0, 15, rail=True, steps=15)
+    assert rail(walk_result(held=[1.03] * 16, codes=fifteen, ctle_rail=True))[0]
+    assert not rail(walk_result(held=[1.03] * 16, codes=fifteen, ctle_rail=True, ctle_steps=14))[0]
+    assert not rail(walk_result(held=[1.03] * 16, codes=fifteen, ctle_rail=True, adapt_us=20.5))[0]
+    assert not rail(walk_result(held=[1.03] * 16, codes=fifteen))[0]
+
+
+def test_longest_step_is_the_worst_in_either_order():
+    assert "longest step 1.20 us" in logic_bench.walk_detail(walk_result(held=(1.2, 1.0)))
+    assert "longest step 1.20 us" in logic_bench.walk_detail(walk_result(held=(1.0, 1.2)))
+
+
+def test_manual_judge_needs_the_held_code_and_no_walk():
+    judge = logic_bench.judge_manual(13)
+    held = {"training": training(ready=True, failed=False, fail_code=0, state=6, ctle=13, training_us=50.0),
+            "states": [0, 1, 2, 3, 4, 5, 6]}
+    assert judge(held)[0]
+    assert not judge({**held, "states": [0, 1, 2, 3, 4, 5, 6, 8]})[0]
+    assert not judge({**held, "training": training(ready=True, failed=False, fail_code=0, state=6, ctle=7,
+                                                   training_us=50.0)})[0]

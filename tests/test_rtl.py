@@ -550,3 +550,50 @@ def test_iverilog_compiles():
     lines = [line for line in output.splitlines() if line.strip()]
     assert len(lines) == len(RTL_MODULES), output
     assert all(line.startswith("iverilog ") for line in lines), output
+
+
+def adapt_run(start, split, below, above, hold=(-1, -1)):
+    """ctle_adapt alone under Icarus: (code changes as (cycle, code), and the end)."""
+    lines = run_case("rtl_ctle_adapt_tb.sv", ["ctle_adapt.sv"],
+                     [f"+start={start}", f"+split={split}", f"+below={below}", f"+above={above}",
+                      f"+hold_first={hold[0]}", f"+hold_last={hold[1]}"], f"ctle_adapt{start}")
+    starts = [fields for fields in lines if fields[0] == "start"]
+    changes = [(int(fields[1]), int(fields[2])) for fields in lines if fields[0] == "step"]
+    ends = [fields for fields in lines if fields[0] == "done"]
+    if len(starts) != 1 or len(ends) != 1 or len(starts) + len(changes) + len(ends) != len(lines):
+        raise AssertionError(f"unparsed ctle_adapt output {lines}")
+    cycle, code, steps, rail, adapted, total = (int(value) for value in ends[0][1:])
+    return [(int(starts[0][1]), int(starts[0][2]))] + changes, {
+        "cycle": cycle, "code": code, "steps": steps, "rail": rail, "adapted": adapted, "total": total}
+
+
+# 256 words a count and a dead band of +-192: +2 a word sums to +512 and -6 to -1536
+@pytest.mark.parametrize("start, split, below, above, codes, total", [
+    # up past the sign change and back, because the upper code's sum is the larger
+    (2, 6, 2, -6, [2, 3, 4, 5, 6, 5], -1536),
+    # down past the sign change, keeping the lower code, whose sum is the smaller
+    (9, 6, 2, -6, [9, 8, 7, 6, 5], 512),
+    # in the dead band at once
+    (11, 6, 0, 0, [11], 0),
+    # to a rail at each end
+    (13, 6, 2, 2, [13, 14, 15], 512),
+    (15, 6, -2, -2, list(range(15, -1, -1)), -512),
+])
+def test_ctle_adapt_walks(start, split, below, above, codes, total):
+    changes, end = adapt_run(start, split, below, above)
+    assert [code for _, code in changes] == codes
+    rail = codes[-1] in (0, 15) and below == above != 0
+    assert end == {"cycle": end["cycle"], "code": codes[-1], "steps": len(codes) - 1, "rail": int(rail),
+                   "adapted": 1, "total": total}
+    # every settling wait and count fits in 1.3 us of the locked 500 MHz
+    cycles = [later - earlier for (earlier, _), (later, _) in zip(changes, changes[1:] + [(end["cycle"], 0)])]
+    assert max(cycles) <= 650 and min(cycles) >= 256
+    assert changes[1:] == [] or cycles[0] >= 512
+
+
+def test_ctle_adapt_holds_when_run_is_low():
+    changes, end = adapt_run(2, 6, 2, -6)
+    held_changes, held_end = adapt_run(2, 6, 2, -6, hold=(1000, 1999))
+    assert [code for _, code in held_changes] == [code for _, code in changes]
+    assert held_end["cycle"] == end["cycle"] + 1000
+    assert {**held_end, "cycle": 0} == {**end, "cycle": 0}
