@@ -636,6 +636,137 @@ Calibration wait counted at 4 GHz
    a cycle lasted 1.78 ns. The wait has to hold at any ring that training can reach, so it
    is now 600 cycles, 826 ns at the 1376 ps of the fastest ring.
 
+CTLE adaptation in the logic
+----------------------------
+
+The slice picks its own CTLE code after phase lock, in sequencer state 8 between the two
+gears' lock and the 1024-word PRBS check. ``ctle_adapt`` sums a vote over the edge samples
+that the phase detector already has, and walks the code one step at a time from the code in
+the CTLE register. The register map (``doc/registers.rst``) gives the states, fields and
+failure code. Here we explain why each number is what it is.
+
+The vote
+   A transition from d[n-1] to d[n] crosses later after a run (d[n-2] = d[n-1]) than after
+   an isolated bit when the channel is under-equalised, and earlier when it is
+   over-equalised. The edge sample between the two bits still equals d[n-1] when the
+   crossing is late, so a transition votes +1 when it is late after a run or early after an
+   isolated bit, and -1 otherwise. In logic that is just "edge sample equals d[n-2]". The
+   limiting gain stages keep the zero crossings, so the vote sees through them. A phase
+   offset of the bang-bang loop moves every crossing against the sample by the same amount,
+   which adds as many +1 after runs as -1 after isolated bits, because PRBS7 has its four
+   three-bit patterns around a transition equally often. For the same reason the step that
+   a code change sends through the AC couplings, which moves rising and falling transitions
+   in opposite directions, cancels in the sum.
+
+Count and dead band
+   PRBS7 has 64 transitions in 127 bits, so a count of 256 words holds about 4100 votes.
+   Where the votes are coin flips their sum has a standard deviation of about 64, and the
+   dead band of +-192 is three of those, so a code on the balance steps away by chance in
+   about one count in 370. A step made by chance is taken back by the keep rule, because the
+   sum at the next code is larger. One code from the balance the stated 14 dB channel of the
+   logic bench sums to +450 to +583 (code 7) and about -3000 (code 8), far outside the band.
+   The sums are 16 bits wide and saturate nowhere, since 256 words give at most +-8192.
+
+Settling wait
+   After each step the phase loop must settle on the new group delay before the next count.
+   The tracking gear's proportional step moves the phase 0.0032 UI a word, so a change of a
+   few picoseconds of group delay is followed within tens of words. The wait is 256
+   ``clk500`` cycles (512 ns), which also lets the step through the couplings fall to 2%
+   (132 ns time constant at ss). After lock ``clk500`` runs at 500 MHz within 300 ppm, so
+   these waits are counted at that rate and not at the fastest ring, unlike the wait before
+   a trim count.
+
+Step time and time-out
+   A settling wait, a count of 256 words, two cycles of the vote pipeline and the decision
+   take 516 cycles, 1.03 us, against the 1.3 us that lets fifteen steps fit in 20 us. The
+   longest walk, sixteen counts and a step back, takes about 8520 cycles (17.0 us), so the
+   time-out of 9000 cycles (18 us) fails only a walk that has stopped, with 8'h70 in state
+   8. The time-outs of all states then add up to 100 us. Phase lock's time-out covers states
+   4 and 5 and stops during the walk, because the walk's length depends on the start code.
+
+Keep rule and rail
+   When a sum beyond the dead band points back against the last step, the logic keeps
+   whichever of the two codes gave the smaller sum, measured on both, and returns with one
+   more settling wait if that is the previous code. No fixed rule is right on every channel,
+   because the best eye lies on the upper code of the sign change on the 14 dB channel and
+   on the lower one on the 18 and 22 dB channels. A walk that asks for a code beyond 0 or 15
+   stops there and reports a rail, which is no failure, because at ss the best code on the
+   14 dB channel is code 0.
+
+No cal and no retrim during the walk
+   The trim runs with ``cal`` high at the starting code. The gain stages are AC coupled, so
+   the samplers' offset does not follow the CTLE code once the couplings have settled, and
+   the step that a code change sends through them is cancelled in the vote and has nearly
+   died out before the count starts. A retrim at every step would cost a trim and a relock
+   (about 5 us) each and lose the lock the vote relies on. The waits of the trim (DR32) stay
+   as they were. A code written once ready still retrims, relocks and then walks again from
+   the written code.
+
+Manual mode and reset
+   CTLE.manual (bit 4 of the CTLE register) skips state 8 and holds the written code, as
+   before. It resets to 0 with the code at 8, so the slice adapts by itself after reset.
+   Hold mode freezes the walk with the rest of the sequencer.
+
+Timing
+   The vote is kept off the loop's critical paths. Each transition's vote goes into four
+   registered octet sums, then a registered word sum, then the running total, and the
+   comparisons with the dead band and the magnitude are registered before the decision
+   uses them, so no path of ``ctle_adapt`` adds more than a 16-bit add or compare to a
+   register. The pipeline's data registers have no reset, since only words marked by the
+   count reach the total.
+
+Stated pulses of the logic bench
+   The old stated pulses only scaled their rise time and gain with the code, so the vote
+   never changed sign (DR41). A training of the RTL of commit c102051 around them (band 3,
+   +300 ppm, ``tb.training.Trainer``) ended its walk in the dead band at code 7 from code 0
+   and at code 13 from code 8. The bench's pulses now pass each channel through a CTLE of
+   the form of ``ip/ctle.sp``: the degeneration at code c is 1/(17 - c) of a unit, so the
+   peaking is D = 1 + 4/(17 - c), the pole sits D times above a zero of 100 ps time
+   constant, and from code 8 up a bridge lowers the zero by 1.2 with the pole held, which
+   makes the step from 7 to 8 the largest. The gain above the pole is one at every code,
+   and the CTLE adds no offset, so ``ctle_offset_v`` is empty. Three channels serve the walk:
+   the 14 dB stand-in, whose vote changes sign between codes 7 and 8, a long channel whose
+   vote sits inside the dead band at code 11, and a short one that is over-equalised at
+   every code. The 30 dB channel is now one that stays closed at every code.
+
+Icarus and a constant bit select
+   The first ``ctle_adapt`` kept the last two data bits of a word in a two-bit vector and
+   read its bits inside ``always_comb``. Icarus compiles that with a warning that the
+   process is sensitive to the whole vector, which fails the clean compile of
+   ``tests/test_rtl.py``. The two bits are now separate registers.
+
+Logic bench on the walk
+   ``signoff sim signoff/gayle.toml logic`` on commit f1fa9cc (RTL and model) passed all 52
+   cases with no output unknown after reset, every register at its reset value and a
+   latency of 3 cycles. The bench took 153 CPU s (24 s of it the Verilator build) and 314 s
+   of wall time on a machine loaded to about fifteen processes, with the flow running
+   beside it on eight threads. The walking cases gave:
+
+   ======================================  ===========  ======  ==================  ==========
+   Case                                    Channel      Start   Codes               Walk (us)
+   ======================================  ===========  ======  ==================  ==========
+   ``adapt_14db_from_0``                   14 dB        0       0 to 8, back to 7   9.8
+   ``adapt_14db_from_8``                   14 dB        8       8, 7                2.1
+   ``adapt_14db_from_15``                  14 dB        15      15 down to 7        9.3
+   ``adapt_long_from_0``                   long         0       0 up to 11          12.4
+   ``adapt_long_from_8``                   long         8       8 up to 11          4.1
+   ``adapt_long_from_15``                  long         15      15 down to 11       5.2
+   ``adapt_short_no_sign_change``          short        8       8 down to 0, rail   9.3
+   ``adapt_short_fifteen_steps``           short        15      15 down to 0, rail  16.5
+   ``adapt_reset_in_walk``                 14 dB        0       reset at 2, 8, 7    2.1
+   ``adapt_hold_in_walk``                  long         0       held at 2, to 11    13.0
+   ``adapt_ctle_write_in_walk``            14 dB        15      to 7, then 0 to 7   19.1
+   ``adapt_manual_holds_code``             14 dB        13      none, 13 held
+   ======================================  ===========  ======  ==================  ==========
+
+   Every one ended ready in state 6 with its expected code, and the sixteen band starts
+   walked from 8 to 7 in 2.1 us and were ready in 50.8 to 52.0 us. The longest code was
+   held for 1.04 us (1.64 us in the hold case, which includes 300 words in hold). The walk
+   time of the write case counts both walks. With the vote reversed
+   (``tests/faults/adapt_vote_reversed.patch``) the same bench, run by hand as
+   ``python3 tb/logic_bench.py`` in a patched copy of the same RTL and bench, failed 28 of its
+   52 cases, every walk running to a rail, in 150 CPU s.
+
 Logic layout
 ------------
 
