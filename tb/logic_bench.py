@@ -891,8 +891,9 @@ def judge_ctle(parameters, code, adapted):
         retrained = TRIM in states
         passed = (retrained and trim_codes == [code] and ADAPT in states and after.ready
                   and after.ctle == adapted and float(np.max(left)) <= RESIDUAL_LIMIT_V)
+        walked = "run" if ADAPT in states else "not run"
         return passed, (f"trim {'repeated' if retrained else 'not repeated'} at code "
-                        f"{' '.join(map(str, trim_codes)) or 'none'}, walk {'run' if ADAPT in states else 'not run'}, "
+                        f"{' '.join(map(str, trim_codes)) or 'none'}, walk {walked}, "
                         f"ready {after.ready} after {result['retrain_us']:.1f} us, ctle {after.ctle} "
                         f"({adapted} expected), worst residual {np.max(left) * 1e3:.1f} mV "
                         f"({stale * 1e3:.1f} mV with the old trims)")

@@ -347,13 +347,14 @@ def test_outputs_decode_the_walk():
     for total in (-1386, 524):
         adapt = 1 | (1 << 1) | (15 << 2) | ((total & 0xFFFF) << 7)
         outputs = Outputs.decode(adapt << 192)
-        assert (outputs.adapted, outputs.ctle_rail, outputs.ctle_steps, outputs.vote_total) == (1, 1, 15, total)
+        walk = (outputs.adapted, outputs.ctle_rail, outputs.ctle_steps, outputs.vote_total)
+        assert walk == (1, 1, 15, total)
         assert outputs.clk500_edges == outputs.group_edges == 0
 
 
 def walk_result(held=(1.03, 1.03), codes=(8, 7), **changes):
-    values = dict(ready=True, failed=False, fail_code=0, state=6, ctle=codes[-1], adapted=True, training_us=52.0,
-                  ctle_steps=len(codes) - 1, adapt_us=sum(held))
+    values = dict(ready=True, failed=False, fail_code=0, state=6, training_us=52.0, ctle=codes[-1],
+                  adapted=True, ctle_steps=len(codes) - 1, adapt_us=sum(held))
     values.update(changes)
     return {"training": training(**values), "walks": [{"codes": list(codes), "held_us": list(held)}],
             "states": [0, 1, 2, 3, 4, 5, 6, 8]}

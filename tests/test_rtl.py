@@ -586,7 +586,8 @@ def test_ctle_adapt_walks(start, split, below, above, codes, total):
     assert end == {"cycle": end["cycle"], "code": codes[-1], "steps": len(codes) - 1, "rail": int(rail),
                    "adapted": 1, "total": total}
     # every settling wait and count fits in 1.3 us of the locked 500 MHz
-    cycles = [later - earlier for (earlier, _), (later, _) in zip(changes, changes[1:] + [(end["cycle"], 0)])]
+    ends = [cycle for cycle, _ in changes[1:]] + [end["cycle"]]
+    cycles = [later - earlier for (earlier, _), later in zip(changes, ends)]
     assert max(cycles) <= 650 and min(cycles) >= 256
     assert changes[1:] == [] or cycles[0] >= 512
 
