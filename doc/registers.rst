@@ -31,8 +31,8 @@ State  Step                      Method                                         
 4      phase lock, acquisition   bang-bang loop on the coarse code until its integrator    0.5 us    16 us
                                  stays within one coarse LSB for 256 words                 or more   (4 and 5)
 8      CTLE adaptation           tracking gear on, the CTLE code walked one step at a      1.0 us    18 us
-                                 time from the CTLE register's code (see below), skipped   to 17.0 us
-                                 in manual mode
+                                 time from the CTLE register's code (see below), skipped   to
+                                 in manual mode                                            17.0 us
 5      phase lock, tracking      bang-bang loop on the fine code, 1024 consecutive         2.0 us
                                  error-free PRBS7 words                                    or more
 6      ready                     tracking goes on
