@@ -1,11 +1,11 @@
 `timescale 1ps/1ps
 
-// CTLE code walk from the edge samples. Every transition whose bit before last is known
-// votes +1 when its edge sample equals that bit (late after a run, or early after an
-// isolated bit, so the channel is under-equalised) and -1 otherwise. After a settling wait
-// the votes of a fixed count of words are summed, and a sum beyond +-THRESHOLD steps the
-// code up or down. The walk ends in the dead band, at a rail, or on a change of sign, where
-// it keeps whichever of the last two codes gave the smaller sum.
+// CTLE code walk from the edge samples. Each transition from d[n-1] to d[n] votes +1 when
+// its edge sample equals d[n-2], that is when it comes late after a run or early after an
+// isolated bit as on an under-equalised channel, and -1 otherwise. After a settling wait the
+// votes of a fixed count of words are summed, and a sum beyond +-THRESHOLD steps the code up
+// or down. The walk ends in the dead band, at a rail, or on a change of sign, where it keeps
+// whichever of the last two codes gave the smaller sum.
 module ctle_adapt (
     input  logic               clk500,
     input  logic               rst,
