@@ -972,6 +972,40 @@ Padded placement against the clk2g to clk500 transfer
    return once the hold and setup of this transfer are repaired apart, for example with the
    hold buffers placed next to the word registers only.
 
+Flow with the CTLE walk
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make flow`` on commit f266630, whose RTL is that of c102051 with ``ctle_adapt`` and state 8,
+routed the logic with no violation after five iterations of the detailed router (2722, 249,
+159, 1 and 0) and met every flow row. The routed block holds 1056 flops (400 um2) and
+1474 um2 of cells other than fill, from the run's own ``6_report.json``. The worst setup paths
+at the slow library stay in the deserializer, from ``dout`` and ``eout`` into the clk2g
+holding registers and from those into the word registers. The worst path into
+``ctle_adapt``, through its step count, has 337 ps of setup slack at the slow library in an
+OpenSTA session on the same routed database, its extracted parasitics and the same
+constraints and derate.
+
+=============================  ==========  ===========================================
+Figure                         Limit       Routed, commit f266630
+=============================  ==========  ===========================================
+DRC and placement violations   0           0, check_drc markers 128
+Setup slack, slow (ns)         0 or more   0.0041
+Hold slack, slow (ns)          0 or more   0.0551
+Setup slack, fast (ns)         0 or more   0.1002
+Hold slack, fast (ns)          0 or more   0.0157
+Derate (%)                     5 or more   5
+=============================  ==========  ===========================================
+
+The flow ends last in CI's main batch, so the flow and its checks now take one thread for
+every core that ``nproc`` reports instead of two. On this machine's eight cores, loaded to
+about fifteen processes by the other work under way, ``make flow`` from an empty
+``build/flow`` took 2896 CPU s and 25.2 minutes of wall time (``/usr/bin/time``), an average
+of 1.9 cores. Its ORFS steps took 2731 CPU s by their own logs: detailed routing 1744 (14.4
+minutes), global routing 427, global placement 436 and synthesis 33. The run before it, on
+two threads with a load of about ten, took 5495 CPU s and 62 minutes for the ORFS steps
+alone, so under these loads the extra threads cost no CPU. The router's passes take most
+of the wall time, and they are the part that spreads over threads.
+
 Simulation and measurement
 --------------------------
 
