@@ -1001,9 +1001,9 @@ every core that ``nproc`` reports instead of two. On this machine's eight cores,
 about fifteen processes by the other work under way, ``make flow`` from an empty
 ``build/flow`` took 2896 CPU s and 25.2 minutes of wall time (``/usr/bin/time``), an average
 of 1.9 cores. Its ORFS steps took 2731 CPU s by their own logs: detailed routing 1744 (14.4
-minutes), global routing 427, global placement 436 and synthesis 33. The run before it, on
+minutes), global routing 427, global placement 441 and synthesis 34. The run before it, on
 two threads with a load of about ten, took 5495 CPU s and 62 minutes for the ORFS steps
-alone, so under these loads the extra threads cost no CPU. The router's passes take most
+alone, so the extra threads added no CPU in this run. The router's passes take most
 of the wall time, and they are the part that spreads over threads.
 
 Simulation and measurement
