@@ -598,3 +598,48 @@ def test_ctle_adapt_holds_when_run_is_low():
     assert [code for _, code in held_changes] == [code for _, code in changes]
     assert held_end["cycle"] == end["cycle"] + 1000
     assert {**held_end, "cycle": 0} == {**end, "cycle": 0}
+
+
+def sequencer_run(adapt_after, clean=1, manual=0):
+    """The sequencer alone under Icarus: [(cycle, state, fail_code)] at each state change."""
+    lines = run_case("rtl_sequencer_tb.sv", ["sequencer.sv"],
+                     [f"+adapt_after={adapt_after}", f"+clean={clean}", f"+manual={manual}"],
+                     f"sequencer{adapt_after}")
+    changes = [tuple(int(value) for value in fields[1:]) for fields in lines if fields[0] == "state"]
+    ends = [fields for fields in lines if fields[0] == "end"]
+    if len(ends) != 1 or len(changes) + 1 != len(lines) or any(len(change) != 3 for change in changes):
+        raise AssertionError(f"unparsed sequencer output {lines}")
+    return changes
+
+
+def state_cycles(changes, state):
+    """Cycles from entering state to leaving it."""
+    rows = [index for index, change in enumerate(changes) if change[1] == state]
+    if len(rows) != 1 or rows[0] + 1 >= len(changes):
+        raise AssertionError(f"state {state} not entered and left once in {changes}")
+    return changes[rows[0] + 1][0] - changes[rows[0]][0]
+
+
+def test_sequencer_walk_time_out():
+    changes = sequencer_run(-1)
+    assert [change[1] for change in changes] == [1, 2, 3, 4, 8, 7]
+    assert changes[-1][2] == 0x70
+    assert 9000 <= state_cycles(changes, 8) <= 9002
+
+
+def test_sequencer_lock_time_out_skips_the_walk():
+    changes = sequencer_run(1000, clean=0)
+    assert [change[1] for change in changes] == [1, 2, 3, 4, 8, 5, 7]
+    assert changes[-1][2] == 0x40
+    assert 1000 <= state_cycles(changes, 8) <= 1003
+    # acquisition and tracking share phase lock's 8000 cycles, the walk does not count
+    assert 7999 <= state_cycles(changes, 4) + state_cycles(changes, 5) <= 8003
+
+
+def test_sequencer_walks_unless_manual():
+    walked = sequencer_run(1000)
+    assert [change[1] for change in walked] == [1, 2, 3, 4, 8, 5, 6]
+    assert all(change[2] == 0 for change in walked)
+    assert 1024 <= state_cycles(walked, 5) <= 1026
+    held = sequencer_run(-1, manual=1)
+    assert [change[1] for change in held] == [1, 2, 3, 4, 5, 6]
