@@ -740,7 +740,10 @@ Logic bench on the walk
    cases with no output unknown after reset, every register at its reset value and a
    latency of 3 cycles. The bench took 153 CPU s (24 s of it the Verilator build) and 314 s
    of wall time on a machine loaded to about fifteen processes, with the flow running
-   beside it on eight threads. The walking cases gave:
+   beside it on eight threads. The same command on commit 87192c5, whose RTL and bench
+   differ only in comments and line breaks, gave the same 52 results in 149 CPU s and 105 s
+   of wall time at a load of about nine. The new cases add about 45 CPU s, and the bench
+   now runs twice in the fault batch, once for each logic fault. The walking cases gave:
 
    ======================================  ===========  ======  ==================  ==========
    Case                                    Channel      Start   Codes               Walk (us)
