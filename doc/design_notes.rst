@@ -742,7 +742,8 @@ Logic bench on the walk
    of wall time on a machine loaded to about fifteen processes, with the flow running
    beside it on eight threads. The same command on commit 87192c5, whose RTL and bench
    differ only in comments and line breaks, gave the same 52 results in 149 CPU s and 105 s
-   of wall time at a load of about nine. The new cases add about 45 CPU s, and the bench
+   of wall time at a load of about nine. The twelve walking cases alone, run by themselves
+   through the bench's own jobs, took 44 CPU s, and the bench
    now runs twice in the fault batch, once for each logic fault. The walking cases gave:
 
    ======================================  ===========  ======  ==================  ==========
