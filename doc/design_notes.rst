@@ -683,6 +683,11 @@ Step time and time-out
    time-out of 9000 cycles (18 us) fails only a walk that has stopped, with 8'h70 in state
    8. The time-outs of all states then add up to 100 us. Phase lock's time-out covers states
    4 and 5 and stops during the walk, because the walk's length depends on the start code.
+   Around the slice model every word is valid, so no logic bench case can stall a walk. The
+   time-outs are checked instead on the sequencer alone under Icarus (``tests/test_rtl.py``),
+   where a walk that never ends fails with 8'h70 after 9001 cycles in state 8, and a walk of
+   1000 cycles followed by dirty words fails with 8'h40 once states 4 and 5 together have
+   run 8000 cycles.
 
 Keep rule and rail
    When a sum beyond the dead band points back against the last step, the logic keeps
