@@ -20,9 +20,8 @@ if str(ROOT) not in sys.path:
 from model.codes import Limiter  # noqa: E402
 from model.slice_model import TRIM_MAX, TRIM_MID, UI, SliceModel, SliceParameters  # noqa: E402
 from tb import sim  # noqa: E402
-from tb.training import (CONTROL, ERRORS, HOLD, MANUAL, MISSION, PRBS_CHECK, Start,  # noqa: E402
-                         band_starts, ctle_register, ended, model_for, run_until, summary,
-                         train_to_end)
+from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band_starts,  # noqa: E402
+                         ctle_register, ended, model_for, run_until, summary, train_to_end)
 
 STEP = 0.5e-12
 TRIM, BAND_SEARCH, ACQUIRE, TRACK, READY, FAILED, ADAPT = 1, 2, 4, 5, 6, 7, 8
