@@ -24,7 +24,7 @@ from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band
                          ctle_register, ended, model_for, run_until, summary, train_to_end)
 
 STEP = 0.5e-12
-TRIM, BAND_SEARCH, ACQUIRE, TRACK, READY, FAILED, ADAPT = 1, 2, 4, 5, 6, 7, 8
+TRIM, BAND_SEARCH, ACQUIRE, READY, FAILED, ADAPT = 1, 2, 4, 6, 7, 8
 PHASE_LOCK_FAILURE, WATCHDOG_FAILURE = 0x40, 0x50
 WALK_LIMIT_US = 20.0
 STEP_LIMIT_US = 1.3
