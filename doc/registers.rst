@@ -68,7 +68,7 @@ isolated bit, and -1 otherwise. That is the same as +1 when the edge sample equa
 A positive sum means under-equalisation, so the code goes up.
 
 Each step waits 256 cycles for the phase loop to settle on the new group delay, then sums
-the votes of 256 words, about 4000 transitions of PRBS7. The sum then decides:
+the votes of 256 words, about 4100 transitions of PRBS7. The sum then decides:
 
 ===============================================  ============================================
 Sum at code c                                    Action
@@ -83,10 +83,10 @@ beyond the dead band against the last step       the walk ends at whichever of c
 
 A settling wait and a count take 516 cycles, 1.03 us at the locked 500 MHz, so the longest
 walk, sixteen counts and a step back, takes about 8520 cycles (17.0 us), and the 18 us
-time-out (9000 cycles) fails only a walk that has stopped. The time-out fails with 8'h70 in state 8. A
-walk that ends at a rail sets ADAPT.rail and goes on to state 5, because a channel may need
-less or more equalisation than the CTLE has and still be error-free there. ADAPT and VOTES
-read the code, the rail flag, the number of steps and the last count's sum.
+time-out (9000 cycles) fails only a walk that has stopped. It fails with 8'h70 in state 8.
+A walk that ends at a rail sets ADAPT.rail and goes on to state 5, because a channel may
+need less or more equalisation than the CTLE has and still be error-free there. ADAPT and
+VOTES read the code, the rail flag, the number of steps and the last count's sum.
 
 The walk does not raise ``cal`` and does not retrim. The gain stages are AC coupled, so the
 samplers' offset does not follow the CTLE code once the couplings have settled. The step that
