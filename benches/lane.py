@@ -354,6 +354,7 @@ def analyse(wave, words, bits, training, second_ctle, tx_delay, stop, vdd, ui, t
         "input_offset_first_mv": offsets_mv[0],
         "input_offset_second_mv": offsets_mv[1],
         "ctle_code": training["ctle_code"],
+        "ctle_pick": training["ctle_pick"],
         "band": training["band"],
         "dac_code": training["dac_code"],
         "fine_code": training["fine"],
@@ -407,7 +408,7 @@ def main(argv=None, rate=16e9, name="lane"):
     bench = step("tb_build", slice_char.trainer, workdir)
     training = step("training", slice_char.trained_codes, found, bench)
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
-                       found)
+                       found, code=training["ctle_code"])
 
     # phase probe: the ring's own phase in this very deck, transmitter silent
     silent = [0] * 4

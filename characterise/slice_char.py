@@ -46,9 +46,9 @@ class Characterisation:
     channels: dict                  # name -> (f, H), transmitter to pads
     limiter: codes.Limiter
     responses: codes.ChainResponses
-    tables: dict                    # channel name -> {ctle code: codes.evaluate row}
-    ctle: dict                      # channel name -> chosen code
-    noise_v: dict                   # ctle code -> rms noise at the sampler inputs
+    tables: dict                    # channel name -> {ctle code: codes.evaluate row}, every code
+    ctle: dict                      # channel name -> the peak-distortion search's pick
+    noise_v: dict                   # ctle code -> rms noise at the sampler inputs, every code
     cal_leak: float
     cal_offset_v: float             # chain output with cal high, differential
     sampler_cm: float               # chain output common mode with cal high
@@ -118,11 +118,12 @@ def ring_table(context, workdir):
 def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
     """Measure the blocks at the context's corner and wire scale.
 
-    The CTLE code is chosen per channel by codes.search, each chain response
-    simulated once and shared. Noise is integrated at every chosen code. The samplers
-    are measured at the chain's own output common mode with cal high. One ngspice run
-    goes at a time, and each step's CPU seconds are kept. The eyes and pulses are those
-    of bits ui long.
+    Every channel gets a row at every CTLE code that the adaptation can visit, and
+    its pick is still the one of codes.search over the codes it visits. Each chain
+    response is simulated once and shared by the channels, and noise is integrated at
+    every code. The samplers are measured at the chain's own output common mode with
+    cal high. One ngspice run goes at a time, and each step's CPU seconds are kept.
+    The eyes and pulses are those of bits ui long.
     """
     if context is None or len(context) != 2:
         raise ValueError("context must be a (header, cells) pair")
@@ -154,11 +155,12 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
             return codes.evaluate(responses_of[name], responses[code], ui=ui, limiter=limiter,
                                   channel_fit=channel_fit, chain_fit=responses.fit(code))
 
-        chosen[name], tables[name] = step("ctle_search", codes.search, evaluate_code)
+        chosen[name], visited = step("ctle_search", codes.search, evaluate_code)
+        tables[name] = step("every_code", codes.complete, visited, evaluate_code)
 
-    # noise and the calibration leak
+    # noise at every code, and the calibration leak at the pick
     noise = {code: step("noise", chain_char.chain_noise, context, workdir / f"noise_{code:02d}", code)
-             for code in sorted(set(chosen.values()))}
+             for code in codes.ALL_CODES}
     main = chosen[channels[0]]
     leaking = step("cal", chain_char.chain_ac, context, workdir / "cal_ac", main, grid, cal=True)
     leak = cal_leak(responses[main], leaking)
@@ -186,8 +188,8 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
 def slice_parameters(found, rj_s=RJ, channel=CHANNELS[0]):
     """SliceParameters for the slice model from a characterisation.
 
-    The pulses are those of every code the search visited on the channel, scaled to the
-    transmitter's one level. The eight samplers share one netlist, so they share one
+    The pulses and noise are those of every code on the channel, the pulses scaled to
+    the transmitter's one level. The eight samplers share one netlist, so they share one
     threshold and one trim step, and the chain's samplers see no offset that a CTLE code
     changes, because the gain stages are AC coupled.
     """
@@ -197,27 +199,48 @@ def slice_parameters(found, rj_s=RJ, channel=CHANNELS[0]):
         raise ValueError("the characterisation holds no ring table")
     pulses = {code: (row["pulse"][0], pda.LEVEL * row["pulse"][1])
               for code, row in found.tables[channel].items()}
+    missing = sorted(set(pulses) - set(found.noise_v))
+    if missing:
+        raise ValueError(f"no noise figure at CTLE codes {missing}")
     weights = np.asarray(found.aperture["w"], dtype=float)
     return SliceParameters(
         ring_hz=found.ring_hz, fine_ppm=found.fine_ppm, pulses=pulses, limiter=found.limiter,
         aperture_t=np.asarray(found.aperture["t"], dtype=float), aperture_w=weights / weights.sum(),
         offset_v=np.full(SAMPLERS, found.offset_v), ctle_offset_v={},
         trim_lsb_v=np.full(SAMPLERS, found.trim_lsb_v),
-        noise_v=float(found.noise_v[found.ctle[channel]]), cal_leak=found.cal_leak, rj_s=rj_s,
+        noise_v={code: float(found.noise_v[code]) for code in pulses}, cal_leak=found.cal_leak,
+        rj_s=rj_s,
         ui=found.ui)
 
 
 def budget(found, channel=CHANNELS[0], code=None, rj_s=RJ, rate=1e-12, offset=ASSUMED_OFFSET):
-    """The peak-distortion budget of one channel at its chosen code (or the code given)."""
+    """The peak-distortion budget of one channel at its pick (or the code given)."""
     code = found.ctle[channel] if code is None else code
     if code not in found.noise_v:
         raise ValueError(f"no noise figure at CTLE code {code}")
+    if code not in found.tables[channel]:
+        raise ValueError(f"no pulse of {channel} at CTLE code {code}")
     t, p = found.tables[channel][code]["pulse"]
     result = pda.budget(t, p, found.aperture["t"], found.aperture["w"], offset,
                         found.resolution_v, found.noise_v[code], rj_s, rate=rate)
     result["ctle_code"] = code
     result["noise_pad_v"] = found.noise_at_pads(code)
     return result
+
+
+def merits(found, channel=CHANNELS[0]):
+    """Pattern-eye merit (V UI) of the channel at every code characterised."""
+    if channel not in found.tables:
+        raise ValueError(f"{channel} was not characterised")
+    return codes.merits(found.tables[channel])
+
+
+def adapt_figures(found, channel, adapted_code):
+    """(pick, best code, merit at the adapted code over the best code's) on one channel."""
+    if channel not in found.tables:
+        raise ValueError(f"{channel} was not characterised")
+    ratio, best = codes.merit_ratio(found.tables[channel], adapted_code)
+    return found.ctle[channel], best, ratio
 
 
 def second_ctle_eye(context, workdir, found, channel=CHANNELS[0], code=None):
@@ -256,9 +279,10 @@ def trained_codes(found, bench, parameters=None, channel=CHANNELS[0]):
     """Codes that the logic finds on the slice model at this corner, for the transistor lane.
 
     One start is enough: the corner's own ring table, so that the band and coarse code
-    apply to its ring, the reference at 0 ppm and the model's chosen CTLE code written
-    at release. The reference follows the characterisation's bit rate. bench is a built
-    trainer.
+    apply to its ring, the reference at 0 ppm and the model's pick written at release.
+    The logic may adapt away from the pick, and the lane then runs on the code that the
+    logic holds, with the lock point and eye of that code's pulse. The reference follows
+    the characterisation's bit rate. bench is a built trainer.
     """
     from tb.training import Start
 
@@ -270,11 +294,13 @@ def trained_codes(found, bench, parameters=None, channel=CHANNELS[0]):
     if not training.ready:
         raise RuntimeError(f"training on the model never reached ready (state {training.state}, "
                            f"fail_code 0x{training.fail_code:02x})")
-    if training.ctle != chosen:
-        raise RuntimeError(f"the logic holds CTLE code {training.ctle}, not the model's {chosen}")
-    row = found.tables[channel][chosen]
+    if training.ctle not in found.tables[channel]:
+        raise RuntimeError(f"the logic holds CTLE code {training.ctle}, which has no pulse on "
+                           f"{channel}")
+    row = found.tables[channel][training.ctle]
     return {
         "ctle_code": training.ctle,
+        "ctle_pick": chosen,
         "band": training.band,
         "coarse": training.coarse,
         "dac_code": training.coarse,

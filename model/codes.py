@@ -5,6 +5,8 @@ import numpy as np
 from model import fit, pda, pulse
 
 CODES = (0, 4, 8, 12, 15)
+# every code the logic's adaptation can walk to
+ALL_CODES = tuple(range(16))
 REFINE = 2
 TRIM_MID = 16
 TRIM_MAX = 31
@@ -207,6 +209,35 @@ def search(evaluate_code, codes=CODES, refine=REFINE, fall=FALL, tie=TIE):
         if 0 <= code <= 15:
             visit(code)
     return pick(table, tie), table
+
+
+def complete(table, evaluate_code, codes=ALL_CODES):
+    """The table with a row for every code, the rows already there kept as they are."""
+    full = dict(table)
+    for code in codes:
+        if not 0 <= int(code) <= 15 or int(code) != code:
+            raise ValueError(f"ctle code {code!r} is outside 0 .. 15")
+        if int(code) not in full:
+            full[int(code)] = evaluate_code(int(code))
+    return dict(sorted(full.items()))
+
+
+def merits(table):
+    """Pattern-eye merit (V UI) of every code in the table."""
+    if not table:
+        raise ValueError("no codes in the table")
+    return {int(code): merit(row) for code, row in sorted(table.items())}
+
+
+def merit_ratio(table, code):
+    """Merit at code over the best code's, and the best code (the lower one on equal merit)."""
+    values = merits(table)
+    if code not in values:
+        raise ValueError(f"CTLE code {code!r} has no row in the table")
+    best = max(values, key=lambda key: (values[key], -key))
+    if not values[best] > 0:
+        raise ValueError("every eye in the table is closed, so no code has a merit to compare")
+    return values[code] / values[best], best
 
 
 def lock_point(peak_time, centre_phase_ui, ui=pulse.UI):

@@ -32,7 +32,8 @@ class SliceParameters:
 
     A bit sent as one adds pulses[ctle] to the sampler input and a zero subtracts it,
     so a pulse is the response to the transmitter's one level (pda.LEVEL times the
-    unit pulse of pda).
+    unit pulse of pda). noise_v is the rms noise at the sampler inputs, either one
+    figure for every code or a dict {ctle_code: V} that covers every code of pulses.
     """
 
     ring_hz: np.ndarray
@@ -44,7 +45,7 @@ class SliceParameters:
     offset_v: np.ndarray
     ctle_offset_v: dict
     trim_lsb_v: np.ndarray
-    noise_v: float
+    noise_v: float | dict
     cal_leak: float
     rj_s: float
     # transmitter swing against full swing, 0 for a silent link
@@ -111,7 +112,24 @@ class SliceParameters:
         self.ctle_offset_v = {ctle_code(code): finite_float(value, "ctle_offset_v")
                               for code, value in self.ctle_offset_v.items()}
 
-        for name, low, high in (("noise_v", 0, 0.1), ("cal_leak", 0, 1), ("rj_s", 0, 10e-12),
+        if isinstance(self.noise_v, dict):
+            noise = {}
+            for code, value in self.noise_v.items():
+                code = ctle_code(code)
+                noise[code] = finite_float(value, f"noise_v at CTLE code {code}")
+                if not 0 <= noise[code] <= 0.1:
+                    raise ValueError(f"noise_v = {noise[code]:g} at CTLE code {code} lies "
+                                     f"outside 0 .. 0.1")
+            missing = sorted(set(self.pulses) - set(noise))
+            if missing:
+                raise ValueError(f"noise_v has no figure at CTLE codes {missing}")
+            self.noise_v = dict(sorted(noise.items()))
+        else:
+            value = finite_float(self.noise_v, "noise_v")
+            if not 0 <= value <= 0.1:
+                raise ValueError(f"noise_v = {value:g} lies outside 0 .. 0.1")
+            self.noise_v = value
+        for name, low, high in (("cal_leak", 0, 1), ("rj_s", 0, 10e-12),
                                 ("level", 0, 10), ("sj_uipp", 0, 100), ("sj_hz", 0, 1e10)):
             value = finite_float(getattr(self, name), name)
             if not low <= value <= high:
@@ -125,6 +143,14 @@ class SliceParameters:
         if self.pattern.ndim != 1 or self.pattern.size == 0 or not np.all((self.pattern == 0) | (self.pattern == 1)):
             raise ValueError("pattern must be a non-empty sequence of 0 and 1")
         self.pattern = self.pattern.astype(np.int8)
+
+    def noise_at(self, ctle):
+        """rms noise at the sampler inputs (V) at a CTLE code."""
+        if isinstance(self.noise_v, dict):
+            if ctle not in self.noise_v:
+                raise KeyError(f"no noise figure for CTLE code {ctle}")
+            return self.noise_v[ctle]
+        return self.noise_v
 
 
 def finite_array(value, shape, name):
@@ -245,7 +271,10 @@ class SliceModel:
         self.sj_hz = parameters.sj_hz
         self.sj_start = 0.0
         streams = np.random.SeedSequence(int(parameters.seed if seed is None else seed)).spawn(2)
-        self.noise = Draws(streams[0], parameters.noise_v)
+        # unit draws scaled by the noise of the code in use at each word
+        noisy = (any(value > 0 for value in parameters.noise_v.values())
+                 if isinstance(parameters.noise_v, dict) else parameters.noise_v > 0)
+        self.noise = Draws(streams[0], 1.0 if noisy else 0.0)
         self.jitter = Draws(streams[1], parameters.rj_s * POINTS_PER_UI / self.ui)
         self.crossing_first = None
         self.crossing_jitter = np.zeros(0)
@@ -358,8 +387,8 @@ class SliceModel:
         tx_time = start + self.decision_offsets * (ring_fs * 1e-15)
         value = self.sampler_input(codes.ctle, tx_time, codes.cal)
         threshold = self.thresholds(codes.ctle, codes.trim)
-        decisions = (value + self.noise.take(2 * BITS_PER_WORD)
-                     > threshold[self.sampler_of]).reshape(BITS_PER_WORD, 2)
+        noise = self.noise.take(2 * BITS_PER_WORD) * self.parameters.noise_at(codes.ctle)
+        decisions = (value + noise > threshold[self.sampler_of]).reshape(BITS_PER_WORD, 2)
 
         packed = np.packbits(decisions.T, bitorder="little").tobytes()
         phase = (start - self.peaks[codes.ctle]) / self.ui

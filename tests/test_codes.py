@@ -228,6 +228,53 @@ def test_search_walks_on_across_a_closed_eye():
     assert codes.search(evaluate_code)[0] == 15
 
 
+# every code and the merit ratio
+
+def test_complete_fills_every_code_and_keeps_the_rows_searched():
+    merits = {code: 0.6 - 0.01 * (code - 3) ** 2 for code in range(16)}
+    evaluate_code, visited = counting(merits)
+    pick, table = codes.search(evaluate_code)
+    searched = len(visited)
+    full = codes.complete(table, evaluate_code)
+    assert list(full) == list(range(16))
+    assert all(full[code] is table[code] for code in table)
+    # each code is evaluated once in all
+    assert sorted(visited) == list(range(16)) and len(visited) > searched
+    # the pick stays that of the search
+    assert pick == 3 and codes.pick(full) == 3
+    with pytest.raises(ValueError):
+        codes.complete(table, evaluate_code, codes=(0, 16))
+
+
+@pytest.mark.parametrize("order", [(4, 9), (9, 4)])
+def test_merit_ratio_against_the_best_code_in_either_order(order):
+    better, worse = order
+    table = {better: {"eye_height": 0.4, "eye_width_ui": 0.8},
+             worse: {"eye_height": 0.4, "eye_width_ui": 0.6},
+             12: {"eye_height": -0.1, "eye_width_ui": 0.0}}
+    assert codes.merits(table)[better] == pytest.approx(0.32)
+    assert codes.merit_ratio(table, worse) == (pytest.approx(0.75), better)
+    assert codes.merit_ratio(table, better) == (pytest.approx(1.0), better)
+    assert codes.merit_ratio(table, 12) == (0.0, better)
+
+
+def test_merit_ratio_takes_the_lower_of_two_equal_codes():
+    table = {code: {"eye_height": 0.4, "eye_width_ui": 0.5} for code in (3, 7)}
+    assert codes.merit_ratio(table, 7) == (1.0, 3)
+
+
+def test_merit_ratio_refuses_a_missing_code_or_closed_eyes():
+    table = {3: {"eye_height": 0.4, "eye_width_ui": 0.5}}
+    with pytest.raises(ValueError, match="no row"):
+        codes.merit_ratio(table, 4)
+    with pytest.raises(ValueError, match="closed"):
+        codes.merit_ratio({3: {"eye_height": -0.2, "eye_width_ui": 0.0}}, 3)
+    with pytest.raises(ValueError):
+        codes.merits({})
+    with pytest.raises(ValueError):
+        codes.merit_ratio({3: {"eye_height": float("nan"), "eye_width_ui": 0.5}}, 3)
+
+
 # cascaded fits
 
 def test_product_of_fits_is_the_cascade():

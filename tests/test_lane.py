@@ -216,7 +216,7 @@ def closed_eye_run(seed=7, ui=UI, ring_period=250e-12, vdd=0.7, stuck=False):
         levels = np.zeros(groups.max() + 2) if stuck else rng.integers(0, 2, groups.max() + 2)
         wave[f"v(dout{bit})"] = vdd * levels[np.clip(groups, 0, None)]
     training = {"peak_time": 0.4e-9, "decision_delay": 10e-12, "lock_point": 0.41e-9,
-                "eye_height": 0.3, "eye_width_ui": 0.8, "ctle_code": 8, "band": 3,
+                "eye_height": 0.3, "eye_width_ui": 0.8, "ctle_code": 8, "ctle_pick": 9, "band": 3,
                 "dac_code": 512, "fine": 16, "trim_codes": {"td0": 16}, "training_us": 50.0}
     second_ctle = {"peak_time": 0.3e-9, "linear_eye_height": 0.2, "linear_eye_width_ui": 0.7}
     words = [0 if stuck else int(bit) for bit in rng.integers(0, 2, len(bits) + 30)]
@@ -238,6 +238,7 @@ def test_a_closed_eye_gives_its_errors_and_a_zero_eye(stuck):
     assert 30 < figures["word_errors"] < 100
     assert figures["bits_compared"] == lane.COMPARED
     assert figures["fine_code_first"] == figures["fine_code_last"] == 14
+    assert (figures["ctle_code"], figures["ctle_pick"]) == (8, 9)
 
 
 def test_ring_frequency_error_against_the_table():

@@ -24,6 +24,11 @@ def ctle(code):
     return CHAIN_F, H * np.exp(-CHAIN_S * 10e-12)
 
 
+def noise(code):
+    """Stand-in chain noise that rises with the code, 1 mV at code 0 to 2.5 mV at code 15."""
+    return 1e-3 * (1 + 0.1 * code)
+
+
 def tanh_transfer(gain=10.0, swing=0.4):
     vin = np.linspace(-0.3, 0.3, 241)
     return vin, swing * np.tanh(gain * vin / swing)
@@ -61,7 +66,7 @@ def blocks(monkeypatch):
 
     monkeypatch.setattr(chain_char, "chain_ac", chain_ac)
     monkeypatch.setattr(chain_char, "chain_limit", lambda context, workdir, code: log("limit", tanh_transfer()))
-    monkeypatch.setattr(chain_char, "chain_noise", lambda context, workdir, code: log("noise", 1e-3))
+    monkeypatch.setattr(chain_char, "chain_noise", lambda context, workdir, code: log("noise", noise(code)))
     monkeypatch.setattr(chain_char, "cal_operating_point",
                         lambda context, workdir, code: log("cal_op", (2e-3, 0.48)))
     monkeypatch.setattr(sampler_char, "regeneration", lambda context, workdir, cm, threshold=0.0:
@@ -99,7 +104,48 @@ def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(bl
                                   "aperture", "ring"}
 
 
-@pytest.mark.parametrize("failing", ["channel18", "limit", "chain4", "noise", "cal_op",
+def test_every_code_is_characterised_once_and_the_pick_is_the_search(blocks, tmp_path):
+    calls, _ = blocks
+    found = slice_char.characterise(CONTEXT, tmp_path)
+    for name in slice_char.CHANNELS:
+        assert list(found.tables[name]) == list(range(16))
+        # the pick is the search's over the codes that it visits, as before
+        pick, _ = codes.search(lambda code, name=name: found.tables[name][code])
+        assert found.ctle[name] == pick
+    # one chain run and one noise run a code, shared by both channels
+    assert sorted(name for name in calls if name.startswith("chain")) == sorted(
+        f"chain{code}" for code in range(16))
+    assert calls.count("noise") == 16
+    assert found.noise_v == pytest.approx({code: noise(code) for code in range(16)})
+    assert "every_code" in found.seconds
+
+
+def test_merits_and_adapt_figures_on_each_channel(blocks, tmp_path):
+    found = slice_char.characterise(CONTEXT, tmp_path, ring=False)
+    merits = slice_char.merits(found, "channel14")
+    row = found.tables["channel14"][5]
+    assert merits[5] == pytest.approx(row["eye_height"] * row["eye_width_ui"])
+    best = max(merits, key=merits.get)
+    for channel in slice_char.CHANNELS:
+        pick, best_code, ratio = slice_char.adapt_figures(found, channel, found.ctle[channel])
+        assert pick == found.ctle[channel]
+        assert ratio == pytest.approx(slice_char.merits(found, channel)[pick]
+                                      / max(slice_char.merits(found, channel).values()))
+    pick, best_code, ratio = slice_char.adapt_figures(found, "channel14", best)
+    assert (best_code, ratio) == (best, 1.0)
+    worst = min(merits, key=merits.get)
+    assert slice_char.adapt_figures(found, "channel14", worst)[2] == pytest.approx(
+        merits[worst] / merits[best])
+    assert merits[worst] < 0.9 * merits[best]
+    with pytest.raises(ValueError):
+        slice_char.adapt_figures(found, "channel22", best)
+    with pytest.raises(ValueError):
+        slice_char.adapt_figures(found, "channel14", 16)
+    with pytest.raises(ValueError):
+        slice_char.merits(found, "channel22")
+
+
+@pytest.mark.parametrize("failing", ["channel18", "limit", "chain4", "chain13", "noise", "cal_op",
                                      "thresholds_0.48", "reversals_0.48", "ring"])
 def test_characterise_fails_with_any_block(blocks, tmp_path, failing):
     _, state = blocks
@@ -116,15 +162,22 @@ def test_parameters_and_budget_from_a_characterisation(blocks, tmp_path):
     assert v == pytest.approx(pda.LEVEL * found.tables["channel14"][code]["pulse"][1])
     assert parameters.offset_v == pytest.approx(np.full(8, -1e-3))
     assert parameters.trim_lsb_v == pytest.approx(np.full(8, 5e-3))
-    assert parameters.noise_v == pytest.approx(1e-3)
+    assert set(parameters.pulses) == set(parameters.noise_v) == set(range(16))
+    assert parameters.noise_at(code) == pytest.approx(noise(code))
+    assert parameters.noise_at(15) == pytest.approx(2.5e-3)
     assert parameters.rj_s == pytest.approx(0.5e-12)
 
     result = slice_char.budget(found)
     assert result["ctle_code"] == code
-    # the residual offset is the specification's 8 mV, not the 5 mV trim step
-    assert result["vertical_threshold"] == pytest.approx(2 * (8e-3 + found.resolution_v + 7.0345e-3),
-                                                         rel=1e-4)
-    assert result["noise_pad_v"] == pytest.approx(1e-3 / found.chain_gain(code))
+    # the residual offset is the specification's 8 mV, not the 5 mV trim step, and Q(1e-12)
+    # is 7.0345 sigma of the code's own noise
+    assert result["vertical_threshold"] == pytest.approx(
+        2 * (8e-3 + found.resolution_v + 7.0345 * noise(code)), rel=1e-4)
+    assert result["noise_pad_v"] == pytest.approx(noise(code) / found.chain_gain(code))
+    other = slice_char.budget(found, code=15)
+    assert other["ctle_code"] == 15
+    assert other["vertical_threshold"] == pytest.approx(
+        2 * (8e-3 + found.resolution_v + 7.0345 * 2.5e-3), rel=1e-4)
     with pytest.raises(ValueError, match="noise"):
         slice_char.budget(found, code=99)
 
@@ -257,6 +310,7 @@ def test_trained_codes_come_from_one_start_at_the_table(blocks, tmp_path):
     (start,) = bench.starts
     assert start.band is None and start.ref_ppm == 0.0 and start.ctle == code
     assert (result["ctle_code"], result["band"], result["dac_code"], result["fine"]) == (code, 2, 517, 14)
+    assert result["ctle_pick"] == code
     assert result["trim_codes"]["td0"] == 15 and result["trim_codes"]["te3"] == 22
     assert result["trim_codes"]["te0"] == 19
     peak = found.tables["channel14"][code]["peak_time"]
@@ -265,14 +319,36 @@ def test_trained_codes_come_from_one_start_at_the_table(blocks, tmp_path):
     assert result["decision_delay"] == pytest.approx(9e-12)
 
 
-@pytest.mark.parametrize("changes, message", [
-    ({"ready": False, "state": 7, "fail_code": 0x40}, "ready"),
-    ({"ctle": 15}, "CTLE"),
-])
-def test_trained_codes_refuse_a_training_that_went_wrong(blocks, tmp_path, changes, message):
+@pytest.mark.parametrize("adapted", [0, 15])
+def test_trained_codes_follow_the_code_that_the_logic_adapted_to(blocks, tmp_path, adapted):
     found = slice_char.characterise(CONTEXT, tmp_path)
-    with pytest.raises(RuntimeError, match=message):
-        slice_char.trained_codes(found, StandInTrainer(**changes))
+    pick = found.ctle["channel14"]
+    assert pick not in (0, 15)
+    bench = StandInTrainer(ctle=adapted)
+    result = slice_char.trained_codes(found, bench)
+    # the pick is written at release, and the lane runs where the logic ended
+    assert bench.starts[0].ctle == pick
+    assert (result["ctle_code"], result["ctle_pick"]) == (adapted, pick)
+    row = found.tables["channel14"][adapted]
+    assert row["peak_time"] != found.tables["channel14"][pick]["peak_time"]
+    assert result["peak_time"] == row["peak_time"]
+    assert result["lock_point"] == pytest.approx(row["peak_time"] - 0.2 * 62.5e-12)
+    assert result["eye_height"] == row["eye_height"]
+    assert result["linear_eye_height"] == row["linear_eye_height"]
+
+
+def test_trained_codes_refuse_a_training_that_never_got_ready(blocks, tmp_path):
+    found = slice_char.characterise(CONTEXT, tmp_path)
+    with pytest.raises(RuntimeError, match="ready"):
+        slice_char.trained_codes(found, StandInTrainer(ready=False, state=7, fail_code=0x40))
+
+
+def test_trained_codes_refuse_a_code_with_no_pulse(blocks, tmp_path):
+    found = slice_char.characterise(CONTEXT, tmp_path)
+    del found.tables["channel14"][15]
+    parameters = slice_char.slice_parameters(found)
+    with pytest.raises(RuntimeError, match="CTLE code 15"):
+        slice_char.trained_codes(found, StandInTrainer(ctle=15), parameters=parameters)
 
 
 def test_twenty_gigabit_codes_use_a_reference_at_the_bit_rate_over_128(blocks, tmp_path):

@@ -133,6 +133,31 @@ def test_noise_spreads_the_decision():
     assert ones / (400 * 32) == pytest.approx(0.1587, abs=0.01)
 
 
+@pytest.mark.parametrize("noisy, quiet", [(8, 10), (10, 8)])
+def test_noise_follows_the_code_in_use(noisy, quiet):
+    # 2 mV at one code against a 2 mV threshold gives Q(1) ones, and none at the quiet code
+    p = parameters(pulses={8: square_pulse(), 10: square_pulse()}, offset_v=np.full(8, 2e-3),
+                   noise_v={noisy: 2e-3, quiet: 0.0}, cal_leak=0.0)
+    model = SliceModel(p)
+    counts = {}
+    for code in (noisy, quiet):
+        counts[code] = sum(int(model.step(codes(cal=1, ctle=code)).data_bits.sum()) for _ in range(400))
+    assert counts[noisy] / (400 * 32) == pytest.approx(0.1587, abs=0.01)
+    assert counts[quiet] == 0
+    assert p.noise_at(noisy) == 2e-3 and p.noise_at(quiet) == 0.0
+
+
+def test_one_noise_figure_serves_every_code():
+    p = parameters(pulses={8: square_pulse(), 10: square_pulse()}, noise_v=3e-3)
+    assert p.noise_at(8) == p.noise_at(10) == 3e-3
+    # the same draws as a dict that gives every code the same figure
+    by_code = parameters(pulses={8: square_pulse(), 10: square_pulse()}, noise_v={8: 3e-3, 10: 3e-3})
+    for ctle in (8, 10):
+        one = [SliceModel(p, seed=5).step(codes(ctle=ctle)).data for _ in range(3)]
+        each = [SliceModel(by_code, seed=5).step(codes(ctle=ctle)).data for _ in range(3)]
+        assert one == each
+
+
 def test_pattern_replaces_prbs7():
     # a transmitter parked at its zero level reads zero everywhere, and 1100 repeats
     zeros = SliceModel(parameters(pattern=np.zeros(1, dtype=int)), tx_offset_ui=0.5).step(codes())
@@ -286,6 +311,12 @@ def test_placed_table_puts_four_ghz_at_a_code_or_between_two_bands():
     dict(trim_lsb_v=np.full(8, -5e-3)),
     dict(ctle_offset_v={20: 0.0}),
     dict(noise_v=-1e-3),
+    dict(noise_v={8: -1e-3}),
+    dict(noise_v={8: 0.5}),
+    dict(noise_v={8: float("nan")}),
+    dict(noise_v={9: 1e-3}),
+    dict(noise_v={8: 1e-3, 16: 1e-3}),
+    dict(noise_v="1 mV"),
     dict(cal_leak=1.5),
     dict(rj_s=float("nan")),
     dict(limiter="tanh"),
