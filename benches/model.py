@@ -36,6 +36,10 @@ GEARS = {"acquisition": 4, "tracking": 5, "ready": 6}
 GEAR_WORDS = 32
 REF_PPMS = (300, -300)
 RAIL_CODES = (100, 920)
+# CTLE codes written at release of the two extra starts on the corner's own table, so that
+# the walk crosses the most codes, with the slower reference
+WALK_CODES = (0, 15)
+WALK_PPM = -300
 
 
 # training through the logic
@@ -74,6 +78,23 @@ def starts(ctle, ring_hz, target_hz=RING_HZ):
             chosen.append(Start(ref_ppm=ppm, seed=seed, **placement))
             seed += 1
     return [dataclasses.replace(start, ctle=ctle) for start in chosen]
+
+
+def walk_starts(first_seed):
+    """Starts on the corner's own table that write codes 0 and 15 at release."""
+    from tb.training import Start
+
+    return [Start(ref_ppm=WALK_PPM, seed=first_seed + index, ctle=code)
+            for index, code in enumerate(WALK_CODES)]
+
+
+def worst_ratio(found, channel, trainings):
+    """The lowest merit ratio over the trainings' adapted codes, and the training that gives it."""
+    if not trainings:
+        raise ValueError("no trainings to judge")
+    ratios = [slice_char.adapt_figures(found, channel, item.ctle)[2] for item in trainings]
+    worst = int(np.argmin(ratios))
+    return ratios[worst], worst
 
 
 def gear_changes(trace, words=GEAR_WORDS):
@@ -144,9 +165,11 @@ def measure_jitter(bench, parameters, start, amplitudes, budget):
                                       LIMIT_US)
     if not measured.training.ready:
         return measured, None
+    # the logic adapts its CTLE code, so the eye is the one of the code it ended on
+    edges = budget(measured.training.ctle)
     tolerance = jitter_measure.tolerance(measured.amplitudes_uipp, measured.lows, measured.highs,
-                                         measured.dither, budget["eye_left_ui"],
-                                         budget["eye_right_ui"], PHASE_SPACING_UI)
+                                         measured.dither, edges["eye_left_ui"],
+                                         edges["eye_right_ui"], PHASE_SPACING_UI)
     return measured, tolerance
 
 
@@ -156,14 +179,32 @@ def run(context, workdir):
     found = slice_char.characterise(context, workdir / "char")
     seconds = dict(found.seconds)
     parameters = slice_char.slice_parameters(found)
-    main, stretch = (slice_char.budget(found, channel) for channel in slice_char.CHANNELS)
-    ctle = found.ctle[slice_char.CHANNELS[0]]
+    channel, stretch_channel = slice_char.CHANNELS
+    pick, stretch_pick = found.ctle[channel], found.ctle[stretch_channel]
+    budgets = {}
 
-    # trainings
+    def budget_of(name):
+        def at(code):
+            if (name, code) not in budgets:
+                budgets[name, code] = slice_char.budget(found, name, code)
+            return budgets[name, code]
+        return at
+
+    # trainings, every start but the last two writing the pick at release
     (bench, seconds["tb_build"]) = slice_char.elapsed(slice_char.trainer, workdir)
-    chosen = starts(ctle, found.ring_hz)
+    chosen = starts(pick, found.ring_hz)
+    chosen += walk_starts(max(start.seed for start in chosen) + 1)
     trainings, seconds["training"] = slice_char.elapsed(bench.train, parameters, chosen, processes=2)
     training_us, worst = training_time(trainings)
+    walks = trainings[-len(WALK_CODES):]
+
+    # The table start at +300 ppm gives the slice's code, and the budget is taken there
+    table = next(item for item in trainings[:-len(WALK_CODES)]
+                 if group_of(item.start) == "table" and item.start.ref_ppm > 0)
+    ctle = table.ctle
+    main = budget_of(channel)(ctle)
+    ratio, ratio_worst = worst_ratio(found, channel, trainings)
+    _, best, pick_ratio = slice_char.adapt_figures(found, channel, pick)
     ready = [index for index in np.argsort([-(item.training_us or 0.0) for item in trainings])
              if trainings[index].ready]
 
@@ -173,7 +214,7 @@ def run(context, workdir):
     if ready:
         start = trainings[ready[0]].start
         (jitter, found_tolerance), seconds["jitter"] = slice_char.elapsed(
-            measure_jitter, bench, parameters, start, AMPLITUDES_UIPP, main)
+            measure_jitter, bench, parameters, start, AMPLITUDES_UIPP, budget_of(channel))
         if found_tolerance is None:
             raise RuntimeError(f"the jitter run's training from {start.label} never reached ready")
         tolerance, bound = found_tolerance
@@ -181,13 +222,20 @@ def run(context, workdir):
 
         # The 18 dB channel locks to its own crossings, so its lock point against its own
         # eye comes from a run on its own pulses
-        stretch_parameters = slice_char.slice_parameters(found, channel=slice_char.CHANNELS[1])
-        stretch_start = dataclasses.replace(start, ctle=found.ctle[slice_char.CHANNELS[1]])
+        stretch_parameters = slice_char.slice_parameters(found, channel=stretch_channel)
+        stretch_start = dataclasses.replace(start, ctle=stretch_pick)
         (stretch_jitter, _), seconds["jitter_18db"] = slice_char.elapsed(
-            measure_jitter, bench, stretch_parameters, stretch_start, (SJ_REQUIRED_UIPP,), stretch)
+            measure_jitter, bench, stretch_parameters, stretch_start, (SJ_REQUIRED_UIPP,),
+            budget_of(stretch_channel))
     else:
         tolerance, bound = 0.0, False
     gears = worst_gear_changes(trainings)
+
+    # The 18 dB budget is taken at the code that its own training adapted to, and at the
+    # pick when that training never got ready
+    stretch_adapted = stretch_jitter is not None and stretch_jitter.training.ready
+    stretch = budget_of(stretch_channel)(stretch_jitter.training.ctle if stretch_adapted
+                                         else stretch_pick)
 
     figures = {
         "training_us": training_us,
@@ -199,16 +247,33 @@ def run(context, workdir):
         "training_worst_between": int(trainings[worst].start.between),
         "training_worst_ref_ppm": trainings[worst].start.ref_ppm,
         "training_ctle_code": trainings[worst].ctle,
+        "training_adapt_us": max(item.adapt_us for item in trainings),
+        "trainings_not_adapted": sum(not item.adapted for item in trainings),
     }
     for group in ("bands", "table", "between", *(f"code{code}" for code in RAIL_CODES)):
-        members = [item for item in trainings if group_of(item.start) == group]
+        members = [item for item in trainings[:-len(WALK_CODES)] if group_of(item.start) == group]
         figures[f"training_{group}_us"] = training_time(members)[0]
+    for item in walks:
+        figures[f"training_from{item.start.ctle}_us"] = training_time([item])[0]
+        figures[f"ctle_code_from{item.start.ctle}"] = item.ctle
+        figures[f"ctle_steps_from{item.start.ctle}"] = item.ctle_steps
+        figures[f"ctle_rail_from{item.start.ctle}"] = int(item.ctle_rail)
+    figures.update({
+        "ctle_code": ctle,
+        "ctle_pick": pick,
+        "ctle_best_code": best,
+        "adapt_merit_ratio": ratio,
+        "adapt_merit_ratio_code": trainings[ratio_worst].ctle,
+        "pick_merit_ratio": pick_ratio,
+        "ctle_code_lowest": min(item.ctle for item in trainings),
+        "ctle_code_highest": max(item.ctle for item in trainings),
+        "ctle_rail": int(table.ctle_rail),
+    })
     figures.update({
         "jtol_uipp": tolerance,
         "jtol_lower_bound": int(bound),
         "jitter_run": int(jitter is not None),
         "margin_18db_mv": 1e3 * stretch["vertical_margin"],
-        "ctle_code": ctle,
         "linear_eye_height_mv": 1e3 * main["linear_eye_height"],
         "linear_eye_width_ui": main["linear_eye_width_ui"],
         "noise_mv": 1e3 * found.noise_v[ctle],
@@ -225,6 +290,7 @@ def run(context, workdir):
         "bathtub_width_ui_est": main["bathtub_width_ui"],
         "pda_height_mv": 1e3 * main["pda_height"],
         "ctle_code_18db": stretch["ctle_code"],
+        "ctle_pick_18db": stretch_pick,
         "linear_eye_height_18db_mv": 1e3 * stretch["linear_eye_height"],
         "vertical_threshold_18db_mv": 1e3 * stretch["vertical_threshold"],
         "eye_width_threshold_18db_ui": stretch["eye_width_threshold_ui"],
@@ -242,7 +308,21 @@ def run(context, workdir):
         "cal_leak": found.cal_leak,
         "chain_output_cm_v": found.sampler_cm,
     })
+    if ctle != pick:
+        at_pick = budget_of(channel)(pick)
+        figures.update({
+            "pick_linear_eye_height_mv": 1e3 * at_pick["linear_eye_height"],
+            "pick_noise_pad_uv": 1e6 * at_pick["noise_pad_v"],
+            "pick_vertical_threshold_mv": 1e3 * at_pick["vertical_threshold"],
+            "pick_vertical_margin_mv": 1e3 * at_pick["vertical_margin"],
+            "pick_eye_width_threshold_ui": at_pick["eye_width_threshold_ui"],
+        })
+    for code, value in slice_char.merits(found, channel).items():
+        figures[f"merit_code{code:02d}_mv_ui"] = 1e3 * value
+    for code in sorted(found.noise_v):
+        figures[f"noise_pad_code{code:02d}_uv"] = 1e6 * found.noise_at_pads(code)
     if jitter is not None:
+        figures["jtol_ctle_code"] = jitter.training.ctle
         low, high = jitter.lows[required], jitter.highs[required]
         figures["dither_uipp"] = jitter.dither_uipp
         figures["dither_low_ui"], figures["dither_high_ui"] = jitter.dither
@@ -282,6 +362,15 @@ def run(context, workdir):
         f"spacing error assumed ({PHASE_SPACING_UI / 2:g} UI either way), where make "
         f"ring-mismatch measured a worst spacing error of {RING_MISMATCH_SPACING_UI} UI between "
         f"adjacent phases over tt, ss and ff",
+        f"ctle_code is the code that the logic adapted to from the table start at +300 ppm, "
+        f"which wrote the pick (ctle_pick) at release, and the budget figures are at that code "
+        f"(those at the pick are printed as pick_* when it differs); adapt_merit_ratio is the "
+        f"lowest, over all {len(trainings)} starts' adapted codes, of the 14 dB pattern-eye merit "
+        f"at the adapted code over that of the best code (ctle_best_code), noiseless model",
+        f"the last {len(WALK_CODES)} starts train on the corner's own table at {WALK_PPM:+d} ppm "
+        f"with codes {' and '.join(str(code) for code in WALK_CODES)} written at release; the "
+        f"18 dB budget is at the code that its own training adapted to (ctle_code_18db) from "
+        f"its pick (ctle_pick_18db)",
         f"worst training start: {trainings[worst].start.label} "
         f"({'ready' if trainings[worst].ready else 'never ready'}, band {trainings[worst].band}, "
         f"coarse code {trainings[worst].coarse} at the end)",
@@ -289,14 +378,14 @@ def run(context, workdir):
     for group in ("table", "between", *(f"code{code}" for code in RAIL_CODES)):
         for item in (item for item in trainings if group_of(item.start) == group):
             notes.append(f"start {item.start.label} ended in band {item.band} at coarse code "
-                         f"{item.coarse} after {item.end_us:.1f} us "
-                         f"({'ready' if item.ready else 'never ready'})")
+                         f"{item.coarse} and CTLE code {item.ctle} from {item.start.ctle} after "
+                         f"{item.end_us:.1f} us ({'ready' if item.ready else 'never ready'})")
     if jitter is None:
         notes.append("no training reached ready, so jtol_uipp is 0 and the jitter runs, their "
                      "tracking error and the 18 dB timing margin were not measured")
     elif not stretch_jitter.training.ready:
         notes.append("the training on the 18 dB channel never reached ready, so its tracking "
-                     "error and margin_18db_ui were not measured")
+                     "error and margin_18db_ui were not measured, and its budget is at the pick")
     return {"figures": figures, "notes": notes, "found": found, "parameters": parameters,
             "trainings": trainings, "worst": worst, "jitter": jitter, "budget": (main, stretch)}
 

@@ -122,3 +122,43 @@ def test_training_trace_must_be_whole(tmp_path):
                                           if name != "phase_error_ui"})
     with pytest.raises(ValueError):
         plot_training.load_trace(tmp_path / "missing.npz")
+
+
+def test_walk_starts_write_both_end_codes_on_the_table():
+    walks = bench.walk_starts(25)
+    assert [start.ctle for start in walks] == [0, 15]
+    assert all(start.band is None and start.ref_ppm == -300 for start in walks)
+    assert [start.seed for start in walks] == [25, 26]
+    chosen = bench.starts(8, ring_table()) + walks
+    assert len({start.seed for start in chosen}) == 26
+
+
+def merit_table(merits):
+    return {code: {"eye_height": 1.0, "eye_width_ui": value} for code, value in merits.items()}
+
+
+def found_with(merits, pick):
+    return SimpleNamespace(tables={"channel14": merit_table(merits)}, ctle={"channel14": pick})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_ratio_takes_the_lowest_adapted_code_in_either_order(order):
+    # merits 0.6 at code 7, 0.8 at code 8 (the best) and 0.4 at code 15
+    found = found_with({7: 0.6, 8: 0.8, 15: 0.4}, pick=8)
+    runs = [SimpleNamespace(ctle=8), SimpleNamespace(ctle=7)]
+    runs = [runs[index] for index in order]
+    ratio, worst = bench.worst_ratio(found, "channel14", runs)
+    assert ratio == pytest.approx(0.75)
+    assert runs[worst].ctle == 7
+    runs.append(SimpleNamespace(ctle=15))
+    assert bench.worst_ratio(found, "channel14", runs) == (pytest.approx(0.5), 2)
+
+
+def test_worst_ratio_refuses_no_trainings_or_a_code_without_a_merit():
+    found = found_with({7: 0.6, 8: 0.8}, pick=8)
+    with pytest.raises(ValueError):
+        bench.worst_ratio(found, "channel14", [])
+    with pytest.raises(ValueError, match="no row"):
+        bench.worst_ratio(found, "channel14", [SimpleNamespace(ctle=12)])
+    with pytest.raises(ValueError):
+        bench.worst_ratio(found, "channel22", [SimpleNamespace(ctle=8)])

@@ -1,3 +1,4 @@
+import dataclasses
 from types import SimpleNamespace
 
 import numpy as np
@@ -41,8 +42,7 @@ def stand_in_ring():
     return ring_hz, fine_ppm
 
 
-@pytest.fixture
-def blocks(monkeypatch):
+def stand_ins(monkeypatch):
     """Stand-in blocks that log every call, and fail the one named in `failing`."""
     calls = []
     state = {"failing": None}
@@ -85,9 +85,22 @@ def blocks(monkeypatch):
     return calls, state
 
 
-def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(blocks, tmp_path):
-    calls, _ = blocks
-    found = slice_char.characterise(CONTEXT, tmp_path)
+@pytest.fixture
+def blocks(monkeypatch):
+    return stand_ins(monkeypatch)
+
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    """One characterisation on the stand-ins and its calls, for tests that only read it."""
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        calls, _ = stand_ins(monkeypatch)
+        found = slice_char.characterise(CONTEXT, tmp_path_factory.mktemp("characterised"))
+    return found, tuple(calls)
+
+
+def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(characterised):
+    found, calls = characterised
     chain_runs = [name for name in calls if name.startswith("chain")]
     assert len(chain_runs) == len(set(chain_runs))
     assert set(found.tables["channel18"]) <= set(found.tables["channel14"]) | set(
@@ -104,9 +117,8 @@ def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(bl
                                   "aperture", "ring"}
 
 
-def test_every_code_is_characterised_once_and_the_pick_is_the_search(blocks, tmp_path):
-    calls, _ = blocks
-    found = slice_char.characterise(CONTEXT, tmp_path)
+def test_every_code_is_characterised_once_and_the_pick_is_the_search(characterised):
+    found, calls = characterised
     for name in slice_char.CHANNELS:
         assert list(found.tables[name]) == list(range(16))
         # the pick is the search's over the codes that it visits, as before
@@ -120,8 +132,8 @@ def test_every_code_is_characterised_once_and_the_pick_is_the_search(blocks, tmp
     assert "every_code" in found.seconds
 
 
-def test_merits_and_adapt_figures_on_each_channel(blocks, tmp_path):
-    found = slice_char.characterise(CONTEXT, tmp_path, ring=False)
+def test_merits_and_adapt_figures_on_each_channel(characterised):
+    found, _ = characterised
     merits = slice_char.merits(found, "channel14")
     row = found.tables["channel14"][5]
     assert merits[5] == pytest.approx(row["eye_height"] * row["eye_width_ui"])
@@ -154,8 +166,8 @@ def test_characterise_fails_with_any_block(blocks, tmp_path, failing):
         slice_char.characterise(CONTEXT, tmp_path)
 
 
-def test_parameters_and_budget_from_a_characterisation(blocks, tmp_path):
-    found = slice_char.characterise(CONTEXT, tmp_path)
+def test_parameters_and_budget_from_a_characterisation(characterised):
+    found, _ = characterised
     parameters = slice_char.slice_parameters(found)
     code = found.ctle["channel14"]
     t, v = parameters.pulses[code]
@@ -182,8 +194,8 @@ def test_parameters_and_budget_from_a_characterisation(blocks, tmp_path):
         slice_char.budget(found, code=99)
 
 
-def test_parameters_need_the_ring_table(blocks, tmp_path):
-    found = slice_char.characterise(CONTEXT, tmp_path, ring=False)
+def test_parameters_need_the_ring_table(characterised):
+    found = dataclasses.replace(characterised[0], ring_hz=None)
     with pytest.raises(ValueError, match="ring"):
         slice_char.slice_parameters(found)
 
@@ -233,9 +245,9 @@ def test_vdd_comes_from_the_header():
         slice_char.vdd_of("* nokit\n")
 
 
-def test_second_ctle_eye_reads_the_second_ctle_of_the_chosen_code(blocks, tmp_path):
+def test_second_ctle_eye_reads_the_second_ctle_of_the_chosen_code(blocks, characterised, tmp_path):
     calls, _ = blocks
-    found = slice_char.characterise(CONTEXT, tmp_path, ring=False)
+    found, _ = characterised
     code = found.ctle["channel14"]
     row = slice_char.second_ctle_eye(CONTEXT, tmp_path / "second", found)
     assert f"second_ctle{code}" in calls
@@ -247,9 +259,9 @@ def test_second_ctle_eye_reads_the_second_ctle_of_the_chosen_code(blocks, tmp_pa
     assert other["ctle_code"] == 0 and "second_ctle0" in calls
 
 
-def test_second_ctle_eye_fails_with_its_run(blocks, tmp_path):
+def test_second_ctle_eye_fails_with_its_run(blocks, characterised, tmp_path):
     _, state = blocks
-    found = slice_char.characterise(CONTEXT, tmp_path, ring=False)
+    found, _ = characterised
     state["failing"] = f"second_ctle{found.ctle['channel14']}"
     with pytest.raises(spice.SpiceError):
         slice_char.second_ctle_eye(CONTEXT, tmp_path / "second", found)
@@ -302,8 +314,8 @@ class StandInTrainer:
         return [SimpleNamespace(**values)]
 
 
-def test_trained_codes_come_from_one_start_at_the_table(blocks, tmp_path):
-    found = slice_char.characterise(CONTEXT, tmp_path)
+def test_trained_codes_come_from_one_start_at_the_table(characterised):
+    found, _ = characterised
     bench = StandInTrainer()
     result = slice_char.trained_codes(found, bench)
     code = found.ctle["channel14"]
@@ -320,8 +332,8 @@ def test_trained_codes_come_from_one_start_at_the_table(blocks, tmp_path):
 
 
 @pytest.mark.parametrize("adapted", [0, 15])
-def test_trained_codes_follow_the_code_that_the_logic_adapted_to(blocks, tmp_path, adapted):
-    found = slice_char.characterise(CONTEXT, tmp_path)
+def test_trained_codes_follow_the_code_that_the_logic_adapted_to(characterised, adapted):
+    found, _ = characterised
     pick = found.ctle["channel14"]
     assert pick not in (0, 15)
     bench = StandInTrainer(ctle=adapted)
@@ -337,21 +349,22 @@ def test_trained_codes_follow_the_code_that_the_logic_adapted_to(blocks, tmp_pat
     assert result["linear_eye_height"] == row["linear_eye_height"]
 
 
-def test_trained_codes_refuse_a_training_that_never_got_ready(blocks, tmp_path):
-    found = slice_char.characterise(CONTEXT, tmp_path)
+def test_trained_codes_refuse_a_training_that_never_got_ready(characterised):
+    found, _ = characterised
     with pytest.raises(RuntimeError, match="ready"):
         slice_char.trained_codes(found, StandInTrainer(ready=False, state=7, fail_code=0x40))
 
 
-def test_trained_codes_refuse_a_code_with_no_pulse(blocks, tmp_path):
-    found = slice_char.characterise(CONTEXT, tmp_path)
-    del found.tables["channel14"][15]
+def test_trained_codes_refuse_a_code_with_no_pulse(characterised):
+    found, _ = characterised
+    short = {code: row for code, row in found.tables["channel14"].items() if code != 15}
+    found = dataclasses.replace(found, tables={**found.tables, "channel14": short})
     parameters = slice_char.slice_parameters(found)
     with pytest.raises(RuntimeError, match="CTLE code 15"):
         slice_char.trained_codes(found, StandInTrainer(ctle=15), parameters=parameters)
 
 
-def test_twenty_gigabit_codes_use_a_reference_at_the_bit_rate_over_128(blocks, tmp_path):
+def test_twenty_gigabit_codes_use_a_reference_at_the_bit_rate_over_128(blocks, characterised, tmp_path):
     found = slice_char.characterise(CONTEXT, tmp_path, ui=50e-12)
     bench = StandInTrainer()
     result = slice_char.trained_codes(found, bench)
@@ -364,5 +377,5 @@ def test_twenty_gigabit_codes_use_a_reference_at_the_bit_rate_over_128(blocks, t
 
     # the same blocks at 16 Gb/s keep the 125 MHz reference
     bench = StandInTrainer()
-    slice_char.trained_codes(slice_char.characterise(CONTEXT, tmp_path / "16g"), bench)
+    slice_char.trained_codes(characterised[0], bench)
     assert bench.starts[0].ref_hz == pytest.approx(125e6, rel=1e-12)
