@@ -1058,6 +1058,91 @@ the 16 Gb/s lane run beside the first one took 1284 s against 719 s in the whole
 run. They are not yet a measure against the 12 CPU minutes aimed at, which stays open in
 ``signoff/pending``. No failure was met on the way.
 
+CTLE adaptation on the model
+----------------------------
+
+The characterisation now covers every CTLE code that the logic's walk can reach. For each
+channel it is asked for, and at each code from 0 to 15, it gives the pulse at the sampler
+inputs, its peak time, the limited PRBS7 pattern eye and its merit (height times width),
+and it integrates the chain's ``.noise`` at every code. Each code's chain AC response is
+simulated once and shared by the channels. The peak-distortion search still walks its
+coarse codes and their neighbours and picks the code as before, and the codes it did not
+visit are filled in after it, so the pick does not move. ``slice_char.merits`` and
+``slice_char.adapt_figures`` give the merit of every code and, for an adapted code, the
+pick, the best code and the merit ratio, so that other benches can judge a walk the same
+way.
+
+The slice model takes its noise as a figure per code and scales each word's draws by the
+noise of the code that the logic holds, so a walk meets each code's own noise. One figure
+still serves every code, as in the logic bench. The lane trains once from the pick, runs
+on the code that the logic adapted to, takes its lock point and model eye from that code's
+pulse, and prints the pick as ``ctle_pick`` beside ``ctle_code``.
+
+The model bench writes the pick at release in its 24 starts, as before, and the logic walks
+from there. Two more starts on the corner's own table at -300 ppm write codes 0 and 15.
+``ctle_code`` is the code that the table start at +300 ppm adapted to, and the budget
+(linear eye, vertical threshold, noise at the pads) is given at that code, with the pick's
+own figures printed as ``pick_*`` when the two differ. ``adapt_merit_ratio`` is the lowest
+merit ratio over the adapted codes of all 26 starts. Jitter tolerance and the 18 dB margins
+are held against the eye of the code that their own training ended on. The table gives the
+bench at each corner, model figures all. The tt column is ``signoff sim signoff/gayle.toml
+model --corner tt`` on commit fe3942f, and the ss and ff columns are ``python3
+benches/model.py --corner ss`` (and ``ff``) on commit a6df174, which holds the same bench.
+
+=======================================  ==============  ==============  ==============
+Figure                                   tt              ss              ff
+=======================================  ==============  ==============  ==============
+ctle_pick, ctle_best_code                8, 8            0, 0            8, 8
+ctle_code                                7               1               9
+Adapted codes over all 26 starts         7               1 to 2          8 to 9
+Adapted from code 0, from code 15        7, 7            1, 2            9, 9
+adapt_merit_ratio (at code)              0.915 (7)       0.994 (2)       0.996 (9)
+training_us (worst start)                58.8 (from 0)   63.7 (from 15)  59.4 (from 0)
+Longest walk (training_adapt_us)         9.8             14.5            10.3
+jtol_uipp (code of its run)              0.504 (7)       0.594 (2)       0.530 (8)
+ctle_code_18db, ctle_pick_18db           9, 9            8, 8            13, 12
+margin_18db_mv, margin_18db_ui           688.7, 0.337    474.1, 0.353    419.3, 0.284
+Pad noise, adapted and pick (uV)         854, 758        851, 838        824, 786
+Vertical margin, adapted and pick (mV)   1083.1, 1394.9  945.8, 963.9    1220.8, 1296.0
+cpu_total_s                              200             185             193
+=======================================  ==============  ==============  ==============
+
+Every start reached ready and finished its walk, and no walk stopped at a rail. At tt the
+walk stops at code 7 from every start, while the best merit is at code 8. The vote changes
+sign between the two, and the logic keeps the code with the smaller vote magnitude, which
+is 7. The first CTLE's bridge capacitor makes the step from 7 to 8 the largest, and code 7
+keeps 0.915 of code 8's merit (619.2 against 676.8 mV UI). Its linear eye is lower
+(1280.6 against 1592.7 mV) and its eye at the 1e-12 threshold narrower (0.683 against
+0.722 UI), so jitter tolerance at tt fell from 0.541 UIpp on the pick (``python3
+benches/model.py --corner tt`` on commit 8b878fb) to 0.504 UIpp.
+
+The noise referred to the pads at tt rises from 681 uV at code 0 to 854 uV at code 7, falls
+to 758 uV at code 8, where the bridge capacitor adds gain at Nyquist, and reaches 1037 and
+1128 uV at codes 14 and 15, over the 1 mV budget. The bench prints it at every code
+(``noise_pad_codeNN_uv``) beside each code's merit (``merit_codeNN_mv_ui``). The adapted
+codes at tt, ss and ff all stay under 1 mV.
+
+The extra codes cost little. Each ``.noise`` run takes about 0.6 CPU s, almost all of it
+ngspice's start and the device setup, so the 16 runs take 10 to 12 CPU s against 1.3 s for
+the two codes before, and the grid of 40 points a decade was kept. Filling in the codes that
+the search skipped (``cpu_every_code_s``, chain AC runs and pattern eyes) takes 9 to 13 s.
+Training 26 starts with the walk took 62 to 68 s at tt against 52 s for 24 starts without
+it. The bench took 183 and 200 CPU s at tt (a direct run and the ``signoff sim`` run above)
+against 153 s for the bench of commit 8b878fb run right before, on a machine loaded to a
+load average of 11 to 15 on eight cores. From the bench's 168 to 179 s on a quiet machine
+we therefore expect about 200 to 235 s, inside its 6 minutes, but that is not measured.
+
+The bathtub plot of ``make margins`` (``benches/plot_margins.py``) still builds the model's
+curves at the pick and refuses a lane whose pulse peak differs, so it must take the lane's
+``ctle_code`` before the next scan. At tt the two peaks are 0.3 ps apart (535.2 ps at
+code 7, 534.9 ps at code 8).
+
+Tests slowed by sixteen codes
+   Once every characterisation filled in all sixteen codes on both channels, the stand-in
+   characterisation in ``tests/test_slice_char.py`` took about 7 s a test, and the file
+   116 s on one core. The tests that only read a characterisation now share one per
+   module, and the file takes 32 s.
+
 CPU time in CI
 --------------
 
