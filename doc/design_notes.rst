@@ -1132,24 +1132,26 @@ against 153 s for the bench of commit 8b878fb run right before, on a machine loa
 load average of 11 to 15 on eight cores. From the bench's 168 to 179 s on a quiet machine
 we therefore expect about 200 to 235 s, inside its 6 minutes, but that is not measured.
 
-The transistor lane at tt trained from the pick, ran on the adapted code 7 and had no
-error in 127 compared bits (``signoff sim signoff/gayle.toml lane --corner tt`` on commit
-fe3942f, schematic). That command runs the lane with the stated wire loads and with them
-doubled, and the table gives both, with the model's errors against them.
+The transistor lane trained from the pick, ran on the adapted code and had no error in 127
+compared bits at tt, ss and ff (schematic, with the model's errors against it). The tt
+columns are ``signoff sim signoff/gayle.toml lane --corner tt`` on commit fe3942f, which
+runs the lane with the stated wire loads and with them doubled. The ss and ff columns are
+``python3 benches/lane.py --corner ss`` (and ``ff``) on commit 324ac06, which holds the
+same lane.
 
-=======================================  ==============  ==============
-Figure                                   tt              tt, wire x2
-=======================================  ==============  ==============
-ctle_code, ctle_pick                     7, 8            7, 8
-errors, word_errors                      0, 0            0, 0
-eye_height_mv, eye_width_ui              713.7, 0.883    705.6, 0.881
-eye_height_model_error_pct               1.76            1.75
-eye_width_model_error_pct                0.04            0.04
-linear_eye_height_model_error_pct        1.85            1.89
-sampling_phase_error_first_ui, last      -0.013, -0.031  -0.025, -0.029
-energy_pj_per_bit                        0.403           0.409
-cpu_total_s                              638             590
-=======================================  ==============  ==============
+=======================================  ==============  ==============  ==============  ==============
+Figure                                   tt              tt, wire x2     ss              ff
+=======================================  ==============  ==============  ==============  ==============
+ctle_code, ctle_pick                     7, 8            7, 8            1, 0            9, 8
+errors, word_errors                      0, 0            0, 0            0, 0            0, 0
+eye_height_mv, eye_width_ui              713.7, 0.883    705.6, 0.881    633.6, 0.900    749.7, 0.919
+eye_height_model_error_pct               1.76            1.75            1.53            0.35
+eye_width_model_error_pct                0.04            0.04            0.55            0.13
+linear_eye_height_model_error_pct        1.85            1.89            5.17            1.30
+sampling_phase_error_first_ui, last      -0.013, -0.031  -0.025, -0.029  0.076, -0.165   -0.050, 0.033
+energy_pj_per_bit                        0.403           0.409           0.334           0.509
+cpu_total_s                              638             590             634             690
+=======================================  ==============  ==============  ==============  ==============
 
 The bathtub plot of ``make margins`` (``benches/plot_margins.py``) still builds the model's
 curves at the pick and refuses a lane whose pulse peak differs, so it must take the lane's
