@@ -1122,14 +1122,14 @@ to 758 uV at code 8, where the bridge capacitor adds gain at Nyquist, and reache
 (``noise_pad_codeNN_uv``) beside each code's merit (``merit_codeNN_mv_ui``). The adapted
 codes at tt, ss and ff all stay under 1 mV.
 
-The extra codes cost little. Each ``.noise`` run takes about 0.6 CPU s, almost all of it
-ngspice's start and the device setup, so the 16 runs take 10 to 12 CPU s against 1.3 s for
-the two codes before, and the grid of 40 points a decade was kept. Filling in the codes that
+The extra codes cost little. One ``.noise`` run of the chain takes about 0.6 CPU s, no more
+than an AC run of it (one of each at code 8 at tt), so the 16 runs take 10 to 12 CPU s
+against 1.3 s for the two codes before, and the grid of 40 points a decade was kept. Filling in the codes that
 the search skipped (``cpu_every_code_s``, chain AC runs and pattern eyes) takes 9 to 13 s.
 Training 26 starts with the walk took 62 to 68 s at tt against 52 s for 24 starts without
 it. The bench took 183 and 200 CPU s at tt (a direct run and the ``signoff sim`` run above)
-against 153 s for the bench of commit 8b878fb run right before, on a machine loaded to a
-load average of 11 to 15 on eight cores. From the bench's 168 to 179 s on a quiet machine
+against 153 s for the bench of commit 8b878fb run right after the first, on a machine
+shared with other work (load averages of 6.5 to 15 on eight cores around these runs). From the bench's 168 to 179 s on a quiet machine
 we therefore expect about 200 to 235 s, inside its 6 minutes, but that is not measured.
 
 The transistor lane trained from the pick, ran on the adapted code and had no error in 127
