@@ -167,6 +167,8 @@ BOARD14 = Section("board14", delay=400e-12, segments=12, cell_delay=6e-12, dc_oh
                   conductor_db=5.0, dielectric_db=6.5)
 BOARD18 = Section("board18", delay=500e-12, segments=14, cell_delay=6e-12, dc_ohms=3.0,
                   conductor_db=6.5, dielectric_db=8.5)
+BOARD22 = Section("board22", delay=600e-12, segments=16, cell_delay=6e-12, dc_ohms=3.5,
+                  conductor_db=8.0, dielectric_db=10.5)
 
 
 def solve(board, target_db):
@@ -239,6 +241,7 @@ def channel_lines(name, board):
 def main():
     cells14, scale14 = solve(BOARD14, 14.0)
     cells18, scale18 = solve(BOARD18, 18.0)
+    cells22, scale22 = solve(BOARD22, 22.0)
 
     fit_band = np.linspace(10e6, 10e9, 400)
     response14 = s21([PACKAGE, BOARD14, PACKAGE], cells14, fit_band)
@@ -247,6 +250,7 @@ def main():
     fit_error = np.max(np.abs(20 * np.log10(fitted / np.abs(response14))))
     delay14 = 2 * PACKAGE.delay + BOARD14.delay
     delay18 = 2 * PACKAGE.delay + BOARD18.delay
+    delay22 = 2 * PACKAGE.delay + BOARD22.delay
 
     text = [
         f"* GAYLE channel models, written by channel/build_channel.py",
@@ -271,12 +275,17 @@ def main():
     text += ["", f"* Board trace for 18 dB ({BOARD18.delay * 1e12:.0f} ps), one side"]
     text += cell_lines("board18_cell", cells18[1])
     text += section_lines(BOARD18, "board18_cell")
+    text += ["", f"* Board trace for 22 dB ({BOARD22.delay * 1e12:.0f} ps), one side"]
+    text += cell_lines("board22_cell", cells22[1])
+    text += section_lines(BOARD22, "board22_cell")
     text += ["", f"* 14 dB at 8 GHz, {delay14 * 1e12:.0f} ps"]
     text += channel_lines("channel14", "board14")
     text += ["", f"* 18 dB at 8 GHz, {delay18 * 1e12:.0f} ps"]
     text += channel_lines("channel18", "board18")
+    text += ["", f"* 22 dB at 8 GHz, {delay22 * 1e12:.0f} ps"]
+    text += channel_lines("channel22", "board22")
     OUTPUT.write_text("\n".join(text) + "\n")
-    print(f"board scale 14 dB {scale14:.3f}, 18 dB {scale18:.3f}, "
+    print(f"board scale 14 dB {scale14:.3f}, 18 dB {scale18:.3f}, 22 dB {scale22:.3f}, "
           f"poles {p1 / 1e9:.3f} GHz {p2 / 1e9:.3f} GHz")
     return 0
 

@@ -144,6 +144,64 @@ T13 n12 0 t13 0 Z0=50 TD=35.44p rel=10
 X13 t13 b board18_cell
 .ends board18
 
+* Board trace for 22 dB (600 ps), one side
+.subckt board22_cell a b
+Rdc a s1 0.21875
+Rskin0 s1 s2 1.0453
+Lskin0 s1 s2 1.6637e-09
+Rskin1 s2 s3 1.3332
+Lskin1 s2 s3 2.8797e-10
+Rskin2 s3 s4 4.4275
+Lskin2 s3 s4 1.298e-10
+Rskin3 s4 s5 12.337
+Lskin3 s4 s5 4.9086e-11
+Lline s5 b 2.0919e-10
+Cline_a a 0 1.631e-14
+Rdiel0_a a d0_a 2192.2
+Cdiel0_a d0_a 0 7.2601e-14
+Rdiel1_a a d1_a 186.92
+Cdiel1_a d1_a 0 5.3217e-14
+Cline_b b 0 1.631e-14
+Rdiel0_b b d0_b 2192.2
+Cdiel0_b d0_b 0 7.2601e-14
+Rdiel1_b b d1_b 186.92
+Cdiel1_b d1_b 0 5.3217e-14
+.ends board22_cell
+.subckt board22 a b
+T0 a 0 t0 0 Z0=50 TD=39.41p rel=10
+X0 t0 n0 board22_cell
+T1 n0 0 t1 0 Z0=50 TD=29.06p rel=10
+X1 t1 n1 board22_cell
+T2 n1 0 t2 0 Z0=50 TD=27.08p rel=10
+X2 t2 n2 board22_cell
+T3 n2 0 t3 0 Z0=50 TD=40.35p rel=10
+X3 t3 n3 board22_cell
+T4 n3 0 t4 0 Z0=50 TD=22.76p rel=10
+X4 t4 n4 board22_cell
+T5 n4 0 t5 0 Z0=50 TD=35.43p rel=10
+X5 t5 n5 board22_cell
+T6 n5 0 t6 0 Z0=50 TD=34.33p rel=10
+X6 t6 n6 board22_cell
+T7 n6 0 t7 0 Z0=50 TD=23.28p rel=10
+X7 t7 n7 board22_cell
+T8 n7 0 t8 0 Z0=50 TD=40.68p rel=10
+X8 t8 n8 board22_cell
+T9 n8 0 t9 0 Z0=50 TD=26.07p rel=10
+X9 t9 n9 board22_cell
+T10 n9 0 t10 0 Z0=50 TD=30.21p rel=10
+X10 t10 n10 board22_cell
+T11 n10 0 t11 0 Z0=50 TD=38.71p rel=10
+X11 t11 n11 board22_cell
+T12 n11 0 t12 0 Z0=50 TD=22.04p rel=10
+X12 t12 n12 board22_cell
+T13 n12 0 t13 0 Z0=50 TD=38.13p rel=10
+X13 t13 n13 board22_cell
+T14 n13 0 t14 0 Z0=50 TD=31.07p rel=10
+X14 t14 n14 board22_cell
+T15 n14 0 t15 0 Z0=50 TD=25.39p rel=10
+X15 t15 b board22_cell
+.ends board22
+
 * 14 dB at 8 GHz, 480 ps
 .subckt channel14 txp txn padp padn
 Xpad_tx txp txn 0 pad_esd
@@ -167,3 +225,15 @@ Xboard_n board_txn board_rxn board18
 Xpackage_rxn board_rxn padn package
 Xpad_rx padp padn 0 pad_esd
 .ends channel18
+
+* 22 dB at 8 GHz, 680 ps
+.subckt channel22 txp txn padp padn
+Xpad_tx txp txn 0 pad_esd
+Xpackage_txp txp board_txp package
+Xboard_p board_txp board_rxp board22
+Xpackage_rxp board_rxp padp package
+Xpackage_txn txn board_txn package
+Xboard_n board_txn board_rxn board22
+Xpackage_rxn board_rxn padn package
+Xpad_rx padp padn 0 pad_esd
+.ends channel22

@@ -1,4 +1,4 @@
-"""Generates doc/plots/channel_loss.png from ngspice AC runs of both channels."""
+"""Generates doc/plots/channel_loss.png from ngspice AC runs of every channel."""
 
 import sys
 import tempfile

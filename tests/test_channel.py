@@ -16,24 +16,43 @@ def pwl_points(text, source):
 
 # Channel in ngspice
 
-def test_channel14_loses_14_db_at_8_ghz(tmp_path):
-    frequencies, s21 = response.insertion("channel14", tmp_path, stop=20e9, step=50e6)
-    assert response.loss_db(frequencies, s21, 8e9) == pytest.approx(14.0, abs=0.5)
+LOSSES_DB = {"channel14": 14.0, "channel18": 18.0, "channel22": 22.0}
+# package, board and package, one way
+LINE_DELAYS = {"channel14": 480e-12, "channel18": 580e-12, "channel22": 680e-12}
+
+
+@pytest.mark.parametrize("name", response.CHANNELS)
+def test_channel_loses_its_loss_at_8_ghz(tmp_path, name):
+    frequencies, s21 = response.insertion(name, tmp_path, stop=20e9, step=50e6)
+    assert response.loss_db(frequencies, s21, 8e9) == pytest.approx(LOSSES_DB[name], abs=0.5)
     assert response.loss_db(frequencies, s21, 1e9) < response.loss_db(frequencies, s21, 8e9)
 
 
-def test_pulse_matches_inverse_fft_of_s21(tmp_path):
-    frequencies, s21 = response.insertion("channel14", tmp_path / "ac")
-    times, volts = response.pulse("channel14", tmp_path / "tran")
+def test_every_channel_is_tested():
+    assert set(response.CHANNELS) == set(LOSSES_DB) == set(LINE_DELAYS)
+
+
+def test_longer_channels_lose_more_at_every_frequency(tmp_path):
+    losses = []
+    for name in ("channel14", "channel18", "channel22"):
+        frequencies, s21 = response.insertion(name, tmp_path / name, stop=16e9, step=1e9)
+        losses.append(-20 * np.log10(np.abs(s21)))
+    assert np.all(losses[0] < losses[1]) and np.all(losses[1] < losses[2])
+
+
+@pytest.mark.parametrize("name", response.CHANNELS)
+def test_pulse_matches_inverse_fft_of_s21(tmp_path, name):
+    frequencies, s21 = response.insertion(name, tmp_path / "ac")
+    times, volts = response.pulse(name, tmp_path / "tran")
     fft_times, fft_volts = response.pulse_from_s21(frequencies, s21)
     height, when = response.peak(times, volts)
     fft_height, fft_when = response.peak(fft_times, fft_volts)
     assert height == pytest.approx(fft_height, rel=0.05)
     assert abs(when - fft_when) < 3e-12
 
-    # 400 mVppd halved by the loss, and delayed by the 480 ps of line
+    # 400 mVppd cut by the loss, and delayed by the line and the pulse's own centre
     assert 0.03 < height < 0.2
-    assert 0.5e-9 < when < 0.8e-9
+    assert LINE_DELAYS[name] + 20e-12 < when < LINE_DELAYS[name] + 320e-12
 
 
 def test_missing_channel_file_raises(tmp_path):
