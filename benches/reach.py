@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Reach bench: the logic's own CTLE code on the 18 and 22 dB channels, on the slice model at the corner."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+# The fits and FFTs are small, and the machine is shared, so numpy keeps to one thread
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from characterise import chain_char, sampler_char, slice_char, spice  # noqa: E402
+from model import codes, fit  # noqa: E402
+from model.slice_model import CTLE_CODES  # noqa: E402
+
+CHANNELS = {"channel18": "18db", "channel22": "22db"}
+RESET_CODE = 8
+# reset's code first, then both rails, so the walk is seen from below and from above
+START_CODES = (RESET_CODE, 0, 15)
+
+
+# every code on every channel
+
+def every_code(found, channel):
+    """The channel's table filled in at every CTLE code, each chain response simulated once."""
+    table = found.tables[channel]
+    channel_fit = fit.fit(*found.channels[channel])
+    for code in range(CTLE_CODES):
+        if code not in table:
+            table[code] = codes.evaluate(found.channels[channel], found.responses[code], ui=found.ui,
+                                         limiter=found.limiter, channel_fit=channel_fit,
+                                         chain_fit=found.responses.fit(code))
+    return table
+
+
+def best_code(table):
+    """Code of the largest pattern-eye merit, the lower one on an exact tie."""
+    if not table:
+        raise ValueError("no codes to compare")
+    return codes.pick(table, tie=0.0)
+
+
+def merit_ratio(table, code):
+    """Pattern-eye merit at code over the best code's."""
+    if code not in table:
+        raise KeyError(f"no eye at CTLE code {code}")
+    best = codes.merit(table[best_code(table)])
+    if not best > 0:
+        raise ValueError("the eye is closed at every code, so no code is better than another")
+    return codes.merit(table[code]) / best
+
+
+# The trainer needs a ring table. The loop locks on the crossings whatever the ring's
+# tuning, and the tuning only sets how fast it gets there and how wide it dithers, so we
+# train on the logic bench's stated table (bands 6% apart, steps of 190 and 100 ppm) rather
+# than spend the ring runs on it. The model bench trains on the corner's own table.
+def stated_ring():
+    from tb import logic_bench
+
+    return logic_bench.ring_table(), logic_bench.fine_table()
+
+
+def channel_starts(found, channel, start_codes=START_CODES):
+    from tb.training import Start
+
+    reference = 1 / (slice_char.BITS_PER_REFERENCE * found.ui)
+    return [Start(band=None, ref_ppm=0.0, ctle=code, ref_hz=reference, seed=index + 1)
+            for index, code in enumerate(start_codes)]
+
+
+def train(bench, jobs, processes=2):
+    """Trainings of (parameters, start) pairs in one simulator build, results in order."""
+    from tb import sim
+    from tb.training import unwrap
+
+    listed = [sim.job(f"{index}_{start.label}", "tb.training:training_job", parameters=parameters,
+                      start=start) for index, (parameters, start) in enumerate(jobs)]
+    return [unwrap(result) for result in
+            bench.simulator.run_split(listed, bench.next_dir("reach"), processes)]
+
+
+def channel_figures(found, channel, trainings):
+    """Figures of one channel from its trainings, the first of which starts at reset's code."""
+    suffix = CHANNELS[channel]
+    table = found.tables[channel]
+    best = best_code(table)
+    main = trainings[0]
+    figures = {
+        f"ctle_code_{suffix}": main.ctle,
+        f"ctle_pick_{suffix}": found.ctle[channel],
+        f"ctle_best_{suffix}": best,
+        f"adapt_merit_ratio_{suffix}": min(merit_ratio(table, item.ctle) if item.ready else 0.0
+                                           for item in trainings),
+        f"merit_{suffix}_mv_ui": 1e3 * codes.merit(table[main.ctle]),
+        f"merit_best_{suffix}_mv_ui": 1e3 * codes.merit(table[best]),
+    }
+    for item in trainings[1:]:
+        figures[f"ctle_code_{suffix}_from{item.start.ctle}"] = item.ctle
+    figures.update({
+        f"starts_ready_{suffix}": sum(item.ready for item in trainings),
+        f"adapt_rail_{suffix}": int(main.ctle_rail),
+        f"adapt_steps_{suffix}": main.ctle_steps,
+        f"adapt_worst_{suffix}_us": max(item.adapt_us for item in trainings),
+        f"training_worst_{suffix}_us": max(item.training_us if item.ready else item.end_us
+                                           for item in trainings),
+    })
+
+    budget = slice_char.budget(found, channel, code=main.ctle)
+    figures.update({
+        f"linear_eye_height_{suffix}_mv": 1e3 * budget["linear_eye_height"],
+        f"linear_eye_width_{suffix}_ui": budget["linear_eye_width_ui"],
+        f"vertical_threshold_{suffix}_mv": 1e3 * budget["vertical_threshold"],
+        f"vertical_margin_{suffix}_mv": 1e3 * budget["vertical_margin"],
+        f"eye_width_threshold_{suffix}_ui": budget["eye_width_threshold_ui"],
+        f"noise_{suffix}_mv": 1e3 * found.noise_v[main.ctle],
+        f"noise_pad_{suffix}_uv": 1e6 * budget["noise_pad_v"],
+    })
+    return figures
+
+
+def run(context, workdir):
+    """Characterise, train on both channels from every start, and return figures and notes."""
+    workdir = Path(workdir)
+    found = slice_char.characterise(context, workdir / "char", ring=False, channels=tuple(CHANNELS))
+    seconds = dict(found.seconds)
+    (_, seconds["every_code"]) = slice_char.elapsed(
+        lambda: [every_code(found, channel) for channel in CHANNELS])
+    found.ring_hz, found.fine_ppm = stated_ring()
+
+    # trainings, both channels in one simulator build
+    (bench, seconds["tb_build"]) = slice_char.elapsed(slice_char.trainer, workdir)
+    jobs = [(slice_char.slice_parameters(found, channel=channel), start)
+            for channel in CHANNELS for start in channel_starts(found, channel)]
+    trainings, seconds["training"] = slice_char.elapsed(train, bench, jobs)
+    by_channel = {channel: trainings[index * len(START_CODES):(index + 1) * len(START_CODES)]
+                  for index, channel in enumerate(CHANNELS)}
+
+    # noise at each adapted code that the characterisation left out
+    adapted = sorted({by_channel[channel][0].ctle for channel in CHANNELS} - set(found.noise_v))
+    for code in adapted:
+        found.noise_v[code], spent = slice_char.elapsed(
+            chain_char.chain_noise, context, workdir / "char" / f"noise_{code:02d}", code)
+        seconds["noise"] = seconds.get("noise", 0.0) + spent
+
+    figures, notes = {}, []
+    for channel in CHANNELS:
+        figures.update(channel_figures(found, channel, by_channel[channel]))
+        for item in by_channel[channel]:
+            notes.append(f"{channel} from code {item.start.ctle}: code {item.ctle} after "
+                         f"{item.ctle_steps} steps ({'rail, ' if item.ctle_rail else ''}"
+                         f"{'ready' if item.ready else 'never ready'}, state {item.state}, "
+                         f"fail code 0x{item.fail_code:02x}, last vote sum {item.vote_total})")
+    seconds["total"] = sum(seconds.values())
+    for name, value in seconds.items():
+        figures[f"cpu_{name}_s"] = value
+
+    notes.insert(0, f"the merit ratio is the worst over starts at codes "
+                    f"{', '.join(str(code) for code in START_CODES)}, and a start that never "
+                    f"reached ready counts 0, the times are the worst over them too, and the other "
+                    f"figures are at the code adapted from reset's code {RESET_CODE}")
+    notes.insert(1, f"the trainings run on the logic bench's stated ring table, and the margins "
+                    f"are estimates from the model at 1e-12 with the chain's integrated noise, "
+                    f"{slice_char.RJ * 1e12:.1f} ps rms of random jitter and "
+                    f"{1e3 * slice_char.ASSUMED_OFFSET:g} mV of residual offset assumed")
+    return {"figures": figures, "notes": notes, "found": found, "trainings": by_channel}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/reach"))
+    options = parser.parse_args(argv)
+
+    workdir = Path(options.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    context = spice.context() or slice_char.local_context(options.corner, options.wire_scale)
+    try:
+        result = run(context, workdir)
+    except (spice.SpiceError, sampler_char.CharError, RuntimeError, ValueError, KeyError) as error:
+        print(f"reach: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for note in result["notes"]:
+        print(f"note: {note}")
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

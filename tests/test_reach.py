@@ -1,0 +1,256 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from characterise import chain_char, channel_char, sampler_char, slice_char, spice
+from model import codes, pda
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("reach_bench", ROOT / "benches" / "reach.py")
+reach = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reach)
+
+W = 2 * np.pi
+F = np.geomspace(1e6, 40e9, 921)
+S = 2j * np.pi * F
+CHAIN_F = chain_char.log_grid(per_decade=20)
+CHAIN_S = 2j * np.pi * CHAIN_F
+CONTEXT = ("* tt\n.param vdd=0.7\n", "* cells\n")
+
+
+def row(height, width):
+    return {"eye_height": height, "eye_width_ui": width}
+
+
+# Merit against the best code
+
+@pytest.mark.parametrize("heights", [(0.2, 0.4), (0.4, 0.2)])
+def test_merit_ratio_holds_the_code_against_the_best_in_either_order(heights):
+    table = {3: row(heights[0], 0.5), 9: row(heights[1], 0.5)}
+    better, worse = (9, 3) if heights[1] > heights[0] else (3, 9)
+    assert reach.best_code(table) == better
+    assert reach.merit_ratio(table, better) == pytest.approx(1.0)
+    assert reach.merit_ratio(table, worse) == pytest.approx(0.5)
+
+
+def test_merit_ratio_takes_width_as_well_as_height():
+    # the taller eye is the narrower one, and loses on height times width
+    table = {5: row(0.40, 0.30), 6: row(0.30, 0.60)}
+    assert reach.best_code(table) == 6
+    assert reach.merit_ratio(table, 5) == pytest.approx(0.12 / 0.18)
+
+
+def test_an_exact_tie_goes_to_the_lower_code():
+    assert reach.best_code({11: row(0.3, 0.5), 4: row(0.3, 0.5)}) == 4
+
+
+def test_a_closed_eye_counts_zero():
+    table = {0: row(-0.05, 0.2), 8: row(0.3, 0.5)}
+    assert reach.merit_ratio(table, 0) == 0.0
+
+
+@pytest.mark.parametrize("table, code, error", [
+    ({8: row(0.3, 0.5)}, 9, KeyError),
+    ({}, 0, KeyError),
+    ({0: row(-0.1, 0.0), 1: row(0.0, 0.4)}, 1, ValueError),
+    ({0: row(np.nan, 0.4), 1: row(0.3, 0.5)}, 1, ValueError),
+])
+def test_merit_ratio_refuses_what_it_cannot_judge(table, code, error):
+    with pytest.raises(error):
+        reach.merit_ratio(table, code)
+
+
+def test_best_code_needs_a_table():
+    with pytest.raises(ValueError):
+        reach.best_code({})
+
+
+# The bench on stand-in blocks
+
+def channel(pole):
+    return F, np.exp(-S * 500e-12) / ((1 + S / (W * pole)) * (1 + S / (W * 10e9)))
+
+
+def ctle(code):
+    zero = 20e9 * 10 ** (-code * np.log10(20) / 15)
+    H = 3 * (CHAIN_S + W * zero) / (CHAIN_S + W * 20e9) / (1 + CHAIN_S / (W * 20e9))
+    return CHAIN_F, H * np.exp(-CHAIN_S * 10e-12)
+
+
+@pytest.fixture
+def blocks(monkeypatch):
+    """Stand-in blocks that log every call, and fail the one named in `failing`."""
+    calls = []
+    state = {"failing": None}
+
+    def log(name, value):
+        calls.append(name)
+        if name == state["failing"]:
+            raise spice.SpiceError(f"{name} failed")
+        return value
+
+    poles = {"channel18": 1.2e9, "channel22": 0.8e9}
+    monkeypatch.setattr(channel_char, "channel_ac",
+                        lambda context, workdir, name: log(name, channel(poles[name])))
+
+    def chain_ac(context, workdir, code, freqs=None, cal=False, output=chain_char.SAMPLER_INPUTS):
+        f, H = ctle(code)
+        return log("cal_ac", (f, 1e-4 * H)) if cal else log(f"chain{code}", (f, H))
+
+    vin = np.linspace(-0.3, 0.3, 241)
+    monkeypatch.setattr(chain_char, "chain_ac", chain_ac)
+    monkeypatch.setattr(chain_char, "chain_limit",
+                        lambda context, workdir, code: log("limit", (vin, 0.4 * np.tanh(25 * vin))))
+    monkeypatch.setattr(chain_char, "chain_noise",
+                        lambda context, workdir, code: log(f"noise{code}", 1e-3 * (1 + code / 15)))
+    monkeypatch.setattr(chain_char, "cal_operating_point",
+                        lambda context, workdir, code: log("cal_op", (2e-3, 0.48)))
+    monkeypatch.setattr(sampler_char, "regeneration", lambda context, workdir, cm, threshold=0.0:
+                        log("regeneration", {"tint": 30e-12, "tau_reg": 6e-12, "gint": 4.0}))
+    monkeypatch.setattr(sampler_char, "thresholds", lambda context, workdir, cm:
+                        log("thresholds", {15: -4e-3, 16: 1e-3, 17: 6e-3}))
+    monkeypatch.setattr(sampler_char, "reversals", lambda context, workdir, cm: log("reversals", 0))
+    times = np.arange(-10e-12, 12e-12, 2e-12)
+    weights = np.exp(-0.5 * (times / 4e-12) ** 2)
+    monkeypatch.setattr(sampler_char, "aperture", lambda context, workdir, tint, threshold, cm:
+                        log("aperture", {"t": times, "w": weights / weights.sum(),
+                                         "span": 10e-12, "decision_delay": 9e-12, "coverage": 1.0}))
+    monkeypatch.setattr(slice_char, "ring_table", lambda context, workdir: log("ring", None))
+    return calls, state
+
+
+class StandInTrainings:
+    """Ends each start at the code that adapted() gives it, and keeps every job."""
+
+    def __init__(self, monkeypatch, adapted, ready=lambda channel, start: True):
+        self.jobs = []
+        self.pulses = {}
+        self.adapted = adapted
+        self.ready = ready
+        monkeypatch.setattr(slice_char, "trainer", lambda workdir: "built")
+        monkeypatch.setattr(reach, "train", self.train)
+
+    def train(self, bench, jobs):
+        assert bench == "built"
+        self.jobs += jobs
+        results = []
+        for parameters, start in jobs:
+            name = self.channel_of(parameters)
+            ready = self.ready(name, start)
+            results.append(SimpleNamespace(
+                start=start, ready=ready, state=6 if ready else 8, fail_code=0 if ready else 0x70,
+                ctle=self.adapted(name, start), ctle_rail=False, ctle_steps=3, vote_total=-40,
+                adapt_us=4.0 + start.ctle, training_us=60.0 + start.ctle if ready else None,
+                end_us=150.0))
+        return results
+
+    def channel_of(self, parameters):
+        """The channel whose pulse at code 8 the parameters carry."""
+        names = [name for name, pulse in self.pulses.items()
+                 if np.allclose(parameters.pulses[8][1], pda.LEVEL * pulse)]
+        assert len(names) == 1
+        return names[0]
+
+
+def run(monkeypatch, tmp_path, adapted, ready=lambda channel, start: True):
+    trainings = StandInTrainings(monkeypatch, adapted, ready)
+    original = reach.every_code
+
+    def every_code(found, name):
+        table = original(found, name)
+        trainings.pulses[name] = table[8]["pulse"][1]
+        return table
+
+    monkeypatch.setattr(reach, "every_code", every_code)
+    return reach.run(CONTEXT, tmp_path), trainings
+
+
+def test_every_code_is_characterised_once_and_shared_by_both_channels(blocks, monkeypatch, tmp_path):
+    calls, _ = blocks
+    result, _ = run(monkeypatch, tmp_path, lambda name, start: 8)
+    chain_runs = [name for name in calls if name.startswith("chain")]
+    assert sorted(chain_runs) == sorted(f"chain{code}" for code in range(16))
+    for name in ("channel18", "channel22"):
+        assert set(result["found"].tables[name]) == set(range(16))
+    # no ring runs, because the trainings take the stated table
+    assert "ring" not in calls
+
+
+def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monkeypatch, tmp_path):
+    _, trainings = run(monkeypatch, tmp_path, lambda name, start: 8)
+    starts = [start for _, start in trainings.jobs]
+    assert [start.ctle for start in starts] == [8, 0, 15, 8, 0, 15]
+    assert not any(start.manual for start in starts)
+    assert all(start.ref_hz == pytest.approx(125e6) for start in starts)
+    channels = [trainings.channel_of(parameters) for parameters, _ in trainings.jobs]
+    assert channels == ["channel18"] * 3 + ["channel22"] * 3
+    assert set(trainings.jobs[0][0].pulses) == set(range(16))
+
+
+def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch, tmp_path):
+    # one start on the 22 dB channel stops two codes below the others
+    def adapted(name, start):
+        best = 10 if name == "channel18" else 13
+        return best - 2 if (name, start.ctle) == ("channel22", 0) else best
+
+    result, _ = run(monkeypatch, tmp_path, adapted)
+    figures, found = result["figures"], result["found"]
+    for name, suffix in (("channel18", "18db"), ("channel22", "22db")):
+        table = found.tables[name]
+        best = max(range(16), key=lambda code: codes.merit(table[code]))
+        assert figures[f"ctle_best_{suffix}"] == best
+        assert figures[f"ctle_pick_{suffix}"] == found.ctle[name]
+        assert figures[f"ctle_code_{suffix}"] == adapted(name, SimpleNamespace(ctle=8))
+        assert figures[f"merit_best_{suffix}_mv_ui"] == pytest.approx(1e3 * codes.merit(table[best]))
+    low = found.tables["channel22"][11]
+    expected = codes.merit(low) / figures["merit_best_22db_mv_ui"] * 1e3
+    assert expected < 1
+    assert figures["adapt_merit_ratio_22db"] == pytest.approx(expected)
+    assert figures["ctle_code_22db_from0"] == 11 and figures["ctle_code_22db_from15"] == 13
+    assert figures["adapt_worst_22db_us"] == pytest.approx(19.0)
+    assert figures["training_worst_22db_us"] == pytest.approx(75.0)
+    assert figures["starts_ready_22db"] == 3
+
+
+def test_margins_are_taken_at_the_adapted_code_with_its_own_noise(blocks, monkeypatch, tmp_path):
+    calls, _ = blocks
+    result, _ = run(monkeypatch, tmp_path, lambda name, start: 12)
+    figures, found = result["figures"], result["found"]
+    assert "noise12" in calls
+    assert figures["noise_22db_mv"] == pytest.approx(1 + 12 / 15)
+    budget = slice_char.budget(found, "channel22", code=12)
+    assert figures["vertical_margin_22db_mv"] == pytest.approx(1e3 * budget["vertical_margin"])
+    assert figures["linear_eye_height_22db_mv"] == pytest.approx(1e3 * budget["linear_eye_height"])
+    assert figures["noise_pad_22db_uv"] == pytest.approx(1e6 * budget["noise_pad_v"])
+
+
+def test_a_start_that_never_got_ready_counts_zero(blocks, monkeypatch, tmp_path):
+    result, _ = run(monkeypatch, tmp_path, lambda name, start: 9 if name == "channel18" else 13,
+                    ready=lambda name, start: not (name == "channel18" and start.ctle == 15))
+    figures = result["figures"]
+    assert figures["adapt_merit_ratio_18db"] == 0.0
+    assert figures["starts_ready_18db"] == 2
+    assert figures["training_worst_18db_us"] == pytest.approx(150.0)
+    assert figures["adapt_merit_ratio_22db"] > 0
+    assert any("never ready" in note for note in result["notes"])
+
+
+@pytest.mark.parametrize("failing", ["channel22", "limit", "chain13", "thresholds", "aperture"])
+def test_the_bench_fails_with_any_block(blocks, monkeypatch, tmp_path, failing):
+    _, state = blocks
+    state["failing"] = failing
+    with pytest.raises(spice.SpiceError, match=failing):
+        run(monkeypatch, tmp_path, lambda name, start: 8)
+
+
+def test_a_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
+    def broken(context, workdir):
+        raise spice.SpiceError("ngspice aborted")
+
+    monkeypatch.setattr(reach, "run", broken)
+    monkeypatch.setattr(spice, "context", lambda: CONTEXT)
+    assert reach.main(["--workdir", str(tmp_path)]) == 1
+    assert "ngspice aborted" in capsys.readouterr().err
