@@ -10,51 +10,16 @@ from pathlib import Path
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
-import numpy as np  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from characterise import chain_char, sampler_char, slice_char, spice  # noqa: E402
-from model import codes, fit  # noqa: E402
-from model.slice_model import CTLE_CODES  # noqa: E402
+from characterise import sampler_char, slice_char, spice  # noqa: E402
 
 CHANNELS = {"channel18": "18db", "channel22": "22db"}
 RESET_CODE = 8
 # reset's code first, then both rails, so the walk is seen from below and from above
 START_CODES = (RESET_CODE, 0, 15)
-
-
-# every code on every channel
-
-def every_code(found, channel):
-    """The channel's table filled in at every CTLE code, each chain response simulated once."""
-    table = found.tables[channel]
-    channel_fit = fit.fit(*found.channels[channel])
-    for code in range(CTLE_CODES):
-        if code not in table:
-            table[code] = codes.evaluate(found.channels[channel], found.responses[code], ui=found.ui,
-                                         limiter=found.limiter, channel_fit=channel_fit,
-                                         chain_fit=found.responses.fit(code))
-    return table
-
-
-def best_code(table):
-    """Code of the largest pattern-eye merit, the lower one on an exact tie."""
-    if not table:
-        raise ValueError("no codes to compare")
-    return codes.pick(table, tie=0.0)
-
-
-def merit_ratio(table, code):
-    """Pattern-eye merit at code over the best code's."""
-    if code not in table:
-        raise KeyError(f"no eye at CTLE code {code}")
-    best = codes.merit(table[best_code(table)])
-    if not best > 0:
-        raise ValueError("the eye is closed at every code, so no code is better than another")
-    return codes.merit(table[code]) / best
 
 
 # The trainer needs a ring table. The loop locks on the crossings whatever the ring's
@@ -86,20 +51,24 @@ def train(bench, jobs, processes=2):
             bench.simulator.run_split(listed, bench.next_dir("reach"), processes)]
 
 
+def merit_ratio(found, channel, training):
+    """Merit at the code a training ended on over the best code's, 0 when it never got ready."""
+    return slice_char.adapt_figures(found, channel, training.ctle)[2] if training.ready else 0.0
+
+
 def channel_figures(found, channel, trainings):
     """Figures of one channel from its trainings, the first of which starts at reset's code."""
     suffix = CHANNELS[channel]
-    table = found.tables[channel]
-    best = best_code(table)
     main = trainings[0]
+    pick, best, _ = slice_char.adapt_figures(found, channel, main.ctle)
+    merits = slice_char.merits(found, channel)
     figures = {
         f"ctle_code_{suffix}": main.ctle,
-        f"ctle_pick_{suffix}": found.ctle[channel],
+        f"ctle_pick_{suffix}": pick,
         f"ctle_best_{suffix}": best,
-        f"adapt_merit_ratio_{suffix}": min(merit_ratio(table, item.ctle) if item.ready else 0.0
-                                           for item in trainings),
-        f"merit_{suffix}_mv_ui": 1e3 * codes.merit(table[main.ctle]),
-        f"merit_best_{suffix}_mv_ui": 1e3 * codes.merit(table[best]),
+        f"adapt_merit_ratio_{suffix}": min(merit_ratio(found, channel, item) for item in trainings),
+        f"merit_{suffix}_mv_ui": 1e3 * merits[main.ctle],
+        f"merit_best_{suffix}_mv_ui": 1e3 * merits[best],
     }
     for item in trainings[1:]:
         figures[f"ctle_code_{suffix}_from{item.start.ctle}"] = item.ctle
@@ -130,8 +99,6 @@ def run(context, workdir):
     workdir = Path(workdir)
     found = slice_char.characterise(context, workdir / "char", ring=False, channels=tuple(CHANNELS))
     seconds = dict(found.seconds)
-    (_, seconds["every_code"]) = slice_char.elapsed(
-        lambda: [every_code(found, channel) for channel in CHANNELS])
     found.ring_hz, found.fine_ppm = stated_ring()
 
     # trainings, both channels in one simulator build
@@ -141,13 +108,6 @@ def run(context, workdir):
     trainings, seconds["training"] = slice_char.elapsed(train, bench, jobs)
     by_channel = {channel: trainings[index * len(START_CODES):(index + 1) * len(START_CODES)]
                   for index, channel in enumerate(CHANNELS)}
-
-    # noise at each adapted code that the characterisation left out
-    adapted = sorted({by_channel[channel][0].ctle for channel in CHANNELS} - set(found.noise_v))
-    for code in adapted:
-        found.noise_v[code], spent = slice_char.elapsed(
-            chain_char.chain_noise, context, workdir / "char" / f"noise_{code:02d}", code)
-        seconds["noise"] = seconds.get("noise", 0.0) + spent
 
     figures, notes = {}, []
     for channel in CHANNELS:

@@ -25,47 +25,32 @@ def row(height, width):
     return {"eye_height": height, "eye_width_ui": width}
 
 
-# Merit against the best code
+# Merit of a training against the best code
 
-@pytest.mark.parametrize("heights", [(0.2, 0.4), (0.4, 0.2)])
+def stand_in(heights, pick=3):
+    tables = {"channel18": {code: row(height, 0.5) for code, height in heights.items()}}
+    return SimpleNamespace(tables=tables, ctle={"channel18": pick})
+
+
+@pytest.mark.parametrize("heights", [{3: 0.2, 9: 0.4}, {3: 0.4, 9: 0.2}])
 def test_merit_ratio_holds_the_code_against_the_best_in_either_order(heights):
-    table = {3: row(heights[0], 0.5), 9: row(heights[1], 0.5)}
-    better, worse = (9, 3) if heights[1] > heights[0] else (3, 9)
-    assert reach.best_code(table) == better
-    assert reach.merit_ratio(table, better) == pytest.approx(1.0)
-    assert reach.merit_ratio(table, worse) == pytest.approx(0.5)
+    found = stand_in(heights)
+    better, worse = sorted(heights, key=heights.get, reverse=True)
+    assert reach.merit_ratio(found, "channel18", SimpleNamespace(ready=True, ctle=better)) == 1.0
+    assert reach.merit_ratio(found, "channel18",
+                             SimpleNamespace(ready=True, ctle=worse)) == pytest.approx(0.5)
 
 
-def test_merit_ratio_takes_width_as_well_as_height():
-    # the taller eye is the narrower one, and loses on height times width
-    table = {5: row(0.40, 0.30), 6: row(0.30, 0.60)}
-    assert reach.best_code(table) == 6
-    assert reach.merit_ratio(table, 5) == pytest.approx(0.12 / 0.18)
+def test_a_training_that_never_got_ready_has_no_merit():
+    found = stand_in({3: 0.2, 9: 0.4})
+    assert reach.merit_ratio(found, "channel18", SimpleNamespace(ready=False, ctle=9)) == 0.0
 
 
-def test_an_exact_tie_goes_to_the_lower_code():
-    assert reach.best_code({11: row(0.3, 0.5), 4: row(0.3, 0.5)}) == 4
-
-
-def test_a_closed_eye_counts_zero():
-    table = {0: row(-0.05, 0.2), 8: row(0.3, 0.5)}
-    assert reach.merit_ratio(table, 0) == 0.0
-
-
-@pytest.mark.parametrize("table, code, error", [
-    ({8: row(0.3, 0.5)}, 9, KeyError),
-    ({}, 0, KeyError),
-    ({0: row(-0.1, 0.0), 1: row(0.0, 0.4)}, 1, ValueError),
-    ({0: row(np.nan, 0.4), 1: row(0.3, 0.5)}, 1, ValueError),
-])
-def test_merit_ratio_refuses_what_it_cannot_judge(table, code, error):
-    with pytest.raises(error):
-        reach.merit_ratio(table, code)
-
-
-def test_best_code_needs_a_table():
+@pytest.mark.parametrize("heights, code", [({3: 0.2, 9: 0.4}, 5), ({3: -0.1, 9: 0.0}, 9),
+                                           ({3: np.nan, 9: 0.4}, 9)])
+def test_merit_ratio_refuses_what_it_cannot_judge(heights, code):
     with pytest.raises(ValueError):
-        reach.best_code({})
+        reach.merit_ratio(stand_in(heights), "channel18", SimpleNamespace(ready=True, ctle=code))
 
 
 # The bench on stand-in blocks
@@ -127,7 +112,7 @@ class StandInTrainings:
 
     def __init__(self, monkeypatch, adapted, ready=lambda channel, start: True):
         self.jobs = []
-        self.pulses = {}
+        self.found = None
         self.adapted = adapted
         self.ready = ready
         monkeypatch.setattr(slice_char, "trainer", lambda workdir: "built")
@@ -149,22 +134,21 @@ class StandInTrainings:
 
     def channel_of(self, parameters):
         """The channel whose pulse at code 8 the parameters carry."""
-        names = [name for name, pulse in self.pulses.items()
-                 if np.allclose(parameters.pulses[8][1], pda.LEVEL * pulse)]
+        names = [name for name, table in self.found.tables.items()
+                 if np.allclose(parameters.pulses[8][1], pda.LEVEL * table[8]["pulse"][1])]
         assert len(names) == 1
         return names[0]
 
 
 def run(monkeypatch, tmp_path, adapted, ready=lambda channel, start: True):
     trainings = StandInTrainings(monkeypatch, adapted, ready)
-    original = reach.every_code
+    original = slice_char.characterise
 
-    def every_code(found, name):
-        table = original(found, name)
-        trainings.pulses[name] = table[8]["pulse"][1]
-        return table
+    def characterise(*arguments, **keywords):
+        trainings.found = original(*arguments, **keywords)
+        return trainings.found
 
-    monkeypatch.setattr(reach, "every_code", every_code)
+    monkeypatch.setattr(slice_char, "characterise", characterise)
     return reach.run(CONTEXT, tmp_path), trainings
 
 
@@ -190,11 +174,12 @@ def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monk
     assert set(trainings.jobs[0][0].pulses) == set(range(16))
 
 
-def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch, tmp_path):
+@pytest.mark.parametrize("low_start", [0, 15])
+def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch, tmp_path, low_start):
     # one start on the 22 dB channel stops two codes below the others
     def adapted(name, start):
         best = 10 if name == "channel18" else 13
-        return best - 2 if (name, start.ctle) == ("channel22", 0) else best
+        return best - 2 if (name, start.ctle) == ("channel22", low_start) else best
 
     result, _ = run(monkeypatch, tmp_path, adapted)
     figures, found = result["figures"], result["found"]
@@ -209,7 +194,8 @@ def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch,
     expected = codes.merit(low) / figures["merit_best_22db_mv_ui"] * 1e3
     assert expected < 1
     assert figures["adapt_merit_ratio_22db"] == pytest.approx(expected)
-    assert figures["ctle_code_22db_from0"] == 11 and figures["ctle_code_22db_from15"] == 13
+    assert figures[f"ctle_code_22db_from{low_start}"] == 11
+    assert figures[f"ctle_code_22db_from{15 - low_start}"] == 13
     assert figures["adapt_worst_22db_us"] == pytest.approx(19.0)
     assert figures["training_worst_22db_us"] == pytest.approx(75.0)
     assert figures["starts_ready_22db"] == 3
