@@ -1058,6 +1058,69 @@ the 16 Gb/s lane run beside the first one took 1284 s against 719 s in the whole
 run. They are not yet a measure against the 12 CPU minutes aimed at, which stays open in
 ``signoff/pending``. No failure was met on the way.
 
+Reach on the 18 and 22 dB channels
+----------------------------------
+
+The 22 dB channel (``channel22``) is built like the 14 and 18 dB ones, with a longer board
+trace between the same packages and 150 fF of pad and ESD at each end. Its board is 600 ps
+long in 16 segments, each a staggered lossless T line and one 6 ps RLGC pi cell with the
+same skin and dielectric branches. It starts from 3.5 ohm at DC, 8.0 dB of conductor loss
+and 10.5 dB of dielectric loss at 8 GHz, one step on from the 14 and 18 dB boards, and
+``channel/build_channel.py`` scales its loss by 1.035 so that the channel loses 22.0 dB at
+8 GHz between 50 ohm ports (``python3 -m channel.plot_loss`` at tt on commit 62c5dc5,
+ngspice, drawn in ``doc/plots/channel_loss.png``). The 14 and 18 dB subcircuits in the
+regenerated ``channel.sp`` are the same line for line as before, so no figure on them
+moves.
+
+The ``reach`` bench (``benches/reach.py``) checks that the logic's CTLE adaptation lands on
+a good code on the longer channels. At its corner it characterises the blocks as the model
+bench does, for the 18 and 22 dB channels only, and both channels share the sixteen chain
+responses. The real logic is then trained around the slice model on each channel from
+three starts, reset's code 8 and the rails 0 and 15, so that the walk is seen from below
+and from above. For each channel the bench prints the code adapted from code 8, the
+peak-distortion pick and the best code, and the merit ratio, which is the pattern-eye merit
+(height times width) at the adapted code over the best code's, the worst of the three
+starts. A start that never reaches ready counts 0. Beside them it prints the linear eye,
+the vertical threshold and margin at 1e-12, the eye width at threshold and the noise at the
+adapted code.
+
+No fault reruns the bench, and it makes no ring runs. The loop locks on the crossings
+whatever the ring's tuning, which only sets how fast it gets there and how wide it
+dithers, so the trainings take the logic bench's stated ring table. The model bench still
+trains on the corner's own table.
+
+The table gives the figures of ``signoff sim signoff/gayle.toml reach --corner CORNER`` on
+commit 7a0c216, one corner at a time (model). The eye figures are at the code adapted from
+code 8, and every start reached ready at every corner.
+
+=========================================  ============  ============  ============
+Figure                                     tt            ss            ff
+=========================================  ============  ============  ============
+18 dB: adapted, pick and best code         9, 9, 9       8, 8, 8       13, 12, 12
+18 dB: merit ratio, worst start            1             1             0.998
+18 dB: linear eye (mV)                     883.6         625.3         616.4
+18 dB: vertical threshold, margin (mV)     194.8, 688.7  151.2, 474.1  197.1, 419.3
+18 dB: eye width at threshold (UI)         0.656         0.662         0.604
+18 dB: noise referred to the pads (uV)     786           892           1073
+22 dB: adapted, pick and best code         14, 13, 13    12, 12, 12    15, 15, 15
+22 dB: merit ratio, worst start            0.994         1             1
+22 dB: linear eye (mV)                     391.9         329.6         292.7
+22 dB: vertical threshold, margin (mV)     178.3, 213.6  145.1, 184.5  186.6, 106.1
+22 dB: eye width at threshold (UI)         0.535         0.539         0.378
+22 dB: noise referred to the pads (uV)     1037          994           1316
+Longest adaptation, any start (us)         15.5          13.4          16.5
+CPU seconds of the bench, under load       96            93            96
+=========================================  ============  ============  ============
+
+Every start on a channel ended on the same code. At tt the 22 dB walk keeps code 14,
+where the merit peaks at 13, because the vote sum is smaller at 14. Code 14 still holds
+0.994 of the best merit. At ff the 22 dB channel is still under-equalised at code 15, so
+the walk stops at the rail, which is also the best code. The noise referred to the pads
+exceeds the 1 mV budget at the adapted code of the 22 dB channel at tt and ff and of the
+18 dB channel at ff. The CPU seconds are the bench's own ``cpu_total_s``, measured beside
+other work on the shared machine, of which the Verilator build takes 21 to 22 s and the
+six trainings 17 s.
+
 CPU time in CI
 --------------
 
