@@ -159,8 +159,11 @@ def test_every_code_is_characterised_once_and_shared_by_both_channels(blocks, mo
     assert sorted(chain_runs) == sorted(f"chain{code}" for code in range(16))
     for name in ("channel18", "channel22"):
         assert set(result["found"].tables[name]) == set(range(16))
-    # no ring runs, because the trainings take the stated table
+    # no ring runs, because the trainings take the logic bench's stated table
     assert "ring" not in calls
+    ring_hz, fine_ppm = reach.stated_ring()
+    assert ring_hz.shape == (8, 1024) and fine_ppm.shape == (32,)
+    assert result["found"].ring_hz == pytest.approx(ring_hz)
 
 
 def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monkeypatch, tmp_path):
