@@ -1091,7 +1091,8 @@ trains on the corner's own table.
 
 The table gives the figures of ``signoff sim signoff/gayle.toml reach --corner CORNER`` on
 commit 7a0c216, one corner at a time (model). The eye figures are at the code adapted from
-code 8, and every start reached ready at every corner.
+code 8, and every start reached ready at every corner. A second run at tt on commit
+b0ce304 printed the same figures and took 100 CPU s.
 
 =========================================  ============  ============  ============
 Figure                                     tt            ss            ff
