@@ -122,9 +122,9 @@ def run(context, workdir):
         figures[f"cpu_{name}_s"] = value
 
     notes.insert(0, f"the merit ratio is the worst over starts at codes "
-                    f"{', '.join(str(code) for code in START_CODES)}, and a start that never "
-                    f"reached ready counts 0, the times are the worst over them too, and the other "
-                    f"figures are at the code adapted from reset's code {RESET_CODE}")
+                    f"{', '.join(str(code) for code in START_CODES)}, where a start that never "
+                    f"reached ready counts 0. The times are the worst over the starts too, and the "
+                    f"other figures are at the code adapted from reset's code {RESET_CODE}")
     notes.insert(1, f"the trainings run on the logic bench's stated ring table, and the margins "
                     f"are estimates from the model at 1e-12 with the chain's integrated noise, "
                     f"{slice_char.RJ * 1e12:.1f} ps rms of random jitter and "
