@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from channel import response
+from channel import build_channel, response
 from channel.tx import transmitter, waveform
 from characterise.spice import SpiceError
 
@@ -53,6 +53,12 @@ def test_pulse_matches_inverse_fft_of_s21(tmp_path, name):
     # 400 mVppd cut by the loss, and delayed by the line and the pulse's own centre
     assert 0.03 < height < 0.2
     assert LINE_DELAYS[name] + 20e-12 < when < LINE_DELAYS[name] + 320e-12
+
+
+def test_channel_netlist_is_what_its_generator_writes(tmp_path, monkeypatch):
+    monkeypatch.setattr(build_channel, "OUTPUT", tmp_path / "channel.sp")
+    assert build_channel.main() == 0
+    assert (tmp_path / "channel.sp").read_text() == response.CHANNEL_FILE.read_text()
 
 
 def test_missing_channel_file_raises(tmp_path):
