@@ -104,7 +104,8 @@ def logic(training, release):
     )
 
 
-def deck(context, training, bits, tx_delay, stop, raw_name, saves, ui=UI, swing=1.0):
+def deck(context, training, bits, tx_delay, stop, raw_name, saves, ui=UI, swing=1.0,
+         channel="channel14"):
     header, cells = context
     levels = "".join(f".include {ROOT / level}\n" for level in LEVELS)
     lines = [
@@ -117,7 +118,7 @@ def deck(context, training, bits, tx_delay, stop, raw_name, saves, ui=UI, swing=
         "iref vdd iref 20u",
         tx.transmitter(bits, ui=ui, delay=tx_delay, nodes=("txp", "txn"), name="tx",
                        swing=swing),
-        "xchannel txp txn padp padn channel14",
+        f"xchannel txp txn padp padn {channel}",
         slice_instance(training),
         logic(training, RESET_RELEASE),
         # Dynamic nodes of the TSPC flops float at the operating point, which leaves the
@@ -151,8 +152,9 @@ def data_clock_edges(wave, vdd):
     return np.sort(np.concatenate(edges))
 
 
-def demux_bits(wave, vdd, start, stop, ui=UI):
-    """Data bits in time order, sampled mid-cycle after every clk2g rising edge."""
+def demux_bits(wave, vdd, start, stop, ui=UI, outputs="dout"):
+    """Data bits (or edge decisions, from eout) in time order, sampled mid-cycle after every
+    clk2g rising edge."""
     time = wave["time"]
     half_cycle = 4 * ui
     rises = measure.crossing_times(time, wave["v(clk2g)"], vdd / 2)
@@ -161,7 +163,8 @@ def demux_bits(wave, vdd, start, stop, ui=UI):
     for edge in rises:
         when = np.array([edge + half_cycle])
         for k in range(8):
-            stream.append(int(measure.sample_digital(time, wave[f"v(dout{k})"], when, vdd / 2)[0]))
+            stream.append(int(measure.sample_digital(time, wave[f"v({outputs}{k})"], when,
+                                                     vdd / 2)[0]))
     return stream
 
 
@@ -366,6 +369,30 @@ def analyse(wave, words, bits, training, second_ctle, tx_delay, stop, vdd, ui, t
     return figures, lane_eye
 
 
+def hold_code(found, context, workdir, channel, code):
+    """Make a written CTLE code the one that training holds, and return the model's pick.
+
+    The code's pulse and noise are characterised when the pick's search never visited it.
+    """
+    from characterise import chain_char
+    from model import codes, fit
+
+    if not 0 <= code <= 15:
+        raise ValueError(f"CTLE code {code} is outside 0 .. 15")
+    pick = found.ctle[channel]
+    table = found.tables[channel]
+    if code not in table:
+        table[code] = codes.evaluate(found.channels[channel], found.responses[code], ui=found.ui,
+                                     limiter=found.limiter,
+                                     channel_fit=fit.fit(*found.channels[channel]),
+                                     chain_fit=found.responses.fit(code))
+    if code not in found.noise_v:
+        found.noise_v[code] = chain_char.chain_noise(context, Path(workdir) / f"noise_{code:02d}",
+                                                     code)
+    found.ctle[channel] = code
+    return pick
+
+
 def main(argv=None, rate=16e9, name="lane"):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -377,6 +404,11 @@ def main(argv=None, rate=16e9, name="lane"):
     parser.add_argument("--rate", type=float, default=rate, help="bit rate in b/s")
     parser.add_argument("--tx-swing", type=float, default=1.0,
                         help="transmitter swing as a fraction of its 400 mVppd")
+    parser.add_argument("--channel", default=slice_char.CHANNELS[0], choices=slice_char.CHANNELS)
+    parser.add_argument("--ctle-code", type=int, default=None,
+                        help="hold this CTLE code instead of the model's pick")
+    parser.add_argument("--edge-votes", action="store_true",
+                        help="also print the CTLE votes of the edge decisions and of the model")
     args = parser.parse_args(argv)
     if not 10e9 <= args.rate <= 25e9:
         raise SystemExit(f"lane: a bit rate of {args.rate:g} b/s is outside the ring's reach")
@@ -400,21 +432,25 @@ def main(argv=None, rate=16e9, name="lane"):
     # blocks at this corner, and the logic trained around the slice model
     try:
         found = slice_char.characterise(context, workdir / "char",
-                                        channels=slice_char.CHANNELS[:1], ui=ui)
+                                        channels=(args.channel,), ui=ui)
     except ring_char.TableError as error:
         raise SystemExit(f"{name}: {error}") from None
     seconds.update(found.seconds)
+    pick = None
+    if args.ctle_code is not None:
+        pick = step("hold_code", hold_code, found, context, workdir / "char", args.channel,
+                    args.ctle_code)
     bench = step("tb_build", slice_char.trainer, workdir)
-    training = step("training", slice_char.trained_codes, found, bench)
+    training = step("training", slice_char.trained_codes, found, bench, channel=args.channel)
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
-                       found)
+                       found, channel=args.channel)
 
     # phase probe: the ring's own phase in this very deck, transmitter silent
     silent = [0] * 4
     probe_saves = ["v(xslice.ck0)", "v(clk500)"]
     probe_log, _ = step("probe", spice.run,
                         deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw",
-                             probe_saves, ui),
+                             probe_saves, ui, channel=args.channel),
                         workdir / "probe", name="probe")
     probe = spice.read_raw(workdir / "probe" / "probe.raw")
     ck0 = measure.crossing_times(probe["time"], probe["v(xslice.ck0)"], vdd / 2)
@@ -441,9 +477,11 @@ def main(argv=None, rate=16e9, name="lane"):
              + [f"v(xslice.{name})" for name in DATA_CLOCKS]
              + [f"v(dout{k})" for k in range(8)]
              + [f"v(fine{k})" for k in range(31)])
+    if args.edge_votes:
+        saves += [f"v(eout{k})" for k in range(8)]
     lane_log, _ = step("lane", spice.run,
                        deck(context, training, bits, tx_delay, stop, "lane.raw", saves, ui,
-                            args.tx_swing),
+                            args.tx_swing, channel=args.channel),
                        workdir / "lane", name="lane")
     wave = spice.read_raw(workdir / "lane" / "lane.raw")
     if wave["time"][-1] < stop * 0.999:
@@ -460,6 +498,13 @@ def main(argv=None, rate=16e9, name="lane"):
                  title=f"{args.corner} lane, {COMPARED} bits: {lane_eye.height * 1e3:.0f} mV, "
                        f"{lane_eye.width_ui:.2f} UI")
 
+    if args.edge_votes:
+        from benches import adapt_check
+
+        figures.update(adapt_check.lane_votes(wave, vdd, bits, tx_delay, stop, ui, found,
+                                              training, args.channel))
+    if pick is not None:
+        figures["ctle_pick"] = pick
     figures["phase_shift_ui"] = args.phase_shift_ui
     figures["tx_swing_mvppd"] = args.tx_swing * 2 * tx.SWING * 1e3
     seconds["total"] = slice_char.cpu_seconds() - started

@@ -1,5 +1,7 @@
 """Waveform measurements shared by the benches, the lane and the model."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 
@@ -142,3 +144,41 @@ def sample_digital(t, v, times, threshold, margin=0.0):
         where = times[np.argmax(close)]
         raise ValueError(f"node is within {margin:g} of the threshold at {where:g} s")
     return (values > threshold).astype(np.int8)
+
+
+@dataclass
+class Votes:
+    total: int              # positive when the CTLE is under-equalised
+    transitions: int        # transitions that voted
+    quiet_disagreements: int  # edge decisions between equal bits that differ from them
+
+
+def ctle_votes(data, edges):
+    """Sum of the CTLE adaptation's votes over a run of data and edge decisions.
+
+    edges[n] is the edge decision between data[n] and data[n+1], so there is one edge fewer
+    than data bits. A transition from data[n-1] to data[n] votes when data[n-2] is known.
+    Its edge decision is late when it still equals data[n-1], and the vote is +1 when it is
+    late after a run (data[n-2] equal to data[n-1]) or early after an isolated bit, -1
+    otherwise. Between equal bits the edge decision must equal them, and the count of those
+    that do not tells a misaligned edge stream.
+    """
+    data = as_bits(data, "data")
+    edges = as_bits(edges, "edges")
+    if edges.size != data.size - 1:
+        raise ValueError(f"{data.size} data bits need {data.size - 1} edge decisions, "
+                         f"not {edges.size}")
+    if data.size < 3:
+        raise ValueError("a vote needs at least three data bits")
+
+    before, earlier, later = data[:-2], data[1:-1], data[2:]
+    sample = edges[1:]
+    moved = earlier != later
+    late = sample == earlier
+    after_run = before == earlier
+    votes = np.where(late == after_run, 1, -1)[moved]
+
+    quiet = data[:-1] == data[1:]
+    disagreements = int(np.count_nonzero(edges[quiet] != data[:-1][quiet]))
+    return Votes(total=int(votes.sum()), transitions=int(votes.size),
+                 quiet_disagreements=disagreements)
