@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
 .PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
-	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins flow flow-plot
+	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins flow flow-plot \
+	adapt-check lane18 offset-codes
 
 all: build
 
@@ -121,6 +122,26 @@ margins: build
 	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
 		--workdir build/margins/model --plot doc/plots/bathtub_tt.png || status=1; \
 	exit $$status
+
+# CTLE adaptation on transistors, outside CI: the tt lane on the 18 dB channel with codes 5
+# and 13 held, one after the other, and its vote sums beside the model's. A sign that misses
+# is a result, and the target fails only if a run failed.
+adapt-check: build
+	$(PYTHON) benches/adapt_check.py --workdir build/adapt_check
+
+# the tt lane on the 18 dB channel at the code that training leaves
+lane18: build
+	$(PYTHON) benches/lane18.py --workdir build/lane18
+
+# chain offset with cal high at CTLE codes 0, 8 and 15 on the offset bench's chain draws
+OFFSET_CODES_CORNERS := tt ss
+
+offset-codes: python-packages
+	mkdir -p build/offset_codes
+	status=0; for corner in $(OFFSET_CODES_CORNERS); do \
+		$(PYTHON) benches/offset_codes.py --corner $$corner > build/offset_codes/$$corner.txt 2>&1 || status=1; \
+		cat build/offset_codes/$$corner.txt; \
+	done; exit $$status
 
 # Logic layout through the kit's ORFS flow. The flow runs only when the routed database is
 # missing or older than the RTL and the flow's setup, and the checks always run on it.

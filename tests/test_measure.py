@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure
 from characterise import spice
+from model.prbs import prbs7
 from model.vcd import read_vcd, value_at
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -252,3 +253,60 @@ quit
     fall = [time for time, value in changes["dn"] if value == 0][0]
     assert fall - rise == pytest.approx(5e-12, abs=1.5e-12)
     assert rise == pytest.approx(107.5e-12, abs=2e-12)
+
+
+# CTLE votes
+
+VOTE_DATA = [0, 0, 1, 0, 1, 1, 0]
+# late after a run (+1), early after an isolated bit (+1), late after an isolated bit (-1),
+# late after a run (+1), and the two quiet edges equal to their bits
+VOTE_EDGES = [0, 0, 0, 0, 1, 1]
+
+
+def flipped_at_transitions(data, edges):
+    return [1 - edge if data[k] != data[k + 1] else edge for k, edge in enumerate(edges)]
+
+
+def test_votes_of_a_constructed_sequence():
+    votes = measure.ctle_votes(VOTE_DATA, VOTE_EDGES)
+    assert (votes.total, votes.transitions, votes.quiet_disagreements) == (2, 4, 0)
+
+
+def test_votes_change_sign_when_the_edges_flip():
+    votes = measure.ctle_votes(VOTE_DATA, flipped_at_transitions(VOTE_DATA, VOTE_EDGES))
+    assert (votes.total, votes.transitions) == (-2, 4)
+
+
+def test_every_transition_of_prbs7_votes_up_when_runs_end_late():
+    data = list(prbs7(130))
+    # late after a run and early after an isolated bit: the edge equals d[n-1] after a run
+    edges = []
+    for k in range(len(data) - 1):
+        moved = data[k] != data[k + 1]
+        after_run = k >= 1 and data[k - 1] == data[k]
+        edges.append(data[k] if not moved or after_run else data[k + 1])
+    votes = measure.ctle_votes(data, edges)
+    transitions = sum(data[n - 1] != data[n] for n in range(2, len(data)))
+    assert votes.total == votes.transitions == transitions > 50
+    down = measure.ctle_votes(data, flipped_at_transitions(data, edges))
+    assert down.total == -transitions
+
+
+def test_quiet_edges_that_differ_are_counted():
+    edges = list(VOTE_EDGES)
+    edges[0], edges[4] = 1, 0
+    votes = measure.ctle_votes(VOTE_DATA, edges)
+    assert (votes.total, votes.quiet_disagreements) == (2, 2)
+
+
+@pytest.mark.parametrize("data, edges", [
+    (VOTE_DATA, VOTE_EDGES[:-1]),
+    (VOTE_DATA, VOTE_EDGES + [0]),
+    (VOTE_DATA[:2], VOTE_EDGES[:1]),
+    ([0, 1, 2, 0], [0, 0, 0]),
+    ("0120", "000"),
+    ([], []),
+])
+def test_garbled_votes_input_raises(data, edges):
+    with pytest.raises(ValueError):
+        measure.ctle_votes(data, edges)
