@@ -357,6 +357,7 @@ def analyse(wave, words, bits, training, second_ctle, tx_delay, stop, vdd, ui, t
         "input_offset_first_mv": offsets_mv[0],
         "input_offset_second_mv": offsets_mv[1],
         "ctle_code": training["ctle_code"],
+        "ctle_pick": training["ctle_pick"],
         "band": training["band"],
         "dac_code": training["dac_code"],
         "fine_code": training["fine"],
@@ -369,26 +370,11 @@ def analyse(wave, words, bits, training, second_ctle, tx_delay, stop, vdd, ui, t
     return figures, lane_eye
 
 
-def hold_code(found, context, workdir, channel, code):
-    """Make a written CTLE code the one that training holds, and return the model's pick.
-
-    The code's pulse and noise are characterised when the pick's search never visited it.
-    """
-    from characterise import chain_char
-    from model import codes, fit
-
-    if not 0 <= code <= 15:
-        raise ValueError(f"CTLE code {code} is outside 0 .. 15")
+def hold_code(found, channel, code):
+    """Make a written CTLE code the one that training holds, and return the model's pick."""
+    if code not in found.tables[channel]:
+        raise ValueError(f"CTLE code {code} has no pulse on {channel}")
     pick = found.ctle[channel]
-    table = found.tables[channel]
-    if code not in table:
-        table[code] = codes.evaluate(found.channels[channel], found.responses[code], ui=found.ui,
-                                     limiter=found.limiter,
-                                     channel_fit=fit.fit(*found.channels[channel]),
-                                     chain_fit=found.responses.fit(code))
-    if code not in found.noise_v:
-        found.noise_v[code] = chain_char.chain_noise(context, Path(workdir) / f"noise_{code:02d}",
-                                                     code)
     found.ctle[channel] = code
     return pick
 
@@ -436,14 +422,15 @@ def main(argv=None, rate=16e9, name="lane"):
     except ring_char.TableError as error:
         raise SystemExit(f"{name}: {error}") from None
     seconds.update(found.seconds)
-    pick = None
-    if args.ctle_code is not None:
-        pick = step("hold_code", hold_code, found, context, workdir / "char", args.channel,
-                    args.ctle_code)
+    held = args.ctle_code is not None
+    pick = hold_code(found, args.channel, args.ctle_code) if held else None
     bench = step("tb_build", slice_char.trainer, workdir)
-    training = step("training", slice_char.trained_codes, found, bench, channel=args.channel)
+    training = step("training", slice_char.trained_codes, found, bench, channel=args.channel,
+                    manual=held)
+    if held:
+        training["ctle_pick"] = pick
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
-                       found, channel=args.channel)
+                       found, channel=args.channel, code=training["ctle_code"])
 
     # phase probe: the ring's own phase in this very deck, transmitter silent
     silent = [0] * 4
@@ -503,8 +490,6 @@ def main(argv=None, rate=16e9, name="lane"):
 
         figures.update(adapt_check.lane_votes(wave, vdd, bits, tx_delay, stop, ui, found,
                                               training, args.channel))
-    if pick is not None:
-        figures["ctle_pick"] = pick
     figures["phase_shift_ui"] = args.phase_shift_ui
     figures["tx_swing_mvppd"] = args.tx_swing * 2 * tx.SWING * 1e3
     seconds["total"] = slice_char.cpu_seconds() - started
