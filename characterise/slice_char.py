@@ -275,14 +275,15 @@ def lock_point(training, peak_time, words=LOCK_WORDS, ui=UI):
     return float(peak_time + mean * ui)
 
 
-def trained_codes(found, bench, parameters=None, channel=CHANNELS[0]):
+def trained_codes(found, bench, parameters=None, channel=CHANNELS[0], manual=False):
     """Codes that the logic finds on the slice model at this corner, for the transistor lane.
 
     One start is enough: the corner's own ring table, so that the band and coarse code
     apply to its ring, the reference at 0 ppm and the model's pick written at release.
     The logic may adapt away from the pick, and the lane then runs on the code that the
     logic holds, with the lock point and eye of that code's pulse. The reference follows
-    the characterisation's bit rate. bench is a built trainer.
+    the characterisation's bit rate. bench is a built trainer. With manual set the logic
+    holds the written code and does not adapt.
     """
     from tb.training import Start
 
@@ -290,7 +291,7 @@ def trained_codes(found, bench, parameters=None, channel=CHANNELS[0]):
     chosen = found.ctle[channel]
     reference = 1 / (BITS_PER_REFERENCE * found.ui)
     training = bench.train(parameters, [Start(band=None, ref_ppm=0.0, ctle=chosen,
-                                              ref_hz=reference)])[0]
+                                              ref_hz=reference, manual=manual)])[0]
     if not training.ready:
         raise RuntimeError(f"training on the model never reached ready (state {training.state}, "
                            f"fail_code 0x{training.fail_code:02x})")
