@@ -98,3 +98,66 @@ def test_bad_run_logs_raise(tmp_path, figures, code):
 def test_missing_run_log_raises(tmp_path):
     with pytest.raises(adapt_check.CheckError):
         adapt_check.read_run(tmp_path / "run.txt", adapt_check.RUN_FIGURES)
+
+
+def demux_wave(bits, edges, ui=UI, vdd=0.7):
+    """Demux outputs that hold bits and edge decisions eight a clk2g cycle, in time order."""
+    cycle = 8 * ui
+    count = len(bits) // 8 + 2
+    time = np.arange(0, count * cycle, ui / 8)
+    clock = vdd * (np.mod(time - 0.25 * cycle, cycle) < cycle / 2)
+    group = np.clip(np.floor((time - 0.25 * cycle) / cycle).astype(int), 0, None)
+    wave = {"time": time, "v(clk2g)": clock}
+    for k in range(8):
+        for name, stream in (("dout", bits), ("eout", edges)):
+            padded = np.concatenate([stream, np.zeros(8 * count + 8, dtype=int)])
+            wave[f"v({name}{k})"] = vdd * padded[8 * group + k]
+    return wave, time[-1]
+
+
+def run_up_edges(bits):
+    """Edge decisions that vote +1 at every transition: late after a run, early otherwise."""
+    edges = []
+    for k in range(len(bits) - 1):
+        after_run = k >= 1 and bits[k - 1] == bits[k]
+        edges.append(bits[k] if bits[k] == bits[k + 1] or after_run else bits[k + 1])
+    return edges + [bits[-1]]
+
+
+class Found:
+    limiter = None
+    aperture = {"t": [0.0], "w": [1.0]}
+    tables = {"channel18": {5: {"pulse": (TIME, pulse(0.3))}}}
+
+
+TRAINING = {"ctle_code": 5, "lock_point": PEAK}
+
+
+def test_lane_votes_read_the_demux_outputs():
+    from benches import lane
+
+    bits = list(prbs7(lane.PREAMBLE + lane.COMPARED + lane.SENT_AFTER))
+    edges = run_up_edges(bits)
+    wave, stop = demux_wave(bits, edges)
+    figures = adapt_check.lane_votes(wave, 0.7, bits, 0.0, stop, UI, Found, TRAINING,
+                                     "channel18")
+    assert figures["vote_sum"] == figures["vote_transitions"] == 64
+    assert figures["vote_quiet_disagreements"] == 0
+    assert figures["model_vote_sum"] > 40
+
+    down = [1 - edge if bits[k] != bits[min(k + 1, len(bits) - 1)] else edge
+            for k, edge in enumerate(edges)]
+    wave, stop = demux_wave(bits, down)
+    figures = adapt_check.lane_votes(wave, 0.7, bits, 0.0, stop, UI, Found, TRAINING,
+                                     "channel18")
+    assert figures["vote_sum"] == -64
+
+
+def test_lane_votes_refuse_edges_a_bit_out_of_step():
+    from benches import lane
+
+    bits = list(prbs7(lane.PREAMBLE + lane.COMPARED + lane.SENT_AFTER))
+    edges = run_up_edges(bits)
+    wave, stop = demux_wave(bits, [0] + edges[:-1])
+    with pytest.raises(SystemExit):
+        adapt_check.lane_votes(wave, 0.7, bits, 0.0, stop, UI, Found, TRAINING, "channel18")
