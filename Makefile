@@ -134,7 +134,7 @@ lane18: build
 	$(PYTHON) benches/lane18.py --workdir build/lane18
 
 # chain offset with cal high at CTLE codes 0, 8 and 15 on the offset bench's chain draws
-OFFSET_CODES_CORNERS := tt ss
+OFFSET_CODES_CORNERS := tt ss ff
 
 offset-codes: python-packages
 	mkdir -p build/offset_codes

@@ -115,7 +115,7 @@ def run(header, cells, workdir, jobs):
     figures["cpu_s"] = cpu_seconds() - start
     table = [f"{tag}: " + ", ".join(f"code {code} {1e3 * value:+.3f} mV"
                                     for code, value in offsets.items())
-             + f", largest change {1e3 * largest_change(offsets):.3f} mV"
+             + f", largest change {1e6 * largest_change(offsets):.3f} uV"
              for tag, offsets in rows.items()]
     notes = [f"{len(rows)} chains drawn as the offset bench draws them, {sigma:g} mV per fin, "
              "cal high, eight nominal StrongARMs on the bus, one operating point a code",
