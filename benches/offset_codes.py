@@ -84,8 +84,8 @@ def summary(rows, trim_step):
     worst = max(changes, key=changes.get)
     codes = sorted(next(iter(rows.values())))
     figures = {"draws": len(rows), "trim_step_mv": 1e3 * trim_step,
-               "change_worst_mv": 1e3 * changes[worst],
-               "change_rms_mv": 1e3 * float(np.sqrt(np.mean(np.square(list(changes.values()))))),
+               "change_worst_nv": 1e9 * changes[worst],
+               "change_rms_nv": 1e9 * float(np.sqrt(np.mean(np.square(list(changes.values()))))),
                "change_worst_steps": changes[worst] / trim_step}
     for code in codes:
         values = [offsets[code] for offsets in rows.values()]
@@ -115,7 +115,7 @@ def run(header, cells, workdir, jobs):
     figures["cpu_s"] = cpu_seconds() - start
     table = [f"{tag}: " + ", ".join(f"code {code} {1e3 * value:+.3f} mV"
                                     for code, value in offsets.items())
-             + f", largest change {1e6 * largest_change(offsets):.3f} uV"
+             + f", largest change {1e9 * largest_change(offsets):.2f} nV"
              for tag, offsets in rows.items()]
     notes = [f"{len(rows)} chains drawn as the offset bench draws them, {sigma:g} mV per fin, "
              "cal high, eight nominal StrongARMs on the bus, one operating point a code",

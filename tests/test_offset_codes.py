@@ -28,7 +28,7 @@ def test_summary_picks_the_worst_draw_in_either_order():
                  {"birch_chain": moving, "ash_chain": quiet}):
         figures, worst = offset_codes.summary(rows, 5e-3)
         assert worst == "birch_chain"
-        assert figures["change_worst_mv"] == pytest.approx(3.0)
+        assert figures["change_worst_nv"] == pytest.approx(3e6)
         assert figures["change_worst_steps"] == pytest.approx(0.6)
         assert figures["offset_code0_rms_mv"] == pytest.approx(np.sqrt((1 + 16) / 2))
 
