@@ -767,6 +767,116 @@ Logic bench on the walk
    ``python3 tb/logic_bench.py`` in a patched copy of the same RTL and bench, failed 28 of its
    52 cases, every walk running to a rail, in 150 CPU s.
 
+CTLE adaptation on transistors
+------------------------------
+
+Three make targets outside CI hold the adaptation's premises against the transistors: the
+vote's sign on the 18 dB channel either side of its balance, a lane on the code that the
+adaptation leaves there, and the samplers' offset with ``cal`` high at codes far apart. Every
+figure below is from the schematic at tt unless the table says otherwise, and the CPU times
+were taken on a machine carrying 5 to 16 busy processes on its eight cores, so they are no
+budget. The lane takes ``--channel``, ``--ctle-code`` and ``--edge-votes`` for these runs, and
+without them it runs and prints exactly as in CI.
+
+Vote sums at codes 5 and 13
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make adapt-check`` runs the transistor lane on the 18 dB channel (``channel18``) twice,
+one run after the other, with the CTLE held at code 5 and then at code 13. The other codes
+come from training the logic on the slice model with that code written and CTLE.manual set.
+The lane then saves the demux's edge outputs (``eout0`` to ``eout7``) and samples them in
+the same way as the data outputs, so edge decision k lies between data bits k and k+1. Each
+transition among the 127 compared bits votes as the logic does (``measure.ctle_votes``), with
+its earlier bit taken from the preamble where needed. Between two equal bits the edge
+decision must equal them, and the lane fails when more than a tenth of those disagree,
+because the edge stream would then be out of step with the data. None disagreed in any run
+below (0 of 63).
+
+The model's sum comes from the slice model's own waveform at the same code: the pulse on the
+same 127 bits, repeated, through the limiter and the sampler's aperture, with data decisions
+at the lock point that training found and edge decisions half a UI later, and every
+threshold at zero. PRBS7 has 64 transitions in a period, so both sums count 64 votes. A
+sign that differs from the model's is printed as a miss, and only a run that fails makes the
+target fail.
+
+=============================  ==============  ==============  =========
+Figure                         Code 5          Code 13         Source
+=============================  ==============  ==============  =========
+Vote sum                       +26 of 64       -12 of 64       schematic
+Vote sum                       +40 of 64       -60 of 64       model
+Errors in 127 bits             0               0               schematic
+Eye height (mV) and width (UI) 533, 0.689      568, 0.908      schematic
+Eye height (mV) and width (UI) 527, 0.683      554, 0.907      model
+CPU seconds, total, transient  543, 361        504, 348
+=============================  ==============  ==============  =========
+
+These are from ``make adapt-check`` on commit 9b12d09, where the logic had no adaptation and
+held the written code. The peak-distortion pick on this channel is code 9. So code 5 votes
+up and code 13 down, on the transistors as in the model, and the check is met. On commit
+c3159cb, with the adaptation in the logic and CTLE.manual set, the same target gave the
+same figures at both codes (622 and 661 CPU s).
+
+The transistor sums are smaller than the model's, most at code 13. The logic steps on a sum
+once it lies beyond the dead band of ±192 over 256 words (64.5 periods of PRBS7), and at the
+rates above a count would sum to about +1680 at code 5 and -770 at code 13, far outside it.
+
+Lane on the 18 dB channel
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lane18`` runs the lane on the 18 dB channel at the code that training leaves with
+the adaptation on, starting from the pick. The eye is folded on the 18 dB channel's own pulse
+at that code, whose peak lies 633.9 ps after launch, and the lane also prints its vote sums.
+On commit 16fc9d8 the walk ended on the pick itself, code 9, and training took 51.4 us
+against 48.9 us with a code held.
+
+=======================================  ===============  ==============
+Figure                                   tt               Source
+=======================================  ===============  ==============
+Bit errors at the demux outputs          0 of 127         schematic
+Word errors of the co-simulated logic    0 of 127         schematic
+Bits simulated                           277              schematic
+Sampler-input eye height (mV)            628              schematic
+Sampler-input eye width (UI)             0.891            schematic
+Eye height (mV) and width (UI)           619, 0.895       model
+CTLE code and pick                       9, 9             model and RTL
+Energy (pJ/bit)                          0.403            schematic
+Sampling phase error, first, last (UI)   -0.020, -0.038   schematic
+Vote sum                                 +2 of 64         schematic
+Vote sum                                 +4 of 64         model
+CPU seconds, total, transient            593, 405
+=======================================  ===============  ==============
+
+Code 9 lies close to the balance on both sides, and the 18 dB target of no error in 127 bits
+is met.
+
+Chain offset against the CTLE code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-codes`` takes the offset bench's 40 drawn chains (eight seeds, a chain and four
+extra chains each), with ``cal`` high and eight nominal StrongARMs on the bus, and finds the
+operating point at CTLE codes 0, 8 and 15. Each draw prints its differential output at every
+code and the largest change between them. The trim step is that of the nominal sampler over
+trim codes 15 to 17 at the chains' common mode. A change must stay under half a trim step,
+so that the trim found at one code remains the nearest at every other.
+
+====================================  ===========  ===========  ===========
+Figure                                tt           ss           ff
+====================================  ===========  ===========  ===========
+Largest change over the draws (nV)    1.06         0.77         0.91
+Chain offset sigma at every code (mV) 8.32         7.07         8.98
+Trim step (mV)                        5.26         5.37         5.78
+CPU seconds                           81           55           91
+====================================  ===========  ===========  ===========
+
+These are from ``make offset-codes`` on commit ff424cc. The changes are at the
+solver's tolerance, because with ``cal`` high the first CTLE's gates sit at ``vcm_in`` and
+the coupling capacitors ahead of each gain stage carry no DC, so the CTLE's own offset never
+reaches the samplers once the couplings have settled. The step that a code change sends
+through the couplings before then is the subject of ``make code-change`` (DR32), which this
+target does not repeat.
+
+No failure was met on the way.
+
 Logic layout
 ------------
 
