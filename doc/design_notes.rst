@@ -799,16 +799,16 @@ threshold at zero. PRBS7 has 64 transitions in a period, so both sums count 64 v
 sign that differs from the model's is printed as a miss, and only a run that fails makes the
 target fail.
 
-=============================  ==============  ==============  =========
-Figure                         Code 5          Code 13         Source
-=============================  ==============  ==============  =========
-Vote sum                       +26 of 64       -12 of 64       schematic
-Vote sum                       +40 of 64       -60 of 64       model
-Errors in 127 bits             0               0               schematic
-Eye height (mV) and width (UI) 533, 0.689      568, 0.908      schematic
-Eye height (mV) and width (UI) 527, 0.683      554, 0.907      model
-CPU seconds, total, transient  543, 361        504, 348
-=============================  ==============  ==============  =========
+==================================  ==============  ==============  =========
+Figure                              Code 5          Code 13         Source
+==================================  ==============  ==============  =========
+Vote sum                            +26 of 64       -12 of 64       schematic
+Vote sum                            +40 of 64       -60 of 64       model
+Errors in 127 bits                  0               0               schematic
+Eye height (mV) and width (UI)      533, 0.689      568, 0.908      schematic
+Eye height (mV) and width (UI)      527, 0.683      554, 0.907      model
+CPU seconds, total and transient    543, 361        504, 348
+==================================  ==============  ==============  =========
 
 These are from ``make adapt-check`` on commit 9b12d09, where the logic had no adaptation and
 held the written code. The peak-distortion pick on this channel is code 9. So code 5 votes
@@ -843,7 +843,7 @@ Energy (pJ/bit)                          0.403            schematic
 Sampling phase error, first, last (UI)   -0.020, -0.038   schematic
 Vote sum                                 +2 of 64         schematic
 Vote sum                                 +4 of 64         model
-CPU seconds, total, transient            593, 405
+CPU seconds, total and transient         593, 405
 =======================================  ===============  ==============
 
 Code 9 lies close to the balance on both sides, and the 18 dB target of no error in 127 bits
@@ -859,14 +859,14 @@ code and the largest change between them. The trim step is that of the nominal s
 trim codes 15 to 17 at the chains' common mode. A change must stay under half a trim step,
 so that the trim found at one code remains the nearest at every other.
 
-====================================  ===========  ===========  ===========
-Figure                                tt           ss           ff
-====================================  ===========  ===========  ===========
-Largest change over the draws (nV)    1.06         0.77         0.91
-Chain offset sigma at every code (mV) 8.32         7.07         8.98
-Trim step (mV)                        5.26         5.37         5.78
-CPU seconds                           81           55           91
-====================================  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========
+Figure                                 tt           ss           ff
+=====================================  ===========  ===========  ===========
+Largest change over the draws (nV)     1.06         0.77         0.91
+Chain offset sigma at every code (mV)  8.32         7.07         8.98
+Trim step (mV)                         5.26         5.37         5.78
+CPU seconds                            81           55           91
+=====================================  ===========  ===========  ===========
 
 These are from ``make offset-codes`` on commit ff424cc. The changes are at the
 solver's tolerance, because with ``cal`` high the first CTLE's gates sit at ``vcm_in`` and
