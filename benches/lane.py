@@ -391,7 +391,7 @@ def main(argv=None, rate=16e9, name="lane"):
     parser.add_argument("--tx-swing", type=float, default=1.0,
                         help="transmitter swing as a fraction of its 400 mVppd")
     parser.add_argument("--channel", default=slice_char.CHANNELS[0], choices=slice_char.CHANNELS)
-    parser.add_argument("--ctle-code", type=int, default=None,
+    parser.add_argument("--ctle-code", type=int, default=None, choices=range(16),
                         help="hold this CTLE code instead of the model's pick")
     parser.add_argument("--edge-votes", action="store_true",
                         help="also print the CTLE votes of the edge decisions and of the model")
