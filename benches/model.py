@@ -138,10 +138,11 @@ def group_of(start):
 
 def measure_jitter(bench, parameters, start, amplitudes, budget):
     """Tracking error's extremes at each amplitude and the tolerance against the eye's edges."""
+    from tb import jitter as jitter_run
     from tb.training import LIMIT_US, SJ_PERIODS
 
-    measured = jitter_measure.measure(bench, parameters, start, amplitudes, SJ_HZ, SJ_PERIODS,
-                                      LIMIT_US)
+    measured = jitter_run.measure(bench, parameters, start, amplitudes, SJ_HZ, SJ_PERIODS,
+                                  LIMIT_US)
     if not measured.training.ready:
         return measured, None
     tolerance = jitter_measure.tolerance(measured.amplitudes_uipp, measured.lows, measured.highs,

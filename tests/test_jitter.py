@@ -1,7 +1,14 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import jitter
+from tb import jitter as jitter_run
+from tb.harness import load_function
+from tb.training import Start
 from model.slice_model import SliceModel
 from tests.test_slice_model import UI, codes, cursor_pulse, parameters
 
@@ -108,3 +115,36 @@ def test_tolerance_refuses_garbled_inputs():
         jitter.tolerance([0.1, 0.2], [0.05, 0.1], [-0.05, -0.1], (0.0, 0.0), -0.25, 0.25, 0.06)
     with pytest.raises(ValueError):
         jitter.tolerance([], [], [], (0.0, 0.0), -0.25, 0.25, 0.06)
+
+
+# the closed-loop run in the logic bench
+
+def test_model_maths_stays_out_of_the_logic_bench():
+    root = Path(__file__).resolve().parent.parent
+    probe = ("import sys; import model.jitter; "
+             "print(sorted(name for name in sys.modules if name == 'tb' or name.startswith('tb.')))")
+    found = subprocess.run([sys.executable, "-c", probe], cwd=root, capture_output=True, text=True,
+                           check=True)
+    assert found.stdout.strip() == "[]"
+
+
+def test_job_names_the_coroutine_it_runs():
+    jobs = jitter_run.extremes_jobs(parameters=None, start=Start(), amplitudes=(0.1, 0.2),
+                                    frequency_hz=SJ_HZ, periods=10, limit_us=150.0)
+    assert len(jobs) == 1
+    assert load_function(jobs[0]["function"]) is jitter_run.extremes_job
+    assert jobs[0]["arguments"]["amplitudes"] == [0.1, 0.2]
+
+
+def test_job_refuses_a_short_window():
+    with pytest.raises(ValueError, match="ten"):
+        jitter_run.extremes_jobs(parameters=None, start=Start(), amplitudes=(0.1,),
+                                 frequency_hz=SJ_HZ, periods=9, limit_us=150.0)
+
+
+def test_extremes_record_gives_peak_to_peak():
+    record = jitter_run.JitterExtremes(training=None, dither=(-0.01, 0.02), amplitudes_uipp=[0.2, 0.4],
+                                       lows=[-0.12, -0.25], highs=[0.09, 0.16], errors=[0, 0],
+                                       frequency_hz=SJ_HZ, periods=10)
+    assert record.dither_uipp == pytest.approx(0.03)
+    assert record.tracking_error_uipp == pytest.approx([0.21, 0.41])
