@@ -31,7 +31,7 @@ POINTS = [
 
 FIGURES = ["errors", "bits_compared", "eye_height_mv", "eye_width_ui",
            "sampling_phase_error_first_ui", "sampling_phase_error_last_ui", "lock_point_ps",
-           "pulse_peak_ps", "cpu_total_s"]
+           "pulse_peak_ps", "ctle_code", "cpu_total_s"]
 COLUMNS = ["name", "phase_shift_ui", "tx_swing"] + FIGURES
 
 
@@ -73,6 +73,7 @@ def read_point(point, log):
     row.update({figure: figures[figure] for figure in FIGURES})
     row["errors"] = int(row["errors"])
     row["bits_compared"] = int(row["bits_compared"])
+    row["ctle_code"] = int(row["ctle_code"])
     return row
 
 
@@ -102,6 +103,7 @@ def read_table(path):
                 raise ScanError(f"{path}: {error}") from error
             row["errors"] = int(row["errors"])
             row["bits_compared"] = int(row["bits_compared"])
+            row["ctle_code"] = int(row["ctle_code"])
             rows.append(row)
     if not rows:
         raise ScanError(f"{path} has no rows")

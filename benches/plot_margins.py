@@ -33,12 +33,15 @@ PEAK_TOLERANCE_PS = 0.05
 
 
 def preset_phase(rows):
-    """Lock point and pulse peak (s) that every run of the scan shares."""
+    """Lock point and pulse peak (s) and the CTLE code that every run of the scan shares."""
     locks = np.array([row["lock_point_ps"] for row in rows])
     peaks = np.array([row["pulse_peak_ps"] for row in rows])
     if np.ptp(locks) > 0.01 or np.ptp(peaks) > 0.01:
         raise scan.ScanError("the runs were trained to different lock points")
-    return locks[0] * 1e-12, peaks[0] * 1e-12
+    codes = {row["ctle_code"] for row in rows}
+    if len(codes) != 1:
+        raise scan.ScanError(f"the runs were trained to CTLE codes {sorted(codes)}")
+    return locks[0] * 1e-12, peaks[0] * 1e-12, codes.pop()
 
 
 def from_preset(phases_ui, weighted_peak, lock_point, ui=UI):
@@ -105,20 +108,37 @@ def error_free_span(rows):
     return ordered[low], ordered[high]
 
 
-def model_bathtubs(found, lock_point, lane_peak):
+def model_assumptions(found, channel=slice_char.CHANNELS[0]):
+    """The model bench's budget terms at the code the lane trains to."""
+    code = found.ctle[channel]
+    if code not in found.noise_v:
+        raise scan.ScanError(f"the characterisation has no noise at CTLE code {code}")
+    weights = np.asarray(found.aperture["w"], dtype=float)
+    return {"ctle_code": code, "noise_v": found.noise_v[code], "offset_v": slice_char.ASSUMED_OFFSET,
+            "resolution_v": found.resolution_v, "rj_s": slice_char.RJ,
+            "aperture_t": np.asarray(found.aperture["t"], dtype=float), "aperture_w": weights,
+            "aperture_span_s": found.aperture["span"]}
+
+
+def model_bathtubs(found, lock_point, lane_peak, lane_code=None):
     """The model's bathtubs at tt, as shifts from the lane's preset, one a swing.
 
-    The instant-sampling bathtub at full swing is kept beside them to show what the
+    The budget terms are those of the model bench, and the full-swing curve must match its
+    budget. The instant-sampling bathtub at full swing is kept beside them to show what the
     aperture weighting changes.
     """
     channel = slice_char.CHANNELS[0]
-    code = found.ctle[channel]
+    assumptions = model_assumptions(found, channel)
+    code = assumptions["ctle_code"]
+    if lane_code is not None and lane_code != code:
+        raise scan.ScanError(f"the lane ran at CTLE code {lane_code}, the characterisation "
+                             f"chose {code}")
     t, p = found.tables[channel][code]["pulse"]
     if abs(found.tables[channel][code]["peak_time"] - lane_peak) > PEAK_TOLERANCE_PS * 1e-12:
         raise scan.ScanError("the characterisation's pulse peak is not the lane's")
-    aperture_t, aperture_w = found.aperture["t"], found.aperture["w"]
-    noise = found.noise_v[code]
-    terms = (found.trim_lsb_v, found.resolution_v, noise, slice_char.RJ)
+    aperture_t, aperture_w = assumptions["aperture_t"], assumptions["aperture_w"]
+    terms = (assumptions["offset_v"], assumptions["resolution_v"], assumptions["noise_v"],
+             assumptions["rj_s"])
 
     curves = {}
     for label, swing, times, weights in ([(f"swing {swing:g}", swing, aperture_t, aperture_w)
@@ -136,11 +156,35 @@ def model_bathtubs(found, lock_point, lane_peak):
                          "noiseless_edges": opening_edges(
                              from_preset(noiseless.phases, weighted_peak, lock_point),
                              noiseless.opening),
+                         "vertical_threshold": result["vertical_threshold"],
                          "vertical_margin": result["vertical_margin"]}
-    assumptions = {"noise_v": noise, "rj_s": slice_char.RJ, "offset_v": found.trim_lsb_v,
-                   "ctle_code": code, "aperture_t": np.asarray(aperture_t),
-                   "aperture_w": np.asarray(aperture_w)}
+
+    # the model bench's own budget, which the full-swing curve must repeat
+    bench = slice_char.budget(found, channel, code, rate=RATE)
+    full = curves["swing 1"]
+    if not (np.isclose(bench["vertical_threshold"], full["vertical_threshold"], rtol=1e-9)
+            and np.isclose(bench["bathtub_width_ui"], full["width"], rtol=1e-9, atol=1e-12)):
+        raise scan.ScanError("the full-swing bathtub does not repeat the model bench's budget")
     return curves, assumptions
+
+
+def assumption_figures(assumptions):
+    """The budget terms under the names that the model bench prints them."""
+    return {"ctle_code": assumptions["ctle_code"],
+            "noise_mv": 1e3 * assumptions["noise_v"],
+            "offset_residual_assumed_mv": 1e3 * assumptions["offset_v"],
+            "resolution_uv": 1e6 * assumptions["resolution_v"],
+            "random_jitter_rms_ps": 1e12 * assumptions["rj_s"],
+            "aperture_ui": assumptions["aperture_span_s"] / UI}
+
+
+def assumption_text(assumptions):
+    figures = assumption_figures(assumptions)
+    return (f"{figures['noise_mv']:.2f} mV rms noise at the samplers (CTLE code "
+            f"{figures['ctle_code']}), {figures['random_jitter_rms_ps']:.1f} ps rms random jitter,\n"
+            f"{figures['offset_residual_assumed_mv']:g} mV residual offset (assumed), "
+            f"{figures['resolution_uv']:.0f} uV resolution, "
+            f"aperture {figures['aperture_ui']:.3f} UI")
 
 
 def plot(rows, curves, assumptions, path):
@@ -165,10 +209,8 @@ def plot(rows, curves, assumptions, path):
     top.text(0.02, RATE * 3, "1e-12", color="red", fontsize=7)
     top.set_ylim(1e-30, 1)
     top.set_ylabel("estimated error rate", fontsize=8)
-    top.set_title(f"tt model (estimate): {assumptions['noise_v'] * 1e3:.2f} mV rms noise at the "
-                  f"samplers, {assumptions['rj_s'] * 1e12:.1f} ps rms random jitter,\n"
-                  f"offset of one trim step ({assumptions['offset_v'] * 1e3:.1f} mV), "
-                  f"CTLE code {assumptions['ctle_code']}", fontsize=8)
+    top.set_title("tt model (estimate), budget of the model bench: " + assumption_text(assumptions),
+                  fontsize=7.5)
     # the sampler's weighting, drawn around the preset's decision instant
     weights = assumptions["aperture_w"]
     weight_axis = top.twinx()
@@ -231,18 +273,20 @@ def main(argv=None):
 
     try:
         rows = scan.read_table(options.table)
-        lock_point, lane_peak = preset_phase(rows)
+        lock_point, lane_peak, lane_code = preset_phase(rows)
         found = slice_char.characterise(slice_char.local_context("tt"),
                                         Path(options.workdir).resolve() / "char", ring=False,
                                         channels=slice_char.CHANNELS[:1])
-        curves, assumptions = model_bathtubs(found, lock_point, lane_peak)
+        curves, assumptions = model_bathtubs(found, lock_point, lane_peak, lane_code)
     except (scan.ScanError, ValueError, RuntimeError) as error:
         print(f"plot_margins: {error}", file=sys.stderr)
         return 1
     plot(rows, curves, assumptions, options.plot)
 
-    print(f"note: model rates are estimates, with {assumptions['noise_v'] * 1e3:.2f} mV rms of "
-          f"noise at the samplers and {assumptions['rj_s'] * 1e12:.1f} ps rms of random jitter")
+    print("note: model rates are estimates on the model bench's budget terms: "
+          + assumption_text(assumptions).replace("\n", " "))
+    for name, value in assumption_figures(assumptions).items():
+        print(f"{name} = {value:.6g}")
     for label, curve in curves.items():
         stem = label.replace(" ", "_").replace(".", "p")
         print(f"model_{stem}_bathtub_width_ui_est = {curve['width']:.4g}")
@@ -257,7 +301,6 @@ def main(argv=None):
     if span is not None:
         print(f"lane_error_free_early_ui = {span[0]:.4g}")
         print(f"lane_error_free_late_ui = {span[1]:.4g}")
-    print(f"aperture_ui = {found.aperture['span'] / UI:.4g}")
     print(f"model_cpu_s = {sum(found.seconds.values()):.4g}")
     print(f"wrote {options.plot}")
     return 0

@@ -26,7 +26,7 @@ def lane_log(shift=0.2, swing=1.0, errors=3, drop=None):
     figures = {"errors": errors, "bits_compared": 127, "eye_height_mv": 745.5,
                "eye_width_ui": 0.87, "sampling_phase_error_first_ui": 0.01,
                "sampling_phase_error_last_ui": -0.02, "lock_point_ps": 530.25,
-               "pulse_peak_ps": 528.5, "cpu_total_s": 700, "phase_shift_ui": shift,
+               "pulse_peak_ps": 528.5, "ctle_code": 8, "cpu_total_s": 700, "phase_shift_ui": shift,
                "tx_swing_mvppd": 400 * swing}
     lines = ["note: transistors, noiseless transient"]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items() if name != drop]
@@ -37,7 +37,7 @@ def row(shift, errors, swing=1.0):
     return {"name": f"point_{shift}_{swing}", "phase_shift_ui": shift, "tx_swing": swing,
             "errors": errors, "bits_compared": 127, "eye_height_mv": 700.0, "eye_width_ui": 0.8,
             "sampling_phase_error_first_ui": 0.0, "sampling_phase_error_last_ui": 0.0,
-            "lock_point_ps": 530.0, "pulse_peak_ps": 528.0, "cpu_total_s": 700.0}
+            "lock_point_ps": 530.0, "pulse_peak_ps": 528.0, "ctle_code": 8, "cpu_total_s": 700.0}
 
 
 # scan table
@@ -49,6 +49,7 @@ def test_log_gives_its_row(tmp_path):
     assert got["errors"] == 3 and got["bits_compared"] == 127
     assert got["eye_height_mv"] == pytest.approx(745.5)
     assert got["lock_point_ps"] == pytest.approx(530.25)
+    assert got["ctle_code"] == 8
 
 
 def test_table_round_trip(tmp_path):
@@ -144,8 +145,13 @@ def test_error_free_span_stops_at_the_first_errors():
 
 def test_runs_trained_apart_fail():
     rows = [row(0.0, 0), row(0.2, 0)]
+    assert plot.preset_phase(rows) == pytest.approx((530e-12, 528e-12, 8))
     rows[1]["lock_point_ps"] = 531.0
-    with pytest.raises(scan.ScanError):
+    with pytest.raises(scan.ScanError, match="lock"):
+        plot.preset_phase(rows)
+    rows = [row(0.0, 0), row(0.2, 0)]
+    rows[0]["ctle_code"] = 9
+    with pytest.raises(scan.ScanError, match="CTLE"):
         plot.preset_phase(rows)
 
 
@@ -154,9 +160,9 @@ def test_plot_is_small(tmp_path):
     curves = {label: {"phases": phases, "rates": 10.0 ** (-30 + 150 * np.abs(phases)),
                       "noiseless_edges": (-0.42, 0.43)}
               for label in ("swing 1", "swing 0.5", "swing 0.25", "instant")}
-    assumptions = {"noise_v": 12e-3, "rj_s": 0.5e-12, "offset_v": 5.7e-3, "ctle_code": 9,
-                   "aperture_t": np.linspace(-30e-12, 15e-12, 10),
-                   "aperture_w": np.full(10, 0.1)}
+    assumptions = {"noise_v": 12e-3, "rj_s": 0.5e-12, "offset_v": 8e-3, "ctle_code": 9,
+                   "resolution_v": 40e-6, "aperture_t": np.linspace(-30e-12, 15e-12, 10),
+                   "aperture_w": np.full(10, 0.1), "aperture_span_s": 4.6e-12}
     rows = [row(shift, abs(shift) > 0.35) for shift in (-0.4, -0.3, -0.2, 0.0, 0.2, 0.3, 0.4)]
     rows += [row(0.0, 0, 0.5), row(0.0, 0, 0.25)]
     path = tmp_path / "bathtub.png"
@@ -170,11 +176,13 @@ def gaussian_characterisation():
 
     t = np.arange(0, 13e-9, 0.5e-12)
     p = 0.8 * np.exp(-0.5 * ((t - 500e-12) / 20e-12) ** 2)
+    # the trim step is deliberately unlike the assumed residual, which the budget must take
     return types.SimpleNamespace(
         ctle={"channel14": 3},
         tables={"channel14": {3: {"pulse": (t, p), "peak_time": 500e-12}}},
-        aperture={"t": np.array([-2.5e-12, 2.5e-12]), "w": np.array([0.5, 0.5])},
-        noise_v={3: 10e-3}, trim_lsb_v=5e-3, resolution_v=0.0)
+        aperture={"t": np.array([-2.5e-12, 2.5e-12]), "w": np.array([0.5, 0.5]), "span": 5e-12},
+        noise_v={3: 10e-3}, trim_lsb_v=4.6e-3, resolution_v=0.0,
+        noise_at_pads=lambda code: 1e-3)
 
 
 def test_model_bathtubs_sit_on_the_preset():
@@ -195,3 +203,41 @@ def test_model_bathtubs_sit_on_the_preset():
 def test_model_bathtubs_refuse_another_training():
     with pytest.raises(scan.ScanError, match="peak"):
         plot.model_bathtubs(gaussian_characterisation(), 503e-12, 501e-12)
+
+
+def test_model_bathtubs_take_the_model_bench_terms():
+    found = gaussian_characterisation()
+    curves, assumptions = plot.model_bathtubs(found, 500e-12, 500e-12, lane_code=3)
+    # 2 (8 mV assumed + 0 + Q^-1(1e-12) x 10 mV), with Q^-1(1e-12) = 7.034
+    assert curves["swing 1"]["vertical_threshold"] == pytest.approx(0.15669, rel=1e-3)
+    assert curves["swing 0.25"]["vertical_threshold"] == pytest.approx(0.15669, rel=1e-3)
+    figures = plot.assumption_figures(assumptions)
+    assert figures["offset_residual_assumed_mv"] == pytest.approx(8.0)
+    assert figures["noise_mv"] == pytest.approx(10.0)
+    assert figures["random_jitter_rms_ps"] == pytest.approx(0.5)
+    assert figures["aperture_ui"] == pytest.approx(0.08)
+    assert figures["ctle_code"] == 3
+    text = plot.assumption_text(assumptions)
+    assert "8 mV residual offset" in text and "CTLE code 3" in text
+
+
+def test_model_bathtubs_refuse_another_code():
+    with pytest.raises(scan.ScanError, match="CTLE code 4"):
+        plot.model_bathtubs(gaussian_characterisation(), 500e-12, 500e-12, lane_code=4)
+    found = gaussian_characterisation()
+    found.noise_v = {8: 10e-3}
+    with pytest.raises(scan.ScanError, match="noise"):
+        plot.model_bathtubs(found, 500e-12, 500e-12)
+
+
+def test_model_bathtubs_fail_off_the_bench_budget(monkeypatch):
+    budget = plot.slice_char.budget
+
+    def wider(*arguments, **keywords):
+        result = budget(*arguments, **keywords)
+        result["vertical_threshold"] *= 2
+        return result
+
+    monkeypatch.setattr(plot.slice_char, "budget", wider)
+    with pytest.raises(scan.ScanError, match="model bench"):
+        plot.model_bathtubs(gaussian_characterisation(), 500e-12, 500e-12)
