@@ -115,11 +115,14 @@ code-change: python-packages ; $(PYTHON) benches/code_change.py
 sampler-sensitivity: python-packages ; $(PYTHON) benches/sampler_sensitivity.py
 
 # margin scan of the tt lane over sampling phase and transmitter swing, outside CI, three
-# runs at once; a run with errors is a result, and the target fails only if a run failed
+# runs at once; a run with errors is a result, and the target fails only if a run failed.
+# The tt eye plot is folded from the saved waveform of the run at the preset.
 margins: build
 	$(PYTHON) benches/margins.py --workdir build/margins --jobs 3; status=$$?; \
 	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
 		--workdir build/margins/model --plot doc/plots/bathtub_tt.png || status=1; \
+	$(PYTHON) benches/plot_eye.py --run build/margins/shift_0 --log build/margins/shift_0.txt \
+		--plot doc/plots/eye_tt.png || status=1; \
 	exit $$status
 
 # Logic layout through the kit's ORFS flow. The flow runs only when the routed database is
@@ -162,11 +165,10 @@ flow-plot: $(FLOW_ODB)
 	QT_QPA_PLATFORM=offscreen klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds \
 		-rd png=doc/plots/logic_layout.png -r flow/plot_layout.py
 
-# committed plots, each from its generator
+# committed plots, each from its generator; the bathtub and the tt eye come from make margins
 plots: build
 	$(PYTHON) -m channel.plot_loss
 	$(PYTHON) benches/plot_training.py
-	$(PYTHON) benches/lane.py --corner tt --workdir build/plots/lane --eye-plot doc/plots/eye_tt.png
 
 # spread over the cores; each test keeps its own run folder
 pytest: build

@@ -241,3 +241,56 @@ def test_model_bathtubs_fail_off_the_bench_budget(monkeypatch):
     monkeypatch.setattr(plot.slice_char, "budget", wider)
     with pytest.raises(scan.ScanError, match="model bench"):
         plot.model_bathtubs(gaussian_characterisation(), 500e-12, 500e-12)
+
+
+# eye of the scan's run at the preset
+
+eye_plot = load("plot_eye_under_test", "benches/plot_eye.py")
+
+
+def test_launch_delay_known_answer():
+    # ck0 rises at 2.9 ns and every 250 ps before it; the middle compared bit's decision
+    # (lock point 530 ps, decision delay 20 ps) then falls 15 ps past a whole UI from 1 ns
+    time = np.arange(0, 3e-9, 1e-12)
+    probe = {"time": time, "v(xslice.ck0)": 0.35 + 0.35 * np.sin(2 * np.pi * (time - 2.9e-9) / 250e-12)}
+    figures = {"decision_delay_ps": 20.0, "lock_point_ps": 530.0, "phase_shift_ui": 0.0}
+    assert eye_plot.launch_delay(probe, 0.7, figures) == pytest.approx(1.015e-9, abs=1e-14)
+    figures["phase_shift_ui"] = 0.2
+    assert eye_plot.launch_delay(probe, 0.7, figures) == pytest.approx(1.0025e-9, abs=1e-14)
+    probe["v(xslice.ck0)"] = np.zeros_like(time)
+    with pytest.raises(eye_plot.EyeError, match="ring"):
+        eye_plot.launch_delay(probe, 0.7, figures)
+
+
+def sent_waveform(tx_delay, peak, amplitude=0.3):
+    """The lane's PRBS7 bits as NRZ levels of +-amplitude, centred peak after each launch."""
+    lane = eye_plot.lane
+    bits = np.array(list(eye_plot.prbs7(lane.PREAMBLE + lane.COMPARED + lane.SENT_AFTER)))
+    time = np.arange(0, tx_delay + peak + (bits.size + 1) * UI, 0.25e-12)
+    index = np.clip(np.floor((time - tx_delay - peak) / UI + 0.5).astype(int), 0, bits.size - 1)
+    return time, amplitude * (2 * bits[index] - 1)
+
+
+def test_fold_run_repeats_the_lane_eye():
+    time, diff = sent_waveform(1.015e-9, 528e-12)
+    figures = {"pulse_peak_ps": 528.0, "eye_height_mv": 600.0, "eye_width_ui": 1.0}
+    _, found = eye_plot.fold_run(time, diff, 1.015e-9, figures)
+    assert found.height == pytest.approx(0.6, abs=1e-9)
+    figures["eye_width_ui"] = found.width_ui
+    # a launch half a UI off folds across the transitions and closes the eye
+    with pytest.raises(eye_plot.EyeError, match="fold gives"):
+        eye_plot.fold_run(time, diff, 1.015e-9 + UI / 2, figures)
+    figures["eye_height_mv"] = 300.0
+    with pytest.raises(eye_plot.EyeError, match="printed 300"):
+        eye_plot.fold_run(time, diff, 1.015e-9, figures)
+
+
+def test_eye_figures_missing_fail(tmp_path):
+    with pytest.raises(eye_plot.EyeError, match="missing"):
+        eye_plot.read_figures(tmp_path / "shift_0.txt")
+    log = tmp_path / "shift_0.txt"
+    log.write_text(lane_log(shift=0.0) + "decision_delay_ps = 21.5\n")
+    assert eye_plot.read_figures(log)["decision_delay_ps"] == pytest.approx(21.5)
+    log.write_text(lane_log(shift=0.0))
+    with pytest.raises(eye_plot.EyeError, match="decision_delay_ps"):
+        eye_plot.read_figures(log)
