@@ -106,8 +106,8 @@ def main(argv=None):
         print(f"plot_eye: {error}", file=sys.stderr)
         return 1
 
-    title = (f"{options.corner} lane (schematic), make margins run at the preset, 400 mVppd\n"
-             f"{int(figures['errors'])} errors of {int(figures['bits_compared'])}: "
+    title = (f"{options.corner} lane (schematic), make margins at the preset\n"
+             f"400 mVppd, {int(figures['errors'])} errors of {int(figures['bits_compared'])}, "
              f"{found.height * 1e3:.0f} mV, {found.width_ui:.3f} UI")
     eye.plot(folded, options.plot, found, title=title)
     print(f"tx_delay_ps = {tx_delay * 1e12:.6g}")
