@@ -192,7 +192,7 @@ def plot(rows, curves, assumptions, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.6), dpi=90, sharex=True,
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.9), dpi=90, sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})
 
     # model bathtubs
@@ -209,8 +209,8 @@ def plot(rows, curves, assumptions, path):
     top.text(0.02, RATE * 3, "1e-12", color="red", fontsize=7)
     top.set_ylim(1e-30, 1)
     top.set_ylabel("estimated error rate", fontsize=8)
-    top.set_title("tt model (estimate), budget of the model bench: " + assumption_text(assumptions),
-                  fontsize=7.5)
+    top.set_title("tt model (estimate) on the model bench's budget terms:\n"
+                  + assumption_text(assumptions), fontsize=7.5)
     # the sampler's weighting, drawn around the preset's decision instant
     weights = assumptions["aperture_w"]
     weight_axis = top.twinx()
@@ -250,7 +250,7 @@ def plot(rows, curves, assumptions, path):
     bottom.set_ylim(-2, max(10, max(row["errors"] for row in rows) * 1.3))
     bottom.set_ylabel(f"errors of {compared}", fontsize=8)
     bottom.set_xlabel("sampling phase from the preset (UI, positive late)", fontsize=8)
-    bottom.set_title("tt transistor lane (schematic), PRBS7", fontsize=8)
+    bottom.set_title("tt transistor lane (schematic) under make margins, PRBS7", fontsize=8)
     bottom.legend(fontsize=6.5, loc="upper center")
 
     bottom.set_xlim(-0.5, 0.5)
