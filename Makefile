@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
 .PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
-	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins flow flow-plot
+	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins margin-edges flow flow-plot
 
 all: build
 
@@ -123,6 +123,15 @@ margins: build
 		--workdir build/margins/model --plot doc/plots/bathtub_tt.png || status=1; \
 	$(PYTHON) benches/plot_eye.py --run build/margins/shift_0 --log build/margins/shift_0.txt \
 		--plot doc/plots/eye_tt.png || status=1; \
+	exit $$status
+
+# two more tt lanes at 0.45 UI either side of the preset, after make margins, drawn with
+# its nine on the same plots
+margin-edges: build
+	$(PYTHON) benches/margins.py --workdir build/margins --points edges --jobs 2; status=$$?; \
+	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
+		--table build/margins/margins_edges.csv --workdir build/margins/model \
+		--plot doc/plots/bathtub_tt.png || status=1; \
 	exit $$status
 
 # Logic layout through the kit's ORFS flow. The flow runs only when the routed database is

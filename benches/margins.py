@@ -28,6 +28,12 @@ POINTS = [
     ("swing_0.5", 0.0, 0.5),
     ("swing_0.25", 0.0, 0.25),
 ]
+# beyond the scan's widest shifts, where the noiseless model eye closes
+EDGES = [
+    ("shift_m0.45", -0.45, 1.0),
+    ("shift_p0.45", 0.45, 1.0),
+]
+SETS = {"scan": (POINTS, "margins.csv"), "edges": (EDGES, "margins_edges.csv")}
 
 FIGURES = ["errors", "bits_compared", "eye_height_mv", "eye_width_ui",
            "sampling_phase_error_first_ui", "sampling_phase_error_last_ui", "lock_point_ps",
@@ -114,9 +120,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workdir", default="build/margins")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--points", choices=sorted(SETS), default="scan")
     parser.add_argument("--collect-only", action="store_true",
                         help="build the table from the logs of an earlier scan")
     args = parser.parse_args()
+    points, table = SETS[args.points]
 
     out = Path(args.workdir).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -126,9 +134,9 @@ def main():
     if not args.collect_only:
         wall = time.time()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            codes = list(pool.map(lambda point: run_point(point, out), POINTS))
+            codes = list(pool.map(lambda point: run_point(point, out), points))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        for point, code in zip(POINTS, codes):
+        for point, code in zip(points, codes):
             if code != 0:
                 failed.append(f"{point[0]} (exit {code})")
         print(f"scan_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
@@ -136,13 +144,13 @@ def main():
 
     # table of every point that ran
     rows = []
-    for point in POINTS:
+    for point in points:
         try:
             rows.append(read_point(point, out / f"{point[0]}.txt"))
         except ScanError as error:
             if not any(entry.startswith(point[0] + " ") for entry in failed):
                 failed.append(str(error))
-    write_table(rows, out / "margins.csv")
+    write_table(rows, out / table)
     for row in rows:
         print(f"{row['name']}: {row['errors']} errors of {row['bits_compared']}, "
               f"{row['eye_height_mv']:.0f} mV, {row['eye_width_ui']:.3f} UI, phase error "

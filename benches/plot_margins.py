@@ -265,14 +265,20 @@ def plot(rows, curves, assumptions, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", default="build/margins/margins.csv")
+    parser.add_argument("--table", action="append",
+                        help="a scan table, given once for each (build/margins/margins.csv "
+                             "when none is)")
     parser.add_argument("--workdir", default="build/margins/model",
                         help="folder for the model's own characterisation at tt")
     parser.add_argument("--plot", default=str(ROOT / "doc/plots/bathtub_tt.png"))
     options = parser.parse_args(argv)
 
     try:
-        rows = scan.read_table(options.table)
+        rows = [row for table in options.table or ["build/margins/margins.csv"]
+                for row in scan.read_table(table)]
+        names = [row["name"] for row in rows]
+        if len(set(names)) != len(names):
+            raise scan.ScanError("a point appears in more than one table")
         lock_point, lane_peak, lane_code = preset_phase(rows)
         found = slice_char.characterise(slice_char.local_context("tt"),
                                         Path(options.workdir).resolve() / "char", ring=False,

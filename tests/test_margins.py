@@ -294,3 +294,17 @@ def test_eye_figures_missing_fail(tmp_path):
     log.write_text(lane_log(shift=0.0))
     with pytest.raises(eye_plot.EyeError, match="decision_delay_ps"):
         eye_plot.read_figures(log)
+
+
+def test_point_in_two_tables_fails(tmp_path):
+    table = tmp_path / "margins.csv"
+    scan.write_table([row(0.0, 0), row(0.2, 0)], table)
+    assert plot.main(["--table", str(table), "--table", str(table),
+                      "--plot", str(tmp_path / "bathtub.png")]) == 1
+    assert not (tmp_path / "bathtub.png").exists()
+
+
+def test_edge_points_lie_beyond_the_scan():
+    widest = max(abs(shift) for _, shift, _ in scan.POINTS)
+    assert all(abs(shift) > widest and swing == 1.0 for _, shift, swing in scan.EDGES)
+    assert not {name for name, _, _ in scan.POINTS} & {name for name, _, _ in scan.EDGES}
