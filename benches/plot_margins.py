@@ -250,7 +250,8 @@ def plot(rows, curves, assumptions, path):
     bottom.set_ylim(-2, max(10, max(row["errors"] for row in rows) * 1.3))
     bottom.set_ylabel(f"errors of {compared}", fontsize=8)
     bottom.set_xlabel("sampling phase from the preset (UI, positive late)", fontsize=8)
-    bottom.set_title("tt transistor lane (schematic) under make margins, PRBS7", fontsize=8)
+    bottom.set_title("tt transistor lane (schematic), make margins and margin-edges, PRBS7",
+                    fontsize=8)
     bottom.legend(fontsize=6.5, loc="upper center")
 
     bottom.set_xlim(-0.5, 0.5)
