@@ -116,9 +116,11 @@ sampler-sensitivity: python-packages ; $(PYTHON) benches/sampler_sensitivity.py
 
 # margin scan of the tt lane over sampling phase and transmitter swing, outside CI, three
 # runs at once; a run with errors is a result, and the target fails only if a run failed.
-# The tt eye plot is folded from the saved waveform of the run at the preset.
+# The scan's table is kept beside its plot, and the tt eye plot is folded from the saved
+# waveform of the run at the preset.
 margins: build
 	$(PYTHON) benches/margins.py --workdir build/margins --jobs 3; status=$$?; \
+	cp build/margins/margins.csv doc/plots/margins_tt.csv || status=1; \
 	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
 		--workdir build/margins/model --plot doc/plots/bathtub_tt.png || status=1; \
 	$(PYTHON) benches/plot_eye.py --run build/margins/shift_0 --log build/margins/shift_0.txt \
@@ -126,9 +128,10 @@ margins: build
 	exit $$status
 
 # two more tt lanes at 0.45 UI either side of the preset, after make margins, drawn with
-# its nine on the same plots
+# its nine on the same plot
 margin-edges: build
 	$(PYTHON) benches/margins.py --workdir build/margins --points edges --jobs 2; status=$$?; \
+	cp build/margins/margins_edges.csv doc/plots/margin_edges_tt.csv || status=1; \
 	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
 		--table build/margins/margins_edges.csv --workdir build/margins/model \
 		--plot doc/plots/bathtub_tt.png || status=1; \

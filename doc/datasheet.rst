@@ -386,58 +386,75 @@ It runs the whole transistor lane nine times at tt, each on its own training: wi
 ring phase preset moved 0, ±0.2, ±0.3 and ±0.4 UI (``--phase-shift-ui``, positive late),
 and at the preset with the bench transmitter at a half and a quarter of its 400 mVppd
 (``--tx-swing 0.5`` and ``0.25``). The lane moves its transmitter rather than its ring, so
-every run samples on the same trained codes. The nine lanes ran under ``make margins`` on
-commit 01ac8cb, and the table and ``doc/plots/bathtub_tt.png`` were made by the target's
-collect and plot steps (``benches/margins.py --collect-only`` and
-``benches/plot_margins.py``) on commit 1ea68eb (schematic, outside CI).
+every run samples on the same trained codes. Every one of the nine ran clean, so
+``make margin-edges`` adds two lanes at ±0.45 UI.
+
+The nine lanes ran as the target's scan step (``benches/margins.py --workdir build/margins
+--jobs 2``, two runs at once) on commit 8b878fb, and the two at ±0.45 UI as the scan step of
+``make margin-edges`` on commit aeca459, whose lane, blocks and characterisation are those of
+8b878fb. Their tables were written by ``benches/margins.py`` on commit aeca459 (the nine
+with ``--collect-only``) and are kept as ``doc/plots/margins_tt.csv`` and
+``doc/plots/margin_edges_tt.csv``. ``doc/plots/bathtub_tt.png`` was drawn from both by
+``benches/plot_margins.py`` on commit 51bc2c3, as ``make margin-edges`` does. All lane
+figures are schematic, from noiseless transients of 276 or 277 bits with 127 compared.
 
 ==========================  =============  ===========  ==========  ====================  ==========
 Point                       Errors of 127  Eye height   Eye width   Sampling phase error  Source
                                            (mV)         (UI)        first, last bit (UI)
 ==========================  =============  ===========  ==========  ====================  ==========
-Preset, 400 mVppd           0              746          0.870       -0.014, -0.029        schematic
--0.2 UI                     0              752          0.871       -0.214, -0.228        schematic
-+0.2 UI                     0              749          0.871       +0.186, +0.173        schematic
--0.3 UI                     0              749          0.871       -0.313, -0.327        schematic
-+0.3 UI                     0              752          0.871       +0.286, +0.271        schematic
--0.35 UI, single run        0              749          0.871       -0.363, -0.375        schematic
--0.4 UI                     2              748          0.871       -0.413, -0.427        schematic
-+0.4 UI                     0              752          0.872       +0.387, +0.375        schematic
-Preset, 200 mVppd           0              593          0.870       -0.023, -0.038        schematic
-Preset, 100 mVppd           0              367          0.868       -0.029, -0.044        schematic
+Preset, 400 mVppd           0              746          0.910       -0.014, -0.008        schematic
+-0.2 UI                     0              755          0.912       -0.216, -0.210        schematic
++0.2 UI                     0              752          0.911       +0.186, +0.185        schematic
+-0.3 UI                     0              752          0.911       -0.314, -0.307        schematic
++0.3 UI                     0              755          0.912       +0.285, +0.282        schematic
+-0.4 UI                     0              750          0.912       -0.414, -0.408        schematic
++0.4 UI                     0              756          0.913       +0.386, +0.385        schematic
+-0.45 UI, margin-edges      7              745          0.912       -0.465, -0.459        schematic
++0.45 UI, margin-edges      0              752          0.911       +0.436, +0.436        schematic
+Preset, 200 mVppd           0              600          0.909       -0.023, -0.017        schematic
+Preset, 100 mVppd           0              376          0.908       -0.028, -0.021        schematic
 ==========================  =============  ===========  ==========  ====================  ==========
 
-The row at -0.35 UI is one further lane, run after the scan to find the early edge
-(``benches/lane.py --corner tt --phase-shift-ui -0.35`` on commit 7add598, whose lane is that
-of the scan), and is not drawn in the plot. The eye is the sampler-input eye, folded over
-every phase, so it stays put while the shift moves the sampling phase error. The model's bathtub below comes from the same
-characterisation at tt, with the linear eye weighted by the sampler's measured aperture. Its rates are estimates that
-assume 13.6 mV rms of Gaussian noise at the samplers (the chain's integrated ``.noise`` at
-code 3), 0.5 ps rms of random jitter and a residual offset of one trim step (4.6 mV). The
-noiseless edges are where the inner opening of the lane's own PRBS7 bits, weighted by the
-aperture, closes. A transient lane has no noise, so those are the edges it should meet.
+The eye is the sampler-input eye, folded over every phase, so it stays put while the shift
+moves the sampling phase error. ``doc/plots/eye_tt.png`` shows it for the run at the preset
+with the full swing. ``benches/plot_eye.py`` (commit c66cb77) folds that run's saved
+waveform over its 127 compared bits at one UI, centred on the pulse's peak as the lane folds
+it, rather than running a lane of its own, and stops unless it gets the lane's own 746 mV and
+0.910 UI (schematic).
 
-==========================  ======================  ==========  ===========  =================  ======
-Transmitter                 Bathtub at estimated    Width (UI)  Vertical     Noiseless eye      Source
-                            1e-12, from the preset              margin (mV)  edges, from the
-                            (UI)                                             preset (UI)
-==========================  ======================  ==========  ===========  =================  ======
-400 mVppd                   -0.360 to +0.374        0.733       1347         -0.427 to +0.440   model
-200 mVppd                   -0.334 to +0.349        0.683       573          -0.427 to +0.440   model
-100 mVppd                   -0.259 to +0.282        0.541       187          -0.427 to +0.440   model
-400 mVppd, instant sample   -0.367 to +0.368        0.734       1363         -0.434 to +0.434   model
-==========================  ======================  ==========  ===========  =================  ======
+The model's bathtubs come from a characterisation of the same blocks at tt, which the plot
+runs without the ring, with the linear eye weighted by the sampler's measured aperture. They take the model bench's budget terms:
+12.92 mV rms of Gaussian noise at the samplers (the chain's integrated ``.noise`` at code 8,
+the lane's code), 0.5 ps rms of random jitter, a residual offset of 8 mV (the
+specification's limit, assumed), the sampler's resolution (under 1 uV) and its aperture of
+0.066 UI. The full-swing bathtub is therefore the model bench's own, whose
+``bathtub_width_ui_est`` was 0.7724 UI in ``signoff sim signoff/gayle.toml model --corner tt``
+on commit a26aae5. The noiseless edges are where the inner opening of the lane's own PRBS7
+bits, weighted by the aperture, closes. A transient lane has no noise, so those are the
+edges it should meet. Every rate is an estimate.
+
+=========================  ======================  ==========  ===========  ==================  ======
+Transmitter                Bathtub at estimated    Width (UI)  Vertical     Noiseless eye       Source
+                           1e-12, from the preset              margin (mV)  edges, from the
+                           (UI)                                             preset (UI)
+=========================  ======================  ==========  ===========  ==================  ======
+400 mVppd                  -0.3864 to +0.3860      0.7724      1395         -0.4561 to +0.4545  model
+200 mVppd                  -0.3579 to +0.3608      0.7187      598.5        -0.4561 to +0.4545  model
+100 mVppd                  -0.2796 to +0.2938      0.5734      200.3        -0.4561 to +0.4545  model
+400 mVppd, instant sample  -0.3946 to +0.3783      0.7728      1403         -0.4642 to +0.4466  model
+=========================  ======================  ==========  ===========  ==================  ======
 
 The margin is the distance from the preset to the first point with errors. At tt the lane
-has no error from 0.35 UI early to 0.4 UI late, and two errors at 0.4 UI early, so its
-timing margin is at least 0.35 UI early and 0.4 UI late. It also has no error at a quarter of the
-transmitter's swing, where the sampler-input eye is still 367 mV. The model's estimated
-1e-12 edges fall inside the error-free span on the late side and between the last
-error-free shift (-0.35 UI) and the first failing one (-0.4 UI) on the early side. The noiseless model eye,
-however, closes only at -0.427 UI, while the lane already failed at -0.4 UI (a measured
-phase of -0.413 to -0.427 UI from its eye centre), so on the early side the model
-overstates the noiseless timing margin by at least 0.027 UI. The aperture at tt is narrow
-(0.074 UI), so the weighted and the instant bathtubs differ by less than 0.01 UI at 1e-12.
+has no error from 0.4 UI early to 0.45 UI late and 7 errors at 0.45 UI early, so its timing
+margin is at least 0.4 UI early and 0.45 UI late. It has no error at a quarter of the
+transmitter's swing either, where the sampler-input eye is still 376 mV. The model's
+estimated 1e-12 edges (-0.386 and +0.386 UI) fall inside that span on both sides, as they
+must for a lane without noise. The noiseless model eye closes only at -0.456 UI, while the
+lane already failed at -0.45 UI (a measured phase of -0.465 to -0.459 UI from its eye
+centre), so on the early side the model overstates the noiseless timing margin by at least
+0.006 UI. On the late side the lane is clean at +0.45 UI, inside the model's +0.455 UI. The
+aperture at tt is narrow (0.066 UI), so the weighted and the instant bathtubs differ by less
+than 0.001 UI in width at 1e-12, and the instant one sits about 0.008 UI earlier.
 
 What is not characterised yet
 -----------------------------

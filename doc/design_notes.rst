@@ -941,6 +941,49 @@ Training starts at the middle of a band only
    eight new starts took 48.5 to 49.5 us, and the slowest start is still band 0 at its
    middle code (50.1, 50.2 and 49.9 us).
 
+Bathtub on one trim step of offset
+   The model bathtub of the margin plot took one trim step as the offset left after trim,
+   while the model bench budgets the specification's 8 mV as an assumption, so the plot and
+   the bench drew different bathtubs from the same characterisation. The plot now takes
+   every budget term from the model bench (the assumed 8 mV, the noise at the lane's CTLE
+   code, 0.5 ps rms of random jitter, the sampler's resolution and its aperture), states
+   them on the plot and prints them under the bench's names. It stops when its full-swing
+   curve does not repeat the bench's own budget. On the scan's tt characterisation, the plot
+   of commit 8b878fb took a trim step of 5.26 mV and drew a full-swing bathtub 0.7745 UI wide
+   at an estimated 1e-12. With 8 mV it is 0.7724 UI, the ``bathtub_width_ui_est`` of
+   ``signoff sim signoff/gayle.toml model --corner tt`` on commit a26aae5 (model). At a
+   quarter of the swing the width falls from 0.5829 to 0.5734 UI.
+
+Margin scan older than the sampler
+   The datasheet's margin scan ran on commit 01ac8cb, before the present sampler, and its
+   table was never kept, so its 2 errors at -0.4 UI no longer described the lane. We ran the
+   nine lanes of ``make margins`` again on commit 8b878fb (``benches/margins.py --workdir
+   build/margins --jobs 2``, schematic). All nine had no error in 127 bits, -0.4 UI
+   included, so the scan no longer found the edge on either side. Two more lanes at
+   ±0.45 UI, now ``make margin-edges`` (commit aeca459, same lane), gave 7 errors at -0.45 UI
+   and none at +0.45 UI. The model's noiseless eye closes at -0.456 and +0.455 UI from the
+   preset, so on the early side it still overstates the lane's timing margin, now by at
+   least 0.006 UI. The targets now copy their tables beside the bathtub plot, where they
+   are committed with it.
+
+Eye plot of the first lane
+   ``doc/plots/eye_tt.png`` still showed the first lane's eye (766 mV), because the line of
+   ``make plots`` that drew it runs a lane of its own and had not been run since. The plot
+   is now folded from the saved waveform of the margin scan's run at the preset, so it is
+   redrawn with every scan and shows the lane that the scan measured. The generator finds
+   the transmitter's delay again from the saved phase probe, as the lane does, and stops
+   unless its fold repeats the eye that the lane printed. On the scan below it gave
+   746.416 mV and 0.910207 UI, the lane's own figures to the last printed digit.
+
+Jitter run inside the link model
+   ``model/jitter.py`` imported the logic bench to train the logic and read its tracking
+   error under jitter, so the link model depended on the testbench built around it. The
+   job and its result record moved to ``tb/jitter.py``. The equations on the tracking error
+   (its extremes over a window, the timing margin and the tolerance) stay in the model with
+   no import of ``tb``, which a pytest case checks. The model bench at tt after the move
+   (``signoff sim`` on commit a26aae5) ran its jitter job in the simulator as before and
+   printed a ``jtol_uipp`` of 0.541.
+
 18 dB channel at ff
 -------------------
 
@@ -1239,3 +1282,8 @@ throughout, and each lane cost well above the 12 CPU minutes of the CI run above
 budget 20 minutes a lane for the scan. Drawing the plot characterises tt once more without
 the ring, which takes 1 to 1.5 CPU minutes. One further lane at -0.35 UI, run alone on a
 quieter machine, took 18 CPU minutes.
+
+The scan on commit 8b878fb, at two runs at once, took 79.6 CPU minutes and 48.7 minutes of
+wall time, 8.4 to 9.7 CPU minutes a lane, while other jobs kept the load average between
+about 3 and 15. Those are measured under load and are no budget. The plot's
+characterisation took 0.7 CPU minutes, and the eye plot about a second.
