@@ -59,7 +59,7 @@ has the full tables.
 | Sampler raw offset sigma at code 16 | 16 mV (plan) | 15.3 mV | 15.3 mV | 15.9 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
 | Trim step, largest, and range, smaller side | 6 mV, 75 mV | 5.45, 77.7 mV | 5.59, 81.8 mV | 5.99, 80.9 mV | schematic, `offset` bench (`signoff sim` on 58ee103) |
 | Chain offset sigma at the samplers | | 8.3 mV | 7.1 mV | 9.0 mV | schematic, `offset` bench |
-| Sampling phase from the preset with no error in 127 bits (2 errors at −0.4 UI) | | −0.35 to +0.4 UI | | | schematic, `make margins` and one lane at −0.35 UI |
+| Sampling phase from the preset with no error in 127 bits (7 errors at −0.45 UI) | | −0.4 to +0.45 UI | | | schematic, `make margins` and `make margin-edges` on 8b878fb |
 | Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 689 mV, 0.34 UI | 474 mV, 0.34 UI | 453 mV, 0.25 UI | model |
 | Bit errors at 20 Gb/s, 127 bits compared (stretch) | 0 | 0 | | | schematic |
 | Logic through the stock OpenROAD flow: router violations, worst setup and hold slack at the slow and fast libraries with a 5% derate | 0, 0 ns | 0; slow 2.8 ps, 60 ps; fast 99 ps, 16 ps | | | routed logic, `flow` bench |
@@ -87,7 +87,7 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 | `make cal-lane` | The lane's front end and samplers with `cal` high, a mismatch draw, the trimmed codes and the chain's own noise, ones fraction per sampler at tt, ss and ff (DR11). |
 | `make code-change` | A CTLE code change from 8 to 0 with `cal` high on the offset bench's 40 chain draws at ss, and what it leaves at the sampler inputs 800 ns later (DR32). |
 | `make sampler-sensitivity` | Each sampler device's threshold moved by its own sigma in turn at tt, and its share of the input-referred offset (DR31). |
-| `make margins` | Runs the transistor lane at tt with its sampling phase moved 0, ±0.2, ±0.3 and ±0.4 UI from the preset and with the transmitter at a half and a quarter of its swing, three runs at once into `build/margins/`, and draws `doc/plots/bathtub_tt.png` beside the model's bathtub (outside CI, about 180 CPU minutes, 80 minutes of wall time). It fails if any run failed, but not on bit errors. |
+| `make margins` | Runs the transistor lane at tt with its sampling phase moved 0, ±0.2, ±0.3 and ±0.4 UI from the preset and with the transmitter at a half and a quarter of its swing, three runs at once into `build/margins/`, keeps its table as `doc/plots/margins_tt.csv`, draws `doc/plots/bathtub_tt.png` beside the model's bathtub and folds `doc/plots/eye_tt.png` from the run at the preset (outside CI, about 180 CPU minutes, 80 minutes of wall time). It fails if any run failed, but not on bit errors. `make margin-edges` adds two lanes at ±0.45 UI to the same plot. |
 | `make flow` | Places and routes `gayle_logic` with the kit's ORFS flow (`$FLOW_HOME`, by default `/opt/orfs/flow`) into `build/flow/` when the routed database is missing or older than the RTL and `flow/`, then prints its DRC count and its slack at the slow and fast libraries (about 80 CPU minutes from scratch, 4 for the checks alone). `make flow-plot` draws `doc/plots/logic_layout.png` from its GDS. |
 | `make test` | Installs the Python packages, builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
