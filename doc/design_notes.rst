@@ -972,8 +972,9 @@ Eye plot of the first lane
    is now folded from the saved waveform of the margin scan's run at the preset, so it is
    redrawn with every scan and shows the lane that the scan measured. The generator finds
    the transmitter's delay again from the saved phase probe, as the lane does, and stops
-   unless its fold repeats the eye that the lane printed. On the scan below it gave
-   746.416 mV and 0.910207 UI, the lane's own figures to the last printed digit.
+   unless its fold repeats the eye that the lane printed. On the scan's run at the preset
+   (commit 8b878fb), ``benches/plot_eye.py`` of commit c66cb77 gave 746.416 mV and
+   0.910207 UI, the lane's own figures to the last printed digit (schematic).
 
 Jitter run inside the link model
    ``model/jitter.py`` imported the logic bench to train the logic and read its tracking
