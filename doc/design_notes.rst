@@ -956,7 +956,7 @@ Bathtub on one trim step of offset
 
 Margin scan older than the sampler
    The datasheet's margin scan ran on commit 01ac8cb, before the present sampler, and its
-   table was never kept, so its 2 errors at -0.4 UI no longer described the lane. We ran the
+   table was not committed, so its 2 errors at -0.4 UI no longer described the lane. We ran the
    nine lanes of ``make margins`` again on commit 8b878fb (``benches/margins.py --workdir
    build/margins --jobs 2``, schematic). All nine had no error in 127 bits, -0.4 UI
    included, so the scan no longer found the edge on either side. Two more lanes at
@@ -968,7 +968,7 @@ Margin scan older than the sampler
 
 Eye plot of the first lane
    ``doc/plots/eye_tt.png`` still showed the first lane's eye (766 mV), because the line of
-   ``make plots`` that drew it runs a lane of its own and had not been run since. The plot
+   ``make plots`` that drew it runs a lane of its own and the plot had not been redrawn. It
    is now folded from the saved waveform of the margin scan's run at the preset, so it is
    redrawn with every scan and shows the lane that the scan measured. The generator finds
    the transmitter's delay again from the saved phase probe, as the lane does, and stops
