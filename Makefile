@@ -2,8 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
 .PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
-	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins flow flow-plot \
-	adapt-check lane18 offset-codes
+	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins margin-edges flow \
+	flow-plot adapt-check lane18 offset-codes
 
 all: build
 
@@ -116,11 +116,26 @@ code-change: python-packages ; $(PYTHON) benches/code_change.py
 sampler-sensitivity: python-packages ; $(PYTHON) benches/sampler_sensitivity.py
 
 # margin scan of the tt lane over sampling phase and transmitter swing, outside CI, three
-# runs at once; a run with errors is a result, and the target fails only if a run failed
+# runs at once; a run with errors is a result, and the target fails only if a run failed.
+# The scan's table is kept beside its plot, and the tt eye plot is folded from the saved
+# waveform of the run at the preset.
 margins: build
 	$(PYTHON) benches/margins.py --workdir build/margins --jobs 3; status=$$?; \
+	cp build/margins/margins.csv doc/plots/margins_tt.csv || status=1; \
 	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
 		--workdir build/margins/model --plot doc/plots/bathtub_tt.png || status=1; \
+	$(PYTHON) benches/plot_eye.py --run build/margins/shift_0 --log build/margins/shift_0.txt \
+		--plot doc/plots/eye_tt.png || status=1; \
+	exit $$status
+
+# two more tt lanes at 0.45 UI either side of the preset, after make margins, drawn with
+# its nine on the same plot
+margin-edges: build
+	$(PYTHON) benches/margins.py --workdir build/margins --points edges --jobs 2; status=$$?; \
+	cp build/margins/margins_edges.csv doc/plots/margin_edges_tt.csv || status=1; \
+	$(PYTHON) benches/plot_margins.py --table build/margins/margins.csv \
+		--table build/margins/margins_edges.csv --workdir build/margins/model \
+		--plot doc/plots/bathtub_tt.png || status=1; \
 	exit $$status
 
 # CTLE adaptation on transistors, outside CI: the tt lane on the 18 dB channel with codes 5
@@ -185,11 +200,10 @@ flow-plot: $(FLOW_ODB)
 	QT_QPA_PLATFORM=offscreen klayout -zz -rd gds=$(FLOW_RESULTS)/6_final.gds \
 		-rd png=doc/plots/logic_layout.png -r flow/plot_layout.py
 
-# committed plots, each from its generator
+# committed plots, each from its generator; the bathtub and the tt eye come from make margins
 plots: build
 	$(PYTHON) -m channel.plot_loss
 	$(PYTHON) benches/plot_training.py
-	$(PYTHON) benches/lane.py --corner tt --workdir build/plots/lane --eye-plot doc/plots/eye_tt.png
 
 # spread over the cores; each test keeps its own run folder
 pytest: build
