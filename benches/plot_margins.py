@@ -108,9 +108,9 @@ def error_free_span(rows):
     return ordered[low], ordered[high]
 
 
-def model_assumptions(found, channel=slice_char.CHANNELS[0]):
-    """The model bench's budget terms at the code the lane trains to."""
-    code = found.ctle[channel]
+def model_assumptions(found, channel=slice_char.CHANNELS[0], code=None):
+    """The model bench's budget terms at the code the lane trained to (the pick when None)."""
+    code = found.ctle[channel] if code is None else code
     if code not in found.noise_v:
         raise scan.ScanError(f"the characterisation has no noise at CTLE code {code}")
     weights = np.asarray(found.aperture["w"], dtype=float)
@@ -128,11 +128,8 @@ def model_bathtubs(found, lock_point, lane_peak, lane_code=None):
     aperture weighting changes.
     """
     channel = slice_char.CHANNELS[0]
-    assumptions = model_assumptions(found, channel)
+    assumptions = model_assumptions(found, channel, lane_code)
     code = assumptions["ctle_code"]
-    if lane_code is not None and lane_code != code:
-        raise scan.ScanError(f"the lane ran at CTLE code {lane_code}, the characterisation "
-                             f"chose {code}")
     t, p = found.tables[channel][code]["pulse"]
     if abs(found.tables[channel][code]["peak_time"] - lane_peak) > PEAK_TOLERANCE_PS * 1e-12:
         raise scan.ScanError("the characterisation's pulse peak is not the lane's")

@@ -221,7 +221,14 @@ def test_model_bathtubs_take_the_model_bench_terms():
     assert "8 mV residual offset" in text and "CTLE code 3" in text
 
 
-def test_model_bathtubs_refuse_another_code():
+def test_model_bathtubs_follow_the_lane_code():
+    found = gaussian_characterisation()
+    found.ctle = {"channel14": 4}
+    _, assumptions = plot.model_bathtubs(found, 500e-12, 500e-12, lane_code=3)
+    assert assumptions["ctle_code"] == 3
+
+
+def test_model_bathtubs_refuse_a_code_not_characterised():
     with pytest.raises(scan.ScanError, match="CTLE code 4"):
         plot.model_bathtubs(gaussian_characterisation(), 500e-12, 500e-12, lane_code=4)
     found = gaussian_characterisation()
