@@ -317,11 +317,11 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - minor
      - A margin scan of the transistor lane over phase and swing beside the model's
        bathtub.
-     - ``make margins`` on 01ac8cb ran the tt lane at 0, ±0.2, ±0.3 and ±0.4 UI and at a
-       half and a quarter of the transmitter's swing. It had no error from -0.35 UI (one
-       further lane) to +0.4 UI and at a quarter swing, and 2 errors at -0.4 UI, plotted
-       beside the model's bathtub in ``doc/plots/bathtub_tt.png`` and tabled in the
-       datasheet.
+     - ``make margins`` on 8b878fb ran the tt lane at 0, ±0.2, ±0.3 and ±0.4 UI and at a
+       half and a quarter of the transmitter's swing, and ``make margin-edges`` added
+       ±0.45 UI. The lane had no error from -0.4 to +0.45 UI and at a quarter swing, and
+       7 errors at -0.45 UI, plotted beside the model's bathtub in
+       ``doc/plots/bathtub_tt.png`` and tabled in the datasheet.
    * - DR25
      - The first CI took 23.5 minutes before the model, offset, logic and flow benches were
        added.
@@ -366,10 +366,10 @@ findings changed the plan and are kept here with the run that covers each. Runs 
      - The ``model`` bench prints ``aperture_ui`` and applies the weights in its bathtub,
        eye width at threshold, jitter tolerance and 18 dB timing margin. Two lanes at tt with
        the phase preset moved by +0.3 and -0.3 UI (``benches/lane.py --phase-shift-ui``,
-       outside CI) had no error in 127 bits each. The margin scan of DR24 found the lane's
-       early edge between -0.35 and -0.4 UI, while the model's noiseless eye, weighted by the
-       aperture, closes at -0.427 UI, so the model overstates the early timing margin by at
-       least 0.027 UI at tt.
+       outside CI) had no error in 127 bits each. The margin scan of DR24 on 8b878fb found the
+       lane's early edge between -0.4 and -0.45 UI, while the model's noiseless eye, weighted
+       by the aperture, closes at -0.456 UI, so the model overstates the early timing margin
+       by at least 0.006 UI at tt.
 
 Review of the trained slice
 ---------------------------
