@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/gayle.toml
 
 .PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
-	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity margins flow flow-plot
+	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity sampler-duty margins \
+	flow flow-plot
 
 all: build
 
@@ -113,6 +114,16 @@ cal-lane: python-packages
 code-change: python-packages ; $(PYTHON) benches/code_change.py
 
 sampler-sensitivity: python-packages ; $(PYTHON) benches/sampler_sensitivity.py
+
+# sampling clock duty at the sampler pins of the running slice, the sampler's precharge
+# before each evaluation and its threshold after either decision, at tt, ss and ff
+sampler-duty: python-packages
+	mkdir -p build/sampler_duty
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) benches/sampler_duty.py --corner $$corner --workdir build/sampler_duty \
+			> build/sampler_duty/$$corner.txt 2>&1 || status=1; \
+		cat build/sampler_duty/$$corner.txt; \
+	done; exit $$status
 
 # margin scan of the tt lane over sampling phase and transmitter swing, outside CI, three
 # runs at once; a run with errors is a result, and the target fails only if a run failed

@@ -15,11 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import offset_trim  # noqa: E402
-from characterise import mismatch, offset_sim, spice  # noqa: E402
+from characterise import mismatch, offset_sim, sampler_char, spice  # noqa: E402
 from characterise.offset_sim import Case, Job  # noqa: E402
 from characterise.slice_char import cpu_seconds  # noqa: E402
 
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch"]
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "ring_stage",
+         "current_dac", "clock_buffer"]
 SAMPLERS_PER_SEED = 8
 EXTRA_CHAINS_PER_SEED = 4
 COMMON_MODE_SHIFTS = (-0.05, 0.0, 0.05)
@@ -33,7 +34,8 @@ REACH = 32e-3
 UNBOUNDED = ("residual_mv", "residual_prev0_mv", "residual_prev1_mv", "raw_sigma_mv")
 FIGURES = ("residual_mv", "residual_prev0_mv", "residual_prev1_mv", "raw_sigma_mv",
            "chain_sigma_mv", "lsb_mv", "max_step_mv", "range_mv", "range_low_mv",
-           "range_high_mv", "undecided_codes", "moved_threshold_cases", "flagged_samplers", "cpu_s")
+           "range_high_mv", "undecided_codes", "moved_threshold_cases", "flagged_samplers",
+           "clock_duty_pct", "hysteresis_mv", "cpu_s")
 
 
 def local_context(corner, wire_scale=None):
@@ -220,7 +222,11 @@ def run(context, workdir, environment):
     clock = Clock()
     workdir = Path(workdir)
     sigma = offset_sim.sigma_fin_mv(header, environment)
-    bench = offset_sim.make_bench(context)
+
+    # the slice's clock duty
+    duty = sampler_char.ring_clock_duty(context, workdir / "clock")
+    bench = offset_sim.make_bench(context, duty["duty"])
+    clock.lap("clock")
 
     # chains with cal high
     seeds, drawn, (_, common) = chains(context, sigma, workdir / "chains")
@@ -240,6 +246,11 @@ def run(context, workdir, environment):
     # nominal sampler
     table, inverted = nominal_table(bench, common, workdir / "nominal")
     trim = offset_trim.trim_figures(table)
+    after_one = offset_sim.thresholds(
+        bench, [Job("nominal", offset_trim.TRIM_MID, 1, common, table[offset_trim.TRIM_MID])],
+        workdir / "nominal", "nominal16_after_one")[0].value
+    if not np.isfinite(after_one):
+        raise offset_sim.OffsetError("the nominal sampler shows no threshold at code 16 after a 1")
     clock.lap("nominal")
 
     # trim searches and residuals
@@ -272,6 +283,9 @@ def run(context, workdir, environment):
         "chain_common_mode_v": common,
         "chain_common_mode_low_v": min(cm for _, cm in seeds.values()),
         "chain_common_mode_high_v": max(cm for _, cm in seeds.values()),
+        "clock_duty_pct": 100 * bench.duty,
+        "clock_low_ps": 1e12 * (1 - bench.duty) * offset_sim.PERIOD,
+        "hysteresis_mv": 1e3 * (after_one - table[offset_trim.TRIM_MID]),
         "lsb_mv": 1e3 * trim["lsb"],
         "max_step_mv": 1e3 * trim["max_step"],
         "min_step_mv": 1e3 * trim["min_step"],
@@ -304,8 +318,16 @@ def run(context, workdir, environment):
         "each sampler sees its seed's chain output as a DC source through 312.5 ohm times "
         "resistor_scale per side with the 4 fF bus wire, and the other samplers on the bus, "
         "their kickback and the gain stage's own output capacitance are not simulated",
-        "decisions are single transistor evaluations from each previous latch state, the "
-        "512-decision counts are built from them, and no noise is simulated",
+        f"the clock stands in for the slice's at {100 * bench.duty:.2f}% duty, the largest of "
+        f"the ring level's eight phases with lumped loads at band {duty['band']}, coarse "
+        f"{duty['code']} ({duty['ring_period'] * 1e12:.1f} ps, its high time's excess over "
+        f"half a period taken at 250 ps)",
+        "decisions are single transistor evaluations from each previous decision, each "
+        "starting decided from the operating point with the clock high and passing through "
+        "the slice's low phase before it evaluates, the 512-decision counts are built from "
+        "them, and no noise is simulated",
+        "hysteresis_mv is the nominal sampler's threshold at code 16 after a 1 less that "
+        "after a 0",
         "the nominal table (lsb, steps, range) and the raw offsets at code 16 start from a "
         "previous 0 only, and the residuals from both",
         "thresholds are read from the small-signal outputs of two evaluations whose real "

@@ -1,4 +1,4 @@
-"""Offset bench simulations: mismatched chains at DC and samplers through one evaluation."""
+"""Offset bench simulations: mismatched chains at DC, and samplers through a precharge and one evaluation."""
 
 import re
 from dataclasses import dataclass, field
@@ -10,11 +10,18 @@ from characterise import chain_char, mismatch, sampler_char, spice
 
 PERIOD = 250e-12
 CLOCK_EDGE = 15e-12
-CLOCK_DELAY = 0.0
-# The outputs and q are read where the high phase ends (clk falling through HIGH_END),
-# and the run stops soon after, before precharge.
+# Every case starts in the previous evaluation's high phase, with the sampler decided from
+# the operating point, so its precharge starts from the lowest levels a high phase can
+# leave. The clock then falls at time 0, stays low for the slice's low phase and evaluates
+# once, and the outputs and q are read where that high phase ends (clk falling through
+# HIGH_END).
+PREVIOUS_INPUT = 50e-3
+# how long the nominal sampler holds a decision before its state is taken as the guess
+DECIDED_HOLD = 300e-12
 HIGH_END = 0.9
 SETTLE = 2e-12
+# the clk pin's low phase may stray this far from the slice's
+LOW_PHASE_TOLERANCE = 1e-12
 # The sampler integrates for about 7 ps at tt, and a 3 ps step moved a threshold by 8 mV.
 MAX_STEP = 1e-12
 # Decks of about 16 samplers cost the least a sampler. ngspice applies .nodeset and .ic
@@ -166,6 +173,7 @@ class Outcome:
     q: float                  # SETTLE after the high phase ends
     outp_at_fall: float
     outn_at_fall: float
+    low: float = float("nan")  # the clk pin's low phase before the evaluation
 
 
 @dataclass
@@ -173,10 +181,16 @@ class Bench:
     header: str
     cells: str
     vdd: float
+    duty: float               # the slice's clock, high for this fraction of the period
     samplers: dict = field(default_factory=dict)
-    nodesets: dict = field(default_factory=dict)
+    nodesets: dict = field(default_factory=dict)  # decided state by previous decision
+    source_low: float = None  # the ideal clock's low time, set for the clk pin's
     decks: int = 0
     instances: int = 0
+
+    def __post_init__(self):
+        if self.source_low is None:
+            self.source_low = (1 - self.duty) * PERIOD
 
 
 def case_subckt(name, strongarm, latch):
@@ -223,8 +237,10 @@ def draw_sampler(bench, tag, sigma, rng):
     return sampler
 
 
-def make_bench(context):
+def make_bench(context, duty):
     header, cells = context
+    if not 0.3 < duty < 0.7:
+        raise OffsetError(f"a clock duty of {duty!r} is not a sampling clock's")
     low = cells.lower()
     for name in ("strongarm", "sr_latch"):
         if not chain_char.has_cell(low, name):
@@ -232,7 +248,7 @@ def make_bench(context):
     vdd = header_value(header, "vdd")
     if vdd is None or not 0.3 < vdd < 1.5:
         raise OffsetError(f"the header gives vdd = {vdd!r}")
-    return Bench(header, cells, vdd)
+    return Bench(header, cells, vdd, float(duty))
 
 
 def _run_raw(deck, workdir, name):
@@ -253,29 +269,51 @@ def _vector(waves, name, deck):
 
 
 def find_nodesets(bench, workdir, common):
-    """Node voltages of the nominal sampler in precharge at code 16, as a starting guess.
+    """Node voltages of the nominal sampler decided each way at code 16, as starting guesses.
 
-    Every deck starts its samplers from these, so ngspice's operating point converges in a
-    few iterations instead of stepping gmin. Only the nodes that this operating point finds
-    are used, so the guess follows whatever the cells hold.
+    Every case starts from its previous decision with the clock high, so ngspice's operating
+    point converges in a few iterations from these instead of stepping gmin. The state is
+    the end of a long high phase started from decided outputs, because a bare operating
+    point lands on the latch's balanced point. Only the nodes that the run finds are used,
+    so the guess follows whatever the cells hold.
+    The clk pin's low phase through the stand-in inverters is then measured once on the
+    nominal sampler, and the ideal clock's low time is set to give the slice's.
     """
     sampler = bench.samplers.get("nominal") or nominal_sampler(bench)
     trims = " ".join("vdd" if bit else "0" for bit in trim_bits(TRIM_MID))
-    deck = "\n".join(["* offset bench nominal operating point", bench.header, bench.cells,
-                      sampler.case, "vdd vdd 0 {vdd}", "vck cksrc 0 0",
-                      f"vp sp0 0 {common:.6f}", f"vn sn0 0 {common:.6f}",
-                      f"x0 cksrc sp0 sn0 q0 qb0 {trims} vdd case_nominal",
-                      ".control", "op", "write nodeset.raw", ".endc", ".end", ""])
-    waves = _run_raw(deck, workdir, "nodeset")
-    found = {}
-    for name, values in waves.items():
-        match = re.fullmatch(r"v\(x0\.([a-z0-9_.]+)\)", name)
-        if match and np.isfinite(values[0]) and -0.1 <= values[0] <= bench.vdd + 0.1:
-            found[match.group(1)] = float(np.real(values[0]))
-    if not {"clk", "outp", "outn"} <= found.keys():
-        raise OffsetError("the nominal operating point lacks the case's own nodes")
-    bench.nodesets = found
-    return found
+    for previous in (0, 1):
+        sign = 1 if previous else -1
+        state = bench.vdd if previous else 0.0
+        deck = "\n".join([
+            "* offset bench nominal decided state", bench.header, bench.cells, sampler.case,
+            "vdd vdd 0 {vdd}", "vck cksrc 0 {vdd}",
+            f"vp sp0 0 {common + sign * PREVIOUS_INPUT / 2:.6f}",
+            f"vn sn0 0 {common - sign * PREVIOUS_INPUT / 2:.6f}",
+            f"x0 cksrc sp0 sn0 q0 qb0 {trims} vdd case_nominal",
+            f".ic v(x0.outp)={bench.vdd - state:g} v(x0.outn)={state:g} "
+            f"v(q0)={state:g} v(qb0)={bench.vdd - state:g}",
+            ".option gminsteps=0", f".tran 1p {DECIDED_HOLD:.4e} 0 {MAX_STEP:.3e}",
+            ".control", "set filetype=binary", "run", f"write nodeset{previous}.raw", ".endc",
+            ".end", ""])
+        waves = _run_raw(deck, workdir, f"nodeset{previous}")
+        found = {}
+        for name, values in waves.items():
+            match = re.fullmatch(r"v\(x0\.([a-z0-9_.]+)\)", name)
+            if match and np.isfinite(values[-1]) and -0.1 <= values[-1] <= bench.vdd + 0.1:
+                found[match.group(1)] = float(np.real(values[-1]))
+        if not {"clk", "outp", "outn"} <= found.keys():
+            raise OffsetError("the nominal operating point lacks the case's own nodes")
+        if sign * (found["outn"] - found["outp"]) < FULL_SWING * bench.vdd:
+            raise OffsetError(f"the nominal sampler would not hold a previous {previous}")
+        bench.nodesets[previous] = found
+
+    # The stand-in inverters delay the clk pin's rise and fall by different amounts.
+    bench.source_low = (1 - bench.duty) * PERIOD
+    case = Case("nominal", TRIM_MID, 0, common, common)
+    for _ in range(2):
+        low = simulate(bench, [case], Path(workdir) / "clock", "clock", check_low=False)[0].low
+        bench.source_low += (1 - bench.duty) * PERIOD - low
+    return bench.nodesets
 
 
 def _crossings(time, values, level, rising):
@@ -292,20 +330,35 @@ def _deck(bench, cases, name):
         if tag not in bench.samplers:
             raise OffsetError(f"sampler {tag} was never drawn")
         parts += [bench.samplers[tag].text, bench.samplers[tag].case]
-    edge = CLOCK_DELAY
-    # the clk pin follows the source through two inverters, about 10 ps later
-    stop = CLOCK_DELAY + PERIOD / 2 + CLOCK_EDGE + 12e-12
+    # The ideal clock falls at 0 and rises again after source_low, which with the two
+    # inverters' delays (about 10 ps) gives the clk pin the slice's low phase. It falls
+    # again one period after its first fall.
+    stop = PERIOD + CLOCK_EDGE + 12e-12
+    width = bench.source_low - CLOCK_EDGE
+    if not 0 < width < PERIOD - 3 * CLOCK_EDGE:
+        raise OffsetError(f"a low phase of {bench.source_low!r} s does not fit the period")
     parts += ["vdd vdd 0 {vdd}",
-              f"vck cksrc 0 pulse(0 {{vdd}} {edge:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-              f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})"]
+              f"vck cksrc 0 pulse({{vdd}} 0 0 {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+              f"{width:.4e} {PERIOD:.4e})"]
     vectors = []
     for k, case in enumerate(cases):
+        if case.previous not in bench.nodesets:
+            raise OffsetError(f"no decided state for a previous {case.previous}")
         trims = " ".join("vdd" if bit else "0" for bit in trim_bits(case.code))
         state = bench.vdd if case.previous else 0.0
-        parts += [f"vp{k} sp{k} 0 {case.positive:.7f}", f"vn{k} sn{k} 0 {case.negative:.7f}",
-                  f"x{k} cksrc sp{k} sn{k} q{k} qb{k} {trims} vdd case_{case.sampler}",
-                  f".ic v(q{k})={state:g} v(qb{k})={bench.vdd - state:g}"]
-        guesses = [f"v(x{k}.{node})={value:.5g}" for node, value in bench.nodesets.items()
+        sign = 1 if case.previous else -1
+        # The input holds the previous decision's sign through the operating point and
+        # moves to the case's own as the clock falls.
+        common = (case.positive + case.negative) / 2
+        before = (common + sign * PREVIOUS_INPUT / 2, common - sign * PREVIOUS_INPUT / 2)
+        for side, held, value in (("p", before[0], case.positive), ("n", before[1], case.negative)):
+            parts.append(f"v{side}{k} s{side}{k} 0 pwl(0 {held:.7f} {CLOCK_EDGE:.4e} {held:.7f} "
+                         f"{2 * CLOCK_EDGE:.4e} {value:.7f})")
+        parts += [f"x{k} cksrc sp{k} sn{k} q{k} qb{k} {trims} vdd case_{case.sampler}",
+                  f".ic v(q{k})={state:g} v(qb{k})={bench.vdd - state:g} "
+                  f"v(x{k}.outp)={bench.vdd - state:g} v(x{k}.outn)={state:g}"]
+        guesses = [f"v(x{k}.{node})={value:.5g}"
+                   for node, value in bench.nodesets[case.previous].items()
                    if node not in ("inp", "inn")]
         if guesses:
             parts.append(".nodeset " + " ".join(guesses))
@@ -318,7 +371,7 @@ def _deck(bench, cases, name):
     return "\n".join(parts), stop
 
 
-def simulate(bench, cases, workdir, name="cases"):
+def simulate(bench, cases, workdir, name="cases", check_low=True):
     """Outcome of every case, in decks of BATCH samplers."""
     outcomes = []
     for start in range(0, len(cases), BATCH):
@@ -333,23 +386,34 @@ def simulate(bench, cases, workdir, name="cases"):
             raise OffsetError(f"{deck_name} stopped at {time[-1]:g} s of {stop:g} s")
         for k in range(len(batch)):
             clock = _vector(waves, f"v(x{k}.clk)", deck_name)
+            falls = _crossings(time, clock, bench.vdd / 2, False)
             rises = _crossings(time, clock, bench.vdd / 2, True)
-            ends = _crossings(time, clock, HIGH_END * bench.vdd, False)
-            if not rises or not ends or not rises[0] < ends[0]:
+            if not falls or not rises or not falls[0] < rises[0]:
+                raise OffsetError(f"{deck_name}: sampler {k} saw no whole low phase")
+            low = rises[0] - falls[0]
+            if check_low and abs(low - (1 - bench.duty) * PERIOD) > LOW_PHASE_TOLERANCE:
+                raise OffsetError(f"{deck_name}: sampler {k} was low for {low * 1e12:.2f} ps, "
+                                  f"not the slice's {(1 - bench.duty) * PERIOD * 1e12:.2f} ps")
+            ends = [t for t in _crossings(time, clock, HIGH_END * bench.vdd, False) if t > rises[0]]
+            if not ends:
                 raise OffsetError(f"{deck_name}: sampler {k} saw no whole high phase")
             if ends[0] + SETTLE > time[-1] * (1 + 1e-9):
                 raise OffsetError(f"{deck_name}: the run ends before sampler {k} is read")
             outp = _vector(waves, f"v(x{k}.outp)", deck_name)
             outn = _vector(waves, f"v(x{k}.outn)", deck_name)
             q = _vector(waves, f"v(q{k})", deck_name)
-            start = q[0] / bench.vdd
-            if not (start >= LOGIC_HIGH if batch[k].previous else start <= LOGIC_LOW):
+            begin = q[0] / bench.vdd
+            if not (begin >= LOGIC_HIGH if batch[k].previous else begin <= LOGIC_LOW):
                 raise OffsetError(f"{deck_name}: sampler {k} started with q = {q[0]:g} V, "
                                   f"not the previous {batch[k].previous}")
+            held = (outn[0] - outp[0]) * (1 if batch[k].previous else -1)
+            if held < FULL_SWING * bench.vdd:
+                raise OffsetError(f"{deck_name}: sampler {k} did not start decided as its "
+                                  f"previous {batch[k].previous}")
             outcomes.append(Outcome(time, outn - outp, rises[0], ends[0],
                                     float(np.interp(ends[0] + SETTLE, time, q)),
                                     float(np.interp(ends[0], time, outp)),
-                                    float(np.interp(ends[0], time, outn))))
+                                    float(np.interp(ends[0], time, outn)), low))
     return outcomes
 
 

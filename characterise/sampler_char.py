@@ -61,12 +61,14 @@ def _instance(index, inp_source, inn_source, trim_code, source_ohms=SOURCE_OHMS)
     ])
 
 
-def _deck(context, instances, stop, control):
+def _deck(context, instances, stop, control, duty=0.5):
     header, cells = _context(context)
     # The clock source is ideal. Every sampler sees it through two inverters whose second
     # one has the clock buffer's output stage, so the clk pin's edge is the slice's.
+    if not 0.3 < duty < 0.7:
+        raise CharError(f"a clock duty of {duty!r} is not a sampling clock's")
     clock = (f"vck cksrc 0 pulse(0 {{vdd}} {FIRST_EDGE - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "
-             f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})")
+             f"{CLOCK_EDGE:.3e} {duty * PERIOD - CLOCK_EDGE:.4e} {PERIOD:.4e})")
     return "\n".join(["* strongarm characterisation", header, cells, "vdd vdd 0 {vdd}", clock,
                       *instances, f".tran 1p {stop:.4e} 0 1p", ".control", "run", *control,
                       ".endc", ".end", ""])
@@ -112,7 +114,7 @@ def _narrow(low, high, decide, tolerance, label):
     return (low + high) / 2
 
 
-def _offset_decider(context, workdir, trim_code, cm, previous):
+def _offset_decider(context, workdir, trim_code, cm, previous, duty):
     header, _ = _context(context)
     vdd_level = _vdd(header)
     runs = [0]
@@ -125,10 +127,10 @@ def _offset_decider(context, workdir, trim_code, cm, previous):
             if previous is None:
                 inp, inn = f"{cm + diff / 2:.6f}", f"{cm - diff / 2:.6f}"
             else:
-                # Force the latch to the given state, then switch to the test input while
-                # the clock is low.
+                # Force the latch to the given state, then switch to the test input as
+                # the clock falls.
                 start = 0.05 if previous else -0.05
-                t_switch = FIRST_EDGE + 1.6 * PERIOD
+                t_switch = FIRST_EDGE + (1 + duty) * PERIOD
                 inp = (f"pwl(0 {cm + start / 2:.6f} {t_switch:.4e} {cm + start / 2:.6f} "
                        f"{t_switch + STEP_EDGE:.4e} {cm + diff / 2:.6f})")
                 inn = (f"pwl(0 {cm - start / 2:.6f} {t_switch:.4e} {cm - start / 2:.6f} "
@@ -136,7 +138,7 @@ def _offset_decider(context, workdir, trim_code, cm, previous):
             instances.append(_instance(k, inp, inn, trim_code))
         control = [f"meas tran q{k} find v(q{k}) at={sample_at:.4e}" for k in range(len(points))]
         control += [f"echo q{k} = $&q{k}" for k in range(len(points))]
-        deck = _deck(context, instances, sample_at + 5e-12, control)
+        deck = _deck(context, instances, sample_at + 5e-12, control, duty)
         runs[0] += 1
         _, figures = spice.run(deck, Path(workdir) / f"offset_{runs[0]}", name="offset")
         return _decisions(figures, len(points), vdd_level)
@@ -145,9 +147,15 @@ def _offset_decider(context, workdir, trim_code, cm, previous):
 
 
 def sampler_offset(context, workdir, trim_code=TRIM_MID, cm=0.5, previous=None, span=0.2,
-                   tolerance=0.1e-3):
-    """Input-referred threshold in volts: the v(inp) - v(inn) at which the decision flips."""
-    decide = _offset_decider(context, workdir, trim_code, cm, previous)
+                   tolerance=0.1e-3, duty=None):
+    """Input-referred threshold in volts: the v(inp) - v(inn) at which the decision flips.
+
+    The third evaluation is read, after two precharges at the clock duty given, or at the
+    slice's when the context holds the ring's cells.
+    """
+    if duty is None:
+        duty = slice_duty(context, Path(workdir) / "clock")
+    decide = _offset_decider(context, workdir, trim_code, cm, previous, duty)
     return _narrow(-span, span, decide, tolerance, f"offset at code {trim_code}")
 
 
@@ -171,9 +179,14 @@ def _clock_crossing(figures, name="tclk"):
     return figures[name]
 
 
-def decision_delay(context, workdir, cm=0.5, swing=0.04, tolerance=0.1e-12):
-    """Seconds from the clk pin crossing vdd/2 to the effective sampling instant."""
+def decision_delay(context, workdir, cm=0.5, swing=0.04, tolerance=0.1e-12, duty=None):
+    """Seconds from the clk pin crossing vdd/2 to the effective sampling instant.
+
+    The second evaluation is read, after a precharge at the slice's clock duty.
+    """
     header, _ = _context(context)
+    if duty is None:
+        duty = slice_duty(context, Path(workdir) / "clock")
     vdd_level = _vdd(header)
     edge = FIRST_EDGE + PERIOD
     sample_at = edge + 0.8 * PERIOD
@@ -196,7 +209,7 @@ def decision_delay(context, workdir, cm=0.5, swing=0.04, tolerance=0.1e-12):
         control += [f"meas tran q{k} find v(q{k}) at={sample_at:.4e}" for k in range(len(offsets))]
         control += ["echo tclk = $&tclk"]
         control += [f"echo q{k} = $&q{k}" for k in range(len(offsets))]
-        deck = _deck(context, instances, sample_at + 5e-12, control)
+        deck = _deck(context, instances, sample_at + 5e-12, control, duty)
         runs[0] += 1
         _, figures = spice.run(deck, Path(workdir) / f"delay_{runs[0]}", name="delay")
         crossing.append(_clock_crossing(figures))
@@ -244,13 +257,16 @@ def fit_regeneration(time, outp, outn, clock, vdd_level, vthp, vin):
     return {"tint": t_int - t_clock, "tau_reg": 1.0 / slope, "gint": gain}
 
 
-def regeneration(context, workdir, cm=0.5, vin=1e-3, threshold=0.0):
+def regeneration(context, workdir, cm=0.5, vin=1e-3, threshold=0.0, duty=None):
     """Tint and tau_reg in seconds (and Gint) from the output difference growth.
 
     The input is vin above the sampler's threshold at code 16, because that threshold
-    sits about half a trim step from zero.
+    sits about half a trim step from zero. The second evaluation is read, after a
+    precharge at the slice's clock duty.
     """
     header, _ = _context(context)
+    if duty is None:
+        duty = slice_duty(context, Path(workdir) / "clock")
     vdd_level = _vdd(header)
     instance = _instance(0, *_differential(cm, threshold + vin), TRIM_MID)
     # Diode-connected PMOS at 1 uA per fin gives the threshold that ends integration.
@@ -259,7 +275,7 @@ def regeneration(context, workdir, cm=0.5, vin=1e-3, threshold=0.0):
     stop = FIRST_EDGE + PERIOD + 0.5 * PERIOD
     raw = "regeneration.raw"
     control = [f"write {raw} v(clk0) v(outp0) v(outn0) v(vthnode)"]
-    deck = _deck(context, [instance, probe], stop, control)
+    deck = _deck(context, [instance, probe], stop, control, duty)
     workdir = Path(workdir)
     spice.run(deck, workdir, name="regeneration")
     waves = spice.read_raw(workdir / raw)
@@ -501,3 +517,167 @@ def aperture(context, workdir, tint, threshold=0.0, cm=0.5, slot=None, amplitude
         raise CharError(f"the pulses cover {result['coverage']:.2f} of a held input's effect, "
                         "so the aperture is not all inside the times simulated")
     return result
+
+
+# clock duty and precharge in a running slice
+
+def _edges(time, wave, level, rising):
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (
+        time[index + 1] - time[index])
+
+
+def _waveform(time, wave):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 3:
+        raise CharError("a clock needs a wave on the time axis")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise CharError("the clock holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise CharError("time must increase")
+    return time, wave
+
+
+def clock_duty(time, wave, vdd_level, start, cycles=3):
+    """High fraction of a clock at vdd/2 over whole cycles after start, with its edges.
+
+    Each cycle runs from one rising crossing to the next. Returns duty, high time, period
+    and the 10 to 90% rise and fall times, each a mean over the cycles.
+    """
+    time, wave = _waveform(time, wave)
+    tail = wave[time >= start]
+    if tail.size == 0 or tail.min() > 0.1 * vdd_level or tail.max() < 0.9 * vdd_level:
+        raise CharError("the clock does not swing rail to rail after the start")
+    rises = _edges(time, wave, vdd_level / 2, True)
+    rises = rises[rises >= start]
+    falls = _edges(time, wave, vdd_level / 2, False)
+    if rises.size < cycles + 1:
+        raise CharError(f"only {rises.size} rising edges after {start:g} s")
+    highs, periods = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise CharError(f"{inside.size} falling edges in the cycle from {begin:g} s")
+        highs.append(inside[0] - begin)
+        periods.append(end - begin)
+    highs, periods = np.array(highs), np.array(periods)
+
+    def transition(rising):
+        low = _edges(time, wave, 0.1 * vdd_level, rising)
+        high = _edges(time, wave, 0.9 * vdd_level, rising)
+        first, second = (low, high) if rising else (high, low)
+        spans = []
+        for t in first[first >= start]:
+            after = second[second > t]
+            if after.size:
+                spans.append(after[0] - t)
+        if not spans:
+            raise CharError("no whole clock edge after the start")
+        return float(np.mean(spans))
+
+    return {"duty": float(np.mean(highs / periods)), "high": float(np.mean(highs)),
+            "period": float(np.mean(periods)), "rise": transition(True),
+            "fall": transition(False), "cycles": int(highs.size)}
+
+
+def precharge_deficits(time, clock, nodes, vdd_level, start, at=0.02):
+    """How far each precharged node sits below vdd as the clock starts to rise.
+
+    nodes maps outp, outn and any internal nodes to their waves. Every rising edge after
+    start whose high phase before it lies inside the run is read where the clock crosses
+    `at` of vdd, and is filed under the decision of that earlier high phase (outn above
+    outp at its falling crossing is a 1). Returns {0: [...], 1: [...]} with the largest
+    deficit in volts, its node and the decision's output difference.
+    """
+    time, clock = _waveform(time, clock)
+    if not {"outp", "outn"} <= set(nodes):
+        raise CharError("precharge needs the outputs outp and outn")
+    waves = {}
+    for name, wave in nodes.items():
+        _, waves[name] = _waveform(time, wave)
+    starts = _edges(time, clock, at * vdd_level, True)
+    falls = _edges(time, clock, vdd_level / 2, False)
+    found = {0: [], 1: []}
+    for t in starts[starts >= start]:
+        before = falls[falls < t]
+        if before.size == 0 or before[-1] < start:
+            continue
+        decided = float(np.interp(before[-1], time, waves["outn"] - waves["outp"]))
+        if abs(decided) < 0.5 * vdd_level:
+            raise CharError(f"the decision before {t:g} s left the outputs {decided:g} V apart")
+        deficits = {name: vdd_level - float(np.interp(t, time, wave)) for name, wave in waves.items()}
+        node = max(deficits, key=deficits.get)
+        found[1 if decided > 0 else 0].append(
+            {"time": float(t), "deficit": deficits[node], "node": node, "decided": decided,
+             "nodes": deficits})
+    if not found[0] and not found[1]:
+        raise CharError("no rising clock edge followed a whole high phase")
+    return found
+
+
+# duties already measured in this process, by corner header and cells
+_DUTIES = {}
+
+
+def slice_duty(context, workdir):
+    """The slice's sampling clock duty for this context, measured once a process."""
+    key = hash(tuple(context))
+    if key not in _DUTIES:
+        _DUTIES[key] = ring_clock_duty(context, workdir)["duty"]
+    return _DUTIES[key]
+
+
+def ring_clock_duty(context, workdir, target_hz=1 / PERIOD, period=PERIOD):
+    """The sampling clocks' duty at the clock buffers' outputs, taken to the period given.
+
+    The ring level runs with its phases loaded as in the slice's ring table, at the band and
+    coarse code that the ring's own search finds for the target, and its last run is read.
+    Every phase's high time in excess of half its own period is taken as the same excess at
+    `period`, because the edges' own rates set it. The largest over the eight phases is
+    returned, with the band, code, the ring's period and each phase's figures.
+    """
+    from characterise import ring_char
+
+    workdir = Path(workdir)
+    header, _ = _context_cells(context, ("bias", "ring_stage", "current_dac", "clock_buffer"))
+    vdd_level = _vdd(header)
+    search = ring_char.band_and_code(context, workdir, target_hz)
+    waves = spice.read_raw(workdir / f"band{search['band']}_code{search['code']}" / "ring.raw")
+    found = []
+    for k in range(ring_char.PHASES):
+        if f"v(ck{k})" not in waves:
+            raise CharError(f"ring.raw lacks v(ck{k})")
+        time = np.real(waves["time"])
+        found.append(clock_duty(time, np.real(waves[f"v(ck{k})"]), vdd_level,
+                                time[-1] * ring_char.SETTLE))
+    return {"duty": duty_at(found, period), "band": search["band"], "code": search["code"],
+            "ring_period": float(np.mean([entry["period"] for entry in found])), "phases": found}
+
+
+def duty_at(phases, period=PERIOD):
+    """Largest duty of the phases when each keeps its high time's excess over half its period."""
+    if not phases:
+        raise CharError("no clock phases")
+    excess = []
+    for entry in phases:
+        high, own = entry["high"], entry["period"]
+        if not (np.isfinite(high) and np.isfinite(own) and 0 < high < own):
+            raise CharError(f"a high time of {high!r} s in a period of {own!r} s")
+        excess.append(high - own / 2)
+    duty = 0.5 + max(excess) / period
+    if not 0 < duty < 1:
+        raise CharError(f"the clocks' duty comes out at {duty:g} at {period:g} s")
+    return float(duty)
+
+
+def _context_cells(context, names):
+    if context is None:
+        raise CharError("no simulation context (header and cells)")
+    header, cells = context
+    low = cells.lower()
+    missing = [name for name in names if f".subckt {name}" not in low]
+    if missing:
+        raise CharError(f"the cells lack {', '.join(missing)}")
+    return header, cells

@@ -268,14 +268,60 @@ def test_missing_or_garbled_vectors_fail():
         offset_sim._vector({"v(q0)": np.array([])}, "v(q0)", "deck")
 
 
-def test_a_run_that_stops_early_or_lacks_a_vector_fails(monkeypatch):
-    bench = offset_sim.Bench("* tt\n.param vdd=0.7\n", "", 0.7)
+def clock_wave(time, low=95e-12, fall=10e-12, edge=6e-12, vdd=0.7):
+    """A clk pin high at the start, low from fall for low, high again for the rest."""
+    down = np.clip((time - fall) / edge + 0.5, 0, 1)
+    up = np.clip((time - fall - low) / edge + 0.5, 0, 1)
+    again = np.clip((time - fall - 250e-12) / edge + 0.5, 0, 1)
+    return vdd * (1 - down + up - again)
+
+
+def synthetic_run(duty=0.62, previous=0):
+    bench = offset_sim.Bench("* tt\n.param vdd=0.7\n", "", 0.7, duty)
     offset_sim.nominal_sampler(bench)
-    case = offset_sim.Case("nominal", 16, 0, 0.5, 0.5)
-    time = np.linspace(0, 170e-12, 200)
-    clock = np.clip((time - 15e-12) / 15e-12, 0, 1) * np.clip((155e-12 - time) / 15e-12, 0, 1) * 0.7
-    whole = {"time": time, "v(q0)": np.zeros_like(time), "v(x0.clk)": clock,
-             "v(x0.outp)": np.full_like(time, 0.7), "v(x0.outn)": np.full_like(time, 0.7)}
+    bench.nodesets = {0: {"clk": 0.7}, 1: {"clk": 0.7}}
+    case = offset_sim.Case("nominal", 16, previous, 0.5, 0.5)
+    time = np.linspace(0, 300e-12, 601)
+    decided = np.where(time < 20e-12, 0.0, 0.7)
+    whole = {"time": time, "v(q0)": np.full_like(time, 0.7 * previous),
+             "v(x0.clk)": clock_wave(time, low=(1 - duty) * offset_sim.PERIOD),
+             "v(x0.outp)": decided if previous else np.full_like(time, 0.7),
+             "v(x0.outn)": np.full_like(time, 0.7) if previous else decided}
+    return bench, case, whole
+
+
+def test_a_run_reads_the_evaluation_after_the_low_phase(monkeypatch):
+    for previous in (0, 1):
+        bench, case, whole = synthetic_run(previous=previous)
+        monkeypatch.setattr(offset_sim, "_run_raw", lambda deck, workdir, name: dict(whole))
+        outcome = offset_sim.simulate(bench, [case], "unused")[0]
+        assert outcome.low == pytest.approx(0.38 * offset_sim.PERIOD, abs=0.1e-12)
+        assert outcome.edge == pytest.approx(10e-12 + 0.38 * offset_sim.PERIOD, abs=0.1e-12)
+        assert outcome.edge < outcome.fall < outcome.edge + 0.62 * offset_sim.PERIOD
+        assert outcome.q == pytest.approx(0.7 * previous)
+
+
+def test_a_clock_off_the_slice_duty_fails(monkeypatch):
+    # the pin is low for 50% of the period where the slice's is low for 38%
+    bench, case, whole = synthetic_run()
+    whole["v(x0.clk)"] = clock_wave(whole["time"], low=125e-12)
+    monkeypatch.setattr(offset_sim, "_run_raw", lambda deck, workdir, name: dict(whole))
+    with pytest.raises(offset_sim.OffsetError):
+        offset_sim.simulate(bench, [case], "unused")
+    bench.duty = 0.5
+    assert offset_sim.simulate(bench, [case], "unused")[0].low == pytest.approx(125e-12, abs=0.1e-12)
+
+
+def test_a_case_that_did_not_start_decided_fails(monkeypatch):
+    bench, case, whole = synthetic_run(previous=1)
+    whole["v(x0.outp)"] = np.full_like(whole["time"], 0.7)
+    monkeypatch.setattr(offset_sim, "_run_raw", lambda deck, workdir, name: dict(whole))
+    with pytest.raises(offset_sim.OffsetError):
+        offset_sim.simulate(bench, [case], "unused")
+
+
+def test_a_run_that_stops_early_or_lacks_a_vector_fails(monkeypatch):
+    bench, case, whole = synthetic_run()
     monkeypatch.setattr(offset_sim, "_run_raw", lambda deck, workdir, name: dict(whole))
     assert offset_sim.simulate(bench, [case], "unused")[0].q == 0.0
     lacking = dict(whole)
@@ -283,10 +329,18 @@ def test_a_run_that_stops_early_or_lacks_a_vector_fails(monkeypatch):
     monkeypatch.setattr(offset_sim, "_run_raw", lambda deck, workdir, name: lacking)
     with pytest.raises(offset_sim.OffsetError):
         offset_sim.simulate(bench, [case], "unused")
-    short = {name: values[:100] for name, values in whole.items()}
+    short = {name: values[:400] for name, values in whole.items()}
     monkeypatch.setattr(offset_sim, "_run_raw", lambda deck, workdir, name: short)
     with pytest.raises(offset_sim.OffsetError):
         offset_sim.simulate(bench, [case], "unused")
+
+
+def test_a_bench_needs_a_sampling_clock_duty():
+    context = ("* tt\n.param vdd=0.7\n", ".subckt strongarm a\n.ends\n.subckt sr_latch a\n.ends\n")
+    assert offset_sim.make_bench(context, 0.62).source_low == pytest.approx(95e-12)
+    for duty in (0.0, 0.25, 0.8, float("nan")):
+        with pytest.raises(offset_sim.OffsetError):
+            offset_sim.make_bench(context, duty)
 
 
 def test_rising_edges_and_falls():
@@ -328,7 +382,7 @@ class Synthetic:
 
 @pytest.fixture
 def synthetic_bench():
-    bench = offset_sim.Bench("* tt\n.param vdd=0.7\n", "", 0.7)
+    bench = offset_sim.Bench("* tt\n.param vdd=0.7\n", "", 0.7, 0.62)
     offset_sim.nominal_sampler(bench)
     return bench
 
@@ -406,7 +460,7 @@ def test_a_sampler_without_an_edge_gives_nan(monkeypatch, synthetic_bench):
 
 @pytest.fixture(scope="module")
 def nominal_bench(tmp_path_factory):
-    bench = offset_sim.make_bench((spice.header("tt"), spice.cells(["strongarm", "sr_latch"])))
+    bench = offset_sim.make_bench((spice.header("tt"), spice.cells(["strongarm", "sr_latch"])), 0.62)
     offset_sim.nominal_sampler(bench)
     offset_sim.find_nodesets(bench, tmp_path_factory.mktemp("nodeset"), 0.5)
     return bench

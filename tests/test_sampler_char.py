@@ -165,19 +165,29 @@ def test_corner_comes_from_the_header():
 # the sampler itself, typical corner
 
 def test_offset_at_mid_code_is_small(nominal, tmp_path):
-    offset = sc.sampler_offset(nominal, tmp_path, trim_code=16, span=0.02, tolerance=0.5e-3)
+    offset = sc.sampler_offset(nominal, tmp_path, trim_code=16, span=0.02, tolerance=0.5e-3,
+                               duty=0.62)
     assert abs(offset) <= 3e-3
 
 
 def test_higher_code_raises_the_threshold(nominal, tmp_path):
-    mid = sc.sampler_offset(nominal, tmp_path / "mid", trim_code=16, span=0.05, tolerance=0.5e-3)
-    high = sc.sampler_offset(nominal, tmp_path / "high", trim_code=20, span=0.05, tolerance=0.5e-3)
+    mid = sc.sampler_offset(nominal, tmp_path / "mid", trim_code=16, span=0.05, tolerance=0.5e-3,
+                            duty=0.62)
+    high = sc.sampler_offset(nominal, tmp_path / "high", trim_code=20, span=0.05, tolerance=0.5e-3,
+                             duty=0.62)
     assert high - mid > 5e-3
 
 
 def test_decision_delay_is_plausible(nominal, tmp_path):
-    delay = sc.decision_delay(nominal, tmp_path, tolerance=0.5e-12)
+    delay = sc.decision_delay(nominal, tmp_path, tolerance=0.5e-12, duty=0.62)
     assert 0 < delay < 60e-12
+
+
+def test_the_slice_duty_needs_the_ring_cells(nominal, tmp_path):
+    with pytest.raises(sc.CharError):
+        sc.slice_duty(nominal, tmp_path)
+    with pytest.raises(sc.CharError):
+        sc.decision_delay(nominal, tmp_path)
 
 
 # small-signal readout
@@ -317,3 +327,100 @@ def test_reversals_count_decisions_that_follow_the_late_input(monkeypatch, tmp_p
     monkeypatch.setattr(sc, "_first_evaluation", evaluation)
     assert sc.reversals(nominal, tmp_path) == 1
     assert seen["count"] == 3 * 3 * 2
+
+
+# clock duty and precharge
+
+def square(time, high, period=250e-12, rise=10e-12, fall=6e-12, vdd=0.7, start=20e-12):
+    """Trapezoid clock whose crossings of vdd/2 are `high` apart, rising first at start."""
+    phase = np.mod(time - start + rise / 2, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - rise / 2 - high + fall / 2) / fall, 0, 1)
+    return vdd * (up - down)
+
+
+def test_clock_duty_of_a_known_clock():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    found = sc.clock_duty(time, square(time, 155e-12), 0.7, 0.3e-9)
+    assert found["duty"] == pytest.approx(0.62, abs=1e-3)
+    assert found["high"] == pytest.approx(155e-12, abs=0.2e-12)
+    assert found["period"] == pytest.approx(250e-12, abs=0.1e-12)
+    assert found["rise"] == pytest.approx(8e-12, abs=0.3e-12)
+    assert found["fall"] == pytest.approx(4.8e-12, abs=0.3e-12)
+    other = sc.clock_duty(time, square(time, 95e-12), 0.7, 0.3e-9)
+    assert other["duty"] == pytest.approx(0.38, abs=1e-3)
+
+
+def test_clock_duty_needs_a_whole_clock():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    wave = square(time, 155e-12)
+    with pytest.raises(sc.CharError):
+        sc.clock_duty(time, 0.3 * wave, 0.7, 0.3e-9)
+    with pytest.raises(sc.CharError):
+        sc.clock_duty(time, np.where(time > 1e-9, np.nan, wave), 0.7, 0.3e-9)
+    with pytest.raises(sc.CharError):
+        sc.clock_duty(time, wave, 0.7, 1.6e-9)
+    with pytest.raises(sc.CharError):
+        sc.clock_duty(time[:-1], wave, 0.7, 0.3e-9)
+
+
+def test_duty_at_keeps_the_excess_and_takes_the_largest():
+    phases = [{"high": 155e-12, "period": 250e-12}, {"high": 140e-12, "period": 240e-12}]
+    assert sc.duty_at(phases) == pytest.approx(0.62)
+    assert sc.duty_at(phases[::-1]) == pytest.approx(0.62)
+    # 170 ps high in 280 ps is 30 ps over half, so 62% at 250 ps, not 60.7%
+    assert sc.duty_at([{"high": 170e-12, "period": 280e-12}]) == pytest.approx(0.62)
+    for broken in ([], [{"high": 260e-12, "period": 250e-12}],
+                   [{"high": float("nan"), "period": 250e-12}]):
+        with pytest.raises(sc.CharError):
+            sc.duty_at(broken)
+
+
+def precharge_case(decisions, low_side_deficit, vdd=0.7, period=250e-12, high=155e-12):
+    """Outputs whose losing side falls in each high phase and recovers in the low phase.
+
+    low_side_deficit maps a decision to how far its low output is below vdd as the next
+    clock edge starts.
+    """
+    time = np.arange(0, (len(decisions) + 1) * period, 0.25e-12)
+    clock = square(time, high, period)
+    outp = np.full_like(time, vdd)
+    outn = np.full_like(time, vdd)
+    start = 20e-12
+    low_time = period - high - 4e-12
+    for k, decision in enumerate(decisions):
+        begin = start + k * period
+        end = begin + high
+        recovery = -low_time / np.log(low_side_deficit[decision] / vdd)
+        side = np.where((time > begin + 5e-12) & (time <= end), 0.0,
+                        np.where(time > end, vdd - vdd * np.exp(-(time - end) / recovery), vdd))
+        window = (time > begin) & (time <= begin + period)
+        if decision:
+            outp[window] = side[window]
+        else:
+            outn[window] = side[window]
+    return time, clock, outp, outn
+
+
+def test_precharge_deficits_by_previous_decision():
+    time, clock, outp, outn = precharge_case([1, 0, 1, 1, 0, 0], {1: 12e-3, 0: 3e-3})
+    found = sc.precharge_deficits(time, clock, {"outp": outp, "outn": outn}, 0.7, 0.0)
+    assert len(found[1]) == 3 and len(found[0]) == 3
+    assert [entry["node"] for entry in found[1]] == ["outp"] * 3
+    assert [entry["node"] for entry in found[0]] == ["outn"] * 3
+    for entry in found[1]:
+        assert entry["deficit"] == pytest.approx(12e-3, rel=0.05)
+    for entry in found[0]:
+        assert entry["deficit"] == pytest.approx(3e-3, rel=0.05)
+
+
+def test_precharge_needs_outputs_and_decisions():
+    time, clock, outp, outn = precharge_case([1, 0, 1], {1: 12e-3, 0: 3e-3})
+    with pytest.raises(sc.CharError):
+        sc.precharge_deficits(time, clock, {"outp": outp}, 0.7, 0.0)
+    with pytest.raises(sc.CharError):
+        sc.precharge_deficits(time, clock, {"outp": outp, "outn": np.full_like(time, 0.4)}, 0.7, 0.0)
+    with pytest.raises(sc.CharError):
+        sc.precharge_deficits(time, clock, {"outp": outp, "outn": outn[:-1]}, 0.7, 0.0)
+    with pytest.raises(sc.CharError):
+        sc.precharge_deficits(time, np.zeros_like(time), {"outp": outp, "outn": outn}, 0.7, 0.0)
