@@ -110,8 +110,10 @@ def run_slice(corner, workdir, wire_scale=None):
     header = spice.header(corner, wire_scale)
     # the ring level's own search, whose duty the offset bench and the sampler's
     # characterisation take
+    started = cpu_seconds()
     search = sampler_char.ring_clock_duty((header, spice.cells(SEARCH_CELLS)), workdir / "search",
                                           TARGET_HZ)
+    search["cpu_s"] = cpu_seconds() - started
     deck = slice_deck(header, spice.cells(CELLS), search["band"], search["code"])
     spice.run(deck, workdir / "slice", name="slice")
     raw = spice.read_raw(workdir / "slice" / "slice.raw")
@@ -197,11 +199,25 @@ def sampler_precharge(corner, workdir, duty, wire_scale=None):
         if len(deficits[case.previous]) != 1 or deficits[1 - case.previous]:
             raise DutyError(f"the precharge case after a {case.previous} was not read once")
         found[case.previous] = deficits[case.previous][0]
+    return found, hysteresis(bench, workdir / "thresholds", common), bench.source_low
+
+
+def hysteresis(bench, workdir, common):
+    """Thresholds at code 16 after a 0 and after a 1, in volts."""
     jobs = [offset_sim.Job("nominal", TRIM_CODE, previous, common, 2.5e-3) for previous in (0, 1)]
-    after = offset_sim.thresholds(bench, jobs, workdir / "thresholds", "hysteresis")
+    after = offset_sim.thresholds(bench, jobs, workdir, "hysteresis")
     if not all(np.isfinite(result.value) for result in after):
         raise DutyError("no threshold at code 16 after one of the decisions")
-    return found, after[0].value, after[1].value, bench.source_low
+    return after[0].value, after[1].value
+
+
+def half_duty_hysteresis(corner, workdir, wire_scale=None, common=0.5):
+    """The same thresholds with the clock at 50% duty, for comparison."""
+    header = spice.header(corner, wire_scale)
+    bench = offset_sim.make_bench((header, spice.cells(SAMPLER_CELLS)), 0.5)
+    offset_sim.nominal_sampler(bench)
+    offset_sim.find_nodesets(bench, workdir / "nodeset", common)
+    return hysteresis(bench, workdir / "thresholds", common)
 
 
 def main(argv=None):
@@ -224,12 +240,13 @@ def main(argv=None):
             # the ring level's estimate against the slice
             duty = max(clock["duty"] for clock in clocks.values())
             print(f"{corner}_duty_estimate_pct = {100 * search['duty']:.2f}")
+            print(f"{corner}_duty_estimate_cpu_s = {search['cpu_s']:.1f}")
             if abs(search["duty"] - duty) > ESTIMATE_TOLERANCE:
                 raise DutyError(f"the ring level puts the duty at {100 * search['duty']:.2f}%, "
                                 f"the slice at {100 * duty:.2f}%")
 
             # one sampler at the slice's duty
-            found, after_zero, after_one, source_low = sampler_precharge(
+            found, (after_zero, after_one), source_low = sampler_precharge(
                 corner, workdir / "sampler", duty, args.wire_scale)
             print(f"note: {corner} sampler clocked at {100 * duty:.2f}% duty (ideal clock low for "
                   f"{source_low * 1e12:.2f} ps), input at zero, code {TRIM_CODE}")
@@ -242,6 +259,10 @@ def main(argv=None):
             print(f"{corner}_threshold_prev0_mv = {after_zero * 1e3:.3f}")
             print(f"{corner}_threshold_prev1_mv = {after_one * 1e3:.3f}")
             print(f"{corner}_hysteresis_mv = {(after_one - after_zero) * 1e3:.3f}")
+            half_zero, half_one = half_duty_hysteresis(corner, workdir / "half", args.wire_scale)
+            print(f"{corner}_half_duty_threshold_prev0_mv = {half_zero * 1e3:.3f}")
+            print(f"{corner}_half_duty_threshold_prev1_mv = {half_one * 1e3:.3f}")
+            print(f"{corner}_half_duty_hysteresis_mv = {(half_one - half_zero) * 1e3:.3f}")
         except (DutyError, sampler_char.CharError, spice.SpiceError, offset_sim.OffsetError,
                 ValueError) as error:
             print(f"sampler_duty failed at {corner}: {error}", file=sys.stderr)
