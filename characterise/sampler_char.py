@@ -262,7 +262,9 @@ def regeneration(context, workdir, cm=0.5, vin=1e-3, threshold=0.0, duty=None):
 
     The input is vin above the sampler's threshold at code 16, because that threshold
     sits about half a trim step from zero. The second evaluation is read, after a
-    precharge at the slice's clock duty.
+    precharge at the slice's clock duty. The first one decides the same way, and at ss
+    the precharge ends early enough to leave part of that decision on the outputs, which
+    raises Gint there.
     """
     header, _ = _context(context)
     if duty is None:
