@@ -41,6 +41,7 @@ SAMPLERS = (("d0", 0), ("d1", 2), ("d2", 4), ("d3", 6), ("e0", 1), ("e1", 3), ("
 # must agree with the slice this closely
 ESTIMATE_TOLERANCE = 0.015
 SAMPLER_CELLS = ["strongarm", "sr_latch"]
+SOLVERS = ("sparse", "klu")
 
 
 class DutyError(RuntimeError):
@@ -75,8 +76,15 @@ def sampler_vectors():
     return vectors
 
 
-def slice_deck(header, cells, band, coarse):
+def slice_deck(header, cells, band, coarse, solver):
     levels = "".join(f".include {ROOT / level}\n" for level in LEVELS)
+    if solver == "sparse":
+        start = ".ic " + " ".join(f"v(xslice.xring.ph{k})={{{share:g}*vdd}}"
+                                  for k, share in enumerate(ring_char.RUNNING_STATE))
+    elif solver == "klu":
+        start = ".option klu"
+    else:
+        raise DutyError(f"unknown solver {solver}")
     pattern = list(prbs7(int((STOP - TX_DELAY) / 62.5e-12) + 2))
     return f"""* GAYLE sampling clock duty and sampler precharge
 {header}
@@ -94,8 +102,7 @@ iref vdd iref 20u
 {tx.transmitter(pattern, delay=TX_DELAY)}
 xchannel txp txn padp padn channel14
 {slice_instance(band, coarse)}
-* KLU as in the lane, whose operating point the slice reaches at ss where Sparse stalls
-.option klu
+{start}
 .tran {STEP} {STOP:g} 0 {STEP}
 .control
 set filetype=binary
@@ -114,8 +121,20 @@ def run_slice(corner, workdir, wire_scale=None):
     search = sampler_char.ring_clock_duty((header, spice.cells(SEARCH_CELLS)), workdir / "search",
                                           TARGET_HZ)
     search["cpu_s"] = cpu_seconds() - started
-    deck = slice_deck(header, spice.cells(CELLS), search["band"], search["code"])
-    spice.run(deck, workdir / "slice", name="slice")
+    # The ring starts from a running state on Sparse. At ss that operating point fails at
+    # iref, and on KLU from the solver's own path, as in the lane, the runs at tt and ff
+    # stopped on a time step too small at the second CTLE's output after 3.3 ns.
+    for solver in SOLVERS:
+        try:
+            spice.run(slice_deck(header, spice.cells(CELLS), search["band"], search["code"], solver),
+                      workdir / "slice", name="slice")
+        except spice.SpiceError as error:
+            print(f"note: {corner} slice on {solver}: {error}")
+            continue
+        search["solver"] = solver
+        break
+    else:
+        raise DutyError(f"the slice deck ran on neither {' nor '.join(SOLVERS)}")
     raw = spice.read_raw(workdir / "slice" / "slice.raw")
     missing = [name for name in ["time", *sampler_vectors()] if name not in raw]
     if missing:
@@ -142,7 +161,7 @@ def slice_figures(waves, vdd, start=SETTLE):
 
 def report_slice(corner, search, clocks, precharge):
     print(f"note: {corner} slice, schematic, band {search['band']} coarse {search['code']} fine "
-          f"{FINE}, PRBS7 through the 14 dB channel, CTLE code {CTLE_CODE}, trims at {TRIM_CODE}, "
+          f"{FINE}, {search['solver']}, PRBS7 through the 14 dB channel, CTLE code {CTLE_CODE}, trims at {TRIM_CODE}, "
           f"clock pins read from {SETTLE * 1e9:g} to {STOP * 1e9:g} ns")
     duties = [clock["duty"] for clock in clocks.values()]
     for name, clock in clocks.items():
