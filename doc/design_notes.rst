@@ -393,6 +393,130 @@ Offset bench run time
    take 5 s and give the same waveforms. The bench took 178 to 215 CPU seconds a run in the
    whole signoff run on commit 4869813.
 
+Sampling clock duty
+   The ring's stages are starved at the foot, so their falling edges are slower than their
+   rising ones, and the clock buffers pass that on as a long high phase. At the samplers'
+   clock pins of the running slice every phase is high for 60.1, 62.1 and 63.6% of
+   its cycle at ss, tt and ff, which leaves the StrongARM 99.9, 94.9 and 91.0 ps to
+   precharge instead of the 125 ps that its precharge devices were sized for. Until now the
+   sampler's characterisation and the offset bench clocked it at 50%.
+
+   ``make sampler-duty`` (``benches/sampler_duty.py``) measures this on the whole slice at
+   the band and coarse code for 4 GHz, with PRBS7 through the 14 dB channel, CTLE code 8 and
+   every trim at 16. It reads the duty of all eight phases from 2 to 4 ns and, for each data
+   and edge sampler, how far its outputs and integrating nodes sit below vdd as its clock
+   starts to rise (2% of vdd), filed by the decision before. It then takes one nominal
+   sampler through the slice's low phase from each decision, with its input at zero, and
+   finds its threshold at code 16 after a 0 and after a 1, at the slice's duty and at 50%.
+   The table gives ``python3 benches/sampler_duty.py --corner CORNER`` as the target runs
+   it, at tt and ff on commit 6898de9 and at ss on 842d7ee, whose slice deck is the KLU
+   deck of 6898de9 (schematic, CPU seconds on a loaded machine).
+
+   ==============================================  ==============  ==============  ==============
+   Figure                                          ss              tt              ff
+   ==============================================  ==============  ==============  ==============
+   Band, coarse code, solver of the slice run      3, 231, KLU     3, 205, Sparse  5, 499, Sparse
+   Ring frequency (GHz)                            3.9967          3.9986          3.9991
+   Duty at the clock pins, eight phases (%)        60.06           62.05           63.59 to 63.60
+   Low phase (ps)                                  99.9            94.9            91.0
+   Clock pin rise and fall, 10 to 90% (ps)         7.9, 7.7        5.5, 5.9        4.4, 5.0
+   Duty from the ring level (%)                    60.00           62.00           63.51
+   Deepest sampler node below vdd in the slice,    7.79, 7.66      14.20, 14.16    11.44, 11.36
+   after a 0 and after a 1 (mV)
+   Lone sampler after a 0, outp and outn above     1.77, 0.65      1.74, 1.68      2.28, 2.28
+   vdd as its clock starts to rise (mV)
+   Threshold at code 16 after a 0, after a 1 (mV)  3.46, 1.49      2.33, 2.59      2.31, 2.64
+   The same at 50% duty (mV)                       2.37, 2.60      2.28, 2.66      2.33, 2.67
+   CPU (s)                                         139             168             194
+   ==============================================  ==============  ==============  ==============
+
+   In the slice the integrating nodes sit 7.8 to 14.2 mV below vdd as the clock rises, and
+   equally after a 0 and after a 1, because the data couples into them through the input
+   pair while they precharge. The previous decision shows only in the lone sampler.
+
+   We keep the clock and run the sampler's benches at the slice's own duty. Bringing the
+   duty to 50% would take 25 to 34 ps off every high phase, and the excess grows from ss to
+   ff, against the way a buffer's own delay moves. The buffer's edges are 4 to 8 ps long,
+   so only its input inverter's trip point on the ring's slow falling edge could move that
+   much, and an input PMOS of three times its NMOS already cost the lane its operating point
+   at ss (see Buffer input that stopped the lane's operating point). A clean 50% needs the
+   falling edge taken from the opposite ring node, which changes the ring level.
+
+   Every offset bench case now starts decided from its previous decision with the clock
+   high (the operating point of a high phase that never ends, so its precharge starts from
+   the lowest levels), passes through the slice's low phase and evaluates once. The ideal
+   clock's low time is trimmed once so that the clk pin behind the stand-in inverters is low
+   for the slice's low phase, and every deck is checked against it within 1 ps. The
+   sampler's characterisation for the model uses the same duty in every run that spans a
+   precharge (the regeneration fit, the decision delay and thresholds read after a
+   precharge). Both take the duty from the ring level with lumped phase loads, at the band
+   and coarse code that its own search finds for 4 GHz, which costs the offset bench 28 to
+   50 CPU s, and ``make sampler-duty`` holds that estimate to the slice within 1.5 points.
+
+Hysteresis from a short precharge
+   At ss the slice's 100 ps low phase leaves the StrongARM's outputs about a mV apart as the
+   next evaluation starts, the output that was low still the lower, so the sampler leans
+   towards its previous decision. The nominal sampler's threshold at code 16 lies 1.98 mV
+   higher after a 0 than after a 1 at the slice's duty, where at 50% it lies 0.24 mV lower, and
+   with every wire load doubled the shift reaches 10.4 mV (offset bench below). At tt and
+   ff the threshold after a 1 stays 0.25 to 0.34 mV above that after a 0, a lean the other
+   way of the size that the SR latch's load gives (DR13), and at 50% it is 0.35 to 0.38 mV.
+
+   The offset bench's decisions are noiseless, so a chain offset inside that band holds a
+   count at its starting state, and the recount rejects the search. With the chain's own
+   noise (10.1 mV rms at ss, see Calibration runs that switched the code) the count would
+   move instead, which is not simulated. The runs below are ``signoff sim signoff/gayle.toml offset --corner CORNER``
+   with ``--at wire_scale=1.0`` or ``2.0`` on commit 77131e2, and at ss with normal wires on
+   0d33737, which holds the same bench (schematic, CPU seconds on a loaded machine).
+
+   =========================================  ==========  ==========  ==========  ============
+   Offset bench at the slice's duty           tt          ss          ff          ss, wires x2
+   =========================================  ==========  ==========  ==========  ============
+   Residual after trim, worst (mV)            5.45        7.06        5.66        15.59
+   From a previous 0, from a previous 1 (mV)  5.45, 5.16  5.21, 7.06  5.66, 5.27  11.66, 15.59
+   Threshold after a 1 less after a 0 (mV)    0.25        -1.70       0.34        -10.43
+   Searches the recount rejects, of 128       0           48          0           118
+   Raw offset sigma at code 16 (mV)           14.95       15.07       15.37       15.88
+   Chain offset sigma (mV)                    8.32        7.07        8.98        7.07
+   Trim step, mean (mV)                       4.89        5.05        5.00        4.71
+   Trim step, largest and smallest (mV)       5.25, 4.56  5.31, 4.85  5.32, 4.49  5.02, 4.36
+   Range below and above code 16 (mV)         78.2, 73.3  80.5, 76.2  80.0, 74.9  74.1, 71.9
+   Cases that fail to decide                  0           0           0           0
+   Clock duty (%)                             62.00       60.00       63.52       59.52
+   Low phase (ps)                             95.0        100.0       91.2        101.2
+   CPU (s)                                    332         337         380         464
+   =========================================  ==========  ==========  ==========  ============
+
+   The row with doubled wires is missed at ss. The output precharge devices are the fix: a
+   scratch copy of the sampler with 6-fin output precharge PMOS (3 now) leaves 5.36 mV at ss
+   with doubled wires, a threshold 0.20 mV higher after a 1 and no rejected search (the
+   offset bench's own run on that copy, 422 CPU s). They add six fins of gate to every clock
+   phase and drain capacitance on the outputs, so the ring's table and the lane must be run
+   again with them, and that change is not made yet.
+
+A decided start from a bare operating point
+   The offset bench first took its decided starting state from an operating point with the
+   clock high and ``.ic`` on the outputs, but ``.ic`` does not hold nodes in a standalone
+   ``op``, and the latch settled at its balanced point with both outputs near 0.30 V at tt.
+   The guess now comes from a 300 ps transient of the nominal sampler started from decided
+   outputs, and every case holds its outputs and q by ``.ic`` into its transient.
+
+The duty deck's operating point at ss
+   The first slice deck of ``make sampler-duty`` started its ring from a running state by
+   ``.ic`` on the default solver, and at ss it stopped at the operating point with a time
+   step too small at ``iref``. Started like the lane, on KLU and from the solver's own path,
+   it ran at ss but stopped at tt and ff after 3.35 and 3.54 ns with a time step too small
+   at the second CTLE's output. The bench now tries the running start on the default solver
+   first and the lane's start on KLU after it, and names the one that ran.
+
+The duty from the ring level at another band
+   The ring level's first estimate of the duty ran at band 3, coarse code 512, with lumped
+   phase loads, and gave 59.10% at ss and 62.29% at ff against 60.06 and 63.60% in the
+   slice. The slice runs at coarse code 231 in band 3 at ss and at code 499 in band 5 at
+   ff, and the edges' excess follows the starving current and the band capacitance. The
+   estimate now runs at the band and code that the ring level's search finds for 4 GHz,
+   and comes within 0.09 points of the slice at every corner.
+
 Divider operating point
    At ff the divide-by-two loop did not converge at the operating point, because its output
    floats while the clock is low. A 100 Mohm resistor to ``vdd`` on that node settles it and
