@@ -465,34 +465,55 @@ Hysteresis from a short precharge
    The offset bench's decisions are noiseless, so a chain offset inside that band holds a
    count at its starting state, and the recount rejects the search. With the chain's own
    noise (10.1 mV rms at ss, see Calibration runs that switched the code) the count would
-   move instead, which is not simulated. The runs below are ``signoff sim signoff/gayle.toml offset --corner CORNER``
-   with ``--at wire_scale=1.0`` or ``2.0`` on commit 77131e2, and at ss with normal wires on
-   0d33737, which holds the same bench (schematic, CPU seconds on a loaded machine).
+   move instead, which is not simulated. The runs below are ``signoff sim
+   signoff/gayle.toml offset --corner CORNER`` with ``--at wire_scale=1.0`` or ``2.0`` on
+   commit 77131e2, and at ss with normal wires on 0d33737, which holds the same bench
+   (schematic, CPU seconds on a loaded machine).
 
-   =========================================  ==========  ==========  ==========  ============
-   Offset bench at the slice's duty           tt          ss          ff          ss, wires x2
-   =========================================  ==========  ==========  ==========  ============
-   Residual after trim, worst (mV)            5.45        7.06        5.66        15.59
-   From a previous 0, from a previous 1 (mV)  5.45, 5.16  5.21, 7.06  5.66, 5.27  11.66, 15.59
-   Threshold after a 1 less after a 0 (mV)    0.25        -1.70       0.34        -10.43
-   Searches the recount rejects, of 128       0           48          0           118
-   Raw offset sigma at code 16 (mV)           14.95       15.07       15.37       15.88
-   Chain offset sigma (mV)                    8.32        7.07        8.98        7.07
-   Trim step, mean (mV)                       4.89        5.05        5.00        4.71
-   Trim step, largest and smallest (mV)       5.25, 4.56  5.31, 4.85  5.32, 4.49  5.02, 4.36
-   Range below and above code 16 (mV)         78.2, 73.3  80.5, 76.2  80.0, 74.9  74.1, 71.9
-   Cases that fail to decide                  0           0           0           0
-   Clock duty (%)                             62.00       60.00       63.52       59.52
-   Low phase (ps)                             95.0        100.0       91.2        101.2
-   CPU (s)                                    332         337         380         464
-   =========================================  ==========  ==========  ==========  ============
+   =========================================  ==========  ==========  ==========
+   Offset bench at the slice's duty           tt          ss          ff
+   =========================================  ==========  ==========  ==========
+   Residual after trim, worst (mV)            5.45        7.06        5.66
+   From a previous 0, from a previous 1 (mV)  5.45, 5.16  5.21, 7.06  5.66, 5.27
+   Threshold after a 1 less after a 0 (mV)    0.25        -1.70       0.34
+   Searches the recount rejects, of 128       0           48          0
+   Raw offset sigma at code 16 (mV)           14.95       15.07       15.37
+   Chain offset sigma (mV)                    8.32        7.07        8.98
+   Trim step, mean (mV)                       4.89        5.05        5.00
+   Trim step, largest and smallest (mV)       5.25, 4.56  5.31, 4.85  5.32, 4.49
+   Range below and above code 16 (mV)         78.2, 73.3  80.5, 76.2  80.0, 74.9
+   Cases that fail to decide                  0           0           0
+   Clock duty (%)                             62.00       60.00       63.52
+   Low phase (ps)                             95.0        100.0       91.2
+   CPU (s)                                    332         337         380
+   =========================================  ==========  ==========  ==========
 
-   The row with doubled wires is missed at ss. The output precharge devices are the fix: a
-   scratch copy of the sampler with 6-fin output precharge PMOS (3 now) leaves 5.36 mV at ss
-   with doubled wires, a threshold 0.20 mV higher after a 1 and no rejected search (the
-   offset bench's own run on that copy, 422 CPU s). They add six fins of gate to every clock
-   phase and drain capacitance on the outputs, so the ring's table and the lane must be run
-   again with them, and that change is not made yet.
+   =========================================  ==========  ============  ==========
+   The same with wire loads doubled           tt          ss            ff
+   =========================================  ==========  ============  ==========
+   Residual after trim, worst (mV)            5.62        15.59         4.87
+   From a previous 0, from a previous 1 (mV)  4.84, 5.62  11.66, 15.59  4.87, 4.82
+   Threshold after a 1 less after a 0 (mV)    -0.65       -10.43        0.08
+   Searches the recount rejects, of 128       8           118           0
+   Raw offset sigma at code 16 (mV)           14.08       15.88         14.40
+   Chain offset sigma (mV)                    8.32        7.07          8.98
+   Trim step, mean (mV)                       4.51        4.71          4.61
+   Trim step, largest and smallest (mV)       4.73, 4.28  5.02, 4.36    5.00, 4.13
+   Range below and above code 16 (mV)         72.0, 67.8  74.1, 71.9    73.7, 69.1
+   Cases that fail to decide                  0           0             0
+   Clock duty (%)                             61.63       59.52         64.07
+   Low phase (ps)                             95.9        101.2         89.8
+   CPU (s)                                    378         464           411
+   =========================================  ==========  ============  ==========
+
+   The row with doubled wires is now missed at ss, where it was met with the sampler
+   clocked at 50% (4.65 mV, ``signoff sim`` on 58ee103), and at tt the doubled wires turn
+   the lean towards the previous decision too. The output precharge devices are the fix. A
+   scratch copy of the sampler with 6-fin output precharge PMOS (3 now) leaves 5.36 mV at
+   ss with doubled wires, its threshold 0.20 mV higher after a 1 and no rejected search
+   (the offset bench's own ``run`` on that copy, 422 CPU s). They add six fins of gate to
+   every clock phase and drain capacitance on the outputs, so the ring's table and the lane
+   must be run again with them, and that change is not made yet.
 
 A decided start from a bare operating point
    The offset bench first took its decided starting state from an operating point with the
