@@ -1,4 +1,4 @@
-"""Offset bench simulations: mismatched chains at DC, and samplers through a precharge and one evaluation."""
+"""Offset bench simulations: mismatched chains at DC, samplers through precharge and evaluation."""
 
 import re
 from dataclasses import dataclass, field
@@ -276,8 +276,9 @@ def find_nodesets(bench, workdir, common):
     the end of a long high phase started from decided outputs, because a bare operating
     point lands on the latch's balanced point. Only the nodes that the run finds are used,
     so the guess follows whatever the cells hold.
-    The clk pin's low phase through the stand-in inverters is then measured once on the
-    nominal sampler, and the ideal clock's low time is set to give the slice's.
+
+    The clk pin's low phase through the stand-in inverters is then measured on the nominal
+    sampler, and the ideal clock's low time is set to give the slice's.
     """
     sampler = bench.samplers.get("nominal") or nominal_sampler(bench)
     trims = " ".join("vdd" if bit else "0" for bit in trim_bits(TRIM_MID))

@@ -409,8 +409,8 @@ Sampling clock duty
    sampler through the slice's low phase from each decision, with its input at zero, and
    finds its threshold at code 16 after a 0 and after a 1, at the slice's duty and at 50%.
    The table gives ``python3 benches/sampler_duty.py --corner CORNER`` as the target runs
-   it, at tt and ff on commit 6898de9 and at ss on 842d7ee, whose slice deck is the KLU
-   deck of 6898de9 (schematic, CPU seconds on a loaded machine).
+   it, at tt and ff on commit 6898de9 and at ss on 7e01a83, which holds the same bench
+   (schematic, CPU seconds on a loaded machine, the ss one with its failed start).
 
    ==============================================  ==============  ==============  ==============
    Figure                                          ss              tt              ff
@@ -427,7 +427,7 @@ Sampling clock duty
    vdd as its clock starts to rise (mV)
    Threshold at code 16 after a 0, after a 1 (mV)  3.46, 1.49      2.33, 2.59      2.31, 2.64
    The same at 50% duty (mV)                       2.37, 2.60      2.28, 2.66      2.33, 2.67
-   CPU (s)                                         139             168             194
+   CPU (s)                                         176             168             194
    ==============================================  ==============  ==============  ==============
 
    In the slice the integrating nodes sit 7.8 to 14.2 mV below vdd as the clock rises, and
@@ -452,6 +452,13 @@ Sampling clock duty
    precharge). Both take the duty from the ring level with lumped phase loads, at the band
    and coarse code that its own search finds for 4 GHz, which costs the offset bench 28 to
    50 CPU s, and ``make sampler-duty`` holds that estimate to the slice within 1.5 points.
+
+   In the regeneration fit Tint and tau_reg hardly move. At the slice's duty against 50%,
+   Tint is 5.94, 7.13 and 4.73 ps at tt, ss and ff either way, and tau_reg 3.39, 4.94 and
+   2.51 ps against 3.34, 4.96 and 2.49 ps. Gint rises from 0.93, 0.78 and 0.88 to 1.04, 2.05
+   and 0.93, because its first evaluation decides the same way and at ss leaves part of that
+   decision on the outputs. These come from scratch calls of the fit on commit 7e01a83 with
+   every cell, a 0.5 V common mode and the input 1 mV above 2.5 mV.
 
 Hysteresis from a short precharge
    At ss the slice's 100 ps low phase leaves the StrongARM's outputs about a mV apart as the
