@@ -15,7 +15,7 @@ Nplatp outp outn vdd vdd pmos_lvt l=20n nfin=6 $ sets tau_reg with the SR latch 
 Nplatn outn outp vdd vdd pmos_lvt l=20n nfin=6
 
 * precharge
-Nppreop outp clk vdd vdd pmos_lvt l=20n nfin=3 $ outputs back at vdd within the 100 ps low phase at ss, to about a mV
+Nppreop outp clk vdd vdd pmos_lvt l=20n nfin=3 $ outputs a mV apart after the 100 ps low phase at ss, far more with doubled wires
 Nppreon outn clk vdd vdd pmos_lvt l=20n nfin=3
 Npprexp xp clk vdd vdd pmos_lvt l=20n nfin=2
 Npprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
