@@ -15,8 +15,8 @@ Nplatp outp outn vdd vdd pmos_lvt l=20n nfin=6 $ sets tau_reg with the SR latch 
 Nplatn outn outp vdd vdd pmos_lvt l=20n nfin=6
 
 * precharge
-Nppreop outp clk vdd vdd pmos_lvt l=20n nfin=3 $ outputs a mV apart after the 100 ps low phase at ss, far more with doubled wires
-Nppreon outn clk vdd vdd pmos_lvt l=20n nfin=3
+Nppreop outp clk vdd vdd pmos_lvt l=20n nfin=6 $ equalises the outputs in the slice's 100 ps low phase at ss with doubled wires, where 3 fins left 10 mV of hysteresis
+Nppreon outn clk vdd vdd pmos_lvt l=20n nfin=6
 Npprexp xp clk vdd vdd pmos_lvt l=20n nfin=2
 Npprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
 
