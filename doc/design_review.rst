@@ -499,3 +499,79 @@ The findings below are each answered by a change and a run, or stand in
      - ``flow/config.mk`` reads through slang, and ``flow/gayle_logic.sdc`` sets clk2g to
        344 ps and clk500 to 1376 ps. The ``flow`` bench prints the router's violations and
        the slack at the slow and fast libraries.
+
+Review of the adaptation and reach plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR41
+     - The logic bench's stated pulses only scaled their rise time and gain with the code,
+       so every vote was positive and the walk ran to code 15 from any start.
+     - serious
+     - Stated pulses through a degenerated CTLE per code that over-equalise above a stated
+       code, step unevenly from 7 to 8 and carry no code-dependent offset.
+     - The logic bench's pulses peak by 1 + 4/(17 - code) with a bridge from code 8 up. Its
+       walking cases start from codes 0, 8 and 15 on a 14 dB and a long stand-in channel
+       (ending on 7 and 11), walk a short channel to the rail at 0 in fifteen steps with no
+       failure, and take a reset, a hold and a CTLE write during the walk (52 cases, none
+       failed, ``signoff sim`` of ``logic`` on 8e76f3d). The fault ``adapt_vote_reversed``
+       sends every walk to a rail and fails 28 cases.
+   * - DR42
+     - Run inside tracking, the walk shared the phase-lock timer, so a fifteen-step walk
+       after a slow acquisition failed with the phase-lock code.
+     - serious
+     - A sequencer state of its own with its own time-out and failure code, waits counted
+       at the locked 500 MHz, and each step within 1.3 us.
+     - ``rtl/ctle_adapt.sv`` runs in state 8 with a 9000-cycle time-out and failure 8'h70,
+       each step 516 cycles (1.03 us). The Icarus sequencer test trips 8'h70 after 9001
+       cycles and shows phase lock's timer pausing during the walk. The fifteen-step case
+       walks in 16.5 us.
+   * - DR43
+     - The new figures in the model bench would have run six times a CI and every further
+       channel again at every corner, on a CI already over its CPU.
+     - serious
+     - Only the 14 dB adaptation and two starts in the model bench, the longer channels in
+       a ``reach`` bench that no fault reruns, transistor evidence as make targets.
+     - The ``model`` bench trains 26 starts and the ``reach`` bench the 18 and 22 dB
+       channels from three starts each, with no ring runs. CI's CPU time is in the design
+       notes.
+   * - DR44
+     - The noise referred to the pads at code 15 is over the 1 mV budget at every corner.
+     - serious
+     - Hold 1 mV at every code the adaptation reaches and lower the first CTLE's noise at
+       its high codes.
+     - The ``model`` and ``reach`` benches print the noise at every code. The adapted codes
+       stay within 1 mV on the 14 dB channel at every corner; on 18 dB at ff and 22 dB at
+       tt and ff they exceed it (1.07, 1.04 and 1.32 mV, ``reach`` on 7a0c216). The fix
+       of the first CTLE's noise belongs to the third stage's work and is not made yet.
+   * - DR45
+     - A three-pole fit does not place a third zero, and ``ctle.sp`` builds the second CTLE
+       for any stage number but 1.
+     - serious
+     - Sweep the third zero on the model's 28 dB margin and reject unknown stage numbers.
+     - Not built yet: the third stage is later work, listed in ``signoff/pending``.
+   * - DR46
+     - The best eye lies on the upper code of the sign change on 14 dB and on the lower one
+       on 18 and 22 dB, and at ss the best 14 dB code is the rail 0.
+     - minor
+     - Keep the code with the smaller vote magnitude, measured on both, and report a rail
+       without failing.
+     - ``ctle_adapt`` keeps the smaller sum and reports a rail. The merit ratio at the
+       adapted code is printed by the ``model`` bench (14 dB) and the ``reach`` bench
+       (18 and 22 dB) at every corner and held to 0.9 by unlocked rows.
+   * - DR47
+     - The model integrated noise only at the chosen codes, took the lock point from the
+       pick and stopped when the logic's code differed from it.
+     - minor
+     - Pulse, peak time and noise at every code, and the lane's code and preset from the
+       adapted code.
+     - The characterisation covers codes 0 to 15, and the lane runs on the adapted code and
+       prints ``ctle_pick`` beside ``ctle_code`` at every corner.
