@@ -550,14 +550,14 @@ Review of the adaptation and reach plan
        its high codes.
      - The ``model`` and ``reach`` benches print the noise at every code. The adapted codes
        stay within 1 mV on the 14 dB channel at every corner; on 18 dB at ff and 22 dB at
-       tt and ff they exceed it (1.07, 1.04 and 1.32 mV, ``reach`` on 7a0c216). The fix
-       of the first CTLE's noise belongs to the third stage's work and is not made yet.
+       tt and ff they exceed it (1.07, 1.04 and 1.32 mV, ``reach`` on 7a0c216). The first
+       CTLE's noise is not lowered yet, and the miss stands in ``signoff/pending``.
    * - DR45
      - A three-pole fit does not place a third zero, and ``ctle.sp`` builds the second CTLE
        for any stage number but 1.
      - serious
      - Sweep the third zero on the model's 28 dB margin and reject unknown stage numbers.
-     - Not built yet: the third stage is later work, listed in ``signoff/pending``.
+     - Not built yet. The third stage follows the adaptation, and ``ctle.sp`` is unchanged.
    * - DR46
      - The best eye lies on the upper code of the sign change on 14 dB and on the lower one
        on 18 and 22 dB, and at ss the best 14 dB code is the rail 0.
