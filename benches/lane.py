@@ -30,6 +30,10 @@ PREAMBLE = 64
 COMPARED = 127
 REST = 1e-9
 PROBE_STOP = 3e-9
+# The settled run is the phase probe lengthened until the ring and its band capacitors have
+# settled, and it reads the ring over its last window.
+SETTLED_STOP = 6e-9
+SETTLED_WINDOW = 2.5e-9
 SETTLE_AFTER = 1.6e-9
 # bits sent after the compared ones, so that the words around the last compared bit carry data
 SENT_AFTER = 40
@@ -235,6 +239,50 @@ def table_frequency(found, training):
     return float(found.ring_hz[band, coarse] * (1 + found.fine_ppm[fine] * 1e-6))
 
 
+def probe_deck(context, training, stop, ui=UI, settled=False):
+    """The lane's deck with the transmitter silent, saving what the probe reads."""
+    saves = ["v(clk500)"] + [f"v(xslice.{name})" for name in DATA_CLOCKS]
+    if settled:
+        saves += [f"v(fine{k})" for k in range(31)]
+    return deck(context, training, [0] * 4, stop, stop, "probe.raw", saves, ui)
+
+
+def phase_probe(text, workdir, vdd, stop, window=None):
+    """The ring's own phase in the lane's deck, and with a window its settled frequency.
+
+    The period for the preset is fitted to ck0 over the window, or over the second half of
+    a probe without one.
+    """
+    log, _ = spice.run(text, workdir, name="probe")
+    wave = spice.read_raw(Path(workdir) / "probe.raw")
+    if wave["time"][-1] < stop * 0.999:
+        raise SystemExit(f"lane: the phase probe stopped at {wave['time'][-1]:.3e} s")
+    start = stop - window if window else stop / 2
+    try:
+        ck0 = measure.crossing_times(wave["time"], wave["v(xslice.ck0)"], vdd / 2)
+    except ValueError:
+        ck0 = np.array([])
+    ck0 = ck0[ck0 > start]
+    if len(ck0) < 4:
+        raise SystemExit("lane: the ring did not run in the phase probe")
+    try:
+        clk500 = measure.crossing_times(wave["time"], wave["v(clk500)"], vdd / 2)[-1]
+    except ValueError:
+        raise SystemExit("lane: clk500 never rose in the phase probe") from None
+    probe = {"deck": text, "log": log, "ck0": ck0[-1],
+             "period": np.polyfit(np.arange(len(ck0)), ck0, 1)[0], "clk500": clk500}
+    if window:
+        clocks = [wave[f"v(xslice.{name})"] for name in DATA_CLOCKS]
+        probe["frequency"], probe["drift_ppm"] = ring_char.settled_frequency(
+            wave["time"], clocks, vdd, start, stop)
+        fines = {fine_code(wave, vdd, when) for when in (start, stop)}
+        if len(fines) != 1:
+            raise ring_char.TableError(f"the fine code moved in the settled window: {fines}")
+        probe["fine"] = fines.pop()
+        probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, 0.5e-9, stop)
+    return probe
+
+
 def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0, ui=UI):
     """Transmitter delay that puts the data decisions shift_ui after the model's lock point.
 
@@ -377,6 +425,10 @@ def main(argv=None, rate=16e9, name="lane"):
     parser.add_argument("--rate", type=float, default=rate, help="bit rate in b/s")
     parser.add_argument("--tx-swing", type=float, default=1.0,
                         help="transmitter swing as a fraction of its 400 mVppd")
+    parser.add_argument("--settled-stop", type=float, default=SETTLED_STOP,
+                        help="length of the settled run in s")
+    parser.add_argument("--settled-only", action="store_true",
+                        help="stop after the settled run and print the ring's period by window")
     args = parser.parse_args(argv)
     if not 10e9 <= args.rate <= 25e9:
         raise SystemExit(f"lane: a bit rate of {args.rate:g} b/s is outside the ring's reach")
@@ -405,32 +457,46 @@ def main(argv=None, rate=16e9, name="lane"):
         raise SystemExit(f"{name}: {error}") from None
     seconds.update(found.seconds)
     bench = step("tb_build", slice_char.trainer, workdir)
+
+    # settled run of the loaded slice at the codes trained on the short-run table, which
+    # scales the table before the logic trains for the lane
+    short_table = found
+    first = step("training_short_table", slice_char.trained_codes, found, bench)
+    settled_stop = args.settled_stop
+    try:
+        settled = step("settled", phase_probe, probe_deck(context, first, settled_stop, ui, True),
+                       workdir / "settled", vdd, settled_stop, SETTLED_WINDOW)
+        scale = ring_char.table_scale(settled["frequency"],
+                                      table_frequency(found, {**first, "fine": settled["fine"]}))
+    except ring_char.TableError as error:
+        raise SystemExit(f"{name}: {error}") from None
+    if args.settled_only:
+        print(f"ring_settled_frequency_hz = {settled['frequency']:.6g}")
+        print(f"ring_settled_drift_ppm = {settled['drift_ppm']:.6g}")
+        print(f"ring_table_scale_ppm = {(scale - 1) * 1e6:.6g}")
+        for end, window_period in settled["profile"]:
+            print(f"ring_period_to_{end * 1e12:.0f}ps_ps = {window_period * 1e12:.6g}")
+        print(f"cpu_settled_s = {seconds['settled']:.6g}")
+        return
+    found = slice_char.scaled_ring(found, scale)
     training = step("training", slice_char.trained_codes, found, bench)
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
                        found)
 
-    # phase probe: the ring's own phase in this very deck, transmitter silent
-    silent = [0] * 4
-    probe_saves = ["v(xslice.ck0)", "v(clk500)"]
-    probe_log, _ = step("probe", spice.run,
-                        deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw",
-                             probe_saves, ui),
-                        workdir / "probe", name="probe")
-    probe = spice.read_raw(workdir / "probe" / "probe.raw")
-    ck0 = measure.crossing_times(probe["time"], probe["v(xslice.ck0)"], vdd / 2)
-    ck0 = ck0[ck0 > PROBE_STOP / 2]
-    if len(ck0) < 4:
-        raise SystemExit("lane: the ring did not run in the phase probe")
-    period = np.polyfit(np.arange(len(ck0)), ck0, 1)[0]
-    try:
-        clk500 = measure.crossing_times(probe["time"], probe["v(clk500)"], vdd / 2)[-1]
-    except ValueError:
-        raise SystemExit("lane: clk500 never rose in the phase probe") from None
+    # phase probe: the settled run when the scaled table trained the same codes, otherwise
+    # a short run of this very deck
+    shared = probe_deck(context, training, settled_stop, ui, True) == settled["deck"]
+    if shared:
+        probe = settled
+    else:
+        probe = step("probe", phase_probe, probe_deck(context, training, PROBE_STOP, ui),
+                     workdir / "probe", vdd, PROBE_STOP)
+    period, clk500 = probe["period"], probe["clk500"]
 
     # preset: the model's lock point on a data decision, moved by the shift asked for
     lock = training["lock_point"]
-    tx_delay = preset_delay(ck0[-1], period, training["decision_delay"], lock, args.phase_shift_ui,
-                            ui)
+    tx_delay = preset_delay(probe["ck0"], period, training["decision_delay"], lock,
+                            args.phase_shift_ui, ui)
     bits = list(prbs7(PREAMBLE + COMPARED + SENT_AFTER))
     last_centre = tx_delay + (PREAMBLE + COMPARED) * ui + lock
     stop = max(last_centre + SETTLE_AFTER * ui / UI,
@@ -460,11 +526,22 @@ def main(argv=None, rate=16e9, name="lane"):
                  title=f"{args.corner} lane, {COMPARED} bits: {lane_eye.height * 1e3:.0f} mV, "
                        f"{lane_eye.width_ui:.2f} UI")
 
+    figures["ring_frequency_short_table_error_ppm"] = (
+        table_frequency(short_table, training) / figures["ring_frequency_hz"] - 1) * 1e6
+    figures["ring_table_scale_ppm"] = (scale - 1) * 1e6
+    figures["ring_settled_frequency_hz"] = settled["frequency"]
+    figures["ring_settled_drift_ppm"] = settled["drift_ppm"]
+    figures["ring_settled_band"] = first["band"]
+    figures["ring_settled_dac_code"] = first["dac_code"]
+    figures["ring_settled_fine_code"] = settled["fine"]
+    figures["training_short_table_us"] = first["training_us"]
+    figures["probe_shared"] = int(shared)
     figures["phase_shift_ui"] = args.phase_shift_ui
     figures["tx_swing_mvppd"] = args.tx_swing * 2 * tx.SWING * 1e3
     seconds["total"] = slice_char.cpu_seconds() - started
     figures.update({f"cpu_{name}_s": value for name, value in seconds.items()})
-    for label, log in (("probe", probe_log), ("lane", lane_log)):
+    logs = [("settled", settled["log"])] + ([] if shared else [("probe", probe["log"])])
+    for label, log in logs + [("lane", lane_log)]:
         figures.update({f"{label}_{name}": value
                         for name, value in spice.transient_counts(log).items()})
     print(f"note: transistors, noiseless transient, {figures['bits_compared']} bits compared of "

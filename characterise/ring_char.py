@@ -26,6 +26,14 @@ RUNNING_STATE = (0.336, 0.046, 0.253, 0.561, 0.794, 0.997, 0.993, 0.973)
 TUNING_CODES = (0, CODE_FULL)
 CURVATURE_BAND = 3
 BAND_STEP = 1.055
+# A settled window may still move this much against the window half its length earlier.
+SETTLED_DRIFT_PPM = 100
+# the largest scale of the short-run table that we trust a settled run to give
+SCALE_LIMIT = 0.05
+
+
+class TableError(spice.SpiceError):
+    """The ring table, or its scale from a settled run, cannot be used."""
 
 
 def ring_deck(context, band, code, stop=3e-9, fine=FINE_MID, start="kick", source_stepping=False):
@@ -249,6 +257,51 @@ def window_period(time, waves, vdd, start, stop):
     shift = (stop - start) / 2
     earlier = period_in(start - shift, stop - shift)
     return period, (period / earlier - 1) * 1e6
+
+
+def settled_frequency(time, waves, vdd, start, stop, max_drift_ppm=SETTLED_DRIFT_PPM):
+    """Frequency of the phases' rising edges over [start, stop], and its drift in ppm.
+
+    The window half its length earlier must lie inside the record too, because the drift
+    is read against it, and a ring that still drifts more than max_drift_ppm fails.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 3 or not np.all(np.isfinite(time)):
+        raise TableError("the settled run's time vector is garbled")
+    if np.any(np.diff(time) <= 0):
+        raise TableError("the settled run's time does not rise")
+    if not waves or any(np.shape(wave) != time.shape or not np.all(np.isfinite(wave))
+                        for wave in waves):
+        raise TableError("a phase of the settled run is missing or garbled")
+    if not 0 < start < stop or start - (stop - start) / 2 < time[0] or stop > time[-1]:
+        raise TableError(f"window {start:.4g} to {stop:.4g} s does not fit the run's "
+                         f"{time[0]:.4g} to {time[-1]:.4g} s")
+    period, drift = window_period(time, waves, vdd, start, stop)
+    if abs(drift) > max_drift_ppm:
+        raise TableError(f"the ring still drifts {drift:+.0f} ppm in the settled window")
+    return 1 / period, drift
+
+
+def table_scale(settled_hz, table_hz, limit=SCALE_LIMIT):
+    """Ratio of a settled ring's frequency to the table's at the same codes."""
+    for name, value in (("settled frequency", settled_hz), ("table frequency", table_hz)):
+        if not np.isfinite(value) or value <= 0:
+            raise TableError(f"{name} {value!r} is not a positive frequency")
+    scale = settled_hz / table_hz
+    if abs(scale - 1) > limit:
+        raise TableError(f"the settled ring runs {(scale - 1) * 1e6:+.0f} ppm off the table, "
+                         f"beyond the {limit * 1e6:.0f} ppm that a scale may correct")
+    return float(scale)
+
+
+def settling_profile(time, waves, vdd, width, stop):
+    """(window end, period) of windows width long stepping by width up to stop."""
+    ends = np.arange(stop, time[0] + 1.5 * width, -width)[::-1]
+    profile = []
+    for end in ends:
+        period, _ = window_period(time, waves, vdd, end - width, end)
+        profile.append((float(end), period))
+    return profile
 
 
 def dac_codes():

@@ -115,6 +115,20 @@ def ring_table(context, workdir):
     return ring_hz, fine_ppm
 
 
+def scaled_ring(found, scale):
+    """A copy of the characterisation whose ring table runs scale times as fast.
+
+    The fine segment's steps are relative, so they keep their ppm.
+    """
+    import dataclasses
+
+    if found.ring_hz is None:
+        raise ValueError("the characterisation holds no ring table")
+    if not np.isfinite(scale) or scale <= 0:
+        raise ValueError(f"ring table scale {scale!r} is not a positive number")
+    return dataclasses.replace(found, ring_hz=np.asarray(found.ring_hz, dtype=float) * scale)
+
+
 def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
     """Measure the blocks at the context's corner and wire scale.
 
