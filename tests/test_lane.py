@@ -260,3 +260,102 @@ def test_table_frequency_takes_the_fine_code():
     Found.ring_hz[3, 600] = 4.1e9
     training = {"band": 3, "dac_code": 600, "fine": 31}
     assert lane.table_frequency(Found, training) == pytest.approx(4.1e9 * (1 + 1500e-6))
+
+
+def ramp_clock(time, period, delay, vdd=0.7, edge=6e-12):
+    since = (time - delay) % period
+    return vdd * (np.clip(since / edge, 0, 1) - np.clip((since - period / 2) / edge, 0, 1))
+
+
+def settled_waves(stop=6e-9, period=249.5e-12, fine=17, moved_at=None, vdd=0.7):
+    time = np.linspace(0, stop, round(stop / 1e-12) + 1)
+    wave = {"time": time, "v(clk500)": square(time, 8 * period, 40e-12)}
+    for index, name in enumerate(lane.DATA_CLOCKS):
+        wave[f"v(xslice.{name})"] = ramp_clock(time, period, 5e-12 + index * period / 4)
+    for unit in range(31):
+        level = np.full(time.size, vdd * (unit < fine))
+        if moved_at is not None and unit == fine:
+            level[time > moved_at] = vdd
+        wave[f"v(fine{unit})"] = level
+    return wave
+
+
+def fake_probe(monkeypatch, wave):
+    monkeypatch.setattr(lane.spice, "run", lambda text, workdir, name: ("", {}))
+    monkeypatch.setattr(lane.spice, "read_raw", lambda path: wave)
+
+
+def test_settled_probe_gives_the_ring_and_its_fine_code(monkeypatch, tmp_path):
+    fake_probe(monkeypatch, settled_waves())
+    probe = lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+    assert probe["frequency"] == pytest.approx(1 / 249.5e-12, rel=2e-6)
+    assert abs(probe["drift_ppm"]) < 5
+    assert probe["fine"] == 17
+    assert probe["period"] == pytest.approx(249.5e-12, rel=2e-6)
+    assert probe["ck0"] > 6e-9 - 249.5e-12
+    assert probe["clk500"] > 6e-9 - 8 * 249.5e-12
+    assert probe["deck"] == "deck"
+
+
+def test_a_short_probe_reads_no_frequency(monkeypatch, tmp_path):
+    fake_probe(monkeypatch, settled_waves(stop=3e-9, period=250.5e-12))
+    probe = lane.phase_probe("deck", tmp_path, 0.7, 3e-9)
+    assert probe["period"] == pytest.approx(250.5e-12, rel=2e-6)
+    assert "frequency" not in probe
+
+
+def test_a_fine_code_that_moves_in_the_window_fails(monkeypatch, tmp_path):
+    fake_probe(monkeypatch, settled_waves(moved_at=5e-9))
+    with pytest.raises(lane.ring_char.TableError, match="fine code"):
+        lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+
+
+def test_a_probe_that_stopped_short_fails(monkeypatch, tmp_path):
+    wave = settled_waves()
+    fake_probe(monkeypatch, {name: values[:4000] for name, values in wave.items()})
+    with pytest.raises(SystemExit):
+        lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+
+
+def test_a_stopped_ring_fails_in_the_probe(monkeypatch, tmp_path):
+    wave = settled_waves()
+    for name in lane.DATA_CLOCKS:
+        wave[f"v(xslice.{name})"] = np.zeros(wave["time"].size)
+    fake_probe(monkeypatch, wave)
+    with pytest.raises(SystemExit):
+        lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+
+
+def test_the_probe_is_shared_only_on_the_same_codes(monkeypatch):
+    monkeypatch.setattr(lane, "logic", lambda training, release: f"* fine {training['fine']}\n")
+    context = ("* corner\n", "* cells\n")
+    training = {"band": 4, "dac_code": 678, "fine": 16, "ctle_code": 8,
+                "trim_codes": {f"{kind}{index}": 16 for kind in ("td", "te") for index in range(4)}}
+    settled = lane.probe_deck(context, training, 6e-9, settled=True)
+    assert lane.probe_deck(context, dict(training), 6e-9, settled=True) == settled
+    assert "v(fine30)" in settled and "v(fine30)" not in lane.probe_deck(context, training, 3e-9)
+    for key, value in (("dac_code", 668), ("band", 3), ("fine", 17), ("ctle_code", 7)):
+        assert lane.probe_deck(context, {**training, key: value}, 6e-9, settled=True) != settled
+
+
+def test_a_scaled_table_keeps_its_shape_and_fine_steps():
+    import dataclasses
+
+    from characterise import slice_char
+
+    @dataclasses.dataclass
+    class Found:
+        ring_hz: np.ndarray
+        fine_ppm: np.ndarray
+
+    table = np.linspace(3.6e9, 4.4e9, 8 * 1024).reshape(8, 1024)
+    found = Found(table.copy(), np.linspace(-1600, 1500, 32))
+    faster = slice_char.scaled_ring(found, 1.002)
+    assert faster.ring_hz[4, 678] == pytest.approx(table[4, 678] * 1.002)
+    assert np.array_equal(faster.fine_ppm, found.fine_ppm)
+    assert np.array_equal(found.ring_hz, table)
+    slower = slice_char.scaled_ring(found, 0.998)
+    assert slower.ring_hz[0, 0] < found.ring_hz[0, 0] < faster.ring_hz[0, 0]
+    for bad in (float("nan"), 0.0, -1.0):
+        with pytest.raises(ValueError):
+            slice_char.scaled_ring(found, bad)

@@ -393,3 +393,85 @@ def test_a_window_without_edges_fails():
     time, waves = eight_clocks(250e-12)
     with pytest.raises(spice.SpiceError):
         ring_char.window_period(time, waves, 0.7, 1e-9, 1.2e-9)
+
+
+def settling_clocks(final_period, excess, tau, stop=6e-9, vdd=0.7, edge=5e-12, phases=4):
+    """Even phases of a ring whose period starts excess (relative) long and settles with tau."""
+    time = np.linspace(0, stop, round(stop / 0.5e-12) + 1)
+    period = final_period * (1 + excess * np.exp(-time / tau))
+    cycles = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (1 / period[1:]
+                                                                      + 1 / period[:-1]))])
+    waves = []
+    for k in range(phases):
+        since = ((cycles - k / phases) % 1.0) * final_period
+        rising = np.clip(since / edge, 0, 1)
+        falling = np.clip((since - final_period / 2) / edge, 0, 1)
+        waves.append(vdd * (rising - falling))
+    return time, waves
+
+
+def test_settled_frequency_of_a_settling_ring():
+    # 2000 ppm slow at the start, settling with 0.8 ns, is within 10 ppm over 3.5 to 6 ns,
+    # while the same window from 1 ns reads hundreds of ppm slow
+    time, waves = settling_clocks(250e-12, 2e-3, 0.8e-9)
+    frequency, drift = ring_char.settled_frequency(time, waves, 0.7, 3.5e-9, 6e-9)
+    assert frequency == pytest.approx(4e9, rel=15e-6)
+    assert -60 < drift < 0
+    early, _ = ring_char.window_period(time, waves, 0.7, 1e-9, 3.5e-9)
+    assert early / 250e-12 - 1 > 150e-6
+
+
+def test_a_ring_still_settling_fails():
+    # 3000 ppm settling with 3 ns still drifts about -300 ppm over the window
+    time, waves = settling_clocks(250e-12, 3e-3, 3e-9)
+    with pytest.raises(ring_char.TableError, match="drifts"):
+        ring_char.settled_frequency(time, waves, 0.7, 3.5e-9, 6e-9)
+    _, drift = ring_char.window_period(time, waves, 0.7, 3.5e-9, 6e-9)
+    assert -450 < drift < -200
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "none", "window", "order", "flat"])
+def test_garbled_settled_runs_fail(garble):
+    time, waves = settling_clocks(250e-12, 2e-3, 0.8e-9)
+    start, stop = 3.5e-9, 6e-9
+    if garble == "nan":
+        waves[2] = waves[2].copy()
+        waves[2][9000] = np.nan
+    elif garble == "short":
+        waves[1] = waves[1][:-10]
+    elif garble == "none":
+        waves = []
+    elif garble == "window":
+        start, stop = 4.5e-9, 7e-9
+    elif garble == "order":
+        time = time[::-1]
+    elif garble == "flat":
+        waves[3] = np.full(time.size, 0.35)
+    with pytest.raises(spice.SpiceError):
+        ring_char.settled_frequency(time, waves, 0.7, start, stop)
+
+
+def test_table_scale_in_both_orders():
+    assert ring_char.table_scale(4.008e9, 4.0e9) == pytest.approx(1.002, abs=1e-9)
+    assert ring_char.table_scale(4.0e9, 4.008e9) == pytest.approx(1 / 1.002, abs=1e-9)
+
+
+@pytest.mark.parametrize("pair", [(float("nan"), 4e9), (4e9, 0.0), (-4e9, 4e9), (4.4e9, 4e9),
+                                  (4e9, float("inf"))])
+def test_table_scale_rejects_garbled_or_far_frequencies(pair):
+    with pytest.raises(ring_char.TableError):
+        ring_char.table_scale(*pair)
+
+
+def test_settling_profile_follows_the_period_down():
+    time, waves = settling_clocks(250e-12, 2e-3, 0.8e-9)
+    profile = ring_char.settling_profile(time, waves, 0.7, 0.5e-9, 6e-9)
+    ends = [end for end, _ in profile]
+    assert ends[-1] == pytest.approx(6e-9)
+    assert np.allclose(np.diff(ends), 0.5e-9)
+    periods = np.array([period for _, period in profile])
+    assert np.all(np.diff(periods) < 0)
+    assert periods[-1] == pytest.approx(250e-12, rel=10e-6)
+    # the window from 1 to 1.5 ns reads about 420 ppm of excess
+    first = periods[int(np.argmin(np.abs(np.array(ends) - 1.5e-9)))]
+    assert first / 250e-12 - 1 == pytest.approx(2e-3 * np.exp(-1.25 / 0.8), rel=0.15)
