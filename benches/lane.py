@@ -244,7 +244,9 @@ def probe_deck(context, training, stop, ui=UI, settled=False):
     saves = ["v(clk500)"] + [f"v(xslice.{name})" for name in DATA_CLOCKS]
     if settled:
         saves += [f"v(fine{k})" for k in range(31)]
-    return deck(context, training, [0] * 4, stop, stop, "probe.raw", saves, ui)
+    # The silent transmitter still steps to its zero level at its delay, and a step at the
+    # run's end stopped a 12 ns probe with a time step too small, so it lies beyond the end.
+    return deck(context, training, [0] * 4, 2 * stop, stop, "probe.raw", saves, ui)
 
 
 def phase_probe(text, workdir, vdd, stop, window=None):
@@ -275,12 +277,19 @@ def phase_probe(text, workdir, vdd, stop, window=None):
         clocks = [wave[f"v(xslice.{name})"] for name in DATA_CLOCKS]
         probe["frequency"], probe["drift_ppm"] = ring_char.settled_frequency(
             wave["time"], clocks, vdd, start, stop)
-        fines = {fine_code(wave, vdd, when) for when in (start, stop)}
-        if len(fines) != 1:
-            raise ring_char.TableError(f"the fine code moved in the settled window: {fines}")
-        probe["fine"] = fines.pop()
-        probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, 0.5e-9, stop)
+        probe["fines"] = tuple(fine_code(wave, vdd, when) for when in (start, stop))
+        probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, 0.5e-9, 1e-9,
+                                                      stop)
     return probe
+
+
+def settled_fine(probe):
+    """The fine code that held over the settled window."""
+    first, last = probe["fines"]
+    if first != last:
+        raise ring_char.TableError(f"the fine code moved from {first} to {last} in the settled "
+                                   "window")
+    return first
 
 
 def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0, ui=UI):
@@ -466,18 +475,19 @@ def main(argv=None, rate=16e9, name="lane"):
     try:
         settled = step("settled", phase_probe, probe_deck(context, first, settled_stop, ui, True),
                        workdir / "settled", vdd, settled_stop, SETTLED_WINDOW)
+        if args.settled_only:
+            print(f"ring_settled_frequency_hz = {settled['frequency']:.6g}")
+            print(f"ring_settled_drift_ppm = {settled['drift_ppm']:.6g}")
+            print(f"ring_settled_fine_codes = {settled['fines'][0]}, {settled['fines'][1]}")
+            for end, window_period in settled["profile"]:
+                print(f"ring_period_to_{end * 1e12:.0f}ps_ps = {window_period * 1e12:.6g}")
+            print(f"cpu_settled_s = {seconds['settled']:.6g}")
+            return
+        settled["fine"] = settled_fine(settled)
         scale = ring_char.table_scale(settled["frequency"],
                                       table_frequency(found, {**first, "fine": settled["fine"]}))
     except ring_char.TableError as error:
         raise SystemExit(f"{name}: {error}") from None
-    if args.settled_only:
-        print(f"ring_settled_frequency_hz = {settled['frequency']:.6g}")
-        print(f"ring_settled_drift_ppm = {settled['drift_ppm']:.6g}")
-        print(f"ring_table_scale_ppm = {(scale - 1) * 1e6:.6g}")
-        for end, window_period in settled["profile"]:
-            print(f"ring_period_to_{end * 1e12:.0f}ps_ps = {window_period * 1e12:.6g}")
-        print(f"cpu_settled_s = {seconds['settled']:.6g}")
-        return
     found = slice_char.scaled_ring(found, scale)
     training = step("training", slice_char.trained_codes, found, bench)
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",

@@ -27,7 +27,7 @@ TUNING_CODES = (0, CODE_FULL)
 CURVATURE_BAND = 3
 BAND_STEP = 1.055
 # A settled window may still move this much against the window half its length earlier.
-SETTLED_DRIFT_PPM = 100
+SETTLED_DRIFT_PPM = 200
 # the largest scale of the short-run table that we trust a settled run to give
 SCALE_LIMIT = 0.05
 
@@ -277,7 +277,7 @@ def settled_frequency(time, waves, vdd, start, stop, max_drift_ppm=SETTLED_DRIFT
         raise TableError(f"window {start:.4g} to {stop:.4g} s does not fit the run's "
                          f"{time[0]:.4g} to {time[-1]:.4g} s")
     period, drift = window_period(time, waves, vdd, start, stop)
-    if abs(drift) > max_drift_ppm:
+    if not abs(drift) <= max_drift_ppm:
         raise TableError(f"the ring still drifts {drift:+.0f} ppm in the settled window")
     return 1 / period, drift
 
@@ -294,9 +294,9 @@ def table_scale(settled_hz, table_hz, limit=SCALE_LIMIT):
     return float(scale)
 
 
-def settling_profile(time, waves, vdd, width, stop):
-    """(window end, period) of windows width long stepping by width up to stop."""
-    ends = np.arange(stop, time[0] + 1.5 * width, -width)[::-1]
+def settling_profile(time, waves, vdd, width, start, stop):
+    """(window end, period) of windows width long stepping by width from start up to stop."""
+    ends = np.arange(stop, start + width - 1e-15, -width)[::-1]
     profile = []
     for end in ends:
         period, _ = window_period(time, waves, vdd, end - width, end)

@@ -290,7 +290,8 @@ def test_settled_probe_gives_the_ring_and_its_fine_code(monkeypatch, tmp_path):
     probe = lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
     assert probe["frequency"] == pytest.approx(1 / 249.5e-12, rel=2e-6)
     assert abs(probe["drift_ppm"]) < 5
-    assert probe["fine"] == 17
+    assert probe["fines"] == (17, 17)
+    assert lane.settled_fine(probe) == 17
     assert probe["period"] == pytest.approx(249.5e-12, rel=2e-6)
     assert probe["ck0"] > 6e-9 - 249.5e-12
     assert probe["clk500"] > 6e-9 - 8 * 249.5e-12
@@ -306,8 +307,10 @@ def test_a_short_probe_reads_no_frequency(monkeypatch, tmp_path):
 
 def test_a_fine_code_that_moves_in_the_window_fails(monkeypatch, tmp_path):
     fake_probe(monkeypatch, settled_waves(moved_at=5e-9))
+    probe = lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+    assert probe["fines"] == (17, 18)
     with pytest.raises(lane.ring_char.TableError, match="fine code"):
-        lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+        lane.settled_fine(probe)
 
 
 def test_a_probe_that_stopped_short_fails(monkeypatch, tmp_path):

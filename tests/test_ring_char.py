@@ -465,9 +465,9 @@ def test_table_scale_rejects_garbled_or_far_frequencies(pair):
 
 def test_settling_profile_follows_the_period_down():
     time, waves = settling_clocks(250e-12, 2e-3, 0.8e-9)
-    profile = ring_char.settling_profile(time, waves, 0.7, 0.5e-9, 6e-9)
+    profile = ring_char.settling_profile(time, waves, 0.7, 0.5e-9, 1e-9, 6e-9)
     ends = [end for end, _ in profile]
-    assert ends[-1] == pytest.approx(6e-9)
+    assert ends[0] == pytest.approx(1.5e-9) and ends[-1] == pytest.approx(6e-9)
     assert np.allclose(np.diff(ends), 0.5e-9)
     periods = np.array([period for _, period in profile])
     assert np.all(np.diff(periods) < 0)
