@@ -249,11 +249,20 @@ def probe_deck(context, training, stop, ui=UI, settled=False):
     return deck(context, training, [0] * 4, 2 * stop, stop, "probe.raw", saves, ui)
 
 
-def phase_probe(text, workdir, vdd, stop, window=None):
+def fitted_period(edges, start, stop):
+    """Period of a line fitted to the edges inside (start, stop]."""
+    inside = edges[(edges > start) & (edges <= stop)]
+    if len(inside) < 4:
+        raise SystemExit(f"lane: only {len(inside)} ck0 edges between {start:.3g} and {stop:.3g} s")
+    return np.polyfit(np.arange(len(inside)), inside, 1)[0]
+
+
+def phase_probe(text, workdir, vdd, stop, window=None, early_stop=PROBE_STOP):
     """The ring's own phase in the lane's deck, and with a window its settled frequency.
 
     The period for the preset is fitted to ck0 over the window, or over the second half of
-    a probe without one.
+    a probe without one. A settled run also keeps the period that a probe early_stop long
+    would fit, so that such a probe at other codes can be brought to the settled ring.
     """
     log, _ = spice.run(text, workdir, name="probe")
     wave = spice.read_raw(Path(workdir) / "probe.raw")
@@ -264,16 +273,16 @@ def phase_probe(text, workdir, vdd, stop, window=None):
         ck0 = measure.crossing_times(wave["time"], wave["v(xslice.ck0)"], vdd / 2)
     except ValueError:
         ck0 = np.array([])
-    ck0 = ck0[ck0 > start]
-    if len(ck0) < 4:
+    if np.count_nonzero(ck0 > start) < 4:
         raise SystemExit("lane: the ring did not run in the phase probe")
     try:
         clk500 = measure.crossing_times(wave["time"], wave["v(clk500)"], vdd / 2)[-1]
     except ValueError:
         raise SystemExit("lane: clk500 never rose in the phase probe") from None
-    probe = {"deck": text, "log": log, "ck0": ck0[-1],
-             "period": np.polyfit(np.arange(len(ck0)), ck0, 1)[0], "clk500": clk500}
+    probe = {"deck": text, "log": log, "ck0": ck0[-1], "period": fitted_period(ck0, start, stop),
+             "clk500": clk500}
     if window:
+        probe["early_period"] = fitted_period(ck0, early_stop / 2, early_stop)
         clocks = [wave[f"v(xslice.{name})"] for name in DATA_CLOCKS]
         probe["frequency"], probe["drift_ppm"] = ring_char.settled_frequency(
             wave["time"], clocks, vdd, start, stop)
@@ -281,6 +290,22 @@ def phase_probe(text, workdir, vdd, stop, window=None):
         probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, 0.5e-9, 1e-9,
                                                       stop)
     return probe
+
+
+def settled_period(settled, probe):
+    """The ring period at a short probe's codes once settled.
+
+    A short probe fits its period while the ring still settles (about 600 ppm long at ss),
+    and the settled run at nearby codes shows the same transient over the same window, so
+    the ratio of the two early fits carries the settled period across.
+    """
+    periods = (settled["period"], settled["early_period"], probe["period"])
+    if not all(np.isfinite(value) and value > 0 for value in periods):
+        raise ValueError(f"the probes' periods {periods} are not all positive")
+    ratio = probe["period"] / settled["early_period"]
+    if abs(ratio - 1) > ring_char.SCALE_LIMIT:
+        raise ValueError(f"the probe's ring runs {(ratio - 1) * 1e6:+.0f} ppm off the settled run's")
+    return settled["period"] * ratio
 
 
 def settled_fine(probe):
@@ -455,7 +480,8 @@ def main(argv=None, rate=16e9, name="lane"):
     seconds = {}
 
     def step(label, function, *arguments, **keywords):
-        value, seconds[label] = slice_char.elapsed(function, *arguments, **keywords)
+        value, spent = slice_char.elapsed(function, *arguments, **keywords)
+        seconds[label] = seconds.get(label, 0.0) + spent
         return value
 
     # blocks at this corner, and the logic trained around the slice model
@@ -468,28 +494,36 @@ def main(argv=None, rate=16e9, name="lane"):
     bench = step("tb_build", slice_char.trainer, workdir)
 
     # settled run of the loaded slice at the codes trained on the short-run table, which
-    # scales the table before the logic trains for the lane
+    # scales the table before the logic trains for the lane. The short-run table's error
+    # differs from band to band, so a band that moves with the scale is measured once more.
     short_table = found
-    first = step("training_short_table", slice_char.trained_codes, found, bench)
+    training = step("training_short_table", slice_char.trained_codes, found, bench)
+    first = training
     settled_stop = args.settled_stop
-    try:
-        settled = step("settled", phase_probe, probe_deck(context, first, settled_stop, ui, True),
-                       workdir / "settled", vdd, settled_stop, SETTLED_WINDOW)
-        if args.settled_only:
-            print(f"ring_settled_frequency_hz = {settled['frequency']:.6g}")
-            print(f"ring_settled_drift_ppm = {settled['drift_ppm']:.6g}")
-            print(f"ring_settled_fine_codes = {settled['fines'][0]}, {settled['fines'][1]}")
-            for end, window_period in settled["profile"]:
-                print(f"ring_period_to_{end * 1e12:.0f}ps_ps = {window_period * 1e12:.6g}")
-            print(f"cpu_settled_s = {seconds['settled']:.6g}")
-            return
-        settled["fine"] = settled_fine(settled)
-        scale = ring_char.table_scale(settled["frequency"],
-                                      table_frequency(found, {**first, "fine": settled["fine"]}))
-    except ring_char.TableError as error:
-        raise SystemExit(f"{name}: {error}") from None
-    found = slice_char.scaled_ring(found, scale)
-    training = step("training", slice_char.trained_codes, found, bench)
+    for attempt in range(2):
+        try:
+            settled = step("settled", phase_probe,
+                           probe_deck(context, training, settled_stop, ui, True),
+                           workdir / ("settled", "settled_again")[attempt], vdd, settled_stop,
+                           SETTLED_WINDOW)
+            if args.settled_only:
+                print(f"ring_settled_frequency_hz = {settled['frequency']:.6g}")
+                print(f"ring_settled_drift_ppm = {settled['drift_ppm']:.6g}")
+                print(f"ring_settled_fine_code_first = {settled['fines'][0]}")
+                print(f"ring_settled_fine_code_last = {settled['fines'][1]}")
+                for end, window_period in settled["profile"]:
+                    print(f"ring_period_to_{end * 1e12:.0f}ps_ps = {window_period * 1e12:.6g}")
+                print(f"cpu_settled_s = {seconds['settled']:.6g}")
+                return
+            measured = {**training, "fine": settled_fine(settled)}
+            scale = ring_char.table_scale(settled["frequency"],
+                                          table_frequency(short_table, measured))
+        except ring_char.TableError as error:
+            raise SystemExit(f"{name}: {error}") from None
+        found = slice_char.scaled_ring(short_table, scale)
+        training = step("training", slice_char.trained_codes, found, bench)
+        if training["band"] == measured["band"]:
+            break
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
                        found)
 
@@ -498,10 +532,12 @@ def main(argv=None, rate=16e9, name="lane"):
     shared = probe_deck(context, training, settled_stop, ui, True) == settled["deck"]
     if shared:
         probe = settled
+        period = probe["period"]
     else:
         probe = step("probe", phase_probe, probe_deck(context, training, PROBE_STOP, ui),
                      workdir / "probe", vdd, PROBE_STOP)
-    period, clk500 = probe["period"], probe["clk500"]
+        period = settled_period(settled, probe)
+    clk500 = probe["clk500"]
 
     # preset: the model's lock point on a data decision, moved by the shift asked for
     lock = training["lock_point"]
@@ -541,11 +577,13 @@ def main(argv=None, rate=16e9, name="lane"):
     figures["ring_table_scale_ppm"] = (scale - 1) * 1e6
     figures["ring_settled_frequency_hz"] = settled["frequency"]
     figures["ring_settled_drift_ppm"] = settled["drift_ppm"]
-    figures["ring_settled_band"] = first["band"]
-    figures["ring_settled_dac_code"] = first["dac_code"]
-    figures["ring_settled_fine_code"] = settled["fine"]
+    figures["ring_settled_band"] = measured["band"]
+    figures["ring_settled_dac_code"] = measured["dac_code"]
+    figures["ring_settled_fine_code"] = measured["fine"]
+    figures["ring_settled_runs"] = attempt + 1
     figures["training_short_table_us"] = first["training_us"]
     figures["probe_shared"] = int(shared)
+    figures["probe_period_ps"] = period * 1e12
     figures["phase_shift_ui"] = args.phase_shift_ui
     figures["tx_swing_mvppd"] = args.tx_swing * 2 * tx.SWING * 1e3
     seconds["total"] = slice_char.cpu_seconds() - started

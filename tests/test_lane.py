@@ -267,11 +267,17 @@ def ramp_clock(time, period, delay, vdd=0.7, edge=6e-12):
     return vdd * (np.clip(since / edge, 0, 1) - np.clip((since - period / 2) / edge, 0, 1))
 
 
-def settled_waves(stop=6e-9, period=249.5e-12, fine=17, moved_at=None, vdd=0.7):
+def settled_waves(stop=6e-9, period=249.5e-12, fine=17, moved_at=None, vdd=0.7, excess=0.0,
+                  tau=0.8e-9):
+    """Data clocks whose period starts excess (relative) long and settles with tau."""
     time = np.linspace(0, stop, round(stop / 1e-12) + 1)
     wave = {"time": time, "v(clk500)": square(time, 8 * period, 40e-12)}
+    stretch = 1 + excess * np.exp(-time / tau)
+    cycles = np.concatenate([[0.0], np.cumsum(np.diff(time) / period
+                                              * 0.5 * (1 / stretch[1:] + 1 / stretch[:-1]))])
     for index, name in enumerate(lane.DATA_CLOCKS):
-        wave[f"v(xslice.{name})"] = ramp_clock(time, period, 5e-12 + index * period / 4)
+        wave[f"v(xslice.{name})"] = ramp_clock(cycles * period, period,
+                                               5e-12 + index * period / 4)
     for unit in range(31):
         level = np.full(time.size, vdd * (unit < fine))
         if moved_at is not None and unit == fine:
@@ -362,3 +368,22 @@ def test_a_scaled_table_keeps_its_shape_and_fine_steps():
     for bad in (float("nan"), 0.0, -1.0):
         with pytest.raises(ValueError):
             slice_char.scaled_ring(found, bad)
+
+
+def test_a_short_probe_takes_the_settled_period_across(monkeypatch, tmp_path):
+    # both runs settle from 4000 ppm long with 0.8 ns, the short probe's ring 2000 ppm slower
+    fake_probe(monkeypatch, settled_waves(stop=6e-9, period=249.5e-12, excess=4e-3))
+    settled = lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+    fake_probe(monkeypatch, settled_waves(stop=3e-9, period=250e-12, excess=4e-3))
+    probe = lane.phase_probe("deck", tmp_path, 0.7, 3e-9)
+    assert probe["period"] / 250e-12 - 1 > 200e-6
+    assert lane.settled_period(settled, probe) == pytest.approx(250e-12, rel=20e-6)
+    assert lane.settled_period(settled, settled) == pytest.approx(settled["period"])
+
+
+def test_a_garbled_or_far_probe_is_not_taken_across(monkeypatch, tmp_path):
+    fake_probe(monkeypatch, settled_waves())
+    settled = lane.phase_probe("deck", tmp_path, 0.7, 6e-9, lane.SETTLED_WINDOW)
+    for period in (float("nan"), -250e-12, 275e-12):
+        with pytest.raises(ValueError):
+            lane.settled_period(settled, {**settled, "period": period})
