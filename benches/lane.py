@@ -244,9 +244,7 @@ def probe_deck(context, training, stop, ui=UI, settled=False):
     saves = ["v(clk500)"] + [f"v(xslice.{name})" for name in DATA_CLOCKS]
     if settled:
         saves += [f"v(fine{k})" for k in range(31)]
-    # The silent transmitter still steps to its zero level at its delay, and a step at the
-    # run's end stopped a 12 ns probe with a time step too small, so it lies beyond the end.
-    return deck(context, training, [0] * 4, 2 * stop, stop, "probe.raw", saves, ui)
+    return deck(context, training, [0] * 4, stop, stop, "probe.raw", saves, ui)
 
 
 def fitted_period(edges, start, stop):
