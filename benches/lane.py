@@ -31,8 +31,10 @@ COMPARED = 127
 REST = 1e-9
 PROBE_STOP = 3e-9
 # The settled run is the phase probe lengthened until the ring and its band capacitors have
-# settled, and it reads the ring over its last window.
-SETTLED_STOP = 6e-9
+# settled, and it reads the ring over its last window. It ends half a step off the 1 ps grid,
+# because runs of the silent deck that ended on it at 11.9 and 12 ns failed at their last point
+# with a time step too small.
+SETTLED_STOP = 6.0005e-9
 SETTLED_WINDOW = 2.5e-9
 SETTLE_AFTER = 1.6e-9
 # bits sent after the compared ones, so that the words around the last compared bit carry data
