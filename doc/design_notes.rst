@@ -559,6 +559,115 @@ Ring table from the loaded slice
    changes the load on every phase, so the lane moves to loaded tables once that sampler is
    in. ``lane_phase_drift`` stays listed until then.
 
+Short-run ring table scaled by a settled run
+   Rather than a whole loaded table, the lane now takes the short-run table's shape and
+   gives it the scale of its own ring at the corner. The logic first trains on the
+   short-run table as it is. The lane's own deck then runs at those codes for 6 ns with the
+   transmitter silent, which is the phase probe lengthened, so every phase drives its real
+   sampler, latch, demux flops and divider. The ring's frequency is read on the rising
+   edges of ``ck0``, ``ck2``, ``ck4`` and ``ck6`` over the last 2.5 ns of that run, and its
+   ratio to the table's frequency at the same band, coarse and fine codes multiplies the
+   whole table. The logic then trains again on the scaled table, and the lane runs on the
+   codes it finds there.
+
+   When the second training lands on the codes of the settled run, that run is also the
+   phase probe, and the preset takes its period from the settled window. Otherwise a 3 ns
+   probe runs at the new codes, as before. Such a probe fits its period while the ring is
+   still settling, several hundred ppm long at ss, so the preset takes the settled run's
+   period times the ratio of the two runs' fits over 1.5 to 3 ns, because both rings settle
+   alike from the operating point. The short-run table's error differs from band to band,
+   so when the band moves with the scale the new codes are measured once more (two settled
+   runs at most). The lane stops if the settled window still drifts by more than 200 ppm
+   against the window half its length earlier, if the fine code moves inside it, or if the
+   scale exceeds 5%.
+
+   We measured the settling on the lane's deck at ss, at the codes trained on the
+   short-run table (band 4, coarse 678, fine 18), run for 9.9 ns with ``python3
+   benches/lane.py --corner ss --workdir build/settling/ss --settled-stop 9.9005e-9
+   --settled-only`` on commit 6e340ef (schematic, 194 CPU s on a loaded machine). The
+   ring's period over 0.5 ns windows is below, printed to 1 fs (4 ppm). The excess falls
+   about threefold each nanosecond from 3 to 5 ns and more slowly after. The fine code read
+   18 at 7.4 ns and 19 at 9.9 ns, so the windows after 8.9 ns are left out.
+
+   ============================  =========  ==========================
+   Window (ns)                   Period     Against 8.4 to 8.9 ns
+   ============================  =========  ==========================
+   1.4 to 1.9                    249.844    +1379 ppm
+   2.4 to 2.9                    249.571    +285 ppm
+   2.9 to 3.4                    249.538    +152 ppm
+   3.4 to 3.9                    249.521    +84 ppm
+   3.9 to 4.4                    249.513    +52 ppm
+   4.4 to 4.9                    249.507    +28 ppm
+   4.9 to 5.4                    249.504    +16 ppm
+   5.4 to 5.9                    249.503    +12 ppm
+   6.4 to 6.9                    249.501    +4 ppm
+   8.4 to 8.9                    249.500    0
+   ============================  =========  ==========================
+
+   The window from 3.5 to 6 ns therefore reads about 40 ppm slow against the ring late in
+   the run, and the lane's compared bits lie 5 to 13 ns into its main run. That is small
+   against the 300 ppm budget, and the lanes below show it as a table 5 to 34 ppm slow. A
+   longer run would cost about 20 CPU s a nanosecond on a loaded machine for little gain.
+   The drift that the lane prints, its window against the one 1.25 ns earlier, was -84 ppm
+   at ss.
+
+   The lanes then ran as below (``signoff sim signoff/gayle.toml lane --corner C --at
+   wire_scale=W`` on commit 6e340ef, schematic with the model's table, on a machine loaded
+   to about 15 processes on eight cores). The ring errors before the scale are those of the
+   whole CI run on a clean clone of 8b878fb, and the phase errors before it those of the
+   lanes on 58ee103 and 3a031a9 that the results table of the overview gives. In every run
+   the second training moved a code, at tt only the fine code, so the phase probe was never
+   shared.
+
+   ==========================================  ==============  ==============  ==============  ==============
+   Figure                                      tt              ss              ff              ss, wires x2
+   ==========================================  ==============  ==============  ==============  ==============
+   Errors, word errors, of 127 bits            0, 0            0, 0            0, 0            0, 0
+   ``ring_frequency_model_error_ppm``          -33.8           -23.1           -24.1           -4.6
+   The same before the scale                   -44             -1840           +769            -2218
+   Short-run table at the trained codes (ppm)  -103.0          -1826           +715            -2192
+   Scale of the short-run table (ppm)          +69.2           +1806           -739            +2192
+   Settled window's drift (ppm)                -55.3           -84.0           -40.2           -112.5
+   Sampling phase error, first, last (UI)      +0.021, +0.007  +0.020, +0.003  +0.010, -0.006  +0.000, +0.004
+   The same before the scale                   -0.014, -0.008  +0.080, -0.172  -0.063, +0.044
+   Band, coarse, fine of the settled run       4, 546, 15      4, 678, 18      5, 497, 14      3, 612, 15
+   Band, coarse, fine of the lane              4, 546, 16      4, 667, 17      5, 500, 18      3, 598, 16
+   Eye height (mV), width (UI)                 742, 0.911      643, 0.898      765, 0.914      619, 0.898
+   Energy (pJ/bit)                             0.403           0.334           0.509           0.340
+   Training, short-run and scaled table (us)   48.86, 48.86    48.89, 48.89    48.75, 48.76    49.05, 49.05
+   CPU s: settled run, probe, main run         126, 84, 420    125, 64, 399    143, 69, 448    124, 64, 397
+   CPU s: whole lane                           744             696             787             697
+   ==========================================  ==============  ==============  ==============  ==============
+
+   Every corner now meets the ±300 ppm and the ±0.1 UI of the plan, and with doubled wires
+   at ss the drift came closest to its 200 ppm bound, so ``lane_phase_drift`` has left
+   ``signoff/pending``.
+
+   The settled run and the second training add 124 to 146 CPU s to a lane on the loaded
+   machine, and a quiet machine runs the transients in about half that time. A probe shared
+   with the settled run would save the 3 ns probe (64 to 84 s here). Every lane in CI (four
+   at 16 Gb/s and ``lane20``) makes its own scale, so CI gains about 11 to 12 CPU minutes
+   as measured under load, likely about half that on a quiet machine.
+
+   The ``model`` bench does not make the scale. Its figures are training time, jitter
+   tolerance and margins, and a 2000 ppm scale moves only where 4 GHz falls inside a band,
+   by about ten coarse codes. The bench already trains from tables shifted so that 4 GHz
+   falls between bands and near coarse codes 100 and 920, each at ±300 ppm, and the fine
+   step that sets the dither is relative, so the scale changes neither. The lane's two
+   trainings above took the same time to within 0.01 us. A settled run costs about 2 CPU
+   minutes on a loaded machine, and the model bench runs six times in CI (three corners and
+   the fault batch), so it would add about 12 CPU minutes for no figure that moves.
+
+Settled runs that ended on the time grid
+   Three settled scans of the silent deck at ss (``python3 benches/lane.py --corner ss
+   --settled-only``) failed at their last point with a time step too small: to 12 ns on
+   c026620, with the transmitter's step to its resting level at the end of the run, to
+   12 ns on 143a923 with that step beyond the end, both at ``xchannel.xpackage_rxp.x1.s2``,
+   and to 11.9 ns on 03da9f0 at ``padp``. The log gave a last step of 1.25e-24 s, so the
+   1 ps steps of a deck with no breakpoint near its end reach the stop time only to within
+   rounding. The settled run now ends half a step off the grid (6.0005 ns), and the scan to
+   9.9005 ns above ended cleanly.
+
 Logic and co-simulation
 -----------------------
 
