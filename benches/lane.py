@@ -295,16 +295,17 @@ def phase_probe(text, workdir, vdd, stop, window=None, early_stop=PROBE_STOP):
 def settled_period(settled, probe):
     """The ring period at a short probe's codes once settled.
 
-    A short probe fits its period while the ring still settles (about 600 ppm long at ss),
-    and the settled run at nearby codes shows the same transient over the same window, so
-    the ratio of the two early fits carries the settled period across.
+    A short probe fits its period while the ring still settles, several hundred ppm long at
+    ss, and the settled run at nearby codes shows the same transient over the same window,
+    so the ratio of the two early fits carries the settled period across.
     """
     periods = (settled["period"], settled["early_period"], probe["period"])
     if not all(np.isfinite(value) and value > 0 for value in periods):
         raise ValueError(f"the probes' periods {periods} are not all positive")
     ratio = probe["period"] / settled["early_period"]
     if abs(ratio - 1) > ring_char.SCALE_LIMIT:
-        raise ValueError(f"the probe's ring runs {(ratio - 1) * 1e6:+.0f} ppm off the settled run's")
+        raise ValueError(f"the probe's ring runs {(ratio - 1) * 1e6:+.0f} ppm off the settled "
+                         "run's")
     return settled["period"] * ratio
 
 
