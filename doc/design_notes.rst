@@ -643,6 +643,14 @@ Short-run ring table scaled by a settled run
    at ss the drift came closest to its 200 ppm bound, so ``lane_phase_drift`` has left
    ``signoff/pending``.
 
+   The 20 Gb/s lane makes its own scale the same way. At tt it scaled the short-run table by
+   +280 ppm (settled at band 1, coarse 715, fine 18, drift -67.9 ppm) and ran at band 1,
+   coarse 713, fine 17 with no error in 127 bits and no word error, a ring -6.5 ppm from the
+   scaled table (-287 ppm from the short-run one), sampling phase errors of +0.029 and
+   +0.025 UI, a 690 mV, 0.904 UI eye and 0.331 pJ/bit, in 707 CPU s of which the settled run
+   took 125 and the probe 77 (``signoff sim signoff/gayle.toml lane20 --corner tt`` on
+   commit 6424fc2, schematic, same machine).
+
    The settled run and the second training add 124 to 146 CPU s to a lane on the loaded
    machine, and a quiet machine runs the transients in about half that time. A probe shared
    with the settled run would save the 3 ns probe (64 to 84 s here). Every lane in CI (four
