@@ -651,7 +651,7 @@ Short-run ring table scaled by a settled run
    took 125 and the probe 77 (``signoff sim signoff/gayle.toml lane20 --corner tt`` on
    commit 6424fc2, schematic, same machine).
 
-   The settled run and the second training add 124 to 146 CPU s to a lane on the loaded
+   The settled run and the second training add 128 to 146 CPU s to a lane on the loaded
    machine, and a quiet machine runs the transients in about half that time. A probe shared
    with the settled run would save the 3 ns probe (64 to 84 s here). Every lane in CI (four
    at 16 Gb/s and ``lane20``) makes its own scale, so CI gains about 11 to 12 CPU minutes
