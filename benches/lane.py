@@ -30,6 +30,12 @@ PREAMBLE = 64
 COMPARED = 127
 REST = 1e-9
 PROBE_STOP = 3e-9
+# The settled run is the phase probe lengthened until the ring and its band capacitors have
+# settled, and it reads the ring over its last window. It ends half a step off the 1 ps grid,
+# because runs of the silent deck that ended on it at 11.9 and 12 ns failed at their last point
+# with a time step too small.
+SETTLED_STOP = 6.0005e-9
+SETTLED_WINDOW = 2.5e-9
 SETTLE_AFTER = 1.6e-9
 # bits sent after the compared ones, so that the words around the last compared bit carry data
 SENT_AFTER = 40
@@ -238,6 +244,83 @@ def table_frequency(found, training):
     return float(found.ring_hz[band, coarse] * (1 + found.fine_ppm[fine] * 1e-6))
 
 
+def probe_deck(context, training, stop, ui=UI, settled=False, channel="channel14"):
+    """The lane's deck with the transmitter silent, saving what the probe reads."""
+    saves = ["v(clk500)"] + [f"v(xslice.{name})" for name in DATA_CLOCKS]
+    if settled:
+        saves += [f"v(fine{k})" for k in range(31)]
+    return deck(context, training, [0] * 4, stop, stop, "probe.raw", saves, ui, channel=channel)
+
+
+def fitted_period(edges, start, stop):
+    """Period of a line fitted to the edges inside (start, stop]."""
+    inside = edges[(edges > start) & (edges <= stop)]
+    if len(inside) < 4:
+        raise SystemExit(f"lane: only {len(inside)} ck0 edges between {start:.3g} and {stop:.3g} s")
+    return np.polyfit(np.arange(len(inside)), inside, 1)[0]
+
+
+def phase_probe(text, workdir, vdd, stop, window=None, early_stop=PROBE_STOP):
+    """The ring's own phase in the lane's deck, and with a window its settled frequency.
+
+    The period for the preset is fitted to ck0 over the window, or over the second half of
+    a probe without one. A settled run also keeps the period that a probe early_stop long
+    would fit, so that such a probe at other codes can be brought to the settled ring.
+    """
+    log, _ = spice.run(text, workdir, name="probe")
+    wave = spice.read_raw(Path(workdir) / "probe.raw")
+    if wave["time"][-1] < stop * 0.999:
+        raise SystemExit(f"lane: the phase probe stopped at {wave['time'][-1]:.3e} s")
+    start = stop - window if window else stop / 2
+    try:
+        ck0 = measure.crossing_times(wave["time"], wave["v(xslice.ck0)"], vdd / 2)
+    except ValueError:
+        ck0 = np.array([])
+    if np.count_nonzero(ck0 > start) < 4:
+        raise SystemExit("lane: the ring did not run in the phase probe")
+    try:
+        clk500 = measure.crossing_times(wave["time"], wave["v(clk500)"], vdd / 2)[-1]
+    except ValueError:
+        raise SystemExit("lane: clk500 never rose in the phase probe") from None
+    probe = {"deck": text, "log": log, "ck0": ck0[-1], "period": fitted_period(ck0, start, stop),
+             "clk500": clk500}
+    if window:
+        probe["early_period"] = fitted_period(ck0, early_stop / 2, early_stop)
+        clocks = [wave[f"v(xslice.{name})"] for name in DATA_CLOCKS]
+        probe["frequency"], probe["drift_ppm"] = ring_char.settled_frequency(
+            wave["time"], clocks, vdd, start, stop)
+        probe["fines"] = tuple(fine_code(wave, vdd, when) for when in (start, stop))
+        probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, 0.5e-9, 1e-9,
+                                                      stop)
+    return probe
+
+
+def settled_period(settled, probe):
+    """The ring period at a short probe's codes once settled.
+
+    A short probe fits its period while the ring still settles, several hundred ppm long at
+    ss, and the settled run at nearby codes shows the same transient over the same window,
+    so the ratio of the two early fits carries the settled period across.
+    """
+    periods = (settled["period"], settled["early_period"], probe["period"])
+    if not all(np.isfinite(value) and value > 0 for value in periods):
+        raise ValueError(f"the probes' periods {periods} are not all positive")
+    ratio = probe["period"] / settled["early_period"]
+    if abs(ratio - 1) > ring_char.SCALE_LIMIT:
+        raise ValueError(f"the probe's ring runs {(ratio - 1) * 1e6:+.0f} ppm off the settled "
+                         "run's")
+    return settled["period"] * ratio
+
+
+def settled_fine(probe):
+    """The fine code that held over the settled window."""
+    first, last = probe["fines"]
+    if first != last:
+        raise ring_char.TableError(f"the fine code moved from {first} to {last} in the settled "
+                                   "window")
+    return first
+
+
 def preset_delay(ck0_edge, period, decision_delay, lock_point, shift_ui=0.0, ui=UI):
     """Transmitter delay that puts the data decisions shift_ui after the model's lock point.
 
@@ -395,6 +478,10 @@ def main(argv=None, rate=16e9, name="lane"):
                         help="hold this CTLE code instead of the model's pick")
     parser.add_argument("--edge-votes", action="store_true",
                         help="also print the CTLE votes of the edge decisions and of the model")
+    parser.add_argument("--settled-stop", type=float, default=SETTLED_STOP,
+                        help="length of the settled run in s")
+    parser.add_argument("--settled-only", action="store_true",
+                        help="stop after the settled run and print the ring's period by window")
     args = parser.parse_args(argv)
     if not 10e9 <= args.rate <= 25e9:
         raise SystemExit(f"lane: a bit rate of {args.rate:g} b/s is outside the ring's reach")
@@ -412,7 +499,8 @@ def main(argv=None, rate=16e9, name="lane"):
     seconds = {}
 
     def step(label, function, *arguments, **keywords):
-        value, seconds[label] = slice_char.elapsed(function, *arguments, **keywords)
+        value, spent = slice_char.elapsed(function, *arguments, **keywords)
+        seconds[label] = seconds.get(label, 0.0) + spent
         return value
 
     # blocks at this corner, and the logic trained around the slice model
@@ -425,35 +513,63 @@ def main(argv=None, rate=16e9, name="lane"):
     held = args.ctle_code is not None
     pick = hold_code(found, args.channel, args.ctle_code) if held else None
     bench = step("tb_build", slice_char.trainer, workdir)
-    training = step("training", slice_char.trained_codes, found, bench, channel=args.channel,
-                    manual=held)
+
+    # settled run of the loaded slice at the codes trained on the short-run table, which
+    # scales the table before the logic trains for the lane. The short-run table's error
+    # differs from band to band, so a band that moves with the scale is measured once more.
+    short_table = found
+    training = step("training_short_table", slice_char.trained_codes, found, bench,
+                    channel=args.channel, manual=held)
+    first = training
+    settled_stop = args.settled_stop
+    for attempt in range(2):
+        try:
+            settled = step("settled", phase_probe,
+                           probe_deck(context, training, settled_stop, ui, True,
+                                      args.channel),
+                           workdir / ("settled", "settled_again")[attempt], vdd, settled_stop,
+                           SETTLED_WINDOW)
+            if args.settled_only:
+                print(f"ring_settled_frequency_hz = {settled['frequency']:.6g}")
+                print(f"ring_settled_drift_ppm = {settled['drift_ppm']:.6g}")
+                print(f"ring_settled_fine_code_first = {settled['fines'][0]}")
+                print(f"ring_settled_fine_code_last = {settled['fines'][1]}")
+                for end, window_period in settled["profile"]:
+                    print(f"ring_period_to_{end * 1e12:.0f}ps_ps = {window_period * 1e12:.6g}")
+                print(f"cpu_settled_s = {seconds['settled']:.6g}")
+                return
+            measured = {**training, "fine": settled_fine(settled)}
+            scale = ring_char.table_scale(settled["frequency"],
+                                          table_frequency(short_table, measured))
+        except ring_char.TableError as error:
+            raise SystemExit(f"{name}: {error}") from None
+        found = slice_char.scaled_ring(short_table, scale)
+        training = step("training", slice_char.trained_codes, found, bench,
+                        channel=args.channel, manual=held)
+        if training["band"] == measured["band"]:
+            break
     if held:
         training["ctle_pick"] = pick
     second_ctle = step("linear_eye", slice_char.second_ctle_eye, context, workdir / "second_ctle",
                        found, channel=args.channel, code=training["ctle_code"])
 
-    # phase probe: the ring's own phase in this very deck, transmitter silent
-    silent = [0] * 4
-    probe_saves = ["v(xslice.ck0)", "v(clk500)"]
-    probe_log, _ = step("probe", spice.run,
-                        deck(context, training, silent, PROBE_STOP, PROBE_STOP, "probe.raw",
-                             probe_saves, ui, channel=args.channel),
-                        workdir / "probe", name="probe")
-    probe = spice.read_raw(workdir / "probe" / "probe.raw")
-    ck0 = measure.crossing_times(probe["time"], probe["v(xslice.ck0)"], vdd / 2)
-    ck0 = ck0[ck0 > PROBE_STOP / 2]
-    if len(ck0) < 4:
-        raise SystemExit("lane: the ring did not run in the phase probe")
-    period = np.polyfit(np.arange(len(ck0)), ck0, 1)[0]
-    try:
-        clk500 = measure.crossing_times(probe["time"], probe["v(clk500)"], vdd / 2)[-1]
-    except ValueError:
-        raise SystemExit("lane: clk500 never rose in the phase probe") from None
+    # phase probe: the settled run when the scaled table trained the same codes, otherwise
+    # a short run of this very deck
+    shared = probe_deck(context, training, settled_stop, ui, True, args.channel) == settled["deck"]
+    if shared:
+        probe = settled
+        period = probe["period"]
+    else:
+        probe = step("probe", phase_probe,
+                     probe_deck(context, training, PROBE_STOP, ui, channel=args.channel),
+                     workdir / "probe", vdd, PROBE_STOP)
+        period = settled_period(settled, probe)
+    clk500 = probe["clk500"]
 
     # preset: the model's lock point on a data decision, moved by the shift asked for
     lock = training["lock_point"]
-    tx_delay = preset_delay(ck0[-1], period, training["decision_delay"], lock, args.phase_shift_ui,
-                            ui)
+    tx_delay = preset_delay(probe["ck0"], period, training["decision_delay"], lock,
+                            args.phase_shift_ui, ui)
     bits = list(prbs7(PREAMBLE + COMPARED + SENT_AFTER))
     last_centre = tx_delay + (PREAMBLE + COMPARED) * ui + lock
     stop = max(last_centre + SETTLE_AFTER * ui / UI,
@@ -490,11 +606,25 @@ def main(argv=None, rate=16e9, name="lane"):
 
         figures.update(adapt_check.lane_votes(wave, vdd, bits, tx_delay, stop, ui, found,
                                               training, args.channel))
+    figures["ring_frequency_short_table_error_ppm"] = (
+        table_frequency(short_table, training) / figures["ring_frequency_hz"] - 1) * 1e6
+    figures["ring_table_scale_ppm"] = (scale - 1) * 1e6
+    figures["ring_settled_frequency_hz"] = settled["frequency"]
+    figures["ring_settled_drift_ppm"] = settled["drift_ppm"]
+    figures["ring_settled_band"] = measured["band"]
+    figures["ring_settled_dac_code"] = measured["dac_code"]
+    figures["ring_settled_fine_code"] = measured["fine"]
+    figures["ring_settled_runs"] = attempt + 1
+    figures["training_short_table_us"] = first["training_us"]
+    figures["probe_shared"] = int(shared)
+    figures["probe_period_ps"] = period * 1e12
     figures["phase_shift_ui"] = args.phase_shift_ui
+    figures["tx_delay_ps"] = tx_delay * 1e12
     figures["tx_swing_mvppd"] = args.tx_swing * 2 * tx.SWING * 1e3
     seconds["total"] = slice_char.cpu_seconds() - started
     figures.update({f"cpu_{name}_s": value for name, value in seconds.items()})
-    for label, log in (("probe", probe_log), ("lane", lane_log)):
+    logs = [("settled", settled["log"])] + ([] if shared else [("probe", probe["log"])])
+    for label, log in logs + [("lane", lane_log)]:
         figures.update({f"{label}_{name}": value
                         for name, value in spice.transient_counts(log).items()})
     print(f"note: transistors, noiseless transient, {figures['bits_compared']} bits compared of "

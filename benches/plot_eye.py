@@ -18,15 +18,15 @@ sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HE
 sys.path.insert(0, str(ROOT))
 
 from characterise import spice  # noqa: E402
-from model import eye, measure  # noqa: E402
+from model import eye  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("lane_bench", HERE / "lane.py")
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
 
-FIGURES = ("phase_shift_ui", "tx_swing_mvppd", "lock_point_ps", "decision_delay_ps",
-           "pulse_peak_ps", "eye_height_mv", "eye_width_ui", "bits_compared", "errors")
+FIGURES = ("phase_shift_ui", "tx_swing_mvppd", "tx_delay_ps", "pulse_peak_ps", "eye_height_mv",
+           "eye_width_ui", "bits_compared", "errors")
 # the fold must repeat the lane's own eye to within its printed digits and a bin's rounding
 HEIGHT_TOLERANCE_MV = 0.5
 WIDTH_TOLERANCE_UI = 0.002
@@ -50,24 +50,6 @@ def read_figures(log):
     return figures
 
 
-def launch_delay(probe, vdd, figures, ui=lane.UI):
-    """The transmitter's delay in the lane's deck, found again from its phase probe.
-
-    The lane presets the ring phase by delaying its transmitter from the probe's last ck0
-    edge, and prints neither, so the same arithmetic runs here on the saved probe.
-    """
-    try:
-        ck0 = measure.crossing_times(probe["time"], probe["v(xslice.ck0)"], vdd / 2)
-    except ValueError:
-        ck0 = np.array([])
-    ck0 = ck0[ck0 > lane.PROBE_STOP / 2]
-    if len(ck0) < 4:
-        raise EyeError("the ring did not run in the saved phase probe")
-    period = np.polyfit(np.arange(len(ck0)), ck0, 1)[0]
-    return lane.preset_delay(ck0[-1], period, figures["decision_delay_ps"] * 1e-12,
-                             figures["lock_point_ps"] * 1e-12, figures["phase_shift_ui"], ui)
-
-
 def fold_run(time, diff, tx_delay, figures, ui=lane.UI):
     """The lane's sampler-input eye, folded over its compared bits on the pulse's peak."""
     bits = list(prbs7(lane.PREAMBLE + lane.COMPARED + lane.SENT_AFTER))
@@ -86,7 +68,7 @@ def fold_run(time, diff, tx_delay, figures, ui=lane.UI):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/margins/shift_0",
-                        help="the lane's run folder, holding probe/probe.raw and lane/lane.raw")
+                        help="the lane's run folder, holding lane/lane.raw")
     parser.add_argument("--log", default="build/margins/shift_0.txt")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", default=str(ROOT / "doc/plots/eye_tt.png"))
@@ -97,8 +79,7 @@ def main(argv=None):
         figures = read_figures(options.log)
         if figures["phase_shift_ui"] != 0 or abs(figures["tx_swing_mvppd"] - 400) > 1e-6:
             raise EyeError(f"{options.log} is not the run at the preset with the full swing")
-        vdd = spice.corners()[options.corner].vdd
-        tx_delay = launch_delay(spice.read_raw(run / "probe" / "probe.raw"), vdd, figures)
+        tx_delay = figures["tx_delay_ps"] * 1e-12
         wave = spice.read_raw(run / "lane" / "lane.raw")
         diff = wave["v(xslice.sp)"] - wave["v(xslice.sn)"]
         folded, found = fold_run(wave["time"], diff, tx_delay, figures)
@@ -110,7 +91,6 @@ def main(argv=None):
              f"400 mVppd, {int(figures['errors'])} errors of {int(figures['bits_compared'])}, "
              f"{found.height * 1e3:.0f} mV, {found.width_ui:.3f} UI")
     eye.plot(folded, options.plot, found, title=title)
-    print(f"tx_delay_ps = {tx_delay * 1e12:.6g}")
     print(f"eye_height_mv = {found.height * 1e3:.6g}")
     print(f"eye_width_ui = {found.width_ui:.6g}")
     print(f"wrote {options.plot}")

@@ -255,20 +255,6 @@ def test_model_bathtubs_fail_off_the_bench_budget(monkeypatch):
 eye_plot = load("plot_eye_under_test", "benches/plot_eye.py")
 
 
-def test_launch_delay_known_answer():
-    # ck0 rises at 2.9 ns and every 250 ps before it; the middle compared bit's decision
-    # (lock point 530 ps, decision delay 20 ps) then falls 15 ps past a whole UI from 1 ns
-    time = np.arange(0, 3e-9, 1e-12)
-    probe = {"time": time, "v(xslice.ck0)": 0.35 + 0.35 * np.sin(2 * np.pi * (time - 2.9e-9) / 250e-12)}
-    figures = {"decision_delay_ps": 20.0, "lock_point_ps": 530.0, "phase_shift_ui": 0.0}
-    assert eye_plot.launch_delay(probe, 0.7, figures) == pytest.approx(1.015e-9, abs=1e-14)
-    figures["phase_shift_ui"] = 0.2
-    assert eye_plot.launch_delay(probe, 0.7, figures) == pytest.approx(1.0025e-9, abs=1e-14)
-    probe["v(xslice.ck0)"] = np.zeros_like(time)
-    with pytest.raises(eye_plot.EyeError, match="ring"):
-        eye_plot.launch_delay(probe, 0.7, figures)
-
-
 def sent_waveform(tx_delay, peak, amplitude=0.3):
     """The lane's PRBS7 bits as NRZ levels of +-amplitude, centred peak after each launch."""
     lane = eye_plot.lane
@@ -296,10 +282,10 @@ def test_eye_figures_missing_fail(tmp_path):
     with pytest.raises(eye_plot.EyeError, match="missing"):
         eye_plot.read_figures(tmp_path / "shift_0.txt")
     log = tmp_path / "shift_0.txt"
-    log.write_text(lane_log(shift=0.0) + "decision_delay_ps = 21.5\n")
-    assert eye_plot.read_figures(log)["decision_delay_ps"] == pytest.approx(21.5)
+    log.write_text(lane_log(shift=0.0) + "tx_delay_ps = 1015\n")
+    assert eye_plot.read_figures(log)["tx_delay_ps"] == pytest.approx(1015)
     log.write_text(lane_log(shift=0.0))
-    with pytest.raises(eye_plot.EyeError, match="decision_delay_ps"):
+    with pytest.raises(eye_plot.EyeError, match="tx_delay_ps"):
         eye_plot.read_figures(log)
 
 
