@@ -518,9 +518,30 @@ Hysteresis from a short precharge
    the lean towards the previous decision too. The output precharge devices are the fix. A
    scratch copy of the sampler with 6-fin output precharge PMOS (3 now) leaves 5.36 mV at
    ss with doubled wires, its threshold 0.20 mV higher after a 1 and no rejected search
-   (the offset bench's own ``run`` on that copy, 422 CPU s). They add six fins of gate to
-   every clock phase and drain capacitance on the outputs, so the ring's table and the lane
-   must be run again with them, and that change is not made yet.
+   (the offset bench's own ``run`` on that copy, 422 CPU s). The sampler now has 6-fin
+   output precharge devices. They add six fins of gate to every clock phase and drain
+   capacitance on the outputs, and every bench that characterises the ring picks that up
+   at its own corner. The offset bench on the 6-fin sampler (``signoff sim`` at tt, ss and
+   ff with both wire loads on commit c3ccad3, schematic, run six at once beside other work)
+   gives the table below.
+
+   ==========================================  ==============  ==============  ==============
+   6-fin output precharge                      tt              ss              ff
+   ==========================================  ==============  ==============  ==============
+   Residual after trim, worst (mV)             5.07            5.53            5.83
+   The same with doubled wire loads (mV)       5.18            5.36            4.95
+   Raw offset sigma at code 16 (mV)            14.70           14.67           15.10
+   Threshold after a 1 less after a 0 (mV)     0.34            0.47            0.30
+   The same with doubled wire loads (mV)       0.18            0.20            0.16
+   Trim step, largest (mV)                     5.18            5.27            5.46
+   Range below and above code 16 (mV)          -76.9, 72.0     -80.7, 75.7     -79.2, 73.9
+   The same with doubled wire loads (mV)       -72.1, 67.6     -75.1, 70.5     -73.1, 68.3
+   Cases that fail to decide                   0               0               0
+   ==========================================  ==============  ==============  ==============
+
+   The residual meets 8 mV everywhere and the hysteresis is gone. The range above code 16
+   falls short of the 75 mV planned at every point but ss with normal wires, and below
+   code 16 with doubled wires at tt and ff, which stands in ``signoff/pending``.
 
 A decided start from a bare operating point
    The offset bench first took its decided starting state from an operating point with the
