@@ -171,8 +171,9 @@ offset-codes: python-packages
 # Logic layout through the kit's ORFS flow. The flow runs only when the routed database is
 # missing or older than the RTL and the flow's setup, and the checks always run on it. The
 # flow ends last in CI's main batch, so it and its checks take a thread for every core.
+# signoff runs every bench with OMP_NUM_THREADS=1, which nproc obeys, so the count ignores it.
 FLOW_HOME ?= /opt/orfs/flow
-FLOW_THREADS := $(shell nproc)
+FLOW_THREADS := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/asap7/gayle_logic/base
 FLOW_ODB := $(FLOW_RESULTS)/6_final.odb

@@ -1415,6 +1415,13 @@ two threads with a load of about ten, took 5495 CPU s and 62 minutes for the ORF
 alone, so the extra threads added no CPU in this run. The router's passes take most
 of the wall time, and they are the part that spreads over threads.
 
+Flow on one thread under signoff
+   In the clean-clone CI run on commit 549a4eb the flow ran on one thread. signoff gives
+   every bench ``OMP_NUM_THREADS=1``, and ``nproc`` obeys that variable, so the count taken
+   from it was 1 under signoff though it was 8 by hand. The Makefile and ``flow/config.mk``
+   now count the cores with ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT`` removed from
+   ``nproc``'s environment, which still follows the process's CPU affinity.
+
 Simulation and measurement
 --------------------------
 

@@ -33,7 +33,7 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 10
 
-export NUM_CORES ?= $(shell nproc)
+export NUM_CORES ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 # The checks time and extract the routed block themselves
 export SKIP_REPORT_METRICS = 1
