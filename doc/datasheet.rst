@@ -42,135 +42,204 @@ Measured figures
 ----------------
 
 The lane figures come from the ``lane`` bench. It characterises the blocks at its corner,
-trains the real logic around the slice model to find the CTLE, band, coarse, fine and trim
-codes, presets the ring phase from the model's lock point and simulates 225 bits of PRBS7
-on the transistor slice, of which 127 after a 64-bit preamble are compared. The figures are
-those of ``signoff sim`` of the lane at each corner of the table, as CI runs it, on commit
-58ee103 (tt and ss) and on commit 3a031a9 (ss with doubled wires and ff), whose circuits are
-the same. A short run proves no low error rate, and
-ngspice's devices are silent in transient, so the error counts are counts on these bits
-only.
+trains the real logic around the slice model to find the band, coarse, fine and trim codes
+and the CTLE code that the logic adapts to, runs a settled 6 ns simulation of the loaded
+slice at those codes to scale the model's ring table to the lane's own ring, trains again on
+the scaled table, presets the ring phase from the model's lock point and simulates about 280
+bits of PRBS7 on the transistor slice, of which 127 after a 64-bit preamble are compared.
+The figures are those of the whole ``signoff run`` of a clean-clone ``.ci/run`` on commit
+549a4eb. A short run proves no low error rate, and ngspice's devices are silent in
+transient, so the error counts are counts on these bits only. The CPU times were taken
+inside that run, with the other benches beside each lane.
 
-==============================================  ==========  ===========  ===========  ============  ===========  ===================
-Figure                                          Limit       tt           ss           ss, wire x2   ff           Source
-==============================================  ==========  ===========  ===========  ============  ===========  ===================
-Bit errors, 127 bits compared                   0           0            0            0             0            schematic
-Word errors of the co-simulated deserializer                0 of 127     0 of 127     0 of 127      0 of 127     schematic
-Sampler-input eye height (mV)                   50 at ss    746          637          622           757          schematic
-Sampler-input eye width (UI)                    0.40 at ss  0.910        0.898        0.898         0.914        schematic
-Model eye height (mV)                                       743          627          614           756          model
-Model eye width (UI)                                        0.911        0.901        0.900         0.914        model
-Model against lane, height (%)                  20          0.5          1.6          1.3           0.1          model and schematic
-Model against lane, width (%)                   20          0.07         0.3          0.2           0.03         model and schematic
-Eye height at the second CTLE (mV)                          235          228          218           198          schematic
-Model linear eye at the second CTLE (mV)                    243          240          229           200          model
-Model against lane, second CTLE (%)             20          3.1          5.4          5.0           1.5          model and schematic
-Energy (pJ/bit), ring and buffers included      1.3 at tt   0.40         0.33         0.34          0.51         schematic
-Lane's ring against the model's table (ppm)     300         -44          -1840        -2218         +769         schematic and model
-Sampling phase error, first compared bit (UI)   0.1 budget  -0.014       0.080        0.080         -0.063       schematic
-Sampling phase error, last compared bit (UI)    0.1 budget  -0.008       -0.172       -0.197        0.044        schematic
-Sampler-input offset, first half (mV)                       2.1          4.1          5.1           3.4          schematic
-Sampler-input offset, second half (mV)                      0.1          -1.1         -1.7          1.5          schematic
-Trained CTLE code, band, coarse, fine                       8, 4, 546,   0, 4, 678,   1, 3, 612,    8, 5, 497,   model and RTL
-                                                            15           18           15            14
-Trained trims, all eight samplers                           16, td3 and  16, td3 and  16, td3 and   16, td3 and  model and RTL
-                                                            te2 15       te2 15       te2 15        te2 15
-Training time of the lane's own start (us)                  48.9         48.9         49.0          48.7         model and RTL
-==============================================  ==========  ===========  ===========  ============  ===========  ===================
+=============================================  ==========  ========  ========  ===========  ========  ===================
+Figure                                         Limit       tt        ss        ss, wire x2  ff        Source
+=============================================  ==========  ========  ========  ===========  ========  ===================
+Bit errors, 127 bits compared                  0           0         0         0            0         schematic
+Word errors of the co-simulated deserializer               0 of 127  0 of 127  0 of 127     0 of 127  schematic
+Sampler-input eye height (mV)                  50 at ss    712       642       611          767       schematic
+Sampler-input eye width (UI)                   0.40 at ss  0.883     0.901     0.899        0.914     schematic
+Model eye height (mV)                                      701       624       608          756       model
+Model eye width (UI)                                       0.883     0.905     0.904        0.914     model
+Model against lane, height (%)                 20          1.5       2.8       0.6          1.4       model and schematic
+Model against lane, width (%)                  20          0.01      0.50      0.48         0.01      model and schematic
+Eye height at the second CTLE (mV)                         194       224       210          198       schematic
+Model linear eye at the second CTLE (mV)                   197       236       219          200       model
+Model against lane, second CTLE (%)            20          1.9       5.2       4.2          1.5       model and schematic
+Energy (pJ/bit), ring and buffers included     1.3 at tt   0.40      0.33      0.34         0.51      schematic
+Scale of the short-run ring table (ppm)                    +58       +1799     +2191        -762      schematic
+Lane's ring against the scaled table (ppm)     300 plan    -31       -24       +4           -32       schematic and model
+Sampling phase error, first compared bit (UI)  0.1 plan    +0.013    +0.016    +0.000       +0.014    schematic
+Sampling phase error, last compared bit (UI)   0.1 plan    -0.000    +0.022    -0.007       -0.000    schematic
+Adapted CTLE code                                          7         1         3            8         model and RTL
+Peak-distortion pick                                       8         0         1            8         model
+Trained band, coarse code                                  4, 546    4, 667    3, 598       5, 500    model and RTL
+Training time of the lane's own start (us)                 50.9      51.0      52.2         51.4      model and RTL
+CPU time of the bench (s)                      480 plan    935       869       818          1012
+=============================================  ==========  ========  ========  ===========  ========  ===================
 
-The trims are 15 and 16 because the lane's netlist carries no mismatch, the trim's zero lies
-between codes 15 and 16, and the samplers' offset with ``cal`` high is within a step. The ring's frequency
-against the table is the table's frequency at the trained band, coarse and fine codes
-against the lane's own ring over the compared bits. The short-run table misses the loaded
-ring by up to 2218 ppm, so the sampling phase drifts to -0.172 UI at ss and -0.197 UI at ss
-with doubled wires by the last compared bit, beyond its 0.1 UI budget though no bit is in
-error. That is listed in ``signoff/pending``, and the design notes give the loaded-ring
-table that brought the tt lane within 30 ppm.
+
+The lane runs on the code that the logic adapted to, and the model's peak-distortion pick
+is printed beside it. At tt the walk keeps code 7, one below the pick, and at ss it ends
+on 1 or 3 where the pick is 0 or 1, because it keeps whichever code of the sign change
+gives the smaller vote (see CTLE adaptation below). The short-run ring table misses the
+loaded ring by up to 2191 ppm, so the lane scales it by its settled run before it trains,
+and then runs within 32 ppm of it at every corner. The sampling phase stays within
+0.022 UI of the model's lock point from the first to the last compared bit. The lane's CPU
+time is over the eight minutes aimed at and stands in ``signoff/pending``.
 
 20 Gb/s lane
 ------------
 
 The stretch lane runs the same deck at 50 ps a bit with the ring at 5 GHz, on codes that
-the logic trained on the slice model against a 156.25 MHz reference. The figures come from
-``signoff sim`` of ``lane20`` at tt on commit 3a031a9. The stretch row is met.
+the logic trained on the slice model against a 156.25 MHz reference, with its own settled
+run to scale the ring table. The figures come from the ``lane20`` bench at tt in the whole
+``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb. The stretch row is met.
 
 ==============================================  ==========  ==============  ===================
 Figure                                          Limit       tt              Source
 ==============================================  ==========  ==============  ===================
 Bit errors at the demux outputs, 127 compared   0           0               schematic
 Word errors of the co-simulated deserializer                0 of 127        schematic
-Sampler-input eye height (mV) and width (UI)                683, 0.903      schematic
-Model eye height (mV) and width (UI)                        675, 0.906      model
-Energy (pJ/bit), ring and buffers included                  0.33            schematic
-Lane's ring against the model's table (ppm)                 -283            schematic and model
-Sampling phase error, first and last bit (UI)               0.024, -0.034   schematic
-Trained CTLE code, band, coarse, fine                       8, 1, 715, 18   model and RTL
-Training time of the lane's own start (us)                  39.6            model and RTL
+Sampler-input eye height (mV) and width (UI)                642, 0.871      schematic
+Model eye height (mV) and width (UI)                        632, 0.864      model
+Energy (pJ/bit), ring and buffers included      0.5 plan    0.33            schematic
+Scale of the short-run ring table (ppm)                     +293            schematic
+Lane's ring against the scaled table (ppm)      300 plan    +17             schematic and model
+Sampling phase error, first and last bit (UI)   0.1 plan    +0.014, +0.000  schematic
+Adapted CTLE code and pick                                  7, 8            model and RTL
+Trained band, coarse, fine                                  1, 713, 18      model and RTL
+Training time of the lane's own start (us)                  41.2            model and RTL
+CPU time of the bench (s)                       720 plan    823
 ==============================================  ==========  ==============  ===================
 
 Model figures
 -------------
 
-The ``model`` bench characterises the blocks at its corner, runs the peak-distortion
-budget on the linear eye and trains the real logic around the slice model from 24 starts,
-each with the reference 300 ppm fast and 300 ppm slow. Sixteen scale the ring table so that
-each of the eight bands in turn holds 4 GHz at its middle coarse code. The other eight take
-the corner's own table, a table with 4 GHz between the band that holds it and its
-neighbour, and tables with 4 GHz at coarse codes 100 and 920 of that band. The training
-time is the worst of all 24. Every error rate is an estimate that assumes the lane's PRBS7
-pattern, Gaussian noise from the chain's integrated ``.noise``, 0.5 ps rms of random jitter,
-a residual offset after trim of 8 mV (the specification's limit, assumed rather than
-measured) and 0.06 UI of phase spacing error. Jitter tolerance and the 18 dB timing margin
-hold the tracking error's lowest and highest excursion against the left and right edges of
-the eye at the 1e-12 threshold, both counted from the pulse's peak, so an offset between
-the lock point and the eye's centre counts. The 18 dB channel gets its own training and
-jitter run. The figures are those of the whole ``signoff run`` on commit a8735ec.
+The ``model`` bench characterises the blocks at its corner, the chain at every CTLE code,
+runs the peak-distortion budget on the linear eye and trains the real logic around the
+slice model from 26 starts. Sixteen scale the ring table so that each of the eight bands in
+turn holds 4 GHz at its middle coarse code, with the reference 300 ppm fast and 300 ppm
+slow. Eight take the corner's own table, a table with 4 GHz between the band that holds it
+and its neighbour, and tables with 4 GHz at coarse codes 100 and 920 of that band, at both
+references. These 24 write the peak-distortion pick at release, and two more on the
+corner's own table write codes 0 and 15. Every start then adapts its CTLE code after phase
+lock, and the training time is the worst of all 26, the walk included. The budget figures
+are at the adapted code of the start on the corner's own table. Every error rate is an
+estimate that assumes the lane's PRBS7 pattern, Gaussian noise from the chain's integrated
+``.noise`` at the code, 0.5 ps rms of random jitter, a residual offset after trim of 8 mV
+(the specification's limit, assumed rather than measured) and 0.06 UI of phase spacing
+error. Jitter tolerance and the 18 dB timing margin hold the tracking error's lowest and
+highest excursion against the left and right edges of the eye at the 1e-12 threshold, both
+counted from the pulse's peak, so an offset between the lock point and the eye's centre
+counts. The 18 dB channel gets its own training and jitter run. The figures are those of
+the whole ``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb.
 
-===================================================  ==========  ==============  ==============  ==============  ======
-Figure                                               Limit       tt              ss              ff              Source
-===================================================  ==========  ==============  ==============  ==============  ======
-Training from reset to ready, worst of 24 (us)       100         50.2            50.3            49.8            model
-Slowest start (band at 4 GHz, reference)                         band 0, fast    band 0, fast    band 1, fast    model
-Slowest start on the corner's own table (us)                     49.4            49.5            49.0            model
-Slowest start with 4 GHz between two bands (us)                  49.5            49.3            49.3            model
-Slowest start, 4 GHz at coarse code 100 (us)                     49.2            48.8            49.0            model
-Slowest start, 4 GHz at coarse code 920 (us)                     49.8            49.4            49.2            model
-Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)   0.2         0.62            0.57            0.55            model
-Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.238           0.229           0.253           model
-Its lowest and highest excursion (UI)                            -0.141, +0.097  -0.109, +0.120  -0.152, +0.101  model
-Bang-bang dither in the tracking gear (UIpp)         0.04 plan   0.022           0.026           0.030           model
-Eye width at the 1e-12 vertical threshold (UI)       0.50 plan   0.722           0.704           0.717           model
-Its left and right edges (UI)                                    -0.379, +0.343  -0.345, +0.359  -0.377, +0.340  model
-Sampler aperture, 80% of the weight (UI)             0.3 plan    0.074           0.110           0.067           model
-Chosen CTLE code                                                 8               0               8               model
-Linear eye height at the samplers (mV)                           1587            1114            1513            model
-Noise at the samplers (mV rms)                                   12.9            10.2            14.5            model
-Noise referred to the pads (uV rms)                  1000 plan   759             838             786             model
-Residual offset in the budget, assumed (mV)          8           8               8               8               model
-Vertical threshold at 1e-12 (mV)                     half eye    198             160             220             model
-Trim step (mV)                                       6 plan      4.57            4.73            4.55            model
-Frequency error entering the acquisition gear (ppm)              -647            -629            -538            model
-Frequency error entering the tracking gear (ppm)                 -112            -111            99              model
-Frequency error at ready (ppm)                                   14              18              16              model
-18 dB channel: CTLE code                                         9               8               12              model
-18 dB channel: voltage margin (mV), stretch          0           685             469             452             model
-18 dB channel: timing margin (UI), stretch           0           0.339           0.351           0.267           model
-CPU time of the bench (s)                            360 plan    365             380             380             model
-===================================================  ==========  ==============  ==============  ==============  ======
+====================================================  =========  =====  =====  ======  ======
+Figure                                                Limit      tt     ss     ff      Source
+====================================================  =========  =====  =====  ======  ======
+Training from reset to ready, worst of 26 (us)        100        58.7   63.7   59.5    model
+Longest CTLE walk of any start (us)                              9.8    14.5   10.3    model
+Adapted CTLE code, table start                                   7      1      8       model
+Adapted code from codes 0 and 15                                 7, 7   2, 2   9, 8    model
+Peak-distortion pick and best merit code                         8, 8   0, 0   8, 8    model
+Merit at the adapted code over the best, worst start  0.9 plan   0.915  0.994  0.996   model
+Jitter tolerance at 20 MHz, estimated 1e-12 (UIpp)    0.2        0.50   0.58   0.61    model
+Tracking error under 0.2 UIpp at 20 MHz (UIpp)                   0.247  0.236  0.236   model
+Bang-bang dither in the tracking gear (UIpp)          0.04 plan  0.026  0.027  0.028   model
+Eye width at the 1e-12 vertical threshold (UI)        0.50 plan  0.683  0.708  0.717   model
+Sampler aperture, 80% of the weight (UI)              0.3 plan   0.065  0.072  0.058   model
+Linear eye height at the samplers (mV)                           1279   1103   1515    model
+Noise at the samplers (mV rms)                                   12.9   10.2   14.5    model
+Noise referred to the pads (uV rms)                   1000 plan  854    851    786     model
+Residual offset in the budget, assumed (mV)           8          8      8      8       model
+Vertical threshold at 1e-12 (mV)                      half eye   197    159    220     model
+Trim step (mV)                                        6 plan     5.10   5.34   5.51    model
+18 dB channel: adapted code and pick                             9, 9   8, 8   13, 12  model
+18 dB channel: voltage margin (mV), stretch           0          688    473    419     model
+18 dB channel: timing margin (UI), stretch            0          0.327  0.348  0.281   model
+CPU time of the bench (s)                             360 plan   275    255    324     model
+====================================================  =========  =====  =====  ======  ======
+
 
 ``doc/plots/training_tt.png`` shows the slowest start at tt of ``signoff sim`` on commit
 8a18bb7 (band 0 with the reference 300 ppm fast, 50.1 us), drawn by
-``benches/plot_training.py`` from the trace that the bench saved. In the table, a fast
-reference is the start at -300 ppm and a slow one the start at +300 ppm. The gear-change
-errors are those of the worst of the 24 starts. The frequency acquisition leaves up to
-647 ppm, the 300 ppm of the reference plus about two coarse steps. That is more than the
-acquisition gear's proportional step of three coarse LSB (about 570 ppm), and its
-integrator pulls in the rest, so every start reached ready. The band search keeps the band
-whose count at the middle code lies nearest 4 GHz, so the starts placed at codes 100 and
-920 train in a neighbouring band (see the design notes). The first CTLE adds source
-capacitance from code 8 up, so its upper codes peak more, the model picks code 8 for the
-14 dB channel at tt and ff, and the 18 dB margins hold at every corner. The bench's CPU time
-is slightly above the six minutes planned for it (see the design notes).
+``benches/plot_training.py`` from the trace that the bench saved, before the CTLE walk was
+added. It has not been redrawn since. Every one of the 26 starts reached ready at every
+corner. The slowest start at tt and ff is the one from code 0 (nine steps), and at ss the one
+from code 15 (thirteen steps). The walk costs 9.8 to 14.5 us at worst, so training stays
+at 64 us or less against the 100 us limit and the 75 us aimed at. The jitter tolerance at
+tt fell from 0.54 to 0.50 UIpp with the adaptation, because the adapted code 7 gives a
+narrower eye at threshold than code 8. The bench's CPU time was taken inside the whole run.
+
+CTLE adaptation
+---------------
+
+After phase lock the logic walks the CTLE code from its edge samplers, one code a step,
+with a settling wait of 256 ``clk500`` cycles and a count of 256 words a step. A transition
+votes +1 when its edge sample shows it late after a run or early after an isolated bit,
+which is what an under-equalised channel does, and the code rises when the sum exceeds
++192 and falls below -192. On a change of sign the walk keeps whichever of the two codes
+gave the smaller sum, and at code 0 or 15 it stops and reports a rail, which is no failure.
+The walk has its own sequencer state (8), its own time-out of 18 us and its own failure
+code (8'h70). CTLE.manual holds a written code instead (``doc/registers.rst``).
+
+The merit of a code is the height times the width of the model's pattern eye at the
+samplers. The table gives the code that the walk ends on against the peak-distortion pick
+and the code of best merit, on the 14 dB channel from the ``model`` bench above and on the
+18 and 22 dB channels from the ``reach`` bench, both in the whole ``signoff run`` on commit
+549a4eb (model). The ``reach`` bench trains from codes 8, 0 and 15 on each channel, and its
+ratio is the worst of the three. It trains on the logic bench's stated ring table instead of
+the corner's own, because the loop locks on the data's crossings whatever the ring's tuning,
+which saves the ring runs.
+
+==============================================  =========  ==========  ==========  ==========  ======
+Figure                                          Goal       tt          ss          ff          Source
+==============================================  =========  ==========  ==========  ==========  ======
+18 dB: adapted code, pick, best code                       10, 9, 9    8, 8, 8     13, 12, 12  model
+18 dB: adapted code from codes 0 and 15                    9, 9        8, 8        13, 13      model
+18 dB: merit at the adapted code over the best  0.9        0.992       1.000       0.998       model
+18 dB: walk ended at a rail                                0           0           0           model
+18 dB: training with the walk, worst (us)       100        60.9        58.8        65.0        model
+18 dB: linear eye height (mV)                              855         624         616         model
+18 dB: vertical margin at 1e-12 (mV)                       663         473         419         model
+18 dB: eye width at the 1e-12 threshold (UI)               0.663       0.661       0.604       model
+18 dB: noise referred to the pads (uV rms)      1000 plan  819         892         1073        model
+22 dB: adapted code, pick, best code                       14, 13, 13  12, 12, 12  15, 15, 15  model
+22 dB: adapted code from codes 0 and 15                    14, 14      12, 12      15, 15      model
+22 dB: merit at the adapted code over the best  0.9        0.994       1.000       1.000       model
+22 dB: walk ended at a rail                                0           0           1           model
+22 dB: training with the walk, worst (us)       100        64.5        62.4        65.5        model
+22 dB: linear eye height (mV)                              392         329         293         model
+22 dB: vertical margin at 1e-12 (mV)                       213         184         106         model
+22 dB: eye width at the 1e-12 threshold (UI)               0.535       0.538       0.378       model
+22 dB: noise referred to the pads (uV rms)      1000 plan  1037        995         1316        model
+CPU time of the bench (s)                                  197         176         236         model
+==============================================  =========  ==========  ==========  ==========  ======
+
+
+The adapted code lies within two codes of the pick, and its merit is 0.915 or more of the
+best at every corner and channel. The 14 dB channel at tt is the weakest case: the vote
+changes sign between codes 7 and 8, the sums there are close, and the walk keeps 7 where the
+best eye is at 8. On the 22 dB channel at ff the walk ends at the rail, which is also the
+best code, so that channel is still under-equalised there. The noise referred to the pads
+exceeds 1 mV at the adapted code of the 18 dB channel at ff and of the 22 dB channel at tt
+and ff, which stands in ``signoff/pending``.
+
+Three make targets outside CI check the adaptation's premises on transistors at tt
+(schematic, figures from the design notes' runs named there). ``make adapt-check`` holds
+the CTLE at codes 5 and 13 on the 18 dB channel and sums the votes of the lane's edge
+decisions over the 127 compared bits (commit 9b12d09, repeated with the same figures on
+c3159cb): +26 and -12 of 64 on the transistors against +40 and -60 in the model, so the
+signs are opposite and match, with no error in either lane. ``make lane18`` runs the lane on
+the 18 dB channel at the code the walk leaves, which was the pick, code 9, on commit
+16fc9d8: 0 errors in 127 bits, an eye of 628 mV and 0.891 UI folded on that channel's own
+pulse (619 mV and 0.895 UI in the model) and 0.403 pJ/bit. ``make offset-codes`` sets codes
+0, 8 and 15 on the offset bench's 40 drawn chains with ``cal`` high (commit ff424cc): the
+chain's output offset moves by at most 1.06 nV between codes at tt, ss and ff, against a
+trim step of 5.3 to 5.8 mV, so the trim made at the starting code holds for every code the
+walk visits. Those runs predate the sampler's 6-fin output precharge and the ring table's
+settled scale.
 
 Sampler offset and doubled wire loads
 -------------------------------------
@@ -180,36 +249,43 @@ chain (bias, termination, both CTLEs and both gain stages, ``cal`` high) and eig
 StrongARMs with their latches carry a ``delvtrand`` of 30 mV/sqrt(fins) on every device.
 Each sampler sees its chain's DC output through the gain stage's load resistance, and the
 sequencer's trim search runs on real transistor decisions from a previous 0 and a previous
-1. The step, range and undecided counts are those of the nominal sampler, and every code is
-checked at the chain's common mode, 50 mV either side of it and 0.40 V. The trim is an
-auxiliary pair driven by two resistor ladders, so its steps are set by ideal resistors and
-carry no gap under mismatch. The figures come from ``signoff sim`` of the offset bench at
-each corner and wire load on commit 58ee103 (schematic). The residual after the search
-meets the 8 mV row at every corner with both wire loads.
+1. The samplers are clocked at the slice's own duty, which the bench measures on the ring
+at its corner (60 to 64% high, so the precharge lasts 90 to 101 ps), and every decision
+starts from the previous one through that short low phase. The step, range and undecided
+counts are those of the nominal sampler, and every code is checked at the chain's common
+mode, 50 mV either side of it and 0.40 V. The trim is an auxiliary pair driven by two
+resistor ladders, so its steps are set by ideal resistors and carry no gap under mismatch.
+The figures come from the offset bench at each corner and wire load in the whole
+``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb (schematic). The residual
+after the search meets the 8 mV row at every corner with both wire loads.
 
-==============================================  ==========  ========  ========  ========  ========  ========  ========
-Figure                                          Limit       tt        tt, x2    ss        ss, x2    ff        ff, x2
-==============================================  ==========  ========  ========  ========  ========  ========  ========
-Residual offset after trim, worst (mV)          8           5.83      5.10      6.00      4.65      5.78      5.33
-Raw offset sigma at code 16 (mV)                16 plan     15.3      14.3      15.3      14.3      15.9      14.7
-Mean trim step, nominal sampler (mV)            5 plan      5.18      4.84      5.45      4.97      5.40      4.84
-Largest single trim step (mV)                   6           5.45      5.10      5.59      5.15      5.99      5.30
-Smallest single trim step (mV)                              4.92      4.57      5.17      4.79      4.96      4.55
-Trim range below code 16 (mV)                   -75         -82.9     -77.5     -87.1     -79.4     -86.6     -77.5
-Trim range above code 16 (mV)                   75          77.7      72.7      81.8      74.6      80.9      72.4
-Undecided cases, of 256                         0           0         0         0         0         0         0
-Cases whose threshold moved with common mode                0         0         0         0         0         0
-Searches flagged by the sequencer, of 128                   0         0         0         0         0         0
-CPU time (s)                                    240         490       503       473       469       492       500
-==============================================  ==========  ========  ========  ========  ========  ========  ========
+=========================================  ========  =====  ======  =====  ======  =====  ======
+Figure                                     Limit     tt     tt, x2  ss     ss, x2  ff     ff, x2
+=========================================  ========  =====  ======  =====  ======  =====  ======
+Residual offset after trim, worst (mV)     8         5.07   5.18    5.53   5.36    5.83   4.95
+Threshold after a 1 less after a 0 (mV)              0.34   0.18    0.47   0.20    0.30   0.16
+Raw offset sigma at code 16 (mV)           16 plan   14.7   13.9    14.7   13.9    15.1   14.3
+Mean trim step, nominal sampler (mV)       5 plan    4.80   4.51    5.05   4.70    4.94   4.56
+Largest single trim step (mV)              6         5.18   4.75    5.27   4.95    5.46   5.02
+Smallest single trim step (mV)                       4.55   4.23    4.86   4.49    4.48   4.19
+Trim range below code 16 (mV)              -75 plan  -76.9  -72.1   -80.7  -75.1   -79.2  -73.1
+Trim range above code 16 (mV)              75 plan   72.0   67.6    75.7   70.5    73.9   68.3
+Undecided cases                            0         0      0       0      0       0      0
+Searches flagged by the sequencer, of 128            0      0       0      0       0      0
+Clock duty of the slice (%)                          62.0   61.6    60.0   59.5    63.5   64.1
+CPU time (s)                               240 plan  426    421     421    419     463    441
+=========================================  ========  =====  ======  =====  ======  =====  ======
+
 
 The chain's offset sigma at the samplers is that of the chains alone (8.32, 7.07 and 8.98 mV
-at tt, ss and ff), so the range above code 16 covers 4.4 to 4.9 sigma of sampler and chain
-together at the locked corners. The bench took 469 to 503 CPU seconds, against the 240
-planned, because the sampler's 7 ps integration needs a 1 ps step (design notes). With
-doubled wire loads the step shrinks by 7 to 10%, and the range above code 16 falls to 72.4 to 74.6 mV, under the 75 mV planned. The residual
-falls with it, because a search that ends a whole step from the offset is the worst case
-of a noiseless count.
+at tt, ss and ff), so the smaller side of the range covers 4.0 to 4.7 sigma of sampler and
+chain together. It falls short of the 75 mV planned at every point but ss with normal wires,
+which stands in ``signoff/pending``. The sampler's output precharge devices are 6 fins,
+because at the slice's duty the former 3 fins left the outputs about a mV apart at ss, and
+with doubled wire loads that leaned the sampler 10.4 mV towards its previous decision and
+left a residual of 15.6 mV (design notes). The lean is now 0.5 mV or less. The bench took
+419 to 463 CPU seconds inside the whole run, against the 240 planned, which stands in
+``signoff/pending`` too.
 
 Doubled wire loads move the margins at ss as follows (lanes and offset bench above,
 schematic). The eye and offset rows are the ones that the specification reruns with every
@@ -218,40 +294,48 @@ wire load doubled.
 ==============================================  ==========  ==========  ========
 Margin at ss                                    Normal      Doubled     Moved
 ==============================================  ==========  ==========  ========
-Sampler-input eye height over 50 mV (mV)        587         572         -3%
-Sampler-input eye width over 0.40 UI (UI)       0.498       0.498       0%
-Eye height at the second CTLE (mV)              228         218         -4%
-Linear-eye agreement, margin to 20% (points)    14.6        15.0        +3%
-Residual offset after trim, margin to 8 mV      2.00        3.35        +68%
+Sampler-input eye height over 50 mV (mV)        592         561         -5%
+Sampler-input eye width over 0.40 UI (UI)       0.501       0.499       0%
+Eye height at the second CTLE (mV)              224         210         -6%
+Linear-eye agreement, margin to 20% (points)    14.8        15.8        +7%
+Residual offset after trim, margin to 8 mV      2.47        2.64        +7%
 ==============================================  ==========  ==========  ========
 
-No margin shrinks by more than a third. The offset margin grows with doubled loads because
-the heavier x nodes shrink the trim step, and the worst residual of a noiseless search is
-close to a whole step.
+No margin shrinks by more than a tenth. The offset margin grows a little with doubled loads
+because the heavier x nodes shrink the trim step, and the worst residual of a noiseless
+search is close to a whole step. The figures are those of the whole run on commit 549a4eb.
 
 Logic
 -----
 
 The logic's registers, training steps, failure codes and time-outs are in
 ``doc/registers.rst``. The logic bench (``tb/logic_bench.py``) trains ``gayle_logic`` in
-Verilator around the slice model with stated parameters and checks 40 cases: training from
+Verilator around the slice model with stated parameters and checks 52 cases: training from
 each band at +300 and -300 ppm followed by error-free PRBS-check, ±110 and ±150 mV on a data
 and an edge sampler, offsets 2 mV inside and 3 mV outside the trim's range at both ends, a
 30 dB channel, a stopped ring after ready and during band search with two restarts, clk500
 lagging clk2g by 0, 30 and 60 ps, no signal (silent and parked at zero), trim offsets on a
 code boundary over 16 seeds, CTLE writes in settle and after ready with the wait before the
 first trim count, the decision-to-DAC latency, mode changes and every register read after
-reset. Each failure case requires its own failure code and the state that it fails from.
-The Icarus reset test reads every register address in reset and after release.
+reset. Twelve cases walk the CTLE code: from codes 0, 8 and 15 on a 14 dB stand-in channel
+(ending on 7) and on a longer one (ending on 11), on a short channel with no sign change
+to the rail at 0, once in fifteen steps, with a reset, a hold and a CTLE write during the
+walk, and with CTLE.manual holding code 13. The stated pulses pass through a degenerated
+CTLE whose peaking grows with the code and jumps from 7 to 8, and they carry no
+code-dependent offset. Each failure case requires its own failure code and the state that
+it fails from. The Icarus reset test reads every register address in reset and after
+release.
 
 ====================================================  ==========  ==========
 Logic bench figure                                    Required    Result
 ====================================================  ==========  ==========
-Cases failed, of 40                                   0           0
+Cases failed, of 52                                   0           0
 Decision-to-DAC latency, ``latency_cycles``           3 or less   3
 Wait from a CTLE change to the first trim count (ns)  800         1066, 1198
+Longest CTLE walk, fifteen steps (us)                 20          16.5
 Outputs unknown after reset                           0           0
 Register reads off their reset value                  0           0
+CPU time of the bench (s)                             180 plan    189
 ====================================================  ==========  ==========
 
 The failed cases and the unknown outputs are the specification's rows. The latency of three
@@ -261,28 +345,33 @@ constants of the gain stages' couplings at ss.
 The latency counts ``clk500`` edges from a word's first 8-bit group on the demux's output to
 the fine code that the word's votes move. The two waits are those after a write late in
 settle and after a write once ready, at the bench's ring of 4.49 and 4.0 GHz. The figures
-come from ``signoff sim signoff/gayle.toml logic`` on commit 978ed03 (RTL and model).
+come from the ``logic`` bench in the whole ``signoff run`` of the clean-clone ``.ci/run`` on
+commit 549a4eb (RTL and model). The fault ``adapt_vote_reversed`` reverses the vote's sign
+and sends every walk to a rail, and the bench fails on it.
 
 The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 (the ``flow`` bench
-in the whole ``signoff run`` on commit a8735ec), with clk2g at 344 ps and clk500 at 1376 ps,
-the periods of the fastest ring that training can reach (5.807 GHz at ss), and a derate of
-5% early and late. ``doc/plots/logic_layout.png`` shows its routing metals M2 to M7 and the
-power grid, drawn by ``make flow-plot`` from the GDS of ``make flow`` on commit 2f87b0b,
-before the vote moved into the loop filters' code registers and the trim's wait was added.
-The present RTL synthesises to 8489 cells and 1099 um2 (8500 and 1102 um2 before).
+in the whole ``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb), with clk2g
+at 344 ps and clk500 at 1376 ps, the periods of the fastest ring that training can reach
+(5.807 GHz at ss), and a derate of 5% early and late. ``doc/plots/logic_layout.png`` shows
+its routing metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of
+``make flow`` on commit 2f87b0b, before the vote moved into the loop filters' code registers,
+the trim's wait was added and ``ctle_adapt`` was placed, and it has not been redrawn since.
+The routed block now holds 1056 flops in 1474 um2 of cells other than fill (``make flow`` on
+commit f266630, design notes).
 
 ==========================================  ==========  ===========
 Figure                                      Limit       Routed
 ==========================================  ==========  ===========
 DRC and placement violations                0           0
-Setup and hold slack, slow library (ns)     0           0.0028, 0.0600
-Setup and hold slack, fast library (ns)     0           0.0993, 0.0157
+Setup and hold slack, slow library (ns)     0           0.0041, 0.0551
+Setup and hold slack, fast library (ns)     0           0.1002, 0.0157
 ==========================================  ==========  ===========
 
 The violations are the detailed router's count at its last iteration, with placement
-violations and unrouted nets. The router's standalone checker still reports 88 spacing and
+violations and unrouted nets. The router's standalone checker reports 128 spacing and
 end-of-line markers on the same database, which stay open in ``signoff/pending`` until a
-third check judges them.
+third check judges them. The worst setup paths at the slow library are in the
+deserializer, and the worst into ``ctle_adapt`` has 337 ps of slack.
 
 Ring and DAC
 ------------
@@ -425,7 +514,7 @@ it, rather than running a lane of its own, and stops unless it gets the lane's o
 The model's bathtubs come from a characterisation of the same blocks at tt, which the plot
 runs without the ring, with the linear eye weighted by the sampler's measured aperture. They take the model bench's budget terms:
 12.92 mV rms of Gaussian noise at the samplers (the chain's integrated ``.noise`` at code 8,
-the lane's code), 0.5 ps rms of random jitter, a residual offset of 8 mV (the
+the code of the scan's lanes on commit 8b878fb, before the CTLE walk), 0.5 ps rms of random jitter, a residual offset of 8 mV (the
 specification's limit, assumed), the sampler's resolution (under 1 uV) and its aperture of
 0.066 UI. The full-swing bathtub is therefore the model bench's own, whose
 ``bathtub_width_ui_est`` was 0.7724 UI in ``signoff sim signoff/gayle.toml model --corner tt``
@@ -459,7 +548,9 @@ than 0.001 UI in width at 1e-12, and the instant one sits about 0.008 UI earlier
 What is not characterised yet
 -----------------------------
 
-The residual offset after trim misses its row, and the transistor lane has not been run at
-the crossed corners. The router's standalone checker reports 64 markers on the routed
-logic that the router itself does not, and the 20 Gb/s lane has been run at tt only. Every open row and part, with its
-reason, is listed in ``signoff/pending``.
+The transistor lane has not been run at the crossed corners, and the crossed corners and the
+calibration runs of the trim have not been repeated on the present sampler. The router's
+standalone checker reports markers on the routed logic that the router itself does not, and
+the 20 Gb/s lane has been run at tt only. The margin scan and ``doc/plots/training_tt.png``
+predate the CTLE walk, so they show the tt lane on code 8 and a training without the walk.
+Every open row and part, with its reason, is listed in ``signoff/pending``.

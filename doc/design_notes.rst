@@ -1856,6 +1856,41 @@ six trainings 17 s.
 CPU time in CI
 --------------
 
+The clean-clone ``.ci/run`` on commit 549a4eb, with nothing else on the machine, took
+89 minutes of wall time and 250 CPU minutes (245 user, 5 system), and ended SIGNOFF PASS
+with every fault caught: pytest 847 cases in 77 s over eight cores, the main batch 3629 s
+and the fault batch 1621 s. The table gives what each bench printed in that run
+(``cpu_total_s`` of the lanes, the ``model`` and ``reach`` benches, ``cpu_s`` of the offset
+and logic benches), and for the flow the CPU time of its ORFS steps from their own logs.
+
+=====================  ==========  ==========  ==========  ==========================================
+Run                    tt          ss          ff          Notes
+=====================  ==========  ==========  ==========  ==========================================
+lane                   935         869         1012        ss with doubled wires 818; settled run
+                                                           135 to 157, probe 69 to 90, main run
+                                                           432 to 539
+lane20                 823                                 settled run 147, main run 379
+model                  275         255         324         26 starts; 292, 294 and 333 in the fault
+                                                           batch
+reach                  197         176         236         no ring runs
+offset                 426         421         463         doubled wires 421, 419 and 441; 509, 609
+                                                           and 498 in the fault batch
+logic                  189                                 199 and 200 in the fault batch
+flow                   2610                                one thread, 44 minutes of wall time,
+                                                           detailed routing 2082
+=====================  ==========  ==========  ==========  ==========================================
+
+Against the run on 8b878fb (146 CPU minutes, 39 minutes of wall time) the offset bench has
+roughly doubled, because every case now starts from its previous decision and passes
+through the slice's own low phase, and it runs nine times. The lanes each carry a settled
+run of the loaded slice, which never served as their phase probe here because the second
+training moved a code at every corner. The ``reach`` bench is new, and the logic bench has
+twelve more cases. The flow ran on one thread (see Flow on one thread under signoff), which
+made the main batch end an hour after it started. The whole is over the 200 CPU minutes
+that leave a two-core machine room within CI's 120 minutes, so ``ci_cpu_time`` stands in
+``signoff/pending``. The cheapest cuts in sight are a settled run that also serves as the
+probe, and an offset bench whose previous-decision runs share their decks.
+
 Each bench's CPU time below is what the bench itself prints (``cpu_total_s`` of the lanes
 and the ``model`` bench, ``cpu_s`` of the offset and logic benches) in the whole
 ``signoff run`` on commits a8735ec and d19a319, each run by ``.ci/run`` on a clean clone of

@@ -440,9 +440,11 @@ The findings below are each answered by a change and a run, or stand in
      - Characterise the ring with the slice's real phase loads, settled, and print the
        lane's own ring frequency against the table's.
      - The lane prints ``ring_frequency_model_error_ppm`` and the phase error at the first
-       and last compared bits. A table from whole-slice runs at tt brought the tt lane
-       within -30.4 ppm and -0.035 to -0.026 UI (3f5c05f). The tables at ss and ff wait for
-       the sampler's redesign, so ``lane_phase_drift`` stands in ``signoff/pending``.
+       and last compared bits. A settled 6 ns run of the loaded slice at the trained codes
+       scales the short-run table (+58, +1799, +2191 and -762 ppm at tt, ss, ss with doubled
+       wires and ff) before the logic trains again, and the lane's ring then runs -31, -24,
+       +4 and -32 ppm off the table, with the phase within 0.022 UI of the lock point at
+       both bits (whole ``signoff run`` on 549a4eb).
    * - DR35
      - The model budgeted the residual offset as one trim step and held only the tracking
        error's peak-to-peak against the eye.
