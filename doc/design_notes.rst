@@ -1421,6 +1421,11 @@ Flow on one thread under signoff
    from it was 1 under signoff though it was 8 by hand. The Makefile and ``flow/config.mk``
    now count the cores with ``OMP_NUM_THREADS`` and ``OMP_THREAD_LIMIT`` removed from
    ``nproc``'s environment, which still follows the process's CPU affinity.
+   ``signoff sim signoff/gayle.toml flow`` in a fresh clone of commit 30d76bb, alone on the
+   machine, then routed on eight threads in 10.6 minutes of wall time and 2888 CPU s
+   (``/usr/bin/time``), its ORFS steps 2670 CPU s, against 44 minutes and 2610 CPU s on one
+   thread. It met every flow row with the same slack as before (0.0041 and 0.0551 ns at the
+   slow library, 0.1002 and 0.0157 ns at the fast one, no violation).
 
 Simulation and measurement
 --------------------------
