@@ -78,8 +78,8 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (about 21 CPU minutes in the last CI run). |
-| `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (about 17 CPU minutes in the last CI run). |
+| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (935 CPU seconds inside the clean-clone CI run on 549a4eb). |
+| `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (823 CPU seconds inside the clean-clone CI run on 549a4eb). |
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make crossed` | Runs the blocks' shortest benches at the crossed corners (ss at 0 C, ff at 100 C and 0.665 V, R/C at 0.85 with ss and 1.15 with ff), outside CI, into `build/crossed/` (about 35 CPU minutes). |
 | `make dac-mismatch` | Mismatch run of the current DAC over eight named seeds at tt, ss and ff, into `build/mismatch/` (about 9 CPU minutes). |
@@ -93,7 +93,7 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 | `make adapt-check` | The transistor lane at tt on the 18 dB channel with the CTLE held at codes 5 and 13, and the CTLE vote sum of the transistor edge decisions beside the model's. Opposite signs that match the model's are the result sought; a miss is recorded, and the target fails only if a run failed. |
 | `make lane18` | The transistor lane at tt on the 18 dB channel at the code that the logic adapts to, with the eye folded on that channel's own pulse. |
 | `make margins` | Runs the transistor lane at tt with its sampling phase moved 0, ±0.2, ±0.3 and ±0.4 UI from the preset and with the transmitter at a half and a quarter of its swing, three runs at once into `build/margins/`, keeps its table as `doc/plots/margins_tt.csv`, draws `doc/plots/bathtub_tt.png` beside the model's bathtub and folds `doc/plots/eye_tt.png` from the run at the preset (outside CI; the scan on 8b878fb took 80 CPU minutes and 49 minutes of wall time at two runs at once on a loaded machine). It fails if any run failed, but not on bit errors. `make margin-edges` adds two lanes at ±0.45 UI to the same plot. |
-| `make flow` | Places and routes `gayle_logic` with the kit's ORFS flow (`$FLOW_HOME`, by default `/opt/orfs/flow`) into `build/flow/` when the routed database is missing or older than the RTL and `flow/`, then prints its DRC count and its slack at the slow and fast libraries (48 CPU minutes and 25 minutes of wall time from scratch on a loaded machine, with a thread for every core). `make flow-plot` draws `doc/plots/logic_layout.png` from its GDS. |
+| `make flow` | Places and routes `gayle_logic` with the kit's ORFS flow (`$FLOW_HOME`, by default `/opt/orfs/flow`) into `build/flow/` when the routed database is missing or older than the RTL and `flow/`, then prints its DRC count and its slack at the slow and fast libraries (2888 CPU seconds and 10.6 minutes of wall time from scratch on eight threads, `signoff sim` of the flow bench alone on the machine on 30d76bb). `make flow-plot` draws `doc/plots/logic_layout.png` from its GDS. |
 | `make test` | Installs the Python packages, builds everything from source, runs the pytest suite, then `signoff run signoff/gayle.toml` whole. |
 
 Every target that runs Python first installs the packages of `requirements.txt`, once for
