@@ -169,6 +169,10 @@ BOARD18 = Section("board18", delay=500e-12, segments=14, cell_delay=6e-12, dc_oh
                   conductor_db=6.5, dielectric_db=8.5)
 BOARD22 = Section("board22", delay=600e-12, segments=16, cell_delay=6e-12, dc_ohms=3.5,
                   conductor_db=8.0, dielectric_db=10.5)
+BOARD26 = Section("board26", delay=700e-12, segments=18, cell_delay=6e-12, dc_ohms=4.0,
+                  conductor_db=9.5, dielectric_db=12.5)
+BOARD28 = Section("board28", delay=750e-12, segments=20, cell_delay=6e-12, dc_ohms=4.3,
+                  conductor_db=10.2, dielectric_db=13.5)
 
 
 def solve(board, target_db):
@@ -242,6 +246,8 @@ def main():
     cells14, scale14 = solve(BOARD14, 14.0)
     cells18, scale18 = solve(BOARD18, 18.0)
     cells22, scale22 = solve(BOARD22, 22.0)
+    cells26, scale26 = solve(BOARD26, 26.0)
+    cells28, scale28 = solve(BOARD28, 28.0)
 
     fit_band = np.linspace(10e6, 10e9, 400)
     response14 = s21([PACKAGE, BOARD14, PACKAGE], cells14, fit_band)
@@ -251,6 +257,8 @@ def main():
     delay14 = 2 * PACKAGE.delay + BOARD14.delay
     delay18 = 2 * PACKAGE.delay + BOARD18.delay
     delay22 = 2 * PACKAGE.delay + BOARD22.delay
+    delay26 = 2 * PACKAGE.delay + BOARD26.delay
+    delay28 = 2 * PACKAGE.delay + BOARD28.delay
 
     text = [
         f"* GAYLE channel models, written by channel/build_channel.py",
@@ -278,14 +286,25 @@ def main():
     text += ["", f"* Board trace for 22 dB ({BOARD22.delay * 1e12:.0f} ps), one side"]
     text += cell_lines("board22_cell", cells22[1])
     text += section_lines(BOARD22, "board22_cell")
+    text += ["", f"* Board trace for 26 dB ({BOARD26.delay * 1e12:.0f} ps), one side"]
+    text += cell_lines("board26_cell", cells26[1])
+    text += section_lines(BOARD26, "board26_cell")
+    text += ["", f"* Board trace for 28 dB ({BOARD28.delay * 1e12:.0f} ps), one side"]
+    text += cell_lines("board28_cell", cells28[1])
+    text += section_lines(BOARD28, "board28_cell")
     text += ["", f"* 14 dB at 8 GHz, {delay14 * 1e12:.0f} ps"]
     text += channel_lines("channel14", "board14")
     text += ["", f"* 18 dB at 8 GHz, {delay18 * 1e12:.0f} ps"]
     text += channel_lines("channel18", "board18")
     text += ["", f"* 22 dB at 8 GHz, {delay22 * 1e12:.0f} ps"]
     text += channel_lines("channel22", "board22")
+    text += ["", f"* 26 dB at 8 GHz, {delay26 * 1e12:.0f} ps"]
+    text += channel_lines("channel26", "board26")
+    text += ["", f"* 28 dB at 8 GHz, {delay28 * 1e12:.0f} ps"]
+    text += channel_lines("channel28", "board28")
     OUTPUT.write_text("\n".join(text) + "\n")
     print(f"board scale 14 dB {scale14:.3f}, 18 dB {scale18:.3f}, 22 dB {scale22:.3f}, "
+          f"26 dB {scale26:.3f}, 28 dB {scale28:.3f}, "
           f"poles {p1 / 1e9:.3f} GHz {p2 / 1e9:.3f} GHz")
     return 0
 

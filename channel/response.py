@@ -8,7 +8,7 @@ from channel.tx import transmitter_levels, SWING
 from characterise import spice
 
 CHANNEL_FILE = Path(__file__).resolve().parent / "channel.sp"
-CHANNELS = ("channel14", "channel18", "channel22")
+CHANNELS = ("channel14", "channel18", "channel22", "channel26", "channel28")
 
 
 def channel_include(path=CHANNEL_FILE):

@@ -16,9 +16,11 @@ def pwl_points(text, source):
 
 # Channel in ngspice
 
-LOSSES_DB = {"channel14": 14.0, "channel18": 18.0, "channel22": 22.0}
+LOSSES_DB = {"channel14": 14.0, "channel18": 18.0, "channel22": 22.0, "channel26": 26.0,
+             "channel28": 28.0}
 # package, board and package, one way
-LINE_DELAYS = {"channel14": 480e-12, "channel18": 580e-12, "channel22": 680e-12}
+LINE_DELAYS = {"channel14": 480e-12, "channel18": 580e-12, "channel22": 680e-12,
+               "channel26": 780e-12, "channel28": 830e-12}
 
 
 @pytest.mark.parametrize("name", response.CHANNELS)
@@ -34,10 +36,10 @@ def test_every_channel_is_tested():
 
 def test_longer_channels_lose_more_at_every_frequency(tmp_path):
     losses = []
-    for name in ("channel14", "channel18", "channel22"):
+    for name in response.CHANNELS:
         frequencies, s21 = response.insertion(name, tmp_path / name, stop=16e9, step=1e9)
         losses.append(-20 * np.log10(np.abs(s21)))
-    assert np.all(losses[0] < losses[1]) and np.all(losses[1] < losses[2])
+    assert all(np.all(shorter < longer) for shorter, longer in zip(losses, losses[1:]))
 
 
 @pytest.mark.parametrize("name", response.CHANNELS)
