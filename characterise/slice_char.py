@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import codes, fit, pda
-from characterise import chain_char, channel_char, sampler_char, spice
+from characterise import chain_char, channel_char, sampler_char, spice, store
 from model.pulse import UI
 
 CELLS = ("rx_term", "ctle", "gain_stage", "bias", "strongarm", "sr_latch", "tspc_flop",
@@ -137,6 +137,7 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
     response is simulated once and shared by the channels, and noise is integrated at
     every code. The samplers are measured at the chain's own output common mode with
     cal high. One ngspice run goes at a time, and each step's CPU seconds are kept.
+    Every ngspice step goes through the store, so benches at the same corner share it.
     The eyes and pulses are those of bits ui long.
     """
     if context is None or len(context) != 2:
@@ -147,7 +148,10 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
 
     def step(name, function, *arguments, **keywords):
         mark = cpu_seconds()
-        value = function(*arguments, **keywords)
+        if arguments and arguments[0] is context:
+            value = store.cached(name, function, *arguments, **keywords)
+        else:
+            value = function(*arguments, **keywords)
         seconds[name] = seconds.get(name, 0.0) + cpu_seconds() - mark
         return value
 
@@ -160,7 +164,8 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
     # code search, each chain response shared by the channels
     grid = chain_char.log_grid(per_decade=CHAIN_POINTS)
     responses = codes.ChainResponses(
-        lambda code: chain_char.chain_ac(context, workdir / f"chain_{code:02d}", code, grid))
+        lambda code: store.cached("chain", chain_char.chain_ac, context,
+                                  workdir / f"chain_{code:02d}", code, grid))
     tables, chosen = {}, {}
     for name in channels:
         channel_fit = step("ctle_search", fit.fit, *responses_of[name])
