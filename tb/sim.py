@@ -1,9 +1,12 @@
 """Building gayle_tb in Verilator once and running job lists in it."""
 
+import fcntl
+import hashlib
 import logging
 import os
 import pickle
 import shutil
+import subprocess
 import sys
 import threading
 import time
@@ -12,6 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 TOP = "gayle_tb"
+BUILDS = ROOT / "build" / "verilator"
+BUILD_ARGUMENTS = ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
 # the machine is shared, so neither the build nor the runs take more than two cores
 MAX_PROCESSES = 2
 
@@ -43,29 +48,55 @@ def cpu_seconds():
 
 
 class Simulator:
-    """gayle_tb built once in build_dir, run as few processes as the job lists allow."""
+    """gayle_tb built once for its sources, run as few processes as the job lists allow."""
 
-    def __init__(self, build_dir, sources=None):
+    def __init__(self, build_dir, sources=None, builds=None):
         self.build_dir = Path(build_dir).resolve()
         self.build_dir.parent.mkdir(parents=True, exist_ok=True)
         self.sources = [Path(source).resolve() for source in (sources or rtl_sources())]
+        self.builds = Path(builds or BUILDS)
         self.build_seconds = None
 
+    def build_key(self):
+        """Digest of every source, the bench's top, the build's options and the tools."""
+        digest = hashlib.sha256()
+        for path in [*self.sources, TB / "gayle_tb.sv"]:
+            digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        digest.update(" ".join(BUILD_ARGUMENTS).encode())
+        digest.update(tool_versions().encode())
+        return digest.hexdigest()[:24]
+
     def build(self):
-        """A clean Verilator build, so nothing of an earlier run is reused."""
-        log = self.build_dir.parent / f"{self.build_dir.name}.log"
+        """A clean Verilator build, or the one that the same sources already made.
+
+        Benches that run side by side train the same RTL, so the first one builds it
+        under a lock and the others run that executable. A patched copy of the RTL has
+        another digest and builds its own.
+        """
         started = cpu_seconds()
+        shared = self.builds / self.build_key()
+        shared.parent.mkdir(parents=True, exist_ok=True)
+        with open(f"{shared}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            done = shared / "built"
+            if not (done.is_file() and (shared / TOP).exists()):
+                self.clean_build(shared)
+                done.write_text(f"{TOP}\n")
+        self.build_dir = shared
+        self.build_seconds = cpu_seconds() - started
+        return self
+
+    def clean_build(self, build_dir):
+        log = build_dir.parent / f"{build_dir.name}.log"
         try:
             runner().build(sources=[*self.sources, TB / "gayle_tb.sv"], hdl_toplevel=TOP,
-                           build_dir=self.build_dir, clean=True, always=True, log_file=log,
-                           build_args=["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"])
+                           build_dir=build_dir, clean=True, always=True, log_file=log,
+                           build_args=BUILD_ARGUMENTS)
         except (RuntimeError, SystemExit) as error:
             tail = log.read_text()[-3000:] if log.exists() else ""
             raise SimulationError(f"Verilator build failed ({error}):\n{tail}") from None
-        if not (self.build_dir / TOP).exists():
-            raise SimulationError(f"Verilator left no {TOP} executable in {self.build_dir}")
-        self.build_seconds = cpu_seconds() - started
-        return self
+        if not (build_dir / TOP).exists():
+            raise SimulationError(f"Verilator left no {TOP} executable in {build_dir}")
 
     def run(self, jobs, work_dir):
         """Run the jobs in one simulator process and return their results in order.
@@ -128,6 +159,19 @@ class Simulator:
         for index, outcome in enumerate(outcomes):
             merged[index::processes] = outcome
         return merged
+
+
+def tool_versions():
+    versions = []
+    for command in (["verilator", "--version"],):
+        try:
+            versions.append(subprocess.run(command, capture_output=True, text=True,
+                                           check=True).stdout.strip())
+        except (OSError, subprocess.CalledProcessError) as error:
+            raise SimulationError(f"{command[0]} did not report its version ({error})") from None
+    import cocotb
+    versions.append(f"cocotb {cocotb.__version__}")
+    return "\n".join(versions)
 
 
 def tail_of(path, characters=3000):
