@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Reach bench: the logic's own CTLE code on the 18 and 22 dB channels, on the slice model at the corner."""
+"""Reach bench: the logic's own CTLE code and the margins at 1e-12 on the 18 to 28 dB channels, slice model at the corner."""
 
 import argparse
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -15,8 +16,21 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from characterise import sampler_char, slice_char, spice  # noqa: E402
+from model import jitter as jitter_measure  # noqa: E402
 
-CHANNELS = {"channel18": "18db", "channel22": "22db"}
+
+def load_model_bench():
+    # benches/model.py shares its name with the model package, so it is loaded by path
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# the sinusoidal jitter and phase spacing are the model bench's own
+model_bench = load_model_bench()
+
+CHANNELS = {"channel18": "18db", "channel22": "22db", "channel26": "26db", "channel28": "28db"}
 RESET_CODE = 8
 # reset's code first, then both rails, so the walk is seen from below and from above
 START_CODES = (RESET_CODE, 0, 15)
@@ -40,13 +54,30 @@ def channel_starts(found, channel, start_codes=START_CODES):
             for index, code in enumerate(start_codes)]
 
 
-def train(bench, jobs, processes=2):
-    """Trainings of (parameters, start) pairs in one simulator build, results in order."""
-    from tb import sim
-    from tb.training import unwrap
+def channel_jobs(parameters, starts):
+    """(parameters, start, jittered) for one channel, the first start carrying the jitter run."""
+    return [(parameters, start, index == 0) for index, start in enumerate(starts)]
 
-    listed = [sim.job(f"{index}_{start.label}", "tb.training:training_job", parameters=parameters,
-                      start=start) for index, (parameters, start) in enumerate(jobs)]
+
+def train(bench, jobs, processes=2):
+    """Trainings of (parameters, start, jittered) in one simulator build, results in order.
+
+    A jittered job trains and then reads the tracking error under the model bench's
+    sinusoidal jitter, and comes back as a tb.jitter.JitterExtremes with its training.
+    """
+    from tb import jitter as jitter_run
+    from tb import sim
+    from tb.training import LIMIT_US, SJ_PERIODS, unwrap
+
+    listed = []
+    for index, (parameters, start, jittered) in enumerate(jobs):
+        if jittered:
+            job, = jitter_run.extremes_jobs(parameters, start, (model_bench.SJ_REQUIRED_UIPP,),
+                                            model_bench.SJ_HZ, SJ_PERIODS, LIMIT_US)
+        else:
+            job = sim.job(start.label, "tb.training:training_job", parameters=parameters,
+                          start=start)
+        listed.append(dict(job, name=f"{index}_{job['name']}"))
     return [unwrap(result) for result in
             bench.simulator.run_split(listed, bench.next_dir("reach"), processes)]
 
@@ -56,10 +87,16 @@ def merit_ratio(found, channel, training):
     return slice_char.adapt_figures(found, channel, training.ctle)[2] if training.ready else 0.0
 
 
-def channel_figures(found, channel, trainings):
-    """Figures of one channel from its trainings, the first of which starts at reset's code."""
+def channel_figures(found, channel, jittered, trainings):
+    """Figures of one channel from its jitter run and its trainings.
+
+    The first training is the jitter run's own, from reset's code, and the budget and
+    margins are taken at the code it adapted to.
+    """
     suffix = CHANNELS[channel]
     main = trainings[0]
+    if jittered.training is not main:
+        raise ValueError(f"the first training of {channel} is not its jitter run's")
     pick, best, _ = slice_char.adapt_figures(found, channel, main.ctle)
     merits = slice_char.merits(found, channel)
     figures = {
@@ -83,14 +120,27 @@ def channel_figures(found, channel, trainings):
 
     budget = slice_char.budget(found, channel, code=main.ctle)
     figures.update({
+        f"margin_{suffix}_mv": 1e3 * budget["vertical_margin"],
         f"linear_eye_height_{suffix}_mv": 1e3 * budget["linear_eye_height"],
         f"linear_eye_width_{suffix}_ui": budget["linear_eye_width_ui"],
         f"vertical_threshold_{suffix}_mv": 1e3 * budget["vertical_threshold"],
-        f"vertical_margin_{suffix}_mv": 1e3 * budget["vertical_margin"],
         f"eye_width_threshold_{suffix}_ui": budget["eye_width_threshold_ui"],
+        f"eye_left_threshold_{suffix}_ui": budget["eye_left_ui"],
+        f"eye_right_threshold_{suffix}_ui": budget["eye_right_ui"],
         f"noise_{suffix}_mv": 1e3 * found.noise_v[main.ctle],
         f"noise_pad_{suffix}_uv": 1e6 * budget["noise_pad_v"],
     })
+
+    # A slice that never got ready has no tracking error, so its timing margin is left out
+    if main.ready:
+        low, high = jittered.lows[0], jittered.highs[0]
+        figures.update({
+            f"tracking_error_{suffix}_low_ui": low,
+            f"tracking_error_{suffix}_high_ui": high,
+            f"margin_{suffix}_ui": jitter_measure.margin_ui(
+                low, high, budget["eye_left_ui"], budget["eye_right_ui"],
+                model_bench.PHASE_SPACING_UI),
+        })
     return figures
 
 
@@ -101,17 +151,25 @@ def run(context, workdir):
     seconds = dict(found.seconds)
     found.ring_hz, found.fine_ppm = stated_ring()
 
-    # trainings, both channels in one simulator build
+    # trainings and jitter runs, every channel in one simulator build
     (bench, seconds["tb_build"]) = slice_char.elapsed(slice_char.trainer, workdir)
-    jobs = [(slice_char.slice_parameters(found, channel=channel), start)
-            for channel in CHANNELS for start in channel_starts(found, channel)]
-    trainings, seconds["training"] = slice_char.elapsed(train, bench, jobs)
-    by_channel = {channel: trainings[index * len(START_CODES):(index + 1) * len(START_CODES)]
+    jobs = []
+    for channel in CHANNELS:
+        jobs += channel_jobs(slice_char.slice_parameters(found, channel=channel),
+                             channel_starts(found, channel))
+    results, seconds["training"] = slice_char.elapsed(train, bench, jobs)
+    count = len(START_CODES)
+    jittered = {channel: results[index * count] for index, channel in enumerate(CHANNELS)}
+    by_channel = {channel: [jittered[channel].training]
+                  + results[index * count + 1:(index + 1) * count]
                   for index, channel in enumerate(CHANNELS)}
 
     figures, notes = {}, []
     for channel in CHANNELS:
-        figures.update(channel_figures(found, channel, by_channel[channel]))
+        figures.update(channel_figures(found, channel, jittered[channel], by_channel[channel]))
+        if not by_channel[channel][0].ready:
+            notes.append(f"{channel} never got ready from code {RESET_CODE}, so it has no "
+                         f"tracking error and margin_{CHANNELS[channel]}_ui was not measured")
         for item in by_channel[channel]:
             notes.append(f"{channel} from code {item.start.ctle}: code {item.ctle} after "
                          f"{item.ctle_steps} steps ({'rail, ' if item.ctle_rail else ''}"
@@ -126,10 +184,20 @@ def run(context, workdir):
                     f"reached ready counts 0. The times are the worst over the starts too, and the "
                     f"other figures are at the code adapted from reset's code {RESET_CODE}")
     notes.insert(1, f"the trainings run on the logic bench's stated ring table, and the margins "
-                    f"are estimates from the model at 1e-12 with the chain's integrated noise, "
-                    f"{slice_char.RJ * 1e12:.1f} ps rms of random jitter and "
-                    f"{1e3 * slice_char.ASSUMED_OFFSET:g} mV of residual offset assumed")
-    return {"figures": figures, "notes": notes, "found": found, "trainings": by_channel}
+                    f"are estimates from the model at 1e-12 with the chain's integrated noise at "
+                    f"the adapted code, {slice_char.RJ * 1e12:.1f} ps rms of random jitter and "
+                    f"{1e3 * slice_char.ASSUMED_OFFSET:g} mV of residual offset assumed, as in "
+                    f"the model bench")
+    notes.insert(2, f"each timing margin holds the tracking error's extremes under "
+                    f"{model_bench.SJ_REQUIRED_UIPP} UIpp of sinusoidal jitter at "
+                    f"{model_bench.SJ_HZ / 1e6:g} MHz, read after the training from code "
+                    f"{RESET_CODE}, against the eye's edges at the 1e-12 threshold, with "
+                    f"{model_bench.PHASE_SPACING_UI} UI of phase spacing error assumed")
+    notes.insert(3, f"boost codes {slice_char.BOOST_CODES[0]} to {slice_char.BOOST_CODES[-1]} "
+                    f"are characterised, the 14 dB mode's two-CTLE chain alone, because the "
+                    f"long-reach mode's third CTLE stage is not built yet")
+    return {"figures": figures, "notes": notes, "found": found, "trainings": by_channel,
+            "jitter": jittered}
 
 
 def main(argv=None):

@@ -31,6 +31,11 @@ LEAK_BAND = (100e6, 10e9)
 # The logic's frequency target is 4096 clk2g cycles in 256 reference cycles, so the
 # reference runs at the bit rate over 128
 BITS_PER_REFERENCE = 128
+# Boost codes 0 to 15 are the 14 dB mode, where the boost is the CTLE code. Codes 16 to 31
+# will select long-reach mode (CTLE code 15, third stage at boost - 16), which the chain
+# characterisation cannot build yet, so only the first sixteen are measured.
+BOOST_CODES = tuple(range(16))
+LONG_REACH_CODES = tuple(range(16, 32))
 
 
 def cpu_seconds():
@@ -105,6 +110,24 @@ def cal_leak(normal, leaking, band=LEAK_BAND):
     return float(np.max(np.abs(H_cal[inside]) / np.abs(H[inside])))
 
 
+def check_boost(boost):
+    """Long-reach codes are refused until chain_char can switch in the third CTLE stage."""
+    if boost in LONG_REACH_CODES:
+        raise ValueError(f"boost code {boost} selects long-reach mode, and the chain has no third "
+                         f"CTLE stage to characterise yet")
+    if boost not in BOOST_CODES:
+        raise ValueError(f"boost code {boost!r} is outside 0 .. 31")
+
+
+def chain_at_boost(context, workdir, boost, grid):
+    """Chain AC response on grid and integrated noise (V rms) at the sampler inputs at one boost code."""
+    check_boost(boost)
+    workdir = Path(workdir)
+    response = chain_char.chain_ac(context, workdir / f"chain_{boost:02d}", boost, grid)
+    noise = chain_char.chain_noise(context, workdir / f"noise_{boost:02d}", boost)
+    return response, noise
+
+
 def ring_table(context, workdir):
     from characterise import ring_char
 
@@ -129,19 +152,21 @@ def scaled_ring(found, scale):
     return dataclasses.replace(found, ring_hz=np.asarray(found.ring_hz, dtype=float) * scale)
 
 
-def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
+def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI, boosts=BOOST_CODES):
     """Measure the blocks at the context's corner and wire scale.
 
-    Every channel gets a row at every CTLE code that the adaptation can visit, and
-    its pick is still the one of codes.search over the codes it visits. Each chain
-    response is simulated once and shared by the channels, and noise is integrated at
-    every code. The samplers are measured at the chain's own output common mode with
-    cal high. One ngspice run goes at a time, and each step's CPU seconds are kept.
-    The eyes and pulses are those of bits ui long.
+    Every channel gets a row at every boost code in boosts, and its pick is still the
+    one of codes.search over the codes it visits. The chain is characterised once a
+    code (response and integrated noise) and shared by the channels. The samplers are
+    measured at the chain's own output common mode with cal high. One ngspice run goes
+    at a time, and each step's CPU seconds are kept. The eyes and pulses are those of
+    bits ui long.
     """
     if context is None or len(context) != 2:
         raise ValueError("context must be a (header, cells) pair")
     header, _ = context
+    for boost in boosts:
+        check_boost(boost)
     workdir = Path(workdir)
     seconds = {}
 
@@ -157,10 +182,13 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
     limiter = codes.Limiter(*step("limiter", chain_char.chain_limit, context, workdir / "limit",
                                   chain_char.LIMIT_CODE))
 
-    # code search, each chain response shared by the channels
+    # chain at every boost code, shared by the channels
     grid = chain_char.log_grid(per_decade=CHAIN_POINTS)
-    responses = codes.ChainResponses(
-        lambda code: chain_char.chain_ac(context, workdir / f"chain_{code:02d}", code, grid))
+    chain = {code: step("chain", chain_at_boost, context, workdir, code, grid) for code in boosts}
+    responses = codes.ChainResponses(lambda code: chain[code][0])
+    noise = {code: chain[code][1] for code in boosts}
+
+    # code search
     tables, chosen = {}, {}
     for name in channels:
         channel_fit = step("ctle_search", fit.fit, *responses_of[name])
@@ -170,11 +198,9 @@ def characterise(context, workdir, ring=True, channels=CHANNELS, ui=UI):
                                   channel_fit=channel_fit, chain_fit=responses.fit(code))
 
         chosen[name], visited = step("ctle_search", codes.search, evaluate_code)
-        tables[name] = step("every_code", codes.complete, visited, evaluate_code)
+        tables[name] = step("every_code", codes.complete, visited, evaluate_code, boosts)
 
-    # noise at every code, and the calibration leak at the pick
-    noise = {code: step("noise", chain_char.chain_noise, context, workdir / f"noise_{code:02d}", code)
-             for code in codes.ALL_CODES}
+    # calibration leak at the pick
     main = chosen[channels[0]]
     leaking = step("cal", chain_char.chain_ac, context, workdir / "cal_ac", main, grid, cal=True)
     leak = cal_leak(responses[main], leaking)

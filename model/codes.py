@@ -7,6 +7,8 @@ from model import fit, pda, pulse
 CODES = (0, 4, 8, 12, 15)
 # every code the logic's adaptation can walk to
 ALL_CODES = tuple(range(16))
+# boost codes above 15 are the long-reach mode's
+LAST_BOOST = 31
 REFINE = 2
 TRIM_MID = 16
 TRIM_MAX = 31
@@ -212,11 +214,11 @@ def search(evaluate_code, codes=CODES, refine=REFINE, fall=FALL, tie=TIE):
 
 
 def complete(table, evaluate_code, codes=ALL_CODES):
-    """The table with a row for every code, the rows already there kept as they are."""
+    """The table with a row for every code (a boost code), the rows already there kept as they are."""
     full = dict(table)
     for code in codes:
-        if not 0 <= int(code) <= 15 or int(code) != code:
-            raise ValueError(f"ctle code {code!r} is outside 0 .. 15")
+        if not 0 <= int(code) <= LAST_BOOST or int(code) != code:
+            raise ValueError(f"boost code {code!r} is outside 0 .. {LAST_BOOST}")
         if int(code) not in full:
             full[int(code)] = evaluate_code(int(code))
     return dict(sorted(full.items()))

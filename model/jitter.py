@@ -32,6 +32,15 @@ def timing_margin(low, high, left, right, spacing):
     return float(min(right - high, low - left) - 0.5 * spacing)
 
 
+def margin_ui(low, high, left, right, spacing):
+    """Twice the smaller margin, the width left once the tracking error and spacing are taken.
+
+    With the lock at the eye's centre this is the eye's width at threshold less the tracking
+    error's peak-to-peak and the spacing.
+    """
+    return 2 * timing_margin(low, high, left, right, spacing)
+
+
 def tolerance(amplitudes, lows, highs, dither, left, right, spacing):
     """Largest sinusoidal amplitude (UIpp) whose tracking error stays inside the eye.
 

@@ -242,8 +242,9 @@ def test_complete_fills_every_code_and_keeps_the_rows_searched():
     assert sorted(visited) == list(range(16)) and len(visited) > searched
     # the pick stays that of the search
     assert pick == 3 and codes.pick(full) == 3
-    with pytest.raises(ValueError):
-        codes.complete(table, evaluate_code, codes=(0, 16))
+    for outside in (-1, 32, 2.5):
+        with pytest.raises(ValueError):
+            codes.complete(table, evaluate_code, codes=(0, outside))
 
 
 @pytest.mark.parametrize("order", [(4, 9), (9, 4)])

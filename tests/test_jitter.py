@@ -106,6 +106,20 @@ def test_tolerance_uses_each_edge_and_both_orders():
     assert jitter.tolerance([0.1, 0.2], lows, highs, (-0.3, 0.3), -0.25, 0.25, 0.06) == (0.0, False)
 
 
+def test_margin_is_the_width_less_the_tracking_error_and_spacing():
+    # eye from -0.3 to +0.2 UI, tracking error from -0.1 to +0.1 UI, 0.06 UI of spacing
+    assert jitter.margin_ui(-0.1, 0.1, -0.3, 0.2, 0.06) == pytest.approx(2 * (0.1 - 0.03))
+    assert jitter.margin_ui(-0.1, 0.1, -0.2, 0.3, 0.06) == pytest.approx(2 * (0.1 - 0.03))
+    assert jitter.margin_ui(-0.2, 0.2, -0.15, 0.15, 0.0) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("values", [(0.1, -0.1, -0.3, 0.3), (-0.1, 0.1, 0.3, -0.3),
+                                    (-0.1, float("nan"), -0.3, 0.3)])
+def test_margin_refuses_garbled_extremes_or_edges(values):
+    with pytest.raises(ValueError):
+        jitter.margin_ui(*values, 0.06)
+
+
 def test_tolerance_refuses_garbled_inputs():
     with pytest.raises(ValueError):
         jitter.tolerance([0.1, 0.2], [-0.05], [0.05, 0.1], (0.0, 0.0), -0.25, 0.25, 0.06)

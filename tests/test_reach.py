@@ -77,7 +77,7 @@ def blocks(monkeypatch):
             raise spice.SpiceError(f"{name} failed")
         return value
 
-    poles = {"channel18": 1.2e9, "channel22": 0.8e9}
+    poles = {"channel18": 1.2e9, "channel22": 0.8e9, "channel26": 0.6e9, "channel28": 0.5e9}
     monkeypatch.setattr(channel_char, "channel_ac",
                         lambda context, workdir, name: log(name, channel(poles[name])))
 
@@ -107,6 +107,10 @@ def blocks(monkeypatch):
     return calls, state
 
 
+# tracking error under jitter of every stand-in jitter run (UI)
+EXTREMES = (-0.12, 0.09)
+
+
 class StandInTrainings:
     """Ends each start at the code that adapted() gives it, and keeps every job."""
 
@@ -122,14 +126,18 @@ class StandInTrainings:
         assert bench == "built"
         self.jobs += jobs
         results = []
-        for parameters, start in jobs:
+        for parameters, start, jittered in jobs:
             name = self.channel_of(parameters)
             ready = self.ready(name, start)
-            results.append(SimpleNamespace(
+            training = SimpleNamespace(
                 start=start, ready=ready, state=6 if ready else 8, fail_code=0 if ready else 0x70,
                 ctle=self.adapted(name, start), ctle_rail=False, ctle_steps=3, vote_total=-40,
                 adapt_us=4.0 + start.ctle, training_us=60.0 + start.ctle if ready else None,
-                end_us=150.0))
+                end_us=150.0)
+            if jittered:
+                low, high = EXTREMES if ready else (np.nan, np.nan)
+                training = SimpleNamespace(training=training, lows=[low], highs=[high])
+            results.append(training)
         return results
 
     def channel_of(self, parameters):
@@ -152,12 +160,15 @@ def run(monkeypatch, tmp_path, adapted, ready=lambda channel, start: True):
     return reach.run(CONTEXT, tmp_path), trainings
 
 
-def test_every_code_is_characterised_once_and_shared_by_both_channels(blocks, monkeypatch, tmp_path):
+def test_every_code_is_characterised_once_and_shared_by_every_channel(blocks, monkeypatch, tmp_path):
     calls, _ = blocks
     result, _ = run(monkeypatch, tmp_path, lambda name, start: 8)
     chain_runs = [name for name in calls if name.startswith("chain")]
     assert sorted(chain_runs) == sorted(f"chain{code}" for code in range(16))
-    for name in ("channel18", "channel22"):
+    assert sorted(name for name in calls if name.startswith("noise")) == sorted(
+        f"noise{code}" for code in range(16))
+    for name in ("channel18", "channel22", "channel26", "channel28"):
+        assert calls.count(name) == 1
         assert set(result["found"].tables[name]) == set(range(16))
     # no ring runs, because the trainings take the logic bench's stated table
     assert "ring" not in calls
@@ -168,12 +179,14 @@ def test_every_code_is_characterised_once_and_shared_by_both_channels(blocks, mo
 
 def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monkeypatch, tmp_path):
     _, trainings = run(monkeypatch, tmp_path, lambda name, start: 8)
-    starts = [start for _, start in trainings.jobs]
-    assert [start.ctle for start in starts] == [8, 0, 15, 8, 0, 15]
+    starts = [start for _, start, _ in trainings.jobs]
+    assert [start.ctle for start in starts] == [8, 0, 15] * 4
     assert not any(start.manual for start in starts)
     assert all(start.ref_hz == pytest.approx(125e6) for start in starts)
-    channels = [trainings.channel_of(parameters) for parameters, _ in trainings.jobs]
-    assert channels == ["channel18"] * 3 + ["channel22"] * 3
+    channels = [trainings.channel_of(parameters) for parameters, _, _ in trainings.jobs]
+    assert channels == ["channel18"] * 3 + ["channel22"] * 3 + ["channel26"] * 3 + ["channel28"] * 3
+    # only the start from reset's code carries the jitter run
+    assert [jittered for _, _, jittered in trainings.jobs] == [True, False, False] * 4
     assert set(trainings.jobs[0][0].pulses) == set(range(16))
 
 
@@ -204,16 +217,54 @@ def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch,
     assert figures["starts_ready_22db"] == 3
 
 
-def test_margins_are_taken_at_the_adapted_code_with_its_own_noise(blocks, monkeypatch, tmp_path):
+@pytest.mark.parametrize("channel, suffix", [("channel18", "18db"), ("channel22", "22db")])
+def test_margins_are_taken_at_the_adapted_code_with_its_own_noise(blocks, monkeypatch, tmp_path,
+                                                                  channel, suffix):
     calls, _ = blocks
-    result, _ = run(monkeypatch, tmp_path, lambda name, start: 12)
+    result, _ = run(monkeypatch, tmp_path, lambda name, start: 15 if name == channel else 9)
     figures, found = result["figures"], result["found"]
-    assert "noise12" in calls
-    assert figures["noise_22db_mv"] == pytest.approx(1 + 12 / 15)
-    budget = slice_char.budget(found, "channel22", code=12)
-    assert figures["vertical_margin_22db_mv"] == pytest.approx(1e3 * budget["vertical_margin"])
-    assert figures["linear_eye_height_22db_mv"] == pytest.approx(1e3 * budget["linear_eye_height"])
-    assert figures["noise_pad_22db_uv"] == pytest.approx(1e6 * budget["noise_pad_v"])
+    assert "noise15" in calls
+    assert figures[f"noise_{suffix}_mv"] == pytest.approx(2.0)
+    budget = slice_char.budget(found, channel, code=15)
+    assert figures[f"margin_{suffix}_mv"] == pytest.approx(1e3 * budget["vertical_margin"])
+    assert figures[f"linear_eye_height_{suffix}_mv"] == pytest.approx(
+        1e3 * budget["linear_eye_height"])
+    assert figures[f"noise_pad_{suffix}_uv"] == pytest.approx(1e6 * budget["noise_pad_v"])
+    assert figures[f"noise_pad_{suffix}_uv"] != pytest.approx(figures["noise_pad_28db_uv"])
+
+    # the tracking error's extremes against the edges at threshold, 0.03 UI of spacing a side
+    low, high = EXTREMES
+    left, right = budget["eye_left_ui"], budget["eye_right_ui"]
+    assert left < low < high < right
+    assert figures[f"margin_{suffix}_ui"] == pytest.approx(
+        2 * (min(right - high, low - left) - 0.03))
+    assert (figures[f"tracking_error_{suffix}_low_ui"],
+            figures[f"tracking_error_{suffix}_high_ui"]) == EXTREMES
+
+
+def test_a_closed_eye_gives_negative_margins(blocks, monkeypatch, tmp_path):
+    # code 0 leaves the 28 dB stand-in channel closed at the threshold
+    result, _ = run(monkeypatch, tmp_path, lambda name, start: 0 if name == "channel28" else 15)
+    figures = result["figures"]
+    assert figures["margin_28db_mv"] < 0
+    assert figures["eye_width_threshold_28db_ui"] == 0
+    assert figures["margin_28db_ui"] < 0
+    assert figures["margin_18db_mv"] > 0 and figures["margin_18db_ui"] > 0
+
+
+def test_a_channel_that_never_got_ready_has_no_timing_margin(blocks, monkeypatch, tmp_path):
+    result, _ = run(monkeypatch, tmp_path, lambda name, start: 15,
+                    ready=lambda name, start: name != "channel26")
+    figures = result["figures"]
+    assert "margin_26db_ui" not in figures and "margin_26db_mv" in figures
+    assert "margin_28db_ui" in figures
+    assert any("channel26 never got ready" in note for note in result["notes"])
+
+
+def test_the_margins_budget_is_the_model_benchs():
+    assert reach.model_bench.PHASE_SPACING_UI == pytest.approx(0.06)
+    assert reach.model_bench.SJ_REQUIRED_UIPP == pytest.approx(0.2)
+    assert reach.model_bench.SJ_HZ == pytest.approx(20e6)
 
 
 def test_a_start_that_never_got_ready_counts_zero(blocks, monkeypatch, tmp_path):

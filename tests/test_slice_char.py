@@ -113,7 +113,7 @@ def test_characterise_shares_chain_runs_and_measures_at_the_chain_common_mode(ch
     assert found.trim_lsb_v == pytest.approx(5e-3)
     assert found.offset_v == pytest.approx(-1e-3)
     assert found.cal_leak == pytest.approx(1e-4)
-    assert set(found.seconds) >= {"channel", "limiter", "ctle_search", "noise", "cal", "sampler",
+    assert set(found.seconds) >= {"channel", "limiter", "chain", "ctle_search", "cal", "sampler",
                                   "aperture", "ring"}
 
 
@@ -130,6 +130,30 @@ def test_every_code_is_characterised_once_and_the_pick_is_the_search(characteris
     assert calls.count("noise") == 16
     assert found.noise_v == pytest.approx({code: noise(code) for code in range(16)})
     assert "every_code" in found.seconds
+
+
+def test_the_chain_at_a_boost_code_is_its_ctle_code(blocks, tmp_path):
+    calls, _ = blocks
+    response, total = slice_char.chain_at_boost(CONTEXT, tmp_path, 11, CHAIN_F)
+    assert calls == ["chain11", "noise"]
+    assert response[1] == pytest.approx(ctle(11)[1])
+    assert total == pytest.approx(noise(11))
+
+
+@pytest.mark.parametrize("boost", [16, 31])
+def test_long_reach_boost_codes_are_refused_until_the_third_stage_exists(blocks, tmp_path, boost):
+    calls, _ = blocks
+    with pytest.raises(ValueError, match="third CTLE stage"):
+        slice_char.chain_at_boost(CONTEXT, tmp_path, boost, CHAIN_F)
+    with pytest.raises(ValueError, match="third CTLE stage"):
+        slice_char.characterise(CONTEXT, tmp_path, boosts=tuple(range(boost + 1)))
+    assert not any(name.startswith("chain") for name in calls)
+
+
+@pytest.mark.parametrize("boost", [-1, 32, 3.5])
+def test_boost_codes_outside_the_range_are_refused(blocks, tmp_path, boost):
+    with pytest.raises(ValueError, match="outside"):
+        slice_char.chain_at_boost(CONTEXT, tmp_path, boost, CHAIN_F)
 
 
 def test_merits_and_adapt_figures_on_each_channel(characterised):
