@@ -1858,6 +1858,79 @@ exceeds the 1 mV budget at the adapted code of the 22 dB channel at tt and ff an
 other work on the shared machine, of which the Verilator build takes 21 to 22 s and the
 six trainings 17 s.
 
+Margins on the longer channels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``reach`` bench now also trains on the 26 and 28 dB channels (``channel26`` and
+``channel28``, built like the others with longer boards), and on every channel it prints
+the voltage and timing margins at an estimated 1e-12 at the code adapted from code 8. We
+take them as the model bench takes its 18 dB margins. The voltage margin is the linear eye
+less the vertical threshold, which holds the code's own integrated noise, the 8 mV of
+residual offset assumed and the sampler's resolution. The timing margin holds the tracking
+error's extremes under 0.2 UIpp of jitter at 20 MHz against the eye's edges at threshold
+with 0.06 UI of phase spacing, and it is twice the narrower side
+(``model.jitter.margin_ui``). The tracking error is read in the training from code 8 itself
+once it is ready, so the margins cost no extra training. When that training never gets
+ready there is no tracking error, so the timing margin is not printed and its row fails.
+
+The chain is characterised through one function, ``slice_char.chain_at_boost``, which gives
+the AC response and the integrated noise at one boost code. Each code runs once and serves
+all four channels. Boost codes 0 to 15 are today's CTLE codes. Codes 16 to 31 will be the
+long-reach mode with the third CTLE stage, and they are refused until the chain
+characterisation can build that stage.
+
+The table gives ``signoff sim signoff/gayle.toml reach --corner CORNER`` on commit b2fd60e,
+one corner at a time (model). Each figure is at the code adapted from code 8, and the noise
+is referred to the pads through the chain's gain at 8 GHz.
+
+=========================================  ===============  ===============  ===============
+Figure                                     tt               ss               ff
+=========================================  ===============  ===============  ===============
+18 dB: adapted code                        10               8                13
+18 dB: margin (mV, UI)                     663.4, 0.344     473.2, 0.353     418.9, 0.286
+18 dB: noise at the pads (uV rms)          819              892              1073
+22 dB: adapted code                        14               12               15 (rail)
+22 dB: margin (mV, UI)                     213.2, 0.209     184.0, 0.228     105.9, 0.062
+22 dB: noise at the pads (uV rms)          1037             995              1316
+26 dB: adapted code                        15 (rail)        15               15 (rail)
+26 dB: linear eye, threshold (mV)          210.8, 175.0     182.3, 140.9     126.8, 186.6
+26 dB: eye width at threshold (UI)         0.229            0.297            0
+26 dB: margin (mV, UI)                     35.7, -0.112     41.4, -0.036     -59.8, -0.355
+28 dB: adapted code                        15 (rail)        15 (rail)        15 (rail)
+28 dB: linear eye, threshold (mV)          144.1, 175.0     137.7, 140.9     61.4, 186.6
+28 dB: margin (mV, UI)                     -30.9, -0.364    -3.2, -0.339     -125.2, none
+Noise at the pads at code 15 (uV rms)      1128             1119             1316
+=========================================  ===============  ===============  ===============
+
+Every start on a channel ended on the same code, and every start reached ready except the
+three on the 28 dB channel at ff. The 22 dB margins hold at every corner, with the least
+timing margin at ff, where the channel already rails at code 15.
+
+The bench took 164.0 CPU s on commit 04d5156 and 178.9 CPU s on b2fd60e at tt (its own
+``cpu_total_s``), run one after the other beside other work at a load average of 10 to 12
+on eight cores. The trainings rose from 22.4 to 39.7 s (twelve starts and four jitter runs
+against six starts), and the chain runs with the search and the filled-in codes from 38.1 to
+48.4 s. The sampler step moved from 61.0 to 44.9 s with its code unchanged, which shows how
+far the load alone moves these figures.
+
+Two CTLEs do not reach 26 and 28 dB
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+On both long channels the walk ends at code 15 at every corner. It stops there at the rail
+with vote sums of +1275 to +2814, so the chain is still under-equalised, except on 26 dB at
+ss, where the vote changes sign between codes 14 and 15. At tt and ss the 26 dB eye clears its
+voltage threshold but is only 0.23 to 0.30 UI wide at threshold, against a tracking error of
+about 0.25 UIpp plus 0.06 UI of spacing. At ff both long channels are closed at threshold,
+and on 28 dB the PRBS check never sees 1024 clean words, so every start ends on the
+phase-lock time-out (fail code 0x40). The cause is the missing boost, and the fix is the
+third CTLE stage of the long-reach mode, which is not built yet. The rows stand in
+``signoff/pending`` until then.
+
+The noise referred to the pads is over 1 mV rms at codes 13 to 15 (1.04 to 1.32 mV), so the
+noise rows fail at the adapted code on the 22, 26 and 28 dB channels, and on 18 dB at ff.
+A third stage will not lower it, because the first CTLE's split tails and degeneration set
+it, and lowering them at the high codes is still open.
+
 CPU time in CI
 --------------
 
