@@ -21,6 +21,8 @@ TRIM_MID = 16
 TRIM_MAX = 31
 SAMPLERS = 8
 CTLE_CODES = 16
+THIRD_STAGE_CODES = 16
+BOOST_CODES = CTLE_CODES + THIRD_STAGE_CODES
 PRBS_SEED = 0x7F
 # table points a UI; linear interpolation between them is good to a few uV on our pulses
 POINTS_PER_UI = 64
@@ -30,10 +32,12 @@ POINTS_PER_UI = 64
 class SliceParameters:
     """What the slice model needs, in SI units.
 
-    A bit sent as one adds pulses[ctle] to the sampler input and a zero subtracts it,
+    Pulses, noise and chain offsets are keyed by the joint boost code: the CTLE code 0 to
+    15, or 16 plus the third stage's code 0 to 15 in long reach, where the CTLE sits at 15.
+    A bit sent as one adds pulses[boost] to the sampler input and a zero subtracts it,
     so a pulse is the response to the transmitter's one level (pda.LEVEL times the
     unit pulse of pda). noise_v is the rms noise at the sampler inputs, either one
-    figure for every code or a dict {ctle_code: V} that covers every code of pulses.
+    figure for every code or a dict {boost_code: V} that covers every code of pulses.
     """
 
     ring_hz: np.ndarray
@@ -75,16 +79,16 @@ class SliceParameters:
             raise ValueError("fine_ppm moves the ring by more than 10%")
 
         if not isinstance(self.pulses, dict) or not self.pulses:
-            raise ValueError("pulses must be a non-empty dict {ctle_code: (t, v)}")
+            raise ValueError("pulses must be a non-empty dict {boost_code: (t, v)}")
         checked = {}
         for code, response in self.pulses.items():
-            code = ctle_code(code)
+            code = boost_code(code)
             if not isinstance(response, tuple) or len(response) != 2:
-                raise ValueError(f"pulse of CTLE code {code} must be a (t, v) pair")
+                raise ValueError(f"pulse of boost code {code} must be a (t, v) pair")
             t, v = pulse_shape.check_pulse(*response)
             pulse_shape.peak(t, v)
             if t[0] < -1e-15:
-                raise ValueError(f"pulse of CTLE code {code} starts before the launch")
+                raise ValueError(f"pulse of boost code {code} starts before the launch")
             checked[code] = (t, v)
         self.pulses = checked
 
@@ -108,21 +112,21 @@ class SliceParameters:
             raise ValueError("offset_v or trim_lsb_v is not in volts")
 
         if not isinstance(self.ctle_offset_v, dict):
-            raise ValueError("ctle_offset_v must be a dict {ctle_code: V}")
-        self.ctle_offset_v = {ctle_code(code): finite_float(value, "ctle_offset_v")
+            raise ValueError("ctle_offset_v must be a dict {boost_code: V}")
+        self.ctle_offset_v = {boost_code(code): finite_float(value, "ctle_offset_v")
                               for code, value in self.ctle_offset_v.items()}
 
         if isinstance(self.noise_v, dict):
             noise = {}
             for code, value in self.noise_v.items():
-                code = ctle_code(code)
-                noise[code] = finite_float(value, f"noise_v at CTLE code {code}")
+                code = boost_code(code)
+                noise[code] = finite_float(value, f"noise_v at boost code {code}")
                 if not 0 <= noise[code] <= 0.1:
-                    raise ValueError(f"noise_v = {noise[code]:g} at CTLE code {code} lies "
+                    raise ValueError(f"noise_v = {noise[code]:g} at boost code {code} lies "
                                      f"outside 0 .. 0.1")
             missing = sorted(set(self.pulses) - set(noise))
             if missing:
-                raise ValueError(f"noise_v has no figure at CTLE codes {missing}")
+                raise ValueError(f"noise_v has no figure at boost codes {missing}")
             self.noise_v = dict(sorted(noise.items()))
         else:
             value = finite_float(self.noise_v, "noise_v")
@@ -144,12 +148,12 @@ class SliceParameters:
             raise ValueError("pattern must be a non-empty sequence of 0 and 1")
         self.pattern = self.pattern.astype(np.int8)
 
-    def noise_at(self, ctle):
-        """rms noise at the sampler inputs (V) at a CTLE code."""
+    def noise_at(self, boost):
+        """rms noise at the sampler inputs (V) at a boost code."""
         if isinstance(self.noise_v, dict):
-            if ctle not in self.noise_v:
-                raise KeyError(f"no noise figure for CTLE code {ctle}")
-            return self.noise_v[ctle]
+            if boost not in self.noise_v:
+                raise KeyError(f"no noise figure for boost code {boost}")
+            return self.noise_v[boost]
         return self.noise_v
 
 
@@ -170,9 +174,9 @@ def finite_float(value, name):
     return float(value)
 
 
-def ctle_code(code):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CTLE_CODES:
-        raise ValueError(f"CTLE code {code!r} is outside 0 .. 15")
+def boost_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < BOOST_CODES:
+        raise ValueError(f"boost code {code!r} is outside 0 .. {BOOST_CODES - 1}")
     return int(code)
 
 
@@ -185,17 +189,34 @@ class Codes(NamedTuple):
     coarse: int
     fine: int
     trim: tuple
+    reach: int = 0
+    tcode: int = 0
+
+    @property
+    def boost(self):
+        return CTLE_CODES + self.tcode if self.reach else self.ctle
 
 
 def check_codes(codes):
-    """Codes as plain integers, or ValueError when one is out of range."""
-    cal, ctle, band, coarse, fine, trim = codes
+    """Codes as plain integers, or ValueError when one is out of range.
+
+    reach and tcode may be left off, and then stay 0. With reach high the CTLE must sit at
+    15, because the model knows only the joint boost codes.
+    """
+    if len(codes) not in (6, 8):
+        raise ValueError(f"codes need 6 or 8 fields: {codes}")
+    cal, ctle, band, coarse, fine, trim, *third = codes
+    reach, tcode = third or (0, 0)
     trim = tuple(trim)
     if not (cal in (0, 1) and 0 <= ctle < CTLE_CODES and 0 <= band < BANDS
             and 0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES
-            and len(trim) == SAMPLERS and 0 <= min(trim) and max(trim) <= TRIM_MAX):
+            and len(trim) == SAMPLERS and 0 <= min(trim) and max(trim) <= TRIM_MAX
+            and reach in (0, 1) and 0 <= tcode < THIRD_STAGE_CODES):
         raise ValueError(f"codes out of range: {codes}")
-    return Codes(int(cal), int(ctle), int(band), int(coarse), int(fine), tuple(int(code) for code in trim))
+    if reach and ctle != CTLE_CODES - 1:
+        raise ValueError(f"CTLE code {ctle} with the third stage in is off the joint boost code")
+    return Codes(int(cal), int(ctle), int(band), int(coarse), int(fine), tuple(int(code) for code in trim),
+                 int(reach), int(tcode))
 
 
 @dataclass
@@ -311,16 +332,16 @@ class SliceModel:
         return 0.5 * self.sj_uipp * self.ui * np.sin(2 * np.pi * self.sj_hz * (tx_time - self.sj_start))
 
     # link
-    def table(self, ctle):
-        if ctle not in self.tables:
+    def table(self, boost):
+        if boost not in self.tables:
             p = self.parameters
-            if ctle not in p.pulses:
-                raise KeyError(f"no pulse for CTLE code {ctle}")
-            t, v = p.pulses[ctle]
-            self.tables[ctle] = waveform_table(t, v, p.pattern, p.limiter, p.level, p.aperture_t,
-                                               p.aperture_w, ui=self.ui)
-            self.peaks[ctle] = pulse_shape.peak(t, v)[0]
-        return self.tables[ctle]
+            if boost not in p.pulses:
+                raise KeyError(f"no pulse for boost code {boost}")
+            t, v = p.pulses[boost]
+            self.tables[boost] = waveform_table(t, v, p.pattern, p.limiter, p.level, p.aperture_t,
+                                                p.aperture_w, ui=self.ui)
+            self.peaks[boost] = pulse_shape.peak(t, v)[0]
+        return self.tables[boost]
 
     def random_jitter(self, first, last):
         """Random jitter of crossings first .. last in table points, drawn once each."""
@@ -336,28 +357,28 @@ class SliceModel:
             raise ValueError("crossing jitter asked for a crossing already dropped")
         return self.crossing_jitter[first - self.crossing_first:last + 1 - self.crossing_first]
 
-    def sampler_input(self, ctle, tx_time, cal):
+    def sampler_input(self, boost, tx_time, cal):
         """Aperture-weighted sampler input at transmitter times tx_time (s, ascending).
 
         The transmitter's jitter moves each crossing, so a decision near crossing n
         sees the waveform shifted by that crossing's jitter.
         """
-        table = self.table(ctle)
+        table = self.table(boost)
         points = (tx_time - self.sinusoidal_jitter(tx_time)) * (POINTS_PER_UI / self.ui)
         if self.parameters.rj_s > 0:
-            crossing = np.floor((tx_time - self.peaks[ctle]) * (1 / self.ui)).astype(np.int64)
+            crossing = np.floor((tx_time - self.peaks[boost]) * (1 / self.ui)).astype(np.int64)
             first = int(crossing[0])
             points = points - self.random_jitter(first, int(crossing[-1]))[crossing - first]
         value = np.interp(np.mod(points, self.period_points), self.grid, table)
         return self.parameters.cal_leak * value if cal else value
 
-    def thresholds(self, ctle, trim):
+    def thresholds(self, boost, trim):
         """Each sampler's threshold (V), sampler index 0..3 data, 4..7 edge."""
-        key = (ctle, tuple(trim))
+        key = (boost, tuple(trim))
         if key not in self.threshold_cache:
             p = self.parameters
             codes = np.asarray(trim, dtype=float)
-            self.threshold_cache[key] = (p.offset_v + p.ctle_offset_v.get(ctle, 0.0)
+            self.threshold_cache[key] = (p.offset_v + p.ctle_offset_v.get(boost, 0.0)
                                          + (codes - TRIM_MID) * p.trim_lsb_v)
         return self.threshold_cache[key]
 
@@ -385,13 +406,14 @@ class SliceModel:
 
         start = self.time_fs * 1e-15 + self.tx_offset
         tx_time = start + self.decision_offsets * (ring_fs * 1e-15)
-        value = self.sampler_input(codes.ctle, tx_time, codes.cal)
-        threshold = self.thresholds(codes.ctle, codes.trim)
-        noise = self.noise.take(2 * BITS_PER_WORD) * self.parameters.noise_at(codes.ctle)
+        boost = codes.boost
+        value = self.sampler_input(boost, tx_time, codes.cal)
+        threshold = self.thresholds(boost, codes.trim)
+        noise = self.noise.take(2 * BITS_PER_WORD) * self.parameters.noise_at(boost)
         decisions = (value + noise > threshold[self.sampler_of]).reshape(BITS_PER_WORD, 2)
 
         packed = np.packbits(decisions.T, bitorder="little").tobytes()
-        phase = (start - self.peaks[codes.ctle]) / self.ui
+        phase = (start - self.peaks[boost]) / self.ui
         tracking = phase - float(self.sinusoidal_jitter(start)) / self.ui
         word = Word(start_fs=self.time_fs, ring_fs=ring_fs,
                     data=int.from_bytes(packed[:4], "little"), edges=int.from_bytes(packed[4:], "little"),

@@ -1,21 +1,23 @@
 `timescale 1ps/1ps
 
-// CTLE code walk from the edge samples. Each transition from d[n-1] to d[n] votes +1 when
+// Boost code walk from the edge samples. Each transition from d[n-1] to d[n] votes +1 when
 // its edge sample equals d[n-2], that is when it comes late after a run or early after an
 // isolated bit as on an under-equalised channel, and -1 otherwise. After a settling wait the
-// votes of a fixed count of words are summed, and a sum beyond +-THRESHOLD steps the code up
-// or down. The walk ends in the dead band, at a rail, or on a change of sign, where it keeps
-// whichever of the last two codes gave the smaller sum.
+// votes of a fixed count of words are summed, and a sum beyond +-THRESHOLD steps the joint
+// boost code up or down, over 0 to 15 or, in long reach, 0 to 31. The walk ends in the dead
+// band, at a rail, or on a change of sign, where it keeps whichever of the last two codes
+// gave the smaller sum.
 module ctle_adapt (
     input  logic               clk500,
     input  logic               rst,
     input  logic               run,
     input  logic               walk,
-    input  logic [3:0]         start_code,
+    input  logic               long_reach,
+    input  logic [4:0]         start_code,
     input  logic               word_valid,
     input  logic [31:0]        data_word,
     input  logic [31:0]        edge_word,
-    output logic [3:0]         code,
+    output logic [4:0]         code,
     output logic               done,
     output logic               adapted,
     output logic               rail,
@@ -60,6 +62,7 @@ module ctle_adapt (
     logic        stepped_up;
     logic        reversed;
     logic        closer;
+    logic [4:0]  top;
 
     // Each transition's vote plus one (0, 1 or 2); bit j of the edge word lies between data
     // bits j and j + 1
@@ -117,12 +120,13 @@ module ctle_adapt (
     assign reversed = stepped && (stepped_up ? below : above);
     assign closer = magnitude <= previous_magnitude;
     assign done = phase == FINISHED;
+    assign top = long_reach ? 5'd31 : 5'd15;
 
     always_ff @(posedge clk500 or posedge rst) begin
         if (rst) begin
             phase <= IDLE;
             counter <= '0;
-            code <= 4'd8;
+            code <= 5'd8;
             rail <= 1'b0;
             adapted <= 1'b0;
             steps <= '0;
@@ -189,15 +193,16 @@ module ctle_adapt (
                                 phase <= FINISHED;
                             end else begin
                                 phase <= RETURN;
-                                code <= stepped_up ? code - 4'd1 : code + 4'd1;
-                                steps <= steps + 5'd1;
+                                // A full 31-step walk and its step back make 32, so the count stops at 31
+                                code <= stepped_up ? code - 5'd1 : code + 5'd1;
+                                steps <= steps + 5'(steps != '1);
                             end
-                        end else if ((above && code == 4'd15) || (below && code == 4'd0)) begin
+                        end else if ((above && code >= top) || (below && code == 5'd0)) begin
                             phase <= FINISHED;
                             rail <= 1'b1;
                         end else begin
                             phase <= SETTLE;
-                            code <= above ? code + 4'd1 : code - 4'd1;
+                            code <= above ? code + 5'd1 : code - 5'd1;
                             steps <= steps + 5'd1;
                             stepped <= 1'b1;
                             stepped_up <= above;

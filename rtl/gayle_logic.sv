@@ -18,6 +18,8 @@ module gayle_logic (
     output logic [15:0] reg_rdata,
     output logic        cal,
     output logic [3:0]  ctle,
+    output logic        reach,
+    output logic [3:0]  tcode,
     output logic [2:0]  band,
     output logic [9:0]  coarse,
     output logic [30:0] fine,
@@ -52,6 +54,10 @@ module gayle_logic (
     logic        run;
     logic        restart;
     logic [3:0]  ctle_value;
+    logic        reach_value;
+    logic [3:0]  tcode_value;
+    logic        long_reach_value;
+    logic        long_reach;
     logic        manual;
     logic        ctle_write;
     logic        errors_clear;
@@ -67,7 +73,8 @@ module gayle_logic (
     logic        fine_load;
     logic        fine_enable;
     logic        adapt_walk;
-    logic [3:0]  adapt_code;
+    logic [4:0]  boost;
+    logic [4:0]  adapt_code;
     logic        adapt_done;
     logic        adapted;
     logic        adapt_rail;
@@ -162,6 +169,9 @@ module gayle_logic (
         .mode(mode),
         .restart(restart),
         .ctle_value(ctle_value),
+        .reach_value(reach_value),
+        .tcode_value(tcode_value),
+        .long_reach(long_reach_value),
         .manual(manual),
         .ctle_write(ctle_write),
         .errors_clear(errors_clear),
@@ -179,6 +189,8 @@ module gayle_logic (
         .error_count(error_count),
         .lock(lock),
         .ctle(ctle),
+        .reach(reach),
+        .tcode(tcode),
         .adapt_done(adapted),
         .adapt_rail(adapt_rail),
         .adapt_steps(adapt_steps),
@@ -192,6 +204,9 @@ module gayle_logic (
         .restart(restart),
         .ctle_write(ctle_write),
         .ctle_value(ctle_value),
+        .reach_value(reach_value),
+        .tcode_value(tcode_value),
+        .long_reach_value(long_reach_value),
         .manual(manual),
         .adapt_done(adapt_done),
         .adapt_code(adapt_code),
@@ -215,6 +230,9 @@ module gayle_logic (
         .adapt_walk(adapt_walk),
         .cal(sequencer_cal),
         .ctle(ctle),
+        .reach(reach),
+        .tcode(tcode),
+        .long_reach(long_reach),
         .band(sequencer_band),
         .trim(trim),
         .state(sequencer_state),
@@ -222,12 +240,16 @@ module gayle_logic (
         .lock(lock)
     );
 
+    // Joint boost code on the slice outputs, where a walk starts
+    assign boost = reach ? {1'b1, tcode} : {1'b0, ctle};
+
     ctle_adapt ctle_adapt (
         .clk500(clk500),
         .rst(rst_500),
         .run(run),
         .walk(adapt_walk),
-        .start_code(ctle),
+        .long_reach(long_reach),
+        .start_code(boost),
         .word_valid(word_valid),
         .data_word(data_word),
         .edge_word(edge_word),

@@ -2,7 +2,8 @@
 
 // Register file on the clk500 register port, read combinationally. Status, codes, trims and
 // the error count are read from the logic. Restart, the CTLE write and the error clear are
-// one-cycle strobes.
+// one-cycle strobes. The CTLE fields go to the sequencer as written in manual mode, and
+// otherwise as the joint boost code that the walk starts from.
 module registers (
     input  logic        clk500,
     input  logic        rst,
@@ -14,6 +15,9 @@ module registers (
     output logic [1:0]  mode,
     output logic        restart,
     output logic [3:0]  ctle_value,
+    output logic        reach_value,
+    output logic [3:0]  tcode_value,
+    output logic        long_reach,
     output logic        manual,
     output logic        ctle_write,
     output logic        errors_clear,
@@ -32,6 +36,8 @@ module registers (
     input  logic [15:0] error_count,
     input  logic [15:0] lock,
     input  logic [3:0]  ctle,
+    input  logic        reach,
+    input  logic [3:0]  tcode,
     input  logic        adapt_done,
     input  logic        adapt_rail,
     input  logic [4:0]  adapt_steps,
@@ -57,13 +63,20 @@ module registers (
 
     logic [15:0] gains;
     logic [2:0]  trim_index;
+    logic [3:0]  ctle_field;
+    logic        reach_field;
+    logic [3:0]  tcode_field;
+    logic        start_high;
 
     // Writes
     always_ff @(posedge clk500 or posedge rst) begin
         if (rst) begin
             mode <= 2'd0;
             restart <= 1'b0;
-            ctle_value <= 4'd8;
+            ctle_field <= 4'd8;
+            reach_field <= 1'b0;
+            tcode_field <= 4'd0;
+            long_reach <= 1'b0;
             manual <= 1'b0;
             ctle_write <= 1'b0;
             errors_clear <= 1'b0;
@@ -75,13 +88,20 @@ module registers (
             if (reg_write) begin
                 case (reg_addr)
                     CONTROL: mode <= reg_wdata[1:0];
-                    CTLE: {manual, ctle_value} <= reg_wdata[4:0];
+                    CTLE: {long_reach, tcode_field, reach_field, manual, ctle_field} <= reg_wdata[10:0];
                     GAINS: gains <= reg_wdata;
                     default: ;
                 endcase
             end
         end
     end
+
+    // Joint boost code 16 to 31 is the CTLE at 15 with the third stage at tcode. Reach and
+    // tcode start a walk only with long reach allowed.
+    assign start_high = long_reach && reach_field;
+    assign ctle_value = (manual || !start_high) ? ctle_field : 4'd15;
+    assign reach_value = manual ? reach_field : start_high;
+    assign tcode_value = (manual || start_high) ? tcode_field : 4'd0;
 
     assign coarse_lsb_ppm = gains[9:0];
     assign acquire_shift = {1'b0, gains[12:10]} + 4'd4;
@@ -95,14 +115,14 @@ module registers (
         case (reg_addr)
             CONTROL: reg_rdata = {14'd0, mode};
             STATUS: reg_rdata = {fail_code, state, 2'd0, failed, ready};
-            CTLE: reg_rdata = {11'd0, manual, ctle_value};
+            CTLE: reg_rdata = {5'd0, long_reach, tcode_field, reach_field, manual, ctle_field};
             BAND: reg_rdata = {13'd0, band};
             COARSE: reg_rdata = {6'd0, coarse};
             FINE: reg_rdata = {11'd0, fine_code};
             ERRORS: reg_rdata = error_count;
             GAINS: reg_rdata = gains;
             LOCK: reg_rdata = lock;
-            ADAPT: reg_rdata = {5'd0, adapt_steps, adapt_done, adapt_rail, ctle};
+            ADAPT: reg_rdata = {tcode, reach, adapt_steps, adapt_done, adapt_rail, ctle};
             VOTES: reg_rdata = adapt_total;
             default:
                 if (reg_addr >= TRIM0 && reg_addr <= TRIM7)

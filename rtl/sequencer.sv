@@ -3,10 +3,10 @@
 // Training sequencer on clk500. It raises cal and applies the CTLE code on entering settle,
 // trims the eight sampler offsets, searches the ring bands, sets the coarse DAC code from
 // frequency counts and closes the phase loop, first in the acquisition gear on the coarse code
-// and then in the tracking gear on the fine code, where ctle_adapt walks the CTLE code unless
-// the manual bit is set. Every step has a time-out, and a failure stops training with a sticky
-// code until reset or a restart. A CTLE write during settle is applied at once, a later one is
-// held until ready and then starts a trim, a new phase lock and a new walk.
+// and then in the tracking gear on the fine code, where ctle_adapt walks the joint boost code
+// unless the manual bit is set. Every step has a time-out, and a failure stops training with a
+// sticky code until reset or a restart. A CTLE write during settle is applied at once, a later
+// one is held until ready and then starts a trim, a new phase lock and a new walk.
 module sequencer (
     input  logic        clk500,
     input  logic        rst,
@@ -14,9 +14,12 @@ module sequencer (
     input  logic        restart,
     input  logic        ctle_write,
     input  logic [3:0]  ctle_value,
+    input  logic        reach_value,
+    input  logic [3:0]  tcode_value,
+    input  logic        long_reach_value,
     input  logic        manual,
     input  logic        adapt_done,
-    input  logic [3:0]  adapt_code,
+    input  logic [4:0]  adapt_code,
     input  logic        word_valid,
     input  logic [31:0] data_word,
     input  logic [31:0] edge_word,
@@ -37,6 +40,9 @@ module sequencer (
     output logic        adapt_walk,
     output logic        cal,
     output logic [3:0]  ctle,
+    output logic        reach,
+    output logic [3:0]  tcode,
+    output logic        long_reach,
     output logic [2:0]  band,
     output logic [39:0] trim,
     output logic [3:0]  state,
@@ -64,13 +70,15 @@ module sequencer (
     } phase_t;
 
     // Step times and time-outs in clk500 cycles, 2 ns each at 500 MHz
-    localparam logic [13:0] SETTLE_CYCLES = 14'd500;
-    localparam logic [13:0] SETTLE_TIMEOUT = 14'd1000;
-    localparam logic [13:0] TRIM_TIMEOUT = 14'd2000;
-    localparam logic [13:0] BAND_TIMEOUT = 14'd14000;
-    localparam logic [13:0] FREQUENCY_TIMEOUT = 14'd16000;
-    localparam logic [13:0] LOCK_TIMEOUT = 14'd8000;
-    localparam logic [13:0] ADAPT_TIMEOUT = 14'd9000;
+    localparam logic [14:0] SETTLE_CYCLES = 15'd500;
+    localparam logic [14:0] SETTLE_TIMEOUT = 15'd1000;
+    localparam logic [14:0] TRIM_TIMEOUT = 15'd2000;
+    localparam logic [14:0] BAND_TIMEOUT = 15'd14000;
+    localparam logic [14:0] FREQUENCY_TIMEOUT = 15'd16000;
+    localparam logic [14:0] LOCK_TIMEOUT = 15'd8000;
+    localparam logic [14:0] ADAPT_TIMEOUT = 15'd9000;
+    // A long-reach walk can take 32 counts and a step back, about 16800 cycles
+    localparam logic [14:0] LONG_ADAPT_TIMEOUT = 15'd17500;
     localparam logic [9:0]  CAL_SETTLE = 10'd600;
     localparam logic [6:0]  TRIM_WAIT = 7'd4;
     localparam logic [6:0]  RING_WAIT = 7'd16;
@@ -98,10 +106,10 @@ module sequencer (
     logic         cal_settled;
     logic         retrain;
     logic [3:0]   last_state;
-    logic [13:0]  timer;
-    logic [13:0]  lock_elapsed;
+    logic [14:0]  timer;
+    logic [14:0]  lock_elapsed;
     logic         step_entry;
-    logic [13:0]  elapsed;
+    logic [14:0]  elapsed;
     phase_t       phase;
     logic [6:0]   wait_count;
     logic [6:0]   words;
@@ -272,6 +280,9 @@ module sequencer (
             fine_enable <= 1'b0;
             cal <= 1'b1;
             ctle <= 4'd8;
+            reach <= 1'b0;
+            tcode <= 4'd0;
+            long_reach <= 1'b0;
             band <= 3'd3;
             trim <= {8{5'd16}};
             trim_step <= '0;
@@ -300,7 +311,7 @@ module sequencer (
 
             if (run) begin
                 last_state <= state;
-                if (elapsed != '1) timer <= elapsed + 14'd1;
+                if (elapsed != '1) timer <= elapsed + 15'd1;
             end
 
             if (restart) begin
@@ -316,6 +327,9 @@ module sequencer (
                 fine_enable <= 1'b0;
                 cal <= 1'b1;
                 ctle <= ctle_value;
+                reach <= reach_value;
+                tcode <= tcode_value;
+                long_reach <= long_reach_value;
                 ctle_pending <= 1'b0;
                 cal_age <= '0;
                 band <= 3'd3;
@@ -333,6 +347,9 @@ module sequencer (
                     SETTLE: begin
                         if (ctle_write) begin
                             ctle <= ctle_value;
+                            reach <= reach_value;
+                            tcode <= tcode_value;
+                            long_reach <= long_reach_value;
                             ctle_pending <= 1'b0;
                             cal_age <= '0;
                         end
@@ -528,8 +545,10 @@ module sequencer (
 
                     ADAPT: begin
                         coarse_load <= 1'b0;
-                        ctle <= adapt_code;
-                        if (elapsed >= ADAPT_TIMEOUT) begin
+                        ctle <= adapt_code[4] ? 4'd15 : adapt_code[3:0];
+                        reach <= adapt_code[4];
+                        tcode <= adapt_code[4] ? adapt_code[3:0] : 4'd0;
+                        if (elapsed >= (long_reach ? LONG_ADAPT_TIMEOUT : ADAPT_TIMEOUT)) begin
                             state <= FAILED;
                             fail_code <= 8'h70;
                             fine_enable <= 1'b0;
@@ -558,6 +577,9 @@ module sequencer (
                             retrain <= 1'b1;
                             cal <= 1'b1;
                             ctle <= ctle_value;
+                            reach <= reach_value;
+                            tcode <= tcode_value;
+                            long_reach <= long_reach_value;
                             ctle_pending <= 1'b0;
                             cal_age <= '0;
                             coarse_load <= 1'b1;

@@ -32,6 +32,8 @@ module gayle_tb;
     logic [15:0] reg_rdata;
     logic        cal;
     logic [3:0]  ctle;
+    logic        reach;
+    logic [3:0]  tcode;
     logic [2:0]  band;
     logic [9:0]  coarse;
     logic [30:0] fine;
@@ -72,7 +74,7 @@ module gayle_tb;
                           reg_rdata, error_count, stalled, fine_thermometer, word_valid,
                           state, fail_code, failed, ready};
     assign edges_view = {group_edges, clk500_edges};
-    assign adapt_view = {9'd0, logic_under_test.adapt_total, logic_under_test.adapt_steps,
+    assign adapt_view = {4'd0, tcode, reach, logic_under_test.adapt_total, logic_under_test.adapt_steps,
                          logic_under_test.adapt_rail, logic_under_test.adapted};
     assign view = {adapt_view, edges_view, data_word, status_view, codes_view};
 

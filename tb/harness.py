@@ -53,6 +53,8 @@ class Outputs:
     ctle_rail: int = 0
     ctle_steps: int = 0
     vote_total: int = 0
+    reach: int = 0
+    tcode: int = 0
 
     @classmethod
     def decode(cls, view):
@@ -72,11 +74,17 @@ class Outputs:
                    sequencer_fail_code=(status >> 54) & 0xFF, data_word=(view >> 128) & MASK32,
                    clk500_edges=edges & 0xFFFF, group_edges=(edges >> 16) & 0xFFFF,
                    adapted=adapt & 1, ctle_rail=(adapt >> 1) & 1, ctle_steps=(adapt >> 2) & 0x1F,
-                   vote_total=total - (1 << 16) if total >> 15 else total)
+                   vote_total=total - (1 << 16) if total >> 15 else total,
+                   reach=(adapt >> 23) & 1, tcode=(adapt >> 24) & 0xF)
+
+    @property
+    def boost(self):
+        """Joint boost code: the CTLE code, or 16 plus the third stage's code in long reach."""
+        return 16 + self.tcode if self.reach else self.ctle
 
     @property
     def slice_codes(self):
-        return (self.cal, self.ctle, self.band, self.coarse, self.fine, self.trim)
+        return (self.cal, self.ctle, self.band, self.coarse, self.fine, self.trim, self.reach, self.tcode)
 
 
 @dataclass
@@ -87,6 +95,7 @@ class Trace:
     state: list = field(default_factory=list)
     cal: list = field(default_factory=list)
     ctle: list = field(default_factory=list)
+    boost: list = field(default_factory=list)
     counting: list = field(default_factory=list)
     band: list = field(default_factory=list)
     coarse: list = field(default_factory=list)
@@ -100,6 +109,7 @@ class Trace:
         self.state.append(outputs.state)
         self.cal.append(outputs.cal)
         self.ctle.append(outputs.ctle)
+        self.boost.append(outputs.boost)
         self.counting.append(outputs.counting)
         self.band.append(outputs.band)
         self.coarse.append(outputs.coarse)

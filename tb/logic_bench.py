@@ -21,7 +21,8 @@ from model.codes import Limiter  # noqa: E402
 from model.slice_model import TRIM_MAX, TRIM_MID, UI, SliceModel, SliceParameters  # noqa: E402
 from tb import sim  # noqa: E402
 from tb.training import (CONTROL, ERRORS, HOLD, MISSION, PRBS_CHECK, Start, band_starts,  # noqa: E402
-                         ctle_register, ended, model_for, run_until, summary, train_to_end)
+                         boost_register, ctle_register, ended, model_for, run_until, summary,
+                         train_to_end)
 
 STEP = 0.5e-12
 TRIM, BAND_SEARCH, ACQUIRE, READY, FAILED, ADAPT = 1, 2, 4, 6, 7, 8
@@ -37,8 +38,8 @@ TRAINING_LIMIT_US = 150.0
 CHECK_WORDS = 1000
 TRIM_FAILURE_US = 10.0
 RESIDUAL_LIMIT_V = 8e-3
-OUTPUTS = ("reg_rdata", "cal", "ctle", "band", "coarse", "fine", "trim", "data_word", "word_valid",
-           "ready", "failed", "fail_code", "state", "error_count")
+OUTPUTS = ("reg_rdata", "cal", "ctle", "reach", "tcode", "band", "coarse", "fine", "trim", "data_word",
+           "word_valid", "ready", "failed", "fail_code", "state", "error_count")
 SAMPLER_NAMES = ("td0", "td1", "td2", "td3", "te0", "te1", "te2", "te3")
 REGISTERS = 32
 RESET_REGISTERS = {0x00: 0x0000, 0x01: 0x0000, 0x02: 0x0008, 0x03: 0x0003, 0x04: 0x0200,
@@ -74,33 +75,59 @@ CTLE_ZERO_TAU = 100e-12
 DEGENERATION = 4.0
 BRIDGE = 1.2
 
+# The third stage in long reach sits behind the CTLE at code 15. Its zero is at 60 ps and its
+# peaking rises by a quarter a code from 1.25 at third-stage code 0, so switching it in at
+# boost code 16 adds the same quarter as every later step.
+THIRD_ZERO_TAU = 60e-12
+THIRD_PEAKING_STEP = 0.25
+
+
+def peaking_stage(v, peaking, zero_tau, pole_tau):
+    """v through a zero at zero_tau and a pole at pole_tau, unit gain above the pole."""
+    decay = np.exp(-STEP / pole_tau)
+    low = lfilter([1 - decay], [1, -decay], v)
+    return v - (1 - pole_tau / zero_tau) * low
+
 
 def ctle_pulse(t, v, code):
     """A pulse through the CTLE at code, unit gain above its pole."""
     if not 0 <= code < 16:
         raise ValueError(f"CTLE code {code} is outside 0 .. 15")
     peaking = 1 + DEGENERATION / (17 - code)
-    pole_tau = CTLE_ZERO_TAU / peaking
     zero_tau = CTLE_ZERO_TAU * (BRIDGE if code >= 8 else 1.0)
-    decay = np.exp(-STEP / pole_tau)
-    low = lfilter([1 - decay], [1, -decay], v)
-    return t, v - (1 - pole_tau / zero_tau) * low
+    return t, peaking_stage(v, peaking, zero_tau, CTLE_ZERO_TAU / peaking)
 
 
-def pulse_family(fast_tau, gain, slow_share, slow_tau, span=6e-9):
+def third_stage_pulse(t, v, tcode):
+    """A pulse through the third stage at its own code 0 to 15."""
+    if not 0 <= tcode < 16:
+        raise ValueError(f"third-stage code {tcode} is outside 0 .. 15")
+    peaking = 1 + THIRD_PEAKING_STEP * (tcode + 1)
+    return t, peaking_stage(v, peaking, THIRD_ZERO_TAU, THIRD_ZERO_TAU / peaking)
+
+
+def pulse_family(fast_tau, gain, slow_share, slow_tau, span=6e-9, long_reach=False):
+    """Pulses at every boost code, 0 to 15, or 0 to 31 with the third stage in long reach."""
     t, v = channel_pulse(fast_tau, gain, slow_share, slow_tau, span=span)
-    return {code: ctle_pulse(t, v, code) for code in range(16)}
+    family = {code: ctle_pulse(t, v, code) for code in range(16)}
+    if long_reach:
+        top = family[15][1]
+        family.update({16 + tcode: third_stage_pulse(t, top, tcode) for tcode in range(16)})
+    return family
 
 
 # The bench's channels. On the 14 dB stand-in the vote changes sign between codes 7 and 8,
 # where it is smaller at 7, and the linear PRBS7 eye is tallest at codes 5 to 7. On the long
 # channel the vote lies inside the dead band at code 11. The short channel is over-equalised
-# at every code, so the walk ends at code 0. The 30 dB channel is closed at every code.
+# at every code, so the walk ends at code 0. The reach channel is the 14 dB stand-in with a
+# 39.5 ps roll-off. It stays under-equalised up to code 15, and in long reach its vote lies
+# inside the dead band at boost code 18. The 30 dB channel is closed at every code.
 CHANNEL_14DB = (14e-12, 0.3, 0.3, 150e-12)
 CHANNEL_LONG = (14e-12, 0.3, 0.6, 250e-12)
 CHANNEL_SHORT = (14e-12, 0.3, 0.05, 150e-12)
+CHANNEL_REACH = (39.5e-12, 0.3, 0.3, 150e-12)
 CHANNEL_30DB = (50e-12, 0.12, 0.45, 300e-12)
-ADAPTED_CODES = {"14db": 7, "long": 11, "short": 0}
+ADAPTED_CODES = {"14db": 7, "long": 11, "short": 0, "reach": 18}
 
 
 def ring_table():
@@ -613,7 +640,7 @@ def walk_steps(time_us, state, ctle):
 def walk_result(training, extra=None):
     trace = training.trace
     training.trace = {}
-    result = {"training": training, "walks": walk_steps(trace["time_us"], trace["state"], trace["ctle"]),
+    result = {"training": training, "walks": walk_steps(trace["time_us"], trace["state"], trace["boost"]),
               "states": [int(value) for value in np.unique(trace["state"])]}
     result.update(extra or {})
     return result
@@ -623,7 +650,7 @@ async def begin(harness, model, start):
     """Reset under the model, release and write the start's CTLE register, as training does."""
     await harness.start(model, ref_ppm=start.ref_ppm, lag_ps=start.lag_ps, ref_hz=start.ref_hz)
     await harness.release()
-    if start.ctle is not None or start.manual:
+    if start.written:
         await harness.run(16)
         await harness.write(CTLE, ctle_register(start))
 
@@ -633,8 +660,9 @@ def walking(steps):
 
 
 def snapshot_walk(outputs):
-    return {"state": outputs.state, "ctle": outputs.ctle, "steps": outputs.ctle_steps,
-            "vote_total": outputs.vote_total, "fail_code": outputs.fail_code}
+    return {"state": outputs.state, "ctle": outputs.ctle, "reach": outputs.reach, "tcode": outputs.tcode,
+            "boost": outputs.boost, "steps": outputs.ctle_steps, "vote_total": outputs.vote_total,
+            "fail_code": outputs.fail_code}
 
 
 async def adapt_job(harness, parameters, start):
@@ -674,12 +702,12 @@ async def hold_walk_job(harness, parameters, start, after_steps, hold_words):
 
 
 async def write_walk_job(harness, parameters, start, after_steps, code):
-    """A CTLE write in the middle of a walk, which is taken up once ready."""
+    """A write of the joint code (CTLE register) in the middle of a walk, taken up once ready."""
     cpu = time.process_time()
     await begin(harness, model_for(parameters, start), start)
     await run_until(harness, TRAINING_LIMIT_US, walking(after_steps))
     written = snapshot_walk(harness.outputs)
-    await harness.write(CTLE, code)
+    await harness.write(CTLE, boost_register(code, long_reach=start.long_reach))
     await run_until(harness, TRAINING_LIMIT_US, ended)
     first = snapshot_walk(harness.outputs)
     first_ready = bool(harness.outputs.ready)
@@ -900,20 +928,24 @@ def judge_ctle(parameters, code, adapted):
 
 
 def walk_note(training):
-    return (f"ctle {training.ctle} after {training.ctle_steps} steps"
+    code = (f"boost {training.boost} (ctle {training.ctle}, tcode {training.tcode})" if training.reach
+            else f"ctle {training.ctle}")
+    return (f"{code} after {training.ctle_steps} steps"
             + (" at a rail" if training.ctle_rail else "")
             + f", last vote sum {training.vote_total:+d}, {training.adapt_us:.1f} us adapting")
 
 
 def walk_checks(result, expected, start_code, rail=False):
-    """Checks that every walking case shares: ready, the expected code and a walk by single
-    steps from start_code, with each code held no longer than a step may take."""
+    """Checks that every walking case shares: ready, the expected joint code and its parts, and
+    a walk by single steps from start_code, with each code held no longer than a step may take."""
     training, walks = result["training"], result["walks"]
     codes = walks[-1]["codes"] if walks else []
     held = walks[-1]["held_us"] if walks else []
     return {
         "ready": training.ready and training.state == READY and training.fail_code == 0,
-        "code": training.ctle == expected,
+        "code": training.boost == expected,
+        "ctle, reach and tcode": ((training.ctle, training.reach, training.tcode)
+                                  == (min(expected, 15), expected > 15, max(expected - 16, 0))),
         "rail flag": training.ctle_rail == rail,
         "walk finished": training.adapted,
         "single steps from the start code": (bool(codes) and codes[0] == start_code
@@ -946,16 +978,18 @@ def judge_adapt(expected, start_code, rail=False, steps=None):
     return judge
 
 
-def judge_reset_walk(expected, after_steps):
+def judge_reset_walk(expected, after_steps, rail=False, in_reach=False):
     def judge(result):
         interrupted, in_reset = result["interrupted"], result["in_reset"]
-        checks = walk_checks(result, expected, 8)
-        checks["reset in the walk"] = interrupted["state"] == ADAPT and interrupted["steps"] >= after_steps
-        checks["reset values"] = (in_reset["state"] == 0 and in_reset["ctle"] == 8 and in_reset["steps"] == 0
+        checks = walk_checks(result, expected, 8, rail)
+        checks["reset in the walk"] = (interrupted["state"] == ADAPT and interrupted["steps"] >= after_steps
+                                       and bool(interrupted["reach"]) == in_reach)
+        checks["reset values"] = (in_reset["state"] == 0 and in_reset["ctle"] == 8 and in_reset["reach"] == 0
+                                  and in_reset["tcode"] == 0 and in_reset["steps"] == 0
                                   and in_reset["vote_total"] == 0 and in_reset["fail_code"] == 0)
         checks["one walk after reset"] = len(result["walks"]) == 1
-        return verdict(checks, (f"reset at code {interrupted['ctle']} after {interrupted['steps']} steps, "
-                                f"in reset state {in_reset['state']} code {in_reset['ctle']}, then "
+        return verdict(checks, (f"reset at code {interrupted['boost']} after {interrupted['steps']} steps, "
+                                f"in reset state {in_reset['state']} code {in_reset['boost']}, then "
                                 + walk_detail(result)))
     return judge
 
@@ -980,22 +1014,23 @@ def judge_write_walk(expected, code):
         walks = result["walks"]
         checks = walk_checks(result, expected, code)
         checks["written in the walk"] = written["state"] == ADAPT
-        checks["first walk ended ready"] = result["first_ready"] and first["ctle"] == expected
+        checks["first walk ended ready"] = result["first_ready"] and first["boost"] == expected
         checks["second walk"] = len(walks) == 2
-        return verdict(checks, (f"written at code {written['ctle']} after {written['steps']} steps, first "
-                                f"ready at code {first['ctle']}, then " + walk_detail(result)))
+        return verdict(checks, (f"written at code {written['boost']} after {written['steps']} steps, first "
+                                f"ready at code {first['boost']}, then " + walk_detail(result)))
     return judge
 
 
-def judge_manual(code):
+def judge_manual(code, reach=False, tcode=0):
     def judge(result):
         training = result["training"]
         checks = {
             "ready": training.ready and training.state == READY and training.fail_code == 0,
-            "code held": training.ctle == code,
+            "code held": (training.ctle, training.reach, training.tcode) == (code, reach, tcode),
             "no walk": ADAPT not in result["states"] and not training.adapted and training.ctle_steps == 0,
         }
-        return verdict(checks, f"{training_note(training)}, state {training.state}, ctle {training.ctle}, "
+        held = f"ctle {training.ctle}" + (f", reach, tcode {training.tcode}" if training.reach else "")
+        return verdict(checks, f"{training_note(training)}, state {training.state}, {held}, "
                                f"states seen {' '.join(map(str, result['states']))}")
     return judge
 
@@ -1108,6 +1143,22 @@ def build_cases(parameters):
         parameters=parameters, start=Start(band=6, ref_ppm=-300, seed=90, ctle=15), after_steps=3, code=0)
     add("adapt_manual_holds_code", "adapt_job", judge_manual(13), parameters=parameters,
         start=Start(band=3, ref_ppm=300, seed=91, ctle=13, manual=True))
+
+    # Long reach, on a channel that the CTLE alone leaves under-equalised at code 15
+    reach = replace(parameters, pulses=pulse_family(*CHANNEL_REACH, long_reach=True))
+    expected = ADAPTED_CODES["reach"]
+    add("adapt_reach_from_8", "adapt_job", judge_adapt(expected, 8), parameters=reach,
+        start=Start(band=5, ref_ppm=-300, seed=92, ctle=8, long_reach=True))
+    add("adapt_reach_disabled_rails_at_15", "adapt_job", judge_adapt(15, 13, rail=True), parameters=reach,
+        start=Start(band=1, ref_ppm=300, seed=93, ctle=13))
+    # manual mode holds reach and tcode even with long reach off
+    add("adapt_reach_manual_holds_codes", "adapt_job", judge_manual(15, reach=True, tcode=expected - 14),
+        parameters=reach, start=Start(band=2, ref_ppm=-300, seed=94, ctle=15, reach=True,
+                                      tcode=expected - 14, manual=True))
+    add("adapt_reach_write_in_walk", "write_walk_job", judge_write_walk(expected, 24), parameters=reach,
+        start=Start(band=6, ref_ppm=300, seed=95, ctle=15, long_reach=True), after_steps=2, code=24)
+    add("adapt_reach_reset_in_walk", "reset_walk_job", judge_reset_walk(15, 2, rail=True, in_reach=True),
+        parameters=reach, start=Start(band=4, ref_ppm=-300, seed=96, ctle=15, long_reach=True), after_steps=2)
     return cases
 
 

@@ -18,6 +18,8 @@ module reset_check;
     logic [15:0] reg_rdata;
     logic        cal;
     logic [3:0]  ctle;
+    logic        reach;
+    logic [3:0]  tcode;
     logic [2:0]  band;
     logic [9:0]  coarse;
     logic [30:0] fine;
@@ -41,10 +43,11 @@ module reset_check;
     end
     always #4000 ref_clk = ~ref_clk;
 
-    logic [13:0] unknown = '0;
+    logic [15:0] unknown = '0;
 
     task automatic check();
-        unknown |= {$isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle), $isunknown(band),
+        unknown |= {$isunknown(reach), $isunknown(tcode),
+                    $isunknown(reg_rdata), $isunknown(cal), $isunknown(ctle), $isunknown(band),
                     $isunknown(coarse), $isunknown(fine), $isunknown(trim), $isunknown(data_word),
                     $isunknown(word_valid), $isunknown(ready), $isunknown(failed),
                     $isunknown(fail_code), $isunknown(state), $isunknown(error_count)};
@@ -71,6 +74,8 @@ module reset_check;
         $display("output reg_rdata %0d", unknown[13]);
         $display("output cal %0d", unknown[12]);
         $display("output ctle %0d", unknown[11]);
+        $display("output reach %0d", unknown[15]);
+        $display("output tcode %0d", unknown[14]);
         $display("output band %0d", unknown[10]);
         $display("output coarse %0d", unknown[9]);
         $display("output fine %0d", unknown[8]);

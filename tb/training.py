@@ -18,6 +18,9 @@ MISSION, PRBS_CHECK, HOLD = 0, 1, 2
 COARSE_MID = COARSE_CODES // 2
 RESET_CTLE = 8
 MANUAL = 0x10
+REACH = 0x20
+TCODE_SHIFT = 6
+LONG_REACH = 0x400
 
 
 @dataclass
@@ -28,7 +31,9 @@ class Start:
     and the band above it at that code when between is set. The logic counts sixteen
     clk2g cycles a reference cycle, so ref_hz sets the ring's target (156.25 MHz for 5 GHz).
     The logic walks the CTLE code from ctle (or from reset's code 8), unless manual is set,
-    where the written code holds.
+    where the written code holds. With long_reach set the walk covers the joint boost codes
+    0 to 31 and starts from 16 + tcode when reach is set. In manual mode ctle, reach and tcode
+    hold as written.
     """
 
     band: int | None = None
@@ -41,6 +46,14 @@ class Start:
     coarse: int = COARSE_MID
     between: bool = False
     manual: bool = False           # hold the CTLE code, no adaptation
+    reach: bool = False            # third stage in
+    tcode: int = 0                 # third stage's code
+    long_reach: bool = False       # the walk may go above 15
+
+    @property
+    def written(self):
+        """Whether a CTLE write follows release."""
+        return self.ctle is not None or self.manual or self.reach or self.tcode != 0 or self.long_reach
 
     @property
     def label(self):
@@ -53,7 +66,8 @@ class Start:
         if self.band is not None and self.coarse != COARSE_MID:
             place += f"_code{self.coarse}"
         manual = "_manual" if self.manual else ""
-        return f"{place}_{self.ref_ppm:+.0f}ppm_seed{self.seed}{manual}"
+        long_reach = "_long" if self.long_reach else ""
+        return f"{place}_{self.ref_ppm:+.0f}ppm_seed{self.seed}{manual}{long_reach}"
 
 
 @dataclass
@@ -65,7 +79,7 @@ class Training:
     end_us: float                  # time of the last word run
     fail_code: int
     state: int
-    ctle: int
+    ctle: int                      # CTLE code, the boost code up to 15
     band: int
     coarse: int
     fine: int
@@ -76,9 +90,16 @@ class Training:
     trace: dict = field(repr=False, default_factory=dict)
     adapted: bool = False          # the last CTLE walk has finished
     ctle_steps: int = 0            # code steps of the last walk, a step back included
-    ctle_rail: bool = False        # the last walk stopped at code 0 or 15
+    ctle_rail: bool = False        # the last walk stopped at 0 or at the top of its range
     vote_total: int = 0            # vote sum of the walk's last count
     adapt_us: float = 0.0          # time spent in the walk's state
+    boost: int | None = None       # joint boost code, the CTLE code when reach is low
+    reach: bool = False            # third stage in
+    tcode: int = 0                 # third stage's code
+
+    def __post_init__(self):
+        if self.boost is None:
+            self.boost = 16 + self.tcode if self.reach else self.ctle
 
 
 def band_starts(ref_ppms=(300, -300), bands=range(8), seed=1):
@@ -118,16 +139,27 @@ async def train_to_end(harness, model, start, limit_us=LIMIT_US):
 
     # The logic's reset synchronisers hold the registers for a few words after release, and
     # the settle step lasts 1 us, so the code goes in after 16 words and before the trim
-    if start.ctle is not None or start.manual:
+    if start.written:
         await harness.run(16)
         await harness.write(CTLE, ctle_register(start))
     await run_until(harness, limit_us, ended)
     return summary(harness, start, time.process_time() - cpu)
 
 
+def boost_register(boost, long_reach=False, manual=False):
+    """CTLE register value for a joint boost code 0 to 31."""
+    if not 0 <= boost < 32 or (boost > 15 and not (long_reach or manual)):
+        raise ValueError(f"boost code {boost} needs long reach or manual mode")
+    value = boost if boost < 16 else 15 | REACH | (boost - 16) << TCODE_SHIFT
+    return value | (MANUAL if manual else 0) | (LONG_REACH if long_reach else 0)
+
+
 def ctle_register(start):
+    if not 0 <= start.tcode < 16:
+        raise ValueError(f"third-stage code {start.tcode} is outside 0 .. 15")
     code = RESET_CTLE if start.ctle is None else int(start.ctle)
-    return code | (MANUAL if start.manual else 0)
+    return (code | (MANUAL if start.manual else 0) | (REACH if start.reach else 0)
+            | int(start.tcode) << TCODE_SHIFT | (LONG_REACH if start.long_reach else 0))
 
 
 def state_us(time_us, states, state):
@@ -154,7 +186,8 @@ def summary(harness, start, cpu_s):
                     invalid_fine_words=harness.invalid_fine, trace=trace,
                     adapted=bool(outputs.adapted), ctle_steps=outputs.ctle_steps,
                     ctle_rail=bool(outputs.ctle_rail), vote_total=outputs.vote_total,
-                    adapt_us=state_us(trace["time_us"], trace["state"], ADAPT_STATE))
+                    adapt_us=state_us(trace["time_us"], trace["state"], ADAPT_STATE),
+                    boost=outputs.boost, reach=bool(outputs.reach), tcode=outputs.tcode)
 
 
 # jobs, run inside the simulator process

@@ -552,11 +552,12 @@ def test_iverilog_compiles():
     assert all(line.startswith("iverilog ") for line in lines), output
 
 
-def adapt_run(start, split, below, above, hold=(-1, -1)):
+def adapt_run(start, split, below, above, hold=(-1, -1), long_reach=False):
     """ctle_adapt alone under Icarus: (code changes as (cycle, code), and the end)."""
     lines = run_case("rtl_ctle_adapt_tb.sv", ["ctle_adapt.sv"],
                      [f"+start={start}", f"+split={split}", f"+below={below}", f"+above={above}",
-                      f"+hold_first={hold[0]}", f"+hold_last={hold[1]}"], f"ctle_adapt{start}")
+                      f"+hold_first={hold[0]}", f"+hold_last={hold[1]}", f"+long={int(long_reach)}"],
+                     f"ctle_adapt{start}")
     starts = [fields for fields in lines if fields[0] == "start"]
     changes = [(int(fields[1]), int(fields[2])) for fields in lines if fields[0] == "step"]
     ends = [fields for fields in lines if fields[0] == "done"]
@@ -568,21 +569,27 @@ def adapt_run(start, split, below, above, hold=(-1, -1)):
 
 
 # 256 words a count and a dead band of +-192: +2 a word sums to +512 and -6 to -1536
-@pytest.mark.parametrize("start, split, below, above, codes, total", [
+@pytest.mark.parametrize("start, split, below, above, long_reach, codes, total", [
     # up past the sign change and back, because the upper code's sum is the larger
-    (2, 6, 2, -6, [2, 3, 4, 5, 6, 5], -1536),
+    (2, 6, 2, -6, False, [2, 3, 4, 5, 6, 5], -1536),
     # down past the sign change, keeping the lower code, whose sum is the smaller
-    (9, 6, 2, -6, [9, 8, 7, 6, 5], 512),
+    (9, 6, 2, -6, False, [9, 8, 7, 6, 5], 512),
     # in the dead band at once
-    (11, 6, 0, 0, [11], 0),
+    (11, 6, 0, 0, False, [11], 0),
     # to a rail at each end
-    (13, 6, 2, 2, [13, 14, 15], 512),
-    (15, 6, -2, -2, list(range(15, -1, -1)), -512),
+    (13, 6, 2, 2, False, [13, 14, 15], 512),
+    (15, 6, -2, -2, False, list(range(15, -1, -1)), -512),
+    # long reach: through 15 into the third stage and back from 23, and down from 31
+    (13, 23, 2, -6, True, list(range(13, 24)) + [22], -1536),
+    (31, 20, 2, -6, True, list(range(31, 18, -1)), 512),
+    # the whole joint range to its top rail, and a walk that stops at 15 without long reach
+    (0, 31, 2, 2, True, list(range(32)), 512),
+    (8, 31, 2, 2, False, list(range(8, 16)), 512),
 ])
-def test_ctle_adapt_walks(start, split, below, above, codes, total):
-    changes, end = adapt_run(start, split, below, above)
+def test_ctle_adapt_walks(start, split, below, above, long_reach, codes, total):
+    changes, end = adapt_run(start, split, below, above, long_reach=long_reach)
     assert [code for _, code in changes] == codes
-    rail = codes[-1] in (0, 15) and below == above != 0
+    rail = codes[-1] in (0, 31 if long_reach else 15) and below == above != 0
     assert end == {"cycle": end["cycle"], "code": codes[-1], "steps": len(codes) - 1, "rail": int(rail),
                    "adapted": 1, "total": total}
     # every settling wait and count fits in 1.3 us of the locked 500 MHz
@@ -590,6 +597,15 @@ def test_ctle_adapt_walks(start, split, below, above, codes, total):
     cycles = [later - earlier for (earlier, _), later in zip(changes, ends)]
     assert max(cycles) <= 650 and min(cycles) >= 256
     assert changes[1:] == [] or cycles[0] >= 512
+
+
+def test_ctle_adapt_step_count_stops_at_31():
+    # 31 steps up to the top and one back, because the sum at 31 is the larger
+    changes, end = adapt_run(0, 31, 2, -6, long_reach=True)
+    assert [code for _, code in changes] == list(range(32)) + [30]
+    assert (end["code"], end["steps"], end["rail"], end["adapted"]) == (30, 31, 0, 1)
+    # a 31-step walk fits the long-reach time-out of 17500 cycles
+    assert 31 * 512 < end["cycle"] - changes[0][0] < 17000
 
 
 def test_ctle_adapt_holds_when_run_is_low():
@@ -600,11 +616,11 @@ def test_ctle_adapt_holds_when_run_is_low():
     assert {**held_end, "cycle": 0} == {**end, "cycle": 0}
 
 
-def sequencer_run(adapt_after, clean=1, manual=0):
+def sequencer_run(adapt_after, clean=1, manual=0, long_reach=0):
     """The sequencer alone under Icarus: [(cycle, state, fail_code)] at each state change."""
     lines = run_case("rtl_sequencer_tb.sv", ["sequencer.sv"],
-                     [f"+adapt_after={adapt_after}", f"+clean={clean}", f"+manual={manual}"],
-                     f"sequencer{adapt_after}")
+                     [f"+adapt_after={adapt_after}", f"+clean={clean}", f"+manual={manual}",
+                      f"+long={long_reach}"], f"sequencer{adapt_after}")
     changes = [tuple(int(value) for value in fields[1:]) for fields in lines if fields[0] == "state"]
     ends = [fields for fields in lines if fields[0] == "end"]
     if len(ends) != 1 or len(changes) + 1 != len(lines) or any(len(change) != 3 for change in changes):
@@ -620,11 +636,12 @@ def state_cycles(changes, state):
     return changes[rows[0] + 1][0] - changes[rows[0]][0]
 
 
-def test_sequencer_walk_time_out():
-    changes = sequencer_run(-1)
+@pytest.mark.parametrize("long_reach, cycles", [(0, 9000), (1, 17500)])
+def test_sequencer_walk_time_out(long_reach, cycles):
+    changes = sequencer_run(-1, long_reach=long_reach)
     assert [change[1] for change in changes] == [1, 2, 3, 4, 8, 7]
     assert changes[-1][2] == 0x70
-    assert 9000 <= state_cycles(changes, 8) <= 9002
+    assert cycles <= state_cycles(changes, 8) <= cycles + 2
 
 
 def test_sequencer_lock_time_out_skips_the_walk():

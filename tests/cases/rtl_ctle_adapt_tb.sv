@@ -8,11 +8,12 @@ module rtl_ctle_adapt_tb;
     logic               rst = 1'b0;
     logic               run = 1'b1;
     logic               walk = 1'b0;
-    logic [3:0]         start_code;
+    logic               long_reach;
+    logic [4:0]         start_code;
     logic               word_valid = 1'b0;
     logic [31:0]        data_word = 32'hAAAAAAAA;
     logic [31:0]        edge_word = 32'hAAAAAAAA;
-    logic [3:0]         code;
+    logic [4:0]         code;
     logic               done;
     logic               adapted;
     logic               rail;
@@ -25,9 +26,10 @@ module rtl_ctle_adapt_tb;
     int above;
     int hold_first;
     int hold_last;
+    int long_mode;
     int cycle = 0;
     int vote;
-    logic [3:0] shown;
+    logic [4:0] shown;
 
     ctle_adapt dut (.*);
 
@@ -45,9 +47,11 @@ module rtl_ctle_adapt_tb;
     initial begin
         if (!$value$plusargs("start=%d", start) || !$value$plusargs("split=%d", split)
             || !$value$plusargs("below=%d", below) || !$value$plusargs("above=%d", above)
-            || !$value$plusargs("hold_first=%d", hold_first) || !$value$plusargs("hold_last=%d", hold_last))
-            $fatal(1, "usage: +start=CODE +split=CODE +below=VOTE +above=VOTE +hold_first=N +hold_last=M");
-        start_code = 4'(start);
+            || !$value$plusargs("hold_first=%d", hold_first) || !$value$plusargs("hold_last=%d", hold_last)
+            || !$value$plusargs("long=%d", long_mode))
+            $fatal(1, "usage: +start=CODE +split=CODE +below=VOTE +above=VOTE +hold_first=N +hold_last=M +long=0|1");
+        start_code = 5'(start);
+        long_reach = long_mode != 0;
         #1 rst = 1'b1;
         #100 rst = 1'b0;
         repeat (4) @(posedge clk500);
@@ -58,7 +62,7 @@ module rtl_ctle_adapt_tb;
         while (!done && cycle < 40000) begin
             @(posedge clk500);
             #100;
-            vote = (code < 4'(split)) ? below : above;
+            vote = (code < 5'(split)) ? below : above;
             edge_word = edges_for(vote);
             run = !(cycle >= hold_first && cycle <= hold_last);
             if (code != shown) begin

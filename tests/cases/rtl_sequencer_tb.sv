@@ -10,9 +10,12 @@ module rtl_sequencer_tb;
     logic        restart = 1'b0;
     logic        ctle_write = 1'b0;
     logic [3:0]  ctle_value = 4'd8;
+    logic        reach_value = 1'b0;
+    logic [3:0]  tcode_value = 4'd0;
+    logic        long_reach_value;
     logic        manual;
     logic        adapt_done = 1'b0;
-    logic [3:0]  adapt_code;
+    logic [4:0]  adapt_code;
     logic        word_valid = 1'b1;
     logic [31:0] data_word = 32'h0F0F0F0F;
     logic [31:0] edge_word = 32'h0F0F0F0F;
@@ -33,6 +36,9 @@ module rtl_sequencer_tb;
     logic        adapt_walk;
     logic        cal;
     logic [3:0]  ctle;
+    logic        reach;
+    logic [3:0]  tcode;
+    logic        long_reach;
     logic [2:0]  band;
     logic [39:0] trim;
     logic [3:0]  state;
@@ -44,6 +50,7 @@ module rtl_sequencer_tb;
     int adapt_after;
     int clean;
     int manual_mode;
+    int long_mode;
     int counting = 0;
     logic long_pending = 1'b0;
     logic [3:0] shown = 4'd0;
@@ -53,7 +60,7 @@ module rtl_sequencer_tb;
     always #1000 clk500 = ~clk500;
 
     // The walk ends adapt_after cycles after it starts, or never when that is negative
-    assign adapt_code = ctle;
+    assign adapt_code = reach ? {1'b1, tcode} : {1'b0, ctle};
     assign coarse_integrator = {coarse_code, 12'd0};
 
     always @(posedge clk500) begin
@@ -78,12 +85,22 @@ module rtl_sequencer_tb;
 
     initial begin
         if (!$value$plusargs("adapt_after=%d", adapt_after) || !$value$plusargs("clean=%d", clean)
-            || !$value$plusargs("manual=%d", manual_mode))
-            $fatal(1, "usage: +adapt_after=CYCLES +clean=0|1 +manual=0|1");
+            || !$value$plusargs("manual=%d", manual_mode) || !$value$plusargs("long=%d", long_mode))
+            $fatal(1, "usage: +adapt_after=CYCLES +clean=0|1 +manual=0|1 +long=0|1");
         manual = manual_mode != 0;
+        long_reach_value = long_mode != 0;
         word_clean = clean != 0;
         #1 rst = 1'b1;
         #100 rst = 1'b0;
+
+        // Long reach is taken from the register by a CTLE write in settle
+        if (long_mode != 0) begin
+            repeat (10) @(posedge clk500);
+            #100 ctle_write = 1'b1;
+            @(posedge clk500);
+            #100 ctle_write = 1'b0;
+        end
+
         while (cycle < 200000 && state != 4'd6 && state != 4'd7) begin
             @(posedge clk500);
             #100;
