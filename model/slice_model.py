@@ -302,6 +302,8 @@ class SliceModel:
         self.tables = {}
         self.peaks = {}
         self.threshold_cache = {}
+        self.codes_given = None
+        self.codes_checked = None
         self.period_points = parameters.pattern.size * POINTS_PER_UI
         self.grid = np.arange(self.period_points + 1, dtype=float)
 
@@ -364,7 +366,8 @@ class SliceModel:
         sees the waveform shifted by that crossing's jitter.
         """
         table = self.table(boost)
-        points = (tx_time - self.sinusoidal_jitter(tx_time)) * (POINTS_PER_UI / self.ui)
+        moved = tx_time - self.sinusoidal_jitter(tx_time) if self.sj_uipp else tx_time
+        points = moved * (POINTS_PER_UI / self.ui)
         if self.parameters.rj_s > 0:
             crossing = np.floor((tx_time - self.peaks[boost]) * (1 / self.ui)).astype(np.int64)
             first = int(crossing[0])
@@ -374,12 +377,16 @@ class SliceModel:
 
     def thresholds(self, boost, trim):
         """Each sampler's threshold (V), sampler index 0..3 data, 4..7 edge."""
+        return self.decision_thresholds(boost, trim)[0]
+
+    def decision_thresholds(self, boost, trim):
+        """The thresholds and the threshold of each of a word's 64 decisions in time order."""
         key = (boost, tuple(trim))
         if key not in self.threshold_cache:
             p = self.parameters
             codes = np.asarray(trim, dtype=float)
-            self.threshold_cache[key] = (p.offset_v + p.ctle_offset_v.get(boost, 0.0)
-                                         + (codes - TRIM_MID) * p.trim_lsb_v)
+            threshold = p.offset_v + p.ctle_offset_v.get(boost, 0.0) + (codes - TRIM_MID) * p.trim_lsb_v
+            self.threshold_cache[key] = (threshold, threshold[self.sampler_of])
         return self.threshold_cache[key]
 
     # one word
@@ -389,7 +396,11 @@ class SliceModel:
         now_fs moves the model's clock forward to the simulator's while the ring was
         stopped. A stopped ring returns None and keeps its phase.
         """
-        codes = check_codes(codes)
+        # The codes change rarely from word to word, so they are checked only on a change
+        if codes != self.codes_given:
+            self.codes_checked = check_codes(codes)
+            self.codes_given = codes
+        codes = self.codes_checked
         if now_fs is not None:
             if now_fs < self.time_fs:
                 raise ValueError(f"time {now_fs} fs lies before the model's {self.time_fs} fs")
@@ -408,9 +419,9 @@ class SliceModel:
         tx_time = start + self.decision_offsets * (ring_fs * 1e-15)
         boost = codes.boost
         value = self.sampler_input(boost, tx_time, codes.cal)
-        threshold = self.thresholds(boost, codes.trim)
+        threshold, expanded = self.decision_thresholds(boost, codes.trim)
         noise = self.noise.take(2 * BITS_PER_WORD) * self.parameters.noise_at(boost)
-        decisions = (value + noise > threshold[self.sampler_of]).reshape(BITS_PER_WORD, 2)
+        decisions = (value + noise > expanded).reshape(BITS_PER_WORD, 2)
 
         packed = np.packbits(decisions.T, bitorder="little").tobytes()
         phase = (start - self.peaks[boost]) / self.ui

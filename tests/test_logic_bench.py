@@ -295,7 +295,7 @@ def test_outputs_decode_the_packed_view():
               | (1 << 49) | (7 << 50) | (0x50 << 54))
     edges = 0x1234 | 0xABCD << 16
     outputs = Outputs.decode(codes | status << 64 | 0xDEADBEEF << 128 | edges << 160)
-    assert outputs.slice_codes == (1, 10, 5, 700, 17, trims)
+    assert outputs.slice_codes == (1, 10, 5, 700, 17, trims, 0, 0)
     assert (outputs.ready, outputs.failed, outputs.fail_code, outputs.state) == (1, 0, 0x13, 6)
     assert (outputs.error_count, outputs.reg_rdata, outputs.data_word) == (0xBEEF, 0x1234, 0xDEADBEEF)
     assert (outputs.counting, outputs.sequencer_state, outputs.sequencer_fail_code) == (1, 7, 0x50)

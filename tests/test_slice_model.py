@@ -301,7 +301,8 @@ def test_placed_table_puts_four_ghz_at_a_code_or_between_two_bands():
     dict(fine_ppm=100.0 * np.arange(32)),
     dict(fine_ppm=np.zeros(31)),
     dict(pulses={}),
-    dict(pulses={16: square_pulse()}),
+    dict(pulses={32: square_pulse()}),
+    dict(pulses={-1: square_pulse()}),
     dict(pulses={8: (np.arange(10.0), np.zeros(10))}),
     dict(pulses={8: (lambda t, p: (t, -p))(*square_pulse())}),
     dict(aperture_w=np.array([0.5])),
@@ -309,13 +310,14 @@ def test_placed_table_puts_four_ghz_at_a_code_or_between_two_bands():
     dict(offset_v=np.zeros(7)),
     dict(offset_v=np.full(8, 5.0)),
     dict(trim_lsb_v=np.full(8, -5e-3)),
-    dict(ctle_offset_v={20: 0.0}),
+    dict(ctle_offset_v={32: 0.0}),
     dict(noise_v=-1e-3),
     dict(noise_v={8: -1e-3}),
     dict(noise_v={8: 0.5}),
     dict(noise_v={8: float("nan")}),
     dict(noise_v={9: 1e-3}),
-    dict(noise_v={8: 1e-3, 16: 1e-3}),
+    dict(noise_v={8: 1e-3, 32: 1e-3}),
+    dict(pulses={8: square_pulse(), 20: square_pulse()}, noise_v={8: 1e-3}),
     dict(noise_v="1 mV"),
     dict(cal_leak=1.5),
     dict(rj_s=float("nan")),
@@ -334,6 +336,31 @@ def test_garbled_codes_raise():
                 dict(trim=(16,) * 7), dict(trim=(32,) * 8)):
         with pytest.raises(ValueError):
             model.step(codes(**bad))
+    # the third stage's fields: out of range, or in with the CTLE off code 15
+    for reach, tcode, ctle in ((2, 0, 15), (1, 16, 15), (1, -1, 15), (1, 3, 14)):
+        with pytest.raises(ValueError):
+            model.step(Codes(0, ctle, 3, 512, 16, (16,) * 8, reach, tcode))
+    with pytest.raises(ValueError):
+        model.step((0, 8, 3, 512, 16, (16,) * 8, 0))
+
+
+def test_boost_codes_pick_the_third_stage():
+    # boost code 20 is the CTLE at 15 with the third stage at 4; its chain offset of 0.5 V
+    # holds every decision at zero, where code 15 follows the pattern
+    p = parameters(pulses={15: square_pulse(), 20: square_pulse()}, ctle_offset_v={20: 0.5},
+                   noise_v={15: 0.0, 20: 0.0})
+    model = SliceModel(p, tx_offset_ui=0.5)
+    plain = model.step(codes(ctle=15))
+    assert list(plain.data_bits) == list(sent(0, 32))
+    boosted = model.step(Codes(0, 15, 3, 512, 16, (16,) * 8, 1, 4))
+    assert not boosted.data_bits.any() and not boosted.edge_bits.any()
+    assert boosted.thresholds == pytest.approx(np.full(8, 0.5))
+    assert Codes(0, 15, 3, 512, 16, (16,) * 8, 1, 4).boost == 20 and codes(ctle=15).boost == 15
+    # a word at the next word's codes reads the same pattern on again
+    assert list(model.step(codes(ctle=15)).data_bits) == list(sent(64, 32))
+    # a boost code without a pulse cannot be stepped
+    with pytest.raises(KeyError):
+        model.step(Codes(0, 15, 3, 512, 16, (16,) * 8, 1, 5))
 
 
 def test_a_shorter_ui_follows_the_pattern_at_its_own_ring():
