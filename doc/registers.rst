@@ -5,9 +5,10 @@ The slice logic (``rtl/gayle_logic.sv``) trains the slice after reset and then k
 ring locked to the data. It runs on ``clk500``, the ring divided by eight, so every time
 below is given at 500 MHz and scales with the ring during the band search. Only the
 deserializer and the frequency counter's front run on ``clk2g``, and the watchdog runs on
-the 125 MHz ``ref_clk``. A register port on ``clk500`` sets the CTLE code that adaptation
+the 125 MHz ``ref_clk``. A register port on ``clk500`` sets the boost code that adaptation
 starts from (or holds, in manual mode), the loop gains and the mode, and reads back the codes
-and the status.
+and the status. Besides the 4-bit ``ctle`` code the logic drives ``reach``, which switches the
+slice's third CTLE stage in for long boards, and that stage's own code ``tcode[3:0]``.
 
 Training
 --------
@@ -30,7 +31,7 @@ State  Step                      Method                                         
                                  8 us count applied as a correction
 4      phase lock, acquisition   bang-bang loop on the coarse code until its integrator    0.5 us    16 us
                                  stays within one coarse LSB for 256 words                 or more   (4 and 5)
-8      CTLE adaptation           tracking gear on, the CTLE code walked one step at a      1.0 us    18 us
+8      CTLE adaptation           tracking gear on, the boost code walked one step at a     1.0 us    18 us
                                  time from the CTLE register's code (see below), skipped   to
                                  in manual mode                                            17.0 us
 5      phase lock, tracking      bang-bang loop on the fine code, 1024 consecutive         2.0 us
@@ -41,14 +42,15 @@ State  Step                      Method                                         
 
 The times of states 0 to 3 are set by their counts, so with about 3 us of phase lock on
 clean data training reaches ready near 49 us after reset, plus the walk. The time-outs add
-up to 100 us, so even a failure is flagged within the 100 us of the training limit. Phase
-lock's time-out runs through states 4 and 5 and stops while the walk runs.
+up to 100 us, so even a failure is flagged within the 100 us of the training limit, except
+in long reach (see below). Phase lock's time-out runs through states 4 and 5 and stops while
+the walk runs.
 
-The CTLE register is copied onto ``ctle`` on entering settle, and a write during settle is
-applied at once. Each change of the code sends a step through the gain stages' couplings
-(500 fF into 200 kohm, 132 ns at ss, two in cascade), and raising ``cal`` sends another.
-The first trim count therefore waits until ``cal`` has been high and the code unchanged for
-600 ``clk500`` cycles. That is 1.2 us at 4 GHz and still 826 ns at the fastest ring that
+The CTLE register's codes are applied to ``ctle``, ``reach`` and ``tcode`` on entering settle,
+and a write during settle is applied at once. Each change of the code sends a step through
+the gain stages' couplings (500 fF into 200 kohm, 132 ns at ss, two in cascade), and raising
+``cal`` sends another. The first trim count therefore waits until ``cal`` has been high and
+the code unchanged for 600 ``clk500`` cycles. That is 1.2 us at 4 GHz and still 826 ns at the fastest ring that
 training can reach (1376 ps a cycle), against the six time constants (800 ns) that the step
 needs to die out. Writing the register after ready raises ``cal``, applies the code, repeats
 the trim after the same wait and then phase lock from state 4, starting from the band and
@@ -59,7 +61,7 @@ reached.
 CTLE adaptation
 ~~~~~~~~~~~~~~~
 
-Once phase lock has moved to the tracking gear, ``ctle_adapt`` walks the CTLE code from the
+Once phase lock has moved to the tracking gear, ``ctle_adapt`` walks the boost code from the
 code in the CTLE register, with the phase loop still tracking. It uses the edge samples that
 the phase detector already has. Each transition between data bits d[n-1] and d[n] whose
 earlier bit d[n-2] is known votes. Its edge sample is late when it still equals d[n-1], and
@@ -74,7 +76,7 @@ the votes of 256 words, about 4100 transitions of PRBS7. The sum then decides:
 Sum at code c                                    Action
 ===============================================  ============================================
 within +-192 (the dead band)                     the walk ends at c
-above +192                                       c + 1, or a rail at 15
+above +192                                       c + 1, or a rail at 15 (31 in long reach)
 below -192                                       c - 1, or a rail at 0
 beyond the dead band against the last step       the walk ends at whichever of c and the code
                                                  before gave the smaller sum, going back to
@@ -88,14 +90,40 @@ A walk that ends at a rail sets ADAPT.rail and goes on to state 5, because a cha
 need less or more equalisation than the CTLE has and still be error-free there. ADAPT and
 VOTES read the code, the rail flag, the number of steps and the last count's sum.
 
+The boost code is one scale over both CTLE paths. Codes 0 to 15 are the CTLE codes with the
+third stage out, and codes 16 to 31 switch the third stage in behind the CTLE at code 15, so
+the boost rises at every step:
+
+==========  ==========  =========  ============
+Boost code  ``ctle``    ``reach``  ``tcode``
+==========  ==========  =========  ============
+0 to 15     boost code  0          0
+16 to 31    15          1          boost - 16
+==========  ==========  =========  ============
+
+CTLE.long_reach lets the walk go above 15. It resets to 0, so after power-up the walk covers
+0 to 15 as it always did and rails at 15 on a channel that needs more. With it set the top
+rail is 31, and the walk's time-out is 35 us (17500 cycles), because 32 counts and a step
+back take 16770 cycles (33.5 us). A walk over all 31 steps adds those 33.5 us to the 49 us
+before the walk and the 2 us of the PRBS check, inside the 100 us training limit, but the
+time-outs then add up to 117 us, so a failure in long reach can be flagged up to 17 us later
+than that limit. ADAPT.steps stops at 31, which only a
+walk from 0 to 31 and back by one would pass.
+
+The walk starts from 16 + CTLE.tcode when both CTLE.reach and CTLE.long_reach are set, and
+from the CTLE code otherwise, and the trim runs at that code. A write once ready starts a
+new walk from its code as before. The long-reach bit is taken up with the code, so a write
+during a walk changes neither that walk's range nor its time-out.
+
 The walk does not raise ``cal`` and does not retrim. The gain stages are AC coupled, so the
 samplers' offset does not follow the CTLE code once the couplings have settled. The step that
 a code change sends through the couplings moves rising and falling transitions in opposite
 directions, and PRBS7 has as many of each after runs and after isolated bits, so it cancels
 in the sum, and it has fallen to 2% by the end of the settling wait anyway.
 
-With CTLE.manual set, state 4 goes straight to state 5 and the written code holds. Hold
-mode freezes the walk with the rest of the sequencer.
+With CTLE.manual set, state 4 goes straight to state 5 and the written ``ctle``, ``reach``
+and ``tcode`` hold exactly as written, whatever CTLE.long_reach says. Hold mode freezes the
+walk with the rest of the sequencer.
 
 Offset trim
 ~~~~~~~~~~~
@@ -199,7 +227,10 @@ Address  Name      Access  Reset      Fields
 0x01     STATUS    RO      0x0000     [0] ready, [1] failed, [7:4] state, [15:8] fail_code
 0x02     CTLE      RW      0x0008     [3:0] CTLE code, applied at once in settle, else
                                       at a retrim once ready, where adaptation starts,
-                                      [4] manual, the code holds and is not adapted
+                                      [4] manual, the codes hold and are not adapted,
+                                      [5] reach, third stage in, [9:6] tcode, third
+                                      stage's code, [10] long_reach, the walk may go
+                                      above boost code 15
 0x03     BAND      RO      0x0003     [2:0] ring band
 0x04     COARSE    RO      0x0200     [9:0] coarse DAC code
 0x05     FINE      RO      0x0010     [4:0] fine DAC code
@@ -213,7 +244,8 @@ Address  Name      Access  Reset      Fields
                                       [15] tracking gear
 0x11     ADAPT     RO      0x0008     [3:0] CTLE code on ``ctle``, [4] the last walk ended at
                                       a rail, [5] the last walk has finished, [10:6] code
-                                      steps of the last walk, the step back included
+                                      steps of the last walk, the step back included, up
+                                      to 31, [11] ``reach``, [15:12] ``tcode``
 0x12     VOTES     RO      0x0000     [15:0] vote sum of the last walk's last count, signed
 =======  ========  ======  =========  ======================================================
 

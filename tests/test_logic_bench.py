@@ -8,7 +8,7 @@ from tb.harness import Outputs, forced_edges, ref_half_period_fs
 from tb.logic_bench import (BenchError, first_count_waits, framing, impulse_response, latency_cycles,
                             parse_register_reads, parse_reset_report, prbs_errors, register_mismatches,
                             residuals, response_lag)
-from tb.training import Start, Training, ctle_register, state_us
+from tb.training import Start, Training, boost_register, ctle_register, state_us
 
 REPORT = "\n".join(f"output {name} 0" for name in logic_bench.OUTPUTS) + "\nreset check done\n"
 
@@ -134,6 +134,32 @@ def test_ctle_pulse_gain_and_peaking():
     assert np.all(steps > 0) and int(np.argmax(steps)) == 7
     with pytest.raises(ValueError):
         logic_bench.ctle_pulse(t, v, 16)
+
+
+def test_third_stage_extends_the_boost():
+    t, v = logic_bench.channel_pulse(*logic_bench.CHANNEL_REACH)
+    family = logic_bench.pulse_family(*logic_bench.CHANNEL_REACH, long_reach=True)
+    assert sorted(family) == list(range(32))
+    assert sorted(logic_bench.pulse_family(*logic_bench.CHANNEL_REACH)) == list(range(16))
+    ratios = np.array([np.sum(family[code][1]) / np.sum(v) for code in range(32)])
+    # one monotonic boost: the DC gain falls at every step, through 15 to 16 too
+    assert np.all(np.diff(ratios) < 0)
+    # behind code 15 the third stage's DC gain is 1/D, with D = 1 + (k + 1)/4
+    assert ratios[16] / ratios[15] == pytest.approx(1 / 1.25, rel=0.01)
+    assert ratios[31] / ratios[15] == pytest.approx(1 / 5.0, rel=0.01)
+    first = np.flatnonzero(v > 1e-3 * v.max())[0]
+    assert family[31][1][first] == pytest.approx(v[first], rel=0.05)
+    with pytest.raises(ValueError):
+        logic_bench.third_stage_pulse(t, v, 16)
+
+
+def test_reach_channel_needs_the_third_stage():
+    # open at code 15, so a walk that rails there still trains, and taller in long reach
+    family = logic_bench.pulse_family(*logic_bench.CHANNEL_REACH, span=14e-9, long_reach=True)
+    heights = np.array([pda.pattern_eye(t, v, level=1.0).eye.height for t, v in family.values()])
+    assert heights[15] == pytest.approx(0.0194, abs=0.002)
+    assert np.all(heights[:14] < heights[15])
+    assert int(np.argmax(heights)) > 16 and heights.max() > 1.2 * heights[15]
 
 
 def test_stated_parameters_carry_no_ctle_offset():
@@ -343,6 +369,22 @@ def test_ctle_register_sets_the_manual_bit():
     assert Start(band=3, manual=True).label.endswith("_manual")
 
 
+def test_ctle_register_carries_the_third_stage():
+    # [5] reach, [9:6] tcode, [10] long reach
+    assert ctle_register(Start(ctle=15, reach=True, tcode=5, manual=True)) == 0x17F
+    assert ctle_register(Start(ctle=8, long_reach=True)) == 0x408
+    assert boost_register(24, long_reach=True) == 0x62F
+    assert boost_register(16, manual=True) == 0x3F
+    assert boost_register(7) == 7 and boost_register(15, long_reach=True) == 0x40F
+    for bad in (32, -1, 20):
+        with pytest.raises(ValueError):
+            boost_register(bad)
+    with pytest.raises(ValueError):
+        ctle_register(Start(tcode=16))
+    assert not Start().written and Start(long_reach=True).written and Start(tcode=1).written
+    assert Start(band=3, long_reach=True).label.endswith("_long")
+
+
 def test_outputs_decode_the_walk():
     for total in (-1386, 524):
         adapt = 1 | (1 << 1) | (15 << 2) | ((total & 0xFFFF) << 7)
@@ -350,6 +392,18 @@ def test_outputs_decode_the_walk():
         walk = (outputs.adapted, outputs.ctle_rail, outputs.ctle_steps, outputs.vote_total)
         assert walk == (1, 1, 15, total)
         assert outputs.clk500_edges == outputs.group_edges == 0
+        assert (outputs.reach, outputs.tcode, outputs.boost) == (0, 0, 0)
+    # reach and tcode above the vote sum, and the joint code from them
+    outputs = Outputs.decode((15 << 1) | ((1 | 5 << 1) << 23 + 192))
+    assert (outputs.ctle, outputs.reach, outputs.tcode, outputs.boost) == (15, 1, 5, 21)
+    assert outputs.slice_codes[-2:] == (1, 5) and outputs.vote_total == 0
+    assert Outputs.decode(12 << 1 | 9 << 24 + 192).boost == 12
+
+
+def test_training_carries_the_joint_code():
+    assert training(ctle=11).boost == 11
+    long = training(ctle=15, reach=True, tcode=3)
+    assert (long.boost, long.ctle, long.reach, long.tcode) == (19, 15, True, 3)
 
 
 def walk_result(held=(1.03, 1.03), codes=(8, 7), **changes):
@@ -381,6 +435,43 @@ def test_adapt_judge_needs_the_code_the_rail_and_the_times():
 def test_longest_step_is_the_worst_in_either_order():
     assert "longest step 1.20 us" in logic_bench.walk_detail(walk_result(held=(1.2, 1.0)))
     assert "longest step 1.20 us" in logic_bench.walk_detail(walk_result(held=(1.0, 1.2)))
+
+
+def test_adapt_judge_needs_the_parts_of_a_long_reach_code():
+    judge = logic_bench.judge_adapt(18, 15)
+    held = (1.03,) * 4
+    codes = (15, 16, 17, 18)
+    assert judge(walk_result(held, codes, ctle=15, reach=True, tcode=2))[0]
+    assert not judge(walk_result(held, codes, ctle=15, reach=True, tcode=2, boost=17))[0]
+    assert not judge(walk_result(held, codes, ctle=14, reach=True, tcode=2, boost=18))[0]
+    assert not judge(walk_result(held, codes, ctle=15, reach=False, tcode=2, boost=18))[0]
+    assert not judge(walk_result(held, (15, 17, 18), ctle=15, reach=True, tcode=2))[0]
+    # a rail at 15 with the third stage out
+    rail = logic_bench.judge_adapt(15, 13, rail=True)
+    assert rail(walk_result((1.03,) * 3, (13, 14, 15), ctle_rail=True))[0]
+    assert not rail(walk_result((1.03,) * 4, (13, 14, 15, 16), ctle=15, reach=True, tcode=0, ctle_rail=True))[0]
+
+
+def test_manual_judge_holds_reach_and_tcode():
+    judge = logic_bench.judge_manual(15, reach=True, tcode=4)
+    states = [0, 1, 2, 3, 4, 5, 6]
+    held = dict(ready=True, failed=False, fail_code=0, state=6, ctle=15, training_us=50.0)
+    assert judge({"training": training(**held, reach=True, tcode=4), "states": states})[0]
+    assert not judge({"training": training(**held, reach=True, tcode=3), "states": states})[0]
+    assert not judge({"training": training(**held), "states": states})[0]
+
+
+def test_reset_judge_needs_reach_in_the_walk_and_out_after_reset():
+    judge = logic_bench.judge_reset_walk(15, 2, rail=True, in_reach=True)
+    interrupted = {"state": 8, "ctle": 15, "reach": 1, "tcode": 0, "boost": 16, "steps": 2,
+                   "vote_total": 900, "fail_code": 0}
+    in_reset = {"state": 0, "ctle": 8, "reach": 0, "tcode": 0, "boost": 8, "steps": 0, "vote_total": 0,
+                "fail_code": 0}
+    walked = walk_result((1.03,) * 8, tuple(range(8, 16)), ctle_rail=True)
+    assert judge({**walked, "interrupted": interrupted, "in_reset": in_reset})[0]
+    assert not judge({**walked, "interrupted": {**interrupted, "reach": 0}, "in_reset": in_reset})[0]
+    assert not judge({**walked, "interrupted": interrupted, "in_reset": {**in_reset, "reach": 1}})[0]
+    assert not judge({**walked, "interrupted": interrupted, "in_reset": {**in_reset, "tcode": 2}})[0]
 
 
 def test_manual_judge_needs_the_held_code_and_no_walk():
