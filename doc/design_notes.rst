@@ -1066,6 +1066,95 @@ Logic bench on the walk
    ``python3 tb/logic_bench.py`` in a patched copy of the same RTL and bench, failed 28 of its
    52 cases, every walk running to a rail, in 150 CPU s.
 
+Long reach in the logic
+-----------------------
+
+The slice gets a third CTLE stage for long boards. The logic switches it in with ``reach``
+and sets it with its own code ``tcode[3:0]``, beside the 4-bit ``ctle``. The adaptation walks
+one joint boost code over both paths. Codes 0 to 15 are the CTLE codes with the third stage
+out, and codes 16 to 31 are the CTLE at 15 with the third stage in at code boost - 16. The
+register map gives the fields and the walk's rules, and here we explain the choices.
+
+Register fields
+   The new fields sit in the CTLE register beside the code and the manual bit (``reach`` in
+   bit 5, ``tcode`` in bits 9 to 6 and ``long_reach`` in bit 10), so one write sets the start
+   code, its path and the mode, as a CTLE write did before. A write of the old form, code and
+   manual bit only, clears them and keeps the 14 dB mode. ADAPT reads ``reach`` and
+   ``tcode`` back in its top five bits, which were free. Its step count stays 5 bits wide and
+   stops at 31, because only a walk from 0 to 31 with a step back makes 32 steps.
+
+Long reach off after reset
+   ``long_reach`` resets to 0, so after power-up the walk covers 0 to 15 on every channel,
+   not only on the 14 dB one, where it reaches 7 or 8 either way. At ff the 22 dB channel is
+   still under-equalised at code 15 (see Reach on the 18 and 22 dB channels), and a walk
+   allowed past it would switch the third stage in there, where the ``reach`` bench has no
+   third-stage pulse to follow it yet. The bit is latched with the code, on entering settle and when a write is
+   taken up once ready, so the top of a walk and its time-out never change while it runs.
+
+Start code and manual mode
+   In adaptive mode the register hands the sequencer the parts of the joint code that the
+   walk starts from, so the trim runs at that code. It is 16 + ``tcode`` when ``reach`` and
+   ``long_reach`` are both set, and the CTLE code otherwise. In manual mode the three fields
+   go out as written, whatever ``long_reach`` says, so that any combination can be held for
+   characterisation, including ones off the joint code.
+
+Time-out
+   A count still takes 516 cycles, so the longest walk in long reach, over all 32 codes with
+   a step back, takes 16770 cycles (``tests/test_rtl.py`` on ``ctle_adapt`` under Icarus).
+   Its time-out of 17500 cycles is set just above that, as the 14 dB mode's is. The step
+   timer was 14 bits wide and saturates at 16383 cycles, below that time-out, so it is now
+   15 bits.
+
+Slice model
+   The slice model keys its pulses, noise and chain offsets by the joint code, 0 to 31. A
+   word with ``reach`` high and the CTLE off code 15 raises an error, because no pulse is
+   given for it. The model now checks the codes only when they change from one word to the
+   next and keeps each trim's 64 decision thresholds, which saves time on every word and
+   changes no decision (see the bench run below).
+
+Stated pulses for long reach
+   The reach channel is the 14 dB stand-in with a 39.5 ps roll-off instead of 14 ps. The
+   stated third stage has its zero at 60 ps, and its peaking rises by a quarter a code, from
+   1.25 at its code 0 to 5 at code 15, so the DC gain falls at every step from boost code 0
+   to 31, the step from 15 to 16 included (``tests/test_logic_bench.py``). The channel's
+   linear eye is open at code 15 and taller in long reach. A first channel with a 40 ps
+   roll-off left the walk at boost code 18 with sums of +103 and +153, near enough to +192
+   that noise could carry a walk on to 19. At 39.5 ps four trainings from codes 8 and 15
+   ended at 18 with sums of -72 to +16 (the bench's ``adapt_job`` through ``tb.sim``, RTL of
+   commit 9f9dd79, model), so 18 is the stated code.
+
+Logic bench on long reach
+   ``signoff sim signoff/gayle.toml logic`` on commit 024483a (RTL and model) passed all 57
+   cases, with no output unknown after reset, every register at its reset value and a
+   latency of 3 cycles. The five long-reach cases run on the reach channel:
+
+   ======================================  ==========================  ====================  ==========
+   Case                                    Start                       Codes                 Walk (us)
+   ======================================  ==========================  ====================  ==========
+   ``adapt_reach_from_8``                  8, long reach               8 up to 18            11.4
+   ``adapt_reach_disabled_rails_at_15``    13                          13 to 15, rail        3.1
+   ``adapt_reach_manual_holds_codes``      ctle 15, reach, tcode 4,    none, all three held
+                                           manual, long reach off
+   ``adapt_reach_write_in_walk``           15, long reach, 24 written  15 to 18, then 24     11.4
+                                           at 16                       down to 18
+   ``adapt_reach_reset_in_walk``           15, long reach, reset at    8 to 15, rail         8.3
+                                           16
+   ======================================  ==========================  ====================  ==========
+
+   Every one ended ready in state 6, and those at 18 read ``ctle`` 15, ``reach`` high and
+   ``tcode`` 2. The walks that railed at 15 ended with sums of +3383 and +3376, so with the
+   third stage out the channel's vote is still far from the dead band at code 15. The reset
+   case read code 8 with ``reach`` and ``tcode`` at 0 during reset, and its walk after reset
+   had long reach off. The 52 earlier cases printed what they printed before, except the
+   clk500 lag case, whose jobs now run at other places in the two simulator processes and
+   compared 36 to 174 more words. The bench took 194.4 and 191.5 CPU s (27.3 and
+   24.0 s of them the Verilator build) in two runs alternated with two of commit 04d5156,
+   from a copy of that commit, which took 183.2 and 179.8 CPU s, all at a load of nine to
+   eleven processes. With the vote reversed (``tests/faults/adapt_vote_reversed.patch``) the
+   bench, run by hand as ``python3 tb/logic_bench.py`` in a patched copy of commit 024483a,
+   failed 32 of its 57 cases in 203 CPU s, among them every long-reach case but the manual
+   one.
+
 CTLE adaptation on transistors
 ------------------------------
 

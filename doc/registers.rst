@@ -104,11 +104,11 @@ Boost code  ``ctle``    ``reach``  ``tcode``
 CTLE.long_reach lets the walk go above 15. It resets to 0, so after power-up the walk covers
 0 to 15 as it always did and rails at 15 on a channel that needs more. With it set the top
 rail is 31, and the walk's time-out is 35 us (17500 cycles), because 32 counts and a step
-back take 16770 cycles (33.5 us). A walk over all 31 steps adds those 33.5 us to the 49 us
-before the walk and the 2 us of the PRBS check, inside the 100 us training limit, but the
+back take 16770 cycles (33.5 us). The longest walk adds those 33.5 us to the 49 us before
+the walk and the 2 us of the PRBS check, inside the 100 us training limit, but the
 time-outs then add up to 117 us, so a failure in long reach can be flagged up to 17 us later
-than that limit. ADAPT.steps stops at 31, which only a
-walk from 0 to 31 and back by one would pass.
+than that limit. ADAPT.steps stops at 31, which only a walk from 0 to 31 and back by one
+would pass.
 
 The walk starts from 16 + CTLE.tcode when both CTLE.reach and CTLE.long_reach are set, and
 from the CTLE code otherwise, and the trim runs at that code. A write once ready starts a
