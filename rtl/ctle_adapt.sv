@@ -193,7 +193,8 @@ module ctle_adapt (
                                 phase <= FINISHED;
                             end else begin
                                 phase <= RETURN;
-                                // A full 31-step walk and its step back make 32, so the count stops at 31
+                                // A full 31-step walk and its step back make 32 steps, so the
+                                // count stops at 31
                                 code <= stepped_up ? code - 5'd1 : code + 5'd1;
                                 steps <= steps + 5'(steps != '1);
                             end

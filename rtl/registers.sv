@@ -88,7 +88,8 @@ module registers (
             if (reg_write) begin
                 case (reg_addr)
                     CONTROL: mode <= reg_wdata[1:0];
-                    CTLE: {long_reach, tcode_field, reach_field, manual, ctle_field} <= reg_wdata[10:0];
+                    CTLE:
+                        {long_reach, tcode_field, reach_field, manual, ctle_field} <= reg_wdata[10:0];
                     GAINS: gains <= reg_wdata;
                     default: ;
                 endcase

@@ -84,7 +84,8 @@ class Outputs:
 
     @property
     def slice_codes(self):
-        return (self.cal, self.ctle, self.band, self.coarse, self.fine, self.trim, self.reach, self.tcode)
+        return (self.cal, self.ctle, self.band, self.coarse, self.fine, self.trim, self.reach,
+                self.tcode)
 
 
 @dataclass

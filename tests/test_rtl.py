@@ -644,6 +644,15 @@ def test_sequencer_walk_time_out(long_reach, cycles):
     assert cycles <= state_cycles(changes, 8) <= cycles + 2
 
 
+def test_sequencer_long_reach_fits_the_longest_walk():
+    # 32 counts and a step back take 16770 cycles in ctle_adapt, which only long reach allows
+    walked = sequencer_run(16800, long_reach=1)
+    assert [change[1] for change in walked] == [1, 2, 3, 4, 8, 5, 6]
+    assert all(change[2] == 0 for change in walked)
+    assert 16800 <= state_cycles(walked, 8) <= 16803
+    assert [change[1:] for change in sequencer_run(16800)][-2:] == [(8, 0), (7, 0x70)]
+
+
 def test_sequencer_lock_time_out_skips_the_walk():
     changes = sequencer_run(1000, clean=0)
     assert [change[1] for change in changes] == [1, 2, 3, 4, 8, 5, 7]
