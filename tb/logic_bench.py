@@ -1151,10 +1151,10 @@ def build_cases(parameters):
         start=Start(band=5, ref_ppm=-300, seed=92, ctle=8, long_reach=True))
     add("adapt_reach_disabled_rails_at_15", "adapt_job", judge_adapt(15, 13, rail=True), parameters=reach,
         start=Start(band=1, ref_ppm=300, seed=93, ctle=13))
-    # manual mode holds reach and tcode even with long reach off
-    add("adapt_reach_manual_holds_codes", "adapt_job", judge_manual(15, reach=True, tcode=expected - 14),
-        parameters=reach, start=Start(band=2, ref_ppm=-300, seed=94, ctle=15, reach=True,
-                                      tcode=expected - 14, manual=True))
+    # manual mode holds reach and tcode, two codes above the walk's, even with long reach off
+    add("adapt_reach_manual_holds_codes", "adapt_job", judge_manual(15, reach=True, tcode=4),
+        parameters=reach, start=Start(band=2, ref_ppm=-300, seed=94, ctle=15, reach=True, tcode=4,
+                                      manual=True))
     add("adapt_reach_write_in_walk", "write_walk_job", judge_write_walk(expected, 24), parameters=reach,
         start=Start(band=6, ref_ppm=300, seed=95, ctle=15, long_reach=True), after_steps=2, code=24)
     add("adapt_reach_reset_in_walk", "reset_walk_job", judge_reset_walk(15, 2, rail=True, in_reach=True),
