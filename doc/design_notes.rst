@@ -1147,10 +1147,28 @@ Logic bench on long reach
    case read code 8 with ``reach`` and ``tcode`` at 0 during reset, and its walk after reset
    had long reach off. The 52 earlier cases printed what they printed before, except the
    clk500 lag case, whose jobs now run at other places in the two simulator processes and
-   compared 36 to 174 more words. The bench took 194.4 and 191.5 CPU s (27.3 and
-   24.0 s of them the Verilator build) in two runs alternated with two of commit 04d5156,
-   from a copy of that commit, which took 183.2 and 179.8 CPU s, all at a load of nine to
-   eleven processes. With the vote reversed (``tests/faults/adapt_vote_reversed.patch``) the
+   compared 36 to 174 more words. The same command on commit 8549a7a, whose RTL and bench
+   differ only in comments and line breaks, printed the same 57 results.
+
+   CPU time was measured in four pairs of runs, each pair one run of the 57 cases and one of
+   the 52 cases of commit 04d5156 from a copy of that commit, on the shared machine at a load
+   of seven to eleven processes. The bench's ``cpu_s`` was:
+
+   ====  ==================  ==================  ===============================
+   Pair  Commit 04d5156 (s)  57 cases (s)        Commit of the 57 cases
+   ====  ==================  ==================  ===============================
+   1     183.2               194.4               024483a
+   2     179.8               191.5               024483a
+   3     182.5               226.9               8549a7a
+   4     189.4               217.7               8549a7a, run first
+   ====  ==================  ==================  ===============================
+
+   The Verilator build took 23 to 36 s of each. The jobs simulate 2838 us of logic time
+   against 2504 us before, 13% more (the simulator processes' own results in pairs 1 and 4),
+   and the model's saving per word takes back part of that. The spread between pairs comes
+   from the machine's load, so the figures are no budget.
+
+   With the vote reversed (``tests/faults/adapt_vote_reversed.patch``) the
    bench, run by hand as ``python3 tb/logic_bench.py`` in a patched copy of commit 024483a,
    failed 32 of its 57 cases in 203 CPU s, among them every long-reach case but the manual
    one.
