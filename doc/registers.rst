@@ -7,8 +7,8 @@ below is given at 500 MHz and scales with the ring during the band search. Only 
 deserializer and the frequency counter's front run on ``clk2g``, and the watchdog runs on
 the 125 MHz ``ref_clk``. A register port on ``clk500`` sets the boost code that adaptation
 starts from (or holds, in manual mode), the loop gains and the mode, and reads back the codes
-and the status. Besides the 4-bit ``ctle`` code the logic drives ``reach``, which switches the
-slice's third CTLE stage in for long boards, and that stage's own code ``tcode[3:0]``.
+and the status. Besides the 4-bit ``ctle`` code the logic drives ``reach``, which switches
+the slice's third CTLE stage in for long boards, and that stage's own code ``tcode[3:0]``.
 
 Training
 --------
@@ -46,17 +46,17 @@ up to 100 us, so even a failure is flagged within the 100 us of the training lim
 in long reach (see below). Phase lock's time-out runs through states 4 and 5 and stops while
 the walk runs.
 
-The CTLE register's codes are applied to ``ctle``, ``reach`` and ``tcode`` on entering settle,
-and a write during settle is applied at once. Each change of the code sends a step through
-the gain stages' couplings (500 fF into 200 kohm, 132 ns at ss, two in cascade), and raising
-``cal`` sends another. The first trim count therefore waits until ``cal`` has been high and
-the code unchanged for 600 ``clk500`` cycles. That is 1.2 us at 4 GHz and still 826 ns at the fastest ring that
-training can reach (1376 ps a cycle), against the six time constants (800 ns) that the step
-needs to die out. Writing the register after ready raises ``cal``, applies the code, repeats
-the trim after the same wait and then phase lock from state 4, starting from the band and
-coarse code already found (about 5 us in all), and then a new walk from the written code.
-A write made after settle, during the walk too, is taken up the same way once ready is
-reached.
+The CTLE register's codes are applied to ``ctle``, ``reach`` and ``tcode`` on entering
+settle, and a write during settle is applied at once. Each change of the code sends a step
+through the gain stages' couplings (500 fF into 200 kohm, 132 ns at ss, two in cascade), and
+raising ``cal`` sends another. The first trim count therefore waits until ``cal`` has been
+high and the code unchanged for 600 ``clk500`` cycles. That is 1.2 us at 4 GHz and still
+826 ns at the fastest ring that training can reach (1376 ps a cycle), against the six time
+constants (800 ns) that the step needs to die out. Writing the register after ready raises
+``cal``, applies the code, repeats the trim after the same wait and then phase lock from
+state 4, starting from the band and coarse code already found (about 5 us in all), and then
+a new walk from the written code. A write made after settle, during the walk too, is taken
+up the same way once ready is reached.
 
 CTLE adaptation
 ~~~~~~~~~~~~~~~
