@@ -12,8 +12,11 @@ HERE = Path(__file__).resolve().parent
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 sys.path.insert(0, str(ROOT))
 
-STATE_NAMES = ("reset", "trim", "band", "frequency", "acquisition", "tracking", "ready", "failed")
-FIELDS = ("time_us", "state", "coarse", "fine", "frequency_error_ppm", "phase_error_ui")
+# sequencer states in the order training passes them, the CTLE walk between the two gears
+STATE_ORDER = (0, 1, 2, 3, 4, 8, 5, 6, 7)
+STATE_NAMES = ("settle", "trim", "band", "frequency", "acquisition", "adaptation", "tracking",
+               "ready", "failed")
+FIELDS = ("time_us", "state", "coarse", "fine", "boost", "frequency_error_ppm", "phase_error_ui")
 
 
 def load_trace(path):
@@ -32,6 +35,9 @@ def load_trace(path):
         raise ValueError(f"{path} holds traces of unequal or too short length")
     if np.any(np.diff(trace["time_us"]) <= 0):
         raise ValueError(f"{path} has a time axis that does not rise")
+    unknown = set(trace["state"].astype(int).tolist()) - set(STATE_ORDER)
+    if unknown:
+        raise ValueError(f"{path} holds states {sorted(unknown)} that the sequencer does not have")
     return trace, label
 
 
@@ -41,12 +47,14 @@ def plot(trace, label, path):
     import matplotlib.pyplot as plt
 
     time = trace["time_us"]
-    figure, axes = plt.subplots(4, 1, figsize=(6.0, 6.4), dpi=90, sharex=True)
+    figure, axes = plt.subplots(5, 1, figsize=(6.0, 7.6), dpi=90, sharex=True)
 
-    axes[0].step(time, trace["state"], where="post", color="black", linewidth=0.9)
+    position = {state: index for index, state in enumerate(STATE_ORDER)}
+    axes[0].step(time, [position[int(state)] for state in trace["state"]], where="post",
+                 color="black", linewidth=0.9)
     axes[0].set_yticks(range(len(STATE_NAMES)))
     axes[0].set_yticklabels(STATE_NAMES, fontsize=7)
-    axes[0].set_ylim(-0.5, 6.5)
+    axes[0].set_ylim(-0.5, len(STATE_NAMES) - 0.5)
     axes[0].set_title(f"training at tt from {label}", fontsize=9)
 
     # the band search sweeps tens of percent, and the loop settles within a few hundred ppm
@@ -61,13 +69,17 @@ def plot(trace, label, path):
     fine.set_ylabel("fine code", fontsize=8, color="tab:orange")
     fine.set_ylim(-1, 32)
 
+    axes[3].step(time, trace["boost"], where="post", color="tab:purple", linewidth=0.9)
+    axes[3].set_ylabel("CTLE boost\ncode", fontsize=8)
+    axes[3].set_ylim(-0.5, max(15.5, float(np.max(trace["boost"])) + 0.5))
+
     # only once the phase loop runs does the phase mean anything
     locking = trace["state"] >= 4
-    axes[3].plot(time[locking], trace["phase_error_ui"][locking], ".", color="tab:red",
+    axes[4].plot(time[locking], trace["phase_error_ui"][locking], ".", color="tab:red",
                  markersize=1.0)
-    axes[3].set_ylabel("phase error\n(UI)", fontsize=8)
-    axes[3].set_ylim(-0.5, 0.5)
-    axes[3].set_xlabel("time from reset release (us)", fontsize=8)
+    axes[4].set_ylabel("phase error\n(UI)", fontsize=8)
+    axes[4].set_ylim(-0.5, 0.5)
+    axes[4].set_xlabel("time from reset release (us)", fontsize=8)
 
     for axis in axes:
         axis.grid(True, linewidth=0.3)

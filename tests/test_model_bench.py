@@ -23,7 +23,7 @@ def trace(states, errors=None, coarse=None):
     count = len(states)
     return {"time_us": np.arange(count) * 0.016, "state": np.asarray(states),
             "band": np.full(count, 3), "coarse": np.asarray(coarse or range(500, 500 + count)),
-            "fine": np.full(count, 16),
+            "fine": np.full(count, 16), "boost": np.full(count, 8),
             "frequency_error_ppm": np.asarray(errors if errors is not None else np.zeros(count)),
             "phase_error_ui": np.zeros(count), "tracking_error_ui": np.zeros(count)}
 
@@ -122,6 +122,16 @@ def test_training_trace_must_be_whole(tmp_path):
                                           if name != "phase_error_ui"})
     with pytest.raises(ValueError):
         plot_training.load_trace(tmp_path / "missing.npz")
+    np.savez(tmp_path / "unknown.npz", **trace([0, 1, 9, 6]))
+    with pytest.raises(ValueError):
+        plot_training.load_trace(tmp_path / "unknown.npz")
+
+
+def test_training_plot_draws_the_walk(tmp_path):
+    walk = trace([0, 1, 2, 3, 4, 8, 8, 5, 6])
+    walk["boost"] = np.array([8, 8, 8, 8, 8, 8, 9, 9, 9])
+    plot_training.plot(walk, "code 8", tmp_path / "training.png")
+    assert (tmp_path / "training.png").stat().st_size > 1000
 
 
 def test_walk_starts_write_both_end_codes_on_the_table():
