@@ -3,7 +3,7 @@ CONFIG := signoff/gayle.toml
 
 .PHONY: all build python-packages lane lane20 review crossed plots test pytest signoff clean \
 	dac-mismatch ring-mismatch cal-prbs cal-lane code-change sampler-sensitivity sampler-duty margins \
-	margin-edges flow flow-plot adapt-check lane18 offset-codes
+	margin-edges flow flow-plot adapt-check lane18 offset-codes noise-codes
 
 all: build
 
@@ -167,6 +167,14 @@ offset-codes: python-packages
 		$(PYTHON) benches/offset_codes.py --corner $$corner > build/offset_codes/$$corner.txt 2>&1 || status=1; \
 		cat build/offset_codes/$$corner.txt; \
 	done; exit $$status
+
+# chain noise referred to the pads at CTLE codes 0 to 15, one corner (make noise-codes NOISE_CORNER=ff)
+NOISE_CORNER ?= tt
+
+noise-codes: python-packages
+	mkdir -p build/noise_codes
+	$(PYTHON) benches/noise_codes.py --corner $(NOISE_CORNER) > build/noise_codes/$(NOISE_CORNER).txt 2>&1; \
+		status=$$?; cat build/noise_codes/$(NOISE_CORNER).txt; exit $$status
 
 # Logic layout through the kit's ORFS flow. The flow runs only when the routed database is
 # missing or older than the RTL and the flow's setup, and the checks always run on it. The

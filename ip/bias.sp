@@ -49,7 +49,8 @@ Cigain igain vss {1p*capacitor_scale} $ dominant pole of the loop
 * and that level only feeds the second CTLE, so this replica is kept near 0.3 mA.
 Rrepc vdd yc {625*resistor_scale} $ drops vdd - vref at 320 uA
 Nrepcp yc vcm_in sc vss nmos_slvt l=20n nfin=128 $ 2.5 uA per fin like the CTLE pairs, so sc matches their sources
-Nrepct sc ictle vss vss nmos_rvt l=20n nfin=128 $ 2.7 mV sigma, 11 mV at the first CTLE's output at ff
+Nrepct sc ictle tailc vss nmos_rvt l=20n nfin=128 $ 2.7 mV sigma before its degeneration
+Rrepct tailc vss {156*resistor_scale} $ 20 kohm over 128 fins, as every CTLE tail
 
 * CTLE loop amplifier, a copy of the gain loop's
 Rotact tc vss {2k*resistor_scale}
@@ -71,6 +72,7 @@ Cw_mag mag vss {0.15f*capacitor_scale*wire_scale}
 Cw_mbg mbg vss {0.15f*capacitor_scale*wire_scale}
 Cw_yc yc vss {0.15f*capacitor_scale*wire_scale}
 Cw_sc sc vss {0.15f*capacitor_scale*wire_scale}
+Cw_tailc tailc vss {0.15f*capacitor_scale*wire_scale}
 Cw_tc tc vss {0.15f*capacitor_scale*wire_scale}
 Cw_mc mc vss {0.15f*capacitor_scale*wire_scale}
 Cw_mac mac vss {0.15f*capacitor_scale*wire_scale}

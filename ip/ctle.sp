@@ -10,25 +10,35 @@
 * lies below the channel's pole at nominal R and C and stays below it at the low end.
 * The second CTLE drives an AC-coupled gain stage, so its output common mode is free
 * and its smaller load lifts the output pole onto the source pole.
-.param runit={stage==1 ? 16k : 800}
+* The first CTLE carries four times its first current with a quarter of its first
+* resistances, so its gains, output level and zero hold and its own noise halves.
+* Its degenerated tails have twice the output resistance, so cextra is only doubled.
+.param runit={stage==1 ? 4k : 800}
 .param zero={stage==1 ? 2.6g : 14g}
 .param tauz={1/(6.283185307*zero)}
-.param cextra={stage==1 ? 5.5f : 0}
-.param rload={stage==1 ? 667 : 400}
+.param cextra={stage==1 ? 11f : 0}
+.param rload={stage==1 ? 167 : 400}
 * The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
-.param cbridge={stage==1 ? 20f : 0}
+.param cbridge={stage==1 ? 80f : 0}
+.param pairfins={stage==1 ? 480 : 120}
+.param tailfins={stage==1 ? 480 : 120}
+* Every ictle tail drops about 50 mV on a resistor of 20 kohm over its fins, as the bias
+* replica does, so the tails keep 2.5 uA per fin and their noise current falls by half.
+.param rtail={stage==1 ? 41.7 : 167}
 
 * loads
 Rloadp vdd outp {rload*resistor_scale}
 Rloadn vdd outn {rload*resistor_scale}
 
 * input pair
-Ninp outn inp sp vss nmos_slvt l=20n nfin=120 $ 2.5 uA per fin, the low vgs leaves the tails headroom
-Ninn outp inn sn vss nmos_slvt l=20n nfin=120
+Ninp outn inp sp vss nmos_slvt l=20n nfin={pairfins} $ 2.5 uA per fin, the low vgs leaves the tails headroom
+Ninn outp inn sn vss nmos_slvt l=20n nfin={pairfins}
 
 * split tails
-Ntailp sp ibias vss vss nmos_rvt l=20n nfin=120 $ 2.5 uA per fin like the bias replica
-Ntailn sn ibias vss vss nmos_rvt l=20n nfin=120
+Ntailp sp ibias tailp vss nmos_rvt l=20n nfin={tailfins} $ 2.5 uA per fin like the bias replica
+Ntailn sn ibias tailn vss nmos_rvt l=20n nfin={tailfins}
+Rtailp tailp vss {rtail*resistor_scale} $ source degeneration halves the tails' noise
+Rtailn tailn vss {rtail*resistor_scale}
 
 * fixed degeneration, the code 15 value
 Rbase sp sn {runit/2*resistor_scale}
@@ -37,26 +47,26 @@ Cbase sp sn {(2*tauz/runit+cextra)*capacitor_scale} $ cextra makes up for the ta
 * switched branches, each R half parallel with 2C either side of its switch
 Rb3p sp b3p {runit/16*resistor_scale}
 Cb3p sp b3p {16*tauz/runit*capacitor_scale}
-Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin=24 $ about 6% of the first CTLE's branch resistance
-Cbridge3 b3p b3n {cbridge*capacitor_scale} $ in series with the branch's 31 fF it adds 12 fF of Cs, which keeps 10.7 dB of peaking at ss with R and C at 0.85
+Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin={stage==1 ? 96 : 24} $ about 6% of the first CTLE's branch resistance
+Cbridge3 b3p b3n {cbridge*capacitor_scale} $ in series with the branch's 122 fF it adds 49 fF of Cs, which holds the peaking at ss with R and C at 0.85
 Rb3n b3n sn {runit/16*resistor_scale}
 Cb3n b3n sn {16*tauz/runit*capacitor_scale}
 
 Rb2p sp b2p {runit/8*resistor_scale}
 Cb2p sp b2p {8*tauz/runit*capacitor_scale}
-Nsw2 b2p code2b b2n vss nmos_slvt l=20n nfin=12
+Nsw2 b2p code2b b2n vss nmos_slvt l=20n nfin={stage==1 ? 48 : 12}
 Rb2n b2n sn {runit/8*resistor_scale}
 Cb2n b2n sn {8*tauz/runit*capacitor_scale}
 
 Rb1p sp b1p {runit/4*resistor_scale}
 Cb1p sp b1p {4*tauz/runit*capacitor_scale}
-Nsw1 b1p code1b b1n vss nmos_slvt l=20n nfin=6
+Nsw1 b1p code1b b1n vss nmos_slvt l=20n nfin={stage==1 ? 24 : 6}
 Rb1n b1n sn {runit/4*resistor_scale}
 Cb1n b1n sn {4*tauz/runit*capacitor_scale}
 
 Rb0p sp b0p {runit/2*resistor_scale}
 Cb0p sp b0p {2*tauz/runit*capacitor_scale}
-Nsw0 b0p code0b b0n vss nmos_slvt l=20n nfin=3
+Nsw0 b0p code0b b0n vss nmos_slvt l=20n nfin={stage==1 ? 12 : 3}
 Rb0n b0n sn {runit/2*resistor_scale}
 Cb0n b0n sn {2*tauz/runit*capacitor_scale}
 
@@ -73,6 +83,8 @@ Nninv0 code0b code0 vss vss nmos_lvt l=20n nfin=2
 * wire loads
 Cw_sp sp vss {0.15f*capacitor_scale*wire_scale}
 Cw_sn sn vss {0.15f*capacitor_scale*wire_scale}
+Cw_tailp tailp vss {0.15f*capacitor_scale*wire_scale}
+Cw_tailn tailn vss {0.15f*capacitor_scale*wire_scale}
 Cw_b3p b3p vss {0.15f*capacitor_scale*wire_scale}
 Cw_b3n b3n vss {0.15f*capacitor_scale*wire_scale}
 Cw_b2p b2p vss {0.15f*capacitor_scale*wire_scale}
