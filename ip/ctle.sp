@@ -19,7 +19,7 @@
 .param cextra={stage==1 ? 11f : 0}
 .param rload={stage==1 ? 167 : 400}
 * The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
-.param cbridge={stage==1 ? 80f : 0}
+.param cbridge={stage==1 ? 120f : 0}
 .param pairfins={stage==1 ? 480 : 120}
 .param tailfins={stage==1 ? 480 : 120}
 * Every ictle tail drops about 50 mV on a resistor of 20 kohm over its fins, as the bias
@@ -48,7 +48,7 @@ Cbase sp sn {(2*tauz/runit+cextra)*capacitor_scale} $ cextra makes up for the ta
 Rb3p sp b3p {runit/16*resistor_scale}
 Cb3p sp b3p {16*tauz/runit*capacitor_scale}
 Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin={stage==1 ? 96 : 24} $ about 6% of the first CTLE's branch resistance
-Cbridge3 b3p b3n {cbridge*capacitor_scale} $ in series with the branch's 122 fF it adds 49 fF of Cs, which holds the peaking at ss with R and C at 0.85
+Cbridge3 b3p b3n {cbridge*capacitor_scale} $ in series with the branch's 122 fF it adds 61 fF of Cs, which keeps 10.7 dB of peaking at ss with R and C at 0.85
 Rb3n b3n sn {runit/16*resistor_scale}
 Cb3n b3n sn {16*tauz/runit*capacitor_scale}
 
