@@ -20,23 +20,23 @@
 .param rload={stage==1 ? 167 : 400}
 * The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
 .param cbridge={stage==1 ? 120f : 0}
-.param pairfins={stage==1 ? 480 : 120}
-.param tailfins={stage==1 ? 480 : 120}
+* The first CTLE's pair, tails and switches are four copies of the devices below.
+.param copies={stage==1 ? 4 : 1}
 * Every ictle tail drops about 50 mV on a resistor of 20 kohm over its fins, as the bias
 * replica does, so the tails keep 2.5 uA per fin and their noise current falls by half.
-.param rtail={stage==1 ? 41.7 : 167}
+.param rtail={167/copies}
 
 * loads
 Rloadp vdd outp {rload*resistor_scale}
 Rloadn vdd outn {rload*resistor_scale}
 
 * input pair
-Ninp outn inp sp vss nmos_slvt l=20n nfin={pairfins} $ 2.5 uA per fin, the low vgs leaves the tails headroom
-Ninn outp inn sn vss nmos_slvt l=20n nfin={pairfins}
+Ninp outn inp sp vss nmos_slvt l=20n nfin=120 m={copies} $ 2.5 uA per fin, the low vgs leaves the tails headroom
+Ninn outp inn sn vss nmos_slvt l=20n nfin=120 m={copies}
 
 * split tails
-Ntailp sp ibias tailp vss nmos_rvt l=20n nfin={tailfins} $ 2.5 uA per fin like the bias replica
-Ntailn sn ibias tailn vss nmos_rvt l=20n nfin={tailfins}
+Ntailp sp ibias tailp vss nmos_rvt l=20n nfin=120 m={copies} $ 2.5 uA per fin like the bias replica
+Ntailn sn ibias tailn vss nmos_rvt l=20n nfin=120 m={copies}
 Rtailp tailp vss {rtail*resistor_scale} $ source degeneration halves the tails' noise
 Rtailn tailn vss {rtail*resistor_scale}
 
@@ -47,26 +47,26 @@ Cbase sp sn {(2*tauz/runit+cextra)*capacitor_scale} $ cextra makes up for the ta
 * switched branches, each R half parallel with 2C either side of its switch
 Rb3p sp b3p {runit/16*resistor_scale}
 Cb3p sp b3p {16*tauz/runit*capacitor_scale}
-Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin={stage==1 ? 96 : 24} $ about 6% of the first CTLE's branch resistance
+Nsw3 b3p code3b b3n vss nmos_slvt l=20n nfin=24 m={copies} $ about 6% of the first CTLE's branch resistance
 Cbridge3 b3p b3n {cbridge*capacitor_scale} $ in series with the branch's 122 fF it adds 61 fF of Cs, which keeps 10.7 dB of peaking at ss with R and C at 0.85
 Rb3n b3n sn {runit/16*resistor_scale}
 Cb3n b3n sn {16*tauz/runit*capacitor_scale}
 
 Rb2p sp b2p {runit/8*resistor_scale}
 Cb2p sp b2p {8*tauz/runit*capacitor_scale}
-Nsw2 b2p code2b b2n vss nmos_slvt l=20n nfin={stage==1 ? 48 : 12}
+Nsw2 b2p code2b b2n vss nmos_slvt l=20n nfin=12 m={copies}
 Rb2n b2n sn {runit/8*resistor_scale}
 Cb2n b2n sn {8*tauz/runit*capacitor_scale}
 
 Rb1p sp b1p {runit/4*resistor_scale}
 Cb1p sp b1p {4*tauz/runit*capacitor_scale}
-Nsw1 b1p code1b b1n vss nmos_slvt l=20n nfin={stage==1 ? 24 : 6}
+Nsw1 b1p code1b b1n vss nmos_slvt l=20n nfin=6 m={copies}
 Rb1n b1n sn {runit/4*resistor_scale}
 Cb1n b1n sn {4*tauz/runit*capacitor_scale}
 
 Rb0p sp b0p {runit/2*resistor_scale}
 Cb0p sp b0p {2*tauz/runit*capacitor_scale}
-Nsw0 b0p code0b b0n vss nmos_slvt l=20n nfin={stage==1 ? 12 : 3}
+Nsw0 b0p code0b b0n vss nmos_slvt l=20n nfin=3 m={copies}
 Rb0n b0n sn {runit/2*resistor_scale}
 Cb0n b0n sn {2*tauz/runit*capacitor_scale}
 

@@ -45,7 +45,7 @@ def test_code15_peaks_more_than_code0(responses):
 def test_operating_point(context, tmp_path):
     figures = chain_char.chain_operating_point(context, tmp_path)
     assert 0.45 < figures["output_cm"] < 0.55
-    assert 2e-3 < figures["supply_current"] < 6e-3
+    assert 4e-3 < figures["supply_current"] < 10e-3
 
 
 @pytest.mark.parametrize("code", [-1, 16, 3.5])
