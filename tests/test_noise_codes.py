@@ -63,3 +63,35 @@ def test_worst_code_in_either_order():
 def test_worst_of_no_codes_fails():
     with pytest.raises(noise_codes.NoiseCodesError):
         noise_codes.worst({})
+
+
+SUMMARY = """
+onoise_total = 5.000000e-03
+onoise_total_n.xctle1.ntailp = 3.000000e-03
+onoise_total_n.xctle1.ntailp_id = 3.000000e-03
+onoise_total_r.xctle1.rloadp = 2.000000e-03
+onoise_total_r.xctle1.rloadp_thermal = 2.000000e-03
+onoise_total_n.xterm.nseriesp_p = 3.464102e-03
+onoise_total_n.xterm.nseriesp_p_id = 3.464102e-03
+"""
+
+
+def test_device_shares_count_each_device_once():
+    shares = noise_codes.device_shares(SUMMARY)
+    assert set(shares) == {"n.xctle1.ntailp", "r.xctle1.rloadp", "n.xterm.nseriesp_p"}
+    assert shares["n.xctle1.ntailp"] == pytest.approx(0.36)
+    assert shares["r.xctle1.rloadp"] == pytest.approx(0.16)
+    assert noise_codes.instance_shares(shares) == pytest.approx({"xctle1": 0.52, "xterm": 0.48})
+
+
+def test_device_shares_that_miss_the_total_fail():
+    with pytest.raises(noise_codes.NoiseCodesError):
+        noise_codes.device_shares(SUMMARY.replace("5.000000e-03", "2.500000e-03", 1))
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 1e-3\n",
+                                  SUMMARY.replace("onoise_total = 5.000000e-03\n", ""),
+                                  SUMMARY.replace("3.000000e-03\n", "three\n", 1)])
+def test_missing_or_garbled_summaries_fail(text):
+    with pytest.raises(noise_codes.NoiseCodesError):
+        noise_codes.device_shares(text)
