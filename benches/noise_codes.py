@@ -138,7 +138,8 @@ def main(argv=None):
     print(f"worst_pads_uv = {1e6 * rows[highest][2]:.0f}")
     print(f"shares of the noise power at code {highest}, by instance and by device")
     for name, share in sorted(instance_shares(shares).items(), key=lambda item: -item[1]):
-        print(f"  {name:24s} {100 * share:5.1f}%")
+        if share >= 1e-3:
+            print(f"  {name:24s} {100 * share:5.1f}%")
     for name, share in sorted(shares.items(), key=lambda item: -item[1])[:SHOWN]:
         print(f"  {name:24s} {100 * share:5.1f}%")
     print(f"cpu_s = {cpu_seconds() - start:.0f}")
