@@ -16,7 +16,7 @@ from characterise.slice_char import NYQUIST, cpu_seconds  # noqa: E402
 
 CODES = tuple(range(2 ** chain_char.CODE_BITS))
 BUDGET = 1e-3
-SHOWN = 12
+SHOWN = 20
 
 
 class NoiseCodesError(RuntimeError):

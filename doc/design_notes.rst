@@ -216,6 +216,97 @@ Code change with cal high
    match the offset bench's own chain operating points within 0.04 uV, so the draws are
    the same.
 
+Noise of the first CTLE at its high codes
+   The chain's noise at the sampler inputs, referred to the pads through its gain at 8 GHz,
+   was 1.13, 1.12 and 1.31 mV rms at code 15 at tt, ss and ff, against a budget of 1 mV at
+   every code. It grows with the code, because the gain at 8 GHz falls faster than the noise
+   does. The per-device summary of ``.noise`` put 54 to 67% of the noise power at code 15 in
+   the first CTLE. At ff its two tails alone gave 36%, its loads 17% and its pair 11%. The
+   tails run at 2.5 uA per fin, close to weak inversion, so their noise current per unit of
+   bias current is high, and the degeneration carries it to the input.
+
+   Two changes took most of it out. The first CTLE now runs four copies of its pair, tails
+   and code switches (``copies``) at four times its former current, with a quarter of its
+   resistances (``runit`` of 4 kohm and loads of 167 ohm). Its DC gain, its output level and
+   R·C in every branch stay as before, and its own noise voltage halves. Every tail on
+   ``ictle`` also has a source resistor of 20 kohm divided by its fins (41.7 ohm on the
+   first CTLE's 480 fins, 167 ohm on the second CTLE's 120), and so does the CTLE replica in
+   ``bias`` (156 ohm on 128 fins). The tails keep 2.5 uA per fin and each resistor drops
+   about 50 mV. At ff and code 15 the tails and their resistors now give 5.6% of the old
+   total noise power, where the four copies alone would have left 9% (36% over four). The
+   second CTLE changes only by its tail resistor, which it needs to keep matching the
+   replica. ``cextra`` makes up for the tails' output resistance, which the degeneration
+   doubles, so it is doubled (11 fF) rather than scaled four times with the rest.
+
+   With the bridge capacitor scaled to 80 fF like the rest (commit eccf473), the peaking at
+   ss with R and C at 0.85 fell from 10.73 to 9.88 dB. At that crossing the replica gives
+   the tails more current and the tail resistors leave them close to their saturation
+   voltage, so their output resistance shunts the degeneration again. ``Cbridge3`` is now
+   120 fF, which adds 61 fF of Cs from code 8 up and brings the crossing back to 10.70 dB.
+   It also lowers the zero of codes 8 to 15 at nominal R and C. The peaking at code 15 at tt
+   rose from 14.28 to 15.74 dB and the step from code 7 to code 8 from 1.87 to 2.32 dB
+   (``python3 -m characterise.chain_char --corner tt --codes 0,7,8,15`` on 04d5156 and
+   cccdb5a), and the lower codes moved by 0.3 to 0.4 dB.
+
+   The noise figures come from ``make noise-codes NOISE_CORNER=CORNER``, which runs
+   ``benches/noise_codes.py``. It integrates ``.noise`` at the sampler inputs from 1 MHz to
+   40 GHz at every code with the chain and loads of the model's characterisation, divides by
+   the chain's gain at 8 GHz at that code, and lists each instance's and device's share of
+   the noise power at the worst code. It fails when any code exceeds 1 mV. The script of
+   commit afd0f88 was run on that commit and on a copy of 04d5156, and took 25 to 38 CPU
+   seconds a corner on the loaded machine. Code 15 is the worst code at every corner, before
+   and after (schematic).
+
+   ==========================  ==========  ==========  ==========
+   Noise at the pads (uV rms)  tt          ss          ff
+   ==========================  ==========  ==========  ==========
+   Code 0                      680, 494    837, 633    672, 474
+   Code 8                      757, 534    890, 661    785, 535
+   Code 13                     962, 675    1027, 751   1072, 727
+   Code 14                     1035, 727   1069, 779   1178, 801
+   Code 15                     1126, 794   1116, 812   1314, 900
+   ==========================  ==========  ==========  ==========
+
+   The other rows that the CTLE bears on, before (04d5156) and after (cccdb5a, whose cells
+   the later commits keep). Peaking and return loss come from ``signoff sim
+   signoff/gayle.toml peaking --corner CORNER`` (and ``return_loss``), the crossing from
+   ``python3 benches/crossed_decks.py peaking --corner ss --set resistor_scale=0.85 --set
+   capacitor_scale=0.85``, the supply current of the chain and bias and the output common
+   mode from the operating point that ``make noise-codes`` prints at code 15, and the
+   limiter from ``chain_char.chain_limit`` at its code 8, as the slope over steps up to 3 mV
+   and the largest settled output (schematic).
+
+   =======================================  ==============  ==============  ==============
+   Figure, before and after                 tt              ss              ff
+   =======================================  ==============  ==============  ==============
+   Peaking at code 15 (dB)                  14.28, 15.74    15.59, 16.44    12.06, 13.86
+   Gain at 50 MHz, code 15 (dB)             5.76, 4.65      2.43, 1.98      7.25, 5.65
+   Peaking, ss with R and C at 0.85 (dB)                    10.73, 10.70
+   Return loss (dB)                         14.03, 13.20    12.11, 11.56    15.01, 14.27
+   Chain and bias supply current (mA)       5.38, 7.14      4.48, 5.93      6.66, 8.83
+   Output common mode (V)                   0.498, 0.498    0.472, 0.472    0.523, 0.523
+   Limiter small-step gain at code 8        6.3, 6.0        3.9, 3.8        7.9, 7.3
+   Limiter largest output (mV)              396, 396        358, 358        417, 417
+   =======================================  ==============  ==============  ==============
+
+   The DC gain at code 15 fell by up to 1.6 dB because the tails no longer shunt the
+   degeneration, which is also where the extra peaking comes from. The input pair's four
+   times larger gate costs 0.55 to 0.83 dB of return loss. The extra 1.76 mA at tt is about
+   1.2 mW, or 0.08 pJ/bit at 16 Gb/s on top of the lane's 0.40 pJ/bit, an estimate from the
+   operating point since the lane was not rerun.
+
+   At ff and code 15 the noise power now splits 35% in the second CTLE, 31% in the first,
+   28% in the termination's series switches (22% in the two 48-fin PMOS) and 7% in the gain
+   stages. Scaling the first CTLE further buys little, since even a noiseless first stage
+   would leave about 0.75 mV at ff. The next cuts lie in the termination's switches and the
+   second CTLE's loads and degeneration.
+
+   Two readers of the netlist see the copies as one. ``characterise.mismatch`` reads ``m``
+   only as a number, so the offset bench draws each of the first CTLE's devices as one of
+   120 fins, with twice the threshold spread that its 480 fins give. The first CTLE's offset
+   stops at the gain stages' couplings, so no offset figure rests on it. The sizing report's
+   cell table likewise reads 120 fins for the CTLE pair and tails, the size of one copy.
+
 Samplers, demux and divider
 ---------------------------
 

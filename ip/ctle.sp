@@ -23,7 +23,7 @@
 * The first CTLE's pair, tails and switches are four copies of the devices below.
 .param copies={stage==1 ? 4 : 1}
 * Every ictle tail drops about 50 mV on a resistor of 20 kohm over its fins, as the bias
-* replica does, so the tails keep 2.5 uA per fin and their noise current falls by half.
+* replica does, so the tails keep 2.5 uA per fin and their noise power falls by a third.
 .param rtail={167/copies}
 
 * loads
@@ -37,7 +37,7 @@ Ninn outp inn sn vss nmos_slvt l=20n nfin=120 m={copies}
 * split tails
 Ntailp sp ibias tailp vss nmos_rvt l=20n nfin=120 m={copies} $ 2.5 uA per fin like the bias replica
 Ntailn sn ibias tailn vss nmos_rvt l=20n nfin=120 m={copies}
-Rtailp tailp vss {rtail*resistor_scale} $ source degeneration halves the tails' noise
+Rtailp tailp vss {rtail*resistor_scale} $ source degeneration lowers the tails' noise
 Rtailn tailn vss {rtail*resistor_scale}
 
 * fixed degeneration, the code 15 value
