@@ -254,7 +254,8 @@ Noise of the first CTLE at its high codes
    the chain's gain at 8 GHz at that code, and lists each instance's and device's share of
    the noise power at the worst code. It fails when any code exceeds 1 mV. The script of
    commit afd0f88 was run on that commit and on a copy of 04d5156, and took 25 to 38 CPU
-   seconds a corner on the loaded machine. Code 15 is the worst code at every corner, before
+   seconds a corner on the loaded machine. The tails' shares at ff come from the longer list
+   of commit d5bd6f8, whose figures are the same. Code 15 is the worst code at every corner, before
    and after (schematic).
 
    ==========================  ==========  ==========  ==========
@@ -288,6 +289,20 @@ Noise of the first CTLE at its high codes
    Limiter small-step gain at code 8        6.3, 6.0        3.9, 3.8        7.9, 7.3
    Limiter largest output (mV)              396, 396        358, 358        417, 417
    =======================================  ==============  ==============  ==============
+
+   The crossings of ``make crossed`` were run the way that target runs them (``signoff sim``
+   with ``--at temp=0``, or ``--at temp=100 --at vdd=0.665``, and ``benches/crossed_decks.py``
+   for R and C), before and after on the same commits (schematic).
+
+   =======================================  ==============
+   Crossing, before and after               Figure (dB)
+   =======================================  ==============
+   Peaking at code 15, ss at 0 C            15.75, 16.71
+   Return loss, ss at 0 C                   12.08, 11.46
+   Return loss, ff at 100 C and 0.665 V     15.03, 14.31
+   Return loss, ss with R and C at 0.85     15.12, 14.47
+   Return loss, ff with R and C at 1.15     11.96, 11.13
+   =======================================  ==============
 
    The DC gain at code 15 fell by up to 1.6 dB because the tails no longer shunt the
    degeneration, which is also where the extra peaking comes from. The input pair's four
