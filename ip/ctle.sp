@@ -10,9 +10,9 @@
 * lies below the channel's pole at nominal R and C and stays below it at the low end.
 * The second CTLE drives an AC-coupled gain stage, so its output common mode is free
 * and its smaller load lifts the output pole onto the source pole.
-* The first CTLE carries four times its first current with a quarter of its first
-* resistances, so its gains, output level and zero hold and its own noise halves.
-* Its degenerated tails have twice the output resistance, so cextra is only doubled.
+* The first CTLE's noise sets the chain's at high codes, so it runs four copies of the
+* pair, tails and switches on a quarter of the resistances, at the same load drop and R*C.
+* Its cextra is sized for degenerated tails, whose output resistance is twice a bare tail's.
 .param runit={stage==1 ? 4k : 800}
 .param zero={stage==1 ? 2.6g : 14g}
 .param tauz={1/(6.283185307*zero)}
@@ -20,7 +20,6 @@
 .param rload={stage==1 ? 167 : 400}
 * The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
 .param cbridge={stage==1 ? 120f : 0}
-* The first CTLE's pair, tails and switches are four copies of the devices below.
 .param copies={stage==1 ? 4 : 1}
 * Every ictle tail drops about 50 mV on a resistor of 20 kohm over its fins, as the bias
 * replica does, so the tails keep 2.5 uA per fin and their noise power falls by a third.
