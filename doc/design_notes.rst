@@ -316,6 +316,31 @@ Noise of the first CTLE at its high codes
    would leave about 0.75 mV at ff. The next cuts lie in the termination's switches and the
    second CTLE's loads and degeneration.
 
+   The offset bench at tt (``signoff sim signoff/gayle.toml offset --corner tt`` on
+   482228f) gave a residual of 5.07 and 5.18 mV with normal and doubled wires and a chain
+   sigma of 8.32 mV, the same as before this change. The ``reach``
+   bench (``signoff sim signoff/gayle.toml reach --corner CORNER`` on 2478214, model) shows
+   what the lower noise buys on the long channels. The figures before are those of the
+   section on reach, from commit 7a0c216.
+
+   =========================================  ==============  ==============  ==============
+   Reach figure, before and after             tt              ss              ff
+   =========================================  ==============  ==============  ==============
+   18 dB: adapted code                        9, 8            8, 8            13, 12
+   18 dB: noise referred to the pads (uV)     786, 536        892, 663        1073, 671
+   18 dB: vertical margin (mV)                688.7, 835.3    474.1, 524.9    419.3, 592.4
+   22 dB: adapted code                        14, 13          12, 12          15, 15
+   22 dB: pick and best code, after           13, 13          12, 12          14, 14
+   22 dB: merit ratio, worst start            0.994, 1        1, 1            1, 0.935
+   22 dB: noise referred to the pads (uV)     1037, 676       994, 729        1316, 901
+   22 dB: vertical margin (mV)                213.6, 321.6    184.5, 238.5    106.1, 190.2
+   CPU seconds, under load                    96, 161         93, 182         96, 214
+   =========================================  ==============  ==============  ==============
+
+   At ff the 22 dB channel is no longer under-equalised at code 15, so its best code is now
+   14, and the walk still ends at the rail with 0.935 of the best merit (the row asks for
+   0.9). Every start reached ready at every corner.
+
    Two readers of the netlist see the copies as one. ``characterise.mismatch`` reads ``m``
    only as a number, so the offset bench draws each of the first CTLE's devices as one of
    120 fins, with twice the threshold spread that its 480 fins give. The first CTLE's offset
