@@ -57,13 +57,93 @@ def subcircuits(text):
     return found
 
 
-def device_fins(line):
-    """Fins of one OSDI device line: nfin x nf x m."""
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+            "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"(?<![A-Za-z_0-9.])([0-9]+\.?[0-9]*(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?(?![A-Za-z_0-9])",
+                    flags=re.I)
+NAME = re.compile(r"[A-Za-z_][A-Za-z_0-9]*")
+
+
+def _python(expression):
+    """A SPICE expression as Python: suffixed numbers scaled, a ? b : c as a conditional."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    depth, question = 0, None
+    for index, character in enumerate(text):
+        if character == "(":
+            depth += 1
+        elif character == ")":
+            depth -= 1
+        elif character == "?" and depth == 0 and question is None:
+            question = index
+        elif character == ":" and depth == 0 and question is not None:
+            condition, chosen, other = text[:question], text[question + 1:index], text[index + 1:]
+            return f"(({_python(chosen)}) if ({_python(condition)}) else ({_python(other)}))"
+    text = text.replace("&&", " and ").replace("||", " or ")
+    return NUMBER.sub(lambda match: repr(float(match.group(1))
+                                         * SUFFIXES.get((match.group(2) or "").lower(), 1.0)), text)
+
+
+def evaluate(expression, parameters):
+    """Value of a parameter expression; parameters maps names to expressions or numbers."""
+    values = {}
+
+    def value_of(name, seen=()):
+        key = name.lower()
+        if key in values:
+            return values[key]
+        if key not in parameters:
+            raise MismatchError(f"parameter {name} is not defined where {expression} is used")
+        if key in seen:
+            raise MismatchError(f"parameter {name} refers to itself")
+        raw = parameters[key]
+        values[key] = raw if isinstance(raw, (int, float)) else calculate(raw, seen + (key,))
+        return values[key]
+
+    def calculate(text, seen=()):
+        python = _python(str(text))
+        names = {name: value_of(name, seen) for name in set(NAME.findall(python))
+                 if name not in ("if", "else", "and", "or", "not")}
+        try:
+            return float(eval(python, {"__builtins__": {}}, names))
+        except (SyntaxError, ZeroDivisionError, TypeError, NameError) as error:
+            raise MismatchError(f"cannot evaluate {text}: {error}") from None
+
+    return calculate(expression)
+
+
+def parameter_scope(header_words, body, instance_words=()):
+    """Parameters inside one copy: the subcircuit's defaults, the instance's, then .param lines."""
+    scope = {}
+    for word in [*header_words[2:], *instance_words[1:]]:
+        name, equals, value = word.partition("=")
+        if equals:
+            scope[name.lower()] = value
+    for line in body:
+        words = line.split(None, 1)
+        if words[0].lower() == ".param" and len(words) == 2:
+            name, equals, value = words[1].partition("=")
+            if not equals:
+                raise MismatchError(f"unreadable parameter line: {line}")
+            scope[name.strip().lower()] = value.strip()
+    return scope
+
+
+def device_fins(line, parameters=None):
+    """Fins of one OSDI device line: nfin x nf x m, expressions taken in parameters."""
     values = {}
     for key in ("nfin", "nf", "m"):
-        match = re.search(rf"(?:^|\s){key}\s*=\s*([0-9.eE+-]+)(?:\s|$)", line, flags=re.I)
+        match = re.search(rf"(?:^|\s){key}\s*=\s*(\{{[^}}]*\}}|[^\s]+)", line, flags=re.I)
         if match:
-            values[key] = float(match.group(1))
+            text = match.group(1)
+            try:
+                values[key] = float(text)
+            except ValueError:
+                if parameters is None:
+                    raise MismatchError(f"device with {key}={text} and no parameters to take it in: "
+                                        f"{line}") from None
+                values[key] = evaluate(text, parameters)
     if "nfin" not in values:
         raise MismatchError(f"device without nfin: {line}")
     fins = values["nfin"] * values.get("nf", 1.0) * values.get("m", 1.0)
@@ -96,14 +176,15 @@ def draw(text, top, tag, sigma_fin_mv, rng):
         raise MismatchError(f"sigma {sigma_fin_mv!r} mV is not a width")
     out, record = [], []
 
-    def copy(name, new_name, path):
+    def copy(name, new_name, path, instance_words=()):
         words, body = known[name]
+        scope = parameter_scope(words, body, instance_words)
         lines = [" ".join([".subckt", new_name, *words[2:]])]
         for line in body:
             parts = line.split()
             first = parts[0][0].lower()
             if first == "n":
-                fins = device_fins(line)
+                fins = device_fins(line, scope)
                 shift = float(rng.normal(0.0, sigma_fin_mv * 1e-3 / np.sqrt(fins)))
                 record.append((f"{path}.{parts[0]}", fins, shift))
                 lines.append(f"{line} delvtrand={shift:.6e}")
@@ -113,7 +194,7 @@ def draw(text, top, tag, sigma_fin_mv, rng):
                     lines.append(line)
                     continue
                 child_name = f"{new_name}_{parts[0].lower()}"
-                copy(child, child_name, f"{path}.{parts[0]}")
+                copy(child, child_name, f"{path}.{parts[0]}", parts)
                 index = max(i for i, word in enumerate(parts) if word.lower() == child)
                 parts[index] = child_name
                 lines.append(" ".join(parts))

@@ -54,3 +54,43 @@ def test_missing_cell_and_device_without_fins_fail():
         mismatch.draw(bad, "bad", "a", 30.0, np.random.default_rng(1))
     with pytest.raises(mismatch.MismatchError):
         mismatch.subcircuits(".subckt open a b\nN1 a b 0 0 nmos_lvt nfin=2\n")
+
+
+# device counts given as parameter expressions
+
+SCALED = """
+.subckt stage inp out vss params: stage=1
+.param copies={stage==1 ? 4 : stage==2 ? 1 : 1/0}
+.param runit={stage==1 ? 4k : 800}
+Ninp out inp vss vss nmos_slvt l=20n nfin=120 m={copies}
+Rdeg out vss {runit/2}
+.ends stage
+.subckt pair a b vss
+Xfirst a b vss stage stage=1
+Xsecond b a vss stage stage=2
+.ends pair
+"""
+
+
+def test_expression_counts_are_taken_per_instance():
+    _, _, record = mismatch.draw(SCALED, "pair", "t", 30.0, np.random.default_rng(3))
+    fins = {path.split(".")[1]: count for path, count, _ in record}
+    assert fins == {"Xfirst": 480.0, "Xsecond": 120.0}
+
+
+def test_expression_values_with_suffixes_and_conditions():
+    scope = {"stage": "2", "copies": "{stage==1 ? 4 : 2}", "runit": "{stage==1 ? 4k : 800}"}
+    assert mismatch.evaluate("{copies*runit/2}", scope) == pytest.approx(800.0)
+    assert mismatch.evaluate("{2.6g}", {}) == pytest.approx(2.6e9)
+    assert mismatch.evaluate("{1meg + 5m}", {}) == pytest.approx(1e6 + 5e-3)
+    assert mismatch.evaluate("{stage==2 && copies==2 ? 1 : 0}", scope) == 1.0
+
+
+def test_unknown_stage_or_name_fails_the_draw():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(SCALED.replace("stage=2", "stage=3"), "pair", "t", 30.0,
+                      np.random.default_rng(3))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.device_fins("N1 d g s b nmos_slvt nfin=120 m={copies}")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.device_fins("N1 d g s b nmos_slvt nfin=120 m={copies}", {"stage": "1"})
