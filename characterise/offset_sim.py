@@ -24,9 +24,9 @@ SETTLE = 2e-12
 LOW_PHASE_TOLERANCE = 1e-12
 # The sampler integrates for about 7 ps at tt, and a 3 ps step moved a threshold by 8 mV.
 MAX_STEP = 1e-12
-# Decks of about 16 samplers cost the least a sampler. ngspice applies .nodeset and .ic
-# row by row over every node, so larger decks grow faster than their size.
-BATCH = 16
+# A sampler costs about a tenth less CPU in a deck of 8 than in one of 16, and no less in
+# a deck of 4. The device load time of a time point grows faster than the deck.
+BATCH = 8
 TRIM_BITS = 5
 TRIM_MID = 16
 CAL_CTLE_CODE = 8

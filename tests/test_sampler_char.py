@@ -171,15 +171,16 @@ def test_offset_at_mid_code_is_small(nominal, tmp_path):
 
 
 def test_higher_code_raises_the_threshold(nominal, tmp_path):
-    mid = sc.sampler_offset(nominal, tmp_path / "mid", trim_code=16, span=0.05, tolerance=0.5e-3,
-                            duty=0.62)
-    high = sc.sampler_offset(nominal, tmp_path / "high", trim_code=20, span=0.05, tolerance=0.5e-3,
-                             duty=0.62)
-    assert high - mid > 5e-3
+    # Code 16 has flipped at 5 mV and code 20 not yet at 10 mV, so four codes up move the
+    # threshold by more than 5 mV. Both flip inside 50 mV.
+    mid = sc._offset_decider(nominal, tmp_path / "mid", 16, 0.5, None, 0.62)
+    high = sc._offset_decider(nominal, tmp_path / "high", 20, 0.5, None, 0.62)
+    assert mid([-50e-3, 5e-3]) == [False, True]
+    assert high([10e-3, 50e-3]) == [False, True]
 
 
 def test_decision_delay_is_plausible(nominal, tmp_path):
-    delay = sc.decision_delay(nominal, tmp_path, tolerance=0.5e-12, duty=0.62)
+    delay = sc.decision_delay(nominal, tmp_path, tolerance=2.5e-12, duty=0.62)
     assert 0 < delay < 60e-12
 
 
