@@ -2079,3 +2079,77 @@ The scan on commit 8b878fb, at two runs at once, took 79.6 CPU minutes and 48.7 
 wall time, 8.4 to 9.7 CPU minutes a lane, while other jobs kept the load average between
 about 3 and 15. Those are measured under load and are no budget. The plot's
 characterisation took 0.7 CPU minutes, and the eye plot about a second.
+
+Offset bench in decks of eight samplers
+   The offset bench spends nearly all its time in single evaluations of one sampler, each a
+   277 ps transient from its previous decision through the slice's low phase. In a deck of
+   16 samplers from the tt search, the transient took 95% of ngspice's time, at 303 time
+   points with 2.6 Newton iterations a point, and the operating point took 8 iterations. So
+   the bench's cost follows the number of evaluations (1332 at tt) and the price of one,
+   and hardly the number of decks.
+
+   An evaluation costs less in a smaller deck, because the device load time of a time point
+   grows faster than the deck. We ran the same 16 cases of that deck as one deck and as two
+   decks of eight, in turn, eight times each on the loaded machine. The medians were 3.14
+   and 2.82 CPU s, and the fastest runs 2.88 and 2.54 s. Four decks of four cost the same as
+   two of eight. The bench now runs decks of eight (commit 9be4795).
+
+   Each pair of runs below is ``signoff sim signoff/gayle.toml offset --corner C`` on commit
+   04d5156 and then on 9be4795, schematic, run one after the other on a machine that other
+   work kept at a load average of 6 to 14. Every other figure printed the same digits in
+   both runs, except the CPU time of each step, ``decks``, which went from about 105 to 183,
+   and ``sampler_evaluations`` at tt with doubled wires, 1340 and then 1341.
+
+   ======================  ==================  ==================  ==================  ==================
+   Figure                  tt                  tt, wire x2         ss                  ss, wire x2
+   ======================  ==================  ==================  ==================  ==================
+   ``residual_mv``         5.0732, 5.0732      5.1837, 5.1848      5.5261, 5.5261      5.3637, 5.3686
+   ``residual_prev1_mv``   4.6893, 4.6893      4.9707, 4.9717      5.0105, 5.0105      5.1124, 5.1206
+   ``raw_sigma_mv``        14.7026, 14.7022    13.9160, 13.9161    14.6675, 14.6674    13.9492, 13.9487
+   ``cpu_s``               403, 348            413, 349            428, 387            417, 398
+   ======================  ==================  ==================  ==================  ==================
+
+   The moves are those of a sampler whose deck changed company, at most 8.3 uV. The CPU
+   figures carry the machine's load as well, because the ring runs for the duty, whose code
+   did not change, also took 16 to 36% less in the second run of each pair. The paired deck
+   runs above are the better measure of the cut, about a tenth of the sampler evaluations.
+
+Offset bench cuts that do not pay
+   Both previous states of a case already run as two instances of the same deck. One
+   transient for both could share only the operating point, about 5% of a deck's time, and
+   its second evaluation would start from the state that the first decision left rather
+   than from the decided operating point that every case starts from.
+
+   The trim search visited exactly five codes a sampler, each from both states, in five
+   rounds of 128 evaluations at tt, and every recount found its two codes among them. The
+   search simulates nothing twice.
+
+   The clock duty cannot come from a cheaper run. In the tt run on 04d5156 the band search
+   ran band 3 at codes 0, 512 and 1023, and then at code 205, which it found and whose duty
+   the bench prints (61.996%). The three sweep runs gave 62.84%, 60.90% and 59.43%, so
+   neither a sweep run nor a line between two of them (62.07% at code 205) gives the same
+   figure.
+
+Lanes' settled run and phase probe
+   The lanes are unchanged. The settled run can serve as the phase probe only when the
+   second training keeps every code, because the ring's start phase follows the solver's
+   path to the operating point (20 ps between Sparse and KLU, 30 to 45 ps for ``rshunt``
+   moved by 0.1%, see above), so the probe must be the main run's own deck. A settled run
+   at the second training's codes would need the scale before it runs. A shorter settled
+   run would read its window earlier on the settling profile at ss given above, where the
+   period still runs tens of ppm long, and the drift that the lane bounds at 200 ppm was
+   already -112.5 ppm at ss with doubled wires. The preset now takes the settled period
+   times the ratio of the two runs' early fits, so the probe's own fit no longer sets the
+   period, and a shorter probe is the one cut left there. It has not been run.
+
+Slow sampler tests
+   ``test_higher_code_raises_the_threshold`` searched the thresholds at codes 16 and 20 to
+   0.5 mV in eight decks, to show that four codes raise the threshold by more than 5 mV. It
+   now takes four decisions in two decks: code 16 has flipped at 5 mV and code 20 not yet at
+   10 mV, and both flip inside 50 mV. ``test_decision_delay_is_plausible`` narrows the
+   sampling instant to 2.5 ps rather than 0.5 ps, one deck fewer, against its bound of 0
+   to 60 ps. Run one after the other with ``python3 -m pytest tests/test_sampler_char.py``
+   on the loaded machine, the two took 33.5 and 12.1 s before and 2.1 and 7.2 s after.
+   The ring's ``test_frequency_follows_code_and_band`` is now the longest of the tests of
+   the offset bench, lanes and ring (26.6 s), and its band 7 run needs its 3 ns to leave
+   five edges in the settled window.
