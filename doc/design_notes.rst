@@ -2140,7 +2140,17 @@ Lanes' settled run and phase probe
    period still runs tens of ppm long, and the drift that the lane bounds at 200 ppm was
    already -112.5 ppm at ss with doubled wires. The preset now takes the settled period
    times the ratio of the two runs' early fits, so the probe's own fit no longer sets the
-   period, and a shorter probe is the one cut left there. It has not been run.
+   period, and a shorter probe is the one cut left there.
+
+   The tt lane of ``signoff sim signoff/gayle.toml lane --corner tt`` on commit 7d0e7fb,
+   whose lane is that of 04d5156 (schematic, on the loaded machine), took 1043 CPU s, of
+   which 157 s for the settled run, 85 s for the probe and 561 s for the main run, with no
+   error. We read its runs again with the probe cut at 2.5 ns and both early fits taken over
+   1.25 to 2.5 ns. The preset's ``ck0`` edge near 9 ns moved 0.04 ps later (9123.886 against
+   9123.849 ps), while the main run's own edge there fell at 9123.615 ps, because the loop
+   moves the fine code. That cut saves a sixth of the probe, about 14 CPU s of this lane, and
+   a probe of 2 ns leaves only four ``ck0`` edges in its fit. We kept the 3 ns probe,
+   because ss, where the ring settles most, was not run.
 
 Slow sampler tests
    ``test_higher_code_raises_the_threshold`` searched the thresholds at codes 16 and 20 to
