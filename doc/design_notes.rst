@@ -2098,7 +2098,8 @@ Offset bench in decks of eight samplers
    04d5156 and then on 9be4795, schematic, run one after the other on a machine that other
    work kept at a load average of 6 to 14. Every other figure printed the same digits in
    both runs, except the CPU time of each step, ``decks``, which went from about 105 to 183,
-   and ``sampler_evaluations`` at tt with doubled wires, 1340 and then 1341.
+   and ``sampler_evaluations`` at tt with doubled wires, 1340 and then 1341. In all eight
+   runs ``residual_prev0_mv`` equals ``residual_mv``.
 
    ======================  ==================  ==================  ==================  ==================
    Figure                  tt                  tt, wire x2         ss                  ss, wire x2
