@@ -43,41 +43,40 @@ module deserializer (
 
     // Collect groups, oldest at the bottom
     always_ff @(posedge clk2g or posedge rst_2g) begin
-        if (rst_2g) begin
-            data_shift <= '0;
-            edge_shift <= '0;
-            groups <= '0;
-        end else begin
-            data_shift <= {dout, data_shift[23:8]};
-            edge_shift <= {eout, edge_shift[23:8]};
-            if (groups != 2'd3) groups <= groups + 2'd1;
-        end
+        if (rst_2g) groups <= '0;
+        else if (groups != 2'd3) groups <= groups + 2'd1;
+    end
+
+    // The data registers have no reset, which keeps them plain flops. Only the valid flags
+    // need one, because a word is marked valid only once three groups have shifted in since
+    // reset, and the clocks run through reset, so every output is known before release.
+    always_ff @(posedge clk2g) begin
+        data_shift <= {dout, data_shift[23:8]};
+        edge_shift <= {eout, edge_shift[23:8]};
     end
 
     // Holding register
-    always_ff @(posedge clk2g or posedge rst_2g) begin
-        if (rst_2g) begin
-            data_hold <= '0;
-            edge_hold <= '0;
-            hold_valid <= 1'b0;
-        end else if (load) begin
+    always_ff @(posedge clk2g) begin
+        if (load) begin
             data_hold <= {dout, data_shift};
             edge_hold <= {eout, edge_shift};
-            hold_valid <= groups == 2'd3;
         end
     end
 
+    always_ff @(posedge clk2g or posedge rst_2g) begin
+        if (rst_2g) hold_valid <= 1'b0;
+        else if (load) hold_valid <= groups == 2'd3;
+    end
+
     // Word register
+    always_ff @(posedge clk500) begin
+        data_word <= data_hold;
+        edge_word <= edge_hold;
+    end
+
     always_ff @(posedge clk500 or posedge rst_500) begin
-        if (rst_500) begin
-            data_word <= '0;
-            edge_word <= '0;
-            word_valid <= 1'b0;
-        end else begin
-            data_word <= data_hold;
-            edge_word <= edge_hold;
-            word_valid <= hold_valid;
-        end
+        if (rst_500) word_valid <= 1'b0;
+        else word_valid <= hold_valid;
     end
 
 endmodule

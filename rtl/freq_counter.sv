@@ -26,6 +26,10 @@ module freq_counter (
     logic        pending_long;
     logic [2:0]  result_sync;
     logic        result_seen;
+    logic        issue;
+    logic        queue;
+    logic        reissue;
+    logic        take;
 
     logic [2:0]  request_sync;
     logic        request_seen;
@@ -53,48 +57,44 @@ module freq_counter (
 
     // Requests and results, clk500 domain
     assign result_seen = result_sync[2] ^ result_sync[1];
+    assign issue = start && (!busy || result_seen);
+    assign queue = start && !issue;
+    assign reissue = !start && result_seen && pending;
+    assign take = !start && result_seen && !pending;
 
     always_ff @(posedge clk500 or posedge rst_500) begin
         if (rst_500) begin
             request <= 1'b0;
-            request_long <= 1'b0;
             busy <= 1'b0;
             pending <= 1'b0;
-            pending_long <= 1'b0;
             result_sync <= '0;
-            first_taken <= '0;
-            last_taken <= '0;
             taken <= 1'b0;
-            count <= '0;
             count_valid <= 1'b0;
         end else begin
             result_sync <= {result_sync[1:0], result_toggle};
-            taken <= 1'b0;
-            if (taken) begin
-                count <= unfold(last_taken) - unfold(first_taken);
-                count_valid <= 1'b1;
-            end
+            taken <= take;
+            if (taken) count_valid <= 1'b1;
             if (start) count_valid <= 1'b0;
 
-            if (start && (!busy || result_seen)) begin
-                request <= ~request;
-                request_long <= long_gate;
-                busy <= 1'b1;
-                pending <= 1'b0;
-            end else if (start) begin
-                pending <= 1'b1;
-                pending_long <= long_gate;
-            end else if (result_seen && pending) begin
-                request <= ~request;
-                request_long <= pending_long;
-                pending <= 1'b0;
-            end else if (result_seen) begin
-                first_taken <= first_snapshot;
-                last_taken <= last_snapshot;
-                taken <= 1'b1;
-                busy <= 1'b0;
-            end
+            if (issue || reissue) request <= ~request;
+            if (issue) busy <= 1'b1;
+            else if (take) busy <= 1'b0;
+            if (queue) pending <= 1'b1;
+            else if (issue || reissue) pending <= 1'b0;
         end
+    end
+
+    // The gate lengths, snapshots and count are read only after the toggle or flag that
+    // marks them, so none of them has a reset
+    always_ff @(posedge clk500) begin
+        if (issue) request_long <= long_gate;
+        else if (reissue) request_long <= pending_long;
+        if (queue) pending_long <= long_gate;
+        if (take) begin
+            first_taken <= first_snapshot;
+            last_taken <= last_snapshot;
+        end
+        if (taken) count <= unfold(last_taken) - unfold(first_taken);
     end
 
     // Gate, ref_clk domain. request_long is steady by the time the request toggle is seen.
@@ -104,20 +104,19 @@ module freq_counter (
         if (rst_ref) begin
             request_sync <= '0;
             gate <= 1'b0;
-            gate_long <= 1'b0;
-            gate_count <= '0;
         end else begin
             request_sync <= {request_sync[1:0], request};
-            if (!gate) begin
-                if (request_seen) begin
-                    gate <= 1'b1;
-                    gate_long <= request_long;
-                    gate_count <= '0;
-                end
-            end else begin
-                gate_count <= gate_count + 10'd1;
-                if (gate_count == (gate_long ? 10'd1023 : 10'd255)) gate <= 1'b0;
-            end
+            if (!gate && request_seen) gate <= 1'b1;
+            else if (gate && gate_count == (gate_long ? 10'd1023 : 10'd255)) gate <= 1'b0;
+        end
+    end
+
+    always_ff @(posedge ref_clk) begin
+        if (!gate) begin
+            gate_long <= request_long;
+            gate_count <= '0;
+        end else begin
+            gate_count <= gate_count + 10'd1;
         end
     end
 
@@ -127,8 +126,6 @@ module freq_counter (
             gate_sync <= '0;
             nibbles <= '0;
             carries <= '0;
-            first_snapshot <= '0;
-            last_snapshot <= '0;
             result_toggle <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[1:0], gate};
@@ -136,12 +133,13 @@ module freq_counter (
             carries[1] <= nibbles[0] == 4'hF;
             for (int i = 1; i < 4; i++) nibbles[i] <= nibbles[i] + 4'(carries[i]);
             for (int i = 2; i < 4; i++) carries[i] <= carries[i - 1] && nibbles[i - 1] == 4'hF;
-            if (gate_sync[1] && !gate_sync[2]) first_snapshot <= {carries, nibbles};
-            if (!gate_sync[1] && gate_sync[2]) begin
-                last_snapshot <= {carries, nibbles};
-                result_toggle <= ~result_toggle;
-            end
+            if (!gate_sync[1] && gate_sync[2]) result_toggle <= ~result_toggle;
         end
+    end
+
+    always_ff @(posedge clk2g) begin
+        if (gate_sync[1] && !gate_sync[2]) first_snapshot <= {carries, nibbles};
+        if (!gate_sync[1] && gate_sync[2]) last_snapshot <= {carries, nibbles};
     end
 
 endmodule

@@ -74,14 +74,15 @@ module loop_filter #(
     assign late = vote > 0;
     assign early = vote < 0;
 
+    // No reset on the held vote, because the vote stays zero until the first valid word
+    always_ff @(posedge clk500) vote_held <= vote;
+
     always_ff @(posedge clk500 or posedge rst) begin
         if (rst) begin
-            vote_held <= '0;
             integrator <= {MID, {FRACTION_BITS{1'b0}}};
             modulator <= '0;
             code <= MID;
         end else begin
-            vote_held <= vote;
             code <= late ? code_up : early ? code_down : code_held;
             if (load) begin
                 integrator <= {init_code, {FRACTION_BITS{1'b0}}};

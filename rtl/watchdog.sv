@@ -20,7 +20,7 @@ module watchdog #(
 
     logic [2:0] heartbeat_sync;
     logic [2:0] restart_sync;
-    logic [4:0] idle;
+    logic [$clog2(LIMIT)-1:0] idle;
 
     // Heartbeat and restart, clk500 domain
     always_ff @(posedge clk500 or posedge rst_500) begin
@@ -48,10 +48,10 @@ module watchdog #(
                 tripped <= 1'b0;
             end else if (heartbeat_sync[2] != heartbeat_sync[1]) begin
                 idle <= '0;
-            end else if (idle == 5'(LIMIT - 1)) begin
+            end else if (idle == $bits(idle)'(LIMIT - 1)) begin
                 tripped <= 1'b1;
             end else begin
-                idle <= idle + 5'd1;
+                idle <= idle + 1'b1;
             end
         end
     end
