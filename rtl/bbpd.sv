@@ -54,15 +54,17 @@ module bbpd (
     assign total = sum(shifted);
     assign vote = valid ? $signed(total) - 7'sd32 : '0;
 
-    // Previous word's last pair. Its bits count only with last_valid, so they have no reset.
-    always_ff @(posedge clk500) begin
-        last_data <= data[31];
-        last_edge <= edges[31];
-    end
-
+    // Previous word's last pair
     always_ff @(posedge clk500 or posedge rst) begin
-        if (rst) last_valid <= 1'b0;
-        else last_valid <= valid;
+        if (rst) begin
+            last_data <= 1'b0;
+            last_edge <= 1'b0;
+            last_valid <= 1'b0;
+        end else begin
+            last_data <= data[31];
+            last_edge <= edges[31];
+            last_valid <= valid;
+        end
     end
 
 endmodule

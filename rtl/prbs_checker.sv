@@ -50,20 +50,21 @@ module prbs_checker (
 
     assign count_sum = {1'b0, error_count} + 17'(error_sum) + 17'(dead);
 
-    // No reset on the history or the flags. The history is read only once history_valid is
-    // set, and the flags follow valid, which is held low through reset while clk500 runs.
-    always_ff @(posedge clk500) begin
-        history <= data[31:25];
-        checked <= valid;
-        clean <= valid && errors == '0 && !dead;
-    end
+    // clean has no reset because it follows valid, which is low through reset while clk500
+    // runs. checked and the history keep theirs, so that synthesis can merge them with the
+    // flops of bbpd and ctle_adapt that register the same bits with a reset.
+    always_ff @(posedge clk500) clean <= valid && errors == '0 && !dead;
 
     always_ff @(posedge clk500 or posedge rst) begin
         if (rst) begin
+            history <= '0;
             history_valid <= 1'b0;
+            checked <= 1'b0;
             error_count <= '0;
         end else begin
+            history <= data[31:25];
             history_valid <= valid;
+            checked <= valid;
             if (clear) error_count <= '0;
             else if (valid && count_enable)
                 error_count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
