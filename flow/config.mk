@@ -17,12 +17,6 @@ export SYNTH_HDL_FRONTEND = slang
 # Adders go to ABC as logic, which it can restructure, instead of to the kit's full-adder cells
 export ADDER_MAP_FILE :=
 
-# Flops without reset map to the x1 flop with an inverted output instead of the x4 flop that
-# Yosys prefers for its true output. The kit's list has to be restated with override, because
-# the platform's configuration is read after this file and sets the list outright.
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R \
-	DFFLQx4_ASAP7_75t_R
-
 # Synthesis at the slow corner, repair at both
 export CORNER = WC
 export CORNERS = slow fast
