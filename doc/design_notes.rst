@@ -1427,6 +1427,119 @@ Flow on one thread under signoff
    thread. It met every flow row with the same slack as before (0.0041 and 0.0551 ns at the
    slow library, 0.1002 and 0.0157 ns at the fast one, no violation).
 
+Flops without reset
+~~~~~~~~~~~~~~~~~~~
+
+Detailed routing takes most of the flow's time, and its cost follows the cells and pins that
+it has to connect. Before this change 1027 of the block's 1056 flops were the kit's flop with
+asynchronous set and reset (``DFFASRHQNx1``). It has five pins, and the flow gives each one a
+tie cell of its own for the pin that stays unused, so the routed block held 1032 tie cells and
+the reset net of each domain had to reach all of them. Many of these flops hold data whose
+reset value is never read, because a valid flag, a toggle or a load marks the data before
+anything uses it. Those registers now load without reset, so they map to a flop with clock,
+data and output only and need no tie cell. Yosys picks the kit's x4 flop with a true output
+(``DFFHQx4``) for them rather than the smaller ``DFFHQNx1``.
+
+================  ==========================================  =====  ==================================
+Module            Registers that lost their reset             Flops  Read only after
+================  ==========================================  =====  ==================================
+deserializer      ``data_shift``, ``edge_shift``,             176    ``word_valid``, which rises once
+                  ``data_hold``, ``edge_hold``,                      four groups have shifted in
+                  ``data_word``, ``edge_word``                       since reset
+deserializer      ``clk500_sample``                           1      runs free (see below)
+freq_counter      ``first_snapshot``, ``last_snapshot``,      92     the result toggle, then
+                  ``first_taken``, ``last_taken``, ``count``         ``count_valid``
+freq_counter      ``request_long``, ``pending_long``,         13     the request toggle or the start
+                  ``gate_long``, ``gate_count``                      of the gate
+loop_filter       ``vote_held``, one register for both        7      the first valid word, because
+                  gears after synthesis                              the vote is zero until then
+prbs_checker      ``clean``                                   1      follows ``valid``
+================  ==========================================  =====  ==================================
+
+Every flag, counter, code and register that the ports or the register map show keeps its
+reset, and so do the free-running counters of the frequency counter and the watchdog, which
+would otherwise stay unknown in simulation. The clocks run through reset, so the registers
+without reset hold known values before it is released. The watchdog's idle counter is now
+4 bits wide, which is all that its limit of 16 needs.
+
+Deserializer inputs
+   ``dout`` and ``eout`` used to load both the shift register and the holding register's
+   enable. The input delay is 0 at least and 103 ps at most, and the clk2g tree reaches these
+   flops 60 to 90 ps after the port's clock, so hold repair puts a chain of six to nine
+   buffers on these inputs, and the path through the enable then had almost no setup slack at
+   the slow library (4.1 ps in the run before this change). With the plain flops the same
+   paths missed setup by 37 ps (commit b9484dd), and by 0.7 ps with ``DFFHQNx1`` chosen
+   instead (commit 342b7c3, with ``DFFHQx4`` set as don't use). Keeping the reset on the
+   holding register alone met setup but missed hold at the fast library by 12.7 ps, on an
+   input net that fed both registers. The inputs now load the shift register only, and
+   ``flow/config.mk`` is back to the kit's choice of flop. The shift register holds four
+   groups, and the holding register takes all of it one clk2g cycle before clk500 rises
+   instead of two, from a load that is delayed by one more flop. That adds 17 flops without
+   reset. The words, ``word_valid`` and the clk500 edge that takes them are as before.
+   ``clk500_sample`` runs without reset, because when reset held it at zero the load came
+   twice a word during reset, and at zero lag the second load met the clk500 edge, so the
+   words shown during reset changed with the lag. The lane co-simulation in
+   ``tests/test_rtl.py`` compares every word at clk500 lags of 0, 30 and 60 ps.
+
+Flops merged with ctle_adapt
+   The PRBS checker's history and ``checked`` and the phase detector's last pair keep their
+   reset. Synthesis merges them with flops of ``ctle_adapt`` that register the same bits with
+   a reset, so dropping theirs (commit 9c3c7e2) added four flops instead of saving any.
+
+With the RTL of commit bac4d83, ``signoff sim signoff/gayle.toml logic --corner tt`` passed all
+52 cases with no output unknown after reset, no register read off its reset value and a
+latency of 3 cycles. The Icarus reset test, run by hand with ``iverilog`` and ``vvp``, read
+the same values at every address in reset and after release as on commit 04d5156, and
+``python3 -m pytest -q tests/test_rtl.py`` passed its 57 tests.
+
+Each column below is one ``make flow FLOW_THREADS=3`` in a copy of the project at the given
+commit, and the fourth is commit b9484dd with the holding register's reset put back. The
+first, second and last runs were made one at a time while the machine's load average lay
+between 4 and 15, and the third and fourth side by side, so their CPU times are higher for
+that reason alone. The step times are from the ORFS logs, the cells from the run's ``6_report.json``
+(instances other than fill and tap cells, and area other than fill) and the flops from
+Yosys's statistics.
+
+=======================================  ========  ========  ========  ========  ========
+Figure                                   04d5156   b9484dd   342b7c3   b9484dd,  bac4d83
+                                                                       hold
+                                                                       reset
+=======================================  ========  ========  ========  ========  ========
+Flops with reset                         1027      737       737       801       737
+Flops without reset                      29        318       318       254       336
+Tie cells                                1032      742       742       806       742
+Instances                                12213     11816     11850     11978     11563
+Cell area (um2)                          1474      1447      1423      1451      1430
+Router violations by iteration           2722,     2443,     2475,     2498,     2389,
+                                         249,      198,      252,      208,      164,
+                                         159,      104,      105,      141,      90,
+                                         1, 0      0         3, 0      7, 0      2, 2, 0
+Global routing (CPU s)                   393       374       397       363       269
+Detailed routing (CPU s)                 2013      1933      2117      2132      2048
+ORFS steps (CPU s)                       2626      2513      2749      2729      2545
+Setup slack, slow (ns)                   0.0041    -0.0372   -0.0007   0.0081    0.0102
+Hold slack, slow (ns)                    0.0551    0.0504    0.0547    0.0184    0.0473
+Setup slack, fast (ns)                   0.1002    0.1001    0.1068    0.0931    0.0954
+Hold slack, fast (ns)                    0.0157    0.0165    0.0077    -0.0127   0.0152
+DRC violations                           0         0         0         0         0
+check_drc markers                        128       94        137       114       105
+=======================================  ========  ========  ========  ========  ========
+
+Commit bac4d83 meets every flow row, and its worst setup path at the slow library is now the
+half-cycle path from ``clk500_rise`` to ``load`` (10.2 ps). Against the run before the change
+it routes 650 fewer instances (5%), 290 of them tie cells, and 44 um2 less cell area. Global
+routing fell from 393 to 269 CPU s. Detailed routing did not get cheaper (2013 and 2048 CPU s),
+because the router needed six iterations instead of five and its first passes cost about as
+much as before. The same step varied by 10% between the runs of this table, so we count only
+the global routing figure as a gain.
+
+After the change 737 flops keep a reset. A Yosys synthesis of the RTL of commit bac4d83 that
+keeps the hierarchy (slang front end, generic cells) counts 450 flops with reset in the
+sequencer, 100 in ``ctle_adapt`` and 26 in ``registers``. Several of the sequencer's registers are cleared or
+loaded when their step begins, for example the trim's ``ones`` and ``first_count``, the band
+search's ``best_count``, the correction's ``remaining`` and phase lock's ``reference``, so
+they may not need a reset either. Together they hold 220 flops.
+
 Simulation and measurement
 --------------------------
 
