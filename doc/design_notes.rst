@@ -1530,8 +1530,11 @@ half-cycle path from ``clk500_rise`` to ``load`` (10.2 ps). Against the run befo
 it routes 650 fewer instances (5%), 290 of them tie cells, and 44 um2 less cell area. Global
 routing fell from 393 to 269 CPU s. Detailed routing did not get cheaper (2013 and 2048 CPU s),
 because the router needed six iterations instead of five and its first passes cost about as
-much as before. The same step varied by 10% between the runs of this table, so we count only
-the global routing figure as a gain.
+much as before. A second run of commit bac4d83, made alone while the load average lay
+between 2 and 4, gave the same layout, iterations and slacks in 254 CPU s of global routing,
+1875 of detailed routing and 2342 for all ORFS steps. Load alone therefore moves detailed
+routing by about 9%, as much as the difference between the first and last runs above, so we
+count only the global routing figure as a gain.
 
 After the change 737 flops keep a reset. A Yosys synthesis of the RTL of commit bac4d83 that
 keeps the hierarchy (slang front end, generic cells) counts 450 flops with reset in the
