@@ -1533,7 +1533,7 @@ because the router needed six iterations instead of five and its first passes co
 much as before. A second run of commit bac4d83, made alone while the load average lay
 between 2 and 4, gave the same layout, iterations and slacks in 254 CPU s of global routing,
 1875 of detailed routing and 2342 for all ORFS steps. Load alone therefore moves detailed
-routing by about 9%, as much as the difference between the first and last runs above, so we
+routing by about 9%, more than the difference between the first and last runs above, so we
 count only the global routing figure as a gain.
 
 After the change 737 flops keep a reset. A Yosys synthesis of the RTL of commit bac4d83 that
