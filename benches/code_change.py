@@ -20,7 +20,7 @@ from benches import offset  # noqa: E402
 from characterise import chain_char, mismatch, offset_sim, spice  # noqa: E402
 from characterise.slice_char import cpu_seconds  # noqa: E402
 
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm"]
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "gain_select", "strongarm"]
 FROM_CODE = offset_sim.CAL_CTLE_CODE
 TO_CODE = 0
 EDGE = 15e-12

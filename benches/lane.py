@@ -20,7 +20,7 @@ from model import ber, eye, measure, vcd  # noqa: E402
 from characterise import ring_char, slice_char, spice  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "tspc_flop",
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "gain_select", "strongarm", "sr_latch", "tspc_flop",
          "ring_stage", "current_dac", "clock_buffer"]
 LEVELS = ["ip/ring.sp", "ip/sampler_bank.sp", "ip/divider.sp", "ip/demux12.sp",
           "ip/gayle_slice.sp"]
@@ -73,7 +73,7 @@ def slice_instance(training):
     # has their name, which would leave the slice unpowered on a node called {vdd}. The
     # supply comes in through a node that no .param names.
     return ("vslice_supply slice_vdd vdd 0\n"
-            f"xslice padp padn iref 0 {band} {coarse}\n+ {fine}\n+ {ctle}\n+ {' '.join(trims)}\n"
+            f"xslice padp padn iref 0 {band} {coarse}\n+ {fine}\n+ {ctle} 0 0 0 0 0\n+ {' '.join(trims)}\n"
             f"+ {douts} {eouts} clk2g clk500 slice_vdd 0 gayle_slice\n")
 
 

@@ -19,7 +19,7 @@ from characterise import mismatch, offset_sim, sampler_char, spice  # noqa: E402
 from characterise.offset_sim import Case, Job  # noqa: E402
 from characterise.slice_char import cpu_seconds  # noqa: E402
 
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "ring_stage",
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "gain_select", "strongarm", "sr_latch", "ring_stage",
          "current_dac", "clock_buffer"]
 SAMPLERS_PER_SEED = 8
 EXTRA_CHAINS_PER_SEED = 4

@@ -20,7 +20,7 @@ from characterise import chain_char, mismatch, offset_sim, sampler_char, spice  
 from characterise.slice_char import cpu_seconds  # noqa: E402
 
 CODES = (0, 8, 15)
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch"]
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "gain_select", "strongarm", "sr_latch"]
 # A code change must move the trimmed threshold by less than half a trim step, so that the
 # trim found at one code stays the nearest code at every other.
 STEP_SHARE = 0.5

@@ -20,7 +20,7 @@ from characterise.slice_char import cpu_seconds  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "tspc_flop",
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "gain_select", "strongarm", "sr_latch", "tspc_flop",
          "ring_stage", "current_dac", "clock_buffer"]
 SEARCH_CELLS = ["bias", "ring_stage", "current_dac", "clock_buffer"]
 LEVELS = ["ip/ring.sp", "ip/sampler_bank.sp", "ip/divider.sp", "ip/demux12.sp",
@@ -63,7 +63,7 @@ def slice_instance(band, coarse):
     eouts = " ".join(f"eout{k}" for k in range(PHASES - 1, -1, -1))
     # ngspice reads the hundredth and later nodes of an X line as parameters when a .param
     # has their name, so the supply and the ties come in on nodes that no .param names.
-    return (f"xslice padp padn iref 0 {band_ties} {coarse_ties}\n+ {fine_ties}\n+ {ctle_ties}\n"
+    return (f"xslice padp padn iref 0 {band_ties} {coarse_ties}\n+ {fine_ties}\n+ {ctle_ties} 0 0 0 0 0\n"
             f"+ {trim_ties}\n+ {douts} {eouts} clk2g clk500 slice_vdd 0 gayle_slice")
 
 

@@ -9,9 +9,13 @@ import numpy as np
 
 from characterise import spice
 
-CHAIN_CELLS = ["bias", "ctle", "gain_stage"]
+CHAIN_CELLS = ["bias", "ctle", "gain_stage", "gain_select"]
 LOAD_CELLS = ["rx_term", "strongarm"]
 CODE_BITS = 4
+# joint boost code: 0 to 15 is the CTLE code with reach low, 16 to 31 is reach high with
+# the CTLE code at 15 and the third stage's code at boost - 16
+BOOST_CODES = 32
+LONG_REACH = 2 ** CODE_BITS
 SAMPLERS = 8
 IREF = 20e-6
 SAMPLER_INPUTS = ("sp", "sn")
@@ -33,13 +37,31 @@ def local_context(corner="tt", wire_scale=None):
     return spice.header(corner, wire_scale), spice.cells(names)
 
 
-def code_sources(code):
-    if not 0 <= int(code) < 2 ** CODE_BITS or int(code) != code:
-        raise ValueError(f"CTLE code {code!r} is outside 0..{2 ** CODE_BITS - 1}")
+def split_boost(boost, third_always=False):
+    """(CTLE code, reach, third-stage code) of a joint boost code.
+
+    With third_always the third stage stays selected at the codes below 16 too, at its
+    own code 0, as in a chain that has no selector.
+    """
+    if not 0 <= int(boost) < BOOST_CODES or int(boost) != boost:
+        raise ValueError(f"boost code {boost!r} is outside 0..{BOOST_CODES - 1}")
+    boost = int(boost)
+    if boost < LONG_REACH:
+        return boost, int(bool(third_always)), 0
+    return LONG_REACH - 1, 1, boost - LONG_REACH
+
+
+def code_sources(code, third_always=False):
+    """Sources on the CTLE code, the reach bit and the third stage's code for a boost code."""
+    ctle, reach, third = split_boost(code, third_always)
     lines = []
     for bit in range(CODE_BITS):
-        level = "{vdd}" if (int(code) >> bit) & 1 else "0"
+        level = "{vdd}" if (ctle >> bit) & 1 else "0"
         lines.append(f"Vcode{bit} ctle{bit} 0 {level}")
+    lines.append(f"Vreach reach 0 {'{vdd}' if reach else 0}")
+    for bit in range(CODE_BITS):
+        level = "{vdd}" if (third >> bit) & 1 else "0"
+        lines.append(f"Vtcode{bit} tcode{bit} 0 {level}")
     return "\n".join(lines) + "\n"
 
 
@@ -71,8 +93,8 @@ def sampler_load(cells_text, samplers=True):
             f"Csamplern sn 0 {{{SAMPLER_BUS_STAND_IN:g}*capacitor_scale}}\n")
 
 
-def chain_netlist(cells_text, code, cal=False, samplers=True):
-    """Bias, termination, chain and sampler bus, with cal high or low.
+def chain_netlist(cells_text, code, cal=False, samplers=True, third_always=False):
+    """Bias, termination, chain and sampler bus at a boost code, with cal high or low.
 
     samplers=False puts the capacitor stand-in on the bus. Settled large-signal runs
     need only the load's capacitance, and the stand-in has a tenth of the devices.
@@ -80,16 +102,18 @@ def chain_netlist(cells_text, code, cal=False, samplers=True):
     return ("Vdd vdd 0 {vdd}\n"
             f"Iref vdd iref {IREF:g}\n"
             "xbias iref ictle igain ibase vcm_in vdd 0 bias\n"
-            + code_sources(code)
+            + code_sources(code, third_always)
             + front_end(cells_text, cal)
             + "xctle1 tp tn c1p c1n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=1\n"
             "xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=2\n"
-            "xgain1 c2p c2n g1p g1n igain vdd 0 gain_stage\n"
+            "xctle3 c2p c2n c3p c3n tcode3 tcode2 tcode1 tcode0 ictle vdd 0 ctle stage=3\n"
+            "xgain1 c2p c2n c3p c3n g1p g1n reach igain vdd 0 gain_select\n"
             "xgain2 g1p g1n sp sn igain vdd 0 gain_stage\n"
             + sampler_load(cells_text, samplers)
             # wire loads between blocks and on the sampler bus
             + "".join(f"Cw_{net} {net} 0 {{1f*capacitor_scale*wire_scale}}\n"
-                      for net in ("tp", "tn", "c1p", "c1n", "c2p", "c2n", "g1p", "g1n"))
+                      for net in ("tp", "tn", "c1p", "c1n", "c2p", "c2n", "c3p", "c3n",
+                                  "g1p", "g1n"))
             + "Cw_sp sp 0 {4f*capacitor_scale*wire_scale}\n"
             "Cw_sn sn 0 {4f*capacitor_scale*wire_scale}\n")
 
@@ -99,7 +123,8 @@ def log_grid(start=1e6, stop=40e9, per_decade=40):
     return start * 10 ** (np.arange(int(round(decades * per_decade)) + 1) / per_decade)
 
 
-def chain_ac(context, workdir, code, freqs=None, cal=False, output=SAMPLER_INPUTS):
+def chain_ac(context, workdir, code, freqs=None, cal=False, output=SAMPLER_INPUTS,
+             third_always=False):
     """Frequencies and complex gain from the pad differential voltage to the sampler inputs.
 
     With cal high the gain is the leak of the termination's calibration switches. output
@@ -117,7 +142,7 @@ def chain_ac(context, workdir, code, freqs=None, cal=False, output=SAMPLER_INPUT
     start, stop = grid[0], grid[-1]
     per_decade = max(1, int(round((grid.size - 1) / np.log10(stop / start))))
     deck = ("* chain pad to sampler inputs, AC\n" + header + cells_text + "\n"
-            + chain_netlist(cells_text, code, cal)
+            + chain_netlist(cells_text, code, cal, third_always=third_always)
             # the pad source rests at zero differential on the termination's own tap
             + "Vpadp padp padmid dc 0 ac 0.5\nVpadn padn padmid dc 0 ac -0.5\n"
             "Rpadmid padmid 0 1g\n"
@@ -150,11 +175,11 @@ def gain_db(frequencies, response, at):
     return float(np.interp(np.log10(at), np.log10(frequencies), 20 * np.log10(np.abs(response))))
 
 
-def chain_operating_point(context, workdir, code=15):
+def chain_operating_point(context, workdir, code=15, third_always=False, quiet=False):
     """Output common mode (V) and supply current (A) of the chain with its bias."""
     header, cells_text = context
     deck = ("* chain operating point\n" + header + cells_text + "\n"
-            + chain_netlist(cells_text, code)
+            + chain_netlist(cells_text, code, third_always=third_always)
             + "Vpadp padp 0 0\nVpadn padn 0 0\n"
             + ".control\nop\n"
             "let output_cm = (v(sp) + v(sn)) / 2\n"
@@ -166,8 +191,9 @@ def chain_operating_point(context, workdir, code=15):
     if missing:
         raise spice.SpiceError(f"operating point lacks {sorted(missing)}")
     result = {"output_cm": figures["output_cm"], "supply_current": figures["supply_current"]}
-    print(f"output_cm = {result['output_cm']:.4f}")
-    print(f"supply_current = {result['supply_current']:.6g}")
+    if not quiet:
+        print(f"output_cm = {result['output_cm']:.4f}")
+        print(f"supply_current = {result['supply_current']:.6g}")
     return result
 
 
@@ -192,11 +218,11 @@ def cal_operating_point(context, workdir, code):
     return diff, cm
 
 
-def chain_noise(context, workdir, code, start=1e6, stop=40e9):
+def chain_noise(context, workdir, code, start=1e6, stop=40e9, third_always=False):
     """Integrated differential noise (V rms) at the sampler inputs over start..stop."""
     header, cells_text = context
     deck = ("* chain noise at the sampler inputs\n" + header + cells_text + "\n"
-            + chain_netlist(cells_text, code)
+            + chain_netlist(cells_text, code, third_always=third_always)
             + "Vpadp padp padmid dc 0 ac 0.5\nVpadn padn padmid dc 0 ac -0.5\n"
             "Rpadmid padmid 0 1g\n"
             ".control\n"
@@ -212,6 +238,32 @@ def chain_noise(context, workdir, code, start=1e6, stop=40e9):
     if not 0 < noise < 1:
         raise spice.SpiceError(f"noise total {noise!r} V rms is not a plausible figure")
     return noise
+
+
+def boost_figures(context, workdir, boost, freqs=None, third_always=False):
+    """AC response, integrated noise and operating point of the chain at one boost code.
+
+    Codes 0 to 15 are the 14 dB mode's CTLE codes and 16 to 31 the long-reach mode's.
+    The noise is referred to the pads through the gain at 8 GHz as well.
+    """
+    workdir = Path(workdir)
+    frequencies, response = chain_ac(context, workdir, boost, freqs, third_always=third_always)
+    noise = chain_noise(context, workdir, boost, third_always=third_always)
+    point = chain_operating_point(context, workdir, boost, third_always, quiet=True)
+    if frequencies[0] > 50e6 or frequencies[-1] < 8e9:
+        raise ValueError("the frequency grid must span 50 MHz to 8 GHz")
+    nyquist = np.exp(np.interp(np.log(8e9), np.log(frequencies), np.log(np.abs(response))))
+    return {
+        "boost": int(boost),
+        "frequencies": frequencies,
+        "response": response,
+        "gain_50mhz_db": gain_db(frequencies, response, 50e6),
+        "gain_8ghz_db": gain_db(frequencies, response, 8e9),
+        "noise_v": noise,
+        "noise_pad_v": noise / nyquist,
+        "output_cm": point["output_cm"],
+        "supply_current": point["supply_current"],
+    }
 
 
 def main(argv=None):

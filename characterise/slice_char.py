@@ -10,7 +10,7 @@ from model import codes, fit, pda
 from characterise import chain_char, channel_char, sampler_char, spice
 from model.pulse import UI
 
-CELLS = ("rx_term", "ctle", "gain_stage", "bias", "strongarm", "sr_latch", "tspc_flop",
+CELLS = ("rx_term", "ctle", "gain_stage", "gain_select", "bias", "strongarm", "sr_latch", "tspc_flop",
          "ring_stage", "current_dac", "clock_buffer")
 CHANNELS = ("channel14", "channel18")
 NYQUIST = 8e9

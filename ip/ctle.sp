@@ -10,13 +10,35 @@
 * lies below the channel's pole at nominal R and C and stays below it at the low end.
 * The second CTLE drives an AC-coupled gain stage, so its output common mode is free
 * and its smaller load lifts the output pole onto the source pole.
-.param runit={stage==1 ? 16k : 800}
-.param zero={stage==1 ? 2.6g : 14g}
+* The third CTLE serves the long-reach mode only. Its zero and degeneration come from a
+* sweep of the zero on the model's 28 dB margin, because no channel fit places a third pole.
+.param runit_1=16k
+.param runit_2=800
+.param runit_3=3.2k
+.param zero_1=2.6g
+.param zero_2=14g
+.param zero_3=4g
+.param cextra_1=5.5f
+.param cextra_2=0
+.param cextra_3=0
+.param rload_1=667
+.param rload_2=400
+.param rload_3=400
+* The second and third CTLEs add little at 8 GHz at their upper codes, so their banks have no bridge.
+.param cbridge_1=20f
+.param cbridge_2=0
+.param cbridge_3=0
+
+* stage select
+* A stage number other than 1, 2 or 3 makes every value infinite, so ngspice stops on the
+* first element instead of quietly building another stage.
+.param stage_check={1/(stage==1 || stage==2 || stage==3)}
+.param runit={(stage==1 ? runit_1 : stage==2 ? runit_2 : runit_3)*stage_check}
+.param zero={(stage==1 ? zero_1 : stage==2 ? zero_2 : zero_3)*stage_check}
 .param tauz={1/(6.283185307*zero)}
-.param cextra={stage==1 ? 5.5f : 0}
-.param rload={stage==1 ? 667 : 400}
-* The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
-.param cbridge={stage==1 ? 20f : 0}
+.param cextra={(stage==1 ? cextra_1 : stage==2 ? cextra_2 : cextra_3)*stage_check}
+.param rload={(stage==1 ? rload_1 : stage==2 ? rload_2 : rload_3)*stage_check}
+.param cbridge={(stage==1 ? cbridge_1 : stage==2 ? cbridge_2 : cbridge_3)*stage_check}
 
 * loads
 Rloadp vdd outp {rload*resistor_scale}

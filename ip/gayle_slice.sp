@@ -1,7 +1,7 @@
 * GAYLE receiver slice
 .subckt gayle_slice padp padn iref cal band2 band1 band0 coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ctle3 ctle2 ctle1 ctle0
++ ctle3 ctle2 ctle1 ctle0 reach tcode3 tcode2 tcode1 tcode0
 + td0_4 td0_3 td0_2 td0_1 td0_0 td1_4 td1_3 td1_2 td1_1 td1_0 td2_4 td2_3 td2_2 td2_1 td2_0 td3_4 td3_3 td3_2 td3_1 td3_0 te0_4 te0_3 te0_2 te0_1 te0_0 te1_4 te1_3 te1_2 te1_1 te1_0 te2_4 te2_3 te2_2 te2_1 te2_0 te3_4 te3_3 te3_2 te3_1 te3_0
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 clk2g clk500 vdd vss
 
@@ -9,7 +9,8 @@
 xterm padp padn tp tn vcm_in cal vdd vss rx_term
 xctle1 tp tn c1p c1n ctle3 ctle2 ctle1 ctle0 ictle vdd vss ctle stage=1
 xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 ictle vdd vss ctle stage=2
-xgain1 c2p c2n g1p g1n igain vdd vss gain_stage
+xctle3 c2p c2n c3p c3n tcode3 tcode2 tcode1 tcode0 ictle vdd vss ctle stage=3
+xgain1 c2p c2n c3p c3n g1p g1n reach igain vdd vss gain_select
 xgain2 g1p g1n sp sn igain vdd vss gain_stage
 xbias iref ictle igain ibase vcm_in vdd vss bias
 
@@ -65,6 +66,8 @@ Cw_c1p c1p vss {1f*capacitor_scale*wire_scale}
 Cw_c1n c1n vss {1f*capacitor_scale*wire_scale}
 Cw_c2p c2p vss {1f*capacitor_scale*wire_scale}
 Cw_c2n c2n vss {1f*capacitor_scale*wire_scale}
+Cw_c3p c3p vss {1f*capacitor_scale*wire_scale}
+Cw_c3n c3n vss {1f*capacitor_scale*wire_scale}
 Cw_g1p g1p vss {1f*capacitor_scale*wire_scale}
 Cw_g1n g1n vss {1f*capacitor_scale*wire_scale}
 Cw_ictle ictle vss {1f*capacitor_scale*wire_scale}

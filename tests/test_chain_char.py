@@ -48,7 +48,7 @@ def test_operating_point(context, tmp_path):
     assert 2e-3 < figures["supply_current"] < 6e-3
 
 
-@pytest.mark.parametrize("code", [-1, 16, 3.5])
+@pytest.mark.parametrize("code", [-1, 32, 3.5])
 def test_bad_code_fails(code):
     with pytest.raises(ValueError):
         chain_char.code_sources(code)
