@@ -8,7 +8,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from characterise import chain_char, mismatch, sampler_char, slice_char, spice
+from model import ber, codes, fit, jitter, pda, pulse
 
 BIT_RATE = 16e9
 CHAIN_BANDWIDTH = 0.7 * BIT_RATE
@@ -295,6 +298,237 @@ def measure_chain(corner, workdir, codes=(0, 4, 8, 12, 15)):
     return figures
 
 
+# third CTLE stage
+
+LONG_CHANNEL = "channel28"
+SHORT_CHANNEL = "channel14"
+THIRD_ZEROS = (0.5e9, 0.7e9, 1e9, 1.5e9, 2e9, 3e9)
+LONG_CODES = tuple(range(chain_char.LONG_REACH, chain_char.BOOST_CODES))
+# every third long-reach code first, then the neighbours of the best one
+COARSE_LONG_CODES = (16, 19, 22, 25, 28, 31)
+SHORT_CODES = tuple(range(chain_char.LONG_REACH))
+# The sweep trains no loop, so the lock sits at the eye's centre at threshold and the
+# tracking error is the bang-bang dither's target, beside the model bench's phase spacing.
+DITHER_UI = 0.04
+PHASE_SPACING_UI = 0.06
+PAD_NOISE_BUDGET = 1e-3
+
+
+def third_stage_cells(cells_text, zero=None, runit=None):
+    """The cells with the third CTLE's zero (Hz) or unit resistance (ohm) replaced."""
+    for name, value in (("zero_3", zero), ("runit_3", runit)):
+        if value is None:
+            continue
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} = {value!r} is not a positive number")
+        pattern = re.compile(rf"^\.param {name}=\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
+        if len(pattern.findall(cells_text)) != 1:
+            raise ValueError(f"the cells hold no single .param {name} line")
+        cells_text = pattern.sub(f".param {name}={value:g}", cells_text)
+    return cells_text
+
+
+def timing_margin_ui(left, right, dither=DITHER_UI, spacing=PHASE_SPACING_UI):
+    """Twice the narrower side of the eye at threshold, with the dither centred in it."""
+    centre = 0.5 * (left + right)
+    return 2 * jitter.timing_margin(centre - dither / 2, centre + dither / 2, min(left, centre),
+                                    max(right, centre), spacing)
+
+
+def code_margins(found, channel_response, chain_response, noise, ui=pulse.UI, channel_fit=None):
+    """Linear eye, threshold, vertical margin (V) and timing margin (UI) of one code at 1e-12."""
+    chain_fit = None if channel_fit is None else fit.fit(*chain_response)
+    row = codes.evaluate(channel_response, chain_response, ui=ui, channel_fit=channel_fit,
+                         chain_fit=chain_fit)
+    t, p = row["pulse"]
+    result = pda.budget(t, p, found.aperture["t"], found.aperture["w"], slice_char.ASSUMED_OFFSET,
+                        found.resolution_v, noise, slice_char.RJ, ui=ui)
+    return {
+        "linear_eye_height": result["linear_eye_height"],
+        "vertical_threshold": result["vertical_threshold"],
+        "vertical_margin": result["vertical_margin"],
+        "eye_width_threshold_ui": result["eye_width_threshold_ui"],
+        "timing_margin_ui": timing_margin_ui(result["eye_left_ui"], result["eye_right_ui"]),
+    }
+
+
+def best_code(rows):
+    """Code with the largest vertical margin, the timing margin breaking a tie."""
+    if not rows:
+        raise ValueError("no codes to choose from")
+    return max(rows, key=lambda code: (round(rows[code]["vertical_margin"], 6),
+                                        rows[code]["timing_margin_ui"]))
+
+
+def boost_row(context, workdir, found, channel, boost, third_always=False, channel_fit=None):
+    """Chain figures and margins on one channel at one boost code."""
+    figures = chain_char.boost_figures(context, workdir, boost,
+                                       chain_char.log_grid(per_decade=slice_char.CHAIN_POINTS),
+                                       third_always=third_always)
+    figures.update(code_margins(found, found.channels[channel],
+                                (figures["frequencies"], figures["response"]), figures["noise_v"],
+                                found.ui, channel_fit))
+    return figures
+
+
+def search_codes(evaluate_code, coarse=COARSE_LONG_CODES, allowed=LONG_CODES):
+    """Rows of the coarse codes and of the best one's neighbours within two codes."""
+    rows = {code: evaluate_code(code) for code in coarse}
+    centre = best_code(rows)
+    for code in range(centre - 2, centre + 3):
+        if code in allowed and code not in rows:
+            rows[code] = evaluate_code(code)
+    return rows
+
+
+def reach_corner(corner, workdir, zeros=THIRD_ZEROS, codes_long=LONG_CODES):
+    """The 28 dB sweep of the third zero at one corner, with both chains on both channels."""
+    workdir = Path(workdir)
+    context = slice_char.local_context(corner)
+    found = slice_char.characterise(context, workdir / "char", ring=False,
+                                    channels=(SHORT_CHANNEL, LONG_CHANNEL))
+    long_fit = fit.fit(*found.channels[LONG_CHANNEL])
+    result = {"found": found, "sweep": {}}
+    for zero in zeros:
+        swept = (context[0], third_stage_cells(context[1], zero=zero))
+
+        def evaluate_code(code, swept=swept, zero=zero):
+            return boost_row(swept, workdir / f"zero_{zero / 1e9:g}g" / f"code{code:02d}", found,
+                             LONG_CHANNEL, code, channel_fit=long_fit)
+
+        result["sweep"][zero] = search_codes(evaluate_code, allowed=codes_long)
+    return result
+
+
+def bandwidth_3db(frequencies, response):
+    """Frequency (Hz) above the gain's peak where it has fallen 3 dB below that peak."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequencies.size < 2 or frequencies.shape != magnitude.shape:
+        raise ValueError("the response needs two or more points, one per frequency")
+    top = int(np.argmax(magnitude))
+    level = magnitude[top] / math.sqrt(2)
+    below = np.nonzero(magnitude[top:] < level)[0]
+    if below.size == 0:
+        raise ValueError("the response never falls 3 dB below its peak inside the sweep")
+    index = top + int(below[0])
+    low, high = np.log(frequencies[index - 1]), np.log(frequencies[index])
+    share = (level - magnitude[index - 1]) / (magnitude[index] - magnitude[index - 1])
+    return float(np.exp(low + share * (high - low)))
+
+
+def afforded_pad_noise(row, found):
+    """Noise referred to the pads (V rms) that would leave the row's eye a vertical margin of zero."""
+    quantile = ber.q_inverse(1e-12)
+    sampler = (row["linear_eye_height"] / 2 - slice_char.ASSUMED_OFFSET - found.resolution_v) / quantile
+    return max(sampler, 0.0) * row["noise_pad_v"] / row["noise_v"]
+
+
+def choose_zero(results):
+    """Zero whose worst corner has the largest vertical margin at its best code on 28 dB."""
+    zeros = set.intersection(*(set(result["sweep"]) for result in results.values()))
+    if not zeros:
+        raise ValueError("no zero was swept at every corner")
+
+    def worst(zero):
+        rows = [result["sweep"][zero][best_code(result["sweep"][zero])] for result in results.values()]
+        return (min(row["vertical_margin"] for row in rows), min(row["timing_margin_ui"] for row in rows))
+
+    return max(sorted(zeros), key=worst)
+
+
+def todays_netlist(cells_text, code):
+    """The chain netlist as it stood before the third stage: no ctle3, gain_stage first."""
+    text = chain_char.chain_netlist(cells_text, code)
+    lines = text.splitlines()
+    kept = [line for line in lines
+            if not line.startswith(("xctle3 ", "Cw_c3p ", "Cw_c3n ", "Vreach ", "Vtcode"))]
+    first = [index for index, line in enumerate(kept) if line.startswith("xgain1 ")]
+    if len(lines) - len(kept) != 3 + 1 + chain_char.CODE_BITS or len(first) != 1:
+        raise ValueError("the chain netlist no longer has one third stage and one selector")
+    kept[first[0]] = "xgain1 c2p c2n g1p g1n igain vdd 0 gain_stage"
+    return "\n".join(kept) + "\n"
+
+
+def todays_chain(context, workdir, code=15):
+    """Gain at 50 MHz and 8 GHz (dB) and supply current (A) of the chain before the third stage."""
+    header, cells_text = context
+    deck = ("* chain before the third stage, AC and operating point\n" + header + cells_text + "\n"
+            + todays_netlist(cells_text, code)
+            + "Vpadp padp padmid dc 0 ac 0.5\nVpadn padn padmid dc 0 ac -0.5\nRpadmid padmid 0 1g\n"
+            ".control\nop\nlet supply_current = -i(Vdd)\nprint supply_current\n"
+            "ac dec 40 1meg 40g\nlet gain_db = db(v(sp) - v(sn))\n"
+            "meas ac gain_50mhz_db find gain_db at=50meg\nmeas ac gain_8ghz_db find gain_db at=8g\n"
+            ".endc\n.end\n")
+    _, figures = spice.run(deck, workdir, name="todays_chain")
+    missing = {"supply_current", "gain_50mhz_db", "gain_8ghz_db"} - figures.keys()
+    if missing:
+        raise spice.SpiceError(f"the chain before the third stage printed no {sorted(missing)}")
+    return figures
+
+
+def chain_summary(row):
+    return {
+        "gain_50mhz_db": row["gain_50mhz_db"],
+        "peaking_db": row["gain_8ghz_db"] - row["gain_50mhz_db"],
+        "noise_pad_v": row["noise_pad_v"],
+        "bandwidth": bandwidth_3db(row["frequencies"], row["response"]),
+        "supply_current": row["supply_current"],
+    }
+
+
+def compare_chains(corner, workdir, result, zero):
+    """Both chains at one corner: figures at their top codes and margins on both channels.
+
+    The four-stage chain is the switched chain with reach low, whose 14 dB codes are the
+    characterisation's. The five-stage chain keeps the third stage in the path at code 0
+    for the 14 dB codes, and its long-reach codes are the sweep's at the chosen zero.
+    """
+    workdir = Path(workdir)
+    found = result["found"]
+    context = slice_char.local_context(corner)
+    context = (context[0], third_stage_cells(context[1], zero=zero))
+    short_fit = fit.fit(*found.channels[SHORT_CHANNEL])
+    long_fit = fit.fit(*found.channels[LONG_CHANNEL])
+
+    # every long-reach code at the chosen zero
+    rows = result["sweep"][zero]
+    for code in LONG_CODES:
+        if code not in rows:
+            rows[code] = boost_row(context, workdir / f"long{code:02d}", found, LONG_CHANNEL, code,
+                                   channel_fit=long_fit)
+    long_best = best_code(rows)
+
+    # four stages
+    four_short = {code: slice_char.budget(found, SHORT_CHANNEL, code=code) for code in SHORT_CODES}
+    for code, row in four_short.items():
+        row["timing_margin_ui"] = timing_margin_ui(row["eye_left_ui"], row["eye_right_ui"])
+    four_top = boost_row(context, workdir / "four15", found, LONG_CHANNEL, SHORT_CODES[-1],
+                         channel_fit=long_fit)
+    four_short_best = best_code(four_short)
+
+    # five stages, the third one always in the path
+    def five_code(code):
+        return boost_row(context, workdir / f"five{code:02d}", found, SHORT_CHANNEL, code,
+                         third_always=True, channel_fit=short_fit)
+
+    five_short = search_codes(five_code, coarse=(0, 3, 6, 9, 12, 15), allowed=SHORT_CODES)
+    five_short_best = best_code(five_short)
+
+    return {
+        "today": todays_chain(context, workdir / "today"),
+        "long_rows": rows,
+        "long_best": long_best,
+        "four": dict(chain_summary(four_top), short_code=four_short_best,
+                     short=four_short[four_short_best], long_code=SHORT_CODES[-1], long=four_top),
+        "five": dict(chain_summary(five_short[SHORT_CODES[-1]]), short_code=five_short_best,
+                     short=five_short[five_short_best], long_code=long_best, long=rows[long_best]),
+        "switched": dict(chain_summary(rows[long_best]), short_code=four_short_best,
+                         short=four_short[four_short_best], long_code=long_best,
+                         long=rows[long_best]),
+    }
+
+
 def cell_fins(cell, device):
     text = (spice.ROOT / "ip" / f"{cell}.sp").read_text()
     match = re.search(rf"^{device}\s.*\bnfin=(\d+)", text, re.MULTILINE | re.IGNORECASE)
@@ -313,7 +547,20 @@ def table(headers, rows):
     return "\n".join(lines + [rule])
 
 
-def report(processes, chains, measured, cells, samplers):
+def source_commit():
+    """Short commit of the sources, marked when the cells or scripts differ from it."""
+    import subprocess
+
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--", "ip", "characterise", "model", "channel")
+    return f"{commit} with local changes" if changed else commit
+
+
+def report(processes, chains, measured, cells, samplers, reach=None, commit=None):
     chosen = next(c for c in chains if c.stages_count == 4)
     first = chosen.stages[0]
     noise_fins = first.fins * (chosen.noise / NOISE_NEED) ** 2
@@ -325,8 +572,9 @@ def report(processes, chains, measured, cells, samplers):
         "Gain chain sizing",
         "=================",
         "",
-        f"This report is generated by ``{COMMAND}``, run from the project's root. It",
-        "simulates every figure below at tt, ss and ff and rewrites this file.",
+        f"This report is generated by ``{COMMAND}``, run from the project's root"
+        + (f" on commit {commit}." if commit else "."),
+        "It simulates every figure below at tt, ss and ff and rewrites this file.",
         "",
         "We size the chain with the method of Settaluri et al., \"First Principles Optimization",
         "of Opto-Electronic Communication Links\", Section II-A. N first-order stages in a row",
@@ -467,7 +715,210 @@ def report(processes, chains, measured, cells, samplers):
                    for code, (low, high) in figures["codes"].items()]),
             "",
         ]
+    if reach is not None:
+        lines += reach_report(*reach)
     return "\n".join(lines)
+
+
+def millivolts(value):
+    return f"{value * 1e3:.1f}"
+
+
+def microvolts(value):
+    return f"{value * 1e6:.0f}"
+
+
+def reach_report(results, zero, compared):
+    """Lines of the report's long-reach section from the sweep and the chain comparison."""
+    corners = list(results)
+    quantile = ber.q_inverse(1e-12)
+    lines = [
+        "Third CTLE stage for long reach",
+        "-------------------------------",
+        "",
+        "The long-reach mode adds a third CTLE (``ctle`` with ``stage=3``) behind the second one.",
+        "It reaches the samplers through ``gain_select``, the first gain stage with a second",
+        "AC-coupled input pair on its loads. The mode bit ``reach`` steers the stage's tail to one",
+        "pair or the other, so the unused path carries no current and no switch stands in the",
+        "signal. One boost code from 0 to 31 covers both modes. Codes 0 to 15 are today's CTLE",
+        "codes with ``reach`` low, and codes 16 to 31 hold the CTLE code at 15, raise ``reach``",
+        "and set the third stage's code to the boost less 16.",
+        "",
+        "Every figure in this section is from the model on the chain's AC responses and",
+        "``.noise`` runs (schematic blocks at each corner through characterise/chain_char.py),",
+        f"with {1e3 * slice_char.ASSUMED_OFFSET:g} mV of residual offset, the sampler's resolution and "
+        f"aperture measured at the corner and {slice_char.RJ * 1e12:.1f} ps rms of random jitter, as",
+        "in the model bench. The vertical margin is the linear PRBS7 eye less the threshold",
+        f"2 (offset + resolution + {quantile:.2f} noise) at 1e-12. The timing margin is the eye's width at",
+        f"that threshold, less the random jitter, the dither's {DITHER_UI:g} UIpp and the {PHASE_SPACING_UI:g} UI phase",
+        "spacing, with the lock taken at the eye's centre because the sweep trains no loop. It",
+        "is therefore an upper bound on the model bench's figure for the same eye.",
+        "",
+        "Noise budget on the 28 dB channel",
+        "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "A margin of zero at 1e-12 leaves (H / 2 - offset - resolution) / "
+        f"{quantile:.2f} of rms noise at the",
+        "sampler inputs for an eye of height H. Referred to the pads through the chain's gain at",
+        "8 GHz, that is the noise the eye can afford. The first table holds the four-stage chain at",
+        "code 15 on the 28 dB channel, and the noise that the 1 mV budget leaves for a third stage",
+        "in quadrature with it.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        four = compared[corner]["four"]["long"]
+        found = results[corner]["found"]
+        left = max(PAD_NOISE_BUDGET ** 2 - four["noise_pad_v"] ** 2, 0.0) ** 0.5
+        rows.append([corner, millivolts(four["linear_eye_height"]), millivolts(four["vertical_threshold"]),
+                     millivolts(four["vertical_margin"]), microvolts(four["noise_pad_v"]),
+                     microvolts(afforded_pad_noise(four, found)), microvolts(left)])
+    lines += [table(["corner", "eye (mV)", "threshold (mV)", "margin (mV)", "pad noise (uV)",
+                     "afforded (uV)", "left by 1 mV (uV)"], rows), ""]
+    lines += [
+        "The four-stage chain cannot open the 28 dB eye at any corner. Its noise already takes",
+        "all or nearly all of the 1 mV budget at code 15, so a third stage must raise the eye",
+        "faster than it raises the referred noise, and its own noise must stay well below the",
+        "first CTLE's. The same table at the chosen zero and its best code follows the sweep.",
+        "",
+        "Sweep of the third zero",
+        "~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "The third CTLE keeps the second one's load and input pair, and its bank has the same",
+        "construction, so only the zero and the unit resistance are new. At each zero the sweep",
+        "visits every third long-reach code, then the two codes either side of the best one, and",
+        "keeps the code with the largest vertical margin.",
+        "",
+    ]
+    rows = []
+    for swept in sorted(set.intersection(*(set(results[corner]["sweep"]) for corner in corners))):
+        for corner in corners:
+            sweep = results[corner]["sweep"][swept]
+            code = best_code(sweep)
+            row = sweep[code]
+            rows.append([f"{swept / 1e9:g}", corner, code, millivolts(row["linear_eye_height"]),
+                         millivolts(row["vertical_threshold"]), millivolts(row["vertical_margin"]),
+                         f"{row['timing_margin_ui']:.3f}", microvolts(row["noise_pad_v"])])
+    lines += [table(["zero (GHz)", "corner", "best code", "eye (mV)", "threshold (mV)",
+                     "margin (mV)", "timing (UI)", "pad noise (uV)"], rows), ""]
+
+    chosen_rows = {corner: compared[corner]["long_rows"][compared[corner]["long_best"]]
+                   for corner in corners}
+    worst_corner = min(corners, key=lambda corner: chosen_rows[corner]["vertical_margin"])
+    lines += [
+        f"We take the zero at {zero / 1e9:g} GHz, whose worst corner ({worst_corner}) keeps the largest",
+        f"vertical margin, {millivolts(chosen_rows[worst_corner]['vertical_margin'])} mV. The best codes at that zero set the",
+        "degeneration, and the bank's range around them is the cell's.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        row = chosen_rows[corner]
+        found = results[corner]["found"]
+        afforded = afforded_pad_noise(row, found)
+        four = compared[corner]["four"]["long"]["noise_pad_v"]
+        share = max(row["noise_pad_v"] ** 2 - four ** 2, 0.0) ** 0.5
+        rows.append([corner, compared[corner]["long_best"], millivolts(row["linear_eye_height"]),
+                     millivolts(row["vertical_margin"]), f"{row['timing_margin_ui']:.3f}",
+                     microvolts(row["noise_pad_v"]), microvolts(afforded), microvolts(share)])
+    lines += [table(["corner", "code", "eye (mV)", "margin (mV)", "timing (UI)", "pad noise (uV)",
+                     "afforded (uV)", "rise over code 15 (uV)"], rows), ""]
+    lines += [
+        "The last column is the rise of the referred noise over the four-stage chain at code 15,",
+        "taken in quadrature. It is the third stage's own share together with the extra gain it",
+        "gives the first CTLE's noise near its zero.",
+        "",
+        "Noise at the long-reach codes",
+        "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        f"At the chosen zero, the peaking (8 GHz over 50 MHz) and the noise referred to the pads at",
+        "every long-reach code, with the four-stage chain's code 15 for reference:",
+        "",
+    ]
+    rows = []
+    for code in (SHORT_CODES[-1],) + LONG_CODES:
+        cells = [code]
+        for corner in corners:
+            row = (compared[corner]["four"]["long"] if code == SHORT_CODES[-1]
+                   else compared[corner]["long_rows"][code])
+            cells.append(f"{row['gain_8ghz_db'] - row['gain_50mhz_db']:.2f}")
+        for corner in corners:
+            row = (compared[corner]["four"]["long"] if code == SHORT_CODES[-1]
+                   else compared[corner]["long_rows"][code])
+            cells.append(microvolts(row["noise_pad_v"]))
+        rows.append(cells)
+    lines += [table(["code"] + [f"peaking {corner} (dB)" for corner in corners]
+                    + [f"pad noise {corner} (uV)" for corner in corners], rows), ""]
+
+    over = [f"{code} at {corner}" for corner in corners for code in LONG_CODES
+            if compared[corner]["long_rows"][code]["noise_pad_v"] > PAD_NOISE_BUDGET]
+    monotonic = all(np.all(np.diff([compared[corner]["long_rows"][code]["gain_8ghz_db"]
+                                    - compared[corner]["long_rows"][code]["gain_50mhz_db"]
+                                    for code in LONG_CODES]) > 0) for corner in corners)
+    floor = all(compared[corner]["long_rows"][LONG_CODES[0]]["gain_8ghz_db"]
+                - compared[corner]["long_rows"][LONG_CODES[0]]["gain_50mhz_db"]
+                >= compared[corner]["four"]["peaking_db"] for corner in corners)
+    lines += [
+        f"The peaking {'rises with every code' if monotonic else 'does not rise with every code'} "
+        f"at every corner, and code 16 {'peaks at least as much as' if floor else 'peaks less than'} code 15 "
+        "of the four-stage chain.",
+        f"{len(over)} of the {len(LONG_CODES) * len(corners)} long-reach points exceed the 1 mV budget"
+        + (" (the lowest codes are listed in the design notes)." if over else "."),
+        "",
+        "Four or five stages",
+        "~~~~~~~~~~~~~~~~~~~",
+        "",
+        "Three chains are compared at each corner. The four-stage chain is today's, as the",
+        "switched chain runs it with ``reach`` low. The switched chain adds the third stage at",
+        "codes 16 to 31 only. The five-stage chain keeps the third stage in the path at every",
+        "code, at its code 0 for the 14 dB codes. Gain, peaking, referred noise, bandwidth (where",
+        "the gain falls 3 dB below its peak) and current are at code 15 for the four-stage chain",
+        "and the five-stage chain, and at the best 28 dB code for the switched one. Supply current",
+        "is the chain's and its bias's. The margins are at each channel's best code.",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        for name, label in (("four", "N = 4"), ("switched", "switched"), ("five", "N = 5")):
+            item = compared[corner][name]
+            rows.append([corner, label, f"{item['gain_50mhz_db']:.2f}", f"{item['peaking_db']:.2f}",
+                         microvolts(item["noise_pad_v"]), f"{item['bandwidth'] / 1e9:.1f}",
+                         f"{item['supply_current'] * 1e3:.2f}",
+                         f"{item['short_code']}: {millivolts(item['short']['vertical_margin'])}, "
+                         f"{item['short']['timing_margin_ui']:.3f}",
+                         f"{item['long_code']}: {millivolts(item['long']['vertical_margin'])}, "
+                         f"{item['long']['timing_margin_ui']:.3f}"])
+    lines += [table(["corner", "chain", "gain (dB)", "peaking (dB)", "pad noise (uV)",
+                     "bandwidth (GHz)", "current (mA)", "14 dB code: mV, UI", "28 dB code: mV, UI"],
+                    rows), ""]
+    short_loss = max(compared[corner]["four"]["short"]["vertical_margin"]
+                     - compared[corner]["five"]["short"]["vertical_margin"] for corner in corners)
+    added = {corner: compared[corner]["four"]["supply_current"]
+             - compared[corner]["today"]["supply_current"] for corner in corners}
+    lines += [
+        "The five-stage chain and the switched chain share their 28 dB figures, because both run",
+        "the third stage there. In the 14 dB mode the five-stage chain puts the third stage's",
+        "poles and noise into every code, and its 14 dB vertical margin is up to "
+        f"{millivolts(short_loss)} mV lower than",
+        "the four-stage chain's. We switch the third stage in, so the 14 dB mode keeps the",
+        "four-stage chain and its adaptation walks the same sixteen codes.",
+        "",
+        "The third CTLE stays biased in both modes, which keeps its input load on the second",
+        "CTLE the same in both. The table below holds the chain as it was before the third",
+        "stage (no third CTLE, ``gain_stage`` first) against the switched chain with ``reach``",
+        "low, both at code 15, so it shows what the 14 dB mode gives up for the selector.",
+        "",
+        table(["corner", "current before (mA)", "current added (mA)", "gain before (dB)",
+               "gain now (dB)", "8 GHz before (dB)", "8 GHz now (dB)"],
+              [[corner, f"{compared[corner]['today']['supply_current'] * 1e3:.2f}",
+                f"{added[corner] * 1e3:.2f}",
+                f"{compared[corner]['today']['gain_50mhz_db']:.2f}",
+                f"{compared[corner]['four']['gain_50mhz_db']:.2f}",
+                f"{compared[corner]['today']['gain_8ghz_db']:.2f}",
+                f"{compared[corner]['four']['long']['gain_8ghz_db']:.2f}"] for corner in corners]),
+        "",
+    ]
+    return lines
 
 
 def cell_table():
@@ -478,6 +929,10 @@ def cell_table():
         ["gain_stage", "Ntail", str(cell_fins("gain_stage", "Ntail")), "2.5 uA per fin, matches the bias replica"],
         ["ctle", "Ninp, Ninn", str(ctle_fins), "2.5 uA per fin for tail headroom"],
         ["ctle", "Ntailp, Ntailn", str(cell_fins("ctle", "Ntailp")), "2.5 uA per fin, matches the bias replica"],
+        ["gain_select", "Ninp, Ninn, Ninp3, Ninn3", str(cell_fins("gain_select", "Ninp3")),
+         "as gain_stage, each pair carries the whole tail"],
+        ["gain_select", "Nsteer2, Nsteer3", str(cell_fins("gain_select", "Nsteer3")),
+         "about 20 mV drop at the full tail"],
     ]
 
 
@@ -487,6 +942,7 @@ def main(argv=None):
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
     args.workdir = args.workdir or tempfile.mkdtemp(prefix="sizing_")
+    commit = source_commit()
     processes = {}
     for corner in ("tt", "ss", "ff"):
         processes[corner] = measure(corner, Path(args.workdir) / corner)
@@ -495,7 +951,24 @@ def main(argv=None):
                 for corner in ("tt", "ss", "ff")}
     samplers = {corner: measure_sampler(corner, Path(args.workdir) / corner / "sampler")
                 for corner in ("tt", "ss", "ff")}
-    Path(args.report).write_text(report(processes, chains, measured, cell_table(), samplers))
+    results = {corner: reach_corner(corner, Path(args.workdir) / corner / "reach")
+               for corner in ("tt", "ss", "ff")}
+    zero = choose_zero(results)
+    compared = {corner: compare_chains(corner, Path(args.workdir) / corner / "compare",
+                                       results[corner], zero)
+                for corner in results}
+    Path(args.report).write_text(report(processes, chains, measured, cell_table(), samplers,
+                                        reach=(results, zero, compared), commit=commit))
+    print(f"third_zero_ghz = {zero / 1e9:g}")
+    for corner, item in compared.items():
+        best = item["long_rows"][item["long_best"]]
+        print(f"long_best_code_{corner} = {item['long_best']}")
+        print(f"margin_28db_mv_{corner} = {best['vertical_margin'] * 1e3:.2f}")
+        print(f"margin_28db_ui_{corner} = {best['timing_margin_ui']:.4f}")
+        print(f"current_added_ma_{corner} = "
+              f"{(item['four']['supply_current'] - item['today']['supply_current']) * 1e3:.3f}")
+        for code, row in sorted(item["long_rows"].items()):
+            print(f"noise_pad_code{code:02d}_{corner}_uv = {row['noise_pad_v'] * 1e6:.1f}")
     for chain in chains:
         print(f"stages{chain.stages_count}_power_mw = {chain.power * 1e3:.3f}")
     for corner, figures in samplers.items():

@@ -17,7 +17,7 @@
 .param runit_3=3.2k
 .param zero_1=2.6g
 .param zero_2=14g
-.param zero_3=4g
+.param zero_3=1g
 .param cextra_1=5.5f
 .param cextra_2=0
 .param cextra_3=0

@@ -147,3 +147,61 @@ def test_chain_limit_refuses_a_missing_result(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda deck, workdir, timeout=3600, name="deck": ("", {}))
     with pytest.raises(spice.SpiceError):
         chain_char.chain_limit(("* header", "* cells"), tmp_path)
+
+
+# joint boost code
+
+@pytest.mark.parametrize("boost, expected", [(0, (0, 0, 0)), (9, (9, 0, 0)), (15, (15, 0, 0)),
+                                             (16, (15, 1, 0)), (21, (15, 1, 5)), (31, (15, 1, 15))])
+def test_split_boost_known_answers(boost, expected):
+    assert chain_char.split_boost(boost) == expected
+
+
+def test_third_always_selects_the_third_stage_at_its_code_0():
+    assert chain_char.split_boost(9, third_always=True) == (9, 1, 0)
+    assert chain_char.split_boost(21, third_always=True) == (15, 1, 5)
+
+
+def test_low_codes_keep_their_ctle_meaning():
+    lines = chain_char.code_sources(5).splitlines()
+    assert lines[:4] == ["Vcode0 ctle0 0 {vdd}", "Vcode1 ctle1 0 0", "Vcode2 ctle2 0 {vdd}",
+                         "Vcode3 ctle3 0 0"]
+    assert "Vreach reach 0 0" in lines
+    assert all(line.endswith(" 0") for line in lines if line.startswith("Vtcode"))
+
+
+def test_long_reach_code_sets_reach_and_the_third_code():
+    lines = chain_char.code_sources(22).splitlines()
+    assert "Vreach reach 0 {vdd}" in lines
+    assert [line.split()[-1] for line in lines if line.startswith("Vcode")] == ["{vdd}"] * 4
+    # 22 - 16 = 6, bits 1 and 2
+    assert [line.split()[-1] for line in lines if line.startswith("Vtcode")] == ["0", "{vdd}", "{vdd}", "0"]
+
+
+@pytest.fixture(scope="module")
+def long_reach(context, tmp_path_factory):
+    workdir = tmp_path_factory.mktemp("long")
+    return {code: chain_char.boost_figures(context, workdir / f"code{code}", code)
+            for code in (15, 16, 31)}
+
+
+def peaking(figures):
+    return figures["gain_8ghz_db"] - figures["gain_50mhz_db"]
+
+
+def test_long_reach_boost_rises_from_code_15(long_reach):
+    assert peaking(long_reach[16]) >= peaking(long_reach[15])
+    assert peaking(long_reach[31]) > peaking(long_reach[16]) + 2.0
+
+
+def test_boost_figures_refer_the_noise_through_the_gain_at_8ghz(long_reach):
+    for figures in long_reach.values():
+        gain = 10 ** (figures["gain_8ghz_db"] / 20)
+        assert figures["noise_pad_v"] == pytest.approx(figures["noise_v"] / gain, rel=0.01)
+        assert 0.45 < figures["output_cm"] < 0.55
+
+
+@pytest.mark.parametrize("boost", [-1, 32, 15.5])
+def test_boost_figures_refuse_a_code_out_of_range(context, tmp_path, boost):
+    with pytest.raises(ValueError):
+        chain_char.boost_figures(context, tmp_path, boost)

@@ -4,11 +4,12 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from characterise import sizing
+from characterise import chain_char, sizing
 
 
 def test_bandwidth_shrink_known_numbers():
@@ -124,3 +125,153 @@ def test_report_carries_the_measured_sampler_and_its_command():
     with pytest.raises(KeyError):
         sizing.report({"tt": process(), "ss": process(), "ff": process()}, chains,
                       {"tt": chain_figures()}, sizing.cell_table(), {"ss": samplers["ss"]})
+
+
+# third CTLE stage
+
+def test_bandwidth_of_one_pole_is_the_pole():
+    frequencies = np.geomspace(1e6, 100e9, 2001)
+    response = 1 / (1 + 1j * frequencies / 5e9)
+    assert sizing.bandwidth_3db(frequencies, response) == pytest.approx(5e9, rel=0.01)
+
+
+def test_bandwidth_is_taken_above_the_peak():
+    frequencies = np.geomspace(1e6, 100e9, 2001)
+    response = (1 + 1j * frequencies / 1e9) / (1 + 1j * frequencies / 10e9) ** 2
+    found = sizing.bandwidth_3db(frequencies, response)
+    magnitude = np.abs((1 + 1j * found / 1e9) / (1 + 1j * found / 10e9) ** 2)
+    assert found > 10e9
+    assert magnitude == pytest.approx(np.abs(response).max() / np.sqrt(2), rel=0.01)
+
+
+@pytest.mark.parametrize("response", [np.ones(50), np.ones(49)])
+def test_bandwidth_refuses_a_flat_or_garbled_response(response):
+    with pytest.raises(ValueError):
+        sizing.bandwidth_3db(np.geomspace(1e6, 1e9, 50), response)
+
+
+CELL = """.param zero_2=14g
+.param zero_3=4g
+.param runit_3=3.2k
+"""
+
+
+def test_third_stage_cells_replace_only_the_third_stage():
+    text = sizing.third_stage_cells(CELL, zero=2.5e9, runit=5000)
+    assert ".param zero_3=2.5e+09" in text and ".param runit_3=5000" in text
+    assert ".param zero_2=14g" in text
+
+
+@pytest.mark.parametrize("cells, zero", [(CELL.replace("zero_3", "zero_4"), 2e9), (CELL, 0.0),
+                                         (CELL, -1e9), (CELL + ".param zero_3=5g\n", 2e9)])
+def test_third_stage_cells_refuse_a_missing_line_or_bad_value(cells, zero):
+    with pytest.raises(ValueError):
+        sizing.third_stage_cells(cells, zero=zero)
+
+
+def test_timing_margin_known_answers():
+    # 0.6 UI at threshold, less 0.04 of dither and 0.06 of spacing
+    assert sizing.timing_margin_ui(-0.3, 0.3) == pytest.approx(0.5)
+    assert sizing.timing_margin_ui(0.1, 0.3) == pytest.approx(0.1)
+    assert sizing.timing_margin_ui(0.0, 0.0) == pytest.approx(-0.1)
+
+
+def rows_of(margins, timing=None):
+    timing = timing or {code: 0.0 for code in margins}
+    return {code: {"vertical_margin": value, "timing_margin_ui": timing[code]}
+            for code, value in margins.items()}
+
+
+def test_best_code_takes_the_largest_margin_in_either_order():
+    assert sizing.best_code(rows_of({20: 0.01, 21: 0.03})) == 21
+    assert sizing.best_code(rows_of({20: 0.03, 21: 0.01})) == 20
+    assert sizing.best_code(rows_of({20: 0.02, 21: 0.02}, {20: 0.1, 21: 0.2})) == 21
+    with pytest.raises(ValueError):
+        sizing.best_code({})
+
+
+def test_search_codes_refines_around_the_best_coarse_code():
+    visited = []
+
+    def evaluate(code):
+        visited.append(code)
+        return {"vertical_margin": -abs(code - 24) * 1e-3, "timing_margin_ui": 0.0}
+
+    rows = sizing.search_codes(evaluate)
+    assert sizing.best_code(rows) == 24
+    assert set(visited) == {16, 19, 22, 25, 28, 31, 23, 24, 26, 27}
+
+
+def sweep_result(margins):
+    return {"sweep": {zero: rows_of({16: value}) for zero, value in margins.items()}}
+
+
+def test_choose_zero_takes_the_best_worst_corner_in_either_order():
+    first = {"tt": sweep_result({2e9: 0.010, 4e9: 0.020}), "ff": sweep_result({2e9: 0.005, 4e9: -0.001})}
+    assert sizing.choose_zero(first) == 2e9
+    second = {"tt": sweep_result({2e9: -0.001, 4e9: 0.020}), "ff": sweep_result({2e9: 0.010, 4e9: 0.005})}
+    assert sizing.choose_zero(second) == 4e9
+
+
+def test_afforded_noise_known_answer():
+    class Found:
+        resolution_v = 1e-3
+
+    row = {"linear_eye_height": 0.2, "noise_v": 10e-3, "noise_pad_v": 1e-3}
+    # (100 - 8 - 1) mV / 7.034 at the samplers, a tenth of it at the pads
+    assert sizing.afforded_pad_noise(row, Found()) == pytest.approx(91e-3 / 7.034 / 10, rel=1e-3)
+    row["linear_eye_height"] = 0.01
+    assert sizing.afforded_pad_noise(row, Found()) == 0.0
+
+
+def test_todays_netlist_drops_the_third_stage_and_selector():
+    cells = chain_char.local_context("tt")[1]
+    text = sizing.todays_netlist(cells, 15)
+    assert "ctle stage=3" not in text and "gain_select" not in text and "reach" not in text
+    assert "xgain1 c2p c2n g1p g1n igain vdd 0 gain_stage" in text
+    assert "xctle2 c1p c1n c2p c2n" in text
+
+
+def test_todays_netlist_refuses_a_chain_without_a_third_stage(monkeypatch):
+    original = chain_char.chain_netlist
+    monkeypatch.setattr(chain_char, "chain_netlist",
+                        lambda cells, code, **options: "\n".join(
+                            line for line in original(cells, code).splitlines()
+                            if not line.startswith("xctle3")))
+    with pytest.raises(ValueError):
+        sizing.todays_netlist(chain_char.local_context("tt")[1], 15)
+
+
+def long_row(margin, peaking, noise_pad):
+    frequencies = np.geomspace(1e6, 40e9, 200)
+    return {"vertical_margin": margin, "timing_margin_ui": 0.05, "linear_eye_height": 0.2,
+            "vertical_threshold": 0.2 - margin, "noise_v": 10 * noise_pad, "noise_pad_v": noise_pad,
+            "gain_50mhz_db": 5.0, "gain_8ghz_db": 5.0 + peaking, "frequencies": frequencies,
+            "response": 1 / (1 + 1j * frequencies / 10e9), "supply_current": 6e-3}
+
+
+def test_reach_report_names_the_chosen_zero_and_every_code():
+    class Found:
+        resolution_v = 1e-3
+
+    results, compared = {}, {}
+    for corner, shift in (("tt", 0.0), ("ff", -0.02)):
+        rows = {code: long_row(shift + 0.001 * (code - 16), 15 + 0.5 * (code - 16), 1.1e-3)
+                for code in sizing.LONG_CODES}
+        results[corner] = {"found": Found(), "sweep": {1e9: rows, 2e9: {16: long_row(shift - 0.05, 15, 1e-3)}}}
+        four = long_row(-0.03, 14, 1.05e-3)
+        summary = dict(sizing.chain_summary(four), short_code=8, short=long_row(0.9, 8, 0.8e-3),
+                       long_code=15, long=four)
+        compared[corner] = {"today": {"supply_current": 5.4e-3, "gain_50mhz_db": 5.7, "gain_8ghz_db": 20.0},
+                            "long_rows": rows, "long_best": 31, "four": summary,
+                            "switched": dict(summary, long_code=31, long=rows[31]),
+                            "five": dict(summary, short=long_row(0.85, 8, 0.8e-3))}
+    zero = sizing.choose_zero(results)
+    assert zero == 1e9
+    text = "\n".join(sizing.reach_report(results, zero, compared))
+    assert "zero at 1 GHz" in text and "(ff)" in text
+    assert "rises with every code" in text and "peaks at least as much as" in text
+    assert "32 of the 32 long-reach points exceed the 1 mV budget" in text
+    assert "50.0 mV lower" in text
+    # 6.0 mA against 5.4 mA before
+    assert "0.60" in text
