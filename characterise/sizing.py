@@ -302,7 +302,7 @@ def measure_chain(corner, workdir, codes=(0, 4, 8, 12, 15)):
 
 LONG_CHANNEL = "channel28"
 SHORT_CHANNEL = "channel14"
-THIRD_ZEROS = (0.5e9, 0.7e9, 1e9, 1.5e9, 2e9, 3e9)
+THIRD_ZEROS = (0.35e9, 0.5e9, 0.7e9, 1e9, 1.5e9, 2e9, 3e9)
 LONG_CODES = tuple(range(chain_char.LONG_REACH, chain_char.BOOST_CODES))
 # every third long-reach code first, then the neighbours of the best one
 COARSE_LONG_CODES = (16, 19, 22, 25, 28, 31)
@@ -424,17 +424,26 @@ def afforded_pad_noise(row, found):
     return max(sampler, 0.0) * row["noise_pad_v"] / row["noise_v"]
 
 
+def corners_met(rows):
+    return sum(row["vertical_margin"] >= 0 and row["timing_margin_ui"] >= 0 for row in rows)
+
+
 def choose_zero(results):
-    """Zero whose worst corner has the largest vertical margin at its best code on 28 dB."""
+    """Zero with the most corners meeting both 28 dB margins at their best codes.
+
+    The worst corner's vertical margin, then its timing margin, decide between zeros
+    that meet at as many corners.
+    """
     zeros = set.intersection(*(set(result["sweep"]) for result in results.values()))
     if not zeros:
         raise ValueError("no zero was swept at every corner")
 
-    def worst(zero):
+    def rank(zero):
         rows = [result["sweep"][zero][best_code(result["sweep"][zero])] for result in results.values()]
-        return (min(row["vertical_margin"] for row in rows), min(row["timing_margin_ui"] for row in rows))
+        return (corners_met(rows), min(row["vertical_margin"] for row in rows),
+                min(row["timing_margin_ui"] for row in rows))
 
-    return max(sorted(zeros), key=worst)
+    return max(sorted(zeros), key=rank)
 
 
 def todays_netlist(cells_text, code):
@@ -686,8 +695,10 @@ def report(processes, chains, measured, cells, samplers, reach=None, commit=None
         "common mode and the clipped swing, as they were. The degeneration lowers the",
         "replica-loaded stage's gain-bandwidth, and with it alpha.",
         "",
-        "The CTLE is also one cell. Its instance parameter ``stage`` (1 or 2) selects the bank,",
-        "the zero and the load, so the second CTLE must be instantiated with ``stage=2``. The CTLE pairs run at 2.5 uA per fin",
+        "The CTLE is also one cell. Its instance parameter ``stage`` (1, 2 or 3) selects the bank,",
+        "the zero and the load, so the second CTLE must be instantiated with ``stage=2``. Any other",
+        "stage number makes the cell's values infinite, and ngspice stops on the first load",
+        "(``unknown parameter (inf)``, exit code 1). The CTLE pairs run at 2.5 uA per fin",
         "so that their lower gate-source voltage leaves the tails enough drain voltage. The",
         "tails' output resistance sits across the degeneration and would otherwise cap K near 6",
         "at ss. A fixed capacitor (``cextra``) in the first CTLE's bank makes up for that output",
@@ -775,11 +786,19 @@ def reach_report(results, zero, compared):
                      microvolts(afforded_pad_noise(four, found)), microvolts(left)])
     lines += [table(["corner", "eye (mV)", "threshold (mV)", "margin (mV)", "pad noise (uV)",
                      "afforded (uV)", "left by 1 mV (uV)"], rows), ""]
+    short = [corner for corner in corners if compared[corner]["four"]["long"]["vertical_margin"] < 0]
+    spent = [corner for corner in corners
+             if compared[corner]["four"]["long"]["noise_pad_v"] >= PAD_NOISE_BUDGET]
     lines += [
-        "The four-stage chain cannot open the 28 dB eye at any corner. Its noise already takes",
-        "all or nearly all of the 1 mV budget at code 15, so a third stage must raise the eye",
-        "faster than it raises the referred noise, and its own noise must stay well below the",
-        "first CTLE's. The same table at the chosen zero and its best code follows the sweep.",
+        f"The four-stage chain leaves a negative vertical margin at {len(short)} of the "
+        f"{len(corners)} corners"
+        + (f" ({', '.join(short)})" if short else "") + ". Its referred noise alone "
+        + (f"uses up the 1 mV budget at {', '.join(spent)}" if spent else "stays inside the 1 mV budget")
+        + ",",
+        "so the third stage gets no share of that budget. It must lower the referred noise as",
+        "it opens the eye, which a stage can do only by raising the gain at 8 GHz faster than the",
+        "noise at the samplers, and its own noise must stay well below the first CTLE's. The",
+        "same figures at the chosen zero and its best codes follow the sweep.",
         "",
         "Sweep of the third zero",
         "~~~~~~~~~~~~~~~~~~~~~~~",
@@ -805,10 +824,15 @@ def reach_report(results, zero, compared):
     chosen_rows = {corner: compared[corner]["long_rows"][compared[corner]["long_best"]]
                    for corner in corners}
     worst_corner = min(corners, key=lambda corner: chosen_rows[corner]["vertical_margin"])
+    met = corners_met(chosen_rows.values())
     lines += [
-        f"We take the zero at {zero / 1e9:g} GHz, whose worst corner ({worst_corner}) keeps the largest",
-        f"vertical margin, {millivolts(chosen_rows[worst_corner]['vertical_margin'])} mV. The best codes at that zero set the",
-        "degeneration, and the bank's range around them is the cell's.",
+        f"We take the zero at {zero / 1e9:g} GHz. Its best codes meet both margins at {met} of the "
+        f"{len(corners)} corners,",
+        "the most of any zero swept, and among those its worst corner "
+        f"({worst_corner}) keeps the largest vertical",
+        f"margin, {millivolts(chosen_rows[worst_corner]['vertical_margin'])} mV. The best codes "
+        "at that zero set the degeneration, and",
+        "the bank's range around them is the cell's.",
         "",
     ]
     rows = []
@@ -817,16 +841,19 @@ def reach_report(results, zero, compared):
         found = results[corner]["found"]
         afforded = afforded_pad_noise(row, found)
         four = compared[corner]["four"]["long"]["noise_pad_v"]
-        share = max(row["noise_pad_v"] ** 2 - four ** 2, 0.0) ** 0.5
         rows.append([corner, compared[corner]["long_best"], millivolts(row["linear_eye_height"]),
                      millivolts(row["vertical_margin"]), f"{row['timing_margin_ui']:.3f}",
-                     microvolts(row["noise_pad_v"]), microvolts(afforded), microvolts(share)])
+                     microvolts(row["noise_pad_v"]), microvolts(four), microvolts(afforded)])
     lines += [table(["corner", "code", "eye (mV)", "margin (mV)", "timing (UI)", "pad noise (uV)",
-                     "afforded (uV)", "rise over code 15 (uV)"], rows), ""]
+                     "at code 15 (uV)", "afforded (uV)"], rows), ""]
+    lower = [corner for corner in corners
+             if chosen_rows[corner]["noise_pad_v"] < compared[corner]["four"]["long"]["noise_pad_v"]]
     lines += [
-        "The last column is the rise of the referred noise over the four-stage chain at code 15,",
-        "taken in quadrature. It is the third stage's own share together with the extra gain it",
-        "gives the first CTLE's noise near its zero.",
+        f"The referred noise at the best code is below the four-stage chain's at code 15 at "
+        f"{len(lower)} of the {len(corners)} corners.",
+        "Its .noise total at the samplers rises with the third stage, but the gain at 8 GHz",
+        "rises more, so the stage's own share cannot be read as a difference of the two. The",
+        "afforded column is the noise that the eye at that code could carry at zero margin.",
         "",
         "Noise at the long-reach codes",
         "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~",
@@ -852,6 +879,9 @@ def reach_report(results, zero, compared):
 
     over = [f"{code} at {corner}" for corner in corners for code in LONG_CODES
             if compared[corner]["long_rows"][code]["noise_pad_v"] > PAD_NOISE_BUDGET]
+    within = {corner: [code for code in LONG_CODES
+                       if compared[corner]["long_rows"][code]["noise_pad_v"] <= PAD_NOISE_BUDGET]
+              for corner in corners}
     monotonic = all(np.all(np.diff([compared[corner]["long_rows"][code]["gain_8ghz_db"]
                                     - compared[corner]["long_rows"][code]["gain_50mhz_db"]
                                     for code in LONG_CODES]) > 0) for corner in corners)
@@ -862,8 +892,11 @@ def reach_report(results, zero, compared):
         f"The peaking {'rises with every code' if monotonic else 'does not rise with every code'} "
         f"at every corner, and code 16 {'peaks at least as much as' if floor else 'peaks less than'} code 15 "
         "of the four-stage chain.",
-        f"{len(over)} of the {len(LONG_CODES) * len(corners)} long-reach points exceed the 1 mV budget"
-        + (" (the lowest codes are listed in the design notes)." if over else "."),
+        f"{len(over)} of the {len(LONG_CODES) * len(corners)} long-reach points exceed the 1 mV budget."
+        + "".join(f" At {corner} codes {codes_in[0]} to {codes_in[-1]} stay within it."
+                  for corner, codes_in in within.items() if codes_in and len(codes_in) < len(LONG_CODES))
+        + "".join(f" At {corner} no code stays within it." for corner, codes_in in within.items()
+                  if not codes_in),
         "",
         "Four or five stages",
         "~~~~~~~~~~~~~~~~~~~",
@@ -891,17 +924,22 @@ def reach_report(results, zero, compared):
     lines += [table(["corner", "chain", "gain (dB)", "peaking (dB)", "pad noise (uV)",
                      "bandwidth (GHz)", "current (mA)", "14 dB code: mV, UI", "28 dB code: mV, UI"],
                     rows), ""]
-    short_loss = max(compared[corner]["four"]["short"]["vertical_margin"]
-                     - compared[corner]["five"]["short"]["vertical_margin"] for corner in corners)
+    railed = [corner for corner in corners if compared[corner]["five"]["short_code"] == 0]
+    gained = [compared[corner]["five"]["gain_50mhz_db"] - compared[corner]["four"]["gain_50mhz_db"]
+              for corner in corners]
     added = {corner: compared[corner]["four"]["supply_current"]
              - compared[corner]["today"]["supply_current"] for corner in corners}
     lines += [
         "The five-stage chain and the switched chain share their 28 dB figures, because both run",
-        "the third stage there. In the 14 dB mode the five-stage chain puts the third stage's",
-        "poles and noise into every code, and its 14 dB vertical margin is up to "
-        f"{millivolts(short_loss)} mV lower than",
-        "the four-stage chain's. We switch the third stage in, so the 14 dB mode keeps the",
-        "four-stage chain and its adaptation walks the same sixteen codes.",
+        "the third stage there. In the 14 dB mode the five-stage chain's third stage at code 0",
+        f"adds {min(gained):.1f} to {max(gained):.1f} dB of gain and some boost to every code. Its linear "
+        "margins on 14 dB",
+        "are larger for that gain, which the clipping gain stages take back, and its best 14 dB",
+        f"code is 0 at {len(railed)} of the {len(corners)} corners"
+        + (f" ({', '.join(railed)})" if railed else "") + ". At a rail the adaptation can no longer",
+        "bracket the channel's best code, and the codes that it would need lie below the range.",
+        "We therefore switch the third stage in. The 14 dB mode keeps the four-stage chain,",
+        "whose rows are signed off, and its adaptation walks the same sixteen codes.",
         "",
         "The third CTLE stays biased in both modes, which keeps its input load on the second",
         "CTLE the same in both. The table below holds the chain as it was before the third",

@@ -12,19 +12,23 @@
 * and its smaller load lifts the output pole onto the source pole.
 * The third CTLE serves the long-reach mode only. Its zero and degeneration come from a
 * sweep of the zero on the model's 28 dB margin, because no channel fit places a third pole.
+* The low zero lifts the long channel's slow skin-effect tail. The 3.2 kohm unit keeps the
+* best codes inside the bank at every corner, and the second CTLE's load and pair serve
+* unchanged because both drive an AC-coupled pair.
 .param runit_1=16k
 .param runit_2=800
 .param runit_3=3.2k
 .param zero_1=2.6g
 .param zero_2=14g
-.param zero_3=1g
+.param zero_3=0.5g
 .param cextra_1=5.5f
 .param cextra_2=0
 .param cextra_3=0
 .param rload_1=667
 .param rload_2=400
 .param rload_3=400
-* The second and third CTLEs add little at 8 GHz at their upper codes, so their banks have no bridge.
+* The second CTLE adds only 0.6 dB at 8 GHz, and every long-reach code already peaks past
+* the four-stage chain's code 15, so neither bank has a bridge.
 .param cbridge_1=20f
 .param cbridge_2=0
 .param cbridge_3=0

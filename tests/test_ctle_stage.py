@@ -36,7 +36,8 @@ def peaking_db(stage, workdir, code=15):
 
 @pytest.mark.parametrize("stage", [4, 0, 2.5])
 def test_unknown_stage_fails(stage, tmp_path):
-    with pytest.raises(spice.SpiceError):
+    # ngspice exits 1 on the first load, whose value is infinite
+    with pytest.raises(spice.SpiceError, match=r"unknown parameter \(inf\)"):
         spice.run(ctle_deck(stage), tmp_path, name="ctle")
 
 

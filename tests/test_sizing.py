@@ -213,6 +213,12 @@ def test_choose_zero_takes_the_best_worst_corner_in_either_order():
     assert sizing.choose_zero(second) == 4e9
 
 
+def test_choose_zero_counts_corners_that_meet_both_margins_first():
+    results = {"tt": {"sweep": {1e9: rows_of({16: 0.010}, {16: 0.1}), 2e9: rows_of({16: 0.020}, {16: -0.01})}},
+               "ff": {"sweep": {1e9: rows_of({16: -0.010}), 2e9: rows_of({16: -0.009})}}}
+    assert sizing.choose_zero(results) == 1e9
+
+
 def test_afforded_noise_known_answer():
     class Found:
         resolution_v = 1e-3
@@ -272,6 +278,7 @@ def test_reach_report_names_the_chosen_zero_and_every_code():
     assert "zero at 1 GHz" in text and "(ff)" in text
     assert "rises with every code" in text and "peaks at least as much as" in text
     assert "32 of the 32 long-reach points exceed the 1 mV budget" in text
-    assert "50.0 mV lower" in text
+    assert "At tt no code stays within it" in text
+    assert "adds 0.0 to 0.0 dB of gain" in text and "best 14 dB\ncode is 0 at 0 of the 2 corners" in text
     # 6.0 mA against 5.4 mA before
     assert "0.60" in text
