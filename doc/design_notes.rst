@@ -2079,3 +2079,129 @@ The scan on commit 8b878fb, at two runs at once, took 79.6 CPU minutes and 48.7 
 wall time, 8.4 to 9.7 CPU minutes a lane, while other jobs kept the load average between
 about 3 and 15. Those are measured under load and are no budget. The plot's
 characterisation took 0.7 CPU minutes, and the eye plot about a second.
+
+Third CTLE stage
+----------------
+
+The long-reach mode puts a third CTLE behind the second one. It is the same ``ctle`` cell
+instantiated with ``stage=3``, and it reaches the samplers through ``gain_select``, which
+replaces the first gain stage. ``gain_select`` is ``gain_stage`` with a second AC-coupled
+input pair on the same loads, one pair fed by the second CTLE and one by the third. The
+512-fin tail feeds the two pairs' common sources through two 256-fin LVT steering devices
+gated by ``reach`` and its inverse, so the unused pair carries no current. The steering
+devices carry only common-mode current, and no switch stands in the signal path. Both pairs
+keep ``gain_stage``'s 224 fins and 20 ohm of degeneration, so either mode sees the same
+gain, and each pair carries the whole tail when it is selected.
+
+The slice has five new pins after ``ctle0``:
+
+==================  ====================================================================
+Pin                 Function
+==================  ====================================================================
+``reach``           high selects the third CTLE (long-reach mode)
+``tcode3..tcode0``  the third CTLE's code, where a low bit switches a degeneration branch in
+==================  ====================================================================
+
+The logic walks one boost code from 0 to 31 over both modes, so the boost must rise with
+the code across the step from 15 to 16:
+
+==========  ===========  ======================  ========================
+Boost code  ``reach``    ``ctle3..ctle0``        ``tcode3..tcode0``
+==========  ===========  ======================  ========================
+0 to 15     low          the boost code          0
+16 to 31    high         15                      the boost code less 16
+==========  ===========  ======================  ========================
+
+``characterise/chain_char.py`` takes the boost code wherever it took the CTLE code, and
+codes 0 to 15 mean exactly what they meant before. ``chain_char.boost_figures`` gives the AC
+response at the sampler inputs, the integrated ``.noise``, the noise referred to the pads
+through the gain at 8 GHz, and the operating point at one boost code, for a bench that
+walks the long-reach codes. A code outside 0 to 31 raises an error.
+
+Stage numbers the cell does not know
+   The cell used to pick each value with ``stage==1 ? a : b``, so ``stage=3`` would have
+   built the second CTLE without a word. Each value now has its own ``.param`` line per
+   stage (``runit_1``, ``runit_2``, ``runit_3`` and so on), and the value the cell uses is
+   multiplied by ``stage_check = 1/(stage==1 || stage==2 || stage==3)``. ngspice evaluates
+   1/0 in a ``.param`` as infinity and says nothing, so the check has to act through the
+   elements. With ``stage=4`` the first load's value is infinite, and ngspice stops with
+   ``unknown parameter (inf)`` and exit code 1, which ``characterise/spice.py`` raises on.
+   ``tests/test_ctle_stage.py`` runs stages 4, 0 and 2.5 and expects that error, and checks
+   that stage 3 peaks at least 3 dB more than stage 2 at code 15.
+
+Sizing the third stage
+   The three-pole fits of the 28 dB channel do not fix a third pole, so the zero was swept
+   on the model's 28 dB margins at every corner (``python3 -m characterise.sizing`` on
+   commit 9f5069c, model on schematic blocks). The sizing report gives the whole sweep, the
+   noise budget, the referred noise at every long-reach code and the comparison of four and
+   five stages. The third CTLE keeps the second one's 400 ohm load and 120-fin pair, since
+   both drive an AC-coupled pair, and its bank has no bridge capacitor. Its unit resistance
+   of 3.2 kohm gives a degeneration range that covers the best codes of every corner.
+
+   We swept the zero from 0.35 to 3 GHz. The margins fall as the zero rises above 0.7 GHz
+   at every corner, which suggests that the long board's slowly rising loss sets the
+   remaining ISI rather than a third pole. A zero at 0.5 GHz meets
+   both 28 dB margins at tt and ss, which no other zero does, and is the one in the cell.
+   At 0.35 GHz the best codes at tt and ss sit at code 16 and the timing margin at ss is
+   negative. The figures below are at each corner's best long-reach code at 0.5 GHz.
+
+   ======================================  ==========  ==========  ==========
+   28 dB channel, zero at 0.5 GHz          tt          ss          ff
+   ======================================  ==========  ==========  ==========
+   Best boost code                         18          16          28
+   Linear eye (mV)                         280.7       198.4       261.7
+   Vertical margin (mV)                    27.6        16.3        -19.2
+   Timing margin (UI)                      0.052       0.024       -0.100
+   Noise referred to the pads (uV)         1031        1044        1128
+   Four-stage chain at code 15, margin     -25.3       -1.2        -116.5
+   ======================================  ==========  ==========  ==========
+
+   The timing margin is taken with the lock at the eye's centre and the dither at its
+   0.04 UIpp target, because the sweep trains no loop, so it is an upper bound on what
+   the ``reach`` bench will print for the same eye.
+
+28 dB margin missed at ff
+   At ff the best code at every zero swept leaves a negative vertical margin (-13.6 mV at
+   0.35 GHz and -19.2 mV at 0.5 GHz) and no width at threshold. The eye opens to 262 mV, but
+   the noise referred to the pads is 1.10 to 1.22 mV at the long-reach codes, so the
+   threshold is 281 mV. The four-stage chain at code 15 already carries 1.25 mV there, and
+   the first CTLE's split tails and degeneration set it. The third stage lowers the
+   referred noise, because it raises the gain at 8 GHz faster than the noise at the
+   samplers, but not to the 1.05 mV that its eye could afford. Lowering the first CTLE's
+   noise at its high codes is the fix, and the 28 dB margins at ff must be taken again
+   once that lands. The 1 mV budget is also missed at every long-reach code at ss and ff
+   and at codes 16 to 24 at tt (sizing report).
+
+Switched, not always in the path
+   With the third stage always in the path at its code 0, the 14 dB codes gain 0.2 to
+   2.1 dB and some boost, and the best 14 dB code in the model is code 0 at tt, ss and ff.
+   The adaptation could then no longer bracket the 14 dB channel's best code. The selector
+   keeps the four-stage chain in the 14 dB mode, whose rows are signed off, and the 28 dB
+   figures are the same either way.
+
+What the 14 dB mode gives up
+   The third CTLE stays biased in both modes, so the second CTLE sees the same load in
+   both. Against the chain before this change at code 15 (no third CTLE, ``gain_stage``
+   first, the same run), the chain and its bias draw 0.61, 0.50 and 0.76 mA more at tt,
+   ss and ff, and the gain at 8 GHz is 0.53, 0.67 and 0.42 dB lower, from the idle pair's
+   capacitance on the first gain stage's loads. At tt the added current is 0.43 mW, which
+   adds about 0.027 pJ/bit to the lane's 0.40 pJ/bit. These are expectations for the
+   lanes, which were not run here:
+
+   * The lane's energy rises by about 0.03 pJ/bit at every corner, and its eye height
+     should move by well under the 0.5 dB of gain, because the gain stages clip.
+   * The 14 dB pulses change a little, so the model's pick and the adapted code can move
+     by one code at a corner.
+   * The offset bench's chain now holds the third CTLE and the selector ahead of the last
+     gain stage, so every draw from there on changes. Only the last pair's offset reaches
+     the samplers, so the residual and the chain sigma should stay within their spread,
+     but their figures will move.
+   * The decks that build the chain by hand (``benches/peaking.sp``, ``cal_leak.sp``,
+     ``return_loss.sp`` and ``cal_prbs.py``) still build the four-stage chain with
+     ``gain_stage`` and no third CTLE. With the selector and the third CTLE at ``reach``
+     low, the peaking at code 15 should fall by about the 8 GHz gain above (15.08 dB at ss
+     in the sizing run against 15.58 dB for the chain before). The return loss and the calibration leak
+     sit ahead of the CTLEs and should not move.
+
+   The sizing run took 1452 CPU s of user time at three corners, measured beside other
+   work on the shared machine, so it is no budget.

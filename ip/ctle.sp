@@ -12,8 +12,8 @@
 * and its smaller load lifts the output pole onto the source pole.
 * The third CTLE serves the long-reach mode only. Its zero and degeneration come from a
 * sweep of the zero on the model's 28 dB margin, because no channel fit places a third pole.
-* The low zero lifts the long channel's slow skin-effect tail. The 3.2 kohm unit keeps the
-* best codes inside the bank at every corner, and the second CTLE's load and pair serve
+* Its zero sits low because the margins fell as the zero rose above 0.7 GHz. The 3.2 kohm
+* unit covers the best codes of every corner, and the second CTLE's load and pair serve
 * unchanged because both drive an AC-coupled pair.
 .param runit_1=16k
 .param runit_2=800
