@@ -2132,7 +2132,8 @@ Stage numbers the cell does not know
 Sizing the third stage
    The three-pole fits of the 28 dB channel do not fix a third pole, so the zero was swept
    on the model's 28 dB margins at every corner (``python3 -m characterise.sizing`` on
-   commit 9f5069c, model on schematic blocks). The sizing report gives the whole sweep, the
+   commit 06534d8, model on schematic blocks, whose figures match those of the same run on
+   commit 9f5069c). The sizing report gives the whole sweep, the
    noise budget, the referred noise at every long-reach code and the comparison of four and
    five stages. The third CTLE keeps the second one's 400 ohm load and 120-fin pair, since
    both drive an AC-coupled pair, and its bank has no bridge capacitor. Its unit resistance
@@ -2203,5 +2204,5 @@ What the 14 dB mode gives up
      in the sizing run against 15.58 dB for the chain before). The return loss and the calibration leak
      sit ahead of the CTLEs and should not move.
 
-   The sizing run took 1452 CPU s of user time at three corners, measured beside other
-   work on the shared machine, so it is no budget.
+   The sizing run took 1412 and 1452 CPU s of user time at three corners (the two commits
+   above), measured beside other work on the shared machine, so it is no budget.
