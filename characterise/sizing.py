@@ -973,7 +973,7 @@ def cell_table():
         ["gain_select", "Ninp, Ninn, Ninp3, Ninn3", str(cell_fins("gain_select", "Ninp3")),
          "as gain_stage, each pair carries the whole tail"],
         ["gain_select", "Nsteer2, Nsteer3", str(cell_fins("gain_select", "Nsteer3")),
-         "about 20 mV drop at the full tail"],
+         "35 to 43 mV drop at the full tail"],
     ]
 
 

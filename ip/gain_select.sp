@@ -35,7 +35,7 @@ Rdeg3n srcn3 tail3 {20*resistor_scale}
 * tail steering
 * The steering devices sit under the pairs' common source, where they carry only
 * common-mode current, so no switch stands in the signal path.
-Nsteer2 tail2 reachb tail vss nmos_lvt l=20n nfin=256 $ about 20 mV drop at the full tail
+Nsteer2 tail2 reachb tail vss nmos_lvt l=20n nfin=256 $ 35 to 43 mV drop at the full tail, which leaves the tail about 0.19 V at ss
 Nsteer3 tail3 reach tail vss nmos_lvt l=20n nfin=256 $ as Nsteer2
 Ntail tail ibias vss vss nmos_rvt l=20n nfin=512 $ 2.5 uA per fin like the bias replica
 
