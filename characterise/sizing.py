@@ -928,6 +928,7 @@ def reach_report(results, zero, compared):
                      "bandwidth (GHz)", "current (mA)", "14 dB code: mV, UI", "28 dB code: mV, UI"],
                     rows), ""]
     railed = [corner for corner in corners if compared[corner]["five"]["short_code"] == 0]
+    railed_four = [corner for corner in corners if compared[corner]["four"]["short_code"] == 0]
     gained = [compared[corner]["five"]["gain_50mhz_db"] - compared[corner]["four"]["gain_50mhz_db"]
               for corner in corners]
     added = {corner: compared[corner]["four"]["supply_current"]
@@ -937,12 +938,14 @@ def reach_report(results, zero, compared):
         "the third stage there. In the 14 dB mode the five-stage chain's third stage at code 0",
         f"adds {min(gained):.1f} to {max(gained):.1f} dB of gain and some boost to every code. Its linear "
         "margins on 14 dB",
-        "are larger for that gain, which the clipping gain stages take back, and its best 14 dB",
-        f"code is 0 at {len(railed)} of the {len(corners)} corners"
-        + (f" ({', '.join(railed)})" if railed else "") + ". At a rail the adaptation can no longer",
-        "bracket the channel's best code, and the codes that it would need lie below the range.",
-        "We therefore switch the third stage in. The 14 dB mode keeps the four-stage chain,",
-        "whose rows are signed off, and its adaptation walks the same sixteen codes.",
+        "are larger for that gain, which the clipping gain stages take back. Its best 14 dB code",
+        f"by vertical margin is 0 at {len(railed)} of the {len(corners)} corners, against "
+        f"{len(railed_four)} for the four-stage chain, so",
+        "the extra boost pushes the 14 dB channel's best code further toward the bottom of the",
+        "range. The margins do not argue against five stages, but five stages change every",
+        "14 dB code's response, on which the signed-off rows, the adaptation's stated pulses and",
+        "the model's picks rest. We therefore switch the third stage in. The 14 dB mode keeps",
+        "the four-stage chain, and its adaptation walks the same sixteen codes.",
         "",
         "The third CTLE stays biased in both modes, which keeps its input load on the second",
         "CTLE the same in both. The table below holds the chain as it was before the third",

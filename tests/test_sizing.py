@@ -279,6 +279,7 @@ def test_reach_report_names_the_chosen_zero_and_every_code():
     assert "rises with every code" in text and "peaks at least as much as" in text
     assert "32 of the 32 long-reach points exceed the 1 mV budget" in text
     assert "At tt no code stays within it" in text
-    assert "adds 0.0 to 0.0 dB of gain" in text and "best 14 dB\ncode is 0 at 0 of the 2 corners" in text
+    assert "adds 0.0 to 0.0 dB of gain" in text
+    assert "by vertical margin is 0 at 0 of the 2 corners, against 0 for the four-stage chain" in text
     # 6.0 mA against 5.4 mA before
     assert "0.60" in text
