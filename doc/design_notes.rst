@@ -2132,8 +2132,8 @@ Stage numbers the cell does not know
 Sizing the third stage
    The three-pole fits of the 28 dB channel do not fix a third pole, so the zero was swept
    on the model's 28 dB margins at every corner (``python3 -m characterise.sizing`` on
-   commit 06534d8, model on schematic blocks, whose figures match those of the same run on
-   commit 9f5069c). The sizing report gives the whole sweep, the
+   commit ba16751, model on schematic blocks, whose figures match those of the same run on
+   commits 9f5069c and 06534d8). The sizing report gives the whole sweep, the
    noise budget, the referred noise at every long-reach code and the comparison of four and
    five stages. The third CTLE keeps the second one's 400 ohm load and 120-fin pair, since
    both drive an AC-coupled pair, and its bank has no bridge capacitor. Its unit resistance
@@ -2175,10 +2175,14 @@ Sizing the third stage
 
 Switched, not always in the path
    With the third stage always in the path at its code 0, the 14 dB codes gain 0.2 to
-   2.1 dB and some boost, and the best 14 dB code in the model is code 0 at tt, ss and ff.
-   The adaptation could then no longer bracket the 14 dB channel's best code. The selector
-   keeps the four-stage chain in the 14 dB mode, whose rows are signed off, and the 28 dB
-   figures are the same either way.
+   2.1 dB and some boost. Their linear margins in the model grow with that gain, which the
+   clipping gain stages take back in the lane. The best 14 dB code by vertical margin is
+   code 0 at tt, ss and ff with five stages, against tt and ss with four, so the extra
+   boost pushes the 14 dB channel further toward the bottom of the range. The margins
+   alone do not rule five stages out. We switch the third stage in because five stages
+   would change every 14 dB code's response, on which the signed-off rows, the logic
+   bench's stated pulses and the model's picks rest, and the 28 dB figures are the same
+   either way.
 
 What the 14 dB mode gives up
    The third CTLE stays biased in both modes, so the second CTLE sees the same load in
@@ -2204,5 +2208,5 @@ What the 14 dB mode gives up
      in the sizing run against 15.58 dB for the chain before). The return loss and the calibration leak
      sit ahead of the CTLEs and should not move.
 
-   The sizing run took 1412 and 1452 CPU s of user time at three corners (the two commits
-   above), measured beside other work on the shared machine, so it is no budget.
+   The sizing run took 1412 and 1452 CPU s of user time at three corners (on 06534d8 and
+   9f5069c), measured beside other work on the shared machine, so it is no budget.
