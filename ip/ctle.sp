@@ -13,14 +13,43 @@
 * The first CTLE's noise sets the chain's at high codes, so it runs four copies of the
 * pair, tails and switches on a quarter of the resistances, at the same load drop and R*C.
 * Its cextra is sized for degenerated tails, whose output resistance is twice a bare tail's.
-.param runit={stage==1 ? 4k : 800}
-.param zero={stage==1 ? 2.6g : 14g}
+* The third CTLE serves the long-reach mode only. Its zero and degeneration come from a
+* sweep of the zero on the model's 28 dB margin, because no channel fit places a third pole.
+* Its zero sits low because the margins fell as the zero rose above 0.7 GHz. The 3.2 kohm
+* unit covers the best codes of every corner, and the second CTLE's load and pair serve
+* unchanged because both drive an AC-coupled pair.
+.param runit_1=4k
+.param runit_2=800
+.param runit_3=3.2k
+.param zero_1=2.6g
+.param zero_2=14g
+.param zero_3=0.5g
+.param cextra_1=11f
+.param cextra_2=0
+.param cextra_3=0
+.param rload_1=167
+.param rload_2=400
+.param rload_3=400
+* The second CTLE adds only 0.6 dB at 8 GHz, and every long-reach code already peaks past
+* the four-stage chain's code 15, so neither bank has a bridge.
+.param cbridge_1=120f
+.param cbridge_2=0
+.param cbridge_3=0
+.param copies_1=4
+.param copies_2=1
+.param copies_3=1
+
+* stage select
+* A stage number other than 1, 2 or 3 makes every value infinite, so ngspice stops on the
+* first element instead of quietly building another stage.
+.param stage_check={1/(stage==1 || stage==2 || stage==3)}
+.param runit={(stage==1 ? runit_1 : stage==2 ? runit_2 : runit_3)*stage_check}
+.param zero={(stage==1 ? zero_1 : stage==2 ? zero_2 : zero_3)*stage_check}
 .param tauz={1/(6.283185307*zero)}
-.param cextra={stage==1 ? 11f : 0}
-.param rload={stage==1 ? 167 : 400}
-* The second CTLE's zero adds only 0.6 dB at 8 GHz, so its bank has no bridge.
-.param cbridge={stage==1 ? 120f : 0}
-.param copies={stage==1 ? 4 : 1}
+.param cextra={(stage==1 ? cextra_1 : stage==2 ? cextra_2 : cextra_3)*stage_check}
+.param rload={(stage==1 ? rload_1 : stage==2 ? rload_2 : rload_3)*stage_check}
+.param cbridge={(stage==1 ? cbridge_1 : stage==2 ? cbridge_2 : cbridge_3)*stage_check}
+.param copies={(stage==1 ? copies_1 : stage==2 ? copies_2 : copies_3)*stage_check}
 * Every ictle tail drops about 50 mV on a resistor of 20 kohm over its fins, as the bias
 * replica does, so the tails keep 2.5 uA per fin and their noise power falls by a third.
 .param rtail={167/copies}
