@@ -69,17 +69,33 @@ def _python(expression):
     text = expression.strip()
     if text.startswith("{") and text.endswith("}"):
         text = text[1:-1]
-    depth, question = 0, None
+
+    # groups first, so a conditional inside parentheses stays inside them
+    flat, depth, opened = [], 0, None
     for index, character in enumerate(text):
         if character == "(":
+            if depth == 0:
+                opened = index
             depth += 1
         elif character == ")":
             depth -= 1
-        elif character == "?" and depth == 0 and question is None:
-            question = index
-        elif character == ":" and depth == 0 and question is not None:
-            condition, chosen, other = text[:question], text[question + 1:index], text[index + 1:]
-            return f"(({_python(chosen)}) if ({_python(condition)}) else ({_python(other)}))"
+            if depth < 0:
+                raise MismatchError(f"unbalanced parentheses in {expression}")
+            if depth == 0:
+                flat.append("(" + _python(text[opened + 1:index]) + ")")
+        elif depth == 0:
+            flat.append(character)
+    if depth != 0:
+        raise MismatchError(f"unbalanced parentheses in {expression}")
+    text = "".join(flat)
+
+    question = text.find("?")
+    if question >= 0:
+        colon = text.find(":", question)
+        if colon < 0:
+            raise MismatchError(f"a ? without its : in {expression}")
+        condition, chosen, other = text[:question], text[question + 1:colon], text[colon + 1:]
+        return f"(({_python(chosen)}) if ({_python(condition)}) else ({_python(other)}))"
     text = text.replace("&&", " and ").replace("||", " or ")
     return NUMBER.sub(lambda match: repr(float(match.group(1))
                                          * SUFFIXES.get((match.group(2) or "").lower(), 1.0)), text)

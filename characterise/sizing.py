@@ -965,14 +965,36 @@ def reach_report(results, zero, compared):
     return lines
 
 
+def ctle_copies(stage):
+    """Parallel copies (m) of the CTLE's pair, tails and switches at one stage."""
+    text = (spice.ROOT / "ip" / "ctle.sp").read_text()
+    match = re.search(rf"^\.param\s+copies_{stage}\s*=\s*(\d+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"ip/ctle.sp sets no copies_{stage}")
+    return int(match.group(1))
+
+
+def counted(fins, copies):
+    return str(fins) if copies == 1 else f"{fins * copies} ({copies} x {fins})"
+
+
 def cell_table():
     gain_fins = cell_fins("gain_stage", "Ninp")
     ctle_fins = cell_fins("ctle", "Ninp")
+    tail_fins = cell_fins("ctle", "Ntailp")
+    first, later = ctle_copies(1), ctle_copies(2)
+    if ctle_copies(3) != later:
+        raise ValueError("the second and third CTLEs no longer share their copies")
     return [
         ["gain_stage", "Ninp, Ninn", str(gain_fins), "last stage offset under the budget at ff"],
         ["gain_stage", "Ntail", str(cell_fins("gain_stage", "Ntail")), "2.5 uA per fin, matches the bias replica"],
-        ["ctle", "Ninp, Ninn", str(ctle_fins), "2.5 uA per fin for tail headroom"],
-        ["ctle", "Ntailp, Ntailn", str(cell_fins("ctle", "Ntailp")), "2.5 uA per fin, matches the bias replica"],
+        ["ctle, stage 1", "Ninp, Ninn", counted(ctle_fins, first),
+         "2.5 uA per fin for tail headroom, copies lower the noise"],
+        ["ctle, stage 1", "Ntailp, Ntailn", counted(tail_fins, first),
+         "2.5 uA per fin, matches the bias replica"],
+        ["ctle, stages 2 and 3", "Ninp, Ninn", counted(ctle_fins, later), "2.5 uA per fin for tail headroom"],
+        ["ctle, stages 2 and 3", "Ntailp, Ntailn", counted(tail_fins, later),
+         "2.5 uA per fin, matches the bias replica"],
         ["gain_select", "Ninp, Ninn, Ninp3, Ninn3", str(cell_fins("gain_select", "Ninp3")),
          "as gain_stage, each pair carries the whole tail"],
         ["gain_select", "Nsteer2, Nsteer3", str(cell_fins("gain_select", "Nsteer3")),

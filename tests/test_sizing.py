@@ -283,3 +283,10 @@ def test_reach_report_names_the_chosen_zero_and_every_code():
     assert "by vertical margin is 0 at 0 of the 2 corners, against 0 for the four-stage chain" in text
     # 6.0 mA against 5.4 mA before
     assert "0.60" in text
+
+
+def test_cell_table_counts_the_first_ctles_copies():
+    rows = {(row[0], row[1]): row[2] for row in sizing.cell_table()}
+    pair = sizing.cell_fins("ctle", "Ninp")
+    assert rows["ctle, stage 1", "Ninp, Ninn"] == f"{4 * pair} (4 x {pair})"
+    assert rows["ctle, stages 2 and 3", "Ninp, Ninn"] == str(pair)
