@@ -21,7 +21,8 @@ from characterise import mismatch, offset_sim, spice  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from characterise.slice_char import SAMPLER_NAMES, cpu_seconds  # noqa: E402
 
-CELLS = ["rx_term", "bias", "ctle", "gain_stage", "strongarm", "sr_latch", "sampler_bank"]
+CELLS = ["rx_term", "bias", "ctle", "gain_stage", "gain_select", "strongarm", "sr_latch",
+         "sampler_bank"]
 UI = 62.5e-12
 PERIOD = 4 * UI
 PHASE_STEP = PERIOD / 8
@@ -55,7 +56,8 @@ FRONT = """\
 xterm padp padn tp tn vcm_in cal vdd vss rx_term
 xctle1 tp tn c1p c1n ctle3 ctle2 ctle1 ctle0 ictle vdd vss ctle stage=1
 xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 ictle vdd vss ctle stage=2
-xgain1 c2p c2n g1p g1n igain vdd vss gain_stage
+xctle3 c2p c2n c3p c3n vss vss vss vss ictle vdd vss ctle stage=3
+xgain1 c2p c2n c3p c3n g1p g1n vss igain vdd vss gain_select
 xgain2 g1p g1n sp sn igain vdd vss gain_stage
 xbias iref ictle igain ibase vcm_in vdd vss bias
 xsamplers sp sn ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0
@@ -64,7 +66,8 @@ xsamplers sp sn ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0
 {wires}
 .ends cal_front
 """
-WIRES = {"tp": 1, "tn": 1, "c1p": 1, "c1n": 1, "c2p": 1, "c2n": 1, "g1p": 1, "g1n": 1,
+WIRES = {"tp": 1, "tn": 1, "c1p": 1, "c1n": 1, "c2p": 1, "c2n": 1, "c3p": 1, "c3n": 1,
+         "g1p": 1, "g1n": 1,
          "ictle": 1, "igain": 1, "ibase": 1, "vcm_in": 1, "sp": 4, "sn": 4}
 
 

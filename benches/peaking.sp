@@ -10,6 +10,13 @@ Vcode2 ctle2 0 {vdd}
 Vcode1 ctle1 0 {vdd}
 Vcode0 ctle0 0 {vdd}
 
+* 14 dB mode, third CTLE idle at code 0
+Vreach reach 0 0
+Vtcode3 tcode3 0 0
+Vtcode2 tcode2 0 0
+Vtcode1 tcode1 0 0
+Vtcode0 tcode0 0 0
+
 * pad drive, 1 V differential around the termination's own tap
 Vpadp padp padmid dc 0 ac 0.5
 Vpadn padn padmid dc 0 ac -0.5
@@ -20,7 +27,8 @@ Vcal cal 0 0
 xterm padp padn tp tn vcm_in cal vdd 0 rx_term
 xctle1 tp tn c1p c1n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=1
 xctle2 c1p c1n c2p c2n ctle3 ctle2 ctle1 ctle0 ictle vdd 0 ctle stage=2
-xgain1 c2p c2n g1p g1n igain vdd 0 gain_stage
+xctle3 c2p c2n c3p c3n tcode3 tcode2 tcode1 tcode0 ictle vdd 0 ctle stage=3
+xgain1 c2p c2n c3p c3n g1p g1n reach igain vdd 0 gain_select
 xgain2 g1p g1n sp sn igain vdd 0 gain_stage
 
 * sampler load, four evaluating and four in reset as in operation
@@ -42,6 +50,8 @@ Cw_c1p c1p 0 {1f*capacitor_scale*wire_scale}
 Cw_c1n c1n 0 {1f*capacitor_scale*wire_scale}
 Cw_c2p c2p 0 {1f*capacitor_scale*wire_scale}
 Cw_c2n c2n 0 {1f*capacitor_scale*wire_scale}
+Cw_c3p c3p 0 {1f*capacitor_scale*wire_scale}
+Cw_c3n c3n 0 {1f*capacitor_scale*wire_scale}
 Cw_g1p g1p 0 {1f*capacitor_scale*wire_scale}
 Cw_g1n g1n 0 {1f*capacitor_scale*wire_scale}
 Cw_sp sp 0 {4f*capacitor_scale*wire_scale}
