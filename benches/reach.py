@@ -34,6 +34,11 @@ CHANNELS = {"channel18": "18db", "channel22": "22db", "channel26": "26db", "chan
 RESET_CODE = 8
 # reset's code first, then both rails, so the walk is seen from below and from above
 START_CODES = (RESET_CODE, 0, 15)
+# The 14 dB mode reaches the 22 dB channel, so long reach is enabled only on the boards
+# beyond it. There the walk may go on to boost code 31, whose rail is the top start.
+LONG_REACH_CHANNELS = ("channel26", "channel28")
+LONG_REACH_TOP = 31
+BOOSTS = slice_char.BOOST_CODES + slice_char.LONG_REACH_CODES
 
 
 # The trainer needs a ring table. The loop locks on the crossings whatever the ring's
@@ -50,8 +55,18 @@ def channel_starts(found, channel, start_codes=START_CODES):
     from tb.training import Start
 
     reference = 1 / (slice_char.BITS_PER_REFERENCE * found.ui)
-    return [Start(band=None, ref_ppm=0.0, ctle=code, ref_hz=reference, seed=index + 1)
-            for index, code in enumerate(start_codes)]
+    long_reach = channel in LONG_REACH_CHANNELS
+    starts = []
+    for index, code in enumerate(start_codes):
+        top = long_reach and code == start_codes[-1]
+        starts.append(Start(band=None, ref_ppm=0.0, ctle=15 if top else code, reach=top,
+                            tcode=LONG_REACH_TOP - 16 if top else 0, long_reach=long_reach,
+                            ref_hz=reference, seed=index + 1))
+    return starts
+
+
+def start_boost(start):
+    return 16 + start.tcode if start.reach else start.ctle
 
 
 def channel_jobs(parameters, starts):
@@ -84,7 +99,7 @@ def train(bench, jobs, processes=2):
 
 def merit_ratio(found, channel, training):
     """Merit at the code a training ended on over the best code's, 0 when it never got ready."""
-    return slice_char.adapt_figures(found, channel, training.ctle)[2] if training.ready else 0.0
+    return slice_char.adapt_figures(found, channel, training.boost)[2] if training.ready else 0.0
 
 
 def channel_figures(found, channel, jittered, trainings):
@@ -97,18 +112,20 @@ def channel_figures(found, channel, jittered, trainings):
     main = trainings[0]
     if jittered.training is not main:
         raise ValueError(f"the first training of {channel} is not its jitter run's")
-    pick, best, _ = slice_char.adapt_figures(found, channel, main.ctle)
+    pick, best, _ = slice_char.adapt_figures(found, channel, main.boost)
     merits = slice_char.merits(found, channel)
     figures = {
-        f"ctle_code_{suffix}": main.ctle,
+        f"ctle_code_{suffix}": main.boost,
+        f"long_reach_{suffix}": int(channel in LONG_REACH_CHANNELS),
+        f"third_stage_code_{suffix}": main.tcode if main.reach else -1,
         f"ctle_pick_{suffix}": pick,
         f"ctle_best_{suffix}": best,
         f"adapt_merit_ratio_{suffix}": min(merit_ratio(found, channel, item) for item in trainings),
-        f"merit_{suffix}_mv_ui": 1e3 * merits[main.ctle],
+        f"merit_{suffix}_mv_ui": 1e3 * merits[main.boost],
         f"merit_best_{suffix}_mv_ui": 1e3 * merits[best],
     }
     for item in trainings[1:]:
-        figures[f"ctle_code_{suffix}_from{item.start.ctle}"] = item.ctle
+        figures[f"ctle_code_{suffix}_from{start_boost(item.start)}"] = item.boost
     figures.update({
         f"starts_ready_{suffix}": sum(item.ready for item in trainings),
         f"adapt_rail_{suffix}": int(main.ctle_rail),
@@ -118,7 +135,7 @@ def channel_figures(found, channel, jittered, trainings):
                                            for item in trainings),
     })
 
-    budget = slice_char.budget(found, channel, code=main.ctle)
+    budget = slice_char.budget(found, channel, code=main.boost)
     figures.update({
         f"margin_{suffix}_mv": 1e3 * budget["vertical_margin"],
         f"linear_eye_height_{suffix}_mv": 1e3 * budget["linear_eye_height"],
@@ -127,7 +144,7 @@ def channel_figures(found, channel, jittered, trainings):
         f"eye_width_threshold_{suffix}_ui": budget["eye_width_threshold_ui"],
         f"eye_left_threshold_{suffix}_ui": budget["eye_left_ui"],
         f"eye_right_threshold_{suffix}_ui": budget["eye_right_ui"],
-        f"noise_{suffix}_mv": 1e3 * found.noise_v[main.ctle],
+        f"noise_{suffix}_mv": 1e3 * found.noise_v[main.boost],
         f"noise_pad_{suffix}_uv": 1e6 * budget["noise_pad_v"],
     })
 
@@ -147,7 +164,8 @@ def channel_figures(found, channel, jittered, trainings):
 def run(context, workdir):
     """Characterise, train on both channels from every start, and return figures and notes."""
     workdir = Path(workdir)
-    found = slice_char.characterise(context, workdir / "char", ring=False, channels=tuple(CHANNELS))
+    found = slice_char.characterise(context, workdir / "char", ring=False, channels=tuple(CHANNELS),
+                                    boosts=BOOSTS)
     seconds = dict(found.seconds)
     found.ring_hz, found.fine_ppm = stated_ring()
 
@@ -171,7 +189,7 @@ def run(context, workdir):
             notes.append(f"{channel} never got ready from code {RESET_CODE}, so it has no "
                          f"tracking error and margin_{CHANNELS[channel]}_ui was not measured")
         for item in by_channel[channel]:
-            notes.append(f"{channel} from code {item.start.ctle}: code {item.ctle} after "
+            notes.append(f"{channel} from code {start_boost(item.start)}: code {item.boost} after "
                          f"{item.ctle_steps} steps ({'rail, ' if item.ctle_rail else ''}"
                          f"{'ready' if item.ready else 'never ready'}, state {item.state}, "
                          f"fail code 0x{item.fail_code:02x}, last vote sum {item.vote_total})")
@@ -193,9 +211,11 @@ def run(context, workdir):
                     f"{model_bench.SJ_HZ / 1e6:g} MHz, read after the training from code "
                     f"{RESET_CODE}, against the eye's edges at the 1e-12 threshold, with "
                     f"{model_bench.PHASE_SPACING_UI} UI of phase spacing error assumed")
-    notes.insert(3, f"boost codes {slice_char.BOOST_CODES[0]} to {slice_char.BOOST_CODES[-1]} "
-                    f"are characterised, the 14 dB mode's two-CTLE chain alone, because the "
-                    f"long-reach mode's third CTLE stage is not built yet")
+    notes.insert(3, f"boost codes {BOOSTS[0]} to {BOOSTS[-1]} are characterised, 16 and up with "
+                    f"the third CTLE stage switched in, and the codes are joint boost codes. Long "
+                    f"reach is enabled on {' and '.join(LONG_REACH_CHANNELS)}, where the starts "
+                    f"are codes {', '.join(str(code) for code in START_CODES[:-1])} and "
+                    f"{LONG_REACH_TOP}, and the walk on the other channels stays within 0 to 15")
     return {"figures": figures, "notes": notes, "found": found, "trainings": by_channel,
             "jitter": jittered}
 

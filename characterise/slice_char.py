@@ -111,11 +111,7 @@ def cal_leak(normal, leaking, band=LEAK_BAND):
 
 
 def check_boost(boost):
-    """Long-reach codes are refused until chain_char can switch in the third CTLE stage."""
-    if boost in LONG_REACH_CODES:
-        raise ValueError(f"boost code {boost} selects long-reach mode, and the chain has no third "
-                         f"CTLE stage to characterise yet")
-    if boost not in BOOST_CODES:
+    if boost not in BOOST_CODES + LONG_REACH_CODES:
         raise ValueError(f"boost code {boost!r} is outside 0 .. 31")
 
 

@@ -36,21 +36,21 @@ def stand_in(heights, pick=3):
 def test_merit_ratio_holds_the_code_against_the_best_in_either_order(heights):
     found = stand_in(heights)
     better, worse = sorted(heights, key=heights.get, reverse=True)
-    assert reach.merit_ratio(found, "channel18", SimpleNamespace(ready=True, ctle=better)) == 1.0
+    assert reach.merit_ratio(found, "channel18", SimpleNamespace(ready=True, boost=better)) == 1.0
     assert reach.merit_ratio(found, "channel18",
-                             SimpleNamespace(ready=True, ctle=worse)) == pytest.approx(0.5)
+                             SimpleNamespace(ready=True, boost=worse)) == pytest.approx(0.5)
 
 
 def test_a_training_that_never_got_ready_has_no_merit():
     found = stand_in({3: 0.2, 9: 0.4})
-    assert reach.merit_ratio(found, "channel18", SimpleNamespace(ready=False, ctle=9)) == 0.0
+    assert reach.merit_ratio(found, "channel18", SimpleNamespace(ready=False, boost=9)) == 0.0
 
 
 @pytest.mark.parametrize("heights, code", [({3: 0.2, 9: 0.4}, 5), ({3: -0.1, 9: 0.0}, 9),
                                            ({3: np.nan, 9: 0.4}, 9)])
 def test_merit_ratio_refuses_what_it_cannot_judge(heights, code):
     with pytest.raises(ValueError):
-        reach.merit_ratio(stand_in(heights), "channel18", SimpleNamespace(ready=True, ctle=code))
+        reach.merit_ratio(stand_in(heights), "channel18", SimpleNamespace(ready=True, boost=code))
 
 
 # The bench on stand-in blocks
@@ -129,9 +129,11 @@ class StandInTrainings:
         for parameters, start, jittered in jobs:
             name = self.channel_of(parameters)
             ready = self.ready(name, start)
+            boost = self.adapted(name, start)
             training = SimpleNamespace(
                 start=start, ready=ready, state=6 if ready else 8, fail_code=0 if ready else 0x70,
-                ctle=self.adapted(name, start), ctle_rail=False, ctle_steps=3, vote_total=-40,
+                ctle=min(boost, 15), boost=boost, reach=boost > 15, tcode=max(boost - 16, 0),
+                ctle_rail=False, ctle_steps=3, vote_total=-40,
                 adapt_us=4.0 + start.ctle, training_us=60.0 + start.ctle if ready else None,
                 end_us=150.0)
             if jittered:
@@ -164,12 +166,12 @@ def test_every_code_is_characterised_once_and_shared_by_every_channel(blocks, mo
     calls, _ = blocks
     result, _ = run(monkeypatch, tmp_path, lambda name, start: 8)
     chain_runs = [name for name in calls if name.startswith("chain")]
-    assert sorted(chain_runs) == sorted(f"chain{code}" for code in range(16))
+    assert sorted(chain_runs) == sorted(f"chain{code}" for code in range(32))
     assert sorted(name for name in calls if name.startswith("noise")) == sorted(
-        f"noise{code}" for code in range(16))
+        f"noise{code}" for code in range(32))
     for name in ("channel18", "channel22", "channel26", "channel28"):
         assert calls.count(name) == 1
-        assert set(result["found"].tables[name]) == set(range(16))
+        assert set(result["found"].tables[name]) == set(range(32))
     # no ring runs, because the trainings take the logic bench's stated table
     assert "ring" not in calls
     ring_hz, fine_ppm = reach.stated_ring()
@@ -180,14 +182,15 @@ def test_every_code_is_characterised_once_and_shared_by_every_channel(blocks, mo
 def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monkeypatch, tmp_path):
     _, trainings = run(monkeypatch, tmp_path, lambda name, start: 8)
     starts = [start for _, start, _ in trainings.jobs]
-    assert [start.ctle for start in starts] == [8, 0, 15] * 4
+    assert [reach.start_boost(start) for start in starts] == [8, 0, 15] * 2 + [8, 0, 31] * 2
+    assert [start.long_reach for start in starts] == [False] * 6 + [True] * 6
     assert not any(start.manual for start in starts)
     assert all(start.ref_hz == pytest.approx(125e6) for start in starts)
     channels = [trainings.channel_of(parameters) for parameters, _, _ in trainings.jobs]
     assert channels == ["channel18"] * 3 + ["channel22"] * 3 + ["channel26"] * 3 + ["channel28"] * 3
     # only the start from reset's code carries the jitter run
     assert [jittered for _, _, jittered in trainings.jobs] == [True, False, False] * 4
-    assert set(trainings.jobs[0][0].pulses) == set(range(16))
+    assert set(trainings.jobs[0][0].pulses) == set(range(32))
 
 
 @pytest.mark.parametrize("low_start", [0, 15])
@@ -201,7 +204,7 @@ def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch,
     figures, found = result["figures"], result["found"]
     for name, suffix in (("channel18", "18db"), ("channel22", "22db")):
         table = found.tables[name]
-        best = max(range(16), key=lambda code: codes.merit(table[code]))
+        best = max(table, key=lambda code: (codes.merit(table[code]), -code))
         assert figures[f"ctle_best_{suffix}"] == best
         assert figures[f"ctle_pick_{suffix}"] == found.ctle[name]
         assert figures[f"ctle_code_{suffix}"] == adapted(name, SimpleNamespace(ctle=8))

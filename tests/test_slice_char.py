@@ -141,13 +141,18 @@ def test_the_chain_at_a_boost_code_is_its_ctle_code(blocks, tmp_path):
 
 
 @pytest.mark.parametrize("boost", [16, 31])
-def test_long_reach_boost_codes_are_refused_until_the_third_stage_exists(blocks, tmp_path, boost):
+def test_long_reach_boost_codes_are_characterised_like_the_others(blocks, tmp_path, boost):
     calls, _ = blocks
-    with pytest.raises(ValueError, match="third CTLE stage"):
+    slice_char.chain_at_boost(CONTEXT, tmp_path, boost, CHAIN_F)
+    assert calls == [f"chain{boost}", "noise"]
+
+
+@pytest.mark.parametrize("boost", [-1, 32, 15.5])
+def test_boost_codes_outside_the_joint_range_are_refused(blocks, tmp_path, boost):
+    calls, _ = blocks
+    with pytest.raises(ValueError, match="outside 0 .. 31"):
         slice_char.chain_at_boost(CONTEXT, tmp_path, boost, CHAIN_F)
-    with pytest.raises(ValueError, match="third CTLE stage"):
-        slice_char.characterise(CONTEXT, tmp_path, boosts=tuple(range(boost + 1)))
-    assert not any(name.startswith("chain") for name in calls)
+    assert not calls
 
 
 @pytest.mark.parametrize("boost", [-1, 32, 3.5])
