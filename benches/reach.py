@@ -34,9 +34,9 @@ CHANNELS = {"channel18": "18db", "channel22": "22db", "channel26": "26db", "chan
 RESET_CODE = 8
 # reset's code first, then both rails, so the walk is seen from below and from above
 START_CODES = (RESET_CODE, 0, 15)
-# The 14 dB mode reaches the 22 dB channel, so long reach is enabled only on the boards
-# beyond it. There the walk may go on to boost code 31, whose rail is the top start.
-LONG_REACH_CHANNELS = ("channel26", "channel28")
+# Long reach is enabled on the boards past 18 dB, where the walk may go on to boost code
+# 31, whose rail is the top start. At ff the 22 dB channel rails at 15 in the 14 dB mode.
+LONG_REACH_CHANNELS = ("channel22", "channel26", "channel28")
 LONG_REACH_TOP = 31
 BOOSTS = slice_char.BOOST_CODES + slice_char.LONG_REACH_CODES
 

@@ -182,8 +182,8 @@ def test_every_code_is_characterised_once_and_shared_by_every_channel(blocks, mo
 def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monkeypatch, tmp_path):
     _, trainings = run(monkeypatch, tmp_path, lambda name, start: 8)
     starts = [start for _, start, _ in trainings.jobs]
-    assert [reach.start_boost(start) for start in starts] == [8, 0, 15] * 2 + [8, 0, 31] * 2
-    assert [start.long_reach for start in starts] == [False] * 6 + [True] * 6
+    assert [reach.start_boost(start) for start in starts] == [8, 0, 15] + [8, 0, 31] * 3
+    assert [start.long_reach for start in starts] == [False] * 3 + [True] * 9
     assert not any(start.manual for start in starts)
     assert all(start.ref_hz == pytest.approx(125e6) for start in starts)
     channels = [trainings.channel_of(parameters) for parameters, _, _ in trainings.jobs]
@@ -193,12 +193,12 @@ def test_trainings_start_at_reset_and_at_both_rails_on_each_channel(blocks, monk
     assert set(trainings.jobs[0][0].pulses) == set(range(32))
 
 
-@pytest.mark.parametrize("low_start", [0, 15])
+@pytest.mark.parametrize("low_start", [0, 31])
 def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch, tmp_path, low_start):
     # one start on the 22 dB channel stops two codes below the others
     def adapted(name, start):
         best = 10 if name == "channel18" else 13
-        return best - 2 if (name, start.ctle) == ("channel22", low_start) else best
+        return best - 2 if (name, reach.start_boost(start)) == ("channel22", low_start) else best
 
     result, _ = run(monkeypatch, tmp_path, adapted)
     figures, found = result["figures"], result["found"]
@@ -207,14 +207,14 @@ def test_figures_hold_the_worst_start_against_the_best_code(blocks, monkeypatch,
         best = max(table, key=lambda code: (codes.merit(table[code]), -code))
         assert figures[f"ctle_best_{suffix}"] == best
         assert figures[f"ctle_pick_{suffix}"] == found.ctle[name]
-        assert figures[f"ctle_code_{suffix}"] == adapted(name, SimpleNamespace(ctle=8))
+        assert figures[f"ctle_code_{suffix}"] == adapted(name, SimpleNamespace(ctle=8, reach=False, tcode=0))
         assert figures[f"merit_best_{suffix}_mv_ui"] == pytest.approx(1e3 * codes.merit(table[best]))
     low = found.tables["channel22"][11]
     expected = codes.merit(low) / figures["merit_best_22db_mv_ui"] * 1e3
     assert expected < 1
     assert figures["adapt_merit_ratio_22db"] == pytest.approx(expected)
     assert figures[f"ctle_code_22db_from{low_start}"] == 11
-    assert figures[f"ctle_code_22db_from{15 - low_start}"] == 13
+    assert figures[f"ctle_code_22db_from{31 - low_start}"] == 13
     assert figures["adapt_worst_22db_us"] == pytest.approx(19.0)
     assert figures["training_worst_22db_us"] == pytest.approx(75.0)
     assert figures["starts_ready_22db"] == 3
