@@ -2285,6 +2285,79 @@ noise rows fail at the adapted code on the 22, 26 and 28 dB channels, and on 18 
 A third stage will not lower it, because the first CTLE's split tails and degeneration set
 it, and lowering them at the high codes is still open.
 
+Long reach with the third stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the third CTLE stage and the quieter first CTLE merged, the ``reach`` bench
+characterises boost codes 0 to 31, codes 16 and up with ``reach`` high and the third stage
+switched in through ``gain_select``. Long reach is enabled on the 22, 26 and 28 dB
+channels, whose starts are boost codes 8, 0 and 31. The 18 dB channel keeps the 14 dB
+mode's walk within 0 to 15 and its starts at 8, 0 and 15. We enabled long reach on 22 dB
+too once the first run showed that the 14 dB mode ends there at 15 at ff.
+
+The table gives ``signoff sim signoff/gayle.toml reach --corner CORNER`` on commit 3b3ae1c
+at tt and ff and on 2d3bdf7 at ss, whose bench differs only in keeping the 22 dB channel in
+the 14 dB mode (model). Each figure is at the code adapted from code 8.
+
+=========================================  ===============  ===============  ===============
+Figure                                     tt               ss               ff
+=========================================  ===============  ===============  ===============
+18 dB: adapted code, merit ratio           8, 1             8, 1             12, 1
+18 dB: noise at the pads (uV rms)          512              643              632
+22 dB: adapted code, merit ratio           13, 1            12, 1            15, 0.814
+22 dB: margin (mV, UI)                     307.5, 0.337     221.9, 0.321     187.1, 0.267
+22 dB: noise at the pads (uV rms)          640              703              842
+26 dB: adapted code, best code             15, 16           15, 16           16, 16
+26 dB: margin (mV, UI)                     107.8, 0.160     84.4, 0.168      102.7, 0.038
+26 dB: noise at the pads (uV rms)          748              781              827
+28 dB: adapted code, best code             16, 16           16, 16           19, 17
+28 dB: margin (mV, UI)                     74.0, -0.004     49.7, -0.062     40.7, -0.092
+28 dB: noise at the pads (uV rms)          731              771              819
+CPU seconds of the bench, under load       249              229              294
+=========================================  ===============  ===============  ===============
+
+Every noise row and every margin but the 28 dB timing margin is now met at every corner.
+The step from boost code 15 to 16 switches the third stage in at its lowest code, and on
+22 dB at ff the pattern-eye merit rises by 23% across it (282 to 347 mV UI). Where the vote
+changes sign across that step, the keep rule of DR46 chooses between two codes that differ
+too much: on 22 dB at ff the walk keeps 15 at 0.814 of the best merit, which is at 16, and
+on 26 dB at tt it keeps 15 where 16 is best. A third-stage code 0 with less boost, or a
+keep rule that weighs the two codes otherwise, is the change to try. The 22 dB row stands
+in ``signoff/pending``, and 26 dB has no merit row.
+
+28 dB timing margin
+^^^^^^^^^^^^^^^^^^^
+
+The timing margin on 28 dB is the one reach figure still negative. The attempts so far:
+
+#. Two CTLEs alone (``reach`` on b2fd60e): the walk rails at 15 and the margin is -0.364 and
+   -0.339 UI at tt and ss, and the loop never locks at ff.
+#. The third stage's zero swept on the model's 28 dB margin with the first CTLE as it was
+   (``python3 -m characterise.sizing`` on ba16751, the sizing report of that commit): at
+   0.5 GHz the sweep gave 0.052, 0.024 and -0.100 UI at tt, ss and ff, an upper bound that
+   assumes the lock at the eye centre, and the referred noise was 1.04 to 1.22 mV.
+#. The third stage with the first CTLE on four copies and a quarter of the resistance
+   (this table): the voltage margins are 41 to 74 mV and the noise 0.73 to 0.82 mV, but the
+   eye at threshold is only 0.35 to 0.45 UI wide against the trained loop's tracking error
+   of about 0.26 UIpp under the 0.2 UIpp of jitter and 0.06 UI of phase spacing.
+
+The sweep of the third zero has not been repeated on the quieter first CTLE, and the
+lowest third-stage code boosts more than the eye at ff wants, so a re-sweep with a smaller
+first step is the next attempt. The row stands in ``signoff/pending`` with these figures.
+
+Merit ratio on 14 dB at tt
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The quieter first CTLE runs on a quarter of the resistance, and its bridge capacitor went
+from 20 to 120 fF to hold 10.7 dB of peaking at ss with R and C at 0.85. That makes the
+uneven step from code 7 to 8 larger (2.32 dB of peaking against 1.87). The ``model`` bench
+on 3b3ae1c adapts to code 7 at tt from every start, with the best merit at 8, and the
+ratio fell from 0.915 to 0.889 against the 0.9 aimed at (0.996 at ss and 1.000 at ff). The
+lane at tt on the adapted code still has no error, with an eye of 694 mV and 0.880 UI
+(``signoff sim signoff/gayle.toml lane --corner tt`` on cb94c10). The row stands in
+``signoff/pending``. A smaller bridge that still holds the crossed corner's peaking, or the
+same keep rule change as for the 15 to 16 step, is the fix to try.
+
 CPU time in CI
 --------------
 
@@ -2591,6 +2664,32 @@ Slow sampler tests
    The ring's ``test_frequency_follows_code_and_band`` is now the longest of the tests of
    the offset bench, lanes and ring (26.6 s), and its band 7 run needs its 3 ns to leave
    five edges in the settled window.
+
+Shared characterisation and one Verilator build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run on 549a4eb the lanes, ``lane20``, the ``model`` bench and the
+``reach`` bench each characterised the same blocks at their corner: the chain at every
+code, its noise, the limiter, the samplers, the aperture and the ring table, 170 to 190
+CPU s a bench, and every bench that trains built the same Verilator model (21 to 34 s,
+eighteen builds a CI). Now every ngspice step of ``slice_char.characterise`` goes through
+``characterise/store.py``. Its key is a digest of the step, its arguments without run
+folders, the corner header and the cell netlist without comments, and every file under
+``ip/``, ``channel/``, ``characterise/`` and ``model/``. The first bench to reach a step
+runs it under a file lock in ``build/characterisation`` and the others wait and read its
+result, so benches at one corner still run side by side and each keeps its own run folder.
+A patched copy of a cell, as in a fault run, has another digest and runs its own steps.
+``tb/sim.py`` does the same for the Verilator build, keyed by the RTL, the testbench's top,
+the build options and the tool versions. The tests keep a store of their own for every
+run and every test, so stubbed steps never meet real ones.
+
+On one machine, ``signoff sim signoff/gayle.toml model --corner tt`` followed by the
+``reach`` bench at tt on commit 3b10cd7 gave the model bench's figures of the clean-clone
+run digit for digit, and the ``reach`` bench then spent 0 s on the limiter and the noise,
+0.2 s on its Verilator build against 27 s, and 99 CPU s in all against 197 in the
+clean-clone run. The logic bench that followed read the same build (0.2 s) and passed its
+cases. The ``reach`` bench's samplers are measured at the common mode of the 18 dB pick,
+not the 14 dB one, so it still runs its own sampler steps.
 
 Third CTLE stage
 ----------------
