@@ -241,6 +241,46 @@ trim step of 5.3 to 5.8 mV, so the trim made at the starting code holds for ever
 walk visits. Those runs predate the sampler's 6-fin output precharge and the ring table's
 settled scale.
 
+Long reach
+----------
+
+For boards past about 20 dB at 8 GHz the slice switches a third CTLE in behind the second
+one. The third CTLE is the same cell with its zero at 0.5 GHz, and it reaches the first
+gain stage through a second AC-coupled input pair on that stage's loads, whose tail the
+``reach`` bit steers (``gain_select``), so the 14 dB mode keeps its four-stage chain. The
+logic walks one joint boost code, 0 to 15 on the CTLE code with the third stage out, and 16
+to 31 with the CTLE code at 15 and the third stage's code rising. The walk goes above 15
+only with CTLE.long_reach set, which reset clears (``doc/registers.rst``).
+
+The table gives the ``reach`` bench (model) with long reach enabled on the 22, 26 and 28 dB
+channels and not on the 18 dB one, from ``signoff sim signoff/gayle.toml reach`` on commit
+3b3ae1c at tt and ff and on 2d3bdf7 at ss, whose bench kept the 22 dB channel in the 14 dB
+mode. The margins are estimates at 1e-12 with the chain's integrated noise at the adapted
+code, 8 mV of residual offset and 0.5 ps rms of random jitter assumed, the timing margin
+under 0.2 UIpp of sinusoidal jitter at 20 MHz with 0.06 UI of phase spacing, as in the
+model bench.
+
+==============================================  =========  ==============  ==============  ==============  ======
+Figure                                          Goal       tt              ss              ff              Source
+==============================================  =========  ==============  ==============  ==============  ======
+18 dB: adapted code, merit ratio                0.9        8, 1.000        8, 1.000        12, 1.000       model
+22 dB: adapted boost code, merit ratio          0.9        13, 1.000       12, 1.000       15, 0.814       model
+22 dB: margin at 1e-12 (mV, UI)                 0          307.5, 0.337    221.9, 0.321    187.1, 0.267    model
+26 dB: adapted boost code                                  15              15              16              model
+26 dB: margin at 1e-12 (mV, UI)                 0          107.8, 0.160    84.4, 0.168     102.7, 0.038    model
+28 dB: adapted boost code                                  16              16              19              model
+28 dB: margin at 1e-12 (mV, UI)                 0          74.0, -0.004    49.7, -0.062    40.7, -0.092    model
+Noise at the pads at the adapted code (uV rms)  1000       512 to 748      643 to 781      632 to 842      model
+==============================================  =========  ==============  ==============  ==============  ======
+
+The 28 dB channel clears its voltage threshold at every corner, but its timing margin is
+still slightly negative, and on 22 dB at ff the walk keeps code 15 where the third stage's
+first code is better. Both stand in ``signoff/pending`` with the attempts in the design
+notes. The third CTLE stays biased in both modes and draws 0.61, 0.50 and 0.76 mA at tt, ss
+and ff (``python3 -m characterise.sizing`` on ba16751, schematic). The transistor lane has
+not been run in long-reach mode, so there is no schematic figure for it yet and no energy
+per bit in that mode (``make lane28`` is not built).
+
 Sampler offset and doubled wire loads
 -------------------------------------
 

@@ -550,16 +550,20 @@ Review of the adaptation and reach plan
      - serious
      - Hold 1 mV at every code the adaptation reaches and lower the first CTLE's noise at
        its high codes.
-     - The ``model`` and ``reach`` benches print the noise at every code. The adapted codes
-       stay within 1 mV on the 14 dB channel at every corner; on 18 dB at ff and 22 dB at
-       tt and ff they exceed it (1.07, 1.04 and 1.32 mV, ``reach`` on 7a0c216). The first
-       CTLE's noise is not lowered yet, and the miss stands in ``signoff/pending``.
+     - The first CTLE runs four copies of its pair, tails and switches on a quarter of the
+       resistance, with degenerated tails. ``make noise-codes`` on afd0f88 gives 794, 812 and 900 uV at
+       code 15 at tt, ss and ff, and the ``reach`` bench 512 to 842 uV at the adapted codes
+       of the 18 to 28 dB channels in both modes (tt and ff on 3b3ae1c, ss on 2d3bdf7).
    * - DR45
      - A three-pole fit does not place a third zero, and ``ctle.sp`` builds the second CTLE
        for any stage number but 1.
      - serious
      - Sweep the third zero on the model's 28 dB margin and reject unknown stage numbers.
-     - Not built yet. The third stage follows the adaptation, and ``ctle.sp`` is unchanged.
+     - ``characterise/sizing.py`` sweeps the third zero from 0.35 to 3 GHz on the 28 dB
+       margin at every corner (sizing report), and 0.5 GHz is chosen. ``ctle.sp`` holds one
+       value a stage and makes every value infinite for another stage number, and
+       ``tests/test_ctle_stage.py`` shows ngspice failing for stages 4, 0 and 2.5. The 28 dB
+       timing margin is still negative (``signoff/pending``).
    * - DR46
      - The best eye lies on the upper code of the sign change on 14 dB and on the lower one
        on 18 and 22 dB, and at ss the best 14 dB code is the rail 0.
