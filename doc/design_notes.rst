@@ -2341,9 +2341,17 @@ The timing margin on 28 dB is the one reach figure still negative. The attempts 
    eye at threshold is only 0.35 to 0.45 UI wide against the trained loop's tracking error
    of about 0.26 UIpp under the 0.2 UIpp of jitter and 0.06 UI of phase spacing.
 
-The sweep of the third zero has not been repeated on the quieter first CTLE, and the
-lowest third-stage code boosts more than the eye at ff wants, so a re-sweep with a smaller
-first step is the next attempt. The row stands in ``signoff/pending`` with these figures.
+The sizing script run again on the merged circuits (``python3 -m characterise.sizing`` on
+2d3bdf7, 25 minutes, not committed) meets both sweep margins at every corner for every zero
+from 0.35 to 1 GHz, and its rule, the largest vertical margin at the worst corner, then
+takes 0.7 GHz (49.7 mV at ss). Its timing figures are upper bounds without the loop, and
+they favour the lowest zero: 0.222, 0.171 and 0.155 UI at 0.35 GHz against 0.222, 0.202
+and 0.041 UI at 0.5 GHz. A copy of 3b3ae1c with the third zero at 0.35 GHz gave -0.027,
+-0.096 and -0.072 UI on 28 dB in the ``reach`` bench at tt, ss and ff, no better than
+0.5 GHz, so the cell keeps 0.5 GHz and the committed sizing report stays the one of
+ba16751, which chose it. The trained loop's tracking error, not the eye's sweep figures,
+sets the miss, so the next attempt is a third-stage bank whose lowest code boosts less,
+with the loop in the sweep. The row stands in ``signoff/pending`` with these figures.
 
 Merit ratio on 14 dB at tt
 ^^^^^^^^^^^^^^^^^^^^^^^^^^

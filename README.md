@@ -90,6 +90,7 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 | `make sampler-sensitivity` | Each sampler device's threshold moved by its own sigma in turn at tt, and its share of the input-referred offset (DR31). |
 | `make sampler-duty` | Measures the duty of the eight sampling clocks at their pins in the running slice at tt, ss and ff, how far each sampler's nodes sit below vdd as its clock rises, and one sampler's threshold after a 0 and after a 1 at the slice's duty and at 50%. |
 | `make offset-codes` | The chain's offset with `cal` high at CTLE codes 0, 8 and 15 on the offset bench's 40 chain draws at tt, ss and ff, against half a trim step. |
+| `make noise-codes` | The chain's noise at the sampler inputs referred to the pads at CTLE codes 0 to 15 at one corner (`NOISE_CORNER=tt` by default), with each device's share at the worst code; it fails above 1 mV. |
 | `make adapt-check` | The transistor lane at tt on the 18 dB channel with the CTLE held at codes 5 and 13, and the CTLE vote sum of the transistor edge decisions beside the model's. Opposite signs that match the model's are the result sought; a miss is recorded, and the target fails only if a run failed. |
 | `make lane18` | The transistor lane at tt on the 18 dB channel at the code that the logic adapts to, with the eye folded on that channel's own pulse. |
 | `make margins` | Runs the transistor lane at tt with its sampling phase moved 0, ±0.2, ±0.3 and ±0.4 UI from the preset and with the transmitter at a half and a quarter of its swing, three runs at once into `build/margins/`, keeps its table as `doc/plots/margins_tt.csv`, draws `doc/plots/bathtub_tt.png` beside the model's bathtub and folds `doc/plots/eye_tt.png` from the run at the preset (outside CI; the scan on 8b878fb took 80 CPU minutes and 49 minutes of wall time at two runs at once on a loaded machine). It fails if any run failed, but not on bit errors. `make margin-edges` adds two lanes at ±0.45 UI to the same plot. |
