@@ -287,6 +287,8 @@ class SliceModel:
         self.ring_phase = 0        # ring periods integrated, whole at every word start
         self.words = 0
         self.stopped = False
+        # the ring's frequency against its table, moved by temperature and supply
+        self.ring_scale = 1.0
         self.tx_offset = finite_float(tx_offset_ui, "tx_offset_ui") * self.ui
         self.sj_uipp = parameters.sj_uipp
         self.sj_hz = parameters.sj_hz
@@ -318,7 +320,14 @@ class SliceModel:
         if self.stopped:
             return 0.0
         p = self.parameters
-        return float(p.ring_hz[band, coarse] * (1 + p.fine_ppm[fine] * 1e-6))
+        return float(p.ring_hz[band, coarse] * (1 + p.fine_ppm[fine] * 1e-6) * self.ring_scale)
+
+    def set_ring_scale(self, scale):
+        """Move the whole ring table by scale, as a change of temperature or supply does."""
+        scale = finite_float(scale, "ring scale")
+        if not 0.5 <= scale <= 2.0:
+            raise ValueError(f"ring scale {scale:g} lies outside 0.5 .. 2")
+        self.ring_scale = scale
 
     def set_jitter(self, uipp, hz=None, start_s=0.0):
         """Sinusoidal jitter of uipp UI peak to peak, rising through zero at start_s."""

@@ -384,3 +384,19 @@ def test_a_shorter_ui_follows_the_pattern_at_its_own_ring():
 def test_garbled_ui_raises(ui):
     with pytest.raises(ValueError):
         parameters(ui=ui)
+
+
+def test_ring_scale_moves_frequency_and_word_length():
+    model = SliceModel(parameters())
+    plain = model.step(codes())
+    model.set_ring_scale(1.02)
+    assert model.frequency(3, 512, 20) == pytest.approx(RING * 1.0004 * 1.02)
+    faster = model.step(codes())
+    assert faster.ring_fs == pytest.approx(plain.ring_fs / 1.02, abs=1)
+    assert faster.frequency_error_ppm == pytest.approx(plain.frequency_error_ppm + 20000, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.0, 2.5, float("nan"), "1.0"])
+def test_ring_scale_out_of_range_fails(scale):
+    with pytest.raises(ValueError):
+        SliceModel(parameters()).set_ring_scale(scale)
