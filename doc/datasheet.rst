@@ -30,7 +30,7 @@ padp, padn              analog   differential input, 100 ohm termination
 iref                    analog   20 uA reference current into the slice
 cal                     digital  high disconnects the chain from the pads for offset trim
 band[2:0]               digital  ring band, 0 the fastest
-coarse[9:0]             digital  ring DAC coarse code, higher is faster, set by training and held
+coarse[9:0]             digital  ring DAC coarse code, higher is faster, set by training and then carried into by the tracking loop
 fine[30:0]              digital  ring DAC fine thermometer (31 equal units), moved by the tracking loop
 ctle[3:0]               digital  CTLE code, 15 the most peaking
 td<i>[4:0], te<i>[4:0]  digital  trim of data and edge sampler i, offset binary, 16 near zero
@@ -416,8 +416,10 @@ deserializer, and the worst into ``ctle_adapt`` has 337 ps of slack.
 Ring and DAC
 ------------
 
-The ring's current DAC is a coarse code that training sets and then holds, and a fine
-segment of 31 equal units that only the tracking loop moves. The figures below come from
+The ring's current DAC is a coarse code that training sets, and a fine segment of 31 equal
+units that the tracking loop moves. The tracking loop carries into the coarse code whenever
+the fine integrator leaves 9 to 23, so the loop follows the ring's drift with temperature
+and supply after lock (Loop filter in Slice logic and registers). The figures below come from
 ``signoff sim signoff/gayle.toml ring_tuning --corner tt`` (schematic).
 
 ==================================================  ===========================
@@ -453,8 +455,10 @@ Worst phase spacing error, ring and buffers (UI)    ±0.03       0.0212       0.
 Rms phase spacing error (UI)                                    0.0066       0.0064       0.0067
 ==================================================  ==========  ===========  ===========  ===========
 
-The coarse code is not monotonic under mismatch at its carries, which the frequency count
-absorbs because the coarse code is held once it is found. The phase spacing now meets its
+The coarse code is not monotonic under mismatch at its carries. The frequency count absorbs
+that during acquisition, and after lock a coarse step's error against the two fine units
+that the tracking loop takes back with it is absorbed by the loop, at most the largest step
+above less two units (about 350 ppm). The phase spacing now meets its
 budget at every corner, after the ring and buffers were resized (design notes).
 
 Crossed corners

@@ -154,10 +154,21 @@ Loop filter
 
 The phase detector sums 32 Alexander votes a word. The acquisition gear steps the coarse
 code by 3 LSB (about 550 ppm) with the vote's sign and integrates the votes on the coarse
-code. At the gear change the coarse code is set to its integrator rounded and held, and the
-tracking gear then steps the fine code by one unit (about 100 ppm) and integrates on the fine
-code. Both integrators carry a 12-bit fraction, which a first-order sigma-delta turns into
-a carry on the code.
+code. At the gear change the coarse code is set to its integrator rounded, and the tracking
+gear then steps the fine code by one unit (about 100 ppm) and integrates on the fine code.
+Both integrators carry a 12-bit fraction, which a first-order sigma-delta turns into a carry
+on the code.
+
+The tracking gear keeps the fine integrator near its middle, so the loop follows the ring
+as it drifts with temperature and supply, by about 1000 ppm a degree. When the integrator's
+whole part reaches 24, the coarse code goes up by one and the fine integrator and code down
+by two units at the same ``clk500`` edge, because one coarse LSB is about two fine units
+(190 against 98 ppm). At 8 or below the coarse code goes down and the fine code up. Carries
+are at least 32 cycles apart. The frequency step that a carry leaves is the coarse step's
+error against two fine units, which the loop absorbs like any other drift. With the coarse
+code at 0 or 1023 no carry is made, and STATUS bit 2 is set until reset or a restart,
+because the ring has drifted past what the coarse code can follow. Carries run in the
+adaptation, tracking and ready states, and not in hold mode.
 
 The vote sum is not registered. Each filter has the next code ready for a late, an early
 and an empty vote, and the word's vote picks one at the ``clk500`` edge after the word
@@ -224,7 +235,9 @@ zero.
 Address  Name      Access  Reset      Fields
 =======  ========  ======  =========  ======================================================
 0x00     CONTROL   RW      0x0000     [1:0] mode, [4] restart (write 1, reads 0)
-0x01     STATUS    RO      0x0000     [0] ready, [1] failed, [7:4] state, [15:8] fail_code
+0x01     STATUS    RO      0x0000     [0] ready, [1] failed, [2] track_limit, the fine
+                                      integrator asked for a coarse code past 0 or
+                                      1023, [7:4] state, [15:8] fail_code
 0x02     CTLE      RW      0x0008     [3:0] CTLE code, applied at once in settle, else
                                       at a retrim once ready, where adaptation starts,
                                       [4] manual, the codes hold and are not adapted,

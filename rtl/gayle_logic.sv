@@ -72,6 +72,9 @@ module gayle_logic (
     logic        coarse_enable;
     logic        fine_load;
     logic        fine_enable;
+    logic        fine_recentre_up;
+    logic        fine_recentre_down;
+    logic        track_limit;
     logic        adapt_walk;
     logic [4:0]  boost;
     logic [4:0]  adapt_code;
@@ -180,6 +183,7 @@ module gayle_logic (
         .track_shift(track_shift),
         .ready(ready),
         .failed(failed),
+        .track_limit(track_limit),
         .state(state),
         .fail_code(fail_code),
         .band(band),
@@ -220,6 +224,7 @@ module gayle_logic (
         .count_valid(count_valid),
         .coarse_integrator(coarse_integrator),
         .coarse_lsb_ppm(coarse_lsb_ppm),
+        .fine_whole(fine_integrator[16:12]),
         .count_start(count_start),
         .count_long(count_long),
         .coarse_load(coarse_load),
@@ -227,6 +232,9 @@ module gayle_logic (
         .coarse_enable(coarse_enable),
         .fine_load(fine_load),
         .fine_enable(fine_enable),
+        .fine_recentre_up(fine_recentre_up),
+        .fine_recentre_down(fine_recentre_down),
+        .track_limit(track_limit),
         .adapt_walk(adapt_walk),
         .cal(sequencer_cal),
         .ctle(ctle),
@@ -261,7 +269,8 @@ module gayle_logic (
         .last_total(adapt_total)
     );
 
-    // Acquisition gear on the coarse code, tracking gear on the fine code
+    // Acquisition gear on the coarse code, tracking gear on the fine code with its carries into
+    // the coarse code
     loop_filter #(.CODE_BITS(10), .PROPORTIONAL(3)) coarse_filter (
         .clk500(clk500),
         .rst(rst_500),
@@ -270,11 +279,13 @@ module gayle_logic (
         .init_code(coarse_code),
         .vote(vote),
         .integral_shift(acquire_shift),
+        .recentre_up(1'b0),
+        .recentre_down(1'b0),
         .code(coarse_filter_code),
         .integrator(coarse_integrator)
     );
 
-    loop_filter #(.CODE_BITS(5), .PROPORTIONAL(1)) fine_filter (
+    loop_filter #(.CODE_BITS(5), .PROPORTIONAL(1), .RECENTRE(2)) fine_filter (
         .clk500(clk500),
         .rst(rst_500),
         .load(fine_load),
@@ -282,6 +293,8 @@ module gayle_logic (
         .init_code(5'd16),
         .vote(vote),
         .integral_shift(track_shift),
+        .recentre_up(fine_recentre_up),
+        .recentre_down(fine_recentre_down),
         .code(fine_code),
         .integrator(fine_integrator)
     );

@@ -73,6 +73,8 @@ module lane_logic (
         .init_code(init_fine),
         .vote(vote),
         .integral_shift(4'd8),
+        .recentre_up(1'b0),
+        .recentre_down(1'b0),
         .code(fine_code),
         .integrator(integrator)
     );

@@ -5,11 +5,14 @@
 // The proportional path steps the code by PROPORTIONAL with the sign of this word's vote, and
 // the integrator adds the previous word's vote sum times 2^-integral_shift of a code LSB. A
 // first-order sigma-delta turns the integrator's fraction into a carry on the code. Load sets
-// the integrator and the code to init_code, and while enable is low both hold.
+// the integrator and the code to init_code, and while enable is low both hold. A recentre
+// pulse moves the integrator and the code together by RECENTRE codes, up or down, so a
+// coarse step that the sequencer makes at the same edge leaves the ring's frequency alone.
 module loop_filter #(
     parameter int CODE_BITS = 10,
     parameter int FRACTION_BITS = 12,
-    parameter int PROPORTIONAL = 1
+    parameter int PROPORTIONAL = 1,
+    parameter int RECENTRE = 0
 ) (
     input  logic                               clk500,
     input  logic                               rst,
@@ -18,6 +21,8 @@ module loop_filter #(
     input  logic [CODE_BITS-1:0]               init_code,
     input  logic signed [6:0]                  vote,
     input  logic [3:0]                         integral_shift,
+    input  logic                               recentre_up,
+    input  logic                               recentre_down,
     output logic [CODE_BITS-1:0]               code,
     output logic [CODE_BITS+FRACTION_BITS-1:0] integrator
 );
@@ -28,6 +33,7 @@ module loop_filter #(
     localparam logic signed [CODE_BITS+2:0] CODE_TOP =
         (CODE_BITS + 3)'((64'd1 << CODE_BITS) - 64'd1);
     localparam logic signed [CODE_BITS+2:0] STEP = (CODE_BITS + 3)'(PROPORTIONAL);
+    localparam logic signed [CODE_BITS+2:0] MOVE = (CODE_BITS + 3)'(RECENTRE);
 
     logic signed [6:0]           vote_held;
     logic [CODE_BITS-1:0]        whole;
@@ -39,6 +45,7 @@ module loop_filter #(
     logic signed [WIDTH+1:0]     step;
     logic signed [WIDTH+1:0]     integrator_sum;
     logic signed [CODE_BITS+2:0] base;
+    logic signed [CODE_BITS+2:0] move;
 
     // Kept as nets, so synthesis leaves the vote only a three-way pick before the code
     // register instead of folding it into the clamps
@@ -61,13 +68,15 @@ module loop_filter #(
     // Integrator and sigma-delta
     assign whole = integrator[WIDTH-1:FRACTION_BITS];
     assign fraction = integrator[FRACTION_BITS-1:0];
-    assign integrator_sum = $signed({2'b00, integrator}) + step;
+    assign move = (recentre_up && enable) ? MOVE : (recentre_down && enable) ? -MOVE : '0;
+    assign integrator_sum = $signed({2'b00, integrator}) + step
+                            + ((WIDTH + 2)'(move) <<< FRACTION_BITS);
     assign modulator_sum = {1'b0, modulator} + {1'b0, fraction};
     assign carry = modulator_sum[FRACTION_BITS];
 
     // The next code for each sign of this word's vote comes from registers only, so the vote
     // just picks one. Its sum is a tree over the whole word, the longest path on clk500.
-    assign base = $signed({3'b000, whole}) + $signed({{(CODE_BITS + 2){1'b0}}, carry});
+    assign base = $signed({3'b000, whole}) + $signed({{(CODE_BITS + 2){1'b0}}, carry}) + move;
     assign code_up = load ? init_code : enable ? clamp(base + STEP) : code;
     assign code_held = load ? init_code : enable ? clamp(base) : code;
     assign code_down = load ? init_code : enable ? clamp(base - STEP) : code;

@@ -27,6 +27,7 @@ module registers (
 
     input  logic        ready,
     input  logic        failed,
+    input  logic        track_limit,
     input  logic [3:0]  state,
     input  logic [7:0]  fail_code,
     input  logic [2:0]  band,
@@ -115,7 +116,7 @@ module registers (
         reg_rdata = '0;
         case (reg_addr)
             CONTROL: reg_rdata = {14'd0, mode};
-            STATUS: reg_rdata = {fail_code, state, 2'd0, failed, ready};
+            STATUS: reg_rdata = {fail_code, state, 1'b0, track_limit, failed, ready};
             CTLE: reg_rdata = {5'd0, long_reach, tcode_field, reach_field, manual, ctle_field};
             BAND: reg_rdata = {13'd0, band};
             COARSE: reg_rdata = {6'd0, coarse};

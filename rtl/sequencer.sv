@@ -6,7 +6,9 @@
 // and then in the tracking gear on the fine code, where ctle_adapt walks the joint boost code
 // unless the manual bit is set. Every step has a time-out, and a failure stops training with a
 // sticky code until reset or a restart. A CTLE write during settle is applied at once, a later
-// one is held until ready and then starts a trim, a new phase lock and a new walk.
+// one is held until ready and then starts a trim, a new phase lock and a new walk. Once the
+// tracking gear runs, the fine integrator is kept near its middle by carrying into the coarse
+// code, so the loop follows the ring's drift with temperature and supply.
 module sequencer (
     input  logic        clk500,
     input  logic        rst,
@@ -30,6 +32,7 @@ module sequencer (
     input  logic        count_valid,
     input  logic [21:0] coarse_integrator,
     input  logic [9:0]  coarse_lsb_ppm,
+    input  logic [4:0]  fine_whole,
     output logic        count_start,
     output logic        count_long,
     output logic        coarse_load,
@@ -37,6 +40,9 @@ module sequencer (
     output logic        coarse_enable,
     output logic        fine_load,
     output logic        fine_enable,
+    output logic        fine_recentre_up,
+    output logic        fine_recentre_down,
+    output logic        track_limit,
     output logic        adapt_walk,
     output logic        cal,
     output logic [3:0]  ctle,
@@ -100,6 +106,14 @@ module sequencer (
     // One long count is 1e6 / 16384 ppm, 977 in sixteenths of a ppm
     localparam logic [9:0]  LONG_PPM_Q4 = 10'd977;
 
+    // Coarse carries. A fine integrator at 24 or above moves the coarse code up one and
+    // the fine segment down two units, which is one coarse LSB (about 190 against 98 ppm),
+    // and 8 or below does the opposite. The band of 9 to 23 is wider than a coarse step
+    // with its worst mismatch (540 ppm), so a bad carry never bounces straight back.
+    localparam logic [4:0]  CARRY_HIGH = 5'd24;
+    localparam logic [4:0]  CARRY_LOW = 5'd8;
+    localparam logic [5:0]  CARRY_GAP = 6'd32;
+
     logic [2:0]   trip_sync;
     logic         ctle_pending;
     logic [9:0]   cal_age;
@@ -154,6 +168,9 @@ module sequencer (
     logic [8:0]   window;
     logic [10:0]  clean_words;
     logic [10:0]  rounded;
+    logic [5:0]   carry_wait;
+    logic         carry_up;
+    logic         carry_down;
 
     // Ones in this word for each sampler, eight bits each
     always_comb begin
@@ -254,6 +271,11 @@ module sequencer (
                         && !(state == TRACK && (last_state == ACQUIRE || last_state == ADAPT));
     assign elapsed = step_entry ? '0 : timer;
 
+    // Carries once the tracking gear runs, at least CARRY_GAP cycles apart so that the
+    // integrator has seen the step before the next decision
+    assign carry_up = fine_enable && carry_wait == '0 && fine_whole >= CARRY_HIGH;
+    assign carry_down = fine_enable && carry_wait == '0 && fine_whole <= CARRY_LOW;
+
     assign adapt_walk = state == ADAPT;
     assign lock = {state == TRACK || state == READY || state == ADAPT, last_long, last_error};
 
@@ -278,6 +300,10 @@ module sequencer (
             coarse_enable <= 1'b0;
             fine_load <= 1'b0;
             fine_enable <= 1'b0;
+            fine_recentre_up <= 1'b0;
+            fine_recentre_down <= 1'b0;
+            track_limit <= 1'b0;
+            carry_wait <= '0;
             cal <= 1'b1;
             ctle <= 4'd8;
             reach <= 1'b0;
@@ -306,6 +332,8 @@ module sequencer (
             trip_sync <= {trip_sync[1:0], watchdog_tripped};
             count_start <= 1'b0;
             fine_load <= 1'b0;
+            fine_recentre_up <= 1'b0;
+            fine_recentre_down <= 1'b0;
             if (ctle_write) ctle_pending <= 1'b1;
             if (!cal_settled) cal_age <= cal_age + 10'd1;
 
@@ -325,6 +353,8 @@ module sequencer (
                 coarse_enable <= 1'b0;
                 fine_load <= 1'b1;
                 fine_enable <= 1'b0;
+                track_limit <= 1'b0;
+                carry_wait <= '0;
                 cal <= 1'b1;
                 ctle <= ctle_value;
                 reach <= reach_value;
@@ -572,6 +602,7 @@ module sequencer (
                     end
 
                     READY: begin
+                        coarse_load <= 1'b0;
                         if (ctle_pending) begin
                             state <= TRIM;
                             retrain <= 1'b1;
@@ -595,6 +626,23 @@ module sequencer (
 
                     default: ;
                 endcase
+
+                // A carry loads the coarse filter with the next code while the fine filter
+                // recentres at the same edge. At either end of the coarse code the fine
+                // segment is left to its own range, and the limit is reported.
+                if (carry_wait != '0) carry_wait <= carry_wait - 6'd1;
+                if ((state == ADAPT || state == TRACK || (state == READY && !ctle_pending))
+                    && (carry_up || carry_down)) begin
+                    if (carry_up ? coarse_code != 10'd1023 : coarse_code != 10'd0) begin
+                        coarse_code <= carry_up ? coarse_code + 10'd1 : coarse_code - 10'd1;
+                        coarse_load <= 1'b1;
+                        fine_recentre_down <= carry_up;
+                        fine_recentre_up <= carry_down;
+                        carry_wait <= CARRY_GAP;
+                    end else begin
+                        track_limit <= 1'b1;
+                    end
+                end
             end
         end
     end

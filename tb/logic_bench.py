@@ -36,6 +36,9 @@ LATENCY_LIMIT_CYCLES = 3
 TRACK_PROPORTIONAL = 1
 TRAINING_LIMIT_US = 150.0
 CHECK_WORDS = 1000
+# the drift case checks 170 us of words, and 6% of ring is about 300 coarse LSB
+DRIFT_WORDS = 80000
+DRIFT_COARSE_STEPS = 250
 TRIM_FAILURE_US = 10.0
 RESIDUAL_LIMIT_V = 8e-3
 OUTPUTS = ("reg_rdata", "cal", "ctle", "reach", "tcode", "band", "coarse", "fine", "trim", "data_word",
@@ -1055,6 +1058,35 @@ def judge_modes(result):
     return passed, ", ".join(notes)
 
 
+def judge_drift(result):
+    training = result.training
+    if not training.ready:
+        return False, "never ready: " + training_note(training)
+    checks = {
+        "no errors": result.errors == 0 and result.words >= DRIFT_WORDS,
+        "coarse followed": (result.coarse_range[0] <= training.coarse - DRIFT_COARSE_STEPS
+                            and result.coarse_range[1] >= training.coarse + DRIFT_COARSE_STEPS // 2),
+        "fine off its rails": result.fine_range[0] > 0 and result.fine_range[1] < 31,
+        "no limit": not result.track_limit,
+    }
+    return verdict(checks, (f"{training_note(training)} at coarse {training.coarse}, {result.words} words "
+                            f"with {result.errors} errors, coarse {result.coarse_range[0]} to "
+                            f"{result.coarse_range[1]} in {result.carries} carries, fine "
+                            f"{result.fine_range[0]} to {result.fine_range[1]}, worst tracking "
+                            f"{result.worst_tracking_ui:.3f} UI"))
+
+
+def judge_drift_limit(result):
+    training = result.training
+    if not training.ready:
+        return False, "never ready: " + training_note(training)
+    checks = {"coarse at its top": result.coarse_range[1] == 1023, "limit reported": result.track_limit}
+    return verdict(checks, (f"{training_note(training)} at coarse {training.coarse}, coarse "
+                            f"{result.coarse_range[0]} to {result.coarse_range[1]}, fine "
+                            f"{result.fine_range[0]} to {result.fine_range[1]}, limit "
+                            f"{'reported' if result.track_limit else 'not reported'}"))
+
+
 def build_cases(parameters):
     cases = []
 
@@ -1143,6 +1175,21 @@ def build_cases(parameters):
         parameters=parameters, start=Start(band=6, ref_ppm=-300, seed=90, ctle=15), after_steps=3, code=0)
     add("adapt_manual_holds_code", "adapt_job", judge_manual(13), parameters=parameters,
         start=Start(band=3, ref_ppm=300, seed=91, ctle=13, manual=True))
+
+    # Drift after ready: the ring 6% fast and then 5% slow against its table at about 1000
+    # ppm/us, which the tracking gear follows by carrying into the coarse code, and a ring
+    # placed near the top of the coarse code that slows 10%, past the top of whichever band
+    # training picks
+    cases.append(Case("drift_carries_into_coarse", sim.job(
+        "drift_carries_into_coarse", "tb.drift:drift_job", parameters=parameters,
+        start=Start(band=3, ref_ppm=-300, seed=97, ctle=ADAPTED_CODES["14db"], manual=True),
+        points=[(0.0, 1.0), (10.0, 1.0), (70.0, 1.06), (170.0, 0.95), (180.0, 0.95)],
+        limit_us=TRAINING_LIMIT_US), judge_drift))
+    cases.append(Case("drift_past_coarse_top", sim.job(
+        "drift_past_coarse_top", "tb.drift:drift_job", parameters=parameters,
+        start=Start(band=3, coarse=920, ref_ppm=300, seed=98, ctle=ADAPTED_CODES["14db"], manual=True),
+        points=[(0.0, 1.0), (5.0, 1.0), (85.0, 0.9)], limit_us=TRAINING_LIMIT_US),
+        judge_drift_limit))
 
     # Long reach, on a channel that the CTLE alone leaves under-equalised at code 15
     reach = replace(parameters, pulses=pulse_family(*CHANNEL_REACH, long_reach=True))

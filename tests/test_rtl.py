@@ -136,11 +136,13 @@ def vote_sum(data, edges, valid, last_data, last_edge, last_valid):
 
 
 def loop_codes(init_code, votes, proportional_step=TRACK_PROPORTIONAL,
-               integral_shift=TRACK_INTEGRAL_SHIFT, code_bits=FINE_BITS, enables=None):
+               integral_shift=TRACK_INTEGRAL_SHIFT, code_bits=FINE_BITS, enables=None,
+               moves=None):
     """Code after each clock edge, for votes made just before it; a disabled edge holds.
 
     The proportional step follows the vote at the same edge, and the integrator takes each
-    vote one edge later, whether or not that earlier edge was enabled.
+    vote one edge later, whether or not that earlier edge was enabled. moves maps an edge's
+    index to a recentre of that many codes, which moves code and integrator at that edge.
     """
     top = (1 << (code_bits + FRACTION_BITS)) - 1
     code_top = (1 << code_bits) - 1
@@ -151,9 +153,11 @@ def loop_codes(init_code, votes, proportional_step=TRACK_PROPORTIONAL,
             fraction = integrator & ((1 << FRACTION_BITS) - 1)
             carry = (modulator + fraction) >> FRACTION_BITS
             proportional = proportional_step * ((vote > 0) - (vote < 0))
-            code = min(max((integrator >> FRACTION_BITS) + carry + proportional, 0), code_top)
+            move = (moves or {}).get(index, 0)
+            code = min(max((integrator >> FRACTION_BITS) + carry + proportional + move, 0),
+                       code_top)
             modulator = (modulator + fraction) & ((1 << FRACTION_BITS) - 1)
-            step = held * (1 << (FRACTION_BITS - integral_shift))
+            step = held * (1 << (FRACTION_BITS - integral_shift)) + (move << FRACTION_BITS)
             integrator = min(max(integrator + step, 0), top)
         held = vote
         codes.append(code)
@@ -389,22 +393,26 @@ def test_code_follows_votes(library, edge_pattern, init_code, direction):
 
 
 def run_loop_filter(votes, init_code, code_bits, proportional_step, integral_shift,
-                    hold=(0, -1)):
+                    hold=(0, -1), recentre=0, recentre_at=-1, recentre_direction=0):
     """Run loop_filter alone under Icarus; return the reset and load codes and the code after
-    each edge. Votes with an index in the hold range are given with enable low."""
+    each edge. Votes with an index in the hold range are given with enable low. With
+    recentre_at set, a recentre pulse in recentre_direction comes every 50 edges from it."""
     RUNS.mkdir(parents=True, exist_ok=True)
     workdir = Path(tempfile.mkdtemp(prefix="loop_filter_", dir=RUNS))
     (workdir / "votes.txt").write_text("\n".join(str(vote) for vote in votes) + "\n")
     sources = [ROOT / "tests" / "cases" / "rtl_loop_filter_tb.sv", ROOT / "rtl" / "loop_filter.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "tb.vvp"),
                                f"-Prtl_loop_filter_tb.CODE_BITS={code_bits}",
-                               f"-Prtl_loop_filter_tb.PROPORTIONAL={proportional_step}"]
+                               f"-Prtl_loop_filter_tb.PROPORTIONAL={proportional_step}",
+                               f"-Prtl_loop_filter_tb.RECENTRE={recentre}"]
                               + [str(path) for path in sources], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     result = subprocess.run(["vvp", "-n", str(workdir / "tb.vvp"),
                              f"+votes={workdir / 'votes.txt'}",
                              f"+init={init_code}", f"+shift={integral_shift}",
-                             f"+hold_first={hold[0]}", f"+hold_last={hold[1]}"],
+                             f"+hold_first={hold[0]}", f"+hold_last={hold[1]}",
+                             f"+recentre_at={recentre_at}",
+                             f"+recentre_direction={recentre_direction}"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     fixed, codes = {}, []
@@ -441,6 +449,26 @@ def test_loop_filter_gears(code_bits, proportional_step, integral_shift, inits, 
         assert len(set(codes[hold[0]:hold[1] + 1])) == 1
     # 40 cycles of 32 late votes: the proportional step plus 40 * 32 / 2^shift LSB
     assert abs(codes[39] - inits[-1] - rise) <= 1
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_loop_filter_recentre(direction):
+    """Recentre pulses move code and integrator together by two codes, and none lands while
+    the filter holds (pulses at 10, 60, 110 and 160, with 100 to 119 held)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed")
+    generator = random.Random(11)
+    votes = [generator.randint(-6, 6) for _ in range(200)]
+    hold = (100, 119)
+    enables = [not hold[0] <= index <= hold[1] for index in range(len(votes))]
+    moves = {index: 2 * direction for index in (10, 60, 160)}
+    fixed, codes = run_loop_filter(votes, 16, FINE_BITS, TRACK_PROPORTIONAL, TRACK_INTEGRAL_SHIFT,
+                                   hold, recentre=2, recentre_at=10, recentre_direction=direction)
+    assert fixed == {"reset": 16, "load": 16}
+    assert codes == loop_codes(16, votes, enables=enables, moves=moves)
+    plain = loop_codes(16, votes, enables=enables)
+    # three landed pulses of two codes, none of the held one, wherever no rail clips
+    assert codes[-1] - plain[-1] == 6 * direction
 
 
 def run_case(bench, sources, arguments, name, parameters=()):
@@ -616,16 +644,58 @@ def test_ctle_adapt_holds_when_run_is_low():
     assert {**held_end, "cycle": 0} == {**end, "cycle": 0}
 
 
+def sequencer_lines(adapt_after, clean=1, manual=0, long_reach=0, fine=16, carry_cycles=0):
+    return run_case("rtl_sequencer_tb.sv", ["sequencer.sv"],
+                    [f"+adapt_after={adapt_after}", f"+clean={clean}", f"+manual={manual}",
+                     f"+long={long_reach}", f"+fine={fine}", f"+carry_cycles={carry_cycles}"],
+                    f"sequencer{adapt_after}")
+
+
 def sequencer_run(adapt_after, clean=1, manual=0, long_reach=0):
     """The sequencer alone under Icarus: [(cycle, state, fail_code)] at each state change."""
-    lines = run_case("rtl_sequencer_tb.sv", ["sequencer.sv"],
-                     [f"+adapt_after={adapt_after}", f"+clean={clean}", f"+manual={manual}",
-                      f"+long={long_reach}"], f"sequencer{adapt_after}")
+    lines = sequencer_lines(adapt_after, clean, manual, long_reach)
     changes = [tuple(int(value) for value in fields[1:]) for fields in lines if fields[0] == "state"]
     ends = [fields for fields in lines if fields[0] == "end"]
     if len(ends) != 1 or len(changes) + 1 != len(lines) or any(len(change) != 3 for change in changes):
         raise AssertionError(f"unparsed sequencer output {lines}")
     return changes
+
+
+def carry_run(fine, carry_cycles):
+    """State changes, carries [(cycle, coarse, up, down)] after ready, and (limit, coarse) at the end."""
+    lines = sequencer_lines(1000, fine=fine, carry_cycles=carry_cycles)
+    changes = [tuple(map(int, fields[1:])) for fields in lines if fields[0] == "state"]
+    carries = [tuple(map(int, fields[1:])) for fields in lines if fields[0] == "carry"]
+    limits = [tuple(map(int, fields[1:])) for fields in lines if fields[0] == "limit"]
+    if (len(limits) != 1 or len(changes) + len(carries) + 2 != len(lines)
+            or any(len(row) != 4 for row in carries)):
+        raise AssertionError(f"unparsed sequencer output {lines}")
+    return changes, carries, limits[0]
+
+
+def test_sequencer_carries_into_coarse_until_its_top():
+    """A fine integrator held at 24 after ready moves the coarse code up one every 33 cycles,
+    each time with the fine segment recentred down, until 1023, and then reports the limit."""
+    changes, carries, (limit, coarse) = carry_run(24, 18000)
+    assert changes[-1][1:] == (6, 0)
+    assert all((up, down) == (0, 1) for _, _, up, down in carries)
+    codes = [code for _, code, _, _ in carries]
+    assert codes == list(range(codes[0], codes[0] + len(codes)))
+    assert codes[-1] == 1023 and coarse == 1023 and limit == 1
+    cycles = [cycle for cycle, _, _, _ in carries]
+    assert {later - earlier for earlier, later in zip(cycles, cycles[1:])} == {33}
+
+
+def test_sequencer_carries_down_and_holds_in_the_middle():
+    _, carries, (limit, coarse) = carry_run(8, 2000)
+    assert len(carries) >= 55 and all((up, down) == (1, 0) for _, _, up, down in carries)
+    codes = [code for _, code, _, _ in carries]
+    assert codes == list(range(codes[0], codes[0] - len(codes), -1)) and coarse == codes[-1]
+    assert limit == 0
+    _, carries, (limit, coarse) = carry_run(9, 2000)
+    assert carries == [] and limit == 0
+    _, carries, _ = carry_run(23, 2000)
+    assert carries == []
 
 
 def state_cycles(changes, state):

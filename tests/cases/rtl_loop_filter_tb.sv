@@ -3,7 +3,8 @@
 // Drives loop_filter with a vote file and prints the code after every clk500 edge
 module rtl_loop_filter_tb #(
     parameter int CODE_BITS = 10,
-    parameter int PROPORTIONAL = 3
+    parameter int PROPORTIONAL = 3,
+    parameter int RECENTRE = 0
 );
 
     logic                        clk500 = 1'b0;
@@ -13,6 +14,8 @@ module rtl_loop_filter_tb #(
     logic [CODE_BITS-1:0]        init_code;
     logic signed [6:0]           vote = '0;
     logic [3:0]                  integral_shift;
+    logic                        recentre_up = 1'b0;
+    logic                        recentre_down = 1'b0;
     logic [CODE_BITS-1:0]        code;
     logic [CODE_BITS+11:0]       integrator;
     string                       path;
@@ -23,8 +26,10 @@ module rtl_loop_filter_tb #(
     int                          hold_first;
     int                          hold_last;
     int                          index;
+    int                          recentre_at;
+    int                          recentre_direction;
 
-    loop_filter #(.CODE_BITS(CODE_BITS), .PROPORTIONAL(PROPORTIONAL)) dut (.*);
+    loop_filter #(.CODE_BITS(CODE_BITS), .PROPORTIONAL(PROPORTIONAL), .RECENTRE(RECENTRE)) dut (.*);
 
     always #1000 clk500 = ~clk500;
 
@@ -33,6 +38,10 @@ module rtl_loop_filter_tb #(
             || !$value$plusargs("shift=%d", shift) || !$value$plusargs("hold_first=%d", hold_first)
             || !$value$plusargs("hold_last=%d", hold_last))
             $fatal(1, "usage: +votes=FILE +init=CODE +shift=N +hold_first=I +hold_last=J");
+        // Optional recentre pulses, +1 up or -1 down, on every edge from index recentre_at
+        // whose offset from it is a multiple of 50
+        if (!$value$plusargs("recentre_at=%d", recentre_at)) recentre_at = -1;
+        if (!$value$plusargs("recentre_direction=%d", recentre_direction)) recentre_direction = 0;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open %s", path);
         init_code = CODE_BITS'(init);
@@ -51,6 +60,10 @@ module rtl_loop_filter_tb #(
         while ($fscanf(file, "%d", value) == 1) begin
             vote = 7'(value);
             enable = index < hold_first || index > hold_last;
+            recentre_up = recentre_at >= 0 && index >= recentre_at
+                          && (index - recentre_at) % 50 == 0 && recentre_direction > 0;
+            recentre_down = recentre_at >= 0 && index >= recentre_at
+                            && (index - recentre_at) % 50 == 0 && recentre_direction < 0;
             @(posedge clk500);
             #100 $display("code %0d", code);
             index++;

@@ -1,7 +1,9 @@
 `timescale 1ps/1ps
 
 // Trains the sequencer alone on balanced trim words and a ring whose counts hit their targets
-// at coarse code 500, with the walk's end set by a plusarg, and prints every state change
+// at coarse code 500, with the walk's end set by a plusarg, and prints every state change.
+// The fine integrator's whole part is a plusarg too, and with +carry_cycles the bench runs on
+// after ready and prints every coarse carry and the limit flag at the end.
 module rtl_sequencer_tb;
 
     logic        clk500 = 1'b0;
@@ -26,6 +28,10 @@ module rtl_sequencer_tb;
     logic        count_valid = 1'b0;
     logic [21:0] coarse_integrator;
     logic [9:0]  coarse_lsb_ppm = 10'd190;
+    logic [4:0]  fine_whole;
+    logic        fine_recentre_up;
+    logic        fine_recentre_down;
+    logic        track_limit;
     logic        count_start;
     logic        count_long;
     logic        coarse_load;
@@ -51,6 +57,8 @@ module rtl_sequencer_tb;
     int clean;
     int manual_mode;
     int long_mode;
+    int fine_value;
+    int carry_cycles;
     int counting = 0;
     logic long_pending = 1'b0;
     logic [3:0] shown = 4'd0;
@@ -87,6 +95,9 @@ module rtl_sequencer_tb;
         if (!$value$plusargs("adapt_after=%d", adapt_after) || !$value$plusargs("clean=%d", clean)
             || !$value$plusargs("manual=%d", manual_mode) || !$value$plusargs("long=%d", long_mode))
             $fatal(1, "usage: +adapt_after=CYCLES +clean=0|1 +manual=0|1 +long=0|1");
+        if (!$value$plusargs("fine=%d", fine_value)) fine_value = 16;
+        if (!$value$plusargs("carry_cycles=%d", carry_cycles)) carry_cycles = 0;
+        fine_whole = 5'(fine_value);
         manual = manual_mode != 0;
         long_reach_value = long_mode != 0;
         word_clean = clean != 0;
@@ -110,6 +121,15 @@ module rtl_sequencer_tb;
             end
         end
         $display("end %0d %0d %0d", cycle, state, fail_code);
+
+        repeat (carry_cycles) begin
+            @(posedge clk500);
+            #100;
+            if (fine_recentre_up || fine_recentre_down)
+                $display("carry %0d %0d %0d %0d", cycle, coarse_code, fine_recentre_up,
+                         fine_recentre_down);
+        end
+        if (carry_cycles > 0) $display("limit %0d %0d", track_limit, coarse_code);
         $finish;
     end
 
