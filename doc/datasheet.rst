@@ -86,7 +86,10 @@ gives the smaller vote (see CTLE adaptation below). The short-run ring table mis
 loaded ring by up to 2191 ppm, so the lane scales it by its settled run before it trains,
 and then runs within 32 ppm of it at every corner. The sampling phase stays within
 0.022 UI of the model's lock point from the first to the last compared bit. The lane's CPU
-time is over the eight minutes aimed at and stands in ``signoff/pending``.
+time is over the eight minutes aimed at and stands in ``signoff/pending``. The energy row was
+measured before the first CTLE ran four copies at four times its former current and before
+the third CTLE stage and its selector, which stay biased in both modes, so the present
+circuits draw more than it shows.
 
 20 Gb/s lane
 ------------
@@ -94,7 +97,9 @@ time is over the eight minutes aimed at and stands in ``signoff/pending``.
 The stretch lane runs the same deck at 50 ps a bit with the ring at 5 GHz, on codes that
 the logic trained on the slice model against a 156.25 MHz reference, with its own settled
 run to scale the ring table. The figures come from the ``lane20`` bench at tt in the whole
-``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb. The stretch row is met.
+``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb. The stretch row is met. Its
+energy, like the 16 Gb/s lane's, predates the first CTLE's four copies and the third CTLE
+stage, and the present circuits draw more.
 
 ==============================================  ==========  ==============  ===================
 Figure                                          Limit       tt              Source
@@ -234,7 +239,8 @@ c3159cb): +26 and -12 of 64 on the transistors against +40 and -60 in the model,
 signs are opposite and match, with no error in either lane. ``make lane18`` runs the lane on
 the 18 dB channel at the code the walk leaves, which was the pick, code 9, on commit
 16fc9d8: 0 errors in 127 bits, an eye of 628 mV and 0.891 UI folded on that channel's own
-pulse (619 mV and 0.895 UI in the model) and 0.403 pJ/bit. ``make offset-codes`` sets codes
+pulse (619 mV and 0.895 UI in the model) and 0.403 pJ/bit, an energy from before the first
+CTLE's four copies and the third CTLE stage, which draw more. ``make offset-codes`` sets codes
 0, 8 and 15 on the offset bench's 40 drawn chains with ``cal`` high (commit ff424cc): the
 chain's output offset moves by at most 1.06 nV between codes at tt, ss and ff, against a
 trim step of 5.3 to 5.8 mV, so the trim made at the starting code holds for every code the

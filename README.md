@@ -43,7 +43,7 @@ datasheet (`doc/datasheet.rst`) has the full tables.
 | Model eye height against the lane | 20% | 1.5% | 2.8% | 1.4% | model and schematic |
 | Model eye width against the lane | 20% | 0.01% | 0.50% | 0.01% | model and schematic |
 | Model linear eye at the second CTLE against the lane | 20% | 1.9% | 5.2% | 1.5% | model and schematic |
-| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.51 pJ | schematic |
+| Energy per bit, ring and clock buffers included, measured before the first CTLE's four copies and the third CTLE stage, which draw more | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.51 pJ | schematic |
 | Lane's ring against the model's ring table, scaled by the settled run | ±300 ppm (plan) | −31 ppm | −24 ppm | −32 ppm | schematic and model |
 | Sampling phase error at the first and last compared bit | ±0.1 UI (plan) | +0.013, −0.000 UI | +0.016, +0.022 UI | +0.014, −0.000 UI | schematic |
 | CTLE code adapted by the logic, and the peak-distortion pick | | 7, 8 | 1, 0 | 8, 8 | model and RTL |
