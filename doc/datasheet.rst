@@ -432,6 +432,19 @@ Coarse step at 127/128, 255/256, 511/512 (ppm)      209, 189, 184
 Coarse step at 767/768 (ppm)                        151
 ==================================================  ===========================
 
+``bias`` shapes ``ibase`` against temperature so that the ring holds its frequency at fixed
+codes (design notes). The table gives band 3, coarse 512, fine 16 from the same deck with
+``--at temp`` at each corner's own supply (schematic). At tt and 27 C the same figure is
+4.1850, 4.2495 and 4.3139 GHz at 0.665, 0.70 and 0.735 V, or 433 ppm/mV.
+
+=============  ===========  ===========  ===========  ============
+Corner         0 C (GHz)    50 C (GHz)   100 C (GHz)  0 to 100 C
+=============  ===========  ===========  ===========  ============
+tt, 0.70 V     4.2708       4.2397       4.2600       -0.25%
+ss, 0.665 V    4.1270       4.0979       4.1036       -0.57%
+ff, 0.735 V    4.3356       4.2870       4.3161       -0.45%
+=============  ===========  ===========  ===========  ============
+
 Mismatch runs
 -------------
 

@@ -52,8 +52,8 @@ Output common mode across corners
 
 Exact ring base current
    A PMOS mirror copy of ``iref`` left the ``ibase`` diode 4.6% low at ss and 6% high at ff
-   from drain-voltage mismatch. The bench current now runs through 1 kohm straight into the
-   4-fin ``ibase`` diode, which carries exactly 20 uA.
+   from drain-voltage mismatch. The copy that now feeds the diode is cascoded, so its drain
+   voltage no longer sets its ratio (see Ring drift with temperature).
 
 Tails moved the CTLE zero
    With Rs·Cs held constant, the first CTLE's zero still moved from 2.9 GHz at code 0 to
@@ -766,6 +766,38 @@ Series switches out of headroom at ss
    switches had 3.3 Ut of drain voltage left. The summing diode is now 483 fins, which puts
    ``sum`` at 0.40 V at ss, only the top two bits are thermometer units, and their switches
    are 128 fins, so every source keeps at least 5 Ut.
+
+Ring drift with temperature
+   With ``ibase`` held at 20 uA and the codes held at band 3, coarse 512 and fine 16, the
+   ring ran 10.9% faster at 100 C than at 0 C at tt, 9.5% at ss and 11.6% at ff. The loop
+   can only walk the coarse code a few percent around its trained value, so that drift was
+   more than a held code could follow. The ring's frequency goes as the 0.63 power of its
+   current (iref at 18 and 22 uA), so ``ibase`` must fall about 15% over 0 to 100 C.
+
+   ``bias`` now feeds the diode with 1.6 times ``iref`` less a PTAT current of 12.3 uA at
+   27 C from a beta multiplier in weak inversion. The PTAT current scales as 1/R, which
+   gives ss less slope and ff more, as their rings need. It also raises ``ibase`` at ss
+   and lowers it at ff, so the corners move towards each other. The PMOS copy into the
+   diode is cascoded because a plain mirror moved ``ibase`` by 1.1% between 0.665 and
+   0.735 V. With the cascode it moves 0.25%, and the ring's supply sensitivity at tt went
+   from 418 to 433 ppm/mV.
+
+   The table gives the ``ibase`` diode current in uA from a DC sweep of ``bias``, and the
+   ring's drift from 0 to 100 C at band 3, coarse 512 and fine 16 before and after the
+   change (``ring_tuning`` with ``--at temp=0,100``).
+
+   ===============  ======  ======  ======  ======  ======  ========  ========
+   Corner           0 C     25 C    50 C    75 C    100 C   Before    After
+   ===============  ======  ======  ======  ======  ======  ========  ========
+   tt, 0.70 V       21.08   20.18   19.29   18.44   17.65   +10.9%    -0.25%
+   ss, 0.665 V      22.33   21.53   20.75   19.98   19.25   +9.5%     -0.57%
+   ff, 0.735 V      19.39   18.36   17.37   16.42   15.57   +11.6%    -0.45%
+   ===============  ======  ======  ======  ======  ======  ========  ========
+
+   Between the ends the ring bows by 0.7 to 1.1% peak to peak, lowest between 50 and 75 C, because
+   its drift grows slightly faster than linear while the PTAT current is linear in
+   temperature. ``Nst1`` pushes current into the core while its gate node is low, so the
+   core has no zero-current state at power-up.
 
 A DAC that doubled the ring's run time
    ngspice evaluates every device at every time step, static or not, and a split DAC with

@@ -1,11 +1,60 @@
 * Chain and ring bias with replica-regulated tail gates
 .subckt bias iref ictle igain ibase vcm_in vdd vss
 
-* reference diode
-* The bench current runs through the ring's own diode, so ibase carries exactly
-* 5 uA per fin with no mirror error in between.
-Riref iref ibase {1k*resistor_scale}
-Nbase ibase ibase vss vss nmos_lvt l=20n nfin=4 $ 20 uA at 5 uA per fin
+* ring base current
+* At fixed current the ring runs about 1000 ppm/C faster as it warms, and its frequency
+* follows the 0.63 power of its current. The ibase diode therefore takes 1.6 times iref
+* less a PTAT current, which leaves it 20 uA at 27 C and about 12% less at 100 C.
+Nina iref iref ina vss nmos_lvt l=20n nfin=60 $ stacked pair cuts DIBL, so the copy barely moves with vdd
+Ninb ina iref rin vss nmos_lvt l=20n nfin=60
+Rin rin vss {6k*resistor_scale} $ 120 mV of degeneration divides the copy's offset by about five
+Ncopya pcas iref ca vss nmos_lvt l=20n nfin=97 $ 32.3 uA, 97/60 of iref
+Ncopyb ca iref rcopy vss nmos_lvt l=20n nfin=97
+Rcopy rcopy vss {3.72k*resistor_scale} $ same 120 mV as Rin
+Ciref iref vss {1p*capacitor_scale}
+
+* cascoded mirror into the ibase diode
+* Rcas puts the same 65 mV across both lower devices, and the upper ones take up every mV
+* of supply. A plain mirror here moved ibase by 1.1% between 0.665 and 0.735 V.
+Npsumb sa psum ra vdd pmos_lvt l=20n nfin=96 $ 0.2 uA per fin leaves the copy 0.16 V of drain at ss, 0 C, 0.665 V
+Npsuma psum pcas sa vdd pmos_lvt l=20n nfin=96
+Rcas psum pcas {3k*resistor_scale}
+Rpsum vdd ra {2k*resistor_scale} $ 40 mV, all the headroom allows
+Npoutb oa psum rb vdd pmos_lvt l=20n nfin=96 $ 1:1
+Npouta ibase pcas oa vdd pmos_lvt l=20n nfin=96
+Rpout vdd rb {2k*resistor_scale}
+Cpsum psum vdd {500f*capacitor_scale}
+Cpcas pcas vdd {500f*capacitor_scale}
+Nbase ibase ibase vss vss nmos_lvt l=20n nfin=4 $ 20 uA at 5 uA per fin at 27 C
+Cibase ibase vss {2p*capacitor_scale} $ keeps the DAC gates' kick and the mirror's supply ripple off ibase
+
+* PTAT core
+* A beta multiplier in weak inversion puts n Ut ln(8) across Rc. Its current falls as 1/R
+* over corners, so the slope is 13% smaller at ss and 18% larger at ff, where the ring
+* drifts 9.5% and 11.6% over 0 to 100 C against 10.9% at tt.
+Nc1a ng ng c1 vss nmos_lvt l=20n nfin=96 $ 56 nA per fin, deep in weak inversion
+Nc1b c1 ng vss vss nmos_lvt l=20n nfin=96
+Nc2a pg ng c2 vss nmos_lvt l=20n nfin=768 $ eight times Nc1
+Nc2b c2 ng rc vss nmos_lvt l=20n nfin=768
+Rc rc vss {11k*resistor_scale} $ 5.3 uA at tt, 27 C
+Npc1a ng pg p1 vdd pmos_lvt l=20n nfin=16
+Npc1b p1 pg rp1 vdd pmos_lvt l=20n nfin=16
+Rpc1 vdd rp1 {12k*resistor_scale} $ 64 mV of degeneration
+Npc2a pg pg p2 vdd pmos_lvt l=20n nfin=16
+Npc2b p2 pg rp2 vdd pmos_lvt l=20n nfin=16
+Rpc2 vdd rp2 {12k*resistor_scale}
+Npc3a pcas pg p3 vdd pmos_lvt l=20n nfin=37 $ 12.3 uA, 37/16 of the core, sets the slope of ibase
+Npc3b p3 pg rp3 vdd pmos_lvt l=20n nfin=37
+Rpc3 vdd rp3 {5.19k*resistor_scale}
+Cng ng vss {1p*capacitor_scale}
+Cpg pg vdd {1p*capacitor_scale}
+
+* core start-up
+* While ng is low, Rst pulls st high and Nst1 drives current from pg into ng. Once the core
+* runs, Nst2 holds st near 6 mV and Nst1 is off.
+Rst vdd st {2meg*resistor_scale} $ 0.35 uA
+Nst2 st ng vss vss nmos_lvt l=20n nfin=16 $ sinks several times Rst's current at the core's ng
+Nst1 pg st ng vss nmos_lvt l=20n nfin=2
 
 * common-mode references
 * Both taps are ratios of vdd, so the chain's output common mode follows the supply
@@ -63,6 +112,28 @@ Npotaco ictle mc mbc vdd pmos_lvt l=20n nfin=96 $ as Npotago
 Cictle ictle vss {1p*capacitor_scale}
 
 * wire loads
+Cw_ina ina vss {0.15f*capacitor_scale*wire_scale}
+Cw_rin rin vss {0.15f*capacitor_scale*wire_scale}
+Cw_ca ca vss {0.15f*capacitor_scale*wire_scale}
+Cw_rcopy rcopy vss {0.15f*capacitor_scale*wire_scale}
+Cw_psum psum vss {0.15f*capacitor_scale*wire_scale}
+Cw_pcas pcas vss {0.15f*capacitor_scale*wire_scale}
+Cw_sa sa vss {0.15f*capacitor_scale*wire_scale}
+Cw_ra ra vss {0.15f*capacitor_scale*wire_scale}
+Cw_oa oa vss {0.15f*capacitor_scale*wire_scale}
+Cw_rb rb vss {0.15f*capacitor_scale*wire_scale}
+Cw_ng ng vss {0.15f*capacitor_scale*wire_scale}
+Cw_pg pg vss {0.15f*capacitor_scale*wire_scale}
+Cw_c1 c1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_c2 c2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_rc rc vss {0.15f*capacitor_scale*wire_scale}
+Cw_p1 p1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_rp1 rp1 vss {0.15f*capacitor_scale*wire_scale}
+Cw_p2 p2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_rp2 rp2 vss {0.15f*capacitor_scale*wire_scale}
+Cw_p3 p3 vss {0.15f*capacitor_scale*wire_scale}
+Cw_rp3 rp3 vss {0.15f*capacitor_scale*wire_scale}
+Cw_st st vss {0.15f*capacitor_scale*wire_scale}
 Cw_vref vref vss {0.15f*capacitor_scale*wire_scale}
 Cw_yg yg vss {0.15f*capacitor_scale*wire_scale}
 Cw_sg sg vss {0.15f*capacitor_scale*wire_scale}
