@@ -356,7 +356,7 @@ Logic
 
 The logic's registers, training steps, failure codes and time-outs are in
 ``doc/registers.rst``. The logic bench (``tb/logic_bench.py``) trains ``gayle_logic`` in
-Verilator around the slice model with stated parameters and checks 52 cases: training from
+Verilator around the slice model with stated parameters and checks 59 cases: training from
 each band at +300 and -300 ppm followed by error-free PRBS-check, ±110 and ±150 mV on a data
 and an edge sampler, offsets 2 mV inside and 3 mV outside the trim's range at both ends, a
 30 dB channel, a stopped ring after ready and during band search with two restarts, clk500
@@ -366,7 +366,11 @@ first trim count, the decision-to-DAC latency, mode changes and every register r
 reset. Twelve cases walk the CTLE code: from codes 0, 8 and 15 on a 14 dB stand-in channel
 (ending on 7) and on a longer one (ending on 11), on a short channel with no sign change
 to the rail at 0, once in fifteen steps, with a reset, a hold and a CTLE write during the
-walk, and with CTLE.manual holding code 13. The stated pulses pass through a degenerated
+walk, and with CTLE.manual holding code 13. Five cases cover long reach: a walk from code 8,
+the walk with long reach off, manual codes, and a write and a reset during the walk. Two cases move the ring after ready: 6% fast and then 5% slow against its table at
+about 1000 ppm/us, which the loop must follow by carrying into the coarse code with no PRBS
+error, and 10% slow from near the top of the coarse code, where STATUS must report the
+limit. The stated pulses pass through a degenerated
 CTLE whose peaking grows with the code and jumps from 7 to 8, and they carry no
 code-dependent offset. Each failure case requires its own failure code and the state that
 it fails from. The Icarus reset test reads every register address in reset and after
@@ -375,7 +379,7 @@ release.
 ====================================================  ==========  ==========
 Logic bench figure                                    Required    Result
 ====================================================  ==========  ==========
-Cases failed, of 52                                   0           0
+Cases failed, of 59                                   0           0
 Decision-to-DAC latency, ``latency_cycles``           3 or less   3
 Wait from a CTLE change to the first trim count (ns)  800         1066, 1198
 Longest CTLE walk, fifteen steps (us)                 20          16.5
@@ -452,6 +456,31 @@ tt, 0.70 V     4.2708       4.2397       4.2600       -0.25%
 ss, 0.665 V    4.1270       4.0979       4.1036       -0.57%
 ff, 0.735 V    4.3356       4.2870       4.3161       -0.45%
 =============  ===========  ===========  ===========  ============
+
+Drift after training
+--------------------
+
+The ``drift`` bench trains the logic around the slice model at one end of 0 to 100 C and
+then checks PRBS7 while the die moves. The supply goes to both ends of 0.665 to 0.735 V, the
+temperature ramps to the other end in 200 us at the supply that adds to its drift, and the
+supply swings back across, 320 us in all. The ring's frequency along that path comes from
+short transistor runs of the ring at the held codes at 0, 25, 50, 75 and 100 C and at both
+supply ends at 0 and 100 C, applied to the whole ring table, which keeps its shape (an
+assumption). The rates are far faster than a real die's. Figures from ``signoff sim
+signoff/gayle.toml drift`` at each corner on the circuits and logic of commit c7149c6.
+
+=================================================  =======  ==============  ==============  ==============  ===========
+Figure                                             Limit    tt              ss              ff              Source
+=================================================  =======  ==============  ==============  ==============  ===========
+PRBS errors after training at 0 C and at 100 C     0        0, 0            0, 0            0, 0            model
+Words checked a run                                         160000          160000          160000          model
+Ring at held codes, 0 to 100 C (ppm)                        +803            -3044           -1247           schematic
+Ring against supply (ppm/mV)                                504             422             607             schematic
+Span of the path's ring frequency (%)                       4.1             3.6             5.2             schematic
+Coarse codes over the two runs                              412 to 629      196 to 385      602 to 899      model and RTL
+Fine codes over the two runs                                7 to 26         7 to 26         7 to 26         model and RTL
+Worst tracking error from the lock point (UI)               0.042           0.070           0.091           model and RTL
+=================================================  =======  ==============  ==============  ==============  ===========
 
 Mismatch runs
 -------------

@@ -769,9 +769,10 @@ Series switches out of headroom at ss
 
 Ring drift with temperature
    With ``ibase`` held at 20 uA and the codes held at band 3, coarse 512 and fine 16, the
-   ring ran 10.9% faster at 100 C than at 0 C at tt, 9.5% at ss and 11.6% at ff. The loop
-   can only walk the coarse code a few percent around its trained value, so that drift was
-   more than a held code could follow. The ring's frequency goes as the 0.63 power of its
+   ring ran 10.9% faster at 100 C than at 0 C at tt, 9.5% at ss and 11.6% at ff. Even with
+   the tracking loop carrying into the coarse code (next note), training leaves the coarse
+   code anywhere within about a band's step of the middle of a 19% range, so that drift was
+   more than the loop could follow. The ring's frequency goes as the 0.63 power of its
    current (iref at 18 and 22 uA), so ``ibase`` must fall about 15% over 0 to 100 C.
 
    ``bias`` now feeds the diode with 1.6 times ``iref`` less a PTAT current of 12.3 uA at
@@ -798,6 +799,50 @@ Ring drift with temperature
    its drift grows slightly faster than linear while the PTAT current is linear in
    temperature. ``Nst1`` pushes current into the core while its gate node is low, so the
    core has no zero-current state at power-up.
+
+Ring drift after lock
+   Every lane, model and logic run trained and then ran at one temperature and one supply,
+   so none showed that the ring moves far more than the fine segment can follow. The
+   ``drift`` bench runs the ring with its bias, DAC and phase loads at the corner's held
+   codes (band 4, coarse 546, fine 16 at tt) at 0 to 100 C and at 0.665 and 0.735 V. At
+   tt it runs 11.2% faster at 100 C than at 0 C (1058 ppm/C) and 502 ppm/mV faster with the
+   supply (``signoff sim signoff/gayle.toml drift --corner tt`` on 4df08bf). The fine
+   segment spans about 3000 ppm, or 1.5 C. On the logic that held the coarse code after
+   lock, both runs of that bench (training at 0 C and at 100 C, then the supply to both ends,
+   the temperature to the other end in 200 us, the supply back across) ended with the fine
+   code on a rail and the PRBS checker at its full scale of 65535 errors.
+
+   The tracking loop now carries into the coarse code. When the fine integrator reaches 24
+   the coarse code steps up and the fine integrator and code step down two units at the
+   same ``clk500`` edge, and at 8 the opposite, at least 32 cycles apart. A carry leaves
+   the coarse step's error against two fine units, so we kept the band between the two
+   thresholds wider than the worst mismatch step of the DAC run (540 ppm, about 5.5 units)
+   to avoid a carry that bounces straight back. On the logic bench's stated table a drift of
+   6% up and then 5% down at about 1000 ppm/us passes with no error, coarse 207 to 778 in
+   876 carries, fine 7 to 26, and a worst tracking error of 0.026 UI. The model bench at tt
+   on 1151058 gives the same training time (58.8 us) and jitter tolerance (0.52 UIpp) as
+   before, and the flow still closes (setup and hold slack 11.6 and 50.3 ps at the slow
+   library, 100.5 and 20.0 ps at the fast one, no router violation, ``make flow`` on a
+   loaded machine, 51 CPU minutes).
+
+   The carries alone did not fix the drift bench. The coarse code spans about 19% of
+   frequency in a band, and training leaves it anywhere within about a band's step of the
+   middle, while 0 to 100 C with the supply adds 14.7% in one direction. At tt the run from
+   0 C carried the coarse code from 344 down to 0 and still counted 65535 errors, and the
+   run from 100 C counted 41748 (drift bench on 1151058). A band step (about 5%) cannot be
+   taken without a frequency step of the same order, so the ring's own drift had to shrink
+   (previous note).
+
+   With both changes the ``drift`` bench counts no error at tt, ss and ff after training at
+   either end, over 160000 words a run (``signoff sim`` of the bench at each corner on the
+   circuits and logic of c7149c6). The ring at the held codes moves +803, -3044 and -1247 ppm
+   from 0 to 100 C at tt, ss and ff, and 504, 422 and 607 ppm/mV with the supply, so the
+   supply now sets most of the path's span (4.1%, 3.6% and 5.2%). The coarse code moved by
+   up to 297 codes in a run, the fine code stayed within 7 to 26, and the worst tracking
+   error was 0.042, 0.070 and 0.091 UI. The bench took 190 to 211 CPU s a corner with the
+   other two corners beside it, of which the ring runs took 21 to 26 s and the two drift
+   runs 49 s. The rest is the characterisation that the ``model`` bench shares at the same
+   corner.
 
 A DAC that doubled the ring's run time
    ngspice evaluates every device at every time step, static or not, and a split DAC with

@@ -581,3 +581,11 @@ Review of the adaptation and reach plan
        adapted code.
      - The characterisation covers codes 0 to 15, and the lane runs on the adapted code and
        prints ``ctle_pick`` beside ``ctle_code`` at every corner.
+   * - DR48
+     - After training, the ring moved about 1000 ppm/C and 500 ppm/mV at held codes against a
+       fine segment of 3000 ppm, so warming by 1.5 C or a few mV of supply lost lock.
+     - serious
+     - A PTAT-shaped ``ibase`` holds the ring within 0.6% over 0 to 100 C, and the tracking
+       loop carries into the coarse code.
+     - The ``drift`` bench trains at 0 C and at 100 C, moves temperature and supply over their
+       ranges, and holds the PRBS errors to 0 at every corner.

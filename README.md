@@ -49,8 +49,9 @@ datasheet (`doc/datasheet.rst`) has the full tables.
 | CTLE code adapted by the logic, and the peak-distortion pick | | 7, 8 | 1, 0 | 8, 8 | model and RTL |
 | Pattern-eye merit at the adapted code over the best code's, worst of 26 starts | 0.9 (plan) | 0.915 | 0.994 | 0.996 | model |
 | Training from reset to ready with the CTLE walk, worst of 26 starts at ±300 ppm | 100 us | 58.7 us | 63.7 us | 59.5 us | model |
+| PRBS errors after training at 0 C and at 100 C while the die moves over 0 to 100 C and the supply over 0.665 to 0.735 V (320 us a run) | 0 | 0, 0 | 0, 0 | 0, 0 | model, ring drift from schematic runs, `drift` bench on c7149c6 |
 | Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.50 UIpp | 0.58 UIpp | 0.61 UIpp | model |
-| Logic bench cases failed, of 52 | 0 | 0 | | | RTL and model |
+| Logic bench cases failed, of 59 | 0 | 0 | | | RTL and model |
 | Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | 14.28 dB | 15.59 dB | | schematic, `peaking` deck (tt from `signoff sim` on 31d820a) |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
