@@ -24,7 +24,10 @@ The slice trains itself. After reset the logic trims the eight samplers with `ca
 searches the ring's bands, sets the coarse DAC code from frequency counts against the
 125 MHz reference, closes the phase loop, first on the coarse code and then on the fine
 segment, then walks its own CTLE code from the edge samplers' votes and reports ready after
-1024 error-free PRBS7 words. The `model` bench runs that training with the real
+1024 error-free PRBS7 words. From then on the tracking loop carries its fine segment into
+the coarse code, and `bias` shapes the ring's current against temperature, so the lock holds
+as the die warms or cools and the supply moves (the `drift` bench). The `model` bench runs
+that training with the real
 SystemVerilog around a slice model whose parameters come from ngspice runs of the blocks at
 the same corner. The transistor lane then runs on the codes that this training found, with
 the model's ring table scaled by a settled run of the loaded slice: PRBS7 from the bench
