@@ -37,6 +37,9 @@ PROBE_STOP = 3e-9
 SETTLED_STOP = 6.0005e-9
 SETTLED_WINDOW = 2.5e-9
 SETTLE_AFTER = 1.6e-9
+# Three ring periods a window of the settling profile. Windows of two periods held a single
+# rising edge of a phase whenever the ring ran a few ppm slow and its edges sat on both ends.
+PROFILE_WIDTH = 0.75e-9
 # bits sent after the compared ones, so that the words around the last compared bit carry data
 SENT_AFTER = 40
 STEP = "1p"
@@ -290,8 +293,8 @@ def phase_probe(text, workdir, vdd, stop, window=None, early_stop=PROBE_STOP):
         probe["frequency"], probe["drift_ppm"] = ring_char.settled_frequency(
             wave["time"], clocks, vdd, start, stop)
         probe["fines"] = tuple(fine_code(wave, vdd, when) for when in (start, stop))
-        probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, 0.5e-9, 1e-9,
-                                                      stop)
+        probe["profile"] = ring_char.settling_profile(wave["time"], clocks, vdd, PROFILE_WIDTH,
+                                                      1e-9, stop)
     return probe
 
 

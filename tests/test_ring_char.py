@@ -475,3 +475,19 @@ def test_settling_profile_follows_the_period_down():
     # the window from 1 to 1.5 ns reads about 420 ppm of excess
     first = periods[int(np.argmin(np.abs(np.array(ends) - 1.5e-9)))]
     assert first / 250e-12 - 1 == pytest.approx(2e-3 * np.exp(-1.25 / 0.8), rel=0.15)
+
+
+def test_settling_profile_needs_three_periods_a_window():
+    """A ring 0.8% slow of 4 GHz: windows of two periods miss an edge at some alignment,
+    and windows of three periods, as the lane reads them, never do."""
+    time, waves = settling_clocks(252e-12, 0.0, 1e-9, stop=6.3e-9)
+    missed = 0
+    for shift in range(25):
+        stop = 6.25e-9 - shift * 10e-12
+        try:
+            ring_char.settling_profile(time, waves, 0.7, 0.5e-9, 1e-9, stop)
+        except spice.SpiceError:
+            missed += 1
+        profile = ring_char.settling_profile(time, waves, 0.7, 0.75e-9, 1e-9, stop)
+        assert all(period == pytest.approx(252e-12, rel=1e-5) for _, period in profile)
+    assert missed > 0
