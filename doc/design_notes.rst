@@ -1047,6 +1047,17 @@ Short-run ring table scaled by a settled run
    minutes on a loaded machine, and the model bench runs six times in CI (three corners and
    the fault batch), so it would add about 12 CPU minutes for no figure that moves.
 
+Settling profile windows of two periods
+   With the shaped ring current the ff lane stopped in its settled run with only one rising
+   edge of a phase between 1.5 and 2.0 ns (``signoff sim`` of the lane at ff on c7149c6),
+   and the ff lane with doubled wire loads had stopped the same way between 1.0 and 1.5 ns
+   on earlier commits. The ring itself ran cleanly at 250 ps. The settling profile, which
+   only prints the period in successive windows, read windows of 0.5 ns, exactly two
+   periods at 4 GHz, so a ring a few ppm slow whose edges sat on both ends of a window left
+   one edge inside it. The windows are now 0.75 ns, three periods, and
+   ``tests/test_ring_char.py`` shows two-period windows missing an edge at some alignment
+   and three-period windows never doing so.
+
 Settled runs that ended on the time grid
    Three settled scans of the silent deck at ss (``python3 benches/lane.py --corner ss
    --settled-only``) failed at their last point with a time step too small: to 12 ns on
