@@ -48,7 +48,7 @@ slice at those codes to scale the model's ring table to the lane's own ring, tra
 the scaled table, presets the ring phase from the model's lock point and simulates about 280
 bits of PRBS7 on the transistor slice, of which 127 after a 64-bit preamble are compared.
 The figures are those of the whole ``signoff run`` of a clean-clone ``.ci/run`` on commit
-549a4eb. A short run proves no low error rate, and ngspice's devices are silent in
+4e124f3. A short run proves no low error rate, and ngspice's devices are silent in
 transient, so the error counts are counts on these bits only. The CPU times were taken
 inside that run, with the other benches beside each lane.
 
@@ -57,39 +57,36 @@ Figure                                         Limit       tt        ss        s
 =============================================  ==========  ========  ========  ===========  ========  ===================
 Bit errors, 127 bits compared                  0           0         0         0            0         schematic
 Word errors of the co-simulated deserializer               0 of 127  0 of 127  0 of 127     0 of 127  schematic
-Sampler-input eye height (mV)                  50 at ss    712       642       611          767       schematic
-Sampler-input eye width (UI)                   0.40 at ss  0.883     0.901     0.899        0.914     schematic
-Model eye height (mV)                                      701       624       608          756       model
-Model eye width (UI)                                       0.883     0.905     0.904        0.914     model
-Model against lane, height (%)                 20          1.5       2.8       0.6          1.4       model and schematic
-Model against lane, width (%)                  20          0.01      0.50      0.48         0.01      model and schematic
-Eye height at the second CTLE (mV)                         194       224       210          198       schematic
-Model linear eye at the second CTLE (mV)                   197       236       219          200       model
-Model against lane, second CTLE (%)            20          1.9       5.2       4.2          1.5       model and schematic
-Energy (pJ/bit), ring and buffers included     1.3 at tt   0.40      0.33      0.34         0.51      schematic
-Scale of the short-run ring table (ppm)                    +58       +1799     +2191        -762      schematic
-Lane's ring against the scaled table (ppm)     300 plan    -31       -24       +4           -32       schematic and model
-Sampling phase error, first compared bit (UI)  0.1 plan    +0.013    +0.016    +0.000       +0.014    schematic
-Sampling phase error, last compared bit (UI)   0.1 plan    -0.000    +0.022    -0.007       -0.000    schematic
-Adapted CTLE code                                          7         1         3            8         model and RTL
+Sampler-input eye height (mV)                  50 at ss    691       616       596          769       schematic
+Sampler-input eye width (UI)                   0.40 at ss  0.880     0.896     0.895        0.935     schematic
+Model eye height (mV)                                      684       609       597          762       model
+Model eye width (UI)                                       0.878     0.898     0.896        0.934     model
+Model against lane, height (%)                 20          0.9       1.1       0.1          0.8       model and schematic
+Model against lane, width (%)                  20          0.24      0.21      0.14         0.13      model and schematic
+Eye height at the second CTLE (mV)                         182       214       206          204       schematic
+Model linear eye at the second CTLE (mV)                   185       225       215          207       model
+Model against lane, second CTLE (%)            20          1.3       4.9       4.4          1.6       model and schematic
+Energy (pJ/bit), ring and buffers included     1.3 at tt   0.51      0.41      0.42         0.65      schematic
+Scale of the short-run ring table (ppm)                    -193      +1304     +1684        -1076     schematic
+Lane's ring against the scaled table (ppm)     300 plan    -35       -10       -27          -41       schematic and model
+Sampling phase error, first compared bit (UI)  0.1 plan    +0.010    +0.008    +0.034       +0.020    schematic
+Sampling phase error, last compared bit (UI)   0.1 plan    -0.017    +0.020    +0.017       +0.014    schematic
+Adapted CTLE code                                          7         0         1            8         model and RTL
 Peak-distortion pick                                       8         0         1            8         model
-Trained band, coarse code                                  4, 546    4, 667    3, 598       5, 500    model and RTL
-Training time of the lane's own start (us)                 50.9      51.0      52.2         51.4      model and RTL
-CPU time of the bench (s)                      480 plan    935       869       818          1012
+Trained band, coarse code                                  4, 529    3, 365    2, 346       5, 609    model and RTL
+Training time of the lane's own start (us)                 50.9      50.0      50.1         51.4      model and RTL
+CPU time of the bench (s)                      480 plan    854       818       769          882
 =============================================  ==========  ========  ========  ===========  ========  ===================
 
 
 The lane runs on the code that the logic adapted to, and the model's peak-distortion pick
-is printed beside it. At tt the walk keeps code 7, one below the pick, and at ss it ends
-on 1 or 3 where the pick is 0 or 1, because it keeps whichever code of the sign change
-gives the smaller vote (see CTLE adaptation below). The short-run ring table misses the
-loaded ring by up to 2191 ppm, so the lane scales it by its settled run before it trains,
-and then runs within 32 ppm of it at every corner. The sampling phase stays within
-0.022 UI of the model's lock point from the first to the last compared bit. The lane's CPU
-time is over the eight minutes aimed at and stands in ``signoff/pending``. The energy row was
-measured before the first CTLE ran four copies at four times its former current and before
-the third CTLE stage and its selector, which stay biased in both modes, so the present
-circuits draw more than it shows.
+is printed beside it. At tt the walk keeps code 7, one below the pick, because it keeps
+whichever code of the sign change gives the smaller vote (see CTLE adaptation below). The
+short-run ring table misses the loaded ring by up to 1684 ppm, so the lane scales it by its
+settled run before it trains, and then runs within 41 ppm of it at every corner. The
+sampling phase stays within 0.034 UI of the model's lock point from the first to the last
+compared bit. The lane's CPU time is over the eight minutes aimed at and stands in
+``signoff/pending``. The energy counts every supply and the reference.
 
 20 Gb/s lane
 ------------
@@ -97,25 +94,23 @@ circuits draw more than it shows.
 The stretch lane runs the same deck at 50 ps a bit with the ring at 5 GHz, on codes that
 the logic trained on the slice model against a 156.25 MHz reference, with its own settled
 run to scale the ring table. The figures come from the ``lane20`` bench at tt in the whole
-``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb. The stretch row is met. Its
-energy, like the 16 Gb/s lane's, predates the first CTLE's four copies and the third CTLE
-stage, and the present circuits draw more.
+``signoff run`` of the clean-clone ``.ci/run`` on commit 4e124f3. The stretch row is met.
 
 ==============================================  ==========  ==============  ===================
 Figure                                          Limit       tt              Source
 ==============================================  ==========  ==============  ===================
 Bit errors at the demux outputs, 127 compared   0           0               schematic
 Word errors of the co-simulated deserializer                0 of 127        schematic
-Sampler-input eye height (mV) and width (UI)                642, 0.871      schematic
-Model eye height (mV) and width (UI)                        632, 0.864      model
-Energy (pJ/bit), ring and buffers included      0.5 plan    0.33            schematic
-Scale of the short-run ring table (ppm)                     +293            schematic
-Lane's ring against the scaled table (ppm)      300 plan    +17             schematic and model
-Sampling phase error, first and last bit (UI)   0.1 plan    +0.014, +0.000  schematic
+Sampler-input eye height (mV) and width (UI)                613, 0.867      schematic
+Model eye height (mV) and width (UI)                        602, 0.859      model
+Energy (pJ/bit), ring and buffers included      0.5 plan    0.42            schematic
+Scale of the short-run ring table (ppm)                     +35             schematic
+Lane's ring against the scaled table (ppm)      300 plan    -36             schematic and model
+Sampling phase error, first and last bit (UI)   0.1 plan    +0.005, +0.016  schematic
 Adapted CTLE code and pick                                  7, 8            model and RTL
-Trained band, coarse, fine                                  1, 713, 18      model and RTL
+Trained band, coarse, fine                                  1, 696, 14      model and RTL
 Training time of the lane's own start (us)                  41.2            model and RTL
-CPU time of the bench (s)                       720 plan    823
+CPU time of the bench (s)                       720 plan    579
 ==============================================  ==========  ==============  ===================
 
 Model figures
@@ -385,7 +380,7 @@ Wait from a CTLE change to the first trim count (ns)  800         1066, 1198
 Longest CTLE walk, fifteen steps (us)                 20          16.5
 Outputs unknown after reset                           0           0
 Register reads off their reset value                  0           0
-CPU time of the bench (s)                             180 plan    189
+CPU time of the bench (s)                             180 plan    185
 ====================================================  ==========  ==========
 
 The failed cases and the unknown outputs are the specification's rows. The latency of three
@@ -396,11 +391,11 @@ The latency counts ``clk500`` edges from a word's first 8-bit group on the demux
 the fine code that the word's votes move. The two waits are those after a write late in
 settle and after a write once ready, at the bench's ring of 4.49 and 4.0 GHz. The figures
 come from the ``logic`` bench in the whole ``signoff run`` of the clean-clone ``.ci/run`` on
-commit 549a4eb (RTL and model). The fault ``adapt_vote_reversed`` reverses the vote's sign
+commit 4e124f3 (RTL and model). The fault ``adapt_vote_reversed`` reverses the vote's sign
 and sends every walk to a rail, and the bench fails on it.
 
 The logic is placed and routed by the kit's stock OpenROAD flow on ASAP7 (the ``flow`` bench
-in the whole ``signoff run`` of the clean-clone ``.ci/run`` on commit 549a4eb), with clk2g
+in the whole ``signoff run`` of the clean-clone ``.ci/run`` on commit 4e124f3), with clk2g
 at 344 ps and clk500 at 1376 ps, the periods of the fastest ring that training can reach
 (5.807 GHz at ss), and a derate of 5% early and late. ``doc/plots/logic_layout.png`` shows
 its routing metals M2 to M7 and the power grid, drawn by ``make flow-plot`` from the GDS of
@@ -413,15 +408,15 @@ commit f266630, design notes).
 Figure                                      Limit       Routed
 ==========================================  ==========  ===========
 DRC and placement violations                0           0
-Setup and hold slack, slow library (ns)     0           0.0041, 0.0551
-Setup and hold slack, fast library (ns)     0           0.1002, 0.0157
+Setup and hold slack, slow library (ns)     0           0.0116, 0.0503
+Setup and hold slack, fast library (ns)     0           0.1005, 0.0200
 ==========================================  ==========  ===========
 
 The violations are the detailed router's count at its last iteration, with placement
-violations and unrouted nets. The router's standalone checker reports 128 spacing and
+violations and unrouted nets. The router's standalone checker reports 115 spacing and
 end-of-line markers on the same database, which stay open in ``signoff/pending`` until a
-third check judges them. The worst setup paths at the slow library are in the
-deserializer, and the worst into ``ctle_adapt`` has 337 ps of slack.
+third check judges them. On commit 549a4eb the worst setup paths at the slow library
+were in the deserializer, and the worst into ``ctle_adapt`` had 337 ps of slack.
 
 Ring and DAC
 ------------

@@ -2481,6 +2481,28 @@ flow                   2610                                one thread, 44 minute
                                                            detailed routing 2082
 =====================  ==========  ==========  ==========  ==========================================
 
+The clean-clone ``.ci/run`` on commit 4e124f3, with nothing else on the machine, took
+46 minutes of wall time and 215 CPU minutes (210 user, 5 system), and ended SIGNOFF OPEN
+with only the pending rows open and every fault caught: pytest 982 cases in 157 s over
+eight cores, the main batch 1322 s and the fault batch 1259 s. Benches at one corner share
+their characterisation there, so the bench that reaches a step first pays for it.
+
+=====================  ==========  ==========  ==========  ==========================================
+Run                    tt          ss          ff          Notes
+=====================  ==========  ==========  ==========  ==========================================
+lane                   854         818         882         ss with doubled wires 769; settled run
+                                                           138 to 152, probe 67 to 70, main run
+                                                           400 to 450
+lane20                 579                                 on the tt lane's characterisation
+model                  94          99          105         223 to 279 in the fault batch
+reach                  116         106         117
+drift                  101         93          90          ring runs and two drift runs
+offset                 361         340         371         doubled wires 331, 321 and 324; 402, 407
+                                                           and 433 in the fault batch
+logic                  185                                 210 and 204 in the fault batch
+flow                   2589                                eight threads, detailed routing 1714
+=====================  ==========  ==========  ==========  ==========================================
+
 Against the run on 8b878fb (146 CPU minutes, 39 minutes of wall time) the offset bench has
 roughly doubled, because every case now starts from its previous decision and passes
 through the slice's own low phase, and it runs nine times. The lanes each carry a settled

@@ -40,21 +40,21 @@ datasheet (`doc/datasheet.rst`) has the full tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic |
-| Sampler-input eye height | 50 mV at ss | 712 mV | 642 mV | 767 mV | schematic |
-| Sampler-input eye width | 0.40 UI at ss | 0.883 UI | 0.901 UI | 0.914 UI | schematic |
-| Model eye height against the lane | 20% | 1.5% | 2.8% | 1.4% | model and schematic |
-| Model eye width against the lane | 20% | 0.01% | 0.50% | 0.01% | model and schematic |
-| Model linear eye at the second CTLE against the lane | 20% | 1.9% | 5.2% | 1.5% | model and schematic |
-| Energy per bit, ring and clock buffers included, measured before the first CTLE's four copies and the third CTLE stage, which draw more | 1.3 pJ at tt | 0.40 pJ | 0.33 pJ | 0.51 pJ | schematic |
-| Lane's ring against the model's ring table, scaled by the settled run | ±300 ppm (plan) | −31 ppm | −24 ppm | −32 ppm | schematic and model |
-| Sampling phase error at the first and last compared bit | ±0.1 UI (plan) | +0.013, −0.000 UI | +0.016, +0.022 UI | +0.014, −0.000 UI | schematic |
-| CTLE code adapted by the logic, and the peak-distortion pick | | 7, 8 | 1, 0 | 8, 8 | model and RTL |
+| Bit errors, 127 bits compared | 0 | 0 | 0 | 0 | schematic, clean-clone CI run on 4e124f3 |
+| Sampler-input eye height | 50 mV at ss | 691 mV | 616 mV | 769 mV | schematic, clean-clone CI run on 4e124f3 |
+| Sampler-input eye width | 0.40 UI at ss | 0.880 UI | 0.896 UI | 0.935 UI | schematic, clean-clone CI run on 4e124f3 |
+| Model eye height against the lane | 20% | 0.9% | 1.1% | 0.8% | model and schematic, clean-clone CI run on 4e124f3 |
+| Model eye width against the lane | 20% | 0.24% | 0.21% | 0.13% | model and schematic, clean-clone CI run on 4e124f3 |
+| Model linear eye at the second CTLE against the lane | 20% | 1.3% | 4.9% | 1.6% | model and schematic, clean-clone CI run on 4e124f3 |
+| Energy per bit, ring and clock buffers included | 1.3 pJ at tt | 0.51 pJ | 0.41 pJ | 0.65 pJ | schematic, clean-clone CI run on 4e124f3 |
+| Lane's ring against the model's ring table, scaled by the settled run | ±300 ppm (plan) | −35 ppm | −10 ppm | −41 ppm | schematic and model, clean-clone CI run on 4e124f3 |
+| Sampling phase error at the first and last compared bit | ±0.1 UI (plan) | +0.010, −0.017 UI | +0.008, +0.020 UI | +0.020, +0.014 UI | schematic, clean-clone CI run on 4e124f3 |
+| CTLE code adapted by the logic, and the peak-distortion pick | | 7, 8 | 0, 0 | 8, 8 | model and RTL, clean-clone CI run on 4e124f3 |
 | Pattern-eye merit at the adapted code over the best code's, worst of 26 starts | 0.9 (plan) | 0.915 | 0.994 | 0.996 | model |
 | Training from reset to ready with the CTLE walk, worst of 26 starts at ±300 ppm | 100 us | 58.7 us | 63.7 us | 59.5 us | model |
-| PRBS errors after training at 0 C and at 100 C while the die moves over 0 to 100 C and the supply over 0.665 to 0.735 V (320 us a run) | 0 | 0, 0 | 0, 0 | 0, 0 | model, ring drift from schematic runs, `drift` bench on c7149c6 |
+| PRBS errors after training at 0 C and at 100 C while the die moves over 0 to 100 C and the supply over 0.665 to 0.735 V (320 us a run) | 0 | 0, 0 | 0, 0 | 0, 0 | model, ring drift from schematic runs, `drift` bench in the clean-clone CI run on 4e124f3 |
 | Sinusoidal jitter tolerance at 20 MHz, estimated 1e-12 | 0.2 UIpp | 0.50 UIpp | 0.58 UIpp | 0.61 UIpp | model |
-| Logic bench cases failed, of 59 | 0 | 0 | | | RTL and model |
+| Logic bench cases failed, of 59 | 0 | 0 | | | RTL and model, clean-clone CI run on 4e124f3 |
 | Decision-to-DAC latency from the demux's output, in clk500 cycles (loop budget 3) | | 3 | | | RTL and model |
 | Peaking at 8 GHz over 50 MHz, code 15 | 10 dB at ss | 14.28 dB | 15.59 dB | | schematic, `peaking` deck (tt from `signoff sim` on 31d820a) |
 | Differential return loss to 8 GHz | 10 dB | 14.03 dB | 12.11 dB | 15.01 dB | schematic, `return_loss` deck |
@@ -66,11 +66,11 @@ datasheet (`doc/datasheet.rst`) has the full tables.
 | Sampling phase from the preset with no error in 127 bits (7 errors at −0.45 UI) | | −0.4 to +0.45 UI | | | schematic, `make margins` and `make margin-edges` on 8b878fb (code 8, before the CTLE walk) |
 | Margin on the 18 dB channel, estimated 1e-12 (stretch) | 0 | 688 mV, 0.33 UI | 473 mV, 0.35 UI | 419 mV, 0.28 UI | model |
 | Merit at the adapted code over the best, 18 and 22 dB channels | 0.9 (plan) | 0.992, 0.994 | 1.000, 1.000 | 0.998, 1.000 | model, `reach` bench |
-| Bit errors at 20 Gb/s, 127 bits compared (stretch) | 0 | 0 | | | schematic |
-| Logic through the stock OpenROAD flow: router violations, worst setup and hold slack at the slow and fast libraries with a 5% derate | 0, 0 ns | 0; slow 4.1 ps, 55 ps; fast 100 ps, 16 ps | | | routed logic, `flow` bench |
+| Bit errors at 20 Gb/s, 127 bits compared (stretch) | 0 | 0 | | | schematic, clean-clone CI run on 4e124f3 |
+| Logic through the stock OpenROAD flow: router violations, worst setup and hold slack at the slow and fast libraries with a 5% derate | 0, 0 ns | 0; slow 11.6 ps, 50 ps; fast 100 ps, 20 ps | | | routed logic, `flow` bench, clean-clone CI run on 4e124f3 |
 
-With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 611 mV and
-0.899 UI. A short run proves no low error rate, and ngspice's devices are silent in
+With doubled wire loads at ss the lane had no error in 127 bits, with an eye of 596 mV and
+0.895 UI (the same CI run). A short run proves no low error rate, and ngspice's devices are silent in
 transient, so these counts are counts on these bits only. The model's rates are estimates
 that assume the chain's integrated noise and 0.5 ps rms of random jitter. Rows that are not
 met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -82,8 +82,8 @@ ASAP7 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus and `signoff` install
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (935 CPU seconds inside the clean-clone CI run on 549a4eb). |
-| `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (823 CPU seconds inside the clean-clone CI run on 549a4eb). |
+| `make lane` | Installs the Python packages of `requirements.txt` once (cocotb and pytest-xdist among them), builds the co-simulation library and runs the transistor lane at the typical corner through `signoff sim` (854 CPU seconds inside the clean-clone CI run on 4e124f3). |
+| `make lane20` | Runs the 20 Gb/s stretch lane at the typical corner through `signoff sim` (579 CPU seconds inside the clean-clone CI run on 4e124f3, sharing the tt lane's characterisation). |
 | `make review` | Runs the design-review decks that are too long for CI (demux bit order and ring tuning at ss and ff). |
 | `make crossed` | Runs the blocks' shortest benches at the crossed corners (ss at 0 C, ff at 100 C and 0.665 V, R/C at 0.85 with ss and 1.15 with ff), outside CI, into `build/crossed/` (about 35 CPU minutes). |
 | `make dac-mismatch` | Mismatch run of the current DAC over eight named seeds at tt, ss and ff, into `build/mismatch/` (about 9 CPU minutes). |
