@@ -2481,6 +2481,17 @@ flow                   2610                                one thread, 44 minute
                                                            detailed routing 2082
 =====================  ==========  ==========  ==========  ==========================================
 
+Against the run on 8b878fb (146 CPU minutes, 39 minutes of wall time) the offset bench has
+roughly doubled, because every case now starts from its previous decision and passes
+through the slice's own low phase, and it runs nine times. The lanes each carry a settled
+run of the loaded slice, which never served as their phase probe here because the second
+training moved a code at every corner. The ``reach`` bench is new, and the logic bench has
+twelve more cases. The flow ran on one thread (see Flow on one thread under signoff), which
+made the main batch end an hour after it started. The whole is over the 200 CPU minutes
+that leave a two-core machine room within CI's 120 minutes, so ``ci_cpu_time`` stands in
+``signoff/pending``. The cheapest cuts in sight are a settled run that also serves as the
+probe, and an offset bench whose previous-decision runs share their decks.
+
 The clean-clone ``.ci/run`` on commit 4e124f3, with nothing else on the machine, took
 46 minutes of wall time and 215 CPU minutes (210 user, 5 system), and ended SIGNOFF OPEN
 with only the pending rows open and every fault caught: pytest 982 cases in 157 s over
@@ -2502,17 +2513,6 @@ offset                 361         340         371         doubled wires 331, 32
 logic                  185                                 210 and 204 in the fault batch
 flow                   2589                                eight threads, detailed routing 1714
 =====================  ==========  ==========  ==========  ==========================================
-
-Against the run on 8b878fb (146 CPU minutes, 39 minutes of wall time) the offset bench has
-roughly doubled, because every case now starts from its previous decision and passes
-through the slice's own low phase, and it runs nine times. The lanes each carry a settled
-run of the loaded slice, which never served as their phase probe here because the second
-training moved a code at every corner. The ``reach`` bench is new, and the logic bench has
-twelve more cases. The flow ran on one thread (see Flow on one thread under signoff), which
-made the main batch end an hour after it started. The whole is over the 200 CPU minutes
-that leave a two-core machine room within CI's 120 minutes, so ``ci_cpu_time`` stands in
-``signoff/pending``. The cheapest cuts in sight are a settled run that also serves as the
-probe, and an offset bench whose previous-decision runs share their decks.
 
 Each bench's CPU time below is what the bench itself prints (``cpu_total_s`` of the lanes
 and the ``model`` bench, ``cpu_s`` of the offset and logic benches) in the whole
