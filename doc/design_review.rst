@@ -585,7 +585,7 @@ Review of the adaptation and reach plan
      - After training, the ring moved about 1000 ppm/C and 500 ppm/mV at held codes against a
        fine segment of 3000 ppm, so warming by 1.5 C or a few mV of supply lost lock.
      - serious
-     - A PTAT-shaped ``ibase`` holds the ring within 0.6% over 0 to 100 C, and the tracking
-       loop carries into the coarse code.
+     - A PTAT-shaped ``ibase`` holds the ring at held codes to 1.2% peak to peak over 0 to
+       100 C, and the tracking loop carries into the coarse code.
      - The ``drift`` bench trains at 0 C and at 100 C, moves temperature and supply over their
        ranges, and holds the PRBS errors to 0 at every corner.
